@@ -1,0 +1,57 @@
+hasp_bias bench: start-up on a 1 us supply ramp
+.include ../../build/headers/typical.spice
+.include ../../build/netlist/hasp_bias.spice
+.options method=trap
+.csparam vsup={vdd}
+
+* ramp the supply through the pad and grid resistance
+vsupply vsrc 0 pwl(0 0 100n 0 1.1u {vdd})
+rsupply vsrc vdda 2
+vss vss 0 0
+
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+
+* load each output with a consumer diode behind an ammeter
+vam_ring ib_ring d_ring 0
+xd_ring d_ring d_ring vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
+vam_pp ib_pp d_pp 0
+xd_pp d_pp d_pp vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+vam_pi ib_pi d_pi 0
+xd_pi d_pi d_pi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
+
+.control
+set num_threads=1
+tran 1n 6u 0 5n
+
+* read currents and references after the ramp
+meas tran i_ring avg i(vam_ring) from=5u to=6u
+meas tran i_pp avg i(vam_pp) from=5u to=6u
+meas tran i_pi avg i(vam_pi) from=5u to=6u
+meas tran vmid_v avg v(vmid) from=5u to=6u
+meas tran vpref_v avg v(vpref) from=5u to=6u
+meas tran vdda_v avg v(vdda) from=5u to=6u
+meas tran t_start when i(vam_pp)=8e-6 rise=1
+meas tran i_supply avg i(vsupply) from=5u to=6u
+
+* judge start-up against 20 % of nominal
+let ib_ring_ua = i_ring*1e6
+let ib_pp_ua = i_pp*1e6
+let ib_pi_ua = i_pi*1e6
+let err_ring = abs(ib_ring_ua/20 - 1)
+let err_pp = abs(ib_pp_ua/10 - 1)
+let err_pi = abs(ib_pi_ua/10 - 1)
+let started = 0
+if err_ring < 0.2 & err_pp < 0.2 & err_pi < 0.2
+  let started = 1
+end
+let vmid_err_pct = 100*(vmid_v/(vdda_v/2) - 1)
+let vpref_err_pct = 100*(vpref_v/(vdda_v/2) - 1)
+let t_start_us = t_start*1e6
+let supply_ua = -i_supply*1e6
+echo "bias: currents settled, reading them"
+print ib_ring_ua ib_pp_ua ib_pi_ua
+print vmid_v vpref_v vmid_err_pct vpref_err_pct
+print t_start_us supply_ua
+print started
+.endc
+.end

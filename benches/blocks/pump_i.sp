@@ -1,0 +1,197 @@
+hasp_pump_i bench: up and down current window, gears, calibration leg, hold and a single pulse
+.include ../../build/headers/typical.spice
+.include ../../build/netlist/hasp_pump_i.spice
+* Keep the tolerances tight, because a 10 uV step must resolve on 0.9 V.
+.options method=trap reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18
+.csparam vsup={vdd}
+
+* set supplies and logic levels
+vdda vdda 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+
+* feed vmid through a divider of about 10 kohm with its decoupling
+vmid_src vmid_div 0 {vdd/2}
+rmid vmid_div vmid 10k
+cmid vmid 0 10p
+
+* wrap one pump with its 10 uA bias feed and 50 ohm logic drivers
+.subckt pump_case vdda vint vmid up upb dn dnb gi0 gi1 gi2 cal cal_up cal_dn preset pi_en ref_lost
+rup up d_up 50
+rupb upb d_upb 50
+rdn dn d_dn 50
+rdnb dnb d_dnb 50
+rg0 gi0 d_gi0 50
+rg1 gi1 d_gi1 50
+rg2 gi2 d_gi2 50
+rcal cal d_cal 50
+rcu cal_up d_cal_up 50
+rcd cal_dn d_cal_dn 50
+rpre preset d_preset 50
+rpi pi_en d_pi_en 50
+rrl ref_lost d_ref_lost 50
+iib vdda ib 10u
+xpump vdda 0 d_up d_upb d_dn d_dnb d_gi0 d_gi1 d_gi2 d_cal d_cal_up d_cal_dn d_preset d_pi_en d_ref_lost ib vmid vint hasp_pump_i
+.ends
+
+* hold vint from the sweep source, one ammeter a pump
+vsweep vs 0 dc 0.9
+vam_up vs vint_up 0
+vam_dn vs vint_dn 0
+vam_idle vs vint_idle 0
+
+* drive gear code and controls, changed by alter
+vg0 g0 0 0
+vg1 g1 0 0
+vg2 g2 0 0
+vrl rl 0 0
+vcal cal 0 0
+vcu cal_up 0 0
+vcd cal_dn 0 0
+vpi pi_en 0 {vdd}
+
+xup vdda vint_up vmid hi lo lo hi g0 g1 g2 lo lo lo lo hi rl pump_case
+xdn vdda vint_dn vmid lo hi hi lo g0 g1 g2 lo lo lo lo hi rl pump_case
+xidle vdda vint_idle vmid lo hi lo hi lo lo lo cal cal_up cal_dn lo pi_en lo pump_case
+
+* leave vint floating for the pulse check at x1
+vtup tup 0 pwl(0 0 99.925n 0 100.075n {vdd} 103.925n {vdd} 104.075n 0 549.925n 0 550.075n {vdd} 553.925n {vdd} 554.075n 0)
+vtupb tupb 0 pwl(0 {vdd} 99.925n {vdd} 100.075n 0 103.925n 0 104.075n {vdd} 549.925n {vdd} 550.075n 0 553.925n 0 554.075n {vdd})
+vtdn tdn 0 pwl(0 0 249.925n 0 250.075n {vdd} 253.925n {vdd} 254.075n 0)
+vtdnb tdnb 0 pwl(0 {vdd} 249.925n {vdd} 250.075n 0 253.925n 0 254.075n {vdd})
+vtpre tpre 0 pwl(0 {vdd} 19.925n {vdd} 20.075n 0)
+vtpi tpi 0 pwl(0 {vdd} 399.925n {vdd} 400.075n 0)
+xtr vdda vint_tr vmid tup tupb tdn tdnb lo lo lo lo lo lo tpre tpi lo pump_case
+
+.control
+set num_threads=1
+
+* Create the results in the constant plot, so they outlast each sweep.
+let step = 0.01
+let worst_low = 0
+let worst_high = 10
+let vm = 0
+let x1_low = 0
+let x1_high = 0
+let x128_low = 0
+let x128_high = 0
+let x1_up_ua = 0
+let x1_dn_ua = 0
+let x128_up_ua = 0
+let x128_dn_ua = 0
+let x1_up = 0
+let cal_up_ua = 0
+let cal_dn_ua = 0
+let off_na = 0
+let leak_pa = 0
+let track_mv = 0
+let idle_pa = 0
+
+* sweep every gear, up and down pumps side by side
+foreach code 0 1 2 3 4 5 6 7
+  let b2 = floor($code/4)
+  let b1 = floor(($code - 4*b2)/2)
+  let b0 = $code - 4*b2 - 2*b1
+  let v0 = b0*vsup
+  let v1 = b1*vsup
+  let v2 = b2*vsup
+  alter vg0 dc = $&v0
+  alter vg1 dc = $&v1
+  alter vg2 dc = $&v2
+  dc vsweep 0.3 1.5 0.01
+  let vv = v(vs)
+  let vm = v(vmid)[0]
+  let iup = -i(vam_up)
+  let idn = i(vam_dn)
+  let mismatch = abs(iup - idn)/((iup + idn)/2)
+  let bad = mismatch gt 0.1
+  let bad_low = bad*(vv lt vm)*vv
+  let bad_high = bad*(vv gt vm)*vv + (1 - bad*(vv gt vm))*10
+  let low = vecmax(bad_low) + step
+  let low = (low + 0.3 + abs(low - 0.3))/2
+  let high = vecmin(bad_high) - step
+  let high = (high + 1.5 - abs(high - 1.5))/2
+  let near = abs(vv - vm) lt 0.0051
+  let iup_mid = mean(iup*near)/mean(near)
+  let idn_mid = mean(idn*near)/mean(near)
+  let iup_ua = iup_mid*1e6
+  let idn_ua = idn_mid*1e6
+  let worst_low = (worst_low + low + abs(worst_low - low))/2
+  let worst_high = (worst_high + high - abs(worst_high - high))/2
+  echo "pump_i: code $code up $&iup_ua uA down $&idn_ua uA at vmid, window $&low to $&high V"
+  if $code = 0
+    let idle_pa = vecmax(abs(i(vam_idle))*(vv ge 0.5)*(vv le 1.2))*1e12
+    let x1_low = low
+    let x1_high = high
+    let x1_up_ua = iup_ua
+    let x1_dn_ua = idn_ua
+    let x1_up = iup_mid
+  end
+  if $code = 7
+    let x128_low = low
+    let x128_high = high
+    let x128_up_ua = iup_ua
+    let x128_dn_ua = idn_ua
+  end
+end
+
+* check that reference loss stops both pumps at x128
+echo "pump_i: reference loss"
+let rl_on = vsup
+alter vrl dc = $&rl_on
+dc vsweep 0.5 1.2 0.05
+let off_na = vecmax(abs(i(vam_up)) + abs(i(vam_dn)))*1e9
+alter vrl dc = 0
+
+* measure the calibration leg both ways
+echo "pump_i: calibration leg"
+alter vcal dc = $&vsup
+alter vcu dc = $&vsup
+dc vsweep 0.5 1.2 0.01
+let near = abs(v(vs) - vm) lt 0.0051
+let cal_up_ua = -mean(i(vam_idle)*near)/mean(near)*1e6
+alter vcu dc = 0
+alter vcd dc = $&vsup
+dc vsweep 0.5 1.2 0.01
+let near = abs(v(vs) - vm) lt 0.0051
+let cal_dn_ua = mean(i(vam_idle)*near)/mean(near)*1e6
+alter vcd dc = 0
+alter vcal dc = 0
+
+* open the hold switch, measure vint leakage and replica tracking
+echo "pump_i: hold open"
+alter vpi dc = 0
+dc vsweep 0.5 1.2 0.01
+let leak_pa = vecmax(abs(i(vam_idle)))*1e12
+let track_mv = vecmax(abs(v(xidle.xpump.replica) - v(vs)))*1e3
+alter vpi dc = $&vsup
+
+* pulse 4 ns each way at x1, then open the hold switch
+echo "pump_i: single pulses on a floating vint"
+tran 20p 700n 0 1n
+let dv = (v(vint_tr) - vm)*1e6
+meas tran va avg dv from=60n to=95n
+meas tran vb avg dv from=200n to=245n
+meas tran vc avg dv from=350n to=395n
+meas tran vd avg dv from=500n to=545n
+meas tran ve avg dv from=650n to=695n
+meas tran vf avg dv from=25n to=60n
+let expect_uv = x1_up*4e-9/40e-12*1e6
+let step_up_uv = vb - va
+let step_dn_uv = vc - vb
+let hold_step_uv = vd - vc
+let held_pulse_uv = ve - vd
+let drift_uv = va - vf
+
+* print figures
+let window_low_v = worst_low
+let window_high_v = worst_high
+echo "pump_i: supply $&vsup V, vmid $&vm V"
+print window_low_v window_high_v
+print x1_low x1_high x128_low x128_high
+print x1_up_ua x1_dn_ua x128_up_ua x128_dn_ua
+print cal_up_ua cal_dn_ua
+print off_na idle_pa leak_pa track_mv
+print expect_uv step_up_uv step_dn_uv hold_step_uv held_pulse_uv drift_uv
+.endc
+.end

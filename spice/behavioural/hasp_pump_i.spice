@@ -1,0 +1,36 @@
+* hasp_pump_i behavioural view
+.subckt hasp_pump_i vdda vss up upb dn dnb gi0 gi1 gi2 cal cal_up cal_dn preset pi_en ref_lost ib_pi vmid vint
+.param unit=0.1u cal_current=20u cint=40p ron_preset=10k edge=0.05 knee=0.08
+
+* bias diode, 0.5 V at 10 uA, currents scale with it
+rbias ib_pi vss 50k
+
+* logic levels as smooth 0 to 1
+bok ok vss v = {0.5*(1 - tanh((v(ref_lost,vss) - v(vdda,vss)/2)/edge))}
+bup up_on vss v = {0.5*(1 + tanh((v(up,vss) - v(vdda,vss)/2)/edge))*v(ok,vss)}
+bdn down_on vss v = {0.5*(1 + tanh((v(dn,vss) - v(vdda,vss)/2)/edge))*v(ok,vss)}
+bhold hold vss v = {0.5*(1 + tanh((v(pi_en,vss) - v(vdda,vss)/2)/edge))*v(ok,vss)}
+bcal cal_on vss v = {0.5*(1 + tanh((v(cal,vss) - v(vdda,vss)/2)/edge))*v(ok,vss)}
+bcu cal_up_on vss v = {0.5*(1 + tanh((v(cal_up,vss) - v(vdda,vss)/2)/edge))*v(cal_on,vss)}
+bcd cal_down_on vss v = {0.5*(1 + tanh((v(cal_dn,vss) - v(vdda,vss)/2)/edge))*v(cal_on,vss)}
+bpre preset_on vss v = {0.5*(1 + tanh((v(preset,vss) - v(vdda,vss)/2)/edge))}
+
+* gear 2^code from the three code bits
+bcode gear vss v = {exp(0.693147*(0.5*(1 + tanh((v(gi0,vss) - v(vdda,vss)/2)/edge))
++ + 2*0.5*(1 + tanh((v(gi1,vss) - v(vdda,vss)/2)/edge))
++ + 4*0.5*(1 + tanh((v(gi2,vss) - v(vdda,vss)/2)/edge))))}
+
+* compliance knees near each rail
+bknee_up knee_up vss v = {1 - exp(-max(v(vdda,vint), 0)/knee)}
+bknee_dn knee_dn vss v = {1 - exp(-max(v(vint,vss), 0)/knee)}
+
+* pump and calibration currents through the hold switch
+bpump vss vint i = {v(hold,vss)*v(ib_pi,vss)/0.5*(unit*v(gear,vss)*(v(up_on,vss)*v(knee_up,vss) - v(down_on,vss)*v(knee_dn,vss))
++ + cal_current*(v(cal_up_on,vss)*v(knee_up,vss) - v(cal_down_on,vss)*v(knee_dn,vss)))}
+
+* preset switch and integral capacitor
+bpreset vint vmid i = {v(preset_on,vss)*v(vint,vmid)/ron_preset}
+cint vint vss {cint}
+* keeps the node defined when the hold and preset are both open
+rfloor vint vss 1e13
+.ends hasp_pump_i

@@ -1,0 +1,19 @@
+# hasp_bias floorplan sketch
+
+The bias block is planned as a strip of about 110 x 70 um next to the pumps. The PMOS mirror row (M3, M4 and the four output units M8 to M10) runs along the top edge under the vdda strap, so pg is one straight wire. The NMOS core (M1, M2, M6), the start-up devices (M5, M7) and R1 sit below the mirror row. The two dividers sit at the right end, each next to its own pair of 30 x 30 um MIM plates, and vmid and vpref leave the block from there. The current outputs leave on the side that faces the ring and the pumps.
+
+Wire loads are estimated at 0.2 fF/um and entered in the schematic as Cw_<net>. You can delete them once the block is drawn and extracted.
+
+| net | route | length (um) | Cw (fF) |
+|---|---|---|---|
+| pg | PMOS row gate line, M3 to M10 | 60 | 12 |
+| ng | M1 to M2, M4 and M6 | 40 | 8 |
+| nr | M2 source to R1 | 10 | 2 |
+| st | M5, M6 and M7 | 10 | 2 |
+| ib_ring | M8 drain to block edge | 30 | 6 |
+| ib_pp | M9 drain to block edge | 30 | 6 |
+| ib_pi | M10 drain to block edge | 30 | 6 |
+| vmid | divider tap and C1 to block edge | 25 | 5 |
+| vpref | divider tap and C2 to block edge | 25 | 5 |
+
+The wires from the block edge to the consumers are top-level wires and are not included here.
