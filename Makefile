@@ -59,3 +59,9 @@ swap-%: build/netlist/%.spice build/headers/typical.spice
 	  build/netlist/$*.spice > build/swap/$*/cells.spice
 	$(PYTHON) benches/loop.py --allow-views --header build/headers/typical.spice \
 	  --netlist build/swap/$*/cells.spice --dir build/swap/$* | tee build/swap/$*/figures.txt
+
+# one block deck at one corner, e.g. make deck DECK=benches/blocks/bias_start.sp CORNER=slow
+CORNER ?= typical
+.PHONY: deck
+deck: netlist
+	$(PYTHON) benches/run_deck.py $(DECK) $(CORNER)

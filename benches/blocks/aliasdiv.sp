@@ -1,7 +1,4 @@
 hasp_aliasdiv block bench
-.include ../../build/headers/typical.spice
-.include ../../build/netlist/hasp_aliasdiv.spice
-.include ../../build/netlist/hasp_detector.spice
 .options method=trap
 
 * power the detectors apart so divider power can be read

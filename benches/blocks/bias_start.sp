@@ -1,6 +1,4 @@
 hasp_bias bench: start-up on a 1 us supply ramp
-.include ../../build/headers/typical.spice
-.include ../../build/netlist/hasp_bias.spice
 .options method=trap
 .csparam vsup={vdd}
 

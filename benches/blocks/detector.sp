@@ -1,6 +1,4 @@
 hasp_detector block bench
-.include ../../build/headers/typical.spice
-.include ../../build/netlist/hasp_detector.spice
 .options method=trap
 
 Vdd vddd 0 {vdd}

@@ -1,7 +1,4 @@
 hasp_div5 block bench
-.include ../../build/headers/typical.spice
-.include ../../build/netlist/hasp_div5.spice
-.include ../../build/netlist/hasp_detector.spice
 .options method=trap
 
 * drive fs through 50 ohm with 150 ps edges

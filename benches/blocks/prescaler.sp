@@ -53,6 +53,16 @@ let ion_ua = -ion*1e6
 meas tran vsw min v(xpre.vsw) from=20n to=100n
 echo "prescaler: clk_pre $&f_mhz MHz (ratio $&ratio), vddd current $&ion_ua uA, switched rail at least $&vsw V"
 
+* gate load that each phase presents, from the rms current of its source
+meas tran irms2 rms i(vp2) from=20n to=100n
+let k = 0
+while k le 7
+  meas tran irms rms i(vp$&k) from=20n to=100n
+  let load_pct = (irms/irms2 - 1)*100
+  echo "prescaler: ph$&k load $&load_pct % against ph2"
+  let k = k + 1
+end
+
 * divide 1200 MHz with cal = 1
 echo "prescaler: cal = 1, 1200 MHz"
 alterparam fin = 1200e6

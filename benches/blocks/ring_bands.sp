@@ -1,6 +1,4 @@
 hasp_ring band sweep, V-to-I gains and supply power
-.include /work/main/build/headers/typical.spice
-.include /work/main/build/netlist/hasp_ring.spice
 .options method=trap
 
 .param band=8 dvint=0 dvprop=0

@@ -13,8 +13,7 @@ JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf
 NMOS_UNIT = (1.5, 5)
 PMOS_UNIT = (4, 4)
 
-# input diode trim for 0.1 uA at x1, and the cascode pair of the source reference
-INPUT_TRIM = 1.0
+# cascode devices, lvt, and their multiplicities
 CASCODE = (1, 0.5)
 TOP_MULT = 2
 SOURCE_CASCODE_MULT = 16
@@ -28,7 +27,7 @@ PORTS = [('iopin', 'vdda'), ('iopin', 'vss'), ('ipin', 'up'), ('ipin', 'upb'), (
 # estimated wire loads in fF, from floorplan.md
 WIRES = {'vint': 30, 'pump_out': 4, 'replica': 8, 'up_sum': 3, 'down_sum': 3, 'ib_pi': 15,
          'pbias': 10, 'up_bias': 15, 'down_bias': 15, 'down_cascode': 6, 'up_bias_drain': 2, 'up_stack': 2, 'up_drain': 3, 'down_drain': 3,
-         'gear_a': 2, 'gear_p': 4, 'vmid': 8, 'buffer_mirror': 2, 'buffer_tail': 2,
+         'gear_p': 4, 'gi2_off': 2, 'vmid': 8, 'buffer_mirror': 2, 'buffer_tail': 2,
          'cal_up_leg': 6, 'cal_down_leg': 6, 'cal_up_mid': 1, 'cal_down_mid': 1,
          'cal_up_on_b': 3, 'cal_down_on_b': 2, 'cal_down_on': 3, 'hold': 3, 'hold_b': 3,
          'ref_lost': 5, 'ref_ok': 6, 'up': 4, 'upb': 4, 'dn': 4, 'dnb': 4, 'pi_en': 3}
@@ -127,7 +126,7 @@ def build():
 
     # fixed bias for the buffer and the calibration leg
     sheet.column(0)
-    sheet.nmos('ib_pi', 'ib_pi', 'vss', nw * INPUT_TRIM, nl, '100 units, trimmed: 10 uA in', mult=100)
+    sheet.nmos('ib_pi', 'ib_pi', 'vss', nw, nl, '100 units: 10 uA in', mult=100)
     sheet.nmos('pbias', 'ib_pi', 'vss', nw, nl, '10 units: 1 uA to the pmos diode', mult=10)
     sheet.pmos('pbias', 'pbias', 'vdda', pw, pl, '10 units at 1 uA', mult=10)
     sheet.nmos('buffer_tail', 'ib_pi', 'vss', 10, 1, '30 uA tail: sources 12.8 uA', mult=15)
@@ -136,10 +135,9 @@ def build():
 
     # gi0 stage, x1 or x2
     sheet.column(600)
-    sheet.nmos('gear_a', 'ib_pi', 'vss', nw, nl, '1 unit: 0.1 uA fixed')
+    sheet.nmos('gear_p', 'ib_pi', 'vss', nw, nl, '1 unit: 0.1 uA fixed')
     sheet.nmos('gear_a_switched', 'ib_pi', 'vss', nw, nl, '1 unit: 0.1 uA more at gi0')
-    sheet.nmos('gear_a', 'gi0', 'gear_a_switched', 0.42, 0.15, 'min: 0.1 uA switch')
-    sheet.nmos('gear_p', 'ref_ok', 'gear_a', 0.42, 0.15, 'min: off at ref_lost')
+    sheet.nmos('gear_p', 'gi0', 'gear_a_switched', 0.42, 0.15, 'min: 0.1 uA switch')
 
     # gi1 stage, x1 or x4 by the diode size
     sheet.pmos('gear_p', 'gear_p', 'vdda', pw, pl, '1 unit diode, fixed')
@@ -152,10 +150,9 @@ def build():
     sheet.nmos('down_cascode', 'down_cascode', 'down_bias', cw, cl, 'lvt: sets the cascode gate',
                mult=TOP_MULT, model='nfet_01v8_lvt')
     sheet.nmos('down_bias', 'down_bias', 'vss', nw, nl, '2 units diode, fixed', mult=2)
-    sheet.nmos('down_bias_switched', 'down_bias', 'vss', nw, nl, '31 units: x16, one more for the switch drop',
-               mult=31)
-    sheet.pmos('down_bias', 'gi2', 'down_bias_switched', 2, 0.35, 'lvt pmos: on with gi2 low, no inverter',
-               model='pfet_01v8_lvt')
+    sheet.nmos('down_bias_switched', 'down_bias', 'vss', nw, nl, '30 units: diode x16 while gi2 = 0', mult=30)
+    sheet.nmos('down_bias', 'gi2_off', 'down_bias_switched', 0.42, 0.15, 'min: 0.2 uA switch')
+    sheet.inverter('gi2', 'gi2_off')
 
     # source reference, 1/4 of the source
     sheet.column(1800)

@@ -16,9 +16,8 @@ PMOS_UNIT = (6, 2)
 # input diode trim for 8 uA at x1
 INPUT_TRIM = 1.05
 
-# gp1 stage unit width, its feed trim and the cascode of the source reference
+# gp1 stage unit width and the cascode of the source reference
 GEAR_P_WIDTH = 3
-FEED_TRIM = 1.0
 CASCODE_WIDTH = 4
 TOP_MULT = 2
 
@@ -143,7 +142,7 @@ def build():
     sheet.pmos('gear_p', 'gear_p', 'vdda', GEAR_P_WIDTH, pl, '1 unit diode, fixed', model=lvt)
     sheet.pmos('gear_p_switched', 'gear_p', 'vdda', GEAR_P_WIDTH, pl, '3 units: diode x4 while gp1 = 0', mult=3, model=lvt)
     sheet.pmos('gear_p', 'gp1', 'gear_p_switched', 0.84, 0.15, 'min: 3 uA switch')
-    sheet.pmos('nb_cascode', 'gear_p', 'vdda', GEAR_P_WIDTH * FEED_TRIM, pl, '4 units: 2 to 16 uA, trimmed', mult=4, model=lvt)
+    sheet.pmos('nb_cascode', 'gear_p', 'vdda', GEAR_P_WIDTH, pl, '4 units: 2 to 16 uA', mult=4, model=lvt)
 
     # gp2 stage, x1 or x16 by the diode size, which also biases the sink
     sheet.column(1200)
