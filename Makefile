@@ -60,8 +60,9 @@ swap-%: build/netlist/%.spice build/headers/typical.spice
 	$(PYTHON) benches/loop.py --allow-views --header build/headers/typical.spice \
 	  --netlist build/swap/$*/cells.spice --dir build/swap/$* | tee build/swap/$*/figures.txt
 
-# one block deck at one corner, e.g. make deck DECK=benches/blocks/bias_start.sp CORNER=slow
+# one block deck at one corner, e.g. make deck DECK=benches/blocks/bias_start.sp CORNER=slow,
+# optionally at another temperature with TEMP=-40
 CORNER ?= typical
 .PHONY: deck
 deck: netlist
-	$(PYTHON) benches/run_deck.py $(DECK) $(CORNER)
+	$(PYTHON) benches/run_deck.py $(DECK) $(CORNER) $(TEMP)

@@ -31,6 +31,11 @@ Xdet vddd 0 ref fb 0 pd_en strobe_early strobe_late up upb dn dnb wide ref_lost 
 Cwide wide 0 5f
 Clost ref_lost 0 10f
 
+* start the loss timer discharged, as in a loop that has had a reference
+* The power-up state has ref_lost asserted, which clamps both pump biases, and
+* the integral pump then takes microseconds to deliver current again.
+.ic v(xdet.timer)=0
+
 * bias the pumps and hold ib_ring at a diode voltage
 Xbias vdda 0 ib_ring ib_pp ib_pi vmid vpref hasp_bias
 Vring ib_ring 0 0.6
@@ -41,9 +46,10 @@ Vgi0 gi0 0 {vdd*gi_code}
 Xpp vdda 0 up upb dn dnb gp0 0 0 vddd ref_lost ib_pp vprop vpref hasp_pump_p
 Xpi vdda 0 up upb dn dnb gi0 0 0 0 0 0 0 vdda ref_lost ib_pi vmid vint hasp_pump_i
 
-* hold the outputs at vdd/2 through ammeters
+* hold the outputs through ammeters
+* vprop is tied to vpref, so the 1 kohm filter resistor carries no current.
+Vprop_amm vpref vprop 0
 Vhold hold 0 {vdd/2}
-Vprop_amm hold vprop 0
 Vint_amm hold vint 0
 
 .tran 200p 100n 0 200p
@@ -84,18 +90,19 @@ foreach case 0 1
     echo refloss: case up with fb 12 ns late and fs stopped on the ref edge
     let np = $edge4 + 1
     let fb_start = $t4 - 120e-9 + 12e-9 - 75e-12
-    let t_mid = $t4 - 34e-9
-    let t_idle = $t4 - 50e-9
+    set held = up
+    set other = dn
+    let sign = -1
   else
     echo refloss: case down with fb 12 ns early and fs stopped 8 ns before the ref edge
     let np = $edge4
     let fb_start = $t4 - 80e-9 - 12e-9 - 75e-12
-    let t_mid = $t4 - 46e-9
-    let t_idle = $t4 - 30e-9
+    set held = dn
+    set other = up
+    let sign = 1
   end
+  set sign = $&sign
   let t_end = $t4 + 520e-9
-  set t_mid = $&t_mid
-  set t_idle = $&t_idle
   let en_start = $t4 - 100e-9
   alter @vfs[pulse] = [ 0 $vhi 2n 150p 150p 3.85n 8n $&np ]
   alter @vpd[pulse] = [ 0 $vhi $&en_start 150p 150p 1 2 1 ]
@@ -103,38 +110,83 @@ foreach case 0 1
   alter @vfb[pulse] = [ 0 $vhi $&fb_start 150p 150p 15.85n 40n 3 ]
   tran 200p $&t_end 0 200p
   let half = v(vddd)[0]/2
+  let ok = 1
 
-  * measure pump currents on and idle
-  let prop_on = 1
-  let int_on = 1
-  let prop_idle = 1
-  let int_idle = 1
+  * find the last fs edge, the last ref edge and the trip
   let t_fs = -1
-  let i_from = $t_mid - 3e-9
-  let i_to = $t_mid + 3e-9
-  let idle_from = $t_idle - 3e-9
-  let idle_to = $t_idle + 3e-9
-  meas tran prop_on avg i(vprop_amm) from=$&i_from to=$&i_to
-  meas tran int_on avg i(vint_amm) from=$&i_from to=$&i_to
-  meas tran prop_idle avg i(vprop_amm) from=$&idle_from to=$&idle_to
-  meas tran int_idle avg i(vint_amm) from=$&idle_from to=$&idle_to
+  let t_ref_last = -1
+  let t_trip = -1
   meas tran t_fs when v(fs)=$&half fall=last
-  let prop_step = abs(prop_on - prop_idle)
-  let int_step = abs(int_on - int_idle)
-  echo refloss: pump_p step $&prop_step A and pump_i step $&int_step A
+  meas tran t_ref_last when v(ref)=$&half rise=last
+  if t_fs < 0 | t_ref_last < 0
+    echo refloss: no last fs or ref edge
+    let ok = 0
+  end
+  meas tran t_trip when v(ref_lost)=$&half rise=1 td=$&t_ref_last
+  if t_trip <= t_ref_last
+    echo refloss: ref_lost never rose after the last ref edge
+    let ok = 0
+  end
 
-  * find when both pumps are within 1 % of idle and ref_lost is high
-  let pumps_off = (abs(i(vprop_amm) - prop_idle) lt 0.01*prop_step) & (abs(i(vint_amm) - int_idle) lt 0.01*int_step)
+  * measure the on currents while the pump is held on before the trip
+  * Two halves of the window must agree, so a slow tail cannot pass as the on value.
+  let on_from = t_trip - 80e-9
+  let on_mid = t_trip - 50e-9
+  let on_to = t_trip - 20e-9
+  let held_min = -1
+  let other_max = 1e3
+  let prop_a = 1e3
+  let prop_b = 1e3
+  let int_a = 1e3
+  let int_b = 1e3
+  if ok
+    meas tran held_min min v($held) from=$&on_from to=$&on_to
+    meas tran other_max max v($other) from=$&on_from to=$&on_to
+    meas tran prop_a avg i(vprop_amm) from=$&on_from to=$&on_mid
+    meas tran prop_b avg i(vprop_amm) from=$&on_mid to=$&on_to
+    meas tran int_a avg i(vint_amm) from=$&on_from to=$&on_mid
+    meas tran int_b avg i(vint_amm) from=$&on_mid to=$&on_to
+  end
+  if ok & (on_from < t_fs | held_min < half | other_max > half)
+    echo refloss: $held not held alone through the on window
+    let ok = 0
+  end
+  if ok & (abs(prop_a) > 1 | abs(prop_b) > 1 | abs(int_a) > 1 | abs(int_b) > 1)
+    echo refloss: an on current was not measured
+    let ok = 0
+  end
+  let prop_on = prop_b
+  let int_on = int_b
+  if ok & ($sign*prop_on <= 0 | $sign*int_on <= 0)
+    echo refloss: an on current has the wrong sign
+    let ok = 0
+  end
+  if ok & (abs(prop_a - prop_b) > 0.01*abs(prop_b) | abs(int_a - int_b) > 0.01*abs(int_b))
+    echo refloss: an on current is not steady
+    let ok = 0
+  end
+  echo refloss: on currents pump_p $&prop_on A and pump_i $&int_on A
+  echo refloss: ref_lost trips $&t_trip s, last fs edge $&t_fs s
+
+  * find when both pumps stay below 1 % of on and ref_lost stays high
+  let pumps_off = (abs(i(vprop_amm)) lt 0.01*abs(prop_on)) & (abs(i(vint_amm)) lt 0.01*abs(int_on))
   let bad = 1 - (pumps_off & (v(ref_lost) gt half))
   let last = length(bad) - 1
   let bad_end = bad[last]
-  let prop_left = i(vprop_amm)[last] - prop_idle
-  let int_left = i(vint_amm)[last] - int_idle
+  let prop_left = i(vprop_amm)[last]
+  let int_left = i(vint_amm)[last]
   echo refloss: left at the end pump_p $&prop_left A and pump_i $&int_left A
   let t_done = -1
-  meas tran t_done when bad=0.5 fall=last
-  let measured = abs(prop_on) lt 0.1 & abs(int_on) lt 0.1 & abs(prop_idle) lt 0.1 & abs(int_idle) lt 0.1
-  if measured & prop_step > 0 & int_step > 0 & t_fs > 0 & t_done > t_fs & bad_end < 0.5
+  if ok
+    meas tran t_done when bad=0.5 fall=last
+  end
+  if ok & (bad_end > 0.5 | t_done < t_trip)
+    echo refloss: pumps or ref_lost not settled by the end of the run
+    let ok = 0
+  end
+
+  * report the figure
+  if ok
     let periods = (t_done - t_fs)/40e-9
     if $case = 0
       echo up_periods = $&periods
@@ -142,7 +194,7 @@ foreach case 0 1
       echo dn_periods = $&periods
     end
   else
-    echo refloss: pumps or ref_lost not settled, no figure
+    echo refloss: no figure for this case
   end
 end
 .endc

@@ -11,10 +11,12 @@ import corner  # noqa: E402
 
 
 def main():
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: run_deck.py DECK CORNER")
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: run_deck.py DECK CORNER [TEMP]")
     deck, name = Path(sys.argv[1]).resolve(), sys.argv[2]
-    folder = ROOT / "build" / "decks" / f"{deck.stem}_{name}"
+    temp = sys.argv[3] if len(sys.argv) == 4 else None
+    tag = f"{name}_{temp}C" if temp else name
+    folder = ROOT / "build" / "decks" / f"{deck.stem}_{tag}"
     folder.mkdir(parents=True, exist_ok=True)
 
     # put the corner's models and every cell netlist ahead of the deck body
@@ -22,12 +24,17 @@ def main():
     cells = sorted((ROOT / "build" / "netlist").glob("hasp_*.spice"))
     if not cells:
         raise SystemExit("no cell netlists; run make netlist first")
-    (folder / "header.spice").write_text(corner.header(name))
+    header = corner.header(name)
+    if temp is not None:
+        # the corner's process and supply at another temperature
+        header = "\n".join(f".temp {float(temp)}" if line.startswith(".temp") else line
+                           for line in header.splitlines()) + "\n"
+    (folder / "header.spice").write_text(header)
     lines = [title, ".include header.spice"]
     lines += [f".include {cell}" for cell in cells]
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
 
-    print(f"# run_deck: {deck.name} at {name} in {folder}", flush=True)
+    print(f"# run_deck: {deck.name} at {tag} in {folder}", flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                             capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)

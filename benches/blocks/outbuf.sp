@@ -1,6 +1,4 @@
 hasp_outbuf bench: one phase at 800 MHz into 50 fF
-.include ../../build/headers/typical.spice
-.include ../../build/netlist/hasp_outbuf.spice
 .options method=trap
 .csparam vsup={vdd}
 

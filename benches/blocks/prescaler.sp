@@ -1,6 +1,4 @@
 hasp_prescaler bench: divide ratio with cal = 1, hold and current with cal = 0
-.include ../../build/headers/typical.spice
-.include ../../build/netlist/hasp_prescaler.spice
 .options method=trap
 .csparam vsup={vdd}
 .param fin=800e6 calv=1
@@ -55,6 +53,7 @@ echo "prescaler: clk_pre $&f_mhz MHz (ratio $&ratio), vddd current $&ion_ua uA, 
 
 * gate load that each phase presents, from the rms current of its source
 meas tran irms2 rms i(vp2) from=20n to=100n
+set irms2_on = "$&irms2"
 let k = 0
 while k le 7
   meas tran irms rms i(vp$&k) from=20n to=100n
@@ -85,5 +84,8 @@ meas tran ioff avg i(vddd) from=20n to=60n
 let vmax_mv = vmax*1e3
 let ioff_ua = -ioff*1e6
 echo "prescaler: clk_pre at most $&vmax_mv mV, vddd current $&ioff_ua uA"
+meas tran irms2 rms i(vp2) from=20n to=60n
+let change_pct = (irms2/$irms2_on - 1)*100
+echo "prescaler: ph2 load with cal = 0 differs by $&change_pct % from cal = 1"
 .endc
 .end

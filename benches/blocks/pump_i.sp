@@ -1,6 +1,4 @@
 hasp_pump_i bench: up and down current window, gears, calibration leg, hold and a single pulse
-.include ../../build/headers/typical.spice
-.include ../../build/netlist/hasp_pump_i.spice
 * Keep the tolerances tight, because a 10 uV step must resolve on 0.9 V.
 .options method=trap reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18
 .csparam vsup={vdd}

@@ -1,7 +1,4 @@
 hasp_pump_p bench: gear currents, up/dn match and the charge of one pulse
-.include ../../build/headers/typical.spice
-.include ../../build/netlist/hasp_bias.spice
-.include ../../build/netlist/hasp_pump_p.spice
 .options method=trap
 .csparam vsup={vdd}
 

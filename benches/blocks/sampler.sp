@@ -1,6 +1,4 @@
 hasp_sampler bench: alias decisions, clock-to-alias delay and decision offset
-.include ../../build/headers/typical.spice
-.include ../../build/netlist/hasp_sampler.spice
 .options method=trap
 .csparam vsup={vdd}
 .csparam fring={fring}

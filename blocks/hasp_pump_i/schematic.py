@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 # hasp_pump_i schematic generator
 
+import sys
 from pathlib import Path
 
-OUTPUT = Path('blocks/hasp_pump_i/hasp_pump_i.sch')
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from schematic_writer import Sheet  # noqa: E402
 
-JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
-             'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
-             'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
+GENERATOR = 'blocks/hasp_pump_i/schematic.py'
+OUTPUT = Path(__file__).resolve().with_name('hasp_pump_i.sch')
 
 # mirror units, 0.1 uA each at the top gear
 NMOS_UNIT = (1.5, 5)
@@ -19,10 +20,11 @@ TOP_MULT = 2
 SOURCE_CASCODE_MULT = 16
 SINK_CASCODE_MULT = 8
 
-PORTS = [('iopin', 'vdda'), ('iopin', 'vss'), ('ipin', 'up'), ('ipin', 'upb'), ('ipin', 'dn'),
-         ('ipin', 'dnb'), ('ipin', 'gi0'), ('ipin', 'gi1'), ('ipin', 'gi2'), ('ipin', 'cal'),
-         ('ipin', 'cal_up'), ('ipin', 'cal_dn'), ('ipin', 'preset'), ('ipin', 'pi_en'),
-         ('ipin', 'ref_lost'), ('ipin', 'ib_pi'), ('ipin', 'vmid'), ('iopin', 'vint')]
+STATIC = 'static, min size'
+
+PORTS = [('vdda', 'inout'), ('vss', 'inout'), ('up', 'in'), ('upb', 'in'), ('dn', 'in'), ('dnb', 'in'),
+         ('gi0', 'in'), ('gi1', 'in'), ('gi2', 'in'), ('cal', 'in'), ('cal_up', 'in'), ('cal_dn', 'in'),
+         ('preset', 'in'), ('pi_en', 'in'), ('ref_lost', 'in'), ('ib_pi', 'in'), ('vmid', 'in'), ('vint', 'inout')]
 
 # estimated wire loads in fF, from floorplan.md
 WIRES = {'vint': 30, 'pump_out': 4, 'replica': 8, 'up_sum': 3, 'down_sum': 3, 'ib_pi': 15,
@@ -33,99 +35,14 @@ WIRES = {'vint': 30, 'pump_out': 4, 'replica': 8, 'up_sum': 3, 'down_sum': 3, 'i
          'ref_lost': 5, 'ref_ok': 6, 'up': 4, 'upb': 4, 'dn': 4, 'dnb': 4, 'pi_en': 3}
 
 
-class Sheet:
-    def __init__(self):
-        self.lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
-        self.labels = 0
-        self.devices = 0
-        self.caps = 0
-        self.x, self.y = 0, 0
-
-    def column(self, x):
-        self.x, self.y = x, 0
-
-    def slot(self, height=180):
-        place = (self.x, self.y)
-        self.y += height
-        return place
-
-    def text(self, x, y, words, size=0.15):
-        self.lines.append(f'T {{{words}}} {x} {y} 0 0 {size} {size} {{}}')
-
-    def label(self, x, y, net):
-        self.labels += 1
-        self.lines.append(f'C {{devices/lab_pin.sym}} {x} {y} 0 1 '
-                          f'{{name=l{self.labels} sig_type=std_logic lab={net}}}')
-
-    def pin(self, index, kind, net):
-        self.lines.append(f'C {{devices/{kind}.sym}} -400 {index * 40} 0 0 {{name=p{index + 1} lab={net}}}')
-
-    def fet(self, model, d, g, s, w, l, why, mult=1):
-        x, y = self.slot()
-        self.devices += 1
-        nmos = model.startswith('n')
-        body = 'vss' if nmos else 'vdda'
-        self.lines.append(f'C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name=M{self.devices} L={l} W={w} '
-                          f'nf=1 mult={mult} {JUNCTIONS} model={model} spiceprefix=X}}')
-        top, bottom = (d, s) if nmos else (s, d)
-        self.label(x + 20, y - 30, top)
-        self.label(x + 20, y + 30, bottom)
-        self.label(x - 20, y, g)
-        self.label(x + 20, y, body)
-        self.text(x + 45, y - 25, why)
-
-    def nmos(self, d, g, s, w, l, why, mult=1, model='nfet_01v8'):
-        self.fet(model, d, g, s, w, l, why, mult)
-
-    def pmos(self, d, g, s, w, l, why, mult=1, model='pfet_01v8'):
-        self.fet(model, d, g, s, w, l, why, mult)
-
-    def mim(self, top, bottom, w, l, tiles, why):
-        x, y = self.slot()
-        self.caps += 1
-        self.lines.append(f'C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 '
-                          f'{{name=C{self.caps} model=cap_mim_m3_1 W={w} L={l} MF={tiles} spiceprefix=X}}')
-        self.label(x, y - 30, top)
-        self.label(x, y + 30, bottom)
-        self.text(x + 45, y - 25, why)
-
-    def wire(self, net, femto):
-        x, y = self.slot(120)
-        self.lines.append(f'C {{devices/capa.sym}} {x} {y} 0 0 {{name=Cw_{net} value={femto}f}}')
-        self.label(x, y - 30, net)
-        self.label(x, y + 30, 'vss')
-
-    def inverter(self, a, y, why='static, min size'):
-        self.pmos(y, a, 'vdda', 0.84, 0.15, why)
-        self.nmos(y, a, 'vss', 0.42, 0.15, why)
-
-    def nand3(self, inputs, y, why='static, min size'):
-        for a in inputs:
-            self.pmos(y, a, 'vdda', 0.84, 0.15, why)
-        node = y
-        for index, a in enumerate(inputs):
-            low = 'vss' if index == len(inputs) - 1 else f'{y}_n{index + 1}'
-            self.nmos(node, a, low, 0.42, 0.15, why)
-            node = low
-
-    def nand2(self, inputs, y, why='static, min size'):
-        self.nand3(inputs, y, why)
-
-    def write(self, path):
-        path.write_text('\n'.join(self.lines) + '\n')
-
-
-def build():
-    sheet = Sheet()
-    sheet.text(-400, -200, 'Generated by blocks/hasp_pump_i/schematic.py. Make every change there and rerun it.', 0.3)
-    for index, (kind, net) in enumerate(PORTS):
-        sheet.pin(index, kind, net)
+def build(output=OUTPUT):
+    sheet = Sheet(GENERATOR, supply='vdda')
+    sheet.ports(PORTS)
     nw, nl = NMOS_UNIT
     pw, pl = PMOS_UNIT
     cw, cl = CASCODE
 
-    # fixed bias for the buffer and the calibration leg
-    sheet.column(0)
+    sheet.section('fixed bias for the buffer and the calibration leg')
     sheet.nmos('ib_pi', 'ib_pi', 'vss', nw, nl, '100 units: 10 uA in', mult=100)
     sheet.nmos('pbias', 'ib_pi', 'vss', nw, nl, '10 units: 1 uA to the pmos diode', mult=10)
     sheet.pmos('pbias', 'pbias', 'vdda', pw, pl, '10 units at 1 uA', mult=10)
@@ -133,29 +50,26 @@ def build():
     sheet.nmos('cal_down_leg', 'ib_pi', 'vss', nw, nl, '200 units: 20 uA', mult=200)
     sheet.pmos('cal_up_leg', 'pbias', 'vdda', pw, pl, '200 units: 20 uA', mult=200)
 
-    # gi0 stage, x1 or x2
-    sheet.column(600)
+    sheet.section('gi0 stage, x1 or x2')
     sheet.nmos('gear_p', 'ib_pi', 'vss', nw, nl, '1 unit: 0.1 uA fixed')
     sheet.nmos('gear_a_switched', 'ib_pi', 'vss', nw, nl, '1 unit: 0.1 uA more at gi0')
     sheet.nmos('gear_p', 'gi0', 'gear_a_switched', 0.42, 0.15, 'min: 0.1 uA switch')
 
-    # gi1 stage, x1 or x4 by the diode size
+    sheet.section('gi1 stage, x1 or x4 by the diode size')
     sheet.pmos('gear_p', 'gear_p', 'vdda', pw, pl, '1 unit diode, fixed')
     sheet.pmos('gear_p_switched', 'gear_p', 'vdda', pw, pl, '3 units: diode x4 while gi1 = 0', mult=3)
     sheet.pmos('gear_p', 'gi1', 'gear_p_switched', 0.42, 0.15, 'min: 0.15 uA switch')
     sheet.pmos('down_cascode', 'gear_p', 'vdda', pw, pl, '1 unit: 25 to 200 nA')
 
-    # gi2 stage, x1 or x16 by the diode size, which also biases the sink
-    sheet.column(1200)
+    sheet.section('gi2 stage, x1 or x16 by the diode size')
     sheet.nmos('down_cascode', 'down_cascode', 'down_bias', cw, cl, 'lvt: sets the cascode gate',
                mult=TOP_MULT, model='nfet_01v8_lvt')
     sheet.nmos('down_bias', 'down_bias', 'vss', nw, nl, '2 units diode, fixed', mult=2)
     sheet.nmos('down_bias_switched', 'down_bias', 'vss', nw, nl, '30 units: diode x16 while gi2 = 0', mult=30)
     sheet.nmos('down_bias', 'gi2_off', 'down_bias_switched', 0.42, 0.15, 'min: 0.2 uA switch')
-    sheet.inverter('gi2', 'gi2_off')
+    sheet.inverter('gi2', 'gi2_off', STATIC)
 
-    # source reference, 1/4 of the source
-    sheet.column(1800)
+    sheet.section('source reference, 1/4 of the source')
     sheet.nmos('up_stack', 'down_bias', 'vss', nw, nl, '32 units: 1/4 of the sink', mult=32)
     sheet.nmos('up_bias', 'down_cascode', 'up_stack', cw, cl, 'lvt cascode: leg Vds equals the diode', mult=4,
                model='nfet_01v8_lvt')
@@ -164,10 +78,9 @@ def build():
     sheet.pmos('up_bias_drain', 'up_bias', 'vdda', pw, pl, '32 units: 1/4 of the source', mult=32)
     sheet.pmos('up_bias', 'ref_ok', 'vdda', 0.42, 0.5, 'clamp, L=0.5: low leak')
     sheet.nmos('down_bias', 'ref_lost', 'vss', 0.42, 0.5, 'clamp, L=0.5: low leak')
-    sheet.inverter('ref_lost', 'ref_ok')
+    sheet.inverter('ref_lost', 'ref_ok', STATIC)
 
-    # steered source and sink, idle side to the replica
-    sheet.column(2400)
+    sheet.section('steered source and sink, idle side to the replica')
     sheet.pmos('up_drain', 'up_bias', 'vdda', pw, pl, '128 units: 0.1 to 12.8 uA', mult=128)
     sheet.pmos('up_sum', 'vmid', 'up_drain', cw, cl, 'lvt cascode on vmid: hides the source drain', mult=SOURCE_CASCODE_MULT,
                model='pfet_01v8_lvt')
@@ -179,8 +92,7 @@ def build():
                model='nfet_01v8_lvt')
     sheet.nmos('down_drain', 'down_bias', 'vss', nw, nl, '128 units: 0.1 to 12.8 uA', mult=128)
 
-    # calibration leg, two switches and a guard each way
-    sheet.column(3000)
+    sheet.section('calibration leg, two switches and a guard each way')
     sheet.pmos('cal_up_mid', 'cal_up_on_b', 'cal_up_leg', 1, 0.15, 'series switch, 20 uA')
     sheet.pmos('pump_out', 'cal_up_on_b', 'cal_up_mid', 1, 0.15, 'series switch, 20 uA')
     sheet.nmos('cal_up_mid', 'cal_up_on_b', 'replica', 0.42, 0.15, 'lvt guard: on up to 1.2 V', model='nfet_01v8_lvt')
@@ -188,40 +100,36 @@ def build():
     sheet.nmos('pump_out', 'cal_down_on', 'cal_down_mid', 0.5, 0.15, 'series switch, 20 uA')
     sheet.pmos('cal_down_mid', 'cal_down_on', 'replica', 0.42, 0.35, 'lvt guard: on down to 0.5 V',
                model='pfet_01v8_lvt')
-    sheet.nand3(['cal', 'cal_up', 'ref_ok'], 'cal_up_on_b')
-    sheet.nand3(['cal', 'cal_dn', 'ref_ok'], 'cal_down_on_b')
-    sheet.inverter('cal_down_on_b', 'cal_down_on')
+    sheet.nand(['cal', 'cal_up', 'ref_ok'], 'cal_up_on_b', STATIC, wn=0.42)
+    sheet.nand(['cal', 'cal_dn', 'ref_ok'], 'cal_down_on_b', STATIC, wn=0.42)
+    sheet.inverter('cal_down_on_b', 'cal_down_on', STATIC)
 
-    # hold switch with its guard, and the preset switch
-    sheet.column(3600)
+    sheet.section('hold switch with its guard, and the preset switch')
     sheet.pmos('vint', 'hold_b', 'pump_out', 2, 0.15, '2 um: 12.8 uA to 1.2 V')
     sheet.nmos('vint', 'hold', 'pump_out', 1, 0.15, 'half the pfet: charge balance')
     sheet.pmos('replica', 'hold', 'pump_out', 0.42, 0.15, 'guard: pump side to replica')
     sheet.nmos('replica', 'hold_b', 'pump_out', 0.42, 0.15, 'guard: pump side to replica')
-    sheet.nand2(['pi_en', 'ref_ok'], 'hold_b')
-    sheet.inverter('hold_b', 'hold')
+    sheet.nand(['pi_en', 'ref_ok'], 'hold_b', STATIC, wn=0.42)
+    sheet.inverter('hold_b', 'hold', STATIC)
     sheet.nmos('vint', 'preset', 'vmid', 0.84, 0.5, 'L=0.5: low leak when open')
 
-    # replica buffer, unity gain
-    sheet.column(4200)
+    sheet.section('replica buffer, unity gain')
     sheet.nmos('buffer_mirror', 'vint', 'buffer_tail', 20, 0.5, 'lvt, wide: input to 0.5 V', model='nfet_01v8_lvt')
     sheet.nmos('replica', 'replica', 'buffer_tail', 20, 0.5, 'lvt, wide: input to 0.5 V', model='nfet_01v8_lvt')
     sheet.pmos('buffer_mirror', 'buffer_mirror', 'vdda', 4, 1, 'lvt: drains level, output to 1.2 V',
                model='pfet_01v8_lvt')
     sheet.pmos('replica', 'buffer_mirror', 'vdda', 4, 1, 'lvt: drains level, output to 1.2 V',
                model='pfet_01v8_lvt')
-    sheet.mim('replica', 'vss', 30, 30, 1, '1.8 pF: holds replica in a pulse')
-    sheet.mim('vint', 'vss', 30, 30, 22, '22 tiles of 30 um: 40 pF')
+    sheet.mim('replica', 'vss', 30, 30, '1.8 pF: holds replica in a pulse')
+    sheet.mim('vint', 'vss', 30, 30, '22 tiles of 30 um: 40 pF', tiles=22)
 
-    # estimated wire loads
-    sheet.column(4800)
-    sheet.text(4800, -100, 'Wire loads from floorplan.md, delete once drawn')
-    for net, femto in WIRES.items():
-        sheet.wire(net, femto)
+    sheet.section('wire loads from floorplan.md, delete once drawn')
+    for net, femtofarads in WIRES.items():
+        sheet.wire(net, femtofarads)
 
-    sheet.write(OUTPUT)
-    print(f'wrote {OUTPUT} with {sheet.devices} transistors')
+    sheet.write(output)
+    print(f'wrote {output}')
 
 
 if __name__ == '__main__':
-    build()
+    build(*sys.argv[1:2])

@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 # hasp_pump_p schematic generator
 
+import sys
 from pathlib import Path
 
-OUTPUT = Path('blocks/hasp_pump_p/hasp_pump_p.sch')
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from schematic_writer import Sheet  # noqa: E402
 
-JUNCTIONS = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf + 0.29)\'" '
-             'as="\'int((nf+2)/2) * W/nf * 0.29\'" ps="\'2*int((nf+2)/2) * (W/nf + 0.29)\'" '
-             'nrd="\'0.29 / W\'" nrs="\'0.29 / W\'" sa=0 sb=0 sd=0')
+GENERATOR = 'blocks/hasp_pump_p/schematic.py'
+OUTPUT = Path(__file__).resolve().with_name('hasp_pump_p.sch')
 
 # mirror units, 2 uA per NMOS unit and 8 uA per PMOS unit at the top gear
 NMOS_UNIT = (1, 2)
@@ -25,9 +26,9 @@ TOP_MULT = 2
 STEER_P = 8
 STEER_N = 4
 
-PORTS = [('iopin', 'vdda'), ('iopin', 'vss'), ('ipin', 'up'), ('ipin', 'upb'), ('ipin', 'dn'),
-         ('ipin', 'dnb'), ('ipin', 'gp0'), ('ipin', 'gp1'), ('ipin', 'gp2'), ('ipin', 'pp_en'),
-         ('ipin', 'ref_lost'), ('ipin', 'ib_pp'), ('iopin', 'vprop'), ('iopin', 'vpref')]
+PORTS = [('vdda', 'inout'), ('vss', 'inout'), ('up', 'in'), ('upb', 'in'), ('dn', 'in'), ('dnb', 'in'),
+         ('gp0', 'in'), ('gp1', 'in'), ('gp2', 'in'), ('pp_en', 'in'), ('ref_lost', 'in'), ('ib_pp', 'in'),
+         ('vprop', 'inout'), ('vpref', 'inout')]
 
 # estimated wire loads in um of route at 0.2 fF/um, from floorplan.md
 WIRES = {'ib_pp': 40, 'gear_a': 10, 'gear_p': 20, 'nb': 60, 'pb': 60, 'pb_stack': 10, 'nb_cascode': 20, 'gp2_off': 5,
@@ -36,126 +37,36 @@ WIRES = {'ib_pp': 40, 'gear_a': 10, 'gear_p': 20, 'nb': 60, 'pb': 60, 'pb_stack'
          'on': 30, 'off': 30, 'pp_off': 5}
 
 
-class Sheet:
-    def __init__(self):
-        self.lines = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
-        self.labels = 0
-        self.devices = 0
-        self.x, self.y = 0, 0
-
-    def column(self, x):
-        self.x, self.y = x, 0
-
-    def slot(self, height=260):
-        place = (self.x, self.y)
-        self.y += height
-        return place
-
-    def text(self, x, y, words, size=0.2):
-        self.lines.append(f'T {{{words}}} {x} {y} 0 0 {size} {size} {{}}')
-
-    def label(self, x, y, net):
-        self.labels += 1
-        self.lines.append(f'C {{devices/lab_pin.sym}} {x} {y} 0 1 '
-                          f'{{name=l{self.labels} sig_type=std_logic lab={net}}}')
-
-    def pin(self, index, kind, net):
-        self.lines.append(f'C {{devices/{kind}.sym}} -600 {index * 40} 0 0 {{name=p{index + 1} lab={net}}}')
-
-    def fet(self, model, d, g, s, w, l, why, mult=1, body=None):
-        x, y = self.slot()
-        self.devices += 1
-        nmos = model.startswith('n')
-        body = body or ('vss' if nmos else 'vdda')
-        self.lines.append(f'C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name=M{self.devices} L={l} W={w} '
-                          f'nf=1 mult={mult} {JUNCTIONS} model={model} spiceprefix=X}}')
-        top, bottom = (d, s) if nmos else (s, d)
-        self.label(x + 20, y - 30, top)
-        self.label(x + 20, y + 30, bottom)
-        self.label(x - 20, y, g)
-        self.label(x + 20, y, body)
-        self.text(x + 50, y - 30, why, 0.15)
-
-    def nmos(self, d, g, s, w, l, why, mult=1, model='nfet_01v8'):
-        self.fet(model, d, g, s, w, l, why, mult)
-
-    def pmos(self, d, g, s, w, l, why, mult=1, model='pfet_01v8'):
-        self.fet(model, d, g, s, w, l, why, mult)
-
-    def resistor(self, model, name, p, m, length, why):
-        x, y = self.slot()
-        self.lines.append(f'C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 '
-                          f'{{name={name} L={length} model={model} spiceprefix=X mult=1}}')
-        self.label(x, y - 30, p)
-        self.label(x, y + 30, m)
-        self.label(x - 20, y, 'vss')
-        self.text(x + 50, y - 30, why, 0.15)
-
-    def mim(self, name, top, bottom, w, l, tiles, why):
-        x, y = self.slot()
-        self.lines.append(f'C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 '
-                          f'{{name={name} model=cap_mim_m3_1 W={w} L={l} MF={tiles} spiceprefix=X}}')
-        self.label(x, y - 30, top)
-        self.label(x, y + 30, bottom)
-        self.text(x + 50, y - 30, why, 0.15)
-
-    def wire(self, net, length):
-        x, y = self.slot(120)
-        self.lines.append(f'C {{devices/capa.sym}} {x} {y} 0 0 {{name=Cw_{net} value={round(0.2 * length)}f}}')
-        self.label(x, y - 30, net)
-        self.label(x, y + 30, 'vss')
-        self.text(x + 30, y - 10, f'{length} um', 0.15)
-
-    def inverter(self, a, y, why, wn=0.42, wp=0.84):
-        self.pmos(y, a, 'vdda', wp, 0.15, why)
-        self.nmos(y, a, 'vss', wn, 0.15, why)
-
-    def nor2(self, a, b, y, why):
-        self.pmos(f'{y}_stack', a, 'vdda', 1.68, 0.15, why)
-        self.pmos(y, b, f'{y}_stack', 1.68, 0.15, why)
-        self.nmos(y, a, 'vss', 0.42, 0.15, why)
-        self.nmos(y, b, 'vss', 0.42, 0.15, why)
-
-    def write(self, path):
-        path.write_text('\n'.join(self.lines) + '\n')
-
-
-def build():
-    sheet = Sheet()
-    sheet.text(-600, -200, 'Generated by blocks/hasp_pump_p/schematic.py. Make every change there and rerun it.', 0.3)
-    for index, (kind, net) in enumerate(PORTS):
-        sheet.pin(index, kind, net)
+def build(output=OUTPUT):
+    sheet = Sheet(GENERATOR, supply='vdda')
+    sheet.ports(PORTS)
     nw, nl = NMOS_UNIT
     pw, pl = PMOS_UNIT
     lvt = 'pfet_01v8_lvt'
 
-    # gp0 stage, x1 or x2
-    sheet.column(0)
+    sheet.section('gp0 stage, x1 or x2')
     sheet.nmos('ib_pp', 'ib_pp', 'vss', nw * INPUT_TRIM, nl, '5 units, trimmed: takes ib_pp', mult=5)
     sheet.nmos('gear_a', 'ib_pp', 'vss', nw, nl, '1 unit: 2 uA fixed')
     sheet.nmos('gear_a_switched', 'ib_pp', 'vss', nw, nl, '1 unit: 2 uA more at gp0')
     sheet.nmos('gear_a', 'gp0', 'gear_a_switched', 0.42, 0.15, 'min: 2 uA switch')
     sheet.nmos('gear_p', 'on', 'gear_a', 0.84, 0.15, 'enable, 4 uA at a few mV')
 
-    # gp1 stage, x1 or x4 by the diode size
-    sheet.column(600)
+    sheet.section('gp1 stage, x1 or x4 by the diode size')
     sheet.pmos('gear_p', 'gear_p', 'vdda', GEAR_P_WIDTH, pl, '1 unit diode, fixed', model=lvt)
     sheet.pmos('gear_p_switched', 'gear_p', 'vdda', GEAR_P_WIDTH, pl, '3 units: diode x4 while gp1 = 0', mult=3, model=lvt)
     sheet.pmos('gear_p', 'gp1', 'gear_p_switched', 0.84, 0.15, 'min: 3 uA switch')
     sheet.pmos('nb_cascode', 'gear_p', 'vdda', GEAR_P_WIDTH, pl, '4 units: 2 to 16 uA', mult=4, model=lvt)
 
-    # gp2 stage, x1 or x16 by the diode size, which also biases the sink
-    sheet.column(1200)
+    sheet.section('gp2 stage, x1 or x16 by the diode size')
     sheet.nmos('nb_cascode', 'nb_cascode', 'nb', CASCODE_WIDTH, 0.5, 'lvt: sets the cascode gate',
                mult=TOP_MULT, model='nfet_01v8_lvt')
     sheet.nmos('nb', 'nb', 'vss', nw, nl, '2 units diode, fixed', mult=2)
     sheet.nmos('nb_switched', 'nb', 'vss', nw, nl, '30 units: diode x16 while gp2 = 0', mult=30)
     sheet.nmos('nb', 'gp2_off', 'nb_switched', 0.84, 0.15, '16 uA switch')
     sheet.inverter('gp2', 'gp2_off', 'min: static')
-    sheet.text(1200, -100, 'Codes 6 and 7 give x64 and x128. The gear logic never selects them.')
+    sheet.note('Codes 6 and 7 give x64 and x128. The gear logic never selects them.')
 
-    # source reference, 1/4 of the source
-    sheet.column(1800)
+    sheet.section('source reference, 1/4 of the source')
     sheet.nmos('pb_stack', 'nb', 'vss', nw, nl, '32 units: 1/4 of the sink', mult=32)
     sheet.nmos('pb', 'nb_cascode', 'pb_stack', CASCODE_WIDTH, 0.5, 'lvt cascode: leg Vds equals the diode', mult=4,
                model='nfet_01v8_lvt')
@@ -163,8 +74,7 @@ def build():
     sheet.pmos('pb', 'on', 'vdda', 0.84, 0.15, 'clamp: source off')
     sheet.nmos('nb', 'off', 'vss', 0.42, 0.15, 'clamp: sink off')
 
-    # steered source and sink, idle current into vpref
-    sheet.column(2400)
+    sheet.section('steered source and sink, idle current into vpref')
     sheet.pmos('up_source', 'pb', 'vdda', pw, pl, '32 units: 8 to 256 uA', mult=32, model=lvt)
     sheet.pmos('vprop', 'up_gate', 'up_source', STEER_P, 0.15, 'wide: little drop at 256 uA', mult=4)
     sheet.pmos('vpref', 'up_dump', 'up_source', STEER_P, 0.15, 'same as its pair', mult=4)
@@ -172,33 +82,28 @@ def build():
     sheet.nmos('vpref', 'down_dump', 'down_sink', STEER_N, 0.15, 'same as its pair', mult=4)
     sheet.nmos('down_sink', 'nb', 'vss', nw, nl, '128 units: 8 to 256 uA', mult=128)
 
-    # filter zero
-    sheet.column(3000)
-    sheet.resistor('res_high_po_1p41', 'R1', 'vprop', 'vpref', 3.2, '1 kohm, zero of the loop')
-    sheet.mim('C1', 'vprop', 'vpref', 22.2, 22.2, 2, '2 x 1 pF: tau 2 ns with R1')
+    sheet.section('filter zero')
+    sheet.resistor('res_high_po_1p41', 'vprop', 'vpref', 3.2, '1 kohm, zero of the loop')
+    sheet.mim('vprop', 'vpref', 22.2, 22.2, '2 x 1 pF: tau 2 ns with R1', tiles=2)
 
-    # steering drivers
-    sheet.column(3600)
+    sheet.section('steering drivers')
     sheet.inverter('up', 'up_gate', 'drives 16 um of switch', wn=1.26, wp=2.52)
     sheet.inverter('upb', 'up_dump', 'drives 16 um of switch', wn=1.26, wp=2.52)
     sheet.inverter('dnb', 'down_gate', 'drives 8 um of switch', wn=0.84, wp=1.68)
     sheet.inverter('dn', 'down_dump', 'drives 8 um of switch', wn=0.84, wp=1.68)
 
-    # enable from pp_en and ref_lost
-    sheet.column(4200)
+    sheet.section('enable from pp_en and ref_lost')
     sheet.inverter('pp_en', 'pp_off', 'min: static')
-    sheet.nor2('pp_off', 'ref_lost', 'on', 'min: static')
+    sheet.nor(['pp_off', 'ref_lost'], 'on', 'min: static', stack=['on_stack'])
     sheet.inverter('on', 'off', 'min: static')
 
-    # estimated wire loads
-    sheet.column(4800)
-    sheet.text(4800, -100, 'Wire loads from floorplan.md, delete once drawn')
+    sheet.section('wire loads from floorplan.md, delete once drawn')
     for net, length in WIRES.items():
-        sheet.wire(net, length)
+        sheet.wire(net, round(0.2 * length), f'{length} um')
 
-    sheet.write(OUTPUT)
-    print(f'wrote {OUTPUT} with {sheet.devices} transistors')
+    sheet.write(output)
+    print(f'wrote {output}')
 
 
 if __name__ == '__main__':
-    build()
+    build(*sys.argv[1:2])
