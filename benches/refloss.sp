@@ -47,10 +47,14 @@ Xpp vdda 0 up upb dn dnb gp0 0 0 vddd ref_lost ib_pp vprop vpref hasp_pump_p
 Xpi vdda 0 up upb dn dnb gi0 0 0 0 0 0 0 vdda ref_lost ib_pi vmid vint hasp_pump_i
 
 * hold the outputs through ammeters
-* vprop is tied to vpref, so the 1 kohm filter resistor carries no current.
-Vprop_amm vpref vprop 0
+* vprop is held at vpref, so the 1 kohm filter resistor takes only 1 % of the
+* pump current, which cancels in the 1 % off test. The 10 ohm resistors damp
+* the trap ringing that a capacitor held by an ideal source keeps up forever.
+Vprop_amm vpref prop_amm 0
+Rprop prop_amm vprop 10
 Vhold hold 0 {vdd/2}
-Vint_amm hold vint 0
+Vint_amm hold int_amm 0
+Rint int_amm vint 10
 
 .tran 200p 100n 0 200p
 
@@ -111,6 +115,10 @@ foreach case 0 1
   tran 200p $&t_end 0 200p
   let half = v(vddd)[0]/2
   let ok = 1
+  if v(ref_lost)[0] > half
+    echo refloss: ref_lost set at the start, so the pump biases are clamped
+    let ok = 0
+  end
 
   * find the last fs edge, the last ref edge and the trip
   let t_fs = -1

@@ -132,7 +132,7 @@ class Sheet:
                       {'p': top, 'm': bottom}, why)
 
     def wire(self, net, femtofarads, note=None):
-        name = self.name('Cw_', f'Cw_{net}')
+        name = self.name('C', f'Cw_{net}')
         x, y = self.place()
         self.instance('devices/capa.sym', x, y, f'name={name} value={femtofarads:g}f', CAPACITOR_PINS,
                       {'p': net, 'm': self.ground}, note)

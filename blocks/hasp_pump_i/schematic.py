@@ -28,7 +28,8 @@ PORTS = [('vdda', 'inout'), ('vss', 'inout'), ('up', 'in'), ('upb', 'in'), ('dn'
 
 # estimated wire loads in fF, from floorplan.md
 WIRES = {'vint': 30, 'pump_out': 4, 'replica': 8, 'up_sum': 3, 'down_sum': 3, 'ib_pi': 15,
-         'pbias': 10, 'up_bias': 15, 'down_bias': 15, 'down_cascode': 6, 'up_bias_drain': 2, 'up_stack': 2, 'up_drain': 3, 'down_drain': 3,
+         'pbias': 10, 'up_bias': 15, 'down_bias': 15, 'down_cascode': 6, 'up_bias_drain': 2, 'up_stack': 2,
+         'up_drain': 3, 'down_drain': 3,
          'gear_p': 4, 'gi2_off': 2, 'vmid': 8, 'buffer_mirror': 2, 'buffer_tail': 2,
          'cal_up_leg': 6, 'cal_down_leg': 6, 'cal_up_mid': 1, 'cal_down_mid': 1,
          'cal_up_on_b': 3, 'cal_down_on_b': 2, 'cal_down_on': 3, 'hold': 3, 'hold_b': 3,
@@ -82,14 +83,14 @@ def build(output=OUTPUT):
 
     sheet.section('steered source and sink, idle side to the replica')
     sheet.pmos('up_drain', 'up_bias', 'vdda', pw, pl, '128 units: 0.1 to 12.8 uA', mult=128)
-    sheet.pmos('up_sum', 'vmid', 'up_drain', cw, cl, 'lvt cascode on vmid: hides the source drain', mult=SOURCE_CASCODE_MULT,
-               model='pfet_01v8_lvt')
+    sheet.pmos('up_sum', 'vmid', 'up_drain', cw, cl, 'lvt cascode on vmid: hides the source drain',
+               mult=SOURCE_CASCODE_MULT, model='pfet_01v8_lvt')
     sheet.pmos('pump_out', 'upb', 'up_sum', 0.84, 0.15, 'steer: min L, little charge')
     sheet.pmos('replica', 'up', 'up_sum', 0.84, 0.15, 'steer: same as its pair')
     sheet.nmos('pump_out', 'dn', 'down_sum', 0.42, 0.15, 'steer: min L, little charge')
     sheet.nmos('replica', 'dnb', 'down_sum', 0.42, 0.15, 'steer: same as its pair')
-    sheet.nmos('down_sum', 'down_cascode', 'down_drain', cw, cl, 'lvt cascode: hides the sink drain', mult=SINK_CASCODE_MULT,
-               model='nfet_01v8_lvt')
+    sheet.nmos('down_sum', 'down_cascode', 'down_drain', cw, cl, 'lvt cascode: hides the sink drain',
+               mult=SINK_CASCODE_MULT, model='nfet_01v8_lvt')
     sheet.nmos('down_drain', 'down_bias', 'vss', nw, nl, '128 units: 0.1 to 12.8 uA', mult=128)
 
     sheet.section('calibration leg, two switches and a guard each way')

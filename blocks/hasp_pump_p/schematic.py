@@ -53,7 +53,8 @@ def build(output=OUTPUT):
 
     sheet.section('gp1 stage, x1 or x4 by the diode size')
     sheet.pmos('gear_p', 'gear_p', 'vdda', GEAR_P_WIDTH, pl, '1 unit diode, fixed', model=lvt)
-    sheet.pmos('gear_p_switched', 'gear_p', 'vdda', GEAR_P_WIDTH, pl, '3 units: diode x4 while gp1 = 0', mult=3, model=lvt)
+    sheet.pmos('gear_p_switched', 'gear_p', 'vdda', GEAR_P_WIDTH, pl, '3 units: diode x4 while gp1 = 0', mult=3,
+               model=lvt)
     sheet.pmos('gear_p', 'gp1', 'gear_p_switched', 0.84, 0.15, 'min: 3 uA switch')
     sheet.pmos('nb_cascode', 'gear_p', 'vdda', GEAR_P_WIDTH, pl, '4 units: 2 to 16 uA', mult=4, model=lvt)
 
