@@ -143,8 +143,8 @@ rfs fs_source fs {SOURCE_OHMS}
 xhasp {ports} hasp
 {loads}
 
-* preset and start-up kick
-.ic v(xhasp.vint)={vint:.6f} v(xhasp.ph0)={vdd} v(xhasp.ph4)=0
+* preset, start-up kick, and the loss timer cleared as in a loop that has seen its reference
+.ic v(xhasp.vint)={vint:.6f} v(xhasp.ph0)={vdd} v(xhasp.ph4)=0 v(xhasp.xdetector.timer)=0
 
 .options method=trap bypass=1 klu
 .save {' '.join(PROBES)}
@@ -370,6 +370,10 @@ def main():
     parser.add_argument("--vdd")
     parser.add_argument("--allow-views", action="store_true",
                         help="accept behavioural views while debugging")
+    parser.add_argument("--closed-only", nargs=3, metavar=("BAND", "VINT", "DELAY"),
+                        help="skip the search and close the loop at this preset (debugging)")
+    parser.add_argument("--cycles", type=float, default=CLOSED_CYCLES,
+                        help="reference cycles of the closed run (debugging)")
     args = parser.parse_args()
     setup = Setup(args)
     log(f"corner {setup.corner}, vdd {setup.vdd} V, in {setup.workdir}")
@@ -377,6 +381,9 @@ def main():
     check_netlist(setup)
 
     vmid = setup.vdd / 2
+    if args.closed_only:
+        band, vint, delay = int(args.closed_only[0]), float(args.closed_only[1]), float(args.closed_only[2])
+        return closed(setup, band, vint, delay, args.cycles)
     band, seen = choose_band(setup, vmid)
     log(f"band {band} chosen")
     kvco_guess = 150e6
@@ -397,14 +404,15 @@ def main():
     log(f"open-loop feedback error {alias_error * 1e9:+.3f} ns of alias time, "
         f"fs delayed by {delay * 1e12:.1f} ps")
 
-    steps = steps_for(CLOSED_CYCLES)
-    log(f"closed run: {CLOSED_CYCLES} reference cycles, {steps} steps")
+    closed(setup, band, vint, delay, args.cycles)
+
+
+def closed(setup, band, vint, delay, cycles):
+    steps = steps_for(cycles)
+    log(f"closed run: {cycles} reference cycles, {steps} steps")
     data, cpu = simulate(setup, "closed", band=band, vint=vint, pumps_on=True,
                          fs_delay=delay, steps=steps)
     report = judge(setup, data)
-    np.savez_compressed(setup.workdir / "closed_summary.npz",
-                        time=data["time"][::8], vint=data["v(xhasp.vint)"][::8],
-                        vprop=data["v(xhasp.vprop)"][::8])
 
     print(f"locked = {int(report['locked'])}")
     print(f"power_mw = {report['power_w'] * 1e3:.3f}")

@@ -9,6 +9,9 @@ vss vss 0 0
 
 xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
 
+* simulation temperature as a voltage, for the ring reference's nominal
+btemperature temperature 0 v=temper
+
 * load each output with a consumer diode behind an ammeter
 vam_ring ib_ring d_ring 0
 xd_ring d_ring d_ring vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
@@ -32,10 +35,14 @@ meas tran t_start when i(vam_pp)=8e-6 rise=1
 meas tran i_supply avg i(vsupply) from=5u to=6u
 
 * judge start-up against 20 % of nominal
+* ib_ring falls with temperature to hold the ring (21.8 uA at -40 C to 18.9 uA at 105 C at typical),
+* so its nominal here is that law at the run's temperature.
+meas tran temp_c avg v(temperature) from=5u to=6u
 let ib_ring_ua = i_ring*1e6
 let ib_pp_ua = i_pp*1e6
 let ib_pi_ua = i_pi*1e6
-let err_ring = abs(ib_ring_ua/20 - 1)
+let ring_nominal_ua = 20 - 0.02*(temp_c - 27)
+let err_ring = abs(ib_ring_ua/ring_nominal_ua - 1)
 let err_pp = abs(ib_pp_ua/10 - 1)
 let err_pi = abs(ib_pi_ua/10 - 1)
 let started = 0
@@ -47,7 +54,7 @@ let vpref_err_pct = 100*(vpref_v/(vdda_v/2) - 1)
 let t_start_us = t_start*1e6
 let supply_ua = -i_supply*1e6
 echo "bias: currents settled, reading them"
-print ib_ring_ua ib_pp_ua ib_pi_ua
+print ib_ring_ua ring_nominal_ua ib_pp_ua ib_pi_ua
 print vmid_v vpref_v vmid_err_pct vpref_err_pct
 print t_start_us supply_ua
 print started

@@ -33,7 +33,7 @@ WIRES = {'vint': 30, 'pump_out': 4, 'replica': 8, 'up_sum': 3, 'down_sum': 3, 'i
          'gear_p': 4, 'gi2_off': 2, 'vmid': 8, 'buffer_mirror': 2, 'buffer_tail': 2,
          'cal_up_leg': 6, 'cal_down_leg': 6, 'cal_up_mid': 1, 'cal_down_mid': 1,
          'cal_up_on_b': 3, 'cal_down_on_b': 2, 'cal_down_on': 3, 'hold': 3, 'hold_b': 3,
-         'ref_lost': 5, 'ref_ok': 6, 'up': 4, 'upb': 4, 'dn': 4, 'dnb': 4, 'pi_en': 3}
+         'ref_lost': 3, 'ref_ok': 6, 'up': 4, 'upb': 4, 'dn': 4, 'dnb': 4, 'pi_en': 3}
 
 
 def build(output=OUTPUT):
@@ -77,9 +77,6 @@ def build(output=OUTPUT):
     sheet.pmos('up_bias', 'vmid', 'up_bias_drain', cw, cl, 'lvt cascode on vmid: Vsd as the source', mult=4,
                model='pfet_01v8_lvt')
     sheet.pmos('up_bias_drain', 'up_bias', 'vdda', pw, pl, '32 units: 1/4 of the source', mult=32)
-    sheet.pmos('up_bias', 'ref_ok', 'vdda', 0.42, 0.5, 'clamp, L=0.5: low leak')
-    sheet.nmos('down_bias', 'ref_lost', 'vss', 0.42, 0.5, 'clamp, L=0.5: low leak')
-    sheet.inverter('ref_lost', 'ref_ok', STATIC)
 
     sheet.section('steered source and sink, idle side to the replica')
     sheet.pmos('up_drain', 'up_bias', 'vdda', pw, pl, '128 units: 0.1 to 12.8 uA', mult=128)
@@ -106,10 +103,12 @@ def build(output=OUTPUT):
     sheet.inverter('cal_down_on_b', 'cal_down_on', STATIC)
 
     sheet.section('hold switch with its guard, and the preset switch')
+    sheet.note('pi_en and ref_lost only open the hold switch. The mirrors stay biased, so the pump wakes at once.')
     sheet.pmos('vint', 'hold_b', 'pump_out', 2, 0.15, '2 um: 12.8 uA to 1.2 V')
     sheet.nmos('vint', 'hold', 'pump_out', 1, 0.15, 'half the pfet: charge balance')
     sheet.pmos('replica', 'hold', 'pump_out', 0.42, 0.15, 'guard: pump side to replica')
     sheet.nmos('replica', 'hold_b', 'pump_out', 0.42, 0.15, 'guard: pump side to replica')
+    sheet.inverter('ref_lost', 'ref_ok', STATIC)
     sheet.nand(['pi_en', 'ref_ok'], 'hold_b', STATIC, wn=0.42)
     sheet.inverter('hold_b', 'hold', STATIC)
     sheet.nmos('vint', 'preset', 'vmid', 0.84, 0.5, 'L=0.5: low leak when open')

@@ -31,10 +31,10 @@ PORTS = [('vdda', 'inout'), ('vss', 'inout'), ('up', 'in'), ('upb', 'in'), ('dn'
          ('vprop', 'inout'), ('vpref', 'inout')]
 
 # estimated wire loads in um of route at 0.2 fF/um, from floorplan.md
-WIRES = {'ib_pp': 40, 'gear_a': 10, 'gear_p': 20, 'nb': 60, 'pb': 60, 'pb_stack': 10, 'nb_cascode': 20, 'gp2_off': 5,
+WIRES = {'ib_pp': 40, 'gear_p': 30, 'nb': 60, 'pb': 60, 'pb_stack': 10, 'nb_cascode': 20, 'gp2_off': 5,
          'up_source': 20, 'down_sink': 20, 'vprop': 40, 'vpref': 50,
          'up_gate': 15, 'up_dump': 15, 'down_gate': 15, 'down_dump': 15,
-         'on': 30, 'off': 30, 'pp_off': 5}
+         'on': 10, 'off': 10, 'pp_off': 5}
 
 
 def build(output=OUTPUT):
@@ -46,10 +46,9 @@ def build(output=OUTPUT):
 
     sheet.section('gp0 stage, x1 or x2')
     sheet.nmos('ib_pp', 'ib_pp', 'vss', nw * INPUT_TRIM, nl, '5 units, trimmed: takes ib_pp', mult=5)
-    sheet.nmos('gear_a', 'ib_pp', 'vss', nw, nl, '1 unit: 2 uA fixed')
+    sheet.nmos('gear_p', 'ib_pp', 'vss', nw, nl, '1 unit: 2 uA fixed')
     sheet.nmos('gear_a_switched', 'ib_pp', 'vss', nw, nl, '1 unit: 2 uA more at gp0')
-    sheet.nmos('gear_a', 'gp0', 'gear_a_switched', 0.42, 0.15, 'min: 2 uA switch')
-    sheet.nmos('gear_p', 'on', 'gear_a', 0.84, 0.15, 'enable, 4 uA at a few mV')
+    sheet.nmos('gear_p', 'gp0', 'gear_a_switched', 0.42, 0.15, 'min: 2 uA switch')
 
     sheet.section('gp1 stage, x1 or x4 by the diode size')
     sheet.pmos('gear_p', 'gear_p', 'vdda', GEAR_P_WIDTH, pl, '1 unit diode, fixed', model=lvt)
@@ -72,8 +71,6 @@ def build(output=OUTPUT):
     sheet.nmos('pb', 'nb_cascode', 'pb_stack', CASCODE_WIDTH, 0.5, 'lvt cascode: leg Vds equals the diode', mult=4,
                model='nfet_01v8_lvt')
     sheet.pmos('pb', 'pb', 'vdda', pw, pl, '8 units: 1/4 of the source', mult=8, model=lvt)
-    sheet.pmos('pb', 'on', 'vdda', 0.84, 0.15, 'clamp: source off')
-    sheet.nmos('nb', 'off', 'vss', 0.42, 0.15, 'clamp: sink off')
 
     sheet.section('steered source and sink, idle current into vpref')
     sheet.pmos('up_source', 'pb', 'vdda', pw, pl, '32 units: 8 to 256 uA', mult=32, model=lvt)
@@ -87,11 +84,12 @@ def build(output=OUTPUT):
     sheet.resistor('res_high_po_1p41', 'vprop', 'vpref', 3.2, '1 kohm, zero of the loop')
     sheet.mim('vprop', 'vpref', 22.2, 22.2, '2 x 1 pF: tau 2 ns with R1', tiles=2)
 
-    sheet.section('steering drivers')
-    sheet.inverter('up', 'up_gate', 'drives 16 um of switch', wn=1.26, wp=2.52)
-    sheet.inverter('upb', 'up_dump', 'drives 16 um of switch', wn=1.26, wp=2.52)
-    sheet.inverter('dnb', 'down_gate', 'drives 8 um of switch', wn=0.84, wp=1.68)
-    sheet.inverter('dn', 'down_dump', 'drives 8 um of switch', wn=0.84, wp=1.68)
+    sheet.section('steering drivers, both pairs to vpref while off')
+    sheet.note('The mirrors stay biased while the pump is off, so the first pulse after on rises is full.')
+    sheet.nand(['up', 'on'], 'up_gate', 'stack 2x: 16 um of switch', wn=2.52, wp=2.52)
+    sheet.nor(['off', 'upb'], 'up_dump', 'drives 16 um of switch', wn=1.26, wp=5.04, why_p='stack 2x: 16 um of switch')
+    sheet.nor(['off', 'dnb'], 'down_gate', 'drives 8 um of switch', wn=0.84, wp=3.36, why_p='stack 2x: 8 um of switch')
+    sheet.nand(['dn', 'on'], 'down_dump', 'stack 2x: 8 um of switch', wn=1.68, wp=1.68)
 
     sheet.section('enable from pp_en and ref_lost')
     sheet.inverter('pp_en', 'pp_off', 'min: static')

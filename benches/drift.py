@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""Ring frequency drift from -40 to 105 C"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+CELLS = ["hasp_bias", "hasp_ring"]
+TARGET = 800e6
+FIRST_BAND = 8
+BAND_RUNS = 8
+COLD, ROOM, HOT = -40, 27, 105
+
+# 60 ns at 25 ps, about 50 steps a cycle near 800 MHz
+STEP = 25e-12
+STOP = 60e-9
+SETTLE = 20e-9
+MIN_CYCLES = 16
+
+LOADS = """\
+* load on every phase: outbuf input, sampler input or dummy, prescaler input or dummy, wire
+.subckt phase_load ph vload vss
+xbn bo ph vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbp bo ph vload vload sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+cbo bo vss 50f
+xsa sd ph tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vsd sd vss 1.2
+vtail tail vss 0.3
+xpn po ph vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpp po ph vload vload sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cpo po vss 2f
+cw ph vss 8f
+.ends
+""" + "".join(f"xl{k} ph{k} vload vss phase_load\n" for k in range(8))
+
+
+def log(message):
+    print(f"# drift: {message}", flush=True)
+
+
+# Header and netlist checks
+
+def header_at(text, temp, folder):
+    """Return the corner header with its .temp set to temp and relative includes made absolute."""
+    if not re.search(r"^\.temp\s", text, re.M | re.I):
+        raise ValueError("header sets no .temp")
+    if not re.search(r"^\.param\s+vdd\s*=", text, re.M | re.I):
+        raise ValueError("header sets no vdd")
+    lines = []
+    for line in text.splitlines():
+        if re.match(r"\.temp\s", line, re.I):
+            line = f".temp {temp}"
+        match = re.match(r"(\.(?:include|lib)\s+)(['\"]?)([^'\"\s]+)['\"]?(.*)", line, re.I)
+        if match and not os.path.isabs(match.group(3)):
+            path = (Path(folder) / match.group(3)).resolve()
+            line = f"{match.group(1)}{match.group(2)}{path}{match.group(2)}{match.group(4)}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def check_netlist(text):
+    blocks = dict(re.findall(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I))
+    for cell in CELLS:
+        body = blocks.get(cell)
+        if body is None:
+            raise ValueError(f"netlist lacks {cell}")
+        if "sky130_fd_pr__" not in body:
+            raise ValueError(f"{cell} has no kit devices")
+        if re.search(r"^\s*[ab]\S*\s", body, re.M | re.I):
+            raise ValueError(f"{cell} holds a behavioural source or XSPICE model")
+
+
+# Measurement
+
+def ring_frequency(t, ph0, ph4, settle=SETTLE, min_cycles=MIN_CYCLES):
+    """Return the mean frequency of ph0 - ph4 from its rising zero crossings after settle."""
+    edges = measure.crossings(t, np.asarray(ph0) - np.asarray(ph4), 0.0, "rise")
+    edges = edges[edges >= settle]
+    if edges.size < min_cycles + 1:
+        raise ValueError(f"only {edges.size} ring edges after {settle * 1e9:g} ns")
+    period, _, _ = measure.fit_grid(edges)
+    return 1.0 / period
+
+
+def nearest_band(frequency_of, target=TARGET, first=FIRST_BAND, runs=BAND_RUNS):
+    """Return (band, frequencies) for the band whose frequency is nearest target.
+
+    The frequency must rise with the band. A secant guess from two bands is followed by steps of one
+    until the target is bracketed or the range ends."""
+    seen = {}
+
+    def run(band):
+        if band not in seen:
+            if len(seen) == runs:
+                raise RuntimeError(f"no band found in {runs} runs")
+            seen[band] = frequency_of(band)
+        return seen[band]
+
+    # secant guess from the first band and two bands toward the target
+    low = run(first)
+    other = min(15, first + 2) if low < target else max(0, first - 2)
+    slope = (run(other) - low) / (other - first)
+    if slope <= 0:
+        raise RuntimeError(f"frequency does not rise from band {min(first, other)} to {max(first, other)}")
+    band = int(min(15, max(0, round(first + (target - low) / slope))))
+
+    # step until the target is bracketed
+    while True:
+        below = [b for b in seen if seen[b] <= target]
+        above = [b for b in seen if seen[b] >= target]
+        if below and above and min(above) - max(below) <= 1:
+            break
+        if (not above and max(seen) == 15) or (not below and min(seen) == 0):
+            break
+        if band in seen:
+            band = band + 1 if seen[band] < target else band - 1
+        run(band)
+    candidates = [b for b in (max(below, default=None), min(above, default=None)) if b is not None]
+    best = min(candidates, key=lambda b: abs(seen[b] - target))
+    return best, dict(seen)
+
+
+# Decks
+
+def deck(header, netlist, band, name):
+    codes = "\n".join(f"vb{k} band{k} 0 {'{vdd}' if (band >> k) & 1 else 0}" for k in range(4))
+    return f"""* hasp_bias and hasp_ring drift, {name}
+{header}.include {netlist}
+.options method=trap
+
+* supplies and static codes
+vdda vdda 0 {{vdd}}
+vload vload 0 {{vdd}}
+vss vss 0 0
+{codes}
+vrun run 0 {{vdd}}
+
+* bias feeds the ring, vint at vmid and vprop at vpref
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xd_pp ib_pp ib_pp vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_pi ib_pi ib_pi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xring vdda vss band0 band1 band2 band3 vmid vmid vpref vpref run ib_ring
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
+
+{LOADS}
+.ic v(ph0)=0 v(ph4)={{vdd}}
+.save v(ph0) v(ph4)
+
+.control
+set num_threads=1
+set filetype=binary
+tran {STEP:.4g} {STOP:.4g} 0 {STEP:.4g}
+write {name}.raw
+quit 0
+.endc
+.end
+"""
+
+
+class Bench:
+    def __init__(self):
+        env = os.environ
+        self.header_path = Path(env["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        self.folder = Path(env.get("SIGNOFF_DIR", "build/drift")).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = self.header_path.read_text()
+        check_netlist(self.netlist.read_text())
+
+    def frequency(self, band, temp, name):
+        text = deck(header_at(self.header, temp, self.header_path.parent), self.netlist, band, name)
+        (self.folder / f"{name}.sp").write_text(text)
+        raw = self.folder / f"{name}.raw"
+        raw.unlink(missing_ok=True)
+        with open(self.folder / f"{name}.log", "w") as out:
+            result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
+                                    stdout=out, stderr=subprocess.STDOUT)
+        logtext = (self.folder / f"{name}.log").read_text(errors="replace").lower()
+        if result.returncode != 0 or not raw.exists():
+            raise RuntimeError(f"ngspice failed in {name} (exit {result.returncode})")
+        for bad in ("simulation interrupted", "timestep too small", "doanalyses:", "error:"):
+            if bad in logtext:
+                raise RuntimeError(f"ngspice reports '{bad}' in {name}")
+        data = measure.read_raw(raw)
+        t = data["time"]
+        if t[-1] < STOP * (1 - 1e-6):
+            raise RuntimeError(f"{name} stopped at {t[-1] * 1e9:.3f} ns")
+
+        # drop repeated time points at breakpoints
+        keep = np.concatenate(([True], np.diff(t) > 0))
+        return ring_frequency(t[keep], data["v(ph0)"][keep], data["v(ph4)"][keep])
+
+
+def main():
+    try:
+        bench = Bench()
+    except (KeyError, OSError, ValueError) as error:
+        raise SystemExit(f"drift: {error}")
+
+    try:
+        # find the band nearest 800 MHz at room temperature
+        def probe(band):
+            frequency = bench.frequency(band, ROOM, f"band{band}_room")
+            log(f"band {band} at {ROOM} C runs at {frequency / 1e6:.2f} MHz")
+            return frequency
+
+        band, _ = nearest_band(probe)
+        log(f"band {band} is nearest {TARGET / 1e6:g} MHz")
+
+        # same band and vint, cold then hot
+        cold = bench.frequency(band, COLD, "cold")
+        log(f"{COLD} C: {cold / 1e6:.2f} MHz")
+        hot = bench.frequency(band, HOT, "hot")
+        log(f"{HOT} C: {hot / 1e6:.2f} MHz")
+    except (RuntimeError, ValueError) as error:
+        raise SystemExit(f"drift: {error}")
+
+    print(f"band = {band}")
+    print(f"cold_mhz = {cold / 1e6:.3f}")
+    print(f"hot_mhz = {hot / 1e6:.3f}")
+    print(f"drift_mhz = {(hot - cold) / 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -23,9 +23,9 @@ The loads assume about 0.1 fF per um of met1 or met2. Each is a plain capacitor 
 | replica | buffer to switch cluster and replica tile, 80 um | 8 |
 | vmid | port to preset switch and cascode gates, 80 um | 8 |
 | cal_up_leg, cal_down_leg, down_cascode, ref_ok | 60 um | 6 |
-| ref_lost | port to clamps and gating logic, 50 um | 5 |
 | gear_p, pump_out, up, upb, dn, dnb | 40 um | 4 |
 | up_sum, down_sum, up_drain, down_drain, cal_up_on_b, cal_down_on, hold, hold_b, pi_en | local, 30 um | 3 |
+| ref_lost | port to the gating logic, 30 um | 3 |
 | up_stack, up_bias_drain, gi2_off, buffer_mirror, buffer_tail, cal_down_on_b | local | 2 |
 | cal_up_mid, cal_down_mid | inside the switch cluster | 1 |
 
