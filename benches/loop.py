@@ -40,10 +40,10 @@ SOURCE_OHMS = 50
 LOAD = "50f"
 
 BAND_CYCLES = 0.4          # reference cycles a band probe runs
-PRESET_CYCLES = 3          # reference cycles a preset run runs
+PRESET_CYCLES = 7.5        # reference cycles a preset run runs
 CLOSED_CYCLES = 32         # reference cycles of the closed run
 JUDGED_CYCLES = 16
-SETTLE_SKIP = 20e-9        # ring start-up left out of frequency fits
+SETTLE_SKIP = 140e-9       # start-up of the ring and its bias left out of frequency fits
 BAND_SKIP = 4e-9
 
 PROBES = ["v(fs)", "v(xhasp.ph0)", "v(xhasp.ph4)", "v(clk_ref)",
@@ -287,7 +287,7 @@ def alignment_error(data, vdd, aperture):
     crossings = ring_edges(data)
     period = 1.0 / F_TARGET
     errors = []
-    for ref in ref_rise[ref_rise > 2 * SETTLE_SKIP]:
+    for ref in ref_rise[ref_rise > SETTLE_SKIP + 10e-9]:
         # sample just before the reference edge, where the bang-bang toggles
         before = fs_rise[fs_rise < ref]
         fb_near = fb_rise[np.abs(fb_rise - ref) < 0.5 / F_REF]

@@ -32,8 +32,8 @@ Cwide wide 0 5f
 Clost ref_lost 0 10f
 
 * start the loss timer discharged, as in a loop that has had a reference
-* The power-up state has ref_lost asserted, which clamps both pump biases, and
-* the integral pump then takes microseconds to deliver current again.
+* The power-up state has ref_lost asserted until the first ref edge, which is
+* not the state this bench is about.
 .ic v(xdet.timer)=0
 
 * bias the pumps and hold ib_ring at a diode voltage
@@ -116,7 +116,7 @@ foreach case 0 1
   let half = v(vddd)[0]/2
   let ok = 1
   if v(ref_lost)[0] > half
-    echo refloss: ref_lost set at the start, so the pump biases are clamped
+    echo refloss: ref_lost set at the start, so the pumps start switched off
     let ok = 0
   end
 

@@ -22,22 +22,22 @@ xd_pi d_pi d_pi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 
 .control
 set num_threads=1
-tran 1n 6u 0 5n
+tran 1n 10u 0 5n
 
 * read currents and references after the ramp
-meas tran i_ring avg i(vam_ring) from=5u to=6u
-meas tran i_pp avg i(vam_pp) from=5u to=6u
-meas tran i_pi avg i(vam_pi) from=5u to=6u
-meas tran vmid_v avg v(vmid) from=5u to=6u
-meas tran vpref_v avg v(vpref) from=5u to=6u
-meas tran vdda_v avg v(vdda) from=5u to=6u
+meas tran i_ring avg i(vam_ring) from=9u to=10u
+meas tran i_pp avg i(vam_pp) from=9u to=10u
+meas tran i_pi avg i(vam_pi) from=9u to=10u
+meas tran vmid_v avg v(vmid) from=9u to=10u
+meas tran vpref_v avg v(vpref) from=9u to=10u
+meas tran vdda_v avg v(vdda) from=9u to=10u
 meas tran t_start when i(vam_pp)=8e-6 rise=1
-meas tran i_supply avg i(vsupply) from=5u to=6u
+meas tran i_supply avg i(vsupply) from=9u to=10u
 
 * judge start-up against 20 % of nominal
 * ib_ring falls with temperature to hold the ring (21.8 uA at -40 C to 18.9 uA at 105 C at typical),
 * so its nominal here is that law at the run's temperature.
-meas tran temp_c avg v(temperature) from=5u to=6u
+meas tran temp_c avg v(temperature) from=9u to=10u
 let ib_ring_ua = i_ring*1e6
 let ib_pp_ua = i_pp*1e6
 let ib_pi_ua = i_pi*1e6

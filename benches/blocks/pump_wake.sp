@@ -34,7 +34,7 @@ vdn_src dn_src 0 0
 vdnb_src dnb_src 0 {vdd}
 
 * bias both pumps from one bias block per case
-.subckt wake_case vdda up upb dn dnb pp_en pi_en ref_lost vprop_amm vint_amm lo
+.subckt wake_case vdda up upb dn dnb pp_en pi_en ref_lost lo
 xbias vdda 0 ib_ring ib_pp ib_pi vmid vpref hasp_bias
 xring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
 xpp vdda 0 up upb dn dnb lo lo lo pp_en ref_lost ib_pp vprop vpref hasp_pump_p
@@ -50,8 +50,8 @@ rint int_held vint 10
 .ends
 
 * enables held off, then ref_lost held on
-xen vdda up_en upb_en dn dnb en en lo vprop_amm vint_amm lo wake_case
-xrl vdda up_rl upb_rl dn dnb hi hi lost vprop_amm vint_amm lo wake_case
+xen vdda up_en upb_en dn dnb en en lo lo wake_case
+xrl vdda up_rl upb_rl dn dnb hi hi lost lo wake_case
 
 .control
 set num_threads=1
@@ -101,8 +101,11 @@ end
 
 * find the last pulse off its steady charge by more than 5 %
 * The steady charge is the mean of the last three pulses, which must agree within 1 %.
+* It must also lie within 30 % of 4 ns at x1, so a pump that never wakes gives no figure.
 let index = vector(pulses)
 let tail = index ge pulses - 3
+let nominal_p = 8e-6*4e-9
+let nominal_i = 0.1e-6*4e-9
 foreach pump p i
   let found_$pump = 0
   let worst_$pump = 0
@@ -110,10 +113,11 @@ foreach pump p i
     let qq = q_{$pump}_$release
     let steady = mean(qq*tail)*pulses/3
     let spread = (vecmax(qq*tail - steady*tail) - vecmin(qq*tail - steady*tail))/abs(steady)
+    let off_nominal = abs(steady/nominal_$pump - 1)
     let q_first_fc = qq[0]*1e15
     let q_steady_fc = steady*1e15
     echo "pump_wake: {$pump}_$release first pulse $&q_first_fc fC, steady $&q_steady_fc fC"
-    if spread gt 0.01
+    if (spread gt 0.01) | (off_nominal gt 0.3)
       echo "pump_wake: {$pump}_$release not settled by the end of the run"
     else
       let first_pct = qq[0]/steady*100

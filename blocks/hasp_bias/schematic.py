@@ -49,6 +49,10 @@ def build(output=OUTPUT):
     sheet.nmos('ng', 'ng', 'vss', N_WIDTH, length, 'unit diode, long L: low offset', name='M1')
     sheet.resistor('res_xhigh_po_0p69', 'nr', 'vss', CORE_RESISTOR_LENGTH, '12.4k: 10 uA core current', name='R1')
 
+    # Hold pg on a capacitor. Without it the core wanders by a few mV at about 9 MHz in the whole
+    # deck, and the ring's frequency follows it through the reference.
+    sheet.mim('pg', 'vdda', 30, 30, '2 x 1.85 pF: steadies the core gate', tiles=2, name='C4')
+
     sheet.section('start-up')
     sheet.pmos('st', 'vss', 'vdda', 0.42, 10, 'weak pull-up, about 1 uA', name='M5')
     sheet.nmos('st', 'ng', 'vss', N_WIDTH, length, 'copy of M1, 10 uA overrides M5', name='M6')

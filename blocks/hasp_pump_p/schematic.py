@@ -15,7 +15,7 @@ NMOS_UNIT = (1, 2)
 PMOS_UNIT = (6, 2)
 
 # input diode trim for 8 uA at x1
-INPUT_TRIM = 1.05
+INPUT_TRIM = 1.07
 
 # gp1 stage unit width and the cascode of the source reference
 GEAR_P_WIDTH = 3
@@ -86,10 +86,14 @@ def build(output=OUTPUT):
 
     sheet.section('steering drivers, both pairs to vpref while off')
     sheet.note('The mirrors stay biased while the pump is off, so the first pulse after on rises is full.')
-    sheet.nand(['up', 'on'], 'up_gate', 'stack 2x: 16 um of switch', wn=2.52, wp=2.52)
-    sheet.nor(['off', 'upb'], 'up_dump', 'drives 16 um of switch', wn=1.26, wp=5.04, why_p='stack 2x: 16 um of switch')
-    sheet.nor(['off', 'dnb'], 'down_gate', 'drives 8 um of switch', wn=0.84, wp=3.36, why_p='stack 2x: 8 um of switch')
-    sheet.nand(['dn', 'on'], 'down_dump', 'stack 2x: 8 um of switch', wn=1.68, wp=1.68)
+    sheet.nand(['up', 'on'], 'up_gate', 'stack 2x: 16 um of switch', wn=2.52, wp=2.52,
+               why_p='drives 16 um of switch')
+    sheet.nor(['off', 'upb'], 'up_dump', 'drives 16 um of switch', wn=1.26, wp=5.04,
+              why_p='stack 2x: 16 um of switch')
+    sheet.nor(['off', 'dnb'], 'down_gate', 'drives 8 um of switch', wn=0.84, wp=3.36,
+              why_p='stack 2x: 8 um of switch')
+    sheet.nand(['dn', 'on'], 'down_dump', 'stack 2x: 8 um of switch', wn=1.68, wp=1.68,
+               why_p='drives 8 um of switch')
 
     sheet.section('enable from pp_en and ref_lost')
     sheet.inverter('pp_en', 'pp_off', 'min: static')

@@ -15,7 +15,25 @@ HASP is an 800 MHz eight-phase clock PLL for the DRAM interface of an SoC, in SK
 
 ## Results
 
-RESULTS_TABLE
+The table holds every row of the specification with the figure of this release. "Schematic" means ngspice on the xschem netlists of the leaves with estimated wire loads, run by `signoff run signoff/hasp.toml` (CI) at the three corners: typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). A row marked open is listed in signoff/pending with its reason.
+
+| Row | Limit | Figure | From | Status |
+|---|---|---|---|---|
+LOOP_ROWS
+| bias start-up | 1 | 1 at every corner | schematic, bench bias | met |
+| integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.30 V / 1.49 V at slow (ends of the sweep) | schematic, bench pumps | met |
+| pumps off after fs stops (project's own rows) | ≤ 10 periods | 8.88 (UP) and 8.08 (DOWN) at slow, the worst corner | schematic, bench refloss | met |
+| ring drift -40 to 105 °C on one band (project's own row) | within ±13 MHz | -3.3 typical, +17.0 slow, -1.6 fast | schematic, bench drift | open at slow |
+| range low / high, band overlap | ≤ 570 MHz, ≥ 800 MHz, ≥ 20 % | band bench not built | | open |
+| jitter-transfer bandwidth and peaking | 1.5 to 2.5 MHz, ≤ 1 dB | model not built | | open |
+| relock, cold start, cold start target | ≤ 1.2 µs, ≤ 30 µs, 1 | model and logic not built | | open |
+| integrated jitter at typical | ≤ 15 ps | model not built | | open |
+| dither at slow | ≤ 30 ps | needs the extracted ring | | open |
+| model agreement | ≤ 20 % | model not built | | open |
+| phase spacing | ≤ 3° | mismatch bench not built | | open |
+| logic bench, cases, reset; flow violations and slack | 0, ≥ 12, 0; 0, ≥ 0 ns | hasp_ctrl not built | | open |
+
+LOOP_NOTE
 
 Figures marked "schematic" come from ngspice on the xschem netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet.
 

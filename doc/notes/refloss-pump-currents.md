@@ -2,7 +2,7 @@
 
 The reference-loss bench measures, from the last fs edge, how long both pumps take to fall below 1 % of their on current with ref_lost set. With the transistor pumps it first printed no figure, and three causes were found.
 
-The bench started from the power-up state, in which the loss timer is charged and ref_lost is asserted. ref_lost clamps the bias gates of both pumps, and after the first ref edge released them, the proportional pump needed 0.5 to 1 µs to deliver current again and the integral pump far more than 2 µs, because its 25 nA reference recharges the gates of the 128-unit output devices. Within the 100 ns before fs stopped neither pump had recovered. The bench now starts the timer discharged with an initial condition on the timer node, as in a loop that has had a reference for some time.
+The bench started from the power-up state, in which the loss timer is charged and ref_lost is asserted. ref_lost clamps the bias gates of both pumps, and after the first ref edge released them, the proportional pump needed 0.5 to 1 µs to deliver current again and the integral pump far more than 2 µs, because its 25 nA reference recharges the gates of the 128-unit output devices. Within the 100 ns before fs stopped neither pump had recovered. The bench now starts the timer discharged with an initial condition on the timer node, as in a loop that has had a reference for some time. The pumps were later changed so that ref_lost acts on their switches only and the mirrors stay biased (see the notes on pump wake), so they now deliver full charge on the first pulse after ref_lost clears.
 
 The on current was averaged over 6 ns in the middle of an 11.5 ns UP or DOWN pulse, so it depended on the switching edges. It is now taken from the long UP or DOWN that follows the fs stop, in two 30 ns halves of the window that ends 20 ns before ref_lost trips. The two halves must agree within 1 %, and the held signal must stay high throughout.
 
