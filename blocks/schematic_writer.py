@@ -173,5 +173,18 @@ class Sheet:
         self.latch(d, f'{tag}_m', f'{tag}_mb', clock_b, clock, f'{tag}_mk')
         self.latch(f'{tag}_mb', f'{tag}_s', q, clock, clock_b, q_b)
 
+    def wires(self, loads):
+        """Estimated wire loads, each (net, femtofarads) or (net, femtofarads, note)."""
+        self.section('wire loads from floorplan.md, delete once drawn')
+        for load in loads:
+            self.wire(*load)
+
     def write(self, path):
         Path(path).write_text('\n'.join(self.lines) + '\n')
+        print(f'wrote {path}')
+
+
+def main(build):
+    """Run a cell's build() from the command line, with an optional output path."""
+    import sys
+    build(*sys.argv[1:2])

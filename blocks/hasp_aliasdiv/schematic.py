@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from schematic_writer import Sheet  # noqa: E402
+from schematic_writer import Sheet, main  # noqa: E402
 
 GENERATOR = 'blocks/hasp_aliasdiv/schematic.py'
 OUTPUT = Path(__file__).resolve().with_name('hasp_aliasdiv.sch')
@@ -39,13 +39,10 @@ def build(output=OUTPUT):
                why_p='matches the nmos stack')
     sheet.nand(['pick_div', 'pick_one'], 'fb', '4x: drives detector and logic', wn=1.68, wp=1.68, stack=['fb_n'])
 
-    sheet.section('wire loads from floorplan.md, delete once drawn')
-    for net, femtofarads in WIRES.items():
-        sheet.wire(net, femtofarads)
+    sheet.wires(WIRES.items())
 
     sheet.write(output)
-    print(f'wrote {output}')
 
 
 if __name__ == '__main__':
-    build(*sys.argv[1:2])
+    main(build)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from schematic_writer import Sheet  # noqa: E402
+from schematic_writer import Sheet, main  # noqa: E402
 
 GENERATOR = 'blocks/hasp_bias/schematic.py'
 OUTPUT = Path(__file__).resolve().with_name('hasp_bias.sch')
@@ -91,13 +91,10 @@ def build(output=OUTPUT):
     sheet.resistor('res_xhigh_po_0p69', 'vpref', 'vss', DIVIDER_LENGTH, 'same as R4', name='R5')
     sheet.mim('vpref', 'vss', 30, 30, '2 x 1.85 pF, takes pump return', tiles=2, name='C2')
 
-    sheet.section('wire loads from floorplan.md, delete once drawn')
-    for net, length in WIRES.items():
-        sheet.wire(net, round(0.2 * length), f'{length} um')
+    sheet.wires((net, round(0.2 * length), f'{length} um') for net, length in WIRES.items())
 
     sheet.write(output)
-    print(f'wrote {output}')
 
 
 if __name__ == '__main__':
-    build(*sys.argv[1:2])
+    main(build)

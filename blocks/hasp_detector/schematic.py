@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from schematic_writer import Sheet  # noqa: E402
+from schematic_writer import Sheet, main  # noqa: E402
 
 GENERATOR = 'blocks/hasp_detector/schematic.py'
 OUTPUT = Path(__file__).resolve().with_name('hasp_detector.sch')
@@ -98,13 +98,10 @@ def build(output=OUTPUT):
     sheet.inverter('timer', 'lost_b', 'trip near vddd/2', wn=0.42, wp=1.0, why_p='wider: trip near vddd/2')
     sheet.inverter('lost_b', 'ref_lost', 'min, light load')
 
-    sheet.section('wire loads from floorplan.md, delete once drawn')
-    for net, femtofarads in WIRES.items():
-        sheet.wire(net, femtofarads)
+    sheet.wires(WIRES.items())
 
     sheet.write(output)
-    print(f'wrote {output}')
 
 
 if __name__ == '__main__':
-    build(*sys.argv[1:2])
+    main(build)

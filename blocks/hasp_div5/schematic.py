@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from schematic_writer import Sheet  # noqa: E402
+from schematic_writer import Sheet, main  # noqa: E402
 
 GENERATOR = 'blocks/hasp_div5/schematic.py'
 OUTPUT = Path(__file__).resolve().with_name('hasp_div5.sch')
@@ -46,13 +46,10 @@ def build(output=OUTPUT):
         else:
             sheet.inverter(f'{net}_b', net, '2x: 20 fF wire and gates', wn=0.84, wp=1.68)
 
-    sheet.section('wire loads from floorplan.md, delete once drawn')
-    for net, femtofarads in WIRES.items():
-        sheet.wire(net, femtofarads)
+    sheet.wires(WIRES.items())
 
     sheet.write(output)
-    print(f'wrote {output}')
 
 
 if __name__ == '__main__':
-    build(*sys.argv[1:2])
+    main(build)

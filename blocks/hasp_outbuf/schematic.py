@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from schematic_writer import Sheet  # noqa: E402
+from schematic_writer import Sheet, main  # noqa: E402
 
 GENERATOR = 'blocks/hasp_outbuf/schematic.py'
 OUTPUT = Path(__file__).resolve().with_name('hasp_outbuf.sch')
@@ -32,13 +32,10 @@ def build(output=OUTPUT):
         sheet.nmos(out, gate, 'vss', wn, 0.15, why_n)
         sheet.pmos(out, gate, 'vddd', wp, 0.15, why_p)
 
-    sheet.section('wire loads from floorplan.md, delete once drawn')
-    for net, femtofarads, route in WIRES:
-        sheet.wire(net, femtofarads, route)
+    sheet.wires(WIRES)
 
     sheet.write(output)
-    print(f'wrote {output}')
 
 
 if __name__ == '__main__':
-    build(*sys.argv[1:2])
+    main(build)

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from schematic_writer import Sheet  # noqa: E402
+from schematic_writer import Sheet, main  # noqa: E402
 
 GENERATOR = 'blocks/hasp_pump_i/schematic.py'
 OUTPUT = Path(__file__).resolve().with_name('hasp_pump_i.sch')
@@ -123,13 +123,10 @@ def build(output=OUTPUT):
     sheet.mim('replica', 'vss', 30, 30, '1.8 pF: holds replica in a pulse')
     sheet.mim('vint', 'vss', 30, 30, '22 tiles of 30 um: 40 pF', tiles=22)
 
-    sheet.section('wire loads from floorplan.md, delete once drawn')
-    for net, femtofarads in WIRES.items():
-        sheet.wire(net, femtofarads)
+    sheet.wires(WIRES.items())
 
     sheet.write(output)
-    print(f'wrote {output}')
 
 
 if __name__ == '__main__':
-    build(*sys.argv[1:2])
+    main(build)

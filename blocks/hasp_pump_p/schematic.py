@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from schematic_writer import Sheet  # noqa: E402
+from schematic_writer import Sheet, main  # noqa: E402
 
 GENERATOR = 'blocks/hasp_pump_p/schematic.py'
 OUTPUT = Path(__file__).resolve().with_name('hasp_pump_p.sch')
@@ -100,13 +100,10 @@ def build(output=OUTPUT):
     sheet.nor(['pp_off', 'ref_lost'], 'on', 'min: static', stack=['on_stack'])
     sheet.inverter('on', 'off', 'min: static')
 
-    sheet.section('wire loads from floorplan.md, delete once drawn')
-    for net, length in WIRES.items():
-        sheet.wire(net, round(0.2 * length), f'{length} um')
+    sheet.wires((net, round(0.2 * length), f'{length} um') for net, length in WIRES.items())
 
     sheet.write(output)
-    print(f'wrote {output}')
 
 
 if __name__ == '__main__':
-    build(*sys.argv[1:2])
+    main(build)

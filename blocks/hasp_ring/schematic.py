@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from schematic_writer import Sheet  # noqa: E402
+from schematic_writer import Sheet, main  # noqa: E402
 
 GENERATOR = 'blocks/hasp_ring/schematic.py'
 OUTPUT = Path(__file__).resolve().with_name('hasp_ring.sch')
@@ -122,8 +122,7 @@ def build(output=OUTPUT):
         sheet.wire(net, femtofarads)
 
     sheet.write(output)
-    print(f'wrote {output}')
 
 
 if __name__ == '__main__':
-    build(*sys.argv[1:2])
+    main(build)
