@@ -33,18 +33,18 @@ STEPS_PER_CYCLE = 200
 STEP = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
 
 PRESET_TOLERANCE = 20e3
-INITIAL_ERROR = 40e-12
+INITIAL_ERROR = 10e-12
 FS_START = 2e-9
 EDGE = 150e-12
 SOURCE_OHMS = 50
 LOAD = "50f"
 
-BAND_CYCLES = 0.4          # reference cycles a band probe runs
+BAND_CYCLES = 1            # reference cycles a band probe runs
 PRESET_CYCLES = 7.5        # reference cycles a preset run runs
-CLOSED_CYCLES = 32         # reference cycles of the closed run
+CLOSED_CYCLES = 36         # reference cycles of the closed run
 JUDGED_CYCLES = 16
 SETTLE_SKIP = 140e-9       # start-up of the ring and its bias left out of frequency fits
-BAND_SKIP = 4e-9
+BAND_SKIP = 20e-9
 
 PROBES = ["v(fs)", "v(xhasp.ph0)", "v(xhasp.ph4)", "v(clk_ref)",
           "v(fb)", "v(xhasp.up)", "v(xhasp.dn)", "v(xhasp.vint)",
@@ -126,6 +126,8 @@ def deck(setup, name, band, vint, pumps_on, fs_delay, steps):
         "clk_ref fb wide ref_lost clk_pre",
     ])
     vdd = setup.vdd
+    phases = " ".join(f"v(xhasp.ph{k})={vdd * (1 + np.cos(2 * np.pi * k / 8)) / 2:.4f}"
+                      for k in range(8))
     loads = "\n".join(f"cload{k} ck{k} 0 {LOAD}" for k in range(8))
     return f"""* HASP loop {name}
 .include {setup.header}
@@ -143,8 +145,14 @@ rfs fs_source fs {SOURCE_OHMS}
 xhasp {ports} hasp
 {loads}
 
-* preset, start-up kick, and the loss timer cleared as in a loop that has seen its reference
-.ic v(xhasp.vint)={vint:.6f} v(xhasp.ph0)={vdd} v(xhasp.ph4)=0 v(xhasp.xdetector.timer)=0
+* preset, loss timer cleared as in a loop that has seen its reference, and the
+* phases set to a snapshot of the fundamental mode to start the ring
+.ic v(xhasp.vint)={vint:.6f} v(xhasp.xdetector.timer)=0
+.ic {phases}
+
+* The beta multiplier has more than one operating point. Guide the operating
+* point to the running one, which the start-up circuit reaches on a supply ramp.
+.nodeset v(xhasp.xbias.pg)={vdd - 0.78:.3f}
 
 .options method=trap bypass=1 klu
 .save {' '.join(PROBES)}

@@ -58,10 +58,6 @@ def build(output=OUTPUT):
 
     sheet.section('input bias and band DAC')
     sheet.nmos('ib_ring', 'ib_ring', 'vss', 2, 1, 'ib_ring diode, 20 uA at 2.5 uA/um, 2x L: flicker', mult=4)
-
-    # Hold the DAC and tail reference against kicks that arrive on the bias line, because the
-    # ring's frequency follows them with no loop gain to spare.
-    sheet.mim('ib_ring', 'vss', 30, 30, '1.85 pF, pole near 15 MHz with the diode', name='C1')
     sheet.nmos('isum', 'ib_ring', 'vss', BASE_WIDTH, 1, '1 uA base, with the V-to-I offset sets band 0')
     for k in range(4):
         sheet.nmos(f'dac{k}', 'ib_ring', 'vss', LSB_WIDTH, 1, f'band LSB x{2 ** k}, 2x L: flicker', mult=2 ** k)
@@ -70,7 +66,6 @@ def build(output=OUTPUT):
     sheet.section('V-to-I')
     sheet.nmos('pbias', 'ib_ring', 'vss', 2, 1, '10 uA to the pair tails', mult=2)
     sheet.pmos('pbias', 'pbias', 'vdda', 4, 1, 'tail diode 2.5 uA a unit, lvt for headroom', mult=4, model=lvt_p)
-    sheet.mim('pbias', 'vdda', 20, 20, '0.8 pF: quiet V-to-I tails', name='C2')
     sheet.pmos('si1', 'pbias', 'vdda', 4, 1, f'tail {INTEGRAL_TAILS * 2.5} uA, 2x L: flicker',
                mult=INTEGRAL_TAILS, model=lvt_p)
     sheet.pmos('si2', 'pbias', 'vdda', 4, 1, 'same as vint tail', mult=INTEGRAL_TAILS, model=lvt_p)
