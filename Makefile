@@ -31,9 +31,12 @@ test: deps
 
 # lock run at typical, with its figures and the lock transient plot
 .PHONY: lock
-lock: deps netlist
-	signoff sim signoff/hasp.toml loop --corner typical | tee build/lock.log
-	$(PYTHON) benches/plot_lock.py build/signoff/hasp.sim.loop/spec/loop/typical doc/plots/lock_typical.png
+lock: deps netlist build/headers/typical.spice
+	@mkdir -p build/lock
+	cat $(NETLISTS) > build/lock/cells.spice
+	$(PYTHON) benches/loop.py --header build/headers/typical.spice \
+	  --netlist build/lock/cells.spice --dir build/lock --corner typical | tee build/lock/figures.txt
+	$(PYTHON) benches/plot_lock.py build/lock doc/plots/lock_typical.png
 
 # the test command
 .PHONY: check

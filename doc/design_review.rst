@@ -80,7 +80,7 @@ Plan review
 Second review of the plan
 -------------------------
 
-These cases were found later by reading the plan. Each was checked against the design as it stands.
+These cases were found later by reading the plan. Each was checked against the design as it stands, by simulation where the part is built.
 
 .. list-table::
    :header-rows: 1
@@ -92,8 +92,8 @@ These cases were found later by reading the plan. Each was checked against the d
      - Status
    * - S1
      - After calibration at -40 C, the die warms to 105 C in lock and the ring drifts out of the part of the vint window that calibration left.
-     - See the temperature-drift result in the datasheet.
-     - open, listed
+     - Holds, and the first cut was far worse: with the beta multiplier's current, band 8 ran at 589 MHz at -40 C and 1087 MHz at 105 C. The ring now has its own reference that falls with temperature. The drift from -40 to 105 C on one band is -3.4 MHz at typical, +17.3 MHz at slow and -2.1 MHz at fast, against 13 MHz (drift rows of the project's configuration).
+     - fixed at typical and fast, open at slow and listed
    * - S2
      - With W = 8, lock (32 cycles without a wide flag) can be declared before the ladder reaches (x1, x1).
      - Holds for the plan. The lock count must start only when both pumps are at x1.

@@ -22,8 +22,8 @@ The table holds every row of the specification with the figure of this release. 
 LOOP_ROWS
 | bias start-up | 1 | 1 at every corner | schematic, bench bias | met |
 | integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.30 V / 1.49 V at slow (ends of the sweep) | schematic, bench pumps | met |
-| pumps off after fs stops (project's own rows) | ≤ 10 periods | 8.88 (UP) and 8.08 (DOWN) at slow, the worst corner | schematic, bench refloss | met |
-| ring drift -40 to 105 °C on one band (project's own row) | within ±13 MHz | -3.3 typical, +17.0 slow, -1.6 fast | schematic, bench drift | open at slow |
+| pumps off after fs stops (project's own rows) | ≤ 10 periods | 7.33 (UP) and 6.53 (DOWN) at slow, the worst corner | schematic, bench refloss | met |
+| ring drift -40 to 105 °C on one band (project's own row) | within ±13 MHz | -3.4 typical, +17.3 slow, -2.1 fast | schematic, bench drift | open at slow |
 | range low / high, band overlap | ≤ 570 MHz, ≥ 800 MHz, ≥ 20 % | band bench not built | | open |
 | jitter-transfer bandwidth and peaking | 1.5 to 2.5 MHz, ≤ 1 dB | model not built | | open |
 | relock, cold start, cold start target | ≤ 1.2 µs, ≤ 30 µs, 1 | model and logic not built | | open |

@@ -59,7 +59,7 @@ ib_ring follows a law that holds the ring's frequency over temperature (about 21
 | Kvco_i at band 8 (MHz/V) | 147 | 104 | 204 |
 | Kvco_p at band 8 (MHz/V) | 50 | 35 | 69 |
 | ring, DAC and V-to-I power at band 8 (mW) | 2.06 | 1.75 | 2.47 |
-| drift from -40 to 105 °C on one band (MHz) | -3.3 | +17.0 | -1.6 |
+| drift from -40 to 105 °C on one band (MHz) | -3.4 | +17.3 | -2.1 |
 
 The band table above was measured with an ideal 20 µA reference, before the ring got its temperature-held reference. Band 15 reaches 1109 MHz at slow, 11 % over the 1000 MHz that the range plan asks of the wire-loaded schematic. The gains spread by a factor of two over the corners (see the note on Kvco spread). The drift at slow is over the 13 MHz that calibration leaves in the integral window.
 
@@ -86,7 +86,7 @@ The window edges at 0.30 and 1.50 V are the ends of the sweep.
 | detector pulse at 4 ns and 12 ns of error (ns) | 4.63 / 12.62 | 4.85 / 12.83 | 4.49 / 12.48 |
 | detector minimum pulse (reset delay, ps) | 658 | 892 | 508 |
 | ref_lost trip after the last ref edge (ns) | 199 | 283 | 139 |
-| pumps off and ref_lost set after fs stops, UP and DOWN cycle (reference periods) | 7.20 / 6.27 | 8.88 / 8.08 | 5.52 / 4.78 |
+| pumps off and ref_lost set after fs stops, UP and DOWN cycle (reference periods) | 5.13 / 4.33 | 7.33 / 6.53 | 3.63 / 2.83 |
 
 div5 restarts into its 40 ns period from all eight power-up states, including the illegal ones.
 
