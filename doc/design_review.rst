@@ -62,8 +62,8 @@ Plan review
      - A preset from another deck, or a change of step setting, puts the transistor loop outside its 40 kHz hold range.
      - high
      - The loop bench finds its preset vint on the whole transistor deck at the closed run's own 200 steps a cycle, to within 20 kHz.
-     - loop bench, lock rows
-     - built
+     - loop bench (benches/loop.py), lock rows
+     - bench built, not yet in the sign-off configuration
    * - R9
      - pump_p current returning into vmid makes the proportional path positive feedback.
      - medium

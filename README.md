@@ -19,7 +19,9 @@ The table holds every row of the specification with the figure of this release. 
 
 | Row | Limit | Figure | From | Status |
 |---|---|---|---|---|
-LOOP_ROWS
+| closed loop on transistors locks at typical | 1 | not shown yet | | open |
+| closed loop on transistors locks at every corner | 1 | not shown yet | | open |
+| power at typical, 800 MHz | ≤ 28 mW | 5.4 mW in an unlocked closed run of an earlier netlist | schematic, benches/loop.py | open |
 | bias start-up | 1 | 1 at every corner | schematic, bench bias | met |
 | integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.30 V / 1.49 V at slow (ends of the sweep) | schematic, bench pumps | met |
 | pumps off after fs stops (project's own rows) | ≤ 10 periods | 7.33 (UP) and 6.53 (DOWN) at slow, the worst corner | schematic, bench refloss | met |
@@ -33,7 +35,13 @@ LOOP_ROWS
 | phase spacing | ≤ 3° | mismatch bench not built | | open |
 | logic bench, cases, reset; flow violations and slack | 0, ≥ 12, 0; 0, ≥ 0 ns | hasp_ctrl not built | | open |
 
-LOOP_NOTE
+## The transistor loop
+
+benches/loop.py is the loop bench. On the whole transistor deck it chooses the band by a binary search at vint = vmid, finds the preset vint for 800 MHz (k = 9) open loop at 200 steps a cycle to within 20 kHz, fits the sampler's aperture from the open-loop decisions, and delays fs so that the loop starts within a few picoseconds of its lock point. It then closes the loop with every code static and the pumps at x1 and judges the last 16 reference cycles (no detector pulse over 8 ns, frequency within 50 ppm of 800 MHz, ring edges within ±25 ps of the fitted grid). It prints locked, power_mw, dither_pp_ps, settle_ns and the CPU seconds of the closed run. `make lock` runs it at typical.
+
+The loop was first closed with every leaf as its behavioural view, and it locked at typical with 4.4 ps of dither (a run of benches/loop.py with --allow-views, not part of CI). On transistors it has not locked yet. In the one whole closed run at typical, on netlists older than this release, the ring's frequency wandered by ±12 MHz, which the x1 loop cannot follow. The cause was the pumps kicking the bias block's shared gate line, and the fix (a filtered gate for the pump mirrors and decoupling on the core) cut the open-loop wander to about 1.4 MHz, most of it the bias settling from ngspice's operating point in the first 150 ns. The bench leaves those 150 ns out of its fits, and the closed run with this release's netlists has not been run to its end.
+
+The loop takes too long for CI in its one-run form. With three corners in parallel on this machine a 300 ns preset run of 48,000 steps took 700 to 730 s, so a corner (band search, three or four preset runs and a closed run of 230,400 steps) takes about 100 minutes, and the closed run alone about an hour. Alone on the machine a step costs about 5 to 12 ms. The loop bench is therefore not in signoff/hasp.toml yet, and its rows are open. The two-run form comes next: the settling run with behavioural oscillator and dividers fitted to their benches at each corner, and ten reference cycles on transistors alone, started in lock.
 
 Figures marked "schematic" come from ngspice on the xschem netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet.
 
