@@ -41,7 +41,7 @@ benches/loop.py is the loop bench. On the whole transistor deck it chooses the b
 
 The loop was first closed with every leaf as its behavioural view, and it locked at typical with 4.4 ps of dither (a run of benches/loop.py with --allow-views, not part of CI). On transistors it has not locked yet. In the one whole closed run at typical, on netlists older than this release, the ring's frequency wandered by ±12 MHz, which the x1 loop cannot follow. The cause was the pumps kicking the bias block's shared gate line, and the fix (a filtered gate for the pump mirrors and decoupling on the core) cut the open-loop wander to about 1.4 MHz, most of it the bias settling from ngspice's operating point in the first 150 ns. The bench leaves those 150 ns out of its fits, and the closed run with this release's netlists has not been run to its end.
 
-The loop takes too long for CI in its one-run form. With three corners in parallel on this machine a 300 ns preset run of 48,000 steps took 700 to 730 s, so a corner (band search, three or four preset runs and a closed run of 230,400 steps) takes about 100 minutes, and the closed run alone about an hour. Alone on the machine a step costs about 5 to 12 ms. The loop bench is therefore not in signoff/hasp.toml yet, and its rows are open. The two-run form comes next: the settling run with behavioural oscillator and dividers fitted to their benches at each corner, and ten reference cycles on transistors alone, started in lock.
+The loop takes too long for CI in its one-run form. With three corners in parallel on this machine a 300 ns preset run of 48,000 steps took 700 to 730 s, so a corner (band search, three or four preset runs and a closed run of 230,400 steps) takes about 100 minutes, and the closed run alone about an hour. Alone on the machine, with this release's netlists, a preset run took 549 s (about 11 ms a step), against about 5 ms a step before the sampler got whole dummy copies of its latch, which are the likely cost. The loop bench is therefore not in signoff/hasp.toml yet, and its rows are open. The two-run form comes next: the settling run with behavioural oscillator and dividers fitted to their benches at each corner, and ten reference cycles on transistors alone, started in lock.
 
 Figures marked "schematic" come from ngspice on the xschem netlists with estimated wire loads. No block is drawn yet, so no figure comes from an extracted layout, and the loop model is not built yet.
 
