@@ -163,6 +163,12 @@ foreach case 0 1
     echo refloss: an on current was not measured
     let ok = 0
   end
+
+  * Below 1 nA an on current is numerical noise, whose sign means nothing.
+  if ok & (abs(prop_b) < 1e-9 | abs(int_b) < 1e-9)
+    echo refloss: an on current is below 1 nA
+    let ok = 0
+  end
   let prop_on = prop_b
   let int_on = int_b
   if ok & ($sign*prop_on <= 0 | $sign*int_on <= 0)
