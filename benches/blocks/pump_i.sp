@@ -1,4 +1,4 @@
-hasp_pump_i bench: up and down current window, gears, calibration leg, hold and a single pulse
+hasp_pump_i bench: up and down current window, gears, calibration leg, hold, a single pulse and a supply step
 * Keep the tolerances tight, because a 10 uV step must resolve on 0.9 V.
 .options method=trap reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18
 .csparam vsup={vdd}
@@ -61,18 +61,18 @@ vtpre tpre 0 pwl(0 {vdd} 19.925n {vdd} 20.075n 0)
 vtpi tpi 0 pwl(0 {vdd} 399.925n {vdd} 400.075n 0)
 xtr vdda vint_tr vmid tup tupb tdn tdnb lo lo lo lo lo lo tpre tpi lo pump_case
 
+* step the supply of an idle pump by 10 mV, vmid from a divider of that supply
+vpush vdda_push 0 pwl(0 {vdd} 450n {vdd} 460n {vdd + 0.01})
+rpush_top vdda_push vmid_push 20k
+rpush_bottom vmid_push 0 20k
+cpush vmid_push 0 1p
+xpush vdda_push vint_push vmid_push lo hi lo hi lo lo lo lo lo lo tpre hi lo pump_case
+
 .control
 set num_threads=1
 
 * Create the results in the constant plot, so they outlast each sweep.
-let step = 0.01
-let worst_low = 0
-let worst_high = 10
 let vm = 0
-let x1_low = 0
-let x1_high = 0
-let x128_low = 0
-let x128_high = 0
 let x1_up_ua = 0
 let x1_dn_ua = 0
 let x128_up_ua = 0
@@ -85,7 +85,10 @@ let leak_pa = 0
 let track_mv = 0
 let idle_pa = 0
 
-* sweep every gear, up and down pumps side by side
+* sweep every gear from rail to rail, up and down pumps side by side
+* Write each sweep for benches/window.py, which finds the window and its edges.
+set wr_singlescale
+set wr_vecnames
 foreach code 0 1 2 3 4 5 6 7
   let b2 = floor($code/4)
   let b1 = floor(($code - 4*b2)/2)
@@ -96,38 +99,26 @@ foreach code 0 1 2 3 4 5 6 7
   alter vg0 dc = $&v0
   alter vg1 dc = $&v1
   alter vg2 dc = $&v2
-  dc vsweep 0.3 1.5 0.01
+  dc vsweep 0 $&vsup 0.01
   let vv = v(vs)
   let vm = v(vmid)[0]
-  let iup = -i(vam_up)
-  let idn = i(vam_dn)
-  let mismatch = abs(iup - idn)/((iup + idn)/2)
-  let bad = mismatch gt 0.1
-  let bad_low = bad*(vv lt vm)*vv
-  let bad_high = bad*(vv gt vm)*vv + (1 - bad*(vv gt vm))*10
-  let low = vecmax(bad_low) + step
-  let low = (low + 0.3 + abs(low - 0.3))/2
-  let high = vecmin(bad_high) - step
-  let high = (high + 1.5 - abs(high - 1.5))/2
+  let up_a = -i(vam_up)
+  let down_a = i(vam_dn)
+  let vmid_v = v(vmid)
+  wrdata window_code{$code}.dat up_a down_a vmid_v
   let near = abs(vv - vm) lt 0.0051
-  let iup_mid = mean(iup*near)/mean(near)
-  let idn_mid = mean(idn*near)/mean(near)
+  let iup_mid = mean(up_a*near)/mean(near)
+  let idn_mid = mean(down_a*near)/mean(near)
   let iup_ua = iup_mid*1e6
   let idn_ua = idn_mid*1e6
-  let worst_low = (worst_low + low + abs(worst_low - low))/2
-  let worst_high = (worst_high + high - abs(worst_high - high))/2
-  echo "pump_i: code $code up $&iup_ua uA down $&idn_ua uA at vmid, window $&low to $&high V"
+  echo "pump_i: code $code up $&iup_ua uA down $&idn_ua uA at vmid"
   if $code = 0
     let idle_pa = vecmax(abs(i(vam_idle))*(vv ge 0.5)*(vv le 1.2))*1e12
-    let x1_low = low
-    let x1_high = high
     let x1_up_ua = iup_ua
     let x1_dn_ua = idn_ua
     let x1_up = iup_mid
   end
   if $code = 7
-    let x128_low = low
-    let x128_high = high
     let x128_up_ua = iup_ua
     let x128_dn_ua = idn_ua
   end
@@ -181,15 +172,21 @@ let hold_step_uv = vd - vc
 let held_pulse_uv = ve - vd
 let drift_uv = va - vf
 
+* compare the held vint step with the vmid step
+meas tran vint_before avg v(vint_push) from=400n to=445n
+meas tran vint_after avg v(vint_push) from=600n to=695n
+meas tran vmid_before avg v(vmid_push) from=400n to=445n
+meas tran vmid_after avg v(vmid_push) from=600n to=695n
+let push_vint_mv = (vint_after - vint_before)*1e3
+let push_vmid_mv = (vmid_after - vmid_before)*1e3
+let push_ratio = push_vint_mv/push_vmid_mv
+
 * print figures
-let window_low_v = worst_low
-let window_high_v = worst_high
 echo "pump_i: supply $&vsup V, vmid $&vm V"
-print window_low_v window_high_v
-print x1_low x1_high x128_low x128_high
 print x1_up_ua x1_dn_ua x128_up_ua x128_dn_ua
 print cal_up_ua cal_dn_ua
 print off_na idle_pa leak_pa track_mv
 print expect_uv step_up_uv step_dn_uv hold_step_uv held_pulse_uv drift_uv
+print push_vint_mv push_vmid_mv push_ratio
 .endc
 .end

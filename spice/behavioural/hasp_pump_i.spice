@@ -28,9 +28,10 @@ bknee_dn knee_dn vss v = {1 - exp(-max(v(vint,vss), 0)/knee)}
 bpump vss vint i = {v(hold,vss)*v(ib_pi,vss)/0.5*(unit*v(gear,vss)*(v(up_on,vss)*v(knee_up,vss) - v(down_on,vss)*v(knee_dn,vss))
 + + cal_current*(v(cal_up_on,vss)*v(knee_up,vss) - v(cal_down_on,vss)*v(knee_dn,vss)))}
 
-* preset switch and integral capacitor
+* preset switch and integral capacitor, split between the rails as vmid is
 bpreset vint vmid i = {v(preset_on,vss)*v(vint,vmid)/ron_preset}
-cint vint vss {cint}
+cint_low vint vss {cint/2}
+cint_high vint vdda {cint/2}
 * keeps the node defined when the hold and preset are both open
 rfloor vint vss 1e13
 .ends hasp_pump_i

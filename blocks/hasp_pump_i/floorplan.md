@@ -1,13 +1,13 @@
 # hasp_pump_i floorplan sketch
 
-The integral capacitor sets the block's size. Its 22 MIM tiles of 30 x 30 um sit on a 33 um pitch in a 5 x 5 grid, which also holds the replica node's 1.8 pF tile and leaves two places free for the vint and replica straps. The grid measures about 165 x 165 um. A strip of the same height runs along its left edge and holds, from the outside in, the NMOS unit array, the PMOS unit array and a column with the gear switches, the cascodes, the steering pairs, the calibration and hold switches, the replica buffer and the static logic. The block comes to about 290 x 165 um (48,000 um2).
+The integral capacitor sets the block's size. Its 22 MIM tiles of 30 x 30 um sit on a 33 um pitch in a 5 x 5 grid, which also holds the replica node's 1.8 pF tile and leaves two places free for the vint and replica straps. Every tile has vint on its top plate. The bottom plates of the upper 11 tiles are strapped to vdda and those of the lower 11 to vss, so vint follows vmid (vdda/2) when the supply moves. The grid measures about 165 x 165 um. A strip of the same height runs along its left edge and holds, from the outside in, the NMOS unit array, the PMOS unit array and a column with the gear switches, the cascodes, the steering pairs, the calibration and hold switches, the replica buffer and the static logic. The block comes to about 290 x 165 um (48,000 um2).
 
 | region | contents | size (um) |
 |---|---|---|
 | NMOS array | 504 units of 1.5/5 (100 input, 10 feed, 200 calibration, 2 gear, 32 sink reference diode, 32 source reference leg, 128 sink) on a 2.5 x 6 um pitch | 45 x 165 |
 | PMOS array | 375 units of 4/4 (10 bias, 200 calibration, 5 gear, 32 source reference, 128 source) on a 5 x 5.5 um pitch | 56 x 165 |
 | switch column | gear switches, lvt cascodes, steering pairs, calibration T switches, hold and guard, preset, replica buffer, logic | 25 x 165 |
-| capacitor grid | 22 integral tiles, 1 replica tile | 165 x 165 |
+| capacitor grid | 22 integral tiles (11 to vdda, 11 to vss), 1 replica tile | 165 x 165 |
 
 The cascodes of the output source and sink are placed at the inner edge of each array, next to the steering pairs, so that up_sum, down_sum and pump_out stay short and the long runs are on the static output drains. The bias lines run the full height of their arrays. vint leaves the grid on a met4 strap at its left edge, where the hold and preset switches sit, and runs on to the block's port at the top edge.
 
