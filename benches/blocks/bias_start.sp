@@ -35,7 +35,7 @@ meas tran t_start when i(vam_pp)=8e-6 rise=1
 meas tran i_supply avg i(vsupply) from=9u to=10u
 
 * judge start-up against 20 % of nominal
-* ib_ring falls with temperature to hold the ring (21.8 uA at -40 C to 18.9 uA at 105 C at typical),
+* ib_ring falls with temperature to hold the ring (21.2 uA at -40 C to 18.0 uA at 105 C at typical),
 * so its nominal here is that law at the run's temperature.
 meas tran temp_c avg v(temperature) from=9u to=10u
 let ib_ring_ua = i_ring*1e6

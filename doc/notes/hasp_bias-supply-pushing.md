@@ -1,0 +1,41 @@
+# Supply pushing of the oscillator path
+
+## Bench
+
+The pushing bench (benches/pushing.sp) runs bias, ring, pump_i and pump_p on transistors, with the ring on the band nearest 800 MHz and every phase loaded as in the drift bench. vint is preset to vmid and then released at 20 ns, so that pump_i holds it on its integral capacitor with its pumps idle, and vprop rests on pump_p's resistor to vpref. The bench runs twice, once as a reference and once with a 10 mV ramp on both supplies from 300 to 310 ns. It prints the frequency change per volt from 64 cycles at 900 ns, and the same figure from 600 ns (middle_mhz_per_v) so that you can see whether the step has settled. The row supply_pushing allows ±20 MHz/V.
+
+## What was seen
+
+The figures below come from the bench on schematics, with every other block as it stood on the day of the change. The first three rows used an earlier timing of the same bench (step at 300 ns, frequency from 500 ns).
+
+| Bias block | Typical (MHz/V) | Slow (MHz/V) | Fast (MHz/V) |
+|---|---|---|---|
+| transistor bias as first built | +3.0 | +114 | -122 |
+| behavioural bias (ideal currents, vdda/2 dividers) | -44.0 | +182 | -207 |
+| behavioural bias, vdda stepped alone | -25.6 | +200 | not run |
+| cascoded core and cascoded ring mirror (not kept) | -35.5 | +86 | not run |
+| kept design (`signoff sim`, bench as it stands) | +15.2 | +131.1 | -114.3 |
+
+With ideal bias currents the ring alone moves by -44, +182 and -207 MHz/V, and the sign changes between slow and fast. The ring's own supply sensitivity is therefore what misses the row, and no bias current can cancel it at every corner. vint follows vmid now that the integral capacitor is split between vdda and vss: across the 10 mV step, vint - vmid moves by less than 0.01 mV in the kept design's runs, which is worth about 1 kHz. vprop - vpref stays within 0.1 uV.
+
+## Bias currents
+
+The DC supply sensitivity of the bias currents was measured on the bias block alone with diode loads like the consumers' inputs.
+
+| Current | As first built (%/V) | Cascoded core (%/V) |
+|---|---|---|
+| core (M3) | +14 | +1.3 |
+| ib_ring, plain ring mirror | +8.2 | +5.2 |
+| ib_ring, cascoded ring mirror | | +1.2 |
+| ib_pp and ib_pi | +18 | +6.7 |
+| ib_pp and ib_pi, own pump diode (kept) | +26 | |
+
+A cascoded core (M3 and M4 with PMOS cascodes biased through a resistor between their gates, M1 and M2 with wide low-threshold cascodes on ng) rejects the supply ten times better, within the 1.71 V headroom at slow. It was not kept, for three reasons:
+
+- With a 27k xhigh_po resistor between the cascode gates, ngspice's operating point landed on absurd solutions at 4 of 48 temperature and process points (pg near -2e9 V, nr near 5e8 V), because the xhigh_po model's resistance turns negative above about 28 V across it. A clamp on nr did not cure it.
+- With linear res_high_po resistors in the core the operating point was right at all 48 points, but the core's PTAT tempco changed, and the drift from -40 to 105 C spread to -40 MHz at typical against -2.5 MHz at slow. No PTAT share brought all three corners within ±13 MHz.
+- A bias that rejects the supply makes the row worse at typical, where the ring alone pushes -44 MHz/V and the first bias's +47 MHz/V happened to cancel it.
+
+## Status
+
+The kept bias block has the core and ring reference as first built, so ib_ring still rises about 8 %/V with the supply. The pump mirror's own diode adds the channel-length modulation of M16, so ib_pp and ib_pi rise 26 %/V against 18 %/V before. A cascode on M16 with its gate on ng would remove most of that. The row supply_pushing is met at typical (+15.2 MHz/V, and +13.3 MHz/V from 600 ns, so the last 2 MHz/V is still settling) and missed at slow (+131.1 MHz/V) and fast (-114.3 MHz/V), by the ring's own sensitivity. The fix belongs in the ring, whose frequency at fixed bias currents must move by less than about 20 MHz/V at every corner. Once the ring meets that, a cascoded core with linear resistors (and a fresh balance of the drift) is the bias change to make.
