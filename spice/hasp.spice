@@ -17,7 +17,7 @@ xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 
 * alias path
-xsampler vdda vss fs ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 alias hasp_sampler
+xsampler vdda vss fs tap0 tap4 alias hasp_sampler
 xaliasdiv vddd vss alias div2 fb hasp_aliasdiv
 
 * reference path
@@ -32,20 +32,20 @@ xpump_i vdda vss up upb dn dnb gi0 gi1 gi2 cal cal_up cal_dn preset pi_en
 + ref_lost ib_pi vmid vint hasp_pump_i
 
 * calibration prescaler
-xprescaler vddd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 cal clk_pre hasp_prescaler
+xprescaler vddd vss tap2 cal clk_pre hasp_prescaler
 
 * output buffers
-xoutbuf0 vddd vss ph0 ck0 hasp_outbuf
-xoutbuf1 vddd vss ph1 ck1 hasp_outbuf
-xoutbuf2 vddd vss ph2 ck2 hasp_outbuf
-xoutbuf3 vddd vss ph3 ck3 hasp_outbuf
-xoutbuf4 vddd vss ph4 ck4 hasp_outbuf
-xoutbuf5 vddd vss ph5 ck5 hasp_outbuf
-xoutbuf6 vddd vss ph6 ck6 hasp_outbuf
-xoutbuf7 vddd vss ph7 ck7 hasp_outbuf
+xoutbuf0 vddd vss ph0 ck0 tap0 hasp_outbuf
+xoutbuf1 vddd vss ph1 ck1 tap1 hasp_outbuf
+xoutbuf2 vddd vss ph2 ck2 tap2 hasp_outbuf
+xoutbuf3 vddd vss ph3 ck3 tap3 hasp_outbuf
+xoutbuf4 vddd vss ph4 ck4 tap4 hasp_outbuf
+xoutbuf5 vddd vss ph5 ck5 tap5 hasp_outbuf
+xoutbuf6 vddd vss ph6 ck6 tap6 hasp_outbuf
+xoutbuf7 vddd vss ph7 ck7 tap7 hasp_outbuf
 
 * estimated wires between blocks
-* Phases run about 60 um from the ring to the buffer row and the sampler;
+* Phases run about 60 um from the ring to the buffer row;
 * the other nets are short hops between neighbouring blocks.
 Cw_ph0 ph0 vss 8f
 Cw_ph1 ph1 vss 8f
@@ -55,6 +55,16 @@ Cw_ph4 ph4 vss 8f
 Cw_ph5 ph5 vss 8f
 Cw_ph6 ph6 vss 8f
 Cw_ph7 ph7 vss 8f
+* Taps run from the buffer row to the sampler (tap0, tap4) and the prescaler (tap2);
+* the others end at their buffer.
+Cw_tap0 tap0 vss 4f
+Cw_tap1 tap1 vss 0.5f
+Cw_tap2 tap2 vss 4f
+Cw_tap3 tap3 vss 0.5f
+Cw_tap4 tap4 vss 4f
+Cw_tap5 tap5 vss 0.5f
+Cw_tap6 tap6 vss 0.5f
+Cw_tap7 tap7 vss 0.5f
 Cw_fs fs vss 15f
 Cw_alias alias vss 4f
 Cw_fb fb vss 4f

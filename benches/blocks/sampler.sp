@@ -1,5 +1,5 @@
 hasp_sampler bench: alias decisions, clock-to-alias delay and decision offset
-.options method=trap
+.options method=trap bypass=0
 .csparam vsup={vdd}
 .csparam fring={fring}
 .param fring=800.8e6 amp=0.85
@@ -12,30 +12,20 @@ vss vss 0 0
 vfs fss 0 pulse(0 {vdd} 2n 150p 150p 3.85n 8n)
 rfs fss fs 50
 
-* ring phases around mid-supply through 50 ohm, ph(k) lagging ph0 by k x 45 degrees
+* taps 0 and 4 as opposite sines around mid-supply, through 50 ohm and their 4 fF routes
 vcm cm 0 {vdd/2}
 vs0 s0 cm sin(0 {amp} {fring} 0 0 0)
-vs1 s1 cm sin(0 {amp} {fring} 0 0 -45)
-vs2 s2 cm sin(0 {amp} {fring} 0 0 -90)
-vs3 s3 cm sin(0 {amp} {fring} 0 0 -135)
 vs4 s4 cm sin(0 {amp} {fring} 0 0 -180)
-vs5 s5 cm sin(0 {amp} {fring} 0 0 -225)
-vs6 s6 cm sin(0 {amp} {fring} 0 0 -270)
-vs7 s7 cm sin(0 {amp} {fring} 0 0 -315)
 
-* differential ramp on ph0/ph4, idle in the first run
+* differential ramp on the taps, idle in the first run
 vr0 r0 s0 pwl(0 0 1 0)
 vr4 r4 s4 pwl(0 0 1 0)
-rp0 r0 ph0 50
-rp1 s1 ph1 50
-rp2 s2 ph2 50
-rp3 s3 ph3 50
-rp4 r4 ph4 50
-rp5 s5 ph5 50
-rp6 s6 ph6 50
-rp7 s7 ph7 50
+rp0 r0 inp 50
+rp4 r4 inn 50
+cw0 inp 0 4f
+cw4 inn 0 4f
 
-xs vdda vss fs ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 alias hasp_sampler
+xs vdda vss fs inp inn alias hasp_sampler
 
 * next stage: a static flip-flop input
 cload alias 0 5f
@@ -49,7 +39,7 @@ let nsamp = 125
 echo "sampler: walk run, 125 samples of an 800.8 MHz phase pair"
 tran 5p 1.01u 0 5p
 rusage time
-let vdiff = v(ph0) - v(ph4)
+let vdiff = v(inp) - v(inn)
 let k = 1
 let tckv = vector(nsamp)*0
 let decv = vector(nsamp)*0
@@ -107,37 +97,26 @@ else
 end
 echo "sampler: $&toggles alias changes, $&notheld decisions not held to the next edge"
 echo "sampler: fs to alias delay worst $&dmax_ps ps, mean $&dmean_ps ps"
-
-* gate load that each phase presents, from the rms current of its source
-meas tran irms0 rms i(vs0) from=0.2u to=1u
-let k = 1
-while k le 7
-  meas tran irms rms i(vs$&k) from=0.2u to=1u
-  let load_pct = (irms/irms0 - 1)*100
-  echo "sampler: ph$&k load $&load_pct % against ph0"
-  let k = k + 1
-end
+let decisions_fit = nfit gt 0
+echo decisions_fit = $&decisions_fit
+echo not_held = $&notheld
+echo delay_worst_ps = $&dmax_ps
 
 * power of the sampler and its fs buffer
 meas tran iavg avg i(vdda) from=0.2u to=1u
 let pwr_uw = -iavg*vsup*1e6
 echo "sampler: vdda power $&pwr_uw uW"
+echo power_uw = $&pwr_uw
 rusage time
 
 * ramp run: +-8 mV differential up over 80 samples and back down
 echo "sampler: offset run, differential ramp of 0.2 mV a sample"
 alter @vs0[sin] = [ 0 0 800.8e6 0 0 0 ]
-alter @vs1[sin] = [ 0 0 800.8e6 0 0 0 ]
-alter @vs2[sin] = [ 0 0 800.8e6 0 0 0 ]
-alter @vs3[sin] = [ 0 0 800.8e6 0 0 0 ]
 alter @vs4[sin] = [ 0 0 800.8e6 0 0 0 ]
-alter @vs5[sin] = [ 0 0 800.8e6 0 0 0 ]
-alter @vs6[sin] = [ 0 0 800.8e6 0 0 0 ]
-alter @vs7[sin] = [ 0 0 800.8e6 0 0 0 ]
 alter @vr0[pwl] = [ 0 -4e-3 0.642e-6 4e-3 1.282e-6 -4e-3 ]
 alter @vr4[pwl] = [ 0 4e-3 0.642e-6 -4e-3 1.282e-6 4e-3 ]
 tran 5p 1.29u 0 5p
-let vdiff = v(ph0) - v(ph4)
+let vdiff = v(inp) - v(inn)
 let tu = -1
 let td = -1
 meas tran tu when v(alias)=$&vh rise=1
@@ -161,6 +140,9 @@ if (tu lt 0) or (td lt 0)
 else
   echo "sampler: decision offset $&offset_mv mV ($&offset_ps ps at 800.8 MHz), hysteresis $&hyst_mv mV"
   echo "sampler: fs to alias delay at the threshold $&dly_ps ps rising, $&dly2_ps ps falling"
+  echo offset_mv = $&offset_mv
+  echo hysteresis_mv = $&hyst_mv
+  echo delay_threshold_ps = $&dly_ps
 end
 .endc
 .end
