@@ -1,19 +1,23 @@
-hasp_ring band sweep, V-to-I gains and supply power
-.options method=trap
+hasp_ring band sweep, V-to-I gains and ring power
+.options method=trap bypass=0
 
 .param band=8 dvint=0 dvprop=0
 
-* supplies, the load supply kept apart so the ring power is its own
+* supplies, the buffer supply kept apart so the ring power is its own
 vdda vdda 0 {vdd}
-vload vload 0 {vdd}
+vddd vddd 0 {vdd}
 vss vss 0 0
 
-* bias current from the bias block, vmid and vpref at half supply
-iring vload ib_ring 20u
-vmid vmid 0 {vdd/2}
-vpref vpref 0 {vdd/2}
-vint vint 0 {vdd/2 + dvint}
-vprop vprop 0 {vdd/2 + dvprop}
+* hasp_bias feeds the ring; vint and vprop offset from vmid and vpref through 1 kohm
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xd_pp ib_pp ib_pp vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd_pi ib_pi ib_pi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+eint int_ref 0 vmid 0 1
+vdint int_src int_ref {dvint}
+rint int_src vint 1k
+eprop prop_ref 0 vpref 0 1
+vdprop prop_src prop_ref {dvprop}
+rprop prop_src vprop 1k
 
 * static codes through 50 ohm
 vb0 b0 0 {vdd*(band - 2*int(band/2))}
@@ -30,27 +34,21 @@ rrun runs run 50
 xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 
-* load on every phase: outbuf input, sampler input or dummy, prescaler input or dummy, wire
-.subckt phase_load ph vload vss
-xbn bo ph vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345
-xbp bo ph vload vload sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.173 nrs=0.173
-cbo bo vss 50f
-xsa sd ph tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-vsd sd vss 1.2
-vtail tail vss 0.3
-xpn po ph vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-xpp po ph vload vload sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345
-cpo po vss 2f
+* every phase drives one output buffer with its 50 fF, and the top-level wire
+.subckt phase_load ph vddd vss
+xbuf vddd vss ph ck tap hasp_outbuf
+cck ck vss 50f
+ctap tap vss 4f
 cw ph vss 8f
 .ends
-xl0 ph0 vload vss phase_load
-xl1 ph1 vload vss phase_load
-xl2 ph2 vload vss phase_load
-xl3 ph3 vload vss phase_load
-xl4 ph4 vload vss phase_load
-xl5 ph5 vload vss phase_load
-xl6 ph6 vload vss phase_load
-xl7 ph7 vload vss phase_load
+xl0 ph0 vddd vss phase_load
+xl1 ph1 vddd vss phase_load
+xl2 ph2 vddd vss phase_load
+xl3 ph3 vddd vss phase_load
+xl4 ph4 vddd vss phase_load
+xl5 ph5 vddd vss phase_load
+xl6 ph6 vddd vss phase_load
+xl7 ph7 vddd vss phase_load
 
 * kick the ring off its symmetric point
 .ic v(ph0)=0 v(ph4)={vdd}

@@ -1,7 +1,7 @@
 * hasp_ring behavioural view
 .subckt hasp_ring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-.param kvco_i=1.467e+08 kvco_p=4.995e+07 amp_rate=2e9
+.param kvco_i=1.612e+08 kp_rel=0.0594 amp_rate=2e9
 
 * decode the band code and run with soft thresholds at half supply
 bcode code vss v = {0.5*(1 + tanh(20*(v(band0, vss)/v(vdda, vss) - 0.5)))
@@ -10,9 +10,11 @@ bcode code vss v = {0.5*(1 + tanh(20*(v(band0, vss)/v(vdda, vss) - 0.5)))
 + + 4*(1 + tanh(20*(v(band3, vss)/v(vdda, vss) - 0.5)))}
 brun enable vss v = {0.5*(1 + tanh(20*(v(run, vss)/v(vdda, vss) - 0.5)))}
 
-* frequency in GHz: band table from the typical transistor sweep plus the two V-to-I inputs
-bfreq freq vss v = {v(enable, vss)*max(0, pwl(v(code, vss), 0, 0.1670, 1, 0.2505, 2, 0.3394, 3, 0.4299, 4, 0.5162, 5, 0.6010, 6, 0.6811, 7, 0.7574, 8, 0.8243, 9, 0.8926, 10, 0.9567, 11, 1.0175, 12, 1.0738, 13, 1.1282, 14, 1.1794, 15, 1.2280)
-+ + 1e-9*kvco_i*v(vint, vmid) + 1e-9*kvco_p*v(vprop, vpref))}
+* frequency in GHz: band table from the typical transistor sweep plus the two V-to-I inputs;
+* the proportional gain follows the band, so Kvco_p is kp_rel times the frequency
+bband fband vss v = {v(enable, vss)*pwl(v(code, vss), 0, 0.1370, 1, 0.2296, 2, 0.3319, 3, 0.4379, 4, 0.5391, 5, 0.6377, 6, 0.7296, 7, 0.8165,
++ 8, 0.8927, 9, 0.9699, 10, 1.0420, 11, 1.1089, 12, 1.1702, 13, 1.2289, 14, 1.2853, 15, 1.3378)}
+bfreq freq vss v = {max(0, v(fband, vss)*(1 + kp_rel*v(vprop, vpref)) + v(enable, vss)*1e-9*kvco_i*v(vint, vmid))}
 
 * quadrature oscillator with amplitude control; the decaying term starts it from rest
 bx vss x i = {1e-12*(-6.283185e9*v(freq, vss)*v(y, vss)
