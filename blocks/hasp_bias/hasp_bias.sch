@@ -115,37 +115,35 @@ T {28k, tc +0.05 %/K adds to CTAT} 1340 585 0 0 0.2 0.2 {}
 T {1:1 with M14} 1640 -55 0 0 0.2 0.2 {}
 T {PTAT share 3 uA: sets the drift balance of the corners} 1640 -150 0 0 0.2 0.2 {}
 T {pump mirror} 1960 -220 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2040 0 0 1 {name=M17 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2040 360 0 1 {name=M16 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 0 0 0 {name=M9 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=M10 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M9 L=2 W=4.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 0 0 0 {name=M18 L=2 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 0 0 0 {name=M10 L=2 W=4.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 0 0 0 {name=M19 L=2 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2020 -110 2020 -30 {}
-N 2320 -110 2320 -30 {}
-N 2520 -110 2520 -30 {}
-N 2020 30 2020 330 {}
-N 2020 390 2020 660 {}
-N 2060 0 2280 0 {}
-N 2020 180 2150 180 {}
-N 2150 180 2150 0 {}
-N 2480 0 2440 0 {}
-N 2440 0 2440 240 {}
-N 2440 240 2020 240 {}
-N 2320 30 2320 220 {}
-N 2320 220 2400 220 {}
-N 2520 30 2520 220 {}
-N 2520 220 2600 220 {}
-C {devices/opin.sym} 2400 220 0 0 {name=p4 lab=ib_pp}
-C {devices/opin.sym} 2600 220 0 0 {name=p5 lab=ib_pi}
-C {devices/lab_pin.sym} 2060 360 0 1 {name=l33 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l34 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2020 360 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2320 0 0 1 {name=l37 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2520 0 0 1 {name=l38 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2150 180 0 1 {name=l87 sig_type=std_logic lab=pgp}
-T {own diode: pump kicks land here, not on pg} 2100 -150 0 0 0.2 0.2 {}
-T {copy of M1 feeds the pump diode} 1760 375 0 0 0.2 0.2 {}
-T {1x unit: 10 uA} 2340 -55 0 0 0.2 0.2 {}
-T {1x unit: 10 uA} 2540 -55 0 0 0.2 0.2 {}
+N 2160 -110 2160 -30 {}
+N 2400 -110 2400 -30 {}
+N 2540 -110 2540 -30 {}
+N 2020 30 2020 220 {}
+N 2160 30 2160 220 {}
+N 2020 220 2240 220 {}
+N 2400 30 2400 220 {}
+N 2540 30 2540 220 {}
+N 2400 220 2620 220 {}
+C {devices/opin.sym} 2240 220 0 0 {name=p4 lab=ib_pp}
+C {devices/opin.sym} 2620 220 0 0 {name=p5 lab=ib_pi}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l34 sig_type=std_logic lab=ctat}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l35 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l33 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 2160 0 0 1 {name=l36 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2360 0 0 0 {name=l87 sig_type=std_logic lab=ctat}
+C {devices/lab_pin.sym} 2400 0 0 1 {name=l37 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 2500 0 0 0 {name=l88 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 2540 0 0 1 {name=l38 sig_type=std_logic lab=vdda}
+T {ctat and PTAT shares weighted so the x1 step holds over corners} 1960 -180 0 0 0.2 0.2 {}
+T {4.7 uA, falling share} 2040 -55 0 0 0.2 0.2 {}
+T {5.3 uA, PTAT share} 2180 -85 0 0 0.2 0.2 {}
+T {4.7 uA, falling share} 2420 -55 0 0 0.2 0.2 {}
+T {5.3 uA, PTAT share} 2560 -85 0 0 0.2 0.2 {}
 T {vmid and vpref dividers} 2720 -220 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2800 0 0 0 {name=R2 L=9.5 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2800 120 0 0 {name=R3 L=9.5 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
@@ -180,14 +178,14 @@ T {equal pair, 30k: 15k source for pump return} 3120 -85 0 0 0.2 0.2 {}
 T {same as R4} 3020 175 0 0 0.2 0.2 {}
 T {2 x 1.85 pF, takes pump return} 3220 175 0 0 0.2 0.2 {}
 T {wire loads from floorplan.md, delete once drawn} 3400 -220 0 0 0.35 0.35 {}
-C {devices/capa.sym} 3440 0 0 0 {name=Cw_pg value=14f}
+C {devices/capa.sym} 3440 0 0 0 {name=Cw_pg value=17f}
 C {devices/lab_pin.sym} 3440 -30 0 1 {name=l43 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 3440 30 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {70 um} 3470 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3440 240 0 0 {name=Cw_ng value=12f}
+T {85 um} 3470 -10 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3440 240 0 0 {name=Cw_ng value=6f}
 C {devices/lab_pin.sym} 3440 210 0 1 {name=l47 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 3440 270 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {60 um} 3470 230 0 0 0.2 0.2 {}
+T {30 um} 3470 230 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3440 360 0 0 {name=Cw_nr value=2f}
 C {devices/lab_pin.sym} 3440 330 0 1 {name=l49 sig_type=std_logic lab=nr}
 C {devices/lab_pin.sym} 3440 390 0 1 {name=l50 sig_type=std_logic lab=vss}
@@ -204,14 +202,10 @@ C {devices/capa.sym} 3640 0 0 0 {name=Cw_vgs_g value=4f}
 C {devices/lab_pin.sym} 3640 -30 0 1 {name=l55 sig_type=std_logic lab=vgs_g}
 C {devices/lab_pin.sym} 3640 30 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {20 um} 3670 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3640 120 0 0 {name=Cw_ctat value=4f}
+C {devices/capa.sym} 3640 120 0 0 {name=Cw_ctat value=9f}
 C {devices/lab_pin.sym} 3640 90 0 1 {name=l57 sig_type=std_logic lab=ctat}
 C {devices/lab_pin.sym} 3640 150 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {20 um} 3670 110 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3640 480 0 0 {name=Cw_pgp value=6f}
-C {devices/lab_pin.sym} 3640 450 0 1 {name=l63 sig_type=std_logic lab=pgp}
-C {devices/lab_pin.sym} 3640 510 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {30 um} 3670 470 0 0 0.2 0.2 {}
+T {45 um} 3670 110 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3640 600 0 0 {name=Cw_ib_ring value=6f}
 C {devices/lab_pin.sym} 3640 570 0 1 {name=l65 sig_type=std_logic lab=ib_ring}
 C {devices/lab_pin.sym} 3640 630 0 1 {name=l66 sig_type=std_logic lab=vss}
