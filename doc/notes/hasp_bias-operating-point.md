@@ -22,7 +22,7 @@ The wrong state came from the solver. The loop bench then asked ngspice for KLU 
 
 Run every deck that needs the running point with the default solver. The startpoint bench below does so, and the loop bench no longer sets `klu` or a `.nodeset` on pg.
 
-The pump mirrors no longer hang on pg behind a filter. They have their own diode (M17 on pgp), fed from ng by M16, so pump kicks land on pgp, which has no path to the ring reference, and pgp settles within a few nanoseconds. R7, C3 and pgf are gone.
+The pump mirrors no longer hang on pg behind a filter, so nothing on their gates settles slower than the core. R7, C3 and pgf are gone. The pump currents now come from the ctat and pg lines that feed ib_ring (see the note on the pump reference).
 
 Note that the xhigh_po resistor model turns its resistance negative above about 28 V across the body. Newton can find absurd solutions there (for example nr at 6e8 V), and a cascoded core with a 27k xhigh_po resistor between the cascode gates did so at 4 of 48 temperature and process points. The core therefore stays as it was (see the note on supply pushing).
 

@@ -38,4 +38,4 @@ A cascoded core (M3 and M4 with PMOS cascodes biased through a resistor between 
 
 ## Status
 
-The kept bias block has the core and ring reference as first built, so ib_ring still rises about 8 %/V with the supply. The pump mirror's own diode adds the channel-length modulation of M16, so ib_pp and ib_pi rise 26 %/V against 18 %/V before. A cascode on M16 with its gate on ng would remove most of that. The row supply_pushing is met at typical (+15.2 MHz/V, and +13.3 MHz/V from 600 ns, so the last 2 MHz/V is still settling) and missed at slow (+131.1 MHz/V) and fast (-114.3 MHz/V), by the ring's own sensitivity. The fix belongs in the ring, whose frequency at fixed bias currents must move by less than about 20 MHz/V at every corner. Once the ring meets that, a cascoded core with linear resistors (and a fresh balance of the drift) is the bias change to make.
+The kept bias block has the core and ring reference as first built, so ib_ring still rises about 8 %/V with the supply. With the pump currents taken from the ctat and pg lines, ib_pp and ib_pi rise about 12 %/V (DC runs from 1.75 to 1.85 V at typical). The row supply_pushing is met at typical (+15.2 MHz/V, and +13.3 MHz/V from 600 ns, so the last 2 MHz/V is still settling) and missed at slow (+131.1 MHz/V) and fast (-114.3 MHz/V), by the ring's own sensitivity. The fix belongs in the ring, whose frequency at fixed bias currents must move by less than about 20 MHz/V at every corner. Once the ring meets that, a cascoded core with linear resistors (and a fresh balance of the drift) is the bias change to make.
