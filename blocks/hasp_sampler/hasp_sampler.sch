@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {hasp_sampler: fs-clocked sense amplifier on tap0 and tap4, NOR RS latch, alias output} -400 -520 0 0 0.4 0.4 {}
+T {hasp_sampler: fs-clocked sense amplifier on tap0 and tap4, NAND RS latch, alias output} -400 -520 0 0 0.4 0.4 {}
 T {The inputs come from the output buffers' taps, never from the ring, so the kick of the clocked latch passes two buffer stages before it reaches a ring node.} -400 -480 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 1 {name=p1 lab=vdda}
 C {devices/iopin.sym} -400 -260 0 1 {name=p2 lab=vss}
@@ -141,191 +141,165 @@ N 760 240 760 300 {lab=vss}
 N 760 210 790 210 {lab=vss}
 N 790 210 790 240 {lab=vss}
 N 790 240 760 240 {lab=vss}
-T {buffers, NOR RS latch and output inverters} 1220 -420 0 0 0.25 0.25 {}
-T {The NOR RS latch sits behind one inverter on each side, so the sense amplifier load does not depend on the stored decision.} 1220 -390 0 0 0.15 0.15 {}
+T {NAND RS latch and output inverters} 1220 -450 0 0 0.25 0.25 {}
+T {The NAND input devices sit at the vss end of the n stacks, so outp and outn see the same load whatever the last decision was.
+The pull-ups are weak so that q and qb stay put until the sense amplifier has resolved. A stronger pull-up lets the node that
+is about to change rise while outp and outn still fall together, and its Miller charge favours the previous decision.} 1220 -410 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 -320 0 0 {name=l26 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 1220 40 0 0 {name=l27 sig_type=std_logic lab=vss}
 N 1220 -320 1880 -320 {lab=vdda}
 N 1220 40 1880 40 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -150 0 0 {name=MBSP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -30 0 0 {name=MBSN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MBSP: fast set rise} 1260 -220 0 0 0.12 0.12 {}
-T {MBSN: same load on outp/outn in any state} 1250 50 0 0 0.12 0.12 {}
-N 1230 -90 1260 -90 {lab=outp}
-C {devices/lab_pin.sym} 1230 -90 0 0 {name=l28 sig_type=std_logic lab=outp}
-N 1300 -320 1300 -180 {lab=vdda}
-N 1300 -150 1330 -150 {lab=vdda}
-N 1330 -150 1330 -320 {lab=vdda}
-N 1260 -150 1260 -30 {lab=outp}
-N 1300 -120 1300 -60 {lab=set}
-N 1300 -30 1330 -30 {lab=vss}
-N 1330 -30 1330 40 {lab=vss}
-N 1300 0 1300 40 {lab=vss}
-N 1300 -90 1460 -90 {lab=set}
-C {devices/lab_wire.sym} 1400 -90 0 0 {name=l29 sig_type=std_logic lab=set}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 -240 0 0 {name=MSP1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -150 0 1 {name=MSP2 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 -30 0 0 {name=MSN1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 -30 0 1 {name=MSN2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MSP1, MSP2: 2x: series pair} 1560 -280 0 0 0.12 0.12 {}
-T {MSN1, MSN2: 1 um: flips in 100 ps at slow} 1480 62 0 0 0.12 0.12 {}
-N 1500 -320 1500 -270 {lab=vdda}
-N 1500 -240 1530 -240 {lab=vdda}
-N 1530 -240 1530 -270 {lab=vdda}
-N 1530 -270 1500 -270 {lab=vdda}
-N 1500 -210 1500 -180 {lab=sqb}
-C {devices/lab_wire.sym} 1500 -195 0 0 {name=l30 sig_type=std_logic lab=sqb}
-N 1500 -150 1530 -150 {lab=vdda}
-N 1530 -150 1530 -240 {lab=vdda}
-N 1540 -150 1570 -150 {lab=q}
-C {devices/lab_pin.sym} 1570 -150 0 1 {name=l31 sig_type=std_logic lab=q}
-N 1460 -240 1460 -30 {lab=set}
-N 1500 -120 1500 -60 {lab=qb}
-N 1500 -30 1530 -30 {lab=vss}
-N 1530 -30 1530 0 {lab=vss}
-N 1530 0 1500 0 {lab=vss}
-N 1500 0 1500 40 {lab=vss}
-N 1620 -60 1620 -90 {lab=qb}
-N 1620 -30 1590 -30 {lab=vss}
-N 1590 -30 1590 0 {lab=vss}
-N 1590 0 1620 0 {lab=vss}
-N 1620 0 1620 40 {lab=vss}
-N 1660 -30 1690 -30 {lab=q}
-C {devices/lab_pin.sym} 1690 -30 0 1 {name=l32 sig_type=std_logic lab=q}
-N 1500 -90 1760 -90 {lab=qb}
-C {devices/lab_wire.sym} 1720 -90 0 0 {name=l33 sig_type=std_logic lab=qb}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 -150 0 0 {name=MOP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 -30 0 0 {name=MON L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MOP: 2:1 p/n} 1850 -220 0 0 0.12 0.12 {}
-T {MON: drives 5 fF flip-flop input} 1850 -20 0 0 0.12 0.12 {}
+C {devices/lab_pin.sym} 1230 -200 0 0 {name=l28 sig_type=std_logic lab=outp}
+N 1230 -200 1260 -200 {lab=outp}
+N 1260 -240 1260 -30 {lab=outp}
+N 1260 -240 1300 -240 {lab=outp}
+N 1260 -30 1300 -30 {lab=outp}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 -240 0 0 {name=MSP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 -240 0 1 {name=MSP2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 -120 0 1 {name=MSN2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 -30 0 0 {name=MSN1 L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MSP1: 0.42 um: weak, low NAND threshold} 1230 -362 0 0 0.12 0.12 {}
+T {MSP2: 0.5 um: holds q high, light load on qb} 1230 -346 0 0 0.12 0.12 {}
+T {MSN2: 1 um: light load on qb} 1230 46 0 0 0.12 0.12 {}
+T {MSN1: 2.1 um at vss: with MSP1 the gate load of a 1.68/0.84 inverter} 1230 60 0 0 0.12 0.12 {}
+N 1340 -320 1340 -270 {lab=vdda}
+N 1340 -240 1370 -240 {lab=vdda}
+N 1370 -240 1370 -270 {lab=vdda}
+N 1370 -270 1340 -270 {lab=vdda}
+N 1420 -320 1420 -270 {lab=vdda}
+N 1420 -240 1390 -240 {lab=vdda}
+N 1390 -240 1390 -270 {lab=vdda}
+N 1390 -270 1420 -270 {lab=vdda}
+N 1340 -210 1340 -150 {lab=q}
+N 1420 -210 1420 -180 {lab=q}
+N 1340 -180 1520 -180 {lab=q}
+N 1340 -120 1310 -120 {lab=vss}
+C {devices/lab_pin.sym} 1310 -120 0 0 {name=l29 sig_type=std_logic lab=vss}
+N 1340 -90 1340 -60 {lab=sq}
+C {devices/lab_wire.sym} 1340 -75 0 0 {name=l30 sig_type=std_logic lab=sq}
+N 1340 -30 1370 -30 {lab=vss}
+N 1370 -30 1370 0 {lab=vss}
+N 1370 0 1340 0 {lab=vss}
+N 1340 0 1340 40 {lab=vss}
+N 1460 -240 1480 -240 {lab=qb}
+N 1380 -120 1480 -120 {lab=qb}
+N 1480 -240 1480 220 {lab=qb}
+N 1520 -180 1520 280 {lab=q}
+N 1520 -90 1760 -90 {lab=q}
+C {devices/lab_wire.sym} 1620 -90 0 0 {name=l31 sig_type=std_logic lab=q}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 -150 0 0 {name=MOBP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 -30 0 0 {name=MOBN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MOBP, MOBN: balances latch load} 1850 -220 0 0 0.12 0.12 {}
 N 1800 -320 1800 -180 {lab=vdda}
 N 1800 -150 1830 -150 {lab=vdda}
 N 1830 -150 1830 -320 {lab=vdda}
-N 1760 -150 1760 -30 {lab=qb}
-N 1800 -120 1800 -60 {lab=alias}
+N 1760 -150 1760 -30 {lab=q}
+N 1800 -120 1800 -60 {lab=aliasb}
 N 1800 -30 1830 -30 {lab=vss}
 N 1830 -30 1830 40 {lab=vss}
 N 1800 0 1800 40 {lab=vss}
-N 1800 -90 1880 -90 {lab=alias}
-C {devices/lab_pin.sym} 1880 -90 0 1 {name=l34 sig_type=std_logic lab=alias}
-C {devices/lab_pin.sym} 1220 80 0 0 {name=l35 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1220 440 0 0 {name=l36 sig_type=std_logic lab=vss}
+N 1800 -90 1880 -90 {lab=aliasb}
+C {devices/lab_pin.sym} 1880 -90 0 1 {name=l32 sig_type=std_logic lab=aliasb}
+C {devices/lab_pin.sym} 1220 80 0 0 {name=l33 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 1220 440 0 0 {name=l34 sig_type=std_logic lab=vss}
 N 1220 80 1880 80 {lab=vdda}
 N 1220 440 1880 440 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 250 0 0 {name=MBRP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 370 0 0 {name=MBRN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MBRP: fast reset rise} 1260 180 0 0 0.12 0.12 {}
-T {MBRN: same load on outp/outn in any state} 1250 450 0 0 0.12 0.12 {}
-N 1230 310 1260 310 {lab=outn}
-C {devices/lab_pin.sym} 1230 310 0 0 {name=l37 sig_type=std_logic lab=outn}
-N 1300 80 1300 220 {lab=vdda}
-N 1300 250 1330 250 {lab=vdda}
-N 1330 250 1330 80 {lab=vdda}
-N 1260 250 1260 370 {lab=outn}
-N 1300 280 1300 340 {lab=reset}
-N 1300 370 1330 370 {lab=vss}
-N 1330 370 1330 440 {lab=vss}
-N 1300 400 1300 440 {lab=vss}
-N 1300 310 1460 310 {lab=reset}
-C {devices/lab_wire.sym} 1400 310 0 0 {name=l38 sig_type=std_logic lab=reset}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 160 0 0 {name=MRP1 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 250 0 1 {name=MRP2 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 370 0 0 {name=MRN1 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1640 370 0 1 {name=MRN2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MRP1, MRP2: mirror of set side} 1560 120 0 0 0.12 0.12 {}
-T {MRN1, MRN2: mirror of set side} 1480 462 0 0 0.12 0.12 {}
-N 1500 80 1500 130 {lab=vdda}
-N 1500 160 1530 160 {lab=vdda}
-N 1530 160 1530 130 {lab=vdda}
-N 1530 130 1500 130 {lab=vdda}
-N 1500 190 1500 220 {lab=sq}
-C {devices/lab_wire.sym} 1500 205 0 0 {name=l39 sig_type=std_logic lab=sq}
-N 1500 250 1530 250 {lab=vdda}
-N 1530 250 1530 160 {lab=vdda}
-N 1540 250 1570 250 {lab=qb}
-C {devices/lab_pin.sym} 1570 250 0 1 {name=l40 sig_type=std_logic lab=qb}
-N 1460 160 1460 370 {lab=reset}
-N 1500 280 1500 340 {lab=q}
-N 1500 370 1530 370 {lab=vss}
-N 1530 370 1530 400 {lab=vss}
-N 1530 400 1500 400 {lab=vss}
-N 1500 400 1500 440 {lab=vss}
-N 1620 340 1620 310 {lab=q}
-N 1620 370 1590 370 {lab=vss}
-N 1590 370 1590 400 {lab=vss}
-N 1590 400 1620 400 {lab=vss}
-N 1620 400 1620 440 {lab=vss}
-N 1660 370 1690 370 {lab=qb}
-C {devices/lab_pin.sym} 1690 370 0 1 {name=l41 sig_type=std_logic lab=qb}
-N 1500 310 1760 310 {lab=q}
-C {devices/lab_wire.sym} 1720 310 0 0 {name=l42 sig_type=std_logic lab=q}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 250 0 0 {name=MOBP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 370 0 0 {name=MOBN L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MOBP, MOBN: balances latch load} 1850 180 0 0 0.12 0.12 {}
+C {devices/lab_pin.sym} 1230 200 0 0 {name=l35 sig_type=std_logic lab=outn}
+N 1230 200 1260 200 {lab=outn}
+N 1260 160 1260 370 {lab=outn}
+N 1260 160 1300 160 {lab=outn}
+N 1260 370 1300 370 {lab=outn}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 160 0 0 {name=MRP1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 160 0 1 {name=MRP2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 280 0 1 {name=MRN2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 370 0 0 {name=MRN1 L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MRP1, MRP2, MRN2, MRN1: mirror of the q side} 1230 450 0 0 0.12 0.12 {}
+N 1340 80 1340 130 {lab=vdda}
+N 1340 160 1370 160 {lab=vdda}
+N 1370 160 1370 130 {lab=vdda}
+N 1370 130 1340 130 {lab=vdda}
+N 1420 80 1420 130 {lab=vdda}
+N 1420 160 1390 160 {lab=vdda}
+N 1390 160 1390 130 {lab=vdda}
+N 1390 130 1420 130 {lab=vdda}
+N 1340 190 1340 250 {lab=qb}
+N 1420 190 1420 220 {lab=qb}
+N 1340 220 1700 220 {lab=qb}
+N 1340 280 1310 280 {lab=vss}
+C {devices/lab_pin.sym} 1310 280 0 0 {name=l36 sig_type=std_logic lab=vss}
+N 1340 310 1340 340 {lab=sqb}
+C {devices/lab_wire.sym} 1340 325 0 0 {name=l37 sig_type=std_logic lab=sqb}
+N 1340 370 1370 370 {lab=vss}
+N 1370 370 1370 400 {lab=vss}
+N 1370 400 1340 400 {lab=vss}
+N 1340 400 1340 440 {lab=vss}
+N 1460 160 1520 160 {lab=q}
+N 1380 280 1520 280 {lab=q}
+N 1700 220 1700 310 {lab=qb}
+N 1700 310 1760 310 {lab=qb}
+C {devices/lab_wire.sym} 1620 220 0 0 {name=l38 sig_type=std_logic lab=qb}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 250 0 0 {name=MOP L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 370 0 0 {name=MON L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MOP: 2:1 p/n} 1850 180 0 0 0.12 0.12 {}
+T {MON: drives 5 fF flip-flop input} 1850 380 0 0 0.12 0.12 {}
 N 1800 80 1800 220 {lab=vdda}
 N 1800 250 1830 250 {lab=vdda}
 N 1830 250 1830 80 {lab=vdda}
-N 1760 250 1760 370 {lab=q}
-N 1800 280 1800 340 {lab=aliasb}
+N 1760 250 1760 370 {lab=qb}
+N 1800 280 1800 340 {lab=alias}
 N 1800 370 1830 370 {lab=vss}
 N 1830 370 1830 440 {lab=vss}
 N 1800 400 1800 440 {lab=vss}
-N 1800 310 1880 310 {lab=aliasb}
-C {devices/lab_pin.sym} 1880 310 0 1 {name=l43 sig_type=std_logic lab=aliasb}
+N 1800 310 1880 310 {lab=alias}
+C {devices/lab_pin.sym} 1880 310 0 1 {name=l39 sig_type=std_logic lab=alias}
 T {wire loads from the floorplan sketch, removed once the block is drawn} -60 540 0 0 0.25 0.25 {}
-C {devices/lab_pin.sym} -60 660 0 0 {name=l44 sig_type=std_logic lab=vss}
-N -60 660 1700 660 {lab=vss}
+C {devices/lab_pin.sym} -60 660 0 0 {name=l40 sig_type=std_logic lab=vss}
+N -60 660 1500 660 {lab=vss}
 C {devices/capa.sym} 0 630 0 0 {name=Cw_inp value=0.5f}
-C {devices/lab_pin.sym} 0 600 0 0 {name=l45 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} 0 600 0 0 {name=l41 sig_type=std_logic lab=inp}
 T {4 um from pin} 5 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 100 630 0 0 {name=Cw_inn value=0.5f}
-C {devices/lab_pin.sym} 100 600 0 0 {name=l46 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 100 600 0 0 {name=l42 sig_type=std_logic lab=inn}
 T {4 um from pin} 105 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 200 630 0 0 {name=Cw_fs value=1f}
-C {devices/lab_pin.sym} 200 600 0 0 {name=l47 sig_type=std_logic lab=fs}
+C {devices/lab_pin.sym} 200 600 0 0 {name=l43 sig_type=std_logic lab=fs}
 T {6 um from pin} 205 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 300 630 0 0 {name=Cw_fsb value=0.3f}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l48 sig_type=std_logic lab=fsb}
+C {devices/lab_pin.sym} 300 600 0 0 {name=l44 sig_type=std_logic lab=fsb}
 T {2 um} 305 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 400 630 0 0 {name=Cw_clk value=1f}
-C {devices/lab_pin.sym} 400 600 0 0 {name=l49 sig_type=std_logic lab=clk}
+C {devices/lab_pin.sym} 400 600 0 0 {name=l45 sig_type=std_logic lab=clk}
 T {8 um to tail and precharge} 405 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 500 630 0 0 {name=Cw_tail value=0.3f}
-C {devices/lab_pin.sym} 500 600 0 0 {name=l50 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 500 600 0 0 {name=l46 sig_type=std_logic lab=tail}
 T {2 um} 505 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 600 630 0 0 {name=Cw_xp value=0.5f}
-C {devices/lab_pin.sym} 600 600 0 0 {name=l51 sig_type=std_logic lab=xp}
+C {devices/lab_pin.sym} 600 600 0 0 {name=l47 sig_type=std_logic lab=xp}
 T {2 um} 605 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 700 630 0 0 {name=Cw_xn value=0.5f}
-C {devices/lab_pin.sym} 700 600 0 0 {name=l52 sig_type=std_logic lab=xn}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l48 sig_type=std_logic lab=xn}
 T {2 um} 705 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 800 630 0 0 {name=Cw_outp value=1f}
-C {devices/lab_pin.sym} 800 600 0 0 {name=l53 sig_type=std_logic lab=outp}
-T {3 um to buffer} 805 680 0 0 0.12 0.12 {}
+C {devices/lab_pin.sym} 800 600 0 0 {name=l49 sig_type=std_logic lab=outp}
+T {3 um to latch} 805 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 900 630 0 0 {name=Cw_outn value=1f}
-C {devices/lab_pin.sym} 900 600 0 0 {name=l54 sig_type=std_logic lab=outn}
-T {3 um to buffer} 905 680 0 0 0.12 0.12 {}
+C {devices/lab_pin.sym} 900 600 0 0 {name=l50 sig_type=std_logic lab=outn}
+T {3 um to latch} 905 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1000 630 0 0 {name=Cw_q value=0.8f}
-C {devices/lab_pin.sym} 1000 600 0 0 {name=l55 sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 1000 600 0 0 {name=l51 sig_type=std_logic lab=q}
 T {5 um} 1005 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1100 630 0 0 {name=Cw_qb value=0.8f}
-C {devices/lab_pin.sym} 1100 600 0 0 {name=l56 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1100 600 0 0 {name=l52 sig_type=std_logic lab=qb}
 T {5 um} 1105 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1200 630 0 0 {name=Cw_sq value=0.1f}
-C {devices/lab_pin.sym} 1200 600 0 0 {name=l57 sig_type=std_logic lab=sq}
+C {devices/lab_pin.sym} 1200 600 0 0 {name=l53 sig_type=std_logic lab=sq}
 T {diffusion} 1205 680 0 0 0.12 0.12 {}
 C {devices/capa.sym} 1300 630 0 0 {name=Cw_sqb value=0.1f}
-C {devices/lab_pin.sym} 1300 600 0 0 {name=l58 sig_type=std_logic lab=sqb}
+C {devices/lab_pin.sym} 1300 600 0 0 {name=l54 sig_type=std_logic lab=sqb}
 T {diffusion} 1305 680 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1400 630 0 0 {name=Cw_set value=0.5f}
-C {devices/lab_pin.sym} 1400 600 0 0 {name=l59 sig_type=std_logic lab=set}
-T {3 um} 1405 680 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1500 630 0 0 {name=Cw_reset value=0.5f}
-C {devices/lab_pin.sym} 1500 600 0 0 {name=l60 sig_type=std_logic lab=reset}
-T {3 um} 1505 680 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1600 630 0 0 {name=Cw_alias value=2f}
-C {devices/lab_pin.sym} 1600 600 0 0 {name=l61 sig_type=std_logic lab=alias}
-T {12 um to pin} 1605 680 0 0 0.12 0.12 {}
-C {devices/capa.sym} 1700 630 0 0 {name=Cw_aliasb value=0.3f}
-C {devices/lab_pin.sym} 1700 600 0 0 {name=l62 sig_type=std_logic lab=aliasb}
-T {stub} 1705 680 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1400 630 0 0 {name=Cw_alias value=2f}
+C {devices/lab_pin.sym} 1400 600 0 0 {name=l55 sig_type=std_logic lab=alias}
+T {12 um to pin} 1405 680 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1500 630 0 0 {name=Cw_aliasb value=0.3f}
+C {devices/lab_pin.sym} 1500 600 0 0 {name=l56 sig_type=std_logic lab=aliasb}
+T {stub} 1505 680 0 0 0.12 0.12 {}
