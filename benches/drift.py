@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-CELLS = ["hasp_bias", "hasp_ring"]
+CELLS = ["hasp_bias", "hasp_ring", "hasp_outbuf"]
 TARGET = 800e6
 FIRST_BAND = 8
 BAND_RUNS = 8
@@ -24,21 +24,9 @@ STOP = 60e-9
 SETTLE = 20e-9
 MIN_CYCLES = 16
 
-LOADS = """\
-* load on every phase: outbuf input, sampler input or dummy, prescaler input or dummy, wire
-.subckt phase_load ph vload vss
-xbn bo ph vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbp bo ph vload vload sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-cbo bo vss 50f
-xsa sd ph tail vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vsd sd vss 1.2
-vtail tail vss 0.3
-xpn po ph vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpp po ph vload vload sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cpo po vss 2f
-cw ph vss 8f
-.ends
-""" + "".join(f"xl{k} ph{k} vload vss phase_load\n" for k in range(8))
+# every phase runs 8 fF of wire to one output buffer into 50 fF, and the taps see their wire
+LOADS = "".join(f"cwph{k} ph{k} vss 8f\nxbuf{k} vdda vss ph{k} ck{k} tap{k} hasp_outbuf\n"
+                f"cck{k} ck{k} vss 50f\nctap{k} tap{k} vss 4f\n" for k in range(8))
 
 
 def log(message):
@@ -133,11 +121,10 @@ def deck(header, netlist, band, name):
     codes = "\n".join(f"vb{k} band{k} 0 {'{vdd}' if (band >> k) & 1 else 0}" for k in range(4))
     return f"""* hasp_bias and hasp_ring drift, {name}
 {header}.include {netlist}
-.options method=trap
+.options method=trap bypass=0
 
 * supplies and static codes
 vdda vdda 0 {{vdd}}
-vload vload 0 {{vdd}}
 vss vss 0 0
 {codes}
 vrun run 0 {{vdd}}
