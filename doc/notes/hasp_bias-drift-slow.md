@@ -29,3 +29,7 @@ In attempt 1 the 0.38 V across R8 left M13, the follower of the ring reference, 
 ## Status
 
 The kept design (5a, figures from `signoff sim`) holds typical and fast with at least 2.8 MHz of margin and is short at slow by 5.0 MHz. Its cold and hot frequencies are in the results table of the note on the temperature-held ring reference. A second knob whose slow-to-fast ratio differs from the PTAT share's, for example a resistor of another tempco in the CTAT branch, or a ring whose own tempco spreads less over process, is needed to close the row.
+
+## After the ring's proportional legs and the buffer loads
+
+The ring's proportional gain now follows the band, through legs that copy the proportional pair's resting current into the band sum, and the drift bench loads every phase with 8 fF of wire and one output buffer, as the top level does, instead of the sampler and prescaler devices of the first build. With the kept bias, the drift bench (`signoff sim`, schematic) gives +0.3 MHz at typical, +28.0 MHz at slow and +1.1 MHz at fast. The row stays open at slow, and the balance of the ring reference has to be found again on this ring.
