@@ -29,14 +29,27 @@ deps:
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# lock run at typical, with its figures and the lock transient plot
+# two-run loop at typical as CI runs it, with its figures and the lock transient plot
+LOCK_RUN := build/signoff/hasp.sim.loop/spec/loop/typical
 .PHONY: lock
-lock: deps netlist build/headers/typical.spice
+lock: deps netlist
 	@mkdir -p build/lock
-	cat $(NETLISTS) > build/lock/cells.spice
-	$(PYTHON) benches/loop.py --header build/headers/typical.spice \
-	  --netlist build/lock/cells.spice --dir build/lock --corner typical | tee build/lock/figures.txt
-	$(PYTHON) benches/plot_lock.py build/lock doc/plots/lock_typical.png
+	signoff sim signoff/hasp.toml loop --corner typical | tee build/lock/figures.txt
+	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/plots/lock_typical.png
+
+# one-run loop at typical: the sign-off tool checks and leaves the corner's header and
+# netlist, then the whole transistor deck runs from about 10 ps of error until settled
+# and held (about an hour of one thread)
+ONE_RUN := build/lock-one-run
+.PHONY: lock-one-run
+lock-one-run: deps netlist
+	@mkdir -p $(ONE_RUN)
+	HASP_LOOP_FORM=inputs signoff sim signoff/hasp.toml loop --corner typical --out $(ONE_RUN)/signoff \
+	  || grep -q "header and netlist checked" $(ONE_RUN)/signoff/spec/loop/typical/command.log
+	SPICE_USERINIT_DIR=$(CURDIR)/$(ONE_RUN)/signoff/spice $(PYTHON) benches/loop.py --form one-run \
+	  --header $(ONE_RUN)/signoff/spec/loop/typical/header.spice \
+	  --netlist $(ONE_RUN)/signoff/spec/loop/typical/cells.spice \
+	  --dir $(ONE_RUN)/run --corner typical | tee $(ONE_RUN)/figures.txt
 
 # the test command
 .PHONY: check
@@ -48,24 +61,3 @@ check: deps netlist
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
-
-# model header for runs outside the sign-off tool
-build/headers/%.spice: signoff/hasp.limits.toml benches/corner.py
-	@mkdir -p build/headers
-	$(PYTHON) benches/corner.py $* $@
-
-# loop at typical with one leaf on transistors and the rest behavioural
-.PHONY: swap-%
-swap-%: build/netlist/%.spice build/headers/typical.spice
-	@mkdir -p build/swap/$*
-	cat $(filter-out spice/behavioural/$*.spice,$(wildcard spice/behavioural/*.spice)) \
-	  build/netlist/$*.spice > build/swap/$*/cells.spice
-	$(PYTHON) benches/loop.py --allow-views --header build/headers/typical.spice \
-	  --netlist build/swap/$*/cells.spice --dir build/swap/$* | tee build/swap/$*/figures.txt
-
-# one block deck at one corner, e.g. make deck DECK=benches/blocks/bias_start.sp CORNER=slow,
-# optionally at another temperature with TEMP=-40
-CORNER ?= typical
-.PHONY: deck
-deck: netlist
-	$(PYTHON) benches/run_deck.py $(DECK) $(CORNER) $(TEMP)

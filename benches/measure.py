@@ -269,3 +269,158 @@ def sampler_aperture(theta, bits, step=1e-3):
     angles = 2 * np.pi * apertures[misfits == errors]
     middle = np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi)
     return float(np.mod(middle, 1.0)), float(duty), int(errors)
+
+
+def high_time(t, v, level, start, end):
+    """Return the time v spends at or above level within [start, end]."""
+    t, v = _check_waveform(t, v)
+    if not t[0] <= start < end <= t[-1]:
+        raise ValueError(f"window [{start}, {end}] is not inside [{t[0]}, {t[-1]}]")
+    rises, falls = _transitions(t, v, level)
+    edges = sorted([(float(x), 1) for x in rises] + [(float(x), -1) for x in falls])
+    high = np.interp(start, t, v) >= level
+    total, since = 0.0, start
+    for time, kind in edges:
+        if time <= start:
+            continue
+        if time >= end:
+            break
+        if kind < 0 and high:
+            total += time - since
+        high = kind > 0
+        since = time
+    if high:
+        total += end - since
+    return total
+
+
+def net_pulse(t, up, down, level, start, end):
+    """Return UP high time minus DOWN high time within [start, end]."""
+    return high_time(t, up, level, start, end) - high_time(t, down, level, start, end)
+
+
+def excursion(t, v, start, end):
+    """Return the largest change of v from its value at start within [start, end], with its sign."""
+    t, v = _check_waveform(t, v)
+    if not t[0] <= start < end <= t[-1]:
+        raise ValueError(f"window [{start}, {end}] is not inside [{t[0]}, {t[-1]}]")
+    inside = (t > start) & (t <= end)
+    base = np.interp(start, t, v)
+    change = np.concatenate((v[inside], [np.interp(end, t, v)])) - base
+    return float(change[np.argmax(np.abs(change))])
+
+
+def phase_errors(refs, feedbacks, sample_edges, ring_rises, period, aperture, alias_period, ref_period):
+    """Phase error of each reference cycle of an alias-locked loop, ring late positive.
+
+    The feedback edge nearest each reference edge came from the last sample edge before it. The
+    ring phase that the sampler saw there, past its decision boundary, puts the alias edge back to
+    where a continuous sampler would have made it; its distance from the last sample edge before the
+    reference edge, in alias time, divided by the alias-to-ring period ratio, is the error."""
+    refs = np.asarray(refs, dtype=np.float64)
+    feedbacks = np.asarray(feedbacks, dtype=np.float64)
+    sample_edges = np.asarray(sample_edges, dtype=np.float64)
+    ring_rises = np.asarray(ring_rises, dtype=np.float64)
+    if not (period > 0 and alias_period > period and ref_period > 0):
+        raise ValueError("periods must be positive and the alias slower than the ring")
+    if not 0 <= aperture < 1:
+        raise ValueError("aperture must be in [0, 1) of a cycle")
+    sample_period = np.median(np.diff(sample_edges)) if sample_edges.size > 1 else np.nan
+    cycles = []
+    for ref in refs:
+        near = feedbacks[(feedbacks >= ref - ref_period / 2) & (feedbacks < ref + ref_period / 2)]
+        cycle = {"ref": float(ref), "count": int(near.size), "feedback": None, "error": None, "place_ok": False}
+        critical = sample_edges[sample_edges < ref]
+        if near.size and critical.size:
+            feedback = near[np.argmin(np.abs(near - ref))]
+            cycle["feedback"] = float(feedback)
+            cycle["place_ok"] = bool(abs(feedback - ref) < sample_period)
+            source = sample_edges[sample_edges < feedback]
+            last = ring_rises[ring_rises <= source[-1]] if source.size else ring_rises[:0]
+            if last.size:
+                theta = ((source[-1] - last[-1]) / period + aperture) % 1.0
+                if theta >= 0.5:
+                    theta -= 1.0
+                alias_edge = source[-1] - theta * alias_period
+                cycle["error"] = float((alias_edge - critical[-1]) * period / alias_period)
+        cycles.append(cycle)
+    return cycles
+
+
+def fs_shift(error, aim, period, cycles):
+    """Delay of the sample clock that moves a phase error to aim; the error falls as the clock is delayed."""
+    if not (period > 0 and cycles >= 1):
+        raise ValueError("period and cycles must be positive")
+    if not (np.isfinite(error) and np.isfinite(aim)):
+        raise ValueError("error and aim must be finite")
+    return float((error - aim) % (cycles * period))
+
+
+def preset_from_two(points, kvco, target):
+    """Return (vint, predicted frequency) from two open-loop runs (vint, frequency).
+
+    vint steps from the second run by the measured gain kvco; the frequency there is predicted from
+    the line through both runs."""
+    if len(points) != 2:
+        raise ValueError("need exactly two open-loop runs")
+    (v1, f1), (v2, f2) = points
+    if not (kvco > 0 and np.isfinite([v1, f1, v2, f2]).all()):
+        raise ValueError("gain must be positive and the runs finite")
+    if v1 == v2:
+        raise ValueError("the two runs have the same vint")
+    slope = (f2 - f1) / (v2 - v1)
+    if slope <= 0:
+        raise ValueError("frequency does not rise with vint between the two runs")
+    vint = v2 + (target - f2) / kvco
+    return float(vint), float(f2 + slope * (vint - v2))
+
+
+def dither_pp(edge_times, period):
+    """Return the peak-to-peak deviation of edge times from an ideal grid of the given period."""
+    times = np.asarray(edge_times, dtype=np.float64)
+    if times.ndim != 1 or times.size < 3 or not np.all(np.isfinite(times)):
+        raise ValueError("dither needs at least 3 finite edge times")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("edge times must increase")
+    return float(np.ptp(grid_error(times, period)))
+
+
+def judge_check(cycles, min_after, deadband, min_pulse=0.5e-9):
+    """Judge a short closed run started near lock, cycle by cycle.
+
+    Each cycle holds count (feedback edges), place_ok, error (ring late positive), pulse (UP minus
+    DOWN time) and proportional (signed excursion of vprop - vpref). It passes with one feedback edge
+    a cycle in its place, pulses and proportional excursions that follow the error's sign until the
+    pulses first reverse, an error that shrank by then, and at least min_after cycles from that reversal."""
+    if not cycles:
+        raise ValueError("no cycles to judge")
+    for cycle in cycles:
+        for key in ("count", "place_ok", "error", "pulse", "proportional"):
+            if key not in cycle:
+                raise ValueError(f"cycle lacks {key}")
+    sign = lambda value, band: 0 if value is None or not np.isfinite(value) or abs(value) <= band else int(np.sign(value))
+    count_ok = all(c["count"] == 1 and c["place_ok"] and c["error"] is not None for c in cycles)
+    pulses = [sign(c["pulse"], min_pulse) for c in cycles]
+
+    # first reversal of the pulses
+    reversal = None
+    if pulses[0] != 0:
+        for index in range(1, len(cycles)):
+            if pulses[index] == -pulses[0]:
+                reversal = index
+                break
+
+    # sign before the reversal
+    sign_ok = pulses[0] != 0 and reversal is not None
+    for cycle, pulse in zip(cycles[:reversal], pulses[:reversal]):
+        error = sign(cycle["error"], deadband)
+        if pulse != pulses[0] or (error != 0 and error != pulse) or sign(cycle["proportional"], 0.0) != pulse:
+            sign_ok = False
+    if sign_ok:
+        first, last = cycles[0]["error"], cycles[reversal]["error"]
+        sign_ok = first is not None and last is not None and abs(last) < abs(first)
+
+    after = len(cycles) - reversal if reversal is not None else 0
+    return {"count_ok": count_ok, "sign_ok": sign_ok, "reversal": reversal, "after_reversal": after,
+            "reversal_ok": after >= min_after, "passed": count_ok and sign_ok and after >= min_after}
+

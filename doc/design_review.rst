@@ -110,3 +110,111 @@ These cases were found later by reading the plan. Each was checked against the d
      - Standby entered from TRACK wakes with pump_i at x1, which is far too slow to remove the remaining frequency error.
      - Holds for the plan. Only standby from LOCKED keeps the frequency as held, and a wake after standby from TRACK uses the acquisition ladder.
      - rule in the control description, logic to come
+
+Review of the first build
+-------------------------
+
+The first build was reviewed by reading its netlists, benches and sign-off configuration, with short simulations of single blocks and of the whole deck at typical. Each finding is a repair to what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R11
+     - With bypass=1 the whole deck runs the ring 1.2 % fast, and runs that should agree differ by up to 721 ppm against a 50 ppm hold range.
+     - high
+     - ``bypass=0`` in every deck that measures a frequency or a phase: ``[spice] options`` for the deck benches, and every deck that a command bench writes.
+     - tests/test_loop.py builds every deck of the loop bench and checks for ``bypass=0`` and one thread
+     - built
+   * - R12
+     - The one-run transistor loop costs 45 to 60 minutes a corner.
+     - high
+     - The two-run loop bench (settle on fitted ring and divider views, check of ten cycles on transistors). The one-run form is a make target run at typical and recorded.
+     - loop bench at every corner; ``make lock-one-run``
+     - STATUS_R12
+   * - R13
+     - The supply moves the oscillator by +101 MHz/V at typical, through the bias currents and through vmid, which followed vdda while vint sat on a capacitor to vss.
+     - high
+     - The integral capacitor is split equally between vdda and vss, so vint follows vmid. The bias currents were to reject the supply (see the status).
+     - rows supply_pushing (bench pushing) and vint_supply_tracking (bench pumps)
+     - STATUS_R13
+   * - R14
+     - At fast the operating point left pg at 0.36 V and the ring ran up to twice its frequency for over 40 ns; the pump gate filter outlasted the loop bench's skip.
+     - high
+     - The wrong state came from KLU on the whole deck; the bias has one DC solution (checked by forcing pg across the supply at 48 process and temperature points) and no deck uses KLU or a .nodeset. The slow gate filter is gone, and the pump mirrors have their own diode.
+     - row startpoint_error (bench startpoint) at every corner
+     - built
+   * - R15
+     - Kvco_p is 35, 50 and 69 MHz/V at slow, typical and fast, so the bandwidth lands near 1.4 MHz at slow and 2.8 MHz at fast.
+     - high
+     - FIX_R15
+     - rows prop_step_low, prop_step_high and prop_sign (bench gains) at every corner
+     - STATUS_R15
+   * - R16
+     - The window measurement divides the UP and DOWN difference by their signed mean, so reversed currents pass.
+     - medium
+     - benches/window.py judges each current's sign and size against its gear's nominal (±30 %) and their agreement (10 %), and flags whether an edge is measured or the end of the sweep.
+     - tests/test_window.py (reversed, halved, swapped and closing windows); rows window_low_measured and window_high_measured
+     - built
+   * - R17
+     - The leaf sheets came from a general schematic writer, every device on a grid joined only by labels.
+     - medium
+     - The writer and the generators are removed, and each sheet is kept by hand. Each redraw was checked by comparing the sorted device lines of its netlist with the netlist before it.
+     - reading each sheet in xschem
+     - built
+
+Review of the updated plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R18
+     - Two stacked gain compensations give a 1.44 ps step and 1.35 MHz at 575 MHz.
+     - high
+     - FIX_R18
+     - bench gains at 575 and 800 MHz at every corner; bandwidth rows at the worst of both (model, to come)
+     - STATUS_R18
+   * - R19
+     - A settle run at 200 steps a cycle and a preset search of several whole-deck runs do not fit 30 minutes.
+     - high
+     - The settle run has no buffers on its fitted ring and a step set by the sampler. The check run takes its band from the bench's own ring runs and vint from two short open-loop runs interpolated with the measured Kvco_i.
+     - CPU time of each run a corner, printed by the loop bench and recorded in the README
+     - built
+   * - R20
+     - Agreement on the settle run compares the model with itself, and dither over every check cycle includes the injected error.
+     - high
+     - Dither and power are taken over the check run's cycles after the first reversal and fail with fewer than five. Agreement is judged on the check run once the model exists.
+     - rows dither and power; model_agreement (to come)
+     - dither and power built, agreement to come
+   * - R21
+     - A standby 1.5 µs after a wake from LOCKED is taken as from TRACK and relocks in about 2 µs.
+     - medium
+     - A frequency-held flag kept from a wake out of LOCKED until LOCKED returns.
+     - logic bench case and model relock case (to come)
+     - to come
+   * - R22
+     - The fs-clocked sampler and its whole dummy copies on the ring nodes kick the ring by ±11 ps at the fs rate.
+     - high
+     - Each phase drives one output buffer, whose small isolated tap feeds the sampler (tap0, tap4) or the prescaler (tap2). No clocked device hangs on a ring node.
+     - row kickback (bench kickback) at every corner; lock and dither rows
+     - built
+   * - R23
+     - The loop bench aimed at 10 ps of initial error and started at -72 ps.
+     - medium
+     - The aperture is swept on transistors in a run of its own, with the ring detuned so that the fs edges walk across the cycle, and the same aperture aligns and judges both runs. The check run prints its initial error and its aim.
+     - loop bench figures initial_error_ps and initial_error_aim_ps
+     - built

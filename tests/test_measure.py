@@ -1,5 +1,7 @@
 """Loop measurement tests"""
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +14,19 @@ F_RING = 800e6
 N_EDGES = 512
 BLOCK = np.array([1.0, -1.0, -1.0, 1.0])
 SPIKE = np.array([-0.5, 1.0, -0.5])
+
+
+@pytest.fixture(scope="module")
+def waves(tmp_path_factory):
+    """Folder with rc_ascii.dat and rc_binary.dat, written by ngspice from rc_pulse.cir."""
+    folder = tmp_path_factory.mktemp("rc_pulse")
+    shutil.copy(CASES / "rc_pulse.cir", folder)
+    print(f"running ngspice on rc_pulse.cir in {folder}")
+    result = subprocess.run(["ngspice", "-b", "rc_pulse.cir"], cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    for name in ("rc_ascii.dat", "rc_binary.dat"):
+        assert (folder / name).is_file(), f"ngspice wrote no {name}"
+    return folder
 
 
 def jittered_grid(start, stop, step, seed=1):
@@ -224,8 +239,8 @@ def test_mean_power_of_a_sine_product(phase):
     assert measure.mean_power(t, v, i, start, start + 10 / 125e6) == pytest.approx(expected, abs=1e-11)
 
 
-def test_mean_power_is_positive_for_a_delivering_source():
-    wave = measure.read_raw(CASES / "rc_binary.dat")
+def test_mean_power_is_positive_for_a_delivering_source(waves):
+    wave = measure.read_raw(waves / "rc_binary.dat")
     power = measure.mean_power(wave["time"], wave["v(in)"], -wave["i(vin)"], 0.0, 8e-9)
     assert power > 0
 
@@ -268,8 +283,8 @@ def rc_exact(t):
     return np.where(t <= start + rise, ramp, flat)
 
 
-def test_read_raw_binary_rc_pulse():
-    wave = measure.read_raw(CASES / "rc_binary.dat")
+def test_read_raw_binary_rc_pulse(waves):
+    wave = measure.read_raw(waves / "rc_binary.dat")
     assert list(wave) == ["time", "v(in)", "v(out)", "i(vin)"]
     assert all(values.dtype == np.float64 and values.size == 101 for values in wave.values())
     t = wave["time"]
@@ -280,16 +295,16 @@ def test_read_raw_binary_rc_pulse():
     assert np.allclose(wave["i(vin)"], branch, rtol=0, atol=1e-15)
 
 
-def test_read_raw_ascii_matches_binary():
-    binary = measure.read_raw(CASES / "rc_binary.dat")
-    ascii = measure.read_raw(CASES / "rc_ascii.dat")
+def test_read_raw_ascii_matches_binary(waves):
+    binary = measure.read_raw(waves / "rc_binary.dat")
+    ascii = measure.read_raw(waves / "rc_ascii.dat")
     assert list(ascii) == list(binary)
     for name in binary:
         assert np.allclose(ascii[name], binary[name], rtol=1e-14, atol=1e-30)
 
 
-def test_read_raw_lowers_names(tmp_path):
-    text = (CASES / "rc_ascii.dat").read_bytes().replace(b"\tv(out)\t", b"\tV(OUT)\t")
+def test_read_raw_lowers_names(tmp_path, waves):
+    text = (waves / "rc_ascii.dat").read_bytes().replace(b"\tv(out)\t", b"\tV(OUT)\t")
     path = tmp_path / "upper.raw"
     path.write_bytes(text)
     assert "v(out)" in measure.read_raw(path)
@@ -300,9 +315,9 @@ def test_read_raw_missing_file(tmp_path):
         measure.read_raw(tmp_path / "none.raw")
 
 
-def edited(tmp_path, name, edit):
+def edited(tmp_path, waves, name, edit):
     path = tmp_path / ("edited_" + name)
-    path.write_bytes(edit((CASES / name).read_bytes()))
+    path.write_bytes(edit((waves / name).read_bytes()))
     return path
 
 
@@ -313,9 +328,9 @@ def edited(tmp_path, name, edit):
     ("rc_ascii.dat", lambda data: data[:-300]),
     ("rc_binary.dat", lambda data: b""),
 ], ids=["binary-data", "binary-header", "second-plot", "ascii-data", "empty"])
-def test_read_raw_rejects_a_truncated_file(tmp_path, name, edit):
+def test_read_raw_rejects_a_truncated_file(tmp_path, waves, name, edit):
     with pytest.raises(ValueError):
-        measure.read_raw(edited(tmp_path, name, edit))
+        measure.read_raw(edited(tmp_path, waves, name, edit))
 
 
 @pytest.mark.parametrize("name, old, new", [
@@ -327,19 +342,19 @@ def test_read_raw_rejects_a_truncated_file(tmp_path, name, edit):
     ("rc_ascii.dat", b"\t1.000000000000000e+00\n", b"\t1.0O0000000000000e+00\n"),
     ("rc_binary.dat", b"Flags: real", b"Flags: complex"),
 ], ids=["points", "variables", "colon", "index", "repeated", "value", "complex"])
-def test_read_raw_rejects_a_garbled_file(tmp_path, name, old, new):
-    path = edited(tmp_path, name, lambda data: data.replace(old, new, 1))
-    assert path.read_bytes() != (CASES / name).read_bytes()
+def test_read_raw_rejects_a_garbled_file(tmp_path, waves, name, old, new):
+    path = edited(tmp_path, waves, name, lambda data: data.replace(old, new, 1))
+    assert path.read_bytes() != (waves / name).read_bytes()
     with pytest.raises(ValueError):
         measure.read_raw(path)
 
 
-def test_read_raw_rejects_a_missing_variable_section(tmp_path):
+def test_read_raw_rejects_a_missing_variable_section(tmp_path, waves):
     def cut(data):
         start = data.index(b"Variables:\n")
         return data[:start] + data[data.index(b"Binary:\n"):]
     with pytest.raises(ValueError):
-        measure.read_raw(edited(tmp_path, "rc_binary.dat", cut))
+        measure.read_raw(edited(tmp_path, waves, "rc_binary.dat", cut))
 
 
 # sampler_aperture

@@ -1,5 +1,4 @@
-RC pulse deck that generated rc_binary.dat and rc_ascii.dat for the raw file reader tests
-* rerun from this folder with: ngspice -b rc_pulse.cir
+RC pulse for the raw file reader tests, which run it to write rc_binary.dat and rc_ascii.dat
 .options method=trap
 
 * 1 V pulse into a 1 ns RC
