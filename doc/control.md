@@ -15,6 +15,8 @@ Cold start runs IDLE, BAND, STEP, TRACK and LOCKED, timed from the release of re
 
 The TUNING gain is never re-measured from two quantised counts.
 
+pd_en must rise away from the rising clk_ref edge, halfway through a reference cycle, because the logic runs on clk_ref. In a settle run of the loop bench an enable within 4 ns of the reference edge, with a late feedback edge, held the detector in the wrong edge pairing, with 36 ns pulses of the wrong sign (see the note on the detector enable). The loop bench enables the detector that way, and the pumps one reference cycle later.
+
 ## Gear ladder
 
 After calibration the ladder is (pump_p, pump_i) = (x32, x128), (x16, x32), (x8, x8), (x4, x4), (x2, x2), (x1, x1). A gear is left when the last W cycles held no wide flag and their UP and DOWN counts differ by 2 or less (W = 8 for acquisition, 4 for relock, both in TUNING).
