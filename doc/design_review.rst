@@ -44,7 +44,7 @@ Plan review
      - A 12 % margin of the top band at slow becomes 717 MHz after extraction, so 775 and 800 MHz fail calibration.
      - high
      - Estimated wire loads in the ring schematic and band 15 at slow of at least 1000 MHz there.
-     - ring band bench at slow (the figure is in the datasheet); range rows on the drawn ring (to come)
+     - row band15_reach (bench ring) at slow; range rows on the wire-loaded schematic now and on the drawn ring later
      - built in the schematic
    * - R6
      - fs stops in an UP cycle, so UP stays on and the ring runs away with locked still set.
@@ -62,19 +62,19 @@ Plan review
      - A preset from another deck, or a change of step setting, puts the transistor loop outside its 40 kHz hold range.
      - high
      - The loop bench finds its preset vint on the whole transistor deck at the closed run's own 200 steps a cycle, to within 20 kHz.
-     - loop bench (benches/loop.py), lock rows
-     - bench built, not yet in the sign-off configuration
+     - loop bench (benches/loop.py) at every corner, lock rows; the check run takes vint from two whole-deck open-loop runs to within 20 kHz
+     - built
    * - R9
      - pump_p current returning into vmid makes the proportional path positive feedback.
      - medium
      - pump_p returns to its own vpref, which the V-to-I's proportional input reads.
-     - loop bench (sign of the proportional path); pump bench
+     - row prop_sign (bench gains) at every corner; the check run's sign test
      - built
    * - R10
      - A vmid 10 % high uses up the margin of the control window.
      - medium
      - vmid and vpref are vdda/2 from equal kit-resistor dividers, within 3 %.
-     - bias bench
+     - rows vmid_error and vpref_error (bench bias) at every corner
      - built
 
 Second review of the plan
@@ -137,13 +137,13 @@ The first build was reviewed by reading its netlists, benches and sign-off confi
      - high
      - The two-run loop bench (settle on fitted ring and divider views, check of ten cycles on transistors). The one-run form is a make target run at typical and recorded.
      - loop bench at every corner; ``make lock-one-run``
-     - STATUS_R12
+     - built; lock met at typical and slow, open at fast
    * - R13
      - The supply moves the oscillator by +101 MHz/V at typical, through the bias currents and through vmid, which followed vdda while vint sat on a capacitor to vss.
      - high
      - The integral capacitor is split equally between vdda and vss, so vint follows vmid. The bias currents were to reject the supply (see the status).
      - rows supply_pushing (bench pushing) and vint_supply_tracking (bench pumps)
-     - STATUS_R13
+     - capacitor split built; the row is met at typical and open at slow and fast, where the ring's own supply sensitivity misses, and the supply-rejecting bias core was tried and not kept
    * - R14
      - At fast the operating point left pg at 0.36 V and the ring ran up to twice its frequency for over 40 ns; the pump gate filter outlasted the loop bench's skip.
      - high
@@ -153,9 +153,9 @@ The first build was reviewed by reading its netlists, benches and sign-off confi
    * - R15
      - Kvco_p is 35, 50 and 69 MHz/V at slow, typical and fast, so the bandwidth lands near 1.4 MHz at slow and 2.8 MHz at fast.
      - high
-     - FIX_R15
+     - One compensation: the V-to-I's proportional gain follows the band current (legs switched by the band code copy the proportional pair into the band sum), and the pump currents stay fixed in design but come from the ring reference's lines (a weighted share of the ctat line and of pg), so that the resistor and mobility corners cancel.
      - rows prop_step_low, prop_step_high and prop_sign (bench gains) at every corner
-     - STATUS_R15
+     - built; the step is 1.91 to 2.06 ps over the three corners and both bands
    * - R16
      - The window measurement divides the UP and DOWN difference by their signed mean, so reversed currents pass.
      - medium
@@ -185,9 +185,9 @@ Review of the updated plan
    * - R18
      - Two stacked gain compensations give a 1.44 ps step and 1.35 MHz at 575 MHz.
      - high
-     - FIX_R18
+     - Only the proportional path is compensated, by the V-to-I's gain following the band current; the pump currents are not scaled by the target code.
      - bench gains at 575 and 800 MHz at every corner; bandwidth rows at the worst of both (model, to come)
-     - STATUS_R18
+     - proportional path built; integral path and calibration gain to come with the model
    * - R19
      - A settle run at 200 steps a cycle and a preset search of several whole-deck runs do not fit 30 minutes.
      - high
