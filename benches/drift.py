@@ -2,7 +2,6 @@
 """Ring frequency drift from -40 to 105 C"""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from corner_runs import check_netlist, corner_header, nearest_band  # noqa: E402
 
 CELLS = ["hasp_bias", "hasp_ring", "hasp_outbuf"]
 TARGET = 800e6
@@ -33,38 +33,6 @@ def log(message):
     print(f"# drift: {message}", flush=True)
 
 
-# Header and netlist checks
-
-def header_at(text, temp, folder):
-    """Return the corner header with its .temp set to temp and relative includes made absolute."""
-    if not re.search(r"^\.temp\s", text, re.M | re.I):
-        raise ValueError("header sets no .temp")
-    if not re.search(r"^\.param\s+vdd\s*=", text, re.M | re.I):
-        raise ValueError("header sets no vdd")
-    lines = []
-    for line in text.splitlines():
-        if re.match(r"\.temp\s", line, re.I):
-            line = f".temp {temp}"
-        match = re.match(r"(\.(?:include|lib)\s+)(['\"]?)([^'\"\s]+)['\"]?(.*)", line, re.I)
-        if match and not os.path.isabs(match.group(3)):
-            path = (Path(folder) / match.group(3)).resolve()
-            line = f"{match.group(1)}{match.group(2)}{path}{match.group(2)}{match.group(4)}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def check_netlist(text):
-    blocks = dict(re.findall(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I))
-    for cell in CELLS:
-        body = blocks.get(cell)
-        if body is None:
-            raise ValueError(f"netlist lacks {cell}")
-        if "sky130_fd_pr__" not in body:
-            raise ValueError(f"{cell} has no kit devices")
-        if re.search(r"^\s*[ab]\S*\s", body, re.M | re.I):
-            raise ValueError(f"{cell} holds a behavioural source or XSPICE model")
-
-
 # Measurement
 
 def ring_frequency(t, ph0, ph4, settle=SETTLE, min_cycles=MIN_CYCLES):
@@ -75,44 +43,6 @@ def ring_frequency(t, ph0, ph4, settle=SETTLE, min_cycles=MIN_CYCLES):
         raise ValueError(f"only {edges.size} ring edges after {settle * 1e9:g} ns")
     period, _, _ = measure.fit_grid(edges)
     return 1.0 / period
-
-
-def nearest_band(frequency_of, target=TARGET, first=FIRST_BAND, runs=BAND_RUNS):
-    """Return (band, frequencies) for the band whose frequency is nearest target.
-
-    The frequency must rise with the band. A secant guess from two bands is followed by steps of one
-    until the target is bracketed or the range ends."""
-    seen = {}
-
-    def run(band):
-        if band not in seen:
-            if len(seen) == runs:
-                raise RuntimeError(f"no band found in {runs} runs")
-            seen[band] = frequency_of(band)
-        return seen[band]
-
-    # secant guess from the first band and two bands toward the target
-    low = run(first)
-    other = min(15, first + 2) if low < target else max(0, first - 2)
-    slope = (run(other) - low) / (other - first)
-    if slope <= 0:
-        raise RuntimeError(f"frequency does not rise from band {min(first, other)} to {max(first, other)}")
-    band = int(min(15, max(0, round(first + (target - low) / slope))))
-
-    # step until the target is bracketed
-    while True:
-        below = [b for b in seen if seen[b] <= target]
-        above = [b for b in seen if seen[b] >= target]
-        if below and above and min(above) - max(below) <= 1:
-            break
-        if (not above and max(seen) == 15) or (not below and min(seen) == 0):
-            break
-        if band in seen:
-            band = band + 1 if seen[band] < target else band - 1
-        run(band)
-    candidates = [b for b in (max(below, default=None), min(above, default=None)) if b is not None]
-    best = min(candidates, key=lambda b: abs(seen[b] - target))
-    return best, dict(seen)
 
 
 # Decks
@@ -159,10 +89,10 @@ class Bench:
         self.folder = Path(env.get("SIGNOFF_DIR", "build/drift")).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.header = self.header_path.read_text()
-        check_netlist(self.netlist.read_text())
+        check_netlist(self.netlist.read_text(), CELLS)
 
     def frequency(self, band, temp, name):
-        text = deck(header_at(self.header, temp, self.header_path.parent), self.netlist, band, name)
+        text = deck(corner_header(self.header, self.header_path.parent, temp), self.netlist, band, name)
         (self.folder / f"{name}.sp").write_text(text)
         raw = self.folder / f"{name}.raw"
         raw.unlink(missing_ok=True)
@@ -198,7 +128,7 @@ def main():
             log(f"band {band} at {ROOM} C runs at {frequency / 1e6:.2f} MHz")
             return frequency
 
-        band, _ = nearest_band(probe)
+        band, _ = nearest_band(probe, TARGET, FIRST_BAND, BAND_RUNS)
         log(f"band {band} is nearest {TARGET / 1e6:g} MHz")
 
         # same band and vint, cold then hot

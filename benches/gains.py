@@ -2,7 +2,6 @@
 """Ring gains and proportional step"""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from corner_runs import check_netlist, corner_header  # noqa: E402
 
 CELLS = ["hasp_bias", "hasp_ring", "hasp_outbuf", "hasp_pump_p"]
 TARGETS = {"575": 575e6, "800": 800e6}
@@ -40,39 +40,6 @@ BAD_LOG = ("simulation interrupted", "timestep too small", "doanalyses:", "error
 
 def log(message):
     print(f"# gains: {message}", flush=True)
-
-
-# Header and netlist checks
-
-def absolute_header(text, folder):
-    """Return the corner header with relative includes made absolute."""
-    if not re.search(r"^\.temp\s", text, re.M | re.I):
-        raise ValueError("header sets no .temp")
-    if not re.search(r"^\.param\s+vdd\s*=", text, re.M | re.I):
-        raise ValueError("header sets no vdd")
-    lines = []
-    for line in text.splitlines():
-        match = re.match(r"(\.(?:include|lib)\s+)(['\"]?)([^'\"\s]+)['\"]?(.*)", line, re.I)
-        if match and not os.path.isabs(match.group(3)):
-            path = (Path(folder) / match.group(3)).resolve()
-            line = f"{match.group(1)}{match.group(2)}{path}{match.group(2)}{match.group(4)}"
-        lines.append(line)
-    return "\n".join(lines) + "\n"
-
-
-def check_netlist(text, cells=CELLS):
-    blocks = dict(re.findall(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I))
-    for cell in cells:
-        body = blocks.get(cell)
-        if body is None:
-            raise ValueError(f"netlist lacks {cell}")
-
-        # skip the port list
-        body = body.partition("\n")[2]
-        if "sky130_fd_pr__" not in body:
-            raise ValueError(f"{cell} has no kit devices")
-        if re.search(r"^\s*[ab]\S*\s", body, re.M | re.I):
-            raise ValueError(f"{cell} holds a behavioural source or XSPICE model")
 
 
 # Measurement
@@ -295,7 +262,7 @@ class Bench:
         self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
         self.folder = Path(env.get("SIGNOFF_DIR", folder)).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.header = absolute_header(self.header_path.read_text(), self.header_path.parent)
+        self.header = corner_header(self.header_path.read_text(), self.header_path.parent)
         check_netlist(self.netlist.read_text(), cells)
 
     def simulate(self, text, name):

@@ -2,7 +2,6 @@
 """Sampler kickback on the ring"""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from corner_runs import check_netlist, nearest_band  # noqa: E402
 
 CELLS = ["hasp_bias", "hasp_ring", "hasp_outbuf", "hasp_sampler"]
 TARGET = 800e6
@@ -84,48 +84,6 @@ def ring_frequency(t, ph0, ph4, start, min_cycles=16):
     return 1.0 / period
 
 
-def nearest_band(frequency_of, target=TARGET, first=FIRST_BAND, runs=BAND_RUNS):
-    """Return the band whose frequency is nearest target, stepping from first by a secant guess.
-
-    The frequency must rise with the band."""
-    seen = {}
-
-    def run(band):
-        if band not in seen:
-            if len(seen) == runs:
-                raise RuntimeError(f"no band found in {runs} runs")
-            seen[band] = frequency_of(band)
-        return seen[band]
-
-    # secant guess from two bands
-    low = run(first)
-    other = min(15, first + 2) if low < target else max(0, first - 2)
-    slope = (run(other) - low) / (other - first)
-    if slope <= 0:
-        raise RuntimeError(f"frequency does not rise from band {min(first, other)} to {max(first, other)}")
-    band = int(min(15, max(0, round(first + (target - low) / slope))))
-
-    # step until adjacent bands bracket the target or the range ends
-    while True:
-        run(band)
-        below = [b for b in seen if seen[b] <= target]
-        above = [b for b in seen if seen[b] >= target]
-        if below and above and min(above) - max(below) <= 1:
-            break
-        if not above:
-            if max(seen) == 15:
-                break
-            band = max(seen) + 1
-        elif not below:
-            if min(seen) == 0:
-                break
-            band = min(seen) - 1
-        else:
-            band = max(below) + 1
-    candidates = [b for b in (max(below, default=None), min(above, default=None)) if b is not None]
-    return min(candidates, key=lambda b: abs(seen[b] - target))
-
-
 def sampler_activity(data, vdd, start, stop):
     """Return the rising fs edges and the sense amplifier decisions between start and stop.
 
@@ -139,18 +97,6 @@ def sampler_activity(data, vdd, start, stop):
 
 
 # Decks
-
-def check_netlist(text):
-    blocks = dict(re.findall(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I))
-    for cell in CELLS:
-        body = blocks.get(cell)
-        if body is None:
-            raise ValueError(f"netlist lacks {cell}")
-        if "sky130_fd_pr__" not in body:
-            raise ValueError(f"{cell} has no kit devices")
-        if re.search(r"^\s*[ab]\S*\s", body, re.M | re.I):
-            raise ValueError(f"{cell} holds a behavioural source or XSPICE model")
-
 
 def deck(header, netlist, band, fs_running, step, stop, name):
     codes = "\n".join(f"vb{k} band{k} 0 {'{vdd}' if (band >> k) & 1 else 0}" for k in range(4))
@@ -218,7 +164,7 @@ class Bench:
         self.folder.mkdir(parents=True, exist_ok=True)
         if not self.header.is_file():
             raise ValueError(f"no header at {self.header}")
-        check_netlist(self.netlist.read_text())
+        check_netlist(self.netlist.read_text(), CELLS)
 
     def run(self, band, fs_running, step, stop, name):
         """Run one deck; return its saved vectors with repeated points dropped."""
@@ -261,7 +207,7 @@ def main():
             log(f"band {band} runs at {probes[band] / 1e6:.2f} MHz")
             return probes[band]
 
-        band = nearest_band(probe)
+        band, _ = nearest_band(probe, TARGET, FIRST_BAND, BAND_RUNS)
         log(f"band {band} is nearest {TARGET / 1e6:g} MHz")
         cycle = 1.0 / probes[band]
         step = cycle / STEPS_PER_CYCLE

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+import corner_runs
 import drift
 
 F_RING = 800e6
@@ -46,7 +47,7 @@ def bands(step, offset):
 @pytest.mark.parametrize("step, offset, expected", [(68e6, 280e6, 8), (55e6, 250e6, 10), (90e6, 260e6, 6)])
 def test_nearest_band(step, offset, expected):
     frequency_of, calls = bands(step, offset)
-    band, seen = drift.nearest_band(frequency_of)
+    band, seen = corner_runs.nearest_band(frequency_of, 800e6, 8, 8)
     assert band == expected
     assert len(calls) <= 4
     assert seen[band] == offset + step * band
@@ -54,21 +55,21 @@ def test_nearest_band(step, offset, expected):
 
 def test_band_search_stops_at_the_top():
     frequency_of, _ = bands(10e6, 300e6)
-    band, _ = drift.nearest_band(frequency_of)
+    band, _ = corner_runs.nearest_band(frequency_of, 800e6, 8, 8)
     assert band == 15
 
 
 def test_falling_bands_are_rejected():
     frequency_of, _ = bands(-50e6, 1500e6)
     with pytest.raises(RuntimeError):
-        drift.nearest_band(frequency_of)
+        corner_runs.nearest_band(frequency_of, 800e6, 8, 8)
 
 
 # header
 
 def test_header_temperature_and_includes(tmp_path):
     text = "* corner\n.include models.spice\n.include /abs/fet.spice\n.temp 27\n.param vdd=1.8\n"
-    result = drift.header_at(text, -40, tmp_path)
+    result = corner_runs.corner_header(text, tmp_path, -40)
     assert ".temp -40" in result and ".temp 27" not in result
     assert f".include {tmp_path.resolve() / 'models.spice'}" in result
     assert ".include /abs/fet.spice" in result
@@ -76,4 +77,4 @@ def test_header_temperature_and_includes(tmp_path):
 
 def test_header_without_temperature_is_rejected(tmp_path):
     with pytest.raises(ValueError):
-        drift.header_at("* corner\n.param vdd=1.8\n", 105, tmp_path)
+        corner_runs.corner_header("* corner\n.param vdd=1.8\n", tmp_path, 105)

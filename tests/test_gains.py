@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import corner_runs
 import gains
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -143,8 +144,8 @@ def test_netlist_without_a_cell_fails():
     print("gains: a netlist that lacks a cell fails")
     text = "".join(f".subckt {cell} a b\nXM1 a b sky130_fd_pr__nfet_01v8\n.ends\n" for cell in gains.CELLS[:-1])
     with pytest.raises(ValueError):
-        gains.check_netlist(text)
-    gains.check_netlist(text + ".subckt hasp_pump_p a b\nXM1 a b sky130_fd_pr__nfet_01v8\n.ends\n")
+        corner_runs.check_netlist(text, gains.CELLS)
+    corner_runs.check_netlist(text + ".subckt hasp_pump_p a b\nXM1 a b sky130_fd_pr__nfet_01v8\n.ends\n", gains.CELLS)
 
 
 def test_behavioural_view_fails():
@@ -152,13 +153,13 @@ def test_behavioural_view_fails():
     text = "".join(f".subckt {cell} a b\nXM1 a b sky130_fd_pr__nfet_01v8\n.ends\n" for cell in gains.CELLS)
     text = text.replace(".subckt hasp_ring a b\n", ".subckt hasp_ring a b\nbfreq f 0 v=1\n")
     with pytest.raises(ValueError):
-        gains.check_netlist(text)
+        corner_runs.check_netlist(text, gains.CELLS)
 
 
 def test_header_without_a_temperature_fails():
     print("gains: a header without .temp fails")
     with pytest.raises(ValueError):
-        gains.absolute_header(".param vdd=1.8\n", ".")
+        corner_runs.corner_header(".param vdd=1.8\n", ".")
 
 
 def test_garbled_raw_fails(tmp_path):

@@ -3,6 +3,7 @@
 import numpy as np
 import pytest
 
+import corner_runs
 import kickback
 
 RING = 800e6
@@ -95,17 +96,17 @@ def test_time_out_of_order_fails():
 def test_nearest_band(target, band):
     frequencies = {b: 320e6 + 68e6 * b for b in range(16)}
     print(f"target {target / 1e6:g} MHz")
-    assert kickback.nearest_band(frequencies.__getitem__, target=target, runs=16) == band
+    assert corner_runs.nearest_band(frequencies.__getitem__, target, kickback.FIRST_BAND, 16)[0] == band
 
 
 def test_band_search_stops_after_its_runs():
     with pytest.raises(RuntimeError):
-        kickback.nearest_band(lambda b: 320e6 + 68e6 * b, target=800e6, runs=2)
+        corner_runs.nearest_band(lambda b: 320e6 + 68e6 * b, 800e6, kickback.FIRST_BAND, 2)
 
 
 def test_band_search_refuses_a_falling_band():
     with pytest.raises(RuntimeError, match="does not rise"):
-        kickback.nearest_band(lambda b: 1.5e9 - 68e6 * b, target=800e6)
+        corner_runs.nearest_band(lambda b: 1.5e9 - 68e6 * b, 800e6, kickback.FIRST_BAND, kickback.BAND_RUNS)
 
 
 # sampler activity

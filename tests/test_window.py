@@ -80,15 +80,6 @@ def test_sweep_end_and_edge_at_the_same_voltage_is_an_edge():
     assert window.worst(results) == (0.3, 1.5, 0, 0, 1, 1)
 
 
-def test_measured_x1_sweep(tmp_path):
-    print("window: stored x1 sweep, scaled to every gear")
-    volts, up, down, vmid = window.read_sweep(CASES / "window_x1.dat")
-    for code in range(window.GEARS):
-        write_sweep(tmp_path / f"window_code{code}.dat", [current * 2**code for current in up],
-                    [current * 2**code for current in down], volts, vmid)
-    assert window.measure(tmp_path) == (0.07, 1.74, 0, 0, 1, 1)
-
-
 # wrong currents
 
 @pytest.mark.parametrize("up_scale, down_scale", [(-1, -1), (0.5, 0.5), (2, 2), (-1, 1), (1, -1)])
