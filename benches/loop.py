@@ -44,6 +44,7 @@ EDGE = 150e-12
 SOURCE_OHMS = 50
 LOAD = "50f"
 ENABLE_EDGE = 100e-12
+ENABLE_SLACK = 0.1            # of a reference cycle about mid-cycle
 
 # Counts of every run
 BAND_RUNS = 6
@@ -70,6 +71,9 @@ CHECK_ERROR = 10e-12
 PRESET_TOLERANCE = 20e3
 SETTLE_BAND = 25e-12
 SIGN_DEADBAND = 1e-12
+
+DIVIDERS = (("xdiv5", "hasp_div5"), ("xaliasdiv", "hasp_aliasdiv"))
+STORAGE = re.compile(r"(_m|_mb|_mk|_s|^q\d*|^q\d*b|^qb)$")
 
 PROBES = ["v(fs)", "v(clk_ref)", "v(fb)", "v(xhasp.up)", "v(xhasp.dn)", "v(xhasp.vint)",
           "v(xhasp.vprop)", "v(xhasp.vpref)", "v(xhasp.alias)", "i(vdda)", "i(vddd)"]
@@ -103,6 +107,7 @@ class Setup:
         self.netlist_text = self.netlist.read_text()
         self.top = views.TopLevel(TOP.read_text())
         self.cpu = {}
+        self.divider_start = None
 
     def check(self, transistors=True):
         if abs(self.header_vdd - self.vdd) > 1e-6:
@@ -243,6 +248,8 @@ def dividers_fit_deck(setup, name):
             f"ralias alias_source {alias} {SOURCE_OHMS}",
             f"xhasp {' '.join(connected)} hasp_part", timer_ic(setup)]
     saves = ["v(fs)", f"v({alias})", "v(clk_ref)", "v(xhasp.strobe_early)", "v(xhasp.strobe_late)", "v(fb)"]
+    for instance, cell in DIVIDERS:
+        saves += [f"v(xhasp.{instance}.{node})" for node in views.internal_nodes(setup.netlist_text, cell)]
     return deck_text(setup, name, body, DIVIDER_STEP, stop, saves), stop
 
 
@@ -307,7 +314,10 @@ def settle_deck(setup, name, band, vint, theta, fs_delay, stop, enables, fits, p
 
 
 def whole_deck(setup, name, band, vint, fs_delay, stop, enables, divider_ic=""):
-    """Every block on transistors, joined by the top level."""
+    """Every block on transistors, joined by the top level.
+
+    divider_ic sets the starting state of div5 and the alias divider, whose flops can otherwise
+    sit at their balance point in the operating point."""
     ports = setup.top.ports
     lines, connected = drivers(setup, ports, band, fs_delay, *(enables or (None, None)))
     body = [f".include {TOP}", *lines,
@@ -317,7 +327,8 @@ def whole_deck(setup, name, band, vint, fs_delay, stop, enables, divider_ic=""):
             divider_ic,
             timer_ic(setup)]
     saves = PROBES + ["v(xhasp.ph0)", "v(xhasp.ph4)"]
-    saves += [f"v(xhasp.xaliasdiv.{node})" for node in views.internal_nodes(setup.netlist_text, "hasp_aliasdiv")]
+    for instance, cell in DIVIDERS:
+        saves += [f"v(xhasp.{instance}.{node})" for node in views.internal_nodes(setup.netlist_text, cell)]
     return deck_text(setup, name, body, STEP, stop, saves), stop
 
 
@@ -332,6 +343,16 @@ def enable_times(refs, fs_delay):
         raise BenchFailure("no reference edge after the start-up")
     detector = later[0] + fs_delay + 0.5 / F_REF
     return detector, detector + 1 / F_REF
+
+
+def check_enable(data, vdd, detector_at, name):
+    """The detector enable must fall mid-cycle between the run's own reference edges."""
+    refs = measure.crossings(data["time"], data["v(clk_ref)"], vdd / 2, "rise")
+    phase = measure.cycle_phase(refs, detector_at, 1 / F_REF)
+    log(f"{name}: detector enabled {phase / F_REF * 1e9:.2f} ns after its reference edge")
+    if abs(phase - 0.5) > ENABLE_SLACK:
+        raise BenchFailure(f"{name}: detector enabled {phase / F_REF * 1e9:.2f} ns after a reference edge, "
+                           f"not mid-cycle")
 
 
 def stop_time(cycles, pumps_at):
@@ -456,8 +477,45 @@ def fit_ring(setup):
 
 # Divider fits
 
+def quiet_state(data, vdd, clock, high, prefix, nodes):
+    """Node values in the middle of the last whole phase of a clock at the given level.
+
+    Every flop node must then sit within a quarter of the supply of a rail."""
+    t = data["time"]
+    rises = measure.crossings(t, data[clock], vdd / 2, "rise")
+    falls = measure.crossings(t, data[clock], vdd / 2, "fall")
+    starts, ends = (rises, falls) if high else (falls, rises)
+    moments = [0.5 * (start + ends[ends > start][0]) for start in starts if (ends > start).any()]
+    if not moments:
+        raise BenchFailure(f"{clock} has no whole {'high' if high else 'low'} phase")
+    state = {node: float(np.interp(moments[-1], t, data[f"v({prefix}.{node})"])) for node in nodes}
+    balanced = [node for node, value in state.items() if STORAGE.search(node) and 0.25 < value / vdd < 0.75]
+    if balanced:
+        raise BenchFailure(f"{prefix} is not settled at {moments[-1] * 1e9:.2f} ns: {', '.join(balanced)}")
+    return state
+
+
+def ic_line(prefix, state):
+    return ".ic " + " ".join(f"v({prefix}.{node})={value:.4f}" for node, value in state.items())
+
+
+def divider_start(data, setup):
+    """.ic lines that start div5 (fs low) and the alias divider (alias high) in the fit run's settled state.
+
+    The whole deck holds fs low and the sampler holds alias high until fs starts."""
+    vdd = setup.vdd
+    div5 = quiet_state(data, vdd, "v(fs)", False, "xhasp.xdiv5",
+                       views.internal_nodes(setup.netlist_text, "hasp_div5"))
+    alias = quiet_state(data, vdd, f"v({setup.top.alias_net()})", True, "xhasp.xaliasdiv",
+                        views.internal_nodes(setup.netlist_text, "hasp_aliasdiv"))
+    return {"div5": ic_line("xhasp.xdiv5", div5), "aliasdiv": ic_line("xhasp.xaliasdiv", alias)}
+
+
 def fit_dividers(setup):
     data = run_deck(setup, "dividers_fit", dividers_fit_deck(setup, "dividers_fit"))
+    setup.divider_start = divider_start(data, setup)
+    log("dividers fit: whole-deck runs start from " + setup.divider_start["div5"][4:])
+    log("dividers fit: whole-deck runs start from " + setup.divider_start["aliasdiv"][4:])
     measured = divider_timing(data, setup.vdd, setup.top.alias_net(), "fb")
     div5_fit, alias_fit = stage_fits(measured, setup.vdd)
     for output, item in measured.items():
@@ -765,9 +823,13 @@ def aligned_start(setup, ring_fit, aperture):
     band, kvco_i = ring_fit["band"], ring_fit["kvco_i"]
     vint = ring_fit["preset"] + OPEN_DETUNE / kvco_i
 
+    start = setup.divider_start
+    pinned = start["div5"] + "\n" + start["aliasdiv"]
+
     # first run detuned, undelayed
     name = "open0"
-    data = run_deck(setup, name, whole_deck(setup, name, band, vint, 0.0, OPEN_STOP, None))
+    data = run_deck(setup, name, whole_deck(setup, name, band, vint, 0.0, OPEN_STOP, None, pinned))
+    check_start(data, setup.vdd, name)
     first = (vint, ring_frequency(data))
     log(f"{name}: vint {vint:.6f} V gives {first[1] / 1e6:.6f} MHz ({(first[1] - F_TARGET) / 1e3:+.1f} kHz)")
 
@@ -776,18 +838,25 @@ def aligned_start(setup, ring_fit, aperture):
     # second run at the corrected vint, delayed
     vint = vint + (F_TARGET - first[1]) / kvco_i
     name = "open1"
-    data = run_deck(setup, name, whole_deck(setup, name, band, vint, delay, OPEN_STOP, None))
+    data = run_deck(setup, name, whole_deck(setup, name, band, vint, delay, OPEN_STOP, None, pinned))
+    check_start(data, setup.vdd, name)
     second = (vint, ring_frequency(data))
     log(f"{name}: vint {vint:.6f} V gives {second[1] / 1e6:.6f} MHz ({(second[1] - F_TARGET) / 1e3:+.1f} kHz)")
     vint, predicted = measure.preset_from_two([first, second], kvco_i, F_TARGET)
     log(f"open-loop runs: vint {vint:.6f} V predicted at {(predicted - F_TARGET) / 1e3:+.2f} kHz")
     drift = -(predicted - F_TARGET) / F_TARGET
     delay, parity, enables = second_shift(data, setup.vdd, False, aperture, CHECK_ERROR, drift, delay, name)
-    divider_ic = ""
+    divider_ic = pinned
     if parity:
         nodes = views.internal_nodes(setup.netlist_text, "hasp_aliasdiv")
-        divider_ic = flipped_divider(data, setup.vdd, nodes)
+        divider_ic = start["div5"] + "\n" + flipped_divider(data, setup.vdd, nodes)
     return vint, predicted, aperture, delay, enables, divider_ic
+
+
+def check_start(data, vdd, name):
+    # the alias divider is pinned in its alias-high state
+    if data["v(xhasp.alias)"][0] < vdd / 2:
+        raise BenchFailure(f"{name}: alias starts low, against the alias divider's starting state")
 
 
 def check_run(setup, ring_fit, settle):
@@ -795,6 +864,7 @@ def check_run(setup, ring_fit, settle):
     name = "check"
     stop = stop_time(CHECK_CYCLES, enables[1])
     data = run_deck(setup, name, whole_deck(setup, name, ring_fit["band"], vint, delay, stop, enables, divider_ic))
+    check_enable(data, setup.vdd, enables[0], name)
     report = judge_check(data, setup.vdd, enables[1], aperture)
     report.update(vint=vint, predicted=predicted, aperture=aperture)
     report["passed"] = report["passed"] and abs(predicted - F_TARGET) <= PRESET_TOLERANCE
@@ -806,6 +876,7 @@ def one_run(setup, ring_fit, aperture):
     name = "one_run"
     stop = stop_time(ONE_RUN_CYCLES, enables[1])
     data = run_deck(setup, name, whole_deck(setup, name, ring_fit["band"], vint, delay, stop, enables, divider_ic))
+    check_enable(data, setup.vdd, enables[0], name)
     return judge_held(data, setup.vdd, enables[1], aperture, False)
 
 
@@ -855,6 +926,7 @@ def main():
 
         ring_fit = fit_ring(setup)
         if args.form == "one-run":
+            fit_dividers(setup)
             report = one_run(setup, ring_fit, sweep_aperture(setup, ring_fit))
             print(f"locked = {report['locked']}")
             figure("power_mw", report["power_w"], 1e3, 3)

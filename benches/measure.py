@@ -424,3 +424,16 @@ def judge_check(cycles, min_after, deadband, min_pulse=0.5e-9):
     return {"count_ok": count_ok, "sign_ok": sign_ok, "reversal": reversal, "after_reversal": after,
             "reversal_ok": after >= min_after, "passed": count_ok and sign_ok and after >= min_after}
 
+
+
+def cycle_phase(edges, at, period):
+    """Fraction of a period from the last edge before a time to that time."""
+    edges = np.asarray(edges, dtype=np.float64)
+    if not (period > 0 and np.isfinite(at)):
+        raise ValueError("period must be positive and the time finite")
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be finite and increasing")
+    before = edges[edges <= at]
+    if before.size == 0:
+        raise ValueError("no edge before the time")
+    return float((at - before[-1]) / period)

@@ -426,3 +426,74 @@ def test_flipped_divider_needs_a_toggle():
     with pytest.raises(loop.BenchFailure):
         loop.flipped_divider(data, 1.8, ["q", "qb"])
 
+
+
+# Divider start
+
+def clocked_flop(flop_value, clock_high_first=False):
+    t = np.arange(0, 100e-9, 10e-12)
+    clock = np.where(np.mod(t - 2e-9, 8e-9) < 4e-9, 1.8, 0.0) * (t >= 2e-9)
+    if clock_high_first:
+        clock = 1.8 - clock
+    # the flop holds 1.8 in the last low phase only
+    last_low = (t > 90e-9) & (clock < 0.9)
+    f0_m = np.where(last_low, flop_value, 1.8 - flop_value)
+    return {"time": t, "v(fs)": clock, "v(xhasp.xdiv5.f0_m)": f0_m, "v(xhasp.xdiv5.ref_n)": np.full_like(t, 0.9)}
+
+
+def test_quiet_state_reads_the_last_low_phase():
+    state = loop.quiet_state(clocked_flop(1.8), 1.8, "v(fs)", False, "xhasp.xdiv5", ["f0_m", "ref_n"])
+    assert state["f0_m"] == pytest.approx(1.8)
+    assert state["ref_n"] == pytest.approx(0.9)
+    state = loop.quiet_state(clocked_flop(0.0), 1.8, "v(fs)", False, "xhasp.xdiv5", ["f0_m"])
+    assert state["f0_m"] == pytest.approx(0.0)
+
+
+def test_quiet_state_reads_the_high_phase_when_asked():
+    state = loop.quiet_state(clocked_flop(1.8), 1.8, "v(fs)", True, "xhasp.xdiv5", ["f0_m"])
+    assert state["f0_m"] == pytest.approx(0.0)
+
+
+def test_quiet_state_rejects_a_balanced_flop():
+    data = clocked_flop(1.8)
+    data["v(xhasp.xdiv5.f0_m)"] = np.full_like(data["time"], 0.883)
+    with pytest.raises(loop.BenchFailure, match="f0_m"):
+        loop.quiet_state(data, 1.8, "v(fs)", False, "xhasp.xdiv5", ["f0_m"])
+
+
+def test_quiet_state_needs_a_whole_phase():
+    data = clocked_flop(1.8)
+    data["v(fs)"] = np.zeros_like(data["time"])
+    with pytest.raises(loop.BenchFailure):
+        loop.quiet_state(data, 1.8, "v(fs)", False, "xhasp.xdiv5", ["f0_m"])
+    with pytest.raises(KeyError):
+        loop.quiet_state(clocked_flop(1.8), 1.8, "v(fs)", False, "xhasp.xdiv5", ["q0"])
+
+
+def test_whole_deck_carries_the_divider_start(setup):
+    line = loop.ic_line("xhasp.xdiv5", {"f0_m": 0.0, "q0": 1.8})
+    assert line == ".ic v(xhasp.xdiv5.f0_m)=0.0000 v(xhasp.xdiv5.q0)=1.8000"
+    text = loop.whole_deck(setup, "open0", 7, 0.875, 0.0, loop.OPEN_STOP, None, line)[0]
+    assert line in text.splitlines()
+
+
+def reference_run(first):
+    t = np.arange(0, 200e-9, 50e-12)
+    ref = np.where((t >= first) & (np.mod(t - first, P_REF) < 8e-9), 1.8, 0.0)
+    return {"time": t, "v(clk_ref)": ref}
+
+
+def test_check_enable_accepts_mid_cycle():
+    print("enable 20 ns after a reference edge at 14.4 ns")
+    loop.check_enable(reference_run(14.4e-9), 1.8, 14.4e-9 + 40e-9 + 20e-9, "check")
+
+
+@pytest.mark.parametrize("after", [4e-9, 36e-9])
+def test_check_enable_rejects_an_enable_near_a_reference_edge(after):
+    with pytest.raises(loop.BenchFailure, match="not mid-cycle"):
+        loop.check_enable(reference_run(14.4e-9), 1.8, 14.4e-9 + 40e-9 + after, "check")
+
+
+def test_check_enable_needs_a_reference_edge_before():
+    with pytest.raises(ValueError):
+        loop.check_enable(reference_run(38.4e-9), 1.8, 20e-9, "check")

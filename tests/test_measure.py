@@ -398,3 +398,20 @@ def test_sampler_aperture_tells_the_sign_of_the_offset():
 def test_sampler_aperture_rejects_bad_input(theta, bits):
     with pytest.raises(ValueError):
         measure.sampler_aperture(theta, bits)
+
+
+@pytest.mark.parametrize("at, expected", [(60e-9, 0.5), (44e-9, 0.1), (76e-9, 0.9), (40e-9, 0.0)])
+def test_cycle_phase_known_answer(at, expected):
+    assert measure.cycle_phase([0.0, 40e-9, 80e-9], at, 40e-9) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("edges, at, period", [
+    ([10e-9, 50e-9], 5e-9, 40e-9),
+    ([50e-9, 10e-9], 60e-9, 40e-9),
+    ([10e-9, np.nan], 60e-9, 40e-9),
+    ([10e-9, 50e-9], 60e-9, 0.0),
+    ([10e-9, 50e-9], np.nan, 40e-9),
+])
+def test_cycle_phase_rejects_bad_input(edges, at, period):
+    with pytest.raises(ValueError):
+        measure.cycle_phase(edges, at, period)
