@@ -1,8 +1,8 @@
 # HASP datasheet
 
-HASP generates eight phases of an 800 MHz clock from a 125 MHz input. The oscillator is folded down by a sampler to a 25 or 50 MHz alias and locked to fs/5, so only the ring, its buffers and the calibration prescaler run at the oscillator's rate. This release holds the ten analog leaves as first-cut transistor schematics with estimated wire loads, the hand-written top level, and the transistor loop bench. The control logic, the loop model and the drawn ring are not built yet (see doc/control.md and doc/model.md).
+HASP generates eight phases of an 800 MHz clock from a 125 MHz input. The oscillator is folded down by a sampler to a 25 or 50 MHz alias and locked to fs/5, so only the ring, its output buffers and the calibration prescaler run at the oscillator's rate. The sampler and the prescaler read the ring through small isolated taps of the output buffers. This release holds the ten analog leaves as hand-kept transistor schematics with estimated wire loads, the hand-written top level, the block benches and the transistor loop bench. The control logic, the loop model and the drawn ring are not built yet (see doc/control.md and doc/model.md).
 
-Every figure on this page comes from ngspice on the schematic netlists, with the run named beside it. None comes from an extracted layout, and none from the model.
+Every figure on this page comes from ngspice on the schematic netlists, in the clean-clone run of `.ci/run` at commit 5b56873 unless a line names another run. None comes from an extracted layout, and none from the model. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C).
 
 ## Ports of the top level
 
@@ -13,7 +13,7 @@ Every figure on this page comes from ngspice on the schematic netlists, with the
 | band0 to band3 | in | ring band, band3 is the MSB |
 | swap, div2 | in | alias sign and alias divider, from the target code |
 | gp0 to gp2, gi0 to gi2 | in | proportional and integral pump gears, x2^code |
-| pd_en, pp_en, pi_en | in | detector and pump enables |
+| pd_en, pp_en, pi_en | in | detector and pump enables; raise pd_en halfway through a reference cycle |
 | cal, cal_up, cal_dn, preset | in | calibration leg, prescaler power and vint preset |
 | run | in | ring run (0 is standby) |
 | ck0 to ck7 | out | eight phases, 45° apart, each for 50 fF |
@@ -35,71 +35,75 @@ The target code k gives fVCO = 575 + 25k MHz. HASP is signed off at k = 9 (800 M
 | 8 | 775 | 6 | +25 | 1 | 0 |
 | 9 | 800 | 6 | +50 | 2 | 0 |
 
+## Locked loop at 800 MHz (bench loop)
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| locked (settle and check runs) | 1 | 1 | 1 |
+| dither in the check run, peak to peak (ps) | 2.85 | 2.70 | 2.44 |
+| power with eight 50 fF loads (mW) | 5.40 | 4.82 | 6.12 |
+| settle run: frequency error over the held cycles (ppm) | -2.17 | -0.92 | +1.03 |
+| settle run: largest detector pulse (ns) | 5.09 | 5.42 | 4.81 |
+
+The README describes the two runs and their CPU time. The dither is a noiseless figure and is not random jitter.
+
 ## Block figures
 
-Each block deck runs with `make deck DECK=benches/blocks/NAME.sp CORNER=...`. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). All figures are from the schematic.
-
-### Bias (bias_start.sp)
+### Bias (bench bias)
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
 | started on a 1 µs supply ramp | 1 | 1 | 1 |
-| ib_ring (µA) | 20.0 | 16.2 | 24.8 |
-| ib_pp, ib_pi (µA) | 10.1 | 10.4 | 10.2 |
-| vmid and vpref against vdda/2 | +0.02 % | +0.02 % | +0.03 % |
+| ib_ring (µA) | 19.6 | 15.8 | 24.5 |
+| ib_pp, ib_pi (µA) | 10.05 | 8.93 | 11.67 |
+| vmid and vpref against vdda/2 | +0.024 % | +0.023 % | +0.025 % |
+| ring 20 ns after the operating point against its settled frequency (bench startpoint) | 0.00005 % | 0.00025 % | 0.00014 % |
 
-ib_ring follows a law that holds the ring's frequency over temperature (about 21.8 µA at -40 °C to 18.9 µA at 105 °C at typical), so it is judged against that law's value at the run's temperature.
+ib_ring falls with temperature to hold the ring's frequency. ib_pp and ib_pi blend a share of the ring reference with a share of the core current, so that the proportional step holds over the corners.
 
-### Ring (ring_bands.sp, drift.py)
-
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| band 0 at vint = vmid (MHz) | 167 | 183 | 166 |
-| band 15 at vint = vmid (MHz) | 1228 | 1109 | 1339 |
-| Kvco_i at band 8 (MHz/V) | 147 | 104 | 204 |
-| Kvco_p at band 8 (MHz/V) | 50 | 35 | 69 |
-| ring, DAC and V-to-I power at band 8 (mW) | 2.06 | 1.75 | 2.47 |
-| drift from -40 to 105 °C on one band (MHz) | -3.4 | +17.3 | -2.1 |
-
-The band table above was measured with an ideal 20 µA reference, before the ring got its temperature-held reference. Band 15 reaches 1109 MHz at slow, 11 % over the 1000 MHz that the range plan asks of the wire-loaded schematic. The gains spread by a factor of two over the corners (see the note on Kvco spread). The drift at slow is over the 13 MHz that calibration leaves in the integral window.
-
-### Pumps (pump_p.sp, pump_i.sp)
+### Ring (benches ring, gains, drift, kickback)
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| pump_p up and down at x1 (µA) | 8.38 / 8.35 | 8.61 / 8.54 | 8.47 / 8.50 |
-| pump_p up and down at x32 (µA) | 241 / 245 | 245 / 248 | 244 / 249 |
-| pump_p charge of a 4 ns pulse at x1 (fC) | 32.9 | 33.7 | 33.5 |
-| pump_i up and down at x1 (µA) | 0.103 / 0.102 | 0.103 / 0.103 | 0.102 / 0.102 |
-| pump_i up and down at x128 (µA) | 12.83 / 12.81 | 12.85 / 12.82 | 12.82 / 12.79 |
-| pump_i window, up and down within 10 % (V) | 0.30 to 1.50 | 0.30 to 1.49 | 0.30 to 1.50 |
-| calibration leg up and down (µA) | 20.2 / 20.0 | 20.2 / 19.8 | 20.2 / 20.2 |
+| continuous range with vint in its window (MHz) | 76.8 to 1356 | 66.0 to 1084 | 94.1 to 1746 |
+| least overlap of adjacent bands | 25.8 % | 25.3 % | 27.7 % |
+| band 15 at vint = vmid (MHz) | 1324 | 1061 | 1701 |
+| band nearest 800 MHz and its frequency (MHz) | 7, 804.6 | 9, 787.4 | 5, 767.5 |
+| Kvco_i on the 575 and 800 MHz bands (MHz/V) | 195 / 162 | 141 / 114 | 245 / 231 |
+| Kvco_p on the 575 and 800 MHz bands (MHz/V) | 32.9 / 48.9 | 36.3 / 44.2 | 31.0 / 47.7 |
+| proportional step of a x1 pulse, 575 and 800 MHz bands (ps) | 2.06 / 2.02 | 2.06 / 1.93 | 1.98 / 2.06 |
+| drift from -40 to 105 °C on one band at vint = vmid (MHz) | +0.3 | +28.0 | +1.1 |
+| supply pushing of bias, ring, held vint and resting vprop (MHz/V, bench pushing) | +15.1 | +131.1 | -114.7 |
+| fs-rate modulation of the open ring, sampler clocked, peak to peak (ps) | 0.059 | 0.049 | 0.217 |
 
-The window edges at 0.30 and 1.50 V are the ends of the sweep.
+The window of vint is 0.5 to 1.2 V at the slow supply, scaled with the supply at the other corners. The drift at slow and the supply pushing at slow and fast miss the project's rows and are listed in signoff/pending.
 
-### Dividers and detector (div5.sp, aliasdiv.sp, detector.sp, refloss.sp)
-
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| div5 delay from the falling fs edge to ref (ps) | 380 | 477 | 314 |
-| aliasdiv delay, follow and divide by 2 (ps) | 354 / 368 | 461 / 482 | 284 / 293 |
-| detector pulse at 4 ns and 12 ns of error (ns) | 4.63 / 12.62 | 4.85 / 12.83 | 4.49 / 12.48 |
-| detector minimum pulse (reset delay, ps) | 658 | 892 | 508 |
-| ref_lost trip after the last ref edge (ns) | 199 | 283 | 139 |
-| pumps off and ref_lost set after fs stops, UP and DOWN cycle (reference periods) | 5.13 / 4.33 | 7.33 / 6.53 | 3.63 / 2.83 |
-
-div5 restarts into its 40 ns period from all eight power-up states, including the illegal ones.
-
-### Sampler, buffers and prescaler (sampler.sp, outbuf.sp, prescaler.sp)
+### Pumps (bench pumps, bench gains)
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| sampling instant after the fs midpoint (ps) | 209 | 275 | 158 |
-| fs to alias, worst of 125 decisions (ps) | 728 | 946 | 392 |
-| outbuf delay rise and fall into 50 fF (ps) | 210 / 210 | 260 / 247 | 167 / 175 |
-| outbuf power at 800 MHz (µW) | 355 | 327 | 384 |
-| prescaler divides 800 and 1200 MHz by 16 | yes | yes | yes |
-| prescaler vddd current with cal = 0 (µA) | 19.8 | 19.1 | 21.9 |
+| pump_i window, UP and DOWN each within 30 % of the gear's nominal and within 10 % of each other (V) | 0.14 to 1.62 | 0.18 to 1.49 | 0.12 to 1.73 |
+| vint step over vmid step for a 10 mV supply step | 0.999 | 0.999 | 0.999 |
+| vint leakage with the hold switch open (pA) | 1.8 | 3.3 | 1.7 |
+| pump_p x1 pulse area, UP and DOWN (mV·ns) | 33.2 / -32.8 | 34.4 / -34.0 | 33.1 / -32.8 |
 
-The sampler's random offset from a 12-seed mismatch run at typical is about 16.5 mV (about 1.9 ps), over the 10 mV aimed for. It shifts the lock phase against fs and does not touch the spacing of the phases.
+Every window edge above is a measured edge, set by the x128 gear, not the end of the sweep.
 
+### Dividers and detector (bench refloss)
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| pumps off and ref_lost set after fs stops, UP and DOWN cycle (reference periods) | 5.13 / 4.36 | 7.39 / 6.55 | 3.62 / 2.82 |
+
+### Sampler and prescaler (benches sampler, prescaler)
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| 125 decisions explained by one sampling instant | yes | yes | yes |
+| fs to alias, worst of 125 decisions (ps) | 749 | 1071 | 413 |
+| decision offset, hysteresis (mV) | 0.012, 0.033 | 0.012, 0.034 | 0.012, 0.032 |
+| sampler vdda power (µW) | 23.5 | 22.1 | 25.0 |
+| prescaler ratio at 800 MHz, 1.2 GHz and 2.0 GHz with cal = 1 | 16 | 16 | 16 |
+| prescaler vddd current with cal = 1 and cal = 0 (µA) | 28.6 / 6.6 | 27.9 / 6.4 | 29.3 / 6.9 |
+
+The offset and hysteresis are below the bench's 0.2 mV step, so they show only that neither is resolved at that step. The sampler's random offset has not been run over mismatch since its input devices stopped sitting on the ring.
