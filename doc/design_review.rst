@@ -137,7 +137,7 @@ The first build was reviewed by reading its netlists, benches and sign-off confi
      - high
      - The two-run loop bench (settle on fitted ring and divider views, check of ten cycles on transistors). The one-run form is a make target run at typical and recorded.
      - loop bench at every corner; ``make lock-one-run``
-     - built; lock met at typical and slow, open at fast
+     - built; lock met at every corner
    * - R13
      - The supply moves the oscillator by +101 MHz/V at typical, through the bias currents and through vmid, which followed vdda while vint sat on a capacitor to vss.
      - high
@@ -216,5 +216,5 @@ Review of the updated plan
      - The loop bench aimed at 10 ps of initial error and started at -72 ps.
      - medium
      - The aperture is swept on transistors in a run of its own, with the ring detuned so that the fs edges walk across the cycle, and the same aperture aligns and judges both runs. The check run prints its initial error and its aim.
-     - loop bench figures initial_error_ps and initial_error_aim_ps
+     - row loop_alignment (initial_error_miss_ps within ±5 ps) at every corner, from the loop bench figures initial_error_ps and initial_error_aim_ps
      - built
