@@ -37,10 +37,12 @@ The target code k gives fVCO = 575 + 25k MHz. HASP is signed off at k = 9 (800 M
 
 ## Locked loop at 800 MHz (bench loop)
 
+From the final `signoff sim` runs of the loop bench at each corner:
+
 | Figure | typical | slow | fast |
 |---|---|---|---|
 | locked (settle and check runs) | 1 | 1 | 1 |
-| dither in the check run, peak to peak (ps) | 2.85 | 2.70 | 2.44 |
+| dither in the check run, peak to peak (ps) | 2.43 | 2.77 | 2.79 |
 | power with eight 50 fF loads (mW) | 5.40 | 4.82 | 6.12 |
 | settle run: frequency error over the held cycles (ppm) | -2.17 | -0.92 | +1.03 |
 | settle run: largest detector pulse (ns) | 5.09 | 5.42 | 4.81 |
