@@ -49,7 +49,7 @@ The table holds every row of the specification and of the project's own configur
 | proportional step on the 575 and 800 MHz bands (project) | 1.84 to 2.16 ps | 1.99 to 2.06 / 1.91 to 2.06 / 1.96 to 2.06 ps | schematic, bench gains | met |
 | sign of the proportional path (project) | 1 | 1 / 1 / 1 | schematic, bench gains | met |
 
-The loop rows marked "final runs" come from `signoff sim signoff/hasp.toml loop` at each corner on the released bench and netlists. Every other figure comes from the clean-clone run of `.ci/run` at commit 5b56873, which ended SIGNOFF FAIL only because two rows of signoff/pending (lock_corners and loop_alignment) had been met and had to be removed. After that run the loop bench was changed twice (see the next section), and the command benches drift, kickback and gains were moved onto one shared corner module and run again at typical with the same figures.
+The loop rows marked "final runs" come from `signoff sim signoff/hasp.toml loop` at each corner on the released bench and netlists. Every other figure comes from the clean-clone run of `.ci/run` at commit 5b56873, which ended SIGNOFF FAIL only because two rows of signoff/pending (lock_corners and loop_alignment) had been met and had to be removed. After that run the loop bench was changed twice (see the next section), and the command benches drift, kickback and gains were moved onto one shared corner module and run again at every corner with the same figures.
 
 ## The transistor loop
 
