@@ -137,7 +137,7 @@ The first build was reviewed by reading its netlists, benches and sign-off confi
      - high
      - The two-run loop bench (settle on fitted ring and divider views, check of ten cycles on transistors). The one-run form is a make target run at typical and recorded.
      - loop bench at every corner; ``make lock-one-run``
-     - built; lock met at every corner
+     - built; lock met at typical and fast, open at slow (no margin for five cycles after the first reversal)
    * - R13
      - The supply moves the oscillator by +101 MHz/V at typical, through the bias currents and through vmid, which followed vdda while vint sat on a capacitor to vss.
      - high

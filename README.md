@@ -24,8 +24,8 @@ The table holds every row of the specification and of the project's own configur
 | integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.14 / 0.18 / 0.12 V and 1.62 / 1.49 / 1.73 V, each a measured edge | schematic, bench pumps | met |
 | bias start-up | 1 | 1 / 1 / 1 | schematic, bench bias | met |
 | closed loop on transistors locks at typical | 1 | 1 | schematic, bench loop (two-run form), final runs | met |
-| closed loop on transistors locks at every corner | 1 | 1 / 1 / 1 | schematic, bench loop (two-run form), final runs | met |
-| locked dither at slow | ≤ 30 ps | 2.77 ps | schematic, check run of bench loop, final runs | met on the schematic; the extracted ring is not drawn yet |
+| closed loop on transistors locks at every corner | 1 | 1 / 0 / 1 | schematic, bench loop (two-run form), final runs | open at slow |
+| locked dither at slow | ≤ 30 ps | not printed (four check cycles after the first reversal, five needed) | schematic, check run of bench loop, final runs | open; 2.70 ps in the clean-clone run, and the extracted ring is not drawn yet |
 | power at typical, 800 MHz | ≤ 28 mW | 5.40 mW | schematic, check run of bench loop, final runs | met |
 | jitter-transfer bandwidth and peaking | 1.5 to 2.5 MHz, ≤ 1 dB | not measured | model not built | open |
 | relock, cold start, cold start target | ≤ 1.2 µs, ≤ 30 µs, 1 | not measured | model and logic not built | open |
@@ -33,7 +33,7 @@ The table holds every row of the specification and of the project's own configur
 | model agreement | ≤ 20 % | not measured | model not built | open |
 | phase spacing | ≤ 3° | not measured | phases bench not built | open |
 | logic bench, cases, reset; flow violations and slack | 0, ≥ 12, 0; 0, ≥ 0 ns | not measured | hasp_ctrl not written | open |
-| loop alignment (project) | within ±5 ps of the 8 ps aim | -1.25 / +1.53 / +1.84 ps | schematic, check run of bench loop, final runs | met |
+| loop alignment (project) | within ±5 ps of the 10 ps aim | -1.14 / +1.76 / +3.76 ps | schematic, check run of bench loop, final runs | met |
 | vmid and vpref against vdda/2 (project) | within ±3 % | +0.024 / +0.023 / +0.025 % | schematic, bench bias | met |
 | pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.13 / 7.39 / 3.62 and 4.36 / 6.55 / 2.82 | schematic, bench refloss | met |
 | start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00005 / 0.00025 / 0.00014 % | schematic, bench startpoint | met |
@@ -56,7 +56,7 @@ The loop rows marked "final runs" come from `signoff sim signoff/hasp.toml loop`
 The loop bench (benches/loop.py, bench `loop`) runs the specification's two-run form at every corner, because the whole transistor deck costs about 10 to 14 ms a time step and a closed run that settles and then holds 16 reference cycles takes 45 to 60 minutes a corner.
 
 - **settle**: the ring, div5 and alias divider are behavioural views fitted at the same corner to the bench's own transistor runs (band, Kvco_i and Kvco_p, tap shape and delay, divider delays), as B-sources with capacitors. Bias, sampler, detector and both pumps are transistors. The run starts from preset codes and vint with about 40 ps of phase error and is judged over its last 16 reference cycles by the lock criterion: no detector pulse over 8 ns, frequency within 50 ppm of 800 MHz, ring edges within ±25 ps of the fitted grid.
-- **check**: every block is transistors, with 50 fF on every output and fs from 50 Ω with 150 ps edges. The band comes from the bench's ring runs, and vint from two short open-loop runs of the whole deck interpolated with the measured Kvco_i to within 20 kHz. The dividers start from the settled state of the bench's own dividers run. The sampler's aperture is swept on transistors in a run of its own, and the same aperture aligns fs for 8 ps of initial error and judges the run. Over ten reference cycles the run must show one feedback edge a cycle at the right place, pulses and vprop - vpref that move against the error, and at least five cycles from the first reversal.
+- **check**: every block is transistors, with 50 fF on every output and fs from 50 Ω with 150 ps edges. The band comes from the bench's ring runs, and vint from two short open-loop runs of the whole deck interpolated with the measured Kvco_i to within 20 kHz. The dividers start from the settled state of the bench's own dividers run. The sampler's aperture is swept on transistors in a run of its own, and the same aperture aligns fs for 10 ps of initial error and judges the run. Over ten reference cycles the run must show one feedback edge a cycle at the right place, pulses and vprop - vpref that move against the error, and at least five cycles from the first reversal.
 
 `locked` is 1 only when both runs pass. `dither_pp_ps` and `power_mw` come from the check cycles from the first reversal on, and `settle_ns` from the settle run. Every run is limited by counts of steps and cycles, uses `.options method=trap bypass=0` and one thread, and prints its CPU time.
 
@@ -66,42 +66,43 @@ From the final runs, `signoff sim signoff/hasp.toml loop --corner CORNER` on the
 
 | Figure | Run | Typical | Slow | Fast |
 |---|---|---|---|---|
-| locked | both | 1 | 1 | 1 |
+| locked | both | 1 | 0 | 1 |
 | settle_ns | settle | 380 | 500 | 140 |
 | initial error and aim (ps) | settle | 39.65 / 40 | 39.93 / 40 | 39.53 / 40 |
 | frequency, largest pulse, edge residual | settle | -2.17 ppm, 5.09 ns, 2.30 ps | -0.92 ppm, 5.42 ns, 1.88 ps | +1.03 ppm, 4.81 ns, 2.97 ps |
-| initial error and aim (ps) | check | 6.75 / 8 | 9.53 / 8 | 9.84 / 8 |
-| first reversal, cycles from it | check | 2, 8 | 5, 5 | 2, 8 |
-| dither_pp_ps | check | 2.43 | 2.77 | 2.79 |
-| power_mw | check | 5.397 | 4.822 | 6.116 |
-| vint error predicted from open0 and open1 (kHz) | open0, open1 | -0.48 | -1.69 | -3.35 |
+| initial error and aim (ps) | check | 8.86 / 10 | 11.76 / 10 | 13.76 / 10 |
+| first reversal, cycles from it | check | 3, 7 | 6, 4 | 3, 7 |
+| dither_pp_ps | check | 3.06 | not printed | 2.45 |
+| power_mw | check | 5.397 | not printed | 6.116 |
 | band, Kvco_i, Kvco_p (MHz/V) | ring fit | 7, 162.5, 48.9 | 9, 113.6, 44.1 | 5, 234.0, 49.6 |
 | sampler aperture after the fs crossing (ps) | aperture | 15.0 | 26.3 | 7.5 |
 
-Two changes were made after the clean-clone run. At fast, ngspice's operating point leaves every div5 and alias-divider flop node at half the supply, so the state the dividers start in is a numerical accident, and an earlier fast run started one ring cycle from its aim. The bench now reads the dividers' settled state from its own dividers run and sets it with .ic in every whole-deck run (note on the fast start). With that change and the 10 ps aim, slow started at 11.76 ps, reversed at cycle 6 and left four cycles after it, one short of five, so it printed locked = 0. The x1 step is 1.9 to 2.1 ps, so 10 ps takes five or six one-sided cycles to cross. The check run therefore aims at 8 ps. Slow still has no cycle to spare (reversal at cycle 5, five cycles from it).
+The settle run locks at every corner. At slow the check run shows the right count and sign but reverses at cycle 6, which leaves four judged cycles after the first reversal against the five required, so it prints locked = 0 and no dither or power. The x1 step is 1.9 to 2.1 ps, so 10 ps of initial error takes five or six one-sided cycles to cross, and slow has no margin. In the clean-clone run at commit 5b56873, before the change below, slow started at 10.19 ps, reversed at cycle 5 and locked, with 2.70 ps of dither. Starting the check run nearer its lock point would pass, but it would ease the check, so the row stays open at slow.
+
+The change after the clean-clone run: at fast, ngspice's operating point leaves every div5 and alias-divider flop node at half the supply, so the state the dividers start in is a numerical accident, and an earlier fast run started one ring cycle from its aim. The bench now reads the dividers' settled state from its own dividers run and sets it with .ic in every whole-deck run (note on the fast start).
 
 ### CPU time a corner
 
-CPU seconds of one thread:
+CPU seconds of one thread in the clean-clone run, with every bench of the configuration sharing the 8 cores:
 
 | Run | Typical | Slow | Fast |
 |---|---|---|---|
-| ring fit (3 to 6 runs) | 110 | 104 | 172 |
-| aperture | 186 | 172 | 213 |
-| dividers fit | 31 | 28 | 32 |
+| ring fit (3 to 6 runs) | 65 | 62 | 136 |
+| aperture | 154 | 143 | 172 |
+| dividers fit | 29 | 27 | 31 |
 | view calibration | 2 | 2 | 2 |
-| settle_open0 and settle_open1 | 14 | 18 | 21 |
-| settle | 191 | 192 | 227 |
-| open0 | 135 | 122 | 208 |
-| open1 | 177 | 154 | 241 |
-| check | 1073 | 1123 | 975 |
-| total | 1919 (32 min) | 1914 (32 min) | 2091 (35 min) |
+| settle_open0 and settle_open1 | 13 | 14 | 14 |
+| settle | 153 | 149 | 161 |
+| open0 | 114 | 108 | 118 |
+| open1 | 105 | 106 | 114 |
+| check | 731 | 685 | 804 |
+| total | 1366 (23 min) | 1296 (22 min) | 1550 (26 min) |
 
-The same runs took 1366, 1296 and 1550 s (22 to 26 minutes) in the clean-clone run, where the whole deck cost 9 to 14.5 ms a time point; in the final runs the machine gave 14 to 17 ms a point for the same decks, so a corner takes 22 to 35 minutes of one thread here, around the 30 minutes aimed at. The check run takes about 75,000 time points. The whole sign-off run of the configuration took 38 minutes of wall time on 8 cores, the three loop corners in parallel.
+The whole deck cost 9 to 14.5 ms a time point there, and the check run takes about 75,000 points. On the same machine at other times the same decks cost up to 17 ms a point, and a corner took up to 35 minutes, so the 30 minutes aimed at is met only when the machine runs at its usual speed. The whole sign-off run of the configuration took 38 minutes of wall time on 8 cores, the three loop corners in parallel.
 
 ### The one-run form
 
-`make lock-one-run` closes the whole transistor deck from the check run's aim and runs 40 reference cycles, then judges the last 16 with the lock criterion. It was run once at typical, on the netlists of commit cada2f2 (before the pump currents moved to the ring reference and the sampler got its NAND latch), with the aim then at 10 ps, and it locked: locked = 1, -0.75 ppm, pulses up to 4.90 ns, edges within 1.86 ps of the fitted grid, dither 3.69 ps, 5.421 mW, from an initial error of 11.75 ps. The closed run took 269,289 time points and 2405 s of CPU, and the whole form 2815 s (47 minutes), so it stays a make target outside CI.
+`make lock-one-run` closes the whole transistor deck from about 10 ps of error and runs 40 reference cycles, then judges the last 16 with the lock criterion. It was run once at typical, on the netlists of commit cada2f2 (before the pump currents moved to the ring reference and the sampler got its NAND latch), and it locked: locked = 1, -0.75 ppm, pulses up to 4.90 ns, edges within 1.86 ps of the fitted grid, dither 3.69 ps, 5.421 mW, from an initial error of 11.75 ps. The closed run took 269,289 time points and 2405 s of CPU, and the whole form 2815 s (47 minutes), so it stays a make target outside CI.
 
 doc/plots/lock_typical.png shows the settle and check runs at typical from the clean-clone run.
 

@@ -41,11 +41,13 @@ From the final `signoff sim` runs of the loop bench at each corner:
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| locked (settle and check runs) | 1 | 1 | 1 |
-| dither in the check run, peak to peak (ps) | 2.43 | 2.77 | 2.79 |
-| power with eight 50 fF loads (mW) | 5.40 | 4.82 | 6.12 |
+| locked (settle and check runs) | 1 | 0 | 1 |
+| dither in the check run, peak to peak (ps) | 3.06 | not printed | 2.45 |
+| power with eight 50 fF loads (mW) | 5.40 | not printed | 6.12 |
 | settle run: frequency error over the held cycles (ppm) | -2.17 | -0.92 | +1.03 |
 | settle run: largest detector pulse (ns) | 5.09 | 5.42 | 4.81 |
+
+At slow the check run reverses at cycle 6 and leaves four of the five cycles it needs after the first reversal, so it prints no dither or power.
 
 The README describes the two runs and their CPU time. The dither is a noiseless figure and is not random jitter.
 
