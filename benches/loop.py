@@ -2,6 +2,7 @@
 """HASP transistor loop bench"""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -11,9 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
+# Put the project root first, because benches/model.py would otherwise shadow the model package.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 import loop_views as views  # noqa: E402
 import measure  # noqa: E402
+from model.loop import Controls, Loop, Params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "hasp.spice"
@@ -65,6 +69,15 @@ HELD_CYCLES = 16
 CHECK_CYCLES = 10
 ONE_RUN_CYCLES = 40
 MIN_AFTER_REVERSAL = 5
+
+# Model comparison with the check run
+PULSE_UNIT = 4e-9
+MODEL_ENABLE_DELAY = 0.5 / F_REF
+MODEL_LEAD_CYCLES = 2         # detector period, then the pump period, before the first judged cycle
+PUMP_I_DESIGN = 0.1e-6        # x1 integral pump current of the plan's Loop budget
+PUMP_CAL_DESIGN = 20e-6
+C_INT = 40e-12
+MIN_GAIN_CYCLES = 8
 
 SETTLE_ERROR = 40e-12
 CHECK_ERROR = 10e-12
@@ -809,6 +822,8 @@ def settle_run(setup, ring_fit, div5_fit, alias_fit):
     data = run_deck(setup, name, settle_deck(setup, name, band, vint, 0.0, delay, stop, enables, fits, parity))
     report = judge_held(data, setup.vdd, enables[1], aperture, True)
     report["aperture"] = aperture
+    report["prop_gain_v"] = proportional_gain(data, setup.vdd, enables[1])
+    log(f"settle run: pump_p gives {report['prop_gain_v'] * 1e3:.3f} mV of vprop - vpref per second of net pulse")
     return report
 
 
@@ -880,6 +895,134 @@ def one_run(setup, ring_fit, aperture):
     return judge_held(data, setup.vdd, enables[1], aperture, False)
 
 
+# Model against the check run
+
+def proportional_gain(data, vdd, pumps_at):
+    """Area of vprop - vpref per unit of net detector pulse, fitted over the reference cycles of a run.
+
+    The fit takes a constant area a cycle as well, so that an offset of vprop from vpref drops out."""
+    t = data["time"]
+    refs = measure.crossings(t, data["v(clk_ref)"], vdd / 2, "rise")
+    half = 0.5 / F_REF
+    refs = refs[(refs - half >= pumps_at) & (refs + half <= t[-1])]
+    if refs.size < MIN_GAIN_CYCLES:
+        raise BenchFailure(f"{refs.size} reference cycles to fit the proportional gain, fewer than {MIN_GAIN_CYCLES}")
+    difference = data["v(xhasp.vprop)"] - data["v(xhasp.vpref)"]
+    pulses, areas = [], []
+    for ref in refs:
+        inside = (t >= ref - half) & (t <= ref + half)
+        areas.append(np.trapezoid(difference[inside], t[inside]))
+        pulses.append(measure.net_pulse(t, data["v(xhasp.up)"], data["v(xhasp.dn)"], vdd / 2, ref - half, ref + half))
+    pulses = np.array(pulses)
+    if np.ptp(pulses) < PULSE_UNIT:
+        raise BenchFailure("net pulses too alike to fit the proportional gain")
+    gain, _ = np.polyfit(pulses, np.array(areas), 1)
+    if not gain > 0:
+        raise BenchFailure(f"proportional gain {gain:.3e} V is not positive")
+    return float(gain)
+
+
+def model_params(ring_fit, prop_gain_v, vdd, corner):
+    """Model figures of this corner: the ring fit's band and gains, the settle run's pump_p.
+
+    Only the fitted band is used, so the other bands are filled at the guessed band step."""
+    band = ring_fit["band"]
+    bands = tuple(ring_fit["f0"] + BAND_STEP_GUESS * (b - band) for b in range(16))
+    return Params(corner=corner, band_hz=bands, kvco_i_hz_per_v=ring_fit["kvco_i"],
+                  step_p_s=ring_fit["kvco_p"] * prop_gain_v * PULSE_UNIT / F_TARGET,
+                  i_up_a=PUMP_I_DESIGN, i_dn_a=PUMP_I_DESIGN, i_cal_a=PUMP_CAL_DESIGN, c_int_f=C_INT,
+                  leak_a=0.0, vmid_v=vdd / 2, window_v=(0.0, vdd))
+
+
+def model_cycles(params, band, f_start, initial_error, cycles):
+    """Model run in the check run's order: the detector enabled mid-cycle, the pumps mid-cycle one
+    reference cycle later, then the judged cycles from the first reference edge after that.
+
+    Returns one cycle a reference edge with the check run's keys, the pulse taken as UP after the edge
+    minus DOWN before it."""
+    drift = (f_start - F_TARGET) / f_start * MODEL_LEAD_CYCLES / F_REF
+    model = Loop(params, vint_v=params.vint_for(band, f_start), phase_s=initial_error + drift)
+    lead = Controls(band=band, swap=SWAP, div2=DIV2, run=1, pd_en=1)
+    model.period(lead, MODEL_ENABLE_DELAY)
+    last = model.period(Controls(**{**vars(lead), "pp_en": 1, "pi_en": 1}), MODEL_ENABLE_DELAY)
+    judged = []
+    for _ in range(cycles):
+        cycle = model.period(Controls(**{**vars(lead), "pp_en": 1, "pi_en": 1}))
+        pulse = cycle.up_s - last.dn_s
+        judged.append({"ref": cycle.t_start, "count": 1, "place_ok": True, "error": cycle.error_s,
+                       "pulse": pulse, "proportional": pulse})
+        last = cycle
+    return judged
+
+
+def slew(errors, reversal):
+    """Least-squares slope of the error, per cycle, from the first cycle through the first reversal."""
+    errors = np.asarray(errors, dtype=np.float64)
+    if errors.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a finite 1-D sequence")
+    if reversal is None or int(reversal) != reversal or not 1 <= reversal < errors.size:
+        raise ValueError(f"reversal {reversal!r} is not a cycle after the first")
+    cycles = np.arange(reversal + 1, dtype=np.float64)
+    return float(np.polyfit(cycles, errors[:reversal + 1], 1)[0])
+
+
+def agreement(check_errors, check_reversal, model_errors, model_reversal, initial=None):
+    """Model against the check run, in percent of the check run's initial error (or of initial).
+
+    A slew off by d per cycle misses by d times the check run's cycles to reversal, and a reversal off
+    by n cycles misses by n steps of the check run's slew; the larger miss is taken."""
+    check_slew = slew(check_errors, check_reversal)
+    model_slew = slew(model_errors, model_reversal)
+    initial = float(check_errors[0] if initial is None else initial)
+    if not (math.isfinite(initial) and initial != 0):
+        raise ValueError("the check run starts with no phase error")
+    slew_miss = abs(model_slew - check_slew) * check_reversal
+    reversal_miss = abs(model_reversal - check_reversal) * abs(check_slew)
+    return {"agreement_pct": 100 * max(slew_miss, reversal_miss) / abs(initial),
+            "check_slew_s": check_slew, "model_slew_s": model_slew}
+
+
+def decision_boundary(cycles):
+    """Error at which the check run's detector turns from DOWN to UP, midway between the two classes.
+
+    The aperture sweep runs open loop, so the error it calibrates can sit a few picoseconds from the
+    closed loop's own decision point, which the model puts at zero."""
+    ups = [c["error"] for c in cycles if c["error"] is not None and c["pulse"] > 0]
+    downs = [c["error"] for c in cycles if c["error"] is not None and c["pulse"] < 0]
+    if not ups or not downs:
+        raise ValueError("the check run needs UP and DOWN cycles to place its decision point")
+    return 0.5 * (min(ups) + max(downs))
+
+
+def compare_model(setup, ring_fit, settle, check):
+    params = model_params(ring_fit, settle["prop_gain_v"], setup.vdd, setup.corner)
+    result = {"step_p_s": params.step_p_s, "model_reversal": None}
+    if check["reversal"] is None:
+        log("no comparison: the check run has no reversal")
+        return result
+    boundary = decision_boundary(check["cycles"])
+    start = check["initial_error_s"] - boundary
+    log(f"model: band {ring_fit['band']} at {ring_fit['f0'] / 1e6:.3f} MHz, Kvco_i {params.kvco_i_hz_per_v / 1e6:.1f} "
+        f"MHz/V, x1 step {params.step_p_s * 1e12:.3f} ps, started at {(check['predicted'] - F_TARGET) / 1e3:+.2f} kHz "
+        f"and {start * 1e12:+.2f} ps, the check run's {check['initial_error_s'] * 1e12:+.2f} ps less its "
+        f"decision point at {boundary * 1e12:+.2f} ps")
+    result["boundary_s"] = boundary
+    judged = model_cycles(params, ring_fit["band"], check["predicted"], start, CHECK_CYCLES)
+    report = measure.judge_check(judged, MIN_AFTER_REVERSAL, SIGN_DEADBAND)
+    log("model, cycle by cycle (error ps, net pulse ns): " + ", ".join(
+        f"{c['error'] * 1e12:+.2f} {c['pulse'] * 1e9:+.0f}" for c in judged))
+    result["model_reversal"] = report["reversal"]
+    if report["reversal"] is None:
+        log("no comparison: the model has no reversal")
+        return result
+
+    # errors as seen from each side's own decision point; the percentage keeps the check run's error
+    check_errors = [c["error"] - boundary for c in check["cycles"]]
+    result.update(agreement(check_errors, check["reversal"], [c["error"] for c in judged], report["reversal"],
+                            check["initial_error_s"]))
+    return result
+
+
 # Report
 
 def figure(name, value, unit_scale=1.0, digits=2):
@@ -946,13 +1089,15 @@ def main():
             f"{settle['max_pulse_s'] * 1e9:.2f} ns, edges within {settle['max_residual_s'] * 1e12:.2f} ps")
         check = check_run(setup, ring_fit, settle)
         report_check(check)
+        compared = compare_model(setup, ring_fit, settle, check)
     except (BenchFailure, ValueError) as failure:
         print(f"# loop: failed: {failure}", flush=True)
         return 1
 
     locked = int(settle["locked"] == 1 and check["passed"])
     log("figures: locked from both runs; settle_* from the settle run; initial_error_*, check_*, "
-        "dither_pp_ps and power_mw from the check run; ring_* from the ring fit runs; all schematic")
+        "dither_pp_ps and power_mw from the check run; ring_* from the ring fit runs; all schematic; "
+        "agreement_pct and model_* from the model against the check run")
     print(f"locked = {locked}")
     print(f"settle_locked = {settle['locked']}")
     print(f"check_passed = {int(check['passed'])}")
@@ -983,6 +1128,13 @@ def main():
     else:
         log(f"check run: {check['after_reversal']} cycles after the first reversal, fewer than "
             f"{MIN_AFTER_REVERSAL}, so no dither or power")
+    figure("agreement_pct", compared.get("agreement_pct"))
+    figure("check_decision_point_ps", compared.get("boundary_s"), 1e12)
+    figure("check_slew_ps_per_cycle", compared.get("check_slew_s"), 1e12, 3)
+    figure("model_slew_ps_per_cycle", compared.get("model_slew_s"), 1e12, 3)
+    if compared["model_reversal"] is not None:
+        print(f"model_reversal_cycle = {compared['model_reversal']}")
+    figure("model_step_p_ps", compared["step_p_s"], 1e12, 3)
     print_cpu(setup)
     return 0
 

@@ -1,0 +1,1 @@
+"""HASP sampled loop model."""

@@ -1,40 +1,143 @@
 # Control logic (hasp_ctrl)
 
-hasp_ctrl is not built yet. In the transistor loop every code it would drive is a static preset, so this page is the description that the SystemVerilog must meet. It runs on clk_ref (25 MHz) and counts the ring on clk_pre, the prescaler's output, which runs only during calibration.
+hasp_ctrl is the loop's sequencer and register block, written in SystemVerilog in rtl/hasp_ctrl.sv. It runs on clk_ref, the 25 MHz reference from the ÷5, and counts the ring on clk_pre, the prescaler's ÷16 output, which runs only while cal is asserted. It calibrates the band and the integral node, hands the loop to the detector, steps both pumps down their gear ladders, and reports lock. It also holds the standby state, which keeps the band, the sign and the integral node's voltage.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk_ref | in | 1 | reference clock, 25 MHz |
+| clk_pre | in | 1 | ring ÷16 from the prescaler, low while cal = 0 |
+| rst_n | in | 1 | reset, active low |
+| fb | in | 1 | alias divider output, sampled on the rising clk_ref edge |
+| wide | in | 1 | detector wide flag, sampled on the rising clk_ref edge |
+| ref_lost | in | 1 | reference-loss timer of the detector, asynchronous |
+| reg_req, reg_we | in | 1 each | register request and write enable |
+| reg_addr | in | 3 | register address |
+| reg_wdata | in | 8 | write data |
+| band | out | 4 | band DAC code |
+| swap | out | 1 | detector UP and DOWN swap |
+| div2 | out | 1 | alias divider ratio 2 |
+| gear_p | out | 3 | pump_p gear code, the pump is ×2^code (0 to 5) |
+| gear_i | out | 3 | pump_i gear code, the pump is ×2^code (0 to 7) |
+| run | out | 1 | ring on |
+| pd_en | out | 1 | detector enable |
+| pp_en, pi_en | out | 1 each | proportional and integral pump enables |
+| cal | out | 1 | prescaler power and calibration leg |
+| cal_up, cal_dn | out | 1 each | calibration current into and out of vint |
+| preset | out | 1 | vint tied to vmid |
+| locked | out | 1 | lock indicator |
+| reg_ack | out | 1 | register acknowledge |
+| reg_rdata | out | 8 | read data, valid while reg_ack is high |
+
+Every output is a flop or a flop gated by ref_lost. pd_en, pp_en and pi_en change on the falling clk_ref edge, 20 ns after the reference edge. Every other output changes on the rising edge.
+
+## Registers
+
+You access the registers through a four-phase handshake. Drive reg_addr, reg_we and reg_wdata, then raise reg_req and hold all of them until reg_ack rises. reg_rdata is valid while reg_ack is high. Lower reg_req, and wait for reg_ack to fall before the next access. reg_req passes two clk_ref flops, so you may drive the port from any clock, and an access takes about three reference cycles each way. The port needs clk_ref, so while fs is absent it gives no acknowledge and your driver must time out.
+
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | TARGET | 3:0 target code k | 9 | read and write |
+| 1 | CONTROL | 0 enable, 1 standby, 2 recalibrate | 0 | read and write, bit 2 reads 0 |
+| 2 | STATUS | 0 locked, 1 lost, 2 cal_fail, 3 refused, 4 ref_lost, 7:5 state | 0 | read, write 1 to clear bits 1, 3 and 4 |
+| 3 | RESULT | 3:0 band, 4 swap, 5 div2 | 0 | read |
+| 4 | TUNING_GAIN | 7:0 calibration step gain, unsigned 4.4 | 16 (1.0) | read and write |
+| 5 | TUNING_WINDOW | 3:0 W for acquisition, 7:4 W for relock | 8 and 4 | read and write |
+
+Addresses 6 and 7 read 0 and ignore writes.
+
+The target frequency is fVCO = 575 + 25k MHz. A TARGET write of 2, 7 or a code above 9 is refused. The old target stays and STATUS.refused is set. The sequencer takes the target when it enters BAND, and it decodes swap and div2 there.
+
+| k | 0 | 1 | 3 | 4 | 5 | 6 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|
+| MHz | 575 | 600 | 650 | 675 | 700 | 725 | 775 | 800 |
+| swap | 1 | 1 | 0 | 0 | 1 | 1 | 0 | 0 |
+| div2 | 1 | 0 | 0 | 1 | 1 | 0 | 0 | 1 |
+
+Enable is 0 after reset, so the logic waits in IDLE with the ring off. You write TARGET first and then CONTROL with enable set. A write of 1 to CONTROL.recalibrate restarts at BAND, and the bit clears itself. lost, refused and ref_lost are sticky. cal_fail is asserted while the state is FAIL.
+
+## States
+
+| Code | State | run | cal | preset | Detector and pumps | Leaves when |
+|---|---|---|---|---|---|---|
+| 0 | IDLE | 0 | 0 | 1 | off | enable is set |
+| 1 | BAND | 1 | 1 | 1 | off | four band counts are done |
+| 2 | STEP | 1 | 1 | 0 | off | a 128-cycle count is within one of target, or four steps have failed |
+| 3 | TRACK | 1 | 0, 1 for a confirming count | 0 | on, gear ladder | 32 quiet cycles at (×1, ×1) |
+| 4 | LOCKED | 1 | 0 | 0 | on at (×1, ×1) | 4 wide flags in 16 cycles |
+| 5 | FAIL | 0 | 0 | 1 | off | a TARGET write, recalibrate, standby or enable cleared |
+| 6 | STANDBY | 0 | 0 | 0 | off | CONTROL.standby cleared |
+
+A clear of CONTROL.enable sends every state to IDLE. A valid TARGET write or a recalibrate request sends every active state except STANDBY to BAND. band, swap and div2 keep their values in IDLE, FAIL and STANDBY, and RESULT reads them.
 
 ## Cold start
 
-Cold start runs IDLE, BAND, STEP, TRACK and LOCKED, timed from the release of reset.
+Cold start runs IDLE, BAND, STEP, TRACK and LOCKED, and it is timed from the CONTROL write that sets enable.
 
-| State | What happens | Leaves when |
+BAND ties vint to vmid (preset = 1), powers the prescaler and starts the ring. A binary search then probes bands 8, 4 or 12, and so on, on 32-cycle counts of clk_pre. One count is 12.5 MHz, and the target count is 46 + 2k. A probe keeps its bit while the count is at or below target. The search remembers the probe whose count was nearest the target, and it ends on that band, not on the last probe. Four probes suffice, because the last band at or below target and the next one above it are both probed. Band 0 is never probed, and the range plan puts it far below 575 MHz.
+
+STEP releases vint and measures on 128-cycle counts. One count is 3.125 MHz, and the target count is 184 + 8k. When the count is within one of target, the loop goes to TRACK. Otherwise the calibration current runs for abs(error) × TUNING_GAIN reference cycles, rounded to the nearest cycle. A count below target drives cal_up, because a higher vint raises the frequency, and a count above target drives cal_dn. The gain is never re-measured, because a gain taken from two quantised counts can be wrong by a factor of several. A count that is still off after four steps ends in FAIL with cal_fail asserted, so an unreachable target never reports lock.
+
+Each count waits for settling first. The first count after BAND starts waits 3 cycles for the ring and the prescaler to start, and every later count waits 2 cycles after a band change or a calibration step. The count is then handed back to clk_ref, which takes 4 cycles with clk_pre near 50 MHz and up to 6 cycles with clk_pre near 25 MHz.
+
+| Step | Reference cycles | Time at 40 ns a cycle |
 |---|---|---|
-| BAND | vint is preset to vmid and a binary search runs over the 16 bands on 32-cycle counts (1 count is 12.5 MHz) | the band whose count is nearest the target is chosen |
-| STEP | 128-cycle counts (1 count is 3.125 MHz) drive the calibration leg for abs(error) x TUNING gain reference cycles | the count is within one step of target, or four steps have failed (FAIL, cal_fail set) |
-| TRACK | the detector is enabled, and the pumps one reference cycle later; both pumps descend the gear ladder | both pumps are at x1 and lock holds |
-| LOCKED | locked is asserted | 4 wide flags in 16 cycles, a new target, recalibrate, standby |
+| band search, 3 + 32 + 4 and three times 2 + 32 + 4 | 153 | 6.1 µs |
+| integral steps, three times 2 + 128 + 4, plus the two steps | 402 + steps | 16.1 µs + steps |
+| detector and pump enables | 2 | 0.08 µs |
+| gear ladder, at least 5 W with W = 8 | 40 or more | 1.6 µs or more |
+| lock count | 32 | 1.3 µs |
 
-The TUNING gain is never re-measured from two quantised counts.
+With 15 cycles of calibration steps and a 50-cycle ladder the cold start takes about 654 cycles (26.2 µs), against the specification's 30 µs. The three cycles that the CONTROL write spends in the register port's synchroniser come on top.
 
-pd_en must rise away from the rising clk_ref edge, halfway through a reference cycle, because the logic runs on clk_ref. In a settle run of the loop bench an enable within 4 ns of the reference edge, with a late feedback edge, held the detector in the wrong edge pairing, with 36 ns pulses of the wrong sign (see the note on the detector enable). The loop bench enables the detector that way, and the pumps one reference cycle later.
+## Tracking and lock
 
-## Gear ladder
+TRACK turns the detector on first and the pumps one reference cycle later, so the detector's first pulse, which may be truncated, is dropped. The enables change 20 ns after the rising clk_ref edge. An enable within 4 ns of the reference edge, with a late feedback edge, can hold the detector in the wrong edge pairing, which gave 36 ns pulses of the wrong sign in a settle run of the loop bench.
 
-After calibration the ladder is (pump_p, pump_i) = (x32, x128), (x16, x32), (x8, x8), (x4, x4), (x2, x2), (x1, x1). A gear is left when the last W cycles held no wide flag and their UP and DOWN counts differ by 2 or less (W = 8 for acquisition, 4 for relock, both in TUNING).
+The pumps then descend a gear ladder. After calibration the ladder is (gear_p, gear_i) = (5, 7), (4, 5), (3, 3), (2, 2), (1, 1), (0, 0), which is (×32, ×128) down to (×1, ×1). The integral path pulls in the hand-over error quickly while the damping stays above its ×1 value. The logic leaves a gear when the last W cycles in that gear held no wide flag and their UP and DOWN counts differ by 2 or less. W comes from TUNING_WINDOW (8 for acquisition and 4 for relock after reset, and a W of 0 acts as 1). A rule of fixed cycle counts, or of the first sign reversal, gears down while a frequency error remains.
 
-The 32-cycle lock count starts only once both pumps are at x1. Lock that starts counting earlier can be declared at (x2, x2) or higher, and the loop would then run for good at twice its designed gains. This adds about 1.3 us to a cold start.
+The logic counts UP and DOWN from fb sampled on the rising clk_ref edge. fb high at the reference edge means the feedback edge came first, which is a DOWN pulse when swap = 0 and an UP pulse when swap = 1. Every cycle counts as one UP or one DOWN.
+
+Lock is 32 consecutive cycles with no wide flag, counted only once both gears are at code 0. A lock count that started earlier could be declared at (×2, ×2) or higher, and the loop would then run for good at twice its designed gains.
+
+## Loss of lock
+
+In LOCKED, 4 wide flags within the last 16 cycles are a loss of lock. locked falls, STATUS.lost is set, and the loop runs TRACK again with the acquisition ladder. After the 32-cycle lock count at (×1, ×1) the logic powers the prescaler (cal = 1, with cal_up and cal_dn low), waits 3 cycles for it to start, and confirms the frequency with one 32-cycle count while the loop keeps tracking. A count within one of 46 + 2k sets locked again. Any other count means a wrong M or sign, and the logic recalibrates from BAND. If locked has not returned within 250 reference cycles (10 µs) of the loss, the logic also recalibrates from BAND.
 
 ## Standby and wake
 
-Standby stops the pumps, then the ring, and keeps band, swap, div2 and vint behind the guarded hold switch. A standby longer than 100 us, counted on clk_ref, wakes through BAND.
+Set CONTROL.standby to enter standby and clear it to wake. From LOCKED, standby stops the pumps and the detector 20 ns after the reference edge and the ring (run = 0) one cycle later. band, swap, div2 and vint are kept, with preset = 0 and the pumps off, so the integral node sits behind its guarded hold switch. The alias divider keeps its state because the alias is static. The logic counts the standby on clk_ref, which keeps running.
+
+Wake sets run on a rising clk_ref edge. The detector follows one cycle later and the pumps one cycle after that, which gives the ring 60 ns to restart before the detector sees it. The wake depends on where the standby began and on the frequency-held flag. The flag is set by a standby entered from LOCKED and is kept until LOCKED returns, so a standby during the relock that follows such a wake still counts as held.
 
 | Standby entered from | Wake |
 |---|---|
-| LOCKED | TRACK with pump_i held at x1, pump_p from x32 down the ladder with W = 4 |
-| TRACK | TRACK with the whole acquisition ladder, pump_i starting at x128, because the frequency was not yet settled when standby began |
+| LOCKED | TRACK with gear_i at 0 (×1) and gear_p from 5 down the ladder with the relock W |
+| TRACK with the frequency-held flag set | the same as from LOCKED |
+| TRACK without the flag | TRACK with the whole acquisition ladder from (5, 7) |
 | any other state | BAND |
 
-A TARGET write or a recalibrate request made during standby sets a flag that sends the next wake through BAND. Without it, a wake into TRACK would lock at the old frequency (for example 650 MHz held while TARGET reads 775 MHz, which share swap and div2), and nothing counts the frequency there.
+Three events override the table and send the wake through BAND:
+
+- a standby longer than 2500 reference cycles (100 µs), because leakage may have moved the held frequency across an alias zero,
+- a valid TARGET write during standby,
+- a recalibrate request during standby.
+
+Without the last two, a wake into TRACK would lock at the old frequency (for example 650 MHz held while TARGET reads 775 MHz, which share swap and div2), and nothing counts the frequency there.
+
+A relock ladder with W = 4 reaches (×1, ×1) no sooner than 22 cycles (0.88 µs) after the wake edge, and the lock count follows.
 
 ## Reference loss
 
-ref_lost comes from the detector's RC timer and turns both pumps off without a clock. The logic clears locked and sets the sticky STATUS.ref_lost. The register port needs clk_ref, so while fs is absent it gives no acknowledge.
+ref_lost comes from the detector's RC timer, which trips when fs stops and clk_ref stops with it. While ref_lost is high, pp_en, pi_en and locked are forced low without a clock, and STATUS.ref_lost is set asynchronously. The logic keeps the pumps off until it has acted on the loss after clk_ref returns. A loss in BAND or STEP restarts at BAND, because the count windows were stretched. A loss in TRACK or LOCKED runs the acquisition ladder again with the confirming count, as after a loss of lock, and a loss in LOCKED also sets STATUS.lost.
+
+The reference-loss flags are cleared by rst_n on a clk_ref edge, so hold reset for at least two reference cycles with fs running. A loss that begins while reset is held is not recorded in STATUS.
+
+## Counter hand-over
+
+The counter runs on clk_pre. A gate made on clk_ref passes two clk_pre flops, and the counter counts clk_pre edges while the synchronised gate is high. The same delay applies to both ends of the gate, so the window is 32 or 128 reference cycles to within one clk_pre edge. After the gate closes the count stays stable, and a done flag rises one clk_pre edge after the last increment. The done flag passes two clk_ref flops before the sequencer reads the count. The count saturates at 1023. If the done flag never falls during a window, no clk_pre edge arrived, and the count reads as 0, which sends the band search upward.
+
+## Checks
+
+`rtl/lint.sh` runs Yosys with read_slang and `proc` on the RTL. It fails on any latch cell, on `check -assert`, and on any warning, including warnings about latches or multiple drivers. `benches/logic_reset.py` compiles tests/logic/reset_tb.sv with Icarus. The testbench holds rst_n low for 10 reference cycles with both clocks running and every input driven, then counts unknown output bits just after release and 5 cycles later. It prints `unknown_bits`, which must be 0. Both run under `python3 -m pytest -q tests/test_rtl.py`, which also checks that the lint fails on a latch and on a second driver, and that the reset test counts an output left unassigned after reset. The closed-loop cases around the model are in the logic bench.
