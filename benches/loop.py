@@ -82,6 +82,7 @@ MIN_GAIN_CYCLES = 8
 SETTLE_ERROR = 40e-12
 CHECK_ERROR = 10e-12
 PRESET_TOLERANCE = 20e3
+ALIGN_LIMIT = 100e-12       # third open-loop run against the aim
 SETTLE_BAND = 25e-12
 SIGN_DEADBAND = 1e-12
 
@@ -865,6 +866,17 @@ def aligned_start(setup, ring_fit, aperture):
     if parity:
         nodes = views.internal_nodes(setup.netlist_text, "hasp_aliasdiv")
         divider_ic = start["div5"] + "\n" + flipped_divider(data, setup.vdd, nodes)
+
+    # third run at the check run's own vint, delay and divider state
+    name = "open2"
+    data = run_deck(setup, name, whole_deck(setup, name, band, vint, delay, OPEN_STOP, None, divider_ic))
+    expected, _, _ = open_error(data, setup.vdd, False, aperture, drift)
+    miss = expected - CHECK_ERROR
+    if abs(miss) > ALIGN_LIMIT:
+        raise BenchFailure(f"{name}: open-loop error {expected * 1e12:+.1f} ps, {miss * 1e12:+.1f} ps from the aim")
+    delay = delay + miss
+    log(f"{name}: open-loop error {expected * 1e12:+.2f} ps expected at the pump enable, "
+        f"fs delayed by {delay * 1e12:.2f} ps")
     return vint, predicted, aperture, delay, enables, divider_ic
 
 
@@ -1141,7 +1153,7 @@ def main():
 
 def print_cpu(setup):
     groups = {"ring_fit": "ring_", "aperture": "aperture", "dividers_fit": "dividers_fit", "views": "views_cal",
-              "settle_open": "settle_open", "settle": "settle", "open0": "open0", "open1": "open1",
+              "settle_open": "settle_open", "settle": "settle", "open0": "open0", "open1": "open1", "open2": "open2",
               "check": "check", "one_run": "one_run"}
     for label, prefix in groups.items():
         runs = [name for name in setup.cpu if name.startswith(prefix) and (label != "settle" or name == "settle")]
