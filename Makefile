@@ -51,6 +51,12 @@ lock-one-run: deps netlist
 	  --netlist $(ONE_RUN)/signoff/spec/loop/typical/cells.spice \
 	  --dir $(ONE_RUN)/run --corner typical | tee $(ONE_RUN)/figures.txt
 
+# block benches once at the crossings of the specification's ranges, outside CI;
+# the table, misses too, is kept in build/crossings/results.md
+.PHONY: crossings
+crossings: deps netlist
+	$(PYTHON) benches/crossings.py
+
 # the test command
 .PHONY: check
 check: deps netlist

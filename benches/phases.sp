@@ -1,0 +1,142 @@
+hasp phase spacing of the eight clock outputs
+.options method=trap bypass=0
+.csparam vsup={vdd}
+
+* Band 7 is the band nearest 800 MHz at typical in the band table (804.6 MHz at vint = vmid).
+* The mismatch samples run at typical alone, so the band stays fixed. At slow and fast it runs
+* near 672 and 1001 MHz, which moves the spacing without mismatch by less than 0.1 degree.
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vss vss 0 0
+
+* bias, with the pump mirror inputs as their loads
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xd_pp ib_pp ib_pp vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.07 nf=1 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
+xd_pi ib_pi ib_pi vss vss sky130_fd_pr__nfet_01v8 L=5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ring on band 7 with vint at vmid and vprop at vpref
+xring vdda vss vddd vddd vddd vss vmid vmid vpref vpref vddd ib_ring
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
+
+* output buffers
+xoutbuf0 vddd vss ph0 ck0 tap0 hasp_outbuf
+xoutbuf1 vddd vss ph1 ck1 tap1 hasp_outbuf
+xoutbuf2 vddd vss ph2 ck2 tap2 hasp_outbuf
+xoutbuf3 vddd vss ph3 ck3 tap3 hasp_outbuf
+xoutbuf4 vddd vss ph4 ck4 tap4 hasp_outbuf
+xoutbuf5 vddd vss ph5 ck5 tap5 hasp_outbuf
+xoutbuf6 vddd vss ph6 ck6 tap6 hasp_outbuf
+xoutbuf7 vddd vss ph7 ck7 tap7 hasp_outbuf
+
+* clock loads, 50 fF of MIM each
+xcl0 ck0 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+xcl1 ck1 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+xcl2 ck2 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+xcl3 ck3 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+xcl4 ck4 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+xcl5 ck5 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+xcl6 ck6 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+xcl7 ck7 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
+
+* tap loads: sampler on tap0 and tap4, prescaler on tap2
+* fs is held low through its source impedance, because the clocked sampler's pull on the ring
+* is judged by the kickback row. cal is low, as in mission mode.
+vfs fs_source 0 0
+rfs fs_source fs 50
+xsampler vdda vss fs tap0 tap4 alias hasp_sampler
+xprescaler vddd vss tap2 vss clk_pre hasp_prescaler
+
+* estimated wires as in the top level
+Cw_ph0 ph0 vss 8f
+Cw_ph1 ph1 vss 8f
+Cw_ph2 ph2 vss 8f
+Cw_ph3 ph3 vss 8f
+Cw_ph4 ph4 vss 8f
+Cw_ph5 ph5 vss 8f
+Cw_ph6 ph6 vss 8f
+Cw_ph7 ph7 vss 8f
+Cw_tap0 tap0 vss 4f
+Cw_tap1 tap1 vss 0.5f
+Cw_tap2 tap2 vss 4f
+Cw_tap3 tap3 vss 0.5f
+Cw_tap4 tap4 vss 4f
+Cw_tap5 tap5 vss 0.5f
+Cw_tap6 tap6 vss 0.5f
+Cw_tap7 tap7 vss 0.5f
+Cw_fs fs vss 15f
+Cw_alias alias vss 4f
+Cw_vint vmid vss 10f
+Cw_vmid vmid vss 10f
+Cw_vprop vpref vss 6f
+Cw_vpref vpref vss 6f
+Cw_ib_ring ib_ring vss 5f
+Cw_ib_pp ib_pp vss 8f
+Cw_ib_pi ib_pi vss 8f
+
+* start the ring from a snapshot of its fundamental mode
+.ic v(ph0)={vdd} v(ph1)={vdd*0.8536} v(ph2)={vdd/2} v(ph3)={vdd*0.1464}
+.ic v(ph4)=0 v(ph5)={vdd*0.1464} v(ph6)={vdd/2} v(ph7)={vdd*0.8536}
+
+.save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vmid) v(vpref)
+
+.control
+set num_threads=1
+
+* run 60 ns at 200 steps a cycle of 800 MHz
+echo "phases: transient to 60 ns"
+tran 6.25p 60n 0 6.25p
+
+* find the window, sixteen ck0 cycles from 30 ns
+let vh = vsup/2
+let start = 30n
+let cycles = 16
+let first = -1
+let last = -1
+meas tran first when v(ck0)=$&vh rise=1 td=$&start
+meas tran last when v(ck0)=$&vh rise=17 td=$&start
+if first < start | last <= first
+  echo "phases: ck0 edges missing"
+  quit 1
+end
+let period = (last - first)/cycles
+
+* walk the rising edges ck0, ck1 ... ck7, ck0 through every cycle
+* spacing[k] sums the time from ck(k-1) to ck(k), and spacing[0] from ck7 to the next ck0.
+let spacing = vector(8)*0
+let prev = first
+let cycle = 0
+while cycle < cycles
+  foreach k 1 2 3 4 5 6 7 0
+    let edge = -1
+    meas tran edge when v(ck$k)=$&vh rise=1 td=$&prev
+    if edge <= prev
+      echo "phases: no rising edge of ck$k after $&prev s"
+      quit 1
+    end
+    let spacing[$k] = spacing[$k] + edge - prev
+    let prev = edge
+  end
+  let cycle = cycle + 1
+
+  * A walk that needs more than one period per cycle has the phases out of order.
+  if abs(prev - first - cycle*period) > period/4
+    echo "phases: the eight edges of cycle $&cycle do not close in one period"
+    quit 1
+  end
+end
+
+* average each spacing and take the worst
+let degrees = 360*spacing/(last - first)
+let error = abs(degrees - 45)
+let spacing_error_deg = vecmax(error)
+let freq_mhz = 1e-6/period
+foreach k 0 1 2 3 4 5 6 7
+  let into = degrees[$k]
+  echo "phases: spacing into ck$k $&into deg"
+end
+echo spacing_error_deg = $&spacing_error_deg
+echo freq_mhz = $&freq_mhz
+.endc
+.end
