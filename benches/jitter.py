@@ -290,7 +290,7 @@ def kick_deck(header, netlist, band, vdd, plan, frequency, stop, name):
 set num_threads=1
 set filetype=binary
 save {probes}
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
+tran {step:.6e} {stop:.9e} 0 {step:.6e}
 write {name}.raw {probes}
 quit 0
 .endc

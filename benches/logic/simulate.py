@@ -12,8 +12,8 @@ RTL = ROOT / "rtl" / "hasp_ctrl.sv"
 TOP = "hasp_ctrl"
 TIMESCALE = ("1ps", "1ps")
 
-# The simulator's Python takes its path from ours. The project root goes first because
-# benches/model.py would otherwise hide the model package.
+# The simulator's Python takes its path from ours, so the harness and the model package
+# must both be on it.
 for folder in (HERE, ROOT):
     while str(folder) in sys.path:
         sys.path.remove(str(folder))

@@ -1,0 +1,570 @@
+#!/usr/bin/env python3
+"""Loop model bench"""
+
+import contextlib
+import math
+import os
+import resource
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+import gains  # noqa: E402
+import measure  # noqa: E402
+import ring  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+
+CELLS = ["hasp_bias", "hasp_ring", "hasp_sampler", "hasp_div5", "hasp_aliasdiv",
+         "hasp_detector", "hasp_pump_p", "hasp_pump_i", "hasp_prescaler", "hasp_outbuf"]
+TARGETS = gains.TARGETS
+BANDS = 16
+
+# Bands below 4 run under 500 MHz and take the ring bench's 90 ns run, the others fit 10 cycles in 45 ns.
+LOW_BANDS = 4
+SHORT_STOP = 45e-9
+
+# Kvco_i is the secant over the middle half of the 0.7 V window, where calibration leaves vint.
+VINT_OFFSET = 0.175
+
+# pump_i sweeps: currents about vdd/2, leakage over the whole window
+CURRENT_SPAN = 0.06
+CURRENT_STEP = 0.01
+LEAK_STEP = 0.02
+MIN_SWEEP_POINTS = 10
+
+# Calibration pulses of four reference cycles with cal already high, because the leg's current starts near
+# twice its DC value when cal_up rises and takes microseconds to fall back.
+REF_PERIOD = 40e-9
+CAL_CYCLES = 4
+PRESET_END = 30e-9
+CAL_ON = 50e-9
+CAL_UP_AT = 500e-9
+CAL_DOWN_AT = 1000e-9
+TAIL = 40e-9
+PULSE_STEP = 0.5e-9
+PULSE_STOP = 1300e-9
+BEFORE_UP = (400e-9, 490e-9)
+AFTER_UP = (900e-9, 990e-9)
+
+BANDWIDTH_WINDOW = (1.5e6, 2.5e6)
+
+# one count of a 128-cycle calibration count
+COUNT_HZ = 3.125e6
+
+
+def log(message):
+    print(f"# model: {message}", flush=True)
+
+
+def cpu_seconds():
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+class Clock:
+    """CPU time of each run, this process and its children together."""
+
+    def __init__(self):
+        self.runs = {}
+
+    @contextlib.contextmanager
+    def __call__(self, name):
+        start = cpu_seconds()
+        try:
+            yield
+        finally:
+            self.runs[name] = cpu_seconds() - start
+            log(f"{name}: {self.runs[name]:.1f} s of CPU")
+
+    @property
+    def total(self):
+        return sum(self.runs.values())
+
+
+# Measurement
+
+def band_table(frequencies):
+    """Return the 16 band frequencies as floats, which must be finite, positive and rising."""
+    values = [float(value) for value in frequencies]
+    if len(values) != BANDS:
+        raise ValueError(f"{len(values)} band frequencies where {BANDS} belong")
+    for band, value in enumerate(values):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"band {band} has no measured frequency ({value!r})")
+    for band in range(1, BANDS):
+        if not values[band] > values[band - 1]:
+            raise ValueError(f"band {band} runs no faster than band {band - 1}")
+    return values
+
+
+def read_columns(path, names):
+    """Return the named columns of an ngspice wrdata file with vector names, as arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path.name}: missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows or rows[0] != list(names):
+        raise ValueError(f"{path.name}: header is not {' '.join(names)}")
+    try:
+        table = np.array([[float(word) for word in row] for row in rows[1:]], dtype=np.float64)
+    except ValueError:
+        raise ValueError(f"{path.name}: a value does not parse") from None
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise ValueError(f"{path.name}: rows do not hold {len(names)} values each")
+    if table.shape[0] < MIN_SWEEP_POINTS:
+        raise ValueError(f"{path.name}: {table.shape[0]} points, fewer than {MIN_SWEEP_POINTS}")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path.name}: a value is not finite")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise ValueError(f"{path.name}: sweep voltages do not rise")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def at_voltage(volts, current, level):
+    """Return the current interpolated at level, which must lie inside the sweep."""
+    if not volts[0] <= level <= volts[-1]:
+        raise ValueError(f"{level:.3f} V lies outside the sweep from {volts[0]:.3f} to {volts[-1]:.3f} V")
+    return float(np.interp(level, volts, current))
+
+
+def pump_currents(sweeps, vmid):
+    """Return the x1 UP and DOWN currents, the calibration leg's mean DC current and the hold leakage, in A.
+
+    Each sweep maps to (volts, current into vint). UP and calibration UP must source current into vint,
+    DOWN and calibration DOWN must sink it. The leakage is the largest over the sweep, with its sign."""
+    missing = {"up", "down", "cal_up", "cal_down", "hold"} - set(sweeps)
+    if missing:
+        raise ValueError(f"no sweep for {', '.join(sorted(missing))}")
+    figures = {}
+    for name, sign in (("up", 1), ("down", -1), ("cal_up", 1), ("cal_down", -1)):
+        volts, current = sweeps[name]
+        value = sign * at_voltage(volts, current, vmid)
+        if not value > 0:
+            way = "source" if sign > 0 else "sink"
+            raise ValueError(f"{name} does not {way} current at vmid ({sign * value * 1e6:+.4g} uA into vint)")
+        figures[name] = value
+    volts, current = sweeps["hold"]
+    leak = float(current[np.argmax(np.abs(current))])
+    return {"i_up_a": figures["up"], "i_dn_a": figures["down"],
+            "i_cal_dc_a": (figures["cal_up"] + figures["cal_down"]) / 2, "leak_a": leak}
+
+
+def mean_level(t, v, window):
+    """Return the time average of v over window."""
+    t, v = measure._check_waveform(t, v)
+    inside = (t >= window[0]) & (t <= window[1])
+    if not (t[0] <= window[0] < window[1] <= t[-1]) or np.count_nonzero(inside) < 2:
+        raise ValueError(f"window {window[0]:g} to {window[1]:g} s lies outside the run")
+    return float(np.trapezoid(v[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def pulse_charge(t, current, window):
+    """Return the charge of current over window, in C."""
+    t, current = measure._check_waveform(t, current)
+    if not (t[0] <= window[0] < window[1] <= t[-1]):
+        raise ValueError(f"window {window[0]:g} to {window[1]:g} s lies outside the run")
+    inside = (t >= window[0]) & (t <= window[1])
+    return float(np.trapezoid(current[inside], t[inside]))
+
+
+def calibration_figures(charge_up, charge_down, rise):
+    """Return the calibration leg's mean current over a pulse and the integral capacitance.
+
+    charge_up is the charge an UP pulse sources into a held vint, charge_down the charge a DOWN pulse
+    sinks from it, and rise the step of a floating vint under the same UP pulse."""
+    if not charge_up > 0:
+        raise ValueError(f"calibration UP sources no charge ({charge_up:.4g} C)")
+    if not charge_down > 0:
+        raise ValueError(f"calibration DOWN sinks no charge ({charge_down:.4g} C)")
+    if not rise > 0:
+        raise ValueError(f"calibration UP does not raise a floating vint ({rise * 1e3:+.4g} mV)")
+    duration = CAL_CYCLES * REF_PERIOD
+    return {"i_cal_up_a": charge_up / duration, "i_cal_dn_a": charge_down / duration,
+            "i_cal_a": (charge_up + charge_down) / 2 / duration, "c_int_f": charge_up / rise}
+
+
+def proportional_step(kvco_p, up_area, down_area, frequency):
+    """Return the x1 proportional step in seconds, the mean of an UP pulse's and a DOWN pulse's."""
+    if not (up_area > 0 and down_area < 0):
+        raise ValueError(f"the UP pulse must raise vprop and the DOWN pulse lower it "
+                         f"({up_area * 1e12:+.4g} and {down_area * 1e12:+.4g} mV ns)")
+    up = gains.step_ps(kvco_p, up_area, frequency)
+    down = -gains.step_ps(kvco_p, down_area, frequency)
+    return (up + down) / 2 * 1e-12
+
+
+def calibration_gain(i_cal, c_int, kvco_i):
+    """Return the counts that one reference cycle of calibration current moves the ring by."""
+    if not (i_cal > 0 and c_int > 0 and kvco_i > 0):
+        raise ValueError("calibration current, capacitance and Kvco_i must be positive")
+    return i_cal * REF_PERIOD / c_int * kvco_i / COUNT_HZ
+
+
+def worst_bandwidth(bandwidths):
+    """Return the name and the bandwidth farther from the centre of the bandwidth window."""
+    if not bandwidths:
+        raise ValueError("no bandwidth")
+    for name, value in bandwidths.items():
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"bandwidth of {name} is {value!r}")
+    centre = sum(BANDWIDTH_WINDOW) / 2
+    name = max(bandwidths, key=lambda key: abs(bandwidths[key] - centre))
+    return name, bandwidths[name]
+
+
+def worst_peaking(peakings):
+    """Return the name and the larger peaking."""
+    if not peakings:
+        raise ValueError("no peaking")
+    for name, value in peakings.items():
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"peaking of {name} is {value!r}")
+    name = max(peakings, key=peakings.get)
+    return name, peakings[name]
+
+
+# Decks
+
+def control_sources(prefix, levels):
+    lines = []
+    for net, level in levels.items():
+        value = "{vdd}" if level else "0"
+        lines.append(f"vc{prefix}_{net} {prefix}{net}_drive 0 {value}\nrc{prefix}_{net} {prefix}{net}_drive {prefix}{net} 50")
+    return "\n".join(lines)
+
+
+PUMP_INPUTS = ["up", "upb", "dn", "dnb", "gi0", "gi1", "gi2", "cal", "cal_up", "cal_dn", "preset", "pi_en",
+               "ref_lost"]
+RESTING = {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "gi0": 0, "gi1": 0, "gi2": 0, "cal": 0, "cal_up": 0,
+           "cal_dn": 0, "preset": 0, "pi_en": 1, "ref_lost": 0}
+
+SWEEP_MODES = [
+    ("up", {"up": 1, "upb": 0}),
+    ("down", {"dn": 1, "dnb": 0}),
+    ("cal_up", {"cal": 1, "cal_up": 1}),
+    ("cal_down", {"cal": 1, "cal_dn": 1}),
+    ("hold", {"pi_en": 0}),
+]
+
+
+def bias_feeding(prefix, pump):
+    """Return a bias instance with its ring and pump_p outputs into mirror diodes."""
+    diode = "sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+    return f"""x{prefix}bias vdda vss {prefix}ib_ring {prefix}ib_pp {prefix}ib_pi {prefix}vmid {prefix}vpref hasp_bias
+x{prefix}d_ring {prefix}ib_ring {prefix}ib_ring vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+x{prefix}d_pp {prefix}ib_pp {prefix}ib_pp vss vss {diode}
+C{prefix}w_vmid {prefix}vmid vss 10f
+C{prefix}w_vpref {prefix}vpref vss 6f
+C{prefix}w_ib_pi {prefix}ib_pi vss 8f
+{pump}"""
+
+
+def pump_deck(header, netlist, name, window, supply):
+    """Return a deck that sweeps vint for each pump mode, then pulses the calibration leg each way."""
+    centre = supply / 2
+    ranges = {mode: (centre - CURRENT_SPAN, centre + CURRENT_SPAN, CURRENT_STEP) for mode, _ in SWEEP_MODES}
+    ranges["hold"] = (window[0], window[1], LEAK_STEP)
+    ports = {prefix: " ".join(f"{prefix}{net}" for net in PUMP_INPUTS) for prefix in "sr"}
+    held_ports = ports["r"].replace("rpreset", "hpreset")
+    sweep_pump = f"xspump vdda vss {ports['s']} sib_pi svmid svint hasp_pump_i"
+    floating_pump = f"xrpump vdda vss {ports['r']} rib_pi rvmid rvint hasp_pump_i"
+    held_pump = f"xhpump vdda vss {held_ports} hib_pi hvmid hvint hasp_pump_i"
+    pulsed = {"preset", "cal", "cal_up", "cal_dn"}
+    static = {net: level for net, level in RESTING.items() if net not in pulsed}
+    edge = 0.15e-9
+    width = CAL_CYCLES * REF_PERIOD
+
+    def pulse(net, start, end=None):
+        points = f"0 0 {start:g} 0 {start + edge:g} {{vdd}}"
+        if end is not None:
+            points += f" {end:g} {{vdd}} {end + edge:g} 0"
+        return f"vcr_{net} r{net}_drive 0 pwl({points})\nrcr_{net} r{net}_drive r{net} 50"
+
+    runs = []
+    for mode, changes in SWEEP_MODES:
+        setting = [f"alter vcs_{net} dc = {'$&vsup' if level else '0'}" for net, level in changes.items()]
+        resting = [f"alter vcs_{net} dc = {'$&vsup' if RESTING[net] else '0'}" for net in changes]
+        runs.append("\n".join([f"echo \"model: pump_i {mode} sweep\""] + setting + [
+            "dc vsweep {:.4f} {:.4f} {}".format(*ranges[mode]),
+            "let into_vint = -i(vam)",
+            "let vmid_v = v(svmid)",
+            f"wrdata {name}_{mode}.dat into_vint vmid_v"] + resting))
+    sweeps = "\n\n".join(runs)
+
+    return f"""* hasp_bias and hasp_pump_i, x1 currents, calibration leg, hold leakage and capacitance, {name}
+{header}.include {netlist}
+* The hold leakage is a few pA, so abstol sits well below it.
+.options method=trap bypass=0 reltol=1e-4 abstol=1e-14
+.csparam vsup={{vdd}}
+
+* supplies
+vdda vdda 0 {{vdd}}
+vss vss 0 0
+
+* swept pump, vint held through an ammeter
+{bias_feeding("s", sweep_pump)}
+vsweep svs 0 dc {centre:.4f}
+vam svs svint 0
+{control_sources("s", RESTING)}
+
+* pulsed pumps, one on a floating vint preset to vmid and one held at vdd/2
+{bias_feeding("r", floating_pump)}
+{bias_feeding("h", held_pump)}
+vhold hvs 0 {{vdd/2}}
+vhm hvs hvint 0
+{control_sources("r", static)}
+vcr_preset rpreset_drive 0 pwl(0 {{vdd}} {PRESET_END:g} {{vdd}} {PRESET_END + edge:g} 0)
+rcr_preset rpreset_drive rpreset 50
+vch_preset hpreset 0 0
+{pulse("cal", CAL_ON)}
+{pulse("cal_up", CAL_UP_AT, CAL_UP_AT + width)}
+{pulse("cal_dn", CAL_DOWN_AT, CAL_DOWN_AT + width)}
+
+.control
+set num_threads=1
+set filetype=binary
+set wr_singlescale
+set wr_vecnames
+
+{sweeps}
+
+echo "model: pump_i calibration pulses"
+tran {PULSE_STEP:.4g} {PULSE_STOP:.4g} 0 {PULSE_STEP:.4g}
+write {name}_pulses.raw v(rvint) i(vhm)
+quit 0
+.endc
+.end
+"""
+
+
+class Bench(gains.Bench):
+    def __init__(self, clock):
+        super().__init__(CELLS, "build/modelbench")
+        self.clock = clock
+        self.supply = ring.supply_of(self.header)
+        self.window = ring.window_at(self.supply)
+
+    def simulate(self, text, name):
+        with self.clock(name):
+            super().simulate(text, name)
+
+    def pump(self, name):
+        for mode, _ in SWEEP_MODES:
+            (self.folder / f"{name}_{mode}.dat").unlink(missing_ok=True)
+        (self.folder / f"{name}_pulses.raw").unlink(missing_ok=True)
+        self.simulate(pump_deck(self.header, self.netlist, name, self.window, self.supply), name)
+
+        sweeps, vmids = {}, []
+        for mode, _ in SWEEP_MODES:
+            columns = read_columns(self.folder / f"{name}_{mode}.dat", ["v-sweep", "into_vint", "vmid_v"])
+            sweeps[mode] = (columns["v-sweep"], columns["into_vint"])
+            vmids.append(float(np.median(columns["vmid_v"])))
+        vmid = vmids[0]
+        if max(vmids) - min(vmids) > 1e-3:
+            raise ValueError(f"vmid moves from {min(vmids):.4f} to {max(vmids):.4f} V between sweeps")
+        figures = pump_currents(sweeps, vmid)
+
+        data = self.waveforms(self.folder / f"{name}_pulses.raw", PULSE_STOP)
+        t, held, floating = data["time"], -data["i(vhm)"], data["v(rvint)"]
+        width = CAL_CYCLES * REF_PERIOD
+        charge_up = pulse_charge(t, held, (CAL_UP_AT, CAL_UP_AT + width + TAIL))
+        charge_down = -pulse_charge(t, held, (CAL_DOWN_AT, CAL_DOWN_AT + width + TAIL))
+        rise = mean_level(t, floating, AFTER_UP) - mean_level(t, floating, BEFORE_UP)
+        figures.update(calibration_figures(charge_up, charge_down, rise))
+        figures["vmid_v"] = vmid
+        return figures
+
+
+# Model
+
+def loop_params(params_class, corner, table, kvco_i, step, pump, window):
+    """Return one target's Params from the measured figures."""
+    return params_class(corner=corner, band_hz=tuple(table), kvco_i_hz_per_v=kvco_i, step_p_s=step,
+                        i_up_a=pump["i_up_a"], i_dn_a=pump["i_dn_a"], i_cal_a=pump["i_cal_a"],
+                        c_int_f=pump["c_int_f"], leak_a=pump["leak_a"], vmid_v=pump["vmid_v"],
+                        window_v=tuple(window))
+
+
+def start_figures(result):
+    """Check the figures of the cold starts and relocks."""
+    for key in ("coldstart_us", "relock_us"):
+        value = result.get(key)
+        if not isinstance(value, (int, float)) or math.isnan(value) or value <= 0:
+            raise ValueError(f"{key} is {value!r}")
+    if result.get("coldstart_right") not in (0, 1):
+        raise ValueError(f"coldstart_right is {result.get('coldstart_right')!r}")
+    return {key: result[key] for key in ("coldstart_us", "coldstart_right", "relock_us")}
+
+
+def worst_starts(results):
+    """Return the slowest cold start and relock over the runs, and 1 only when every run started right."""
+    if not results:
+        raise ValueError("no cold start run")
+    runs = list(results.values())
+    return {"coldstart_us": max(run["coldstart_us"] for run in runs),
+            "coldstart_right": min(run["coldstart_right"] for run in runs),
+            "relock_us": max(run["relock_us"] for run in runs)}
+
+
+def import_jitter():
+    try:
+        import jitter
+    except ImportError as error:
+        raise RuntimeError(f"benches/jitter.py cannot be imported ({error})") from None
+    for name in ("Runner", "ring_isf", "noise_sources", "decision_jitter", "integral_step_s", "jitter"):
+        if not hasattr(jitter, name):
+            raise RuntimeError(f"benches/jitter.py has no {name}")
+    return jitter
+
+
+def import_starts():
+    sys.path.insert(0, str(HERE / "logic"))
+    try:
+        from starts import run_starts
+    except ImportError as error:
+        raise RuntimeError(f"benches/logic/starts.py cannot be imported ({error})") from None
+    return run_starts
+
+
+def main():
+    clock = Clock()
+    try:
+        corner = os.environ["SIGNOFF_CORNER"]
+        bench = Bench(clock)
+    except (KeyError, OSError, ValueError) as error:
+        raise SystemExit(f"model: {error}")
+    log(f"corner {corner}, supply {bench.supply:g} V, window {bench.window[0]:.3f} to {bench.window[1]:.3f} V")
+
+    try:
+        from model import loop, transfer
+        jitter = import_jitter()
+        run_starts = import_starts()
+
+        # band table at vint = vmid
+        points = [(band, 0, 0) for band in range(BANDS)]
+        table = bench.ring(points[:LOW_BANDS], "bands_low", stop=ring.STOP, min_cycles=ring.MIN_CYCLES)
+        table += bench.ring(points[LOW_BANDS:], "bands", stop=SHORT_STOP)
+        table = band_table(table)
+        for band, frequency in enumerate(table):
+            log(f"band {band} at vint = vmid runs at {frequency / 1e6:.2f} MHz")
+        seen = dict(enumerate(table))
+        bands = {name: gains.nearest_band(seen, target) for name, target in TARGETS.items()}
+
+        # vint across the window and vprop about vpref on both bands
+        points = []
+        for name in TARGETS:
+            band = bands[name]
+            points += [(band, VINT_OFFSET, 0), (band, -VINT_OFFSET, 0),
+                       (band, 0, gains.DELTA_PROP), (band, 0, -gains.DELTA_PROP)]
+        runs = iter(bench.ring(points, "gains"))
+        kvco_i, kvco_p = {}, {}
+        for name in TARGETS:
+            kvco_i[name] = gains.gain(next(runs), next(runs), VINT_OFFSET)
+            kvco_p[name] = gains.gain(next(runs), next(runs), gains.DELTA_PROP)
+            log(f"{name} MHz: band {bands[name]}, Kvco_i {kvco_i[name] / 1e6:.2f} MHz/V, "
+                f"Kvco_p {kvco_p[name] / 1e6:.2f} MHz/V")
+
+        # pump_p's x1 pulse
+        up_area, down_area = bench.pulse("pulse")
+        log(f"x1 pulse area {up_area * 1e12:.3f} mV ns up, {down_area * 1e12:.3f} mV ns down")
+        step = {name: proportional_step(kvco_p[name], up_area, down_area, table[bands[name]]) for name in TARGETS}
+
+        # pump_i's currents, leakage and capacitance
+        pump = bench.pump("pump")
+        log(f"pump_i x1 {pump['i_up_a'] * 1e9:.1f} nA up, {pump['i_dn_a'] * 1e9:.1f} nA down, "
+            f"calibration {pump['i_cal_up_a'] * 1e6:.3f} uA up, {pump['i_cal_dn_a'] * 1e6:.3f} uA down "
+            f"over {CAL_CYCLES} reference cycles ({pump['i_cal_dc_a'] * 1e6:.3f} uA in DC), "
+            f"hold {pump['leak_a'] * 1e12:+.2f} pA, {pump['c_int_f'] * 1e12:.2f} pF, vmid {pump['vmid_v']:.4f} V")
+        cal_gain = {name: calibration_gain(pump["i_cal_a"], pump["c_int_f"], kvco_i[name]) for name in TARGETS}
+        log("calibration step " + ", ".join(f"{cal_gain[name]:.3f} counts a cycle at {name} MHz" for name in TARGETS))
+        params = {name: loop_params(loop.Params, corner, table, kvco_i[name], step[name], pump, bench.window)
+                  for name in TARGETS}
+
+        for name in TARGETS:
+            print(f"band_{name} = {bands[name]}")
+            print(f"kvco_i_{name}_mhz_per_v = {kvco_i[name] / 1e6:.3f}")
+            print(f"kvco_p_{name}_mhz_per_v = {kvco_p[name] / 1e6:.3f}")
+            print(f"step_p_{name}_ps = {step[name] * 1e12:.4f}")
+            print(f"cal_gain_{name} = {cal_gain[name]:.4f}")
+        print(f"band0_mhz = {table[0] / 1e6:.3f}")
+        print(f"band15_mhz = {table[-1] / 1e6:.3f}")
+        print(f"i_up_x1_na = {pump['i_up_a'] * 1e9:.3f}")
+        print(f"i_dn_x1_na = {pump['i_dn_a'] * 1e9:.3f}")
+        print(f"i_cal_ua = {pump['i_cal_a'] * 1e6:.4f}")
+        print(f"i_cal_dc_ua = {pump['i_cal_dc_a'] * 1e6:.4f}")
+        print(f"leak_pa = {pump['leak_a'] * 1e12:.3f}")
+        print(f"c_int_pf = {pump['c_int_f'] * 1e12:.3f}")
+        print(f"vmid_v = {pump['vmid_v']:.4f}", flush=True)
+
+        # decision jitter from the ring's ISF and noise on the 800 MHz band
+        sigma_d = None
+        with clock("ISF and noise"):
+            runner = jitter.Runner(bench.header_path, bench.netlist, bench.folder / "jitter")
+            isf = jitter.ring_isf(runner, None, None, bands["800"], table[bands["800"]])
+            noise = jitter.noise_sources(runner, None, None, isf, kvco_i["800"], kvco_p["800"])
+            try:
+                sigma_d, tuned, jtf_800, source = jitter.decision_jitter(noise, params["800"], TARGETS["800"])
+            except jitter.Runaway as error:
+                # No operating point, so the jitter-transfer and jitter figures are left unprinted and
+                # their rows fail as not measured.
+                log(f"{error}; no jitter-transfer or integrated jitter figure is printed")
+        if sigma_d is not None:
+            if source != "model":
+                raise RuntimeError(f"the jitter estimate used the {source} transfer, not the model's")
+            if not (math.isfinite(sigma_d) and sigma_d > 0):
+                raise ValueError(f"decision jitter is {sigma_d!r}")
+            log(f"decision jitter {sigma_d * 1e12:.3f} ps")
+            print(f"sigma_d_ps = {sigma_d * 1e12:.4f}")
+            params = {name: replace(value, sigma_d_s=sigma_d) for name, value in params.items()}
+
+            # jitter transfer on both bands
+            bandwidth, peaking = {}, {}
+            for name, target in TARGETS.items():
+                bandwidth[name] = transfer.bandwidth_hz(params[name], target)
+                peaking[name] = transfer.peaking_db(params[name], target)
+                log(f"{name} MHz: jitter transfer {bandwidth[name] / 1e6:.3f} MHz, {peaking[name]:.3f} dB")
+                print(f"jtf_bw_{name}_mhz = {bandwidth[name] / 1e6:.4f}")
+                print(f"jtf_peak_{name}_db = {peaking[name]:.4f}")
+            print(f"jtf_bw_mhz = {worst_bandwidth(bandwidth)[1] / 1e6:.4f}")
+            print(f"jtf_peak_db = {worst_peaking(peaking)[1]:.4f}", flush=True)
+
+            # integrated jitter at typical
+            if corner == "typical":
+                with clock("integrated jitter"):
+                    step_i = jitter.integral_step_s(params["800"], TARGETS["800"])
+                    shares = jitter.jitter(noise, jtf_800, params["800"].step_p_s, step_i)
+                for key, value in shares.items():
+                    log(f"jitter {key} {value * 1e12:.3f} ps rms")
+                jitter_ps = shares["total"] * 1e12
+                if not (math.isfinite(jitter_ps) and jitter_ps > 0):
+                    raise ValueError(f"integrated jitter is {jitter_ps!r} ps")
+                print(f"jitter_ps = {jitter_ps:.4f}", flush=True)
+
+        # cold starts and relocks with the RTL, once with each band's gains; the model runs noiseless
+        results = {}
+        for name in TARGETS:
+            with clock(f"cold starts and relocks with the {name} MHz gains"):
+                results[name] = start_figures(run_starts(params[name], bench.folder / f"starts_{name}"))
+            log(f"{name} MHz gains: cold start {results[name]['coldstart_us']:.3f} us, right "
+                f"{results[name]['coldstart_right']}, relock {results[name]['relock_us']:.3f} us")
+        starts = worst_starts(results)
+    except (ImportError, KeyError, OSError, RuntimeError, ValueError) as error:
+        raise SystemExit(f"model: {error}")
+
+    print(f"relock_us = {starts['relock_us']:.4f}")
+    print(f"coldstart_us = {starts['coldstart_us']:.4f}")
+    print(f"coldstart_right = {starts['coldstart_right']}")
+    print(f"cpu_s = {clock.total:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,297 @@
+"""Model bench tests"""
+
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+# load the bench by its path
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+from model.loop import Params  # noqa: E402
+
+COLUMNS = ["v-sweep", "into_vint", "vmid_v"]
+
+
+# band table
+
+def test_band_table_passes_a_rising_table():
+    print("model bench: 16 rising bands pass")
+    table = [100e6 + 80e6 * band for band in range(16)]
+    assert bench.band_table(table) == pytest.approx(table)
+
+
+def test_band_table_refuses_a_bad_table():
+    print("model bench: a short, falling or failed band table fails")
+    table = [100e6 + 80e6 * band for band in range(16)]
+    with pytest.raises(ValueError):
+        bench.band_table(table[:15])
+    swapped = list(table)
+    swapped[7], swapped[8] = swapped[8], swapped[7]
+    with pytest.raises(ValueError):
+        bench.band_table(swapped)
+    for bad in (float("nan"), 0.0, -5e6):
+        broken = list(table)
+        broken[3] = bad
+        with pytest.raises(ValueError):
+            bench.band_table(broken)
+
+
+# sweep files
+
+def test_read_columns_of_a_sweep():
+    print("model bench: a wrdata sweep reads back")
+    columns = bench.read_columns(CASES / "model_sweep_up.dat", COLUMNS)
+    assert columns["v-sweep"][0] == pytest.approx(0.5)
+    assert columns["v-sweep"].size == 81
+    assert columns["into_vint"][40] == pytest.approx(100e-9)
+    assert columns["vmid_v"][-1] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("name", ["model_sweep_garbled.dat", "model_sweep_header.dat", "model_sweep_short.dat",
+                                  "model_sweep_falling.dat", "model_sweep_nan.dat", "model_sweep_missing.dat"])
+def test_read_columns_refuses_a_bad_file(name):
+    print(f"model bench: {name} fails")
+    with pytest.raises(ValueError):
+        bench.read_columns(CASES / name, COLUMNS)
+
+
+def test_at_voltage_interpolates_inside_the_sweep():
+    print("model bench: current at vmid between two sweep points")
+    volts = np.array([0.5, 0.9, 1.3])
+    current = np.array([1.0, 2.0, 4.0])
+    assert bench.at_voltage(volts, current, 1.1) == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        bench.at_voltage(volts, current, 1.4)
+
+
+# pump currents
+
+def sweeps(up=100e-9, down=90e-9, cal_up=20e-6, cal_down=18e-6, hold=(1e-12, -3e-12)):
+    volts = np.linspace(0.5, 1.3, 81)
+    flat = np.ones_like(volts)
+    leak = np.linspace(hold[0], hold[1], volts.size)
+    return {"up": (volts, up * flat), "down": (volts, -down * flat), "cal_up": (volts, cal_up * flat),
+            "cal_down": (volts, -cal_down * flat), "hold": (volts, leak)}
+
+
+def test_pump_currents_known_answer():
+    print("model bench: x1 and calibration currents at vmid")
+    figures = bench.pump_currents(sweeps(), 0.9)
+    assert figures["i_up_a"] == pytest.approx(100e-9)
+    assert figures["i_dn_a"] == pytest.approx(90e-9)
+    assert figures["i_cal_dc_a"] == pytest.approx(19e-6)
+    assert figures["leak_a"] == pytest.approx(-3e-12)
+
+
+def test_leak_keeps_the_sign_of_the_largest_in_both_orders():
+    print("model bench: hold leakage is the largest, with its sign")
+    assert bench.pump_currents(sweeps(hold=(1e-12, -3e-12)), 0.9)["leak_a"] == pytest.approx(-3e-12)
+    assert bench.pump_currents(sweeps(hold=(-1e-12, 3e-12)), 0.9)["leak_a"] == pytest.approx(3e-12)
+    assert bench.pump_currents(sweeps(hold=(3e-12, -1e-12)), 0.9)["leak_a"] == pytest.approx(3e-12)
+
+
+def test_pump_currents_refuse_reversed_currents():
+    print("model bench: an UP that sinks or a DOWN that sources fails")
+    for bad in ({"up": -100e-9}, {"down": -90e-9}, {"cal_up": -20e-6}, {"cal_down": -18e-6}, {"up": 0.0}):
+        with pytest.raises(ValueError):
+            bench.pump_currents(sweeps(**bad), 0.9)
+
+
+def test_pump_currents_need_every_sweep():
+    print("model bench: a missing sweep fails")
+    partial = sweeps()
+    del partial["hold"]
+    with pytest.raises(ValueError):
+        bench.pump_currents(partial, 0.9)
+    with pytest.raises(ValueError):
+        bench.pump_currents(sweeps(), 1.5)
+
+
+# calibration pulses
+
+def pulse_run(current=40e-6, start=500e-9, width=160e-9):
+    t = np.linspace(0.0, 1300e-9, 13001)
+    i = np.where((t >= start) & (t < start + width), current, 0.0)
+    return t, i
+
+
+def test_pulse_charge_of_a_rectangle():
+    print("model bench: 40 uA for 160 ns is 6.4 pC")
+    t, i = pulse_run()
+    assert bench.pulse_charge(t, i, (500e-9, 700e-9)) == pytest.approx(6.4e-12, rel=1e-3)
+    assert bench.pulse_charge(t, -i, (500e-9, 700e-9)) == pytest.approx(-6.4e-12, rel=1e-3)
+
+
+def test_pulse_charge_outside_the_run_fails():
+    print("model bench: a charge window past the run fails")
+    t, i = pulse_run()
+    with pytest.raises(ValueError):
+        bench.pulse_charge(t, i, (1200e-9, 1400e-9))
+    with pytest.raises(ValueError):
+        bench.pulse_charge(t[::-1], i, (500e-9, 700e-9))
+
+
+def test_mean_level_of_a_step():
+    print("model bench: mean level before and after a 160 mV step")
+    t = np.linspace(0.0, 1300e-9, 13001)
+    v = 0.9 + 0.16 * (t > 600e-9)
+    rise = bench.mean_level(t, v, bench.AFTER_UP) - bench.mean_level(t, v, bench.BEFORE_UP)
+    assert rise == pytest.approx(0.16, rel=1e-6)
+    with pytest.raises(ValueError):
+        bench.mean_level(t, v, (1250e-9, 1400e-9))
+
+
+def test_calibration_figures_known_answer():
+    print("model bench: 6.4 pC and 4.8 pC over four cycles, 160 mV rise")
+    figures = bench.calibration_figures(6.4e-12, 4.8e-12, 0.16)
+    assert figures["i_cal_up_a"] == pytest.approx(40e-6)
+    assert figures["i_cal_dn_a"] == pytest.approx(30e-6)
+    assert figures["i_cal_a"] == pytest.approx(35e-6)
+    assert figures["c_int_f"] == pytest.approx(40e-12)
+
+
+def test_calibration_figures_refuse_wrong_signs():
+    print("model bench: calibration charge or rise of the wrong sign fails")
+    for charges in ((-6.4e-12, 4.8e-12, 0.16), (6.4e-12, -4.8e-12, 0.16), (6.4e-12, 4.8e-12, -0.16),
+                    (6.4e-12, 4.8e-12, 0.0), (float("nan"), 4.8e-12, 0.16)):
+        with pytest.raises(ValueError):
+            bench.calibration_figures(*charges)
+
+
+def test_calibration_gain_of_the_design_point():
+    print("model bench: 20 uA into 40 pF at 156.25 MHz/V is one count a cycle")
+    assert bench.calibration_gain(20e-6, 40e-12, 156.25e6) == pytest.approx(1.0)
+    assert bench.calibration_gain(40e-6, 40e-12, 156.25e6) == pytest.approx(2.0)
+    assert bench.calibration_gain(20e-6, 80e-12, 156.25e6) == pytest.approx(0.5)
+    for bad in ((0.0, 40e-12, 150e6), (20e-6, -40e-12, 150e6), (20e-6, 40e-12, float("nan"))):
+        with pytest.raises(ValueError):
+            bench.calibration_gain(*bad)
+
+
+# proportional step
+
+def test_proportional_step_of_the_design_point():
+    print("model bench: 50 MHz/V and 32 mV ns each way at 800 MHz is 2.0 ps")
+    assert bench.proportional_step(50e6, 32e-12, -32e-12, 800e6) == pytest.approx(2.0e-12)
+    assert bench.proportional_step(50e6, 34e-12, -30e-12, 800e6) == pytest.approx(2.0e-12)
+    assert bench.proportional_step(50e6, 32e-12, -32e-12, 400e6) == pytest.approx(4.0e-12)
+
+
+def test_proportional_step_refuses_reversed_pulses():
+    print("model bench: reversed or missing pulse areas fail")
+    for areas in ((-32e-12, -32e-12), (32e-12, 32e-12), (-32e-12, 32e-12), (0.0, -32e-12)):
+        with pytest.raises(ValueError):
+            bench.proportional_step(50e6, *areas, 800e6)
+
+
+# worst of the two bands
+
+def test_worst_bandwidth_in_both_orders():
+    print("model bench: bandwidth farther from 2 MHz, either band")
+    assert bench.worst_bandwidth({"575": 1.4e6, "800": 2.3e6}) == ("575", 1.4e6)
+    assert bench.worst_bandwidth({"575": 2.3e6, "800": 1.4e6}) == ("800", 1.4e6)
+    assert bench.worst_bandwidth({"575": 2.6e6, "800": 1.5e6}) == ("575", 2.6e6)
+    assert bench.worst_bandwidth({"575": 1.5e6, "800": 2.6e6}) == ("800", 2.6e6)
+
+
+def test_worst_bandwidth_refuses_a_failed_figure():
+    print("model bench: a missing or failed bandwidth fails")
+    with pytest.raises(ValueError):
+        bench.worst_bandwidth({})
+    for bad in (float("nan"), 0.0, -1e6, float("inf")):
+        with pytest.raises(ValueError):
+            bench.worst_bandwidth({"575": 2.0e6, "800": bad})
+
+
+def test_worst_peaking_in_both_orders():
+    print("model bench: the larger peaking, either band")
+    assert bench.worst_peaking({"575": 0.4, "800": 0.9}) == ("800", 0.9)
+    assert bench.worst_peaking({"575": 0.9, "800": 0.4}) == ("575", 0.9)
+    assert bench.worst_peaking({"575": 0.0, "800": 0.0})[1] == 0.0
+
+
+def test_worst_peaking_refuses_a_failed_figure():
+    print("model bench: a missing or failed peaking fails")
+    with pytest.raises(ValueError):
+        bench.worst_peaking({})
+    for bad in (float("nan"), -0.1):
+        with pytest.raises(ValueError):
+            bench.worst_peaking({"575": 0.5, "800": bad})
+
+
+def test_worst_starts_in_both_orders():
+    print("model bench: slowest start and relock, right only when both are")
+    fast = {"coldstart_us": 18.0, "coldstart_right": 1, "relock_us": 0.7}
+    slow = {"coldstart_us": 24.0, "coldstart_right": 0, "relock_us": 0.5}
+    for results in ({"575": fast, "800": slow}, {"575": slow, "800": fast}):
+        assert bench.worst_starts(results) == {"coldstart_us": 24.0, "coldstart_right": 0, "relock_us": 0.7}
+    with pytest.raises(ValueError):
+        bench.worst_starts({})
+
+
+def test_start_figures_refuse_garbled_results():
+    print("model bench: missing or garbled start figures fail")
+    good = {"coldstart_us": 21.5, "coldstart_right": 1, "relock_us": 0.71}
+    assert bench.start_figures(good) == good
+    never = dict(good, relock_us=math.inf)
+    assert bench.start_figures(never)["relock_us"] == math.inf
+    for bad in ({"coldstart_us": 21.5, "coldstart_right": 1}, dict(good, coldstart_us=float("nan")),
+                dict(good, relock_us="0.7"), dict(good, coldstart_right=2), dict(good, coldstart_us=0.0)):
+        with pytest.raises(ValueError):
+            bench.start_figures(bad)
+
+
+# params and decks
+
+def test_loop_params_carry_every_measured_figure():
+    print("model bench: Params from the measured figures")
+    pump = {"i_up_a": 104e-9, "i_dn_a": 103e-9, "i_cal_a": 35e-6, "c_int_f": 41e-12, "leak_a": -2e-12,
+            "vmid_v": 0.9}
+    table = [100e6 + 80e6 * band for band in range(16)]
+    params = bench.loop_params(Params, "slow", table, 160e6, 2.0e-12, pump, (0.5, 1.2))
+    assert params.corner == "slow"
+    assert params.band_hz == tuple(table)
+    assert params.kvco_i_hz_per_v == 160e6
+    assert params.step_p_s == 2.0e-12
+    assert (params.i_up_a, params.i_dn_a, params.i_cal_a) == (104e-9, 103e-9, 35e-6)
+    assert (params.c_int_f, params.leak_a, params.vmid_v) == (41e-12, -2e-12, 0.9)
+    assert params.window_v == (0.5, 1.2)
+
+
+def test_pump_deck_settings_and_bias():
+    print("model bench: the pump deck runs trap, bypass=0, one thread, and the bias feeds every pump")
+    deck = bench.pump_deck("* header\n", "cells.spice", "pump", (0.5, 1.2), 1.71)
+    assert re.search(r"^\.options .*method=trap", deck, re.M)
+    assert re.search(r"^\.options .*bypass=0", deck, re.M)
+    assert "set num_threads=1" in deck
+    pumps = re.findall(r"^x(\w)pump .* (\w+)ib_pi \w+ \w+ hasp_pump_i$", deck, re.M)
+    assert len(pumps) == 3
+    for prefix, feed in pumps:
+        assert prefix == feed
+        assert re.search(rf"^x{prefix}bias vdda vss \S+ \S+ {prefix}ib_pi ", deck, re.M)
+    assert not re.search(r"^i\S*\s", deck, re.M | re.I)
+    for mode, _ in bench.SWEEP_MODES:
+        assert f"wrdata pump_{mode}.dat into_vint vmid_v" in deck
+    assert deck.count("dc vsweep 0.7950 0.9150 0.01") == 4
+    assert "dc vsweep 0.5000 1.2000 0.02" in deck
+
+
+def test_clock_records_each_run():
+    print("model bench: the CPU clock keeps every run")
+    clock = bench.Clock()
+    with clock("first"):
+        sum(range(10000))
+    with clock("second"):
+        pass
+    assert set(clock.runs) == {"first", "second"}
+    assert all(value >= 0 for value in clock.runs.values())
+    assert clock.total == pytest.approx(sum(clock.runs.values()))
