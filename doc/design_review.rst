@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit design by reviewers who read only the specification, the plan and the locked rows. Each finding below was shown with a failing case and fixed in the plan. The table keeps the project's own record: the case, its severity, the fix, and the run that covers it. "Built" means the fix is in the circuits of this release, "to come" that the part it lives in is not built yet.
+The plan was reviewed before any circuit design by reviewers who read only the specification, the plan and the locked rows. Each finding below was shown with a failing case and fixed in the plan. The table keeps the project's own record: the case, its severity, the fix, and the run that covers it. "Built" means the fix is in the circuits or the logic of this release, "to come" that the part it lives in is not built yet.
 
 Plan review
 -----------
@@ -20,26 +20,26 @@ Plan review
      - A 6.25 MHz hand-over error takes 8.3 us or more to pull in through the x1 integral path, so cold start reaches 33 to 42 us.
      - high
      - Binary gears in both pumps (pump_p to x32, pump_i to x128) and a ladder from (x32, x128) to (x1, x1) in TRACK.
-     - model cold start at every corner and target (to come)
-     - gears built, ladder to come
+     - logic bench cold starts at all eight targets; row cold_start (bench model) at every corner
+     - built; cold start 26.6 us at slow, and no lock at typical and fast, where the calibration step overshoots (see C2)
    * - R2
      - Bandwidth estimated as Kp fref / 2 pi gives 3.3 MHz in the sampled loop, over the 2.5 MHz limit.
      - high
      - 2.0 ps and 1.5 kHz per 4 ns pulse, proportional step within 8 % over corners, Kp and Ki trimmed together.
-     - model bandwidth and peaking rows (to come)
-     - pump currents built, model to come
+     - rows jtf_bandwidth and jtf_peaking (bench model) at every corner; tests/test_model.py against the closed form
+     - built; the rows print no figure while the decision jitter has no operating point (see C1)
    * - R3
      - A fixed relock schedule after standby settles in 2.5 to 2.9 us, over 1.2 us.
      - high
      - pump_p steps down from x32 with W = 4 after wake, pump_i stays at x1, guarded hold switch, alias divider keeps its state, pumps start one cycle after the detector.
-     - model relock row (to come)
-     - hold switch and static alias divider built, logic to come
+     - logic bench case standby_from_locked; row relock (bench model) at every corner
+     - built; relock 0.85 us at slow, not reached at typical and fast, where no cold start locks
    * - R4
      - A calibration gain re-measured from quantised counts can be zero, so a reachable target ends in FAIL.
      - high
      - The TUNING gain is never re-measured, and the first step comes from a 128-cycle count.
-     - logic bench cases at 0.85 and 1.15 of the true gain (to come)
-     - to come
+     - logic bench cases tuning_gain_0.85 and tuning_gain_1.15
+     - built; both pass, and the circuit's own step is outside the ±15 % at typical and fast (see C2)
    * - R5
      - A 12 % margin of the top band at slow becomes 717 MHz after extraction, so 775 and 800 MHz fail calibration.
      - high
@@ -56,8 +56,8 @@ Plan review
      - After a long standby at 105 C leakage moves the ring across the alias zero and it locks on the wrong M.
      - medium
      - Standby over 100 us wakes through BAND, and a 32-cycle count confirms the frequency after a loss of lock.
-     - logic bench cases (to come)
-     - to come
+     - logic bench cases long_standby and wrong_m
+     - built
    * - R8
      - A preset from another deck, or a change of step setting, puts the transistor loop outside its 40 kHz hold range.
      - high
@@ -97,19 +97,19 @@ These cases were found later by reading the plan. Each was checked against the d
    * - S2
      - With W = 8, lock (32 cycles without a wide flag) can be declared before the ladder reaches (x1, x1).
      - Holds for the plan. The lock count must start only when both pumps are at x1.
-     - rule in the control description, logic to come
+     - built; logic bench case lock_at_x1
    * - S3
      - A TARGET written during standby can wake into TRACK and lock at the old frequency.
      - Holds for the plan. A write or recalibrate during standby must send the next wake through BAND.
-     - rule in the control description, logic to come
+     - built; logic bench case target_in_standby
    * - S4
      - At 575 MHz the same pulse gives a 40 % larger phase step in picoseconds and the bandwidth reaches about 3.1 MHz.
      - Holds for the plan. Pump currents must scale with the target code, and the model must report the worst of 575 and 800 MHz.
-     - rule in the model description, model to come
+     - the ring's proportional gain follows the band current instead of scaling the pumps (R18); the model bench takes the worst of 575 and 800 MHz, and prints no bandwidth yet (see C1)
    * - S5
      - Standby entered from TRACK wakes with pump_i at x1, which is far too slow to remove the remaining frequency error.
      - Holds for the plan. Only standby from LOCKED keeps the frequency as held, and a wake after standby from TRACK uses the acquisition ladder.
-     - rule in the control description, logic to come
+     - built; logic bench case standby_from_track
 
 Review of the first build
 -------------------------
@@ -137,7 +137,7 @@ The first build was reviewed by reading its netlists, benches and sign-off confi
      - high
      - The two-run loop bench (settle on fitted ring and divider views, check of ten cycles on transistors). The one-run form is a make target run at typical and recorded.
      - loop bench at every corner; ``make lock-one-run``
-     - built; lock met at typical and fast, open at slow (no margin for five cycles after the first reversal)
+     - built; lock met at every corner since a third open-loop run aligns the check run to its aim
    * - R13
      - The supply moves the oscillator by +101 MHz/V at typical, through the bias currents and through vmid, which followed vdda while vint sat on a capacitor to vss.
      - high
@@ -186,8 +186,8 @@ Review of the updated plan
      - Two stacked gain compensations give a 1.44 ps step and 1.35 MHz at 575 MHz.
      - high
      - Only the proportional path is compensated, by the V-to-I's gain following the band current; the pump currents are not scaled by the target code.
-     - bench gains at 575 and 800 MHz at every corner; bandwidth rows at the worst of both (model, to come)
-     - proportional path built; integral path and calibration gain to come with the model
+     - bench gains at 575 and 800 MHz at every corner; bandwidth rows at the worst of both (bench model)
+     - proportional path built; the integral path is not compensated, and its Kvco_i spread is behind C2
    * - R19
      - A settle run at 200 steps a cycle and a preset search of several whole-deck runs do not fit 30 minutes.
      - high
@@ -198,14 +198,14 @@ Review of the updated plan
      - Agreement on the settle run compares the model with itself, and dither over every check cycle includes the injected error.
      - high
      - Dither and power are taken over the check run's cycles after the first reversal and fail with fewer than five. Agreement is judged on the check run once the model exists.
-     - rows dither and power; model_agreement (to come)
-     - dither and power built, agreement to come
+     - rows dither, power and model_agreement (bench loop)
+     - built; agreement 5.4, 7.0 and 1.1 % at typical, slow and fast
    * - R21
      - A standby 1.5 µs after a wake from LOCKED is taken as from TRACK and relocks in about 2 µs.
      - medium
      - A frequency-held flag kept from a wake out of LOCKED until LOCKED returns.
-     - logic bench case and model relock case (to come)
-     - to come
+     - logic bench case standby_after_wake; the model bench's relock cases
+     - built
    * - R22
      - The fs-clocked sampler and its whole dummy copies on the ring nodes kick the ring by ±11 ps at the fs rate.
      - high
@@ -217,4 +217,30 @@ Review of the updated plan
      - medium
      - The aperture is swept on transistors in a run of its own, with the ring detuned so that the fs edges walk across the cycle, and the same aperture aligns and judges both runs. The check run prints its initial error and its aim.
      - row loop_alignment (initial_error_miss_ps within ±5 ps) at every corner, from the loop bench figures initial_error_ps and initial_error_aim_ps
-     - built
+     - built; a third open-loop run at the check run's own settings brings every corner within 0.32 ps
+
+Findings of this build
+----------------------
+
+The control logic, the loop model and the phase-spacing bench of this release found the faults below in the circuits. Each is open, with its figure in signoff/pending and a design note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Case
+     - Finding
+     - Status
+   * - C1
+     - The decision jitter, iterated with the bang-bang gain it sets, has no operating point.
+     - Flicker noise of the ring's bias path (the ib_ring diode, the band DAC legs and the V-to-I mirrors) gives 61 ps rms at the plan's loop against a 5 ps budget (ISF and .noise estimate at typical).
+     - open; three attempts on the band DAC reached 25 ps and were not kept (note on the ring's bias-path noise)
+   * - C2
+     - Cold starts at typical and fast end in FAIL.
+     - The calibration step is 1.74 to 2.09 counts a reference cycle at typical and 3.25 to 3.43 at fast against the TUNING gain of 1.0, because Kvco_i spreads by two over corners and the calibration leg starts at about 1.7 times its DC current.
+     - open (note on the calibration step gain)
+   * - C3
+     - The eight phases miss 3 degrees in the mismatch run.
+     - 6.02 degrees worst over 20 samples at typical, 0.43 to 1.89 degrees at the ring nodes, so the output buffers' first stage sets most of it.
+     - open

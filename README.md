@@ -14,109 +14,146 @@ HASP is an 800 MHz eight-phase clock PLL for the DRAM interface of an SoC, in SK
 
 ## Results
 
-The table holds every row of the specification and of the project's own configuration, with the figure of this release. "Schematic" means ngspice on the hand-kept xschem netlists of the leaves with estimated wire loads. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). Figures are given as typical / slow / fast. Every row marked open is listed in signoff/pending with its reason. No figure comes from an extracted layout, and none from the loop model, which is not built yet.
+The table holds every row of the specification and of the project's own configuration. "Schematic" means ngspice on the hand-kept xschem netlists of the leaves with estimated wire loads, "model" the loop model fitted at the corner, and "RTL" hasp_ctrl in Icarus. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). Figures are given as typical / slow / fast. Every row marked open is listed in signoff/pending with its reason. No figure comes from an extracted layout.
 
 | Row | Limit | Typical / slow / fast | From | Status |
 |---|---|---|---|---|
-| range low (ring) | ≤ 570 MHz | 76.8 / 66.0 / 94.1 MHz | schematic, bench ring | met on the schematic; the extracted ring is not drawn yet |
-| range high (ring) | ≥ 800 MHz | 1356 / 1084 / 1746 MHz | schematic, bench ring | met on the schematic |
-| band overlap (ring) | ≥ 20 % | 25.8 / 25.3 / 27.7 % | schematic, bench ring | met on the schematic |
-| integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.14 / 0.18 / 0.12 V and 1.62 / 1.49 / 1.73 V, each a measured edge | schematic, bench pumps | met |
-| bias start-up | 1 | 1 / 1 / 1 | schematic, bench bias | met |
-| closed loop on transistors locks at typical | 1 | 1 | schematic, bench loop (two-run form), final runs | met |
-| closed loop on transistors locks at every corner | 1 | 1 / 0 / 1 | schematic, bench loop (two-run form), final runs | open at slow |
-| locked dither at slow | ≤ 30 ps | not printed (four check cycles after the first reversal, five needed) | schematic, check run of bench loop, final runs | open; 2.70 ps in the clean-clone run, and the extracted ring is not drawn yet |
-| power at typical, 800 MHz | ≤ 28 mW | 5.40 mW | schematic, check run of bench loop, final runs | met |
-| jitter-transfer bandwidth and peaking | 1.5 to 2.5 MHz, ≤ 1 dB | not measured | model not built | open |
-| relock, cold start, cold start target | ≤ 1.2 µs, ≤ 30 µs, 1 | not measured | model and logic not built | open |
-| integrated jitter at typical | ≤ 15 ps | not measured | model not built | open |
-| model agreement | ≤ 20 % | not measured | model not built | open |
-| phase spacing | ≤ 3° | not measured | phases bench not built | open |
-| logic bench, cases, reset; flow violations and slack | 0, ≥ 12, 0; 0, ≥ 0 ns | not measured | hasp_ctrl not written | open |
-| loop alignment (project) | within ±5 ps of the 10 ps aim | -1.14 / +1.76 / +3.76 ps | schematic, check run of bench loop, final runs | met |
-| vmid and vpref against vdda/2 (project) | within ±3 % | +0.024 / +0.023 / +0.025 % | schematic, bench bias | met |
-| pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.13 / 7.39 / 3.62 and 4.36 / 6.55 / 2.82 | schematic, bench refloss | met |
-| start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00005 / 0.00025 / 0.00014 % | schematic, bench startpoint | met |
-| supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | +15.1 / +131.1 / -114.7 MHz/V | schematic, bench pushing | open at slow and fast |
-| window edges measured, not sweep ends (project) | 0 | 0 / 0 / 0 | schematic, bench pumps | met |
-| vint follows vmid on a supply step (project) | 0.95 to 1.05 | 0.999 / 0.999 / 0.999 | schematic, bench pumps | met |
-| hold leakage of vint (project) | ≤ 300 pA | 1.8 / 3.3 / 1.7 pA | schematic, bench pumps | met |
-| ring drift -40 to 105 °C on one band (project) | within ±13 MHz | +0.3 / +28.0 / +1.1 MHz | schematic, bench drift | open at slow |
-| sampler decisions fit one sampling instant (project) | 1 | 1 / 1 / 1 | schematic, bench sampler | met |
-| prescaler ratio at 2.0 GHz (project) | 15.9 to 16.1 | 16 / 16 / 16 | schematic, bench prescaler | met |
-| kickback of the clocked sampler on the open ring (project) | ≤ 5 ps | 0.059 / 0.049 / 0.217 ps | schematic, bench kickback | met |
-| band 15 at vint = vmid at slow (project) | ≥ 1000 MHz | 1061 MHz | schematic, bench ring | met |
-| proportional step on the 575 and 800 MHz bands (project) | 1.84 to 2.16 ps | 1.99 to 2.06 / 1.91 to 2.06 / 1.96 to 2.06 ps | schematic, bench gains | met |
-| sign of the proportional path (project) | 1 | 1 / 1 / 1 | schematic, bench gains | met |
+| range low (ring) | ≤ 570 MHz | 76.8 / 66.0 / 94.1 MHz | schematic, bench ring (A) | met on the schematic; the extracted ring is not drawn yet |
+| range high (ring) | ≥ 800 MHz | 1356 / 1084 / 1746 MHz | schematic, bench ring (A) | met on the schematic |
+| band overlap (ring) | ≥ 20 % | 25.8 / 25.3 / 27.7 % | schematic, bench ring (A) | met on the schematic |
+| integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.14 / 0.18 / 0.12 V and 1.62 / 1.49 / 1.73 V, each a measured edge | schematic, bench pumps (A) | met |
+| bias start-up | 1 | 1 / 1 / 1 | schematic, bench bias (A) | met |
+| jitter-transfer bandwidth and peaking | 1.5 to 2.5 MHz, ≤ 1 dB | not printed: the decision jitter has no operating point | model, bench model (B) | open |
+| relock after 20 µs of standby | ≤ 1.2 µs | not reached / 0.85 µs / not reached | model with the RTL, bench model (B) | met at slow, open at typical and fast |
+| cold start, worst of eight targets | ≤ 30 µs | no lock / 26.6 µs / no lock | model with the RTL, bench model (B) | met at slow, open at typical and fast |
+| cold start on the right M and sign | 1 | 0 / 1 / 0 | model with the RTL, bench model (B) | met at slow, open at typical and fast |
+| integrated jitter at typical | ≤ 15 ps | not printed (61 ps at the plan's loop) | model, bench model (B) | open |
+| closed loop on transistors locks at typical | 1 | 1 | schematic, bench loop (B) | met |
+| closed loop on transistors locks at every corner | 1 | 1 / 1 / 1 | schematic, bench loop (B) | met |
+| locked dither at slow | ≤ 30 ps | 1.04 ps (3.07 / 2.22 ps at typical / fast) | schematic, check run of bench loop (B) | met on the schematic; the extracted ring is not drawn yet |
+| power at typical, 800 MHz | ≤ 28 mW | 5.40 mW | schematic, check run of bench loop (B) | met |
+| model against transistors on the phase step | ≤ 20 % | 5.41 / 7.03 / 1.14 % | model and schematic, bench loop (B) | met |
+| phase spacing, worst of 20 mismatch samples | ≤ 3° | 6.02° at typical | schematic, bench phases (B) | open |
+| logic bench failures, cases, unknown outputs after reset | 0, ≥ 12, 0 | 0, 21, 0 | RTL, bench logic (B) | met |
+| flow violations and slack | 0, ≥ 0 ns | not measured | the logic has no flow run yet | open |
+| loop alignment (project) | within ±5 ps of the 10 ps aim | -0.19 / +0.07 / -0.32 ps | schematic, check run of bench loop (B) | met |
+| vmid and vpref against vdda/2 (project) | within ±3 % | +0.024 / +0.023 / +0.025 % | schematic, bench bias (A) | met |
+| pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.13 / 7.39 / 3.62 and 4.36 / 6.55 / 2.82 | schematic, bench refloss (A) | met |
+| start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00005 / 0.00025 / 0.00014 % | schematic, bench startpoint (A) | met |
+| supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | +15.1 / +131.1 / -114.7 MHz/V | schematic, bench pushing (A) | open at slow and fast |
+| window edges measured, not sweep ends (project) | 0 | 0 / 0 / 0 | schematic, bench pumps (A) | met |
+| vint follows vmid on a supply step (project) | 0.95 to 1.05 | 0.999 / 0.999 / 0.999 | schematic, bench pumps (A) | met |
+| hold leakage of vint (project) | ≤ 300 pA | 1.8 / 3.3 / 1.7 pA | schematic, bench pumps (A) | met |
+| ring drift -40 to 105 °C on one band (project) | within ±13 MHz | +0.3 / +28.0 / +1.1 MHz | schematic, bench drift (A) | open at slow |
+| sampler decisions fit one sampling instant (project) | 1 | 1 / 1 / 1 | schematic, bench sampler (A) | met |
+| prescaler ratio at 2.0 GHz (project) | 15.9 to 16.1 | 16 / 16 / 16 | schematic, bench prescaler (A) | met |
+| kickback of the clocked sampler on the open ring (project) | ≤ 5 ps | 0.059 / 0.049 / 0.217 ps | schematic, bench kickback (A) | met |
+| band 15 at vint = vmid at slow (project) | ≥ 1000 MHz | 1061 MHz | schematic, bench ring (A) | met |
+| proportional step on the 575 and 800 MHz bands (project) | 1.84 to 2.16 ps | 1.99 to 2.06 / 1.91 to 2.06 / 1.96 to 2.06 ps | schematic, bench gains (A) | met |
+| sign of the proportional path (project) | 1 | 1 / 1 / 1 | schematic, bench gains (A) | met |
 
-The loop rows marked "final runs" come from `signoff sim signoff/hasp.toml loop` at each corner on the released bench and netlists. Every other figure comes from the clean-clone run of `.ci/run` at commit 5b56873, which ended SIGNOFF FAIL only because two rows of signoff/pending (lock_corners and loop_alignment) had been met and had to be removed. After that run the loop bench was changed twice (see the next section), and the command benches drift, kickback and gains were moved onto one shared corner module and run again at every corner with the same figures.
+(A) The clean-clone run of `.ci/run` at commit 5b56873. The circuits of this release are those of that run. (B) `signoff sim signoff/hasp.toml BENCH --corner CORNER` on this release's benches and netlists (bench phases with its 20 samples at typical). The final clean-clone run of this release is reported in the closing section below.
+
+Four things keep rows open, each with a design note:
+
+- The ring's bias path carries so much flicker noise that the jitter estimate at the plan's loop is 61 ps rms, and the decision jitter, iterated with the bang-bang gain it sets, has no operating point. The jitter and jitter-transfer rows are therefore not printed. Three attempts on the band DAC reached 25 ps at best (note on the ring's bias-path noise).
+- The calibration step spreads from 0.96 to 3.43 counts a reference cycle over corners against the TUNING gain of 1.0, so cold starts at typical and fast overshoot and end in FAIL (note on the calibration step gain).
+- The output buffers' mismatch sets the phase spacing (6.02° worst, 0.43 to 1.89° at the ring nodes on the same samples).
+- Supply pushing and drift at slow, as in the notes on supply pushing and drift at slow.
 
 ## The transistor loop
 
 The loop bench (benches/loop.py, bench `loop`) runs the specification's two-run form at every corner, because the whole transistor deck costs about 10 to 14 ms a time step and a closed run that settles and then holds 16 reference cycles takes 45 to 60 minutes a corner.
 
 - **settle**: the ring, div5 and alias divider are behavioural views fitted at the same corner to the bench's own transistor runs (band, Kvco_i and Kvco_p, tap shape and delay, divider delays), as B-sources with capacitors. Bias, sampler, detector and both pumps are transistors. The run starts from preset codes and vint with about 40 ps of phase error and is judged over its last 16 reference cycles by the lock criterion: no detector pulse over 8 ns, frequency within 50 ppm of 800 MHz, ring edges within ±25 ps of the fitted grid.
-- **check**: every block is transistors, with 50 fF on every output and fs from 50 Ω with 150 ps edges. The band comes from the bench's ring runs, and vint from two short open-loop runs of the whole deck interpolated with the measured Kvco_i to within 20 kHz. The dividers start from the settled state of the bench's own dividers run. The sampler's aperture is swept on transistors in a run of its own, and the same aperture aligns fs for 10 ps of initial error and judges the run. Over ten reference cycles the run must show one feedback edge a cycle at the right place, pulses and vprop - vpref that move against the error, and at least five cycles from the first reversal.
+- **check**: every block is transistors, with 50 fF on every output and fs from 50 Ω with 150 ps edges. The band comes from the bench's ring runs, and vint from two short open-loop runs of the whole deck interpolated with the measured Kvco_i to within 20 kHz. A third open-loop run at the check run's own settings corrects the fs delay. The dividers start from the settled state of the bench's own dividers run. The sampler's aperture is swept on transistors in a run of its own, and the same aperture aligns fs for 10 ps of initial error and judges the run. Over ten reference cycles the run must show one feedback edge a cycle at the right place, pulses and vprop - vpref that move against the error, and at least five cycles from the first reversal.
 
 `locked` is 1 only when both runs pass. `dither_pp_ps` and `power_mw` come from the check cycles from the first reversal on, and `settle_ns` from the settle run. Every run is limited by counts of steps and cycles, uses `.options method=trap bypass=0` and one thread, and prints its CPU time.
 
 ### Figures of the two-run form
 
-From the final runs, `signoff sim signoff/hasp.toml loop --corner CORNER` on the released bench and netlists (schematic):
+From `signoff sim signoff/hasp.toml loop --corner CORNER` on this release's bench and netlists (schematic):
 
 | Figure | Run | Typical | Slow | Fast |
 |---|---|---|---|---|
-| locked | both | 1 | 0 | 1 |
+| locked | both | 1 | 1 | 1 |
 | settle_ns | settle | 380 | 500 | 140 |
 | initial error and aim (ps) | settle | 39.65 / 40 | 39.93 / 40 | 39.53 / 40 |
 | frequency, largest pulse, edge residual | settle | -2.17 ppm, 5.09 ns, 2.30 ps | -0.92 ppm, 5.42 ns, 1.88 ps | +1.03 ppm, 4.81 ns, 2.97 ps |
-| initial error and aim (ps) | check | 8.86 / 10 | 11.76 / 10 | 13.76 / 10 |
-| first reversal, cycles from it | check | 3, 7 | 6, 4 | 3, 7 |
-| dither_pp_ps | check | 3.06 | not printed | 2.45 |
-| power_mw | check | 5.397 | not printed | 6.116 |
+| initial error and aim (ps) | check | 9.81 / 10 | 10.07 / 10 | 9.68 / 10 |
+| first reversal, cycles from it | check | 3, 7 | 5, 5 | 1, 9 |
+| dither_pp_ps | check | 3.07 | 1.04 | 2.22 |
+| power_mw | check | 5.397 | 4.823 | 6.116 |
+| agreement_pct, model against the check run | check and model | 5.41 | 7.03 | 1.14 |
+| detector's decision point from the aperture zero (ps) | check | 4.38 | 1.21 | 8.73 |
 | band, Kvco_i, Kvco_p (MHz/V) | ring fit | 7, 162.5, 48.9 | 9, 113.6, 44.1 | 5, 234.0, 49.6 |
 | sampler aperture after the fs crossing (ps) | aperture | 15.0 | 26.3 | 7.5 |
 
-The settle run locks at every corner. At slow the check run shows the right count and sign but reverses at cycle 6, which leaves four judged cycles after the first reversal against the five required, so it prints locked = 0 and no dither or power. The x1 step is 1.9 to 2.1 ps, so 10 ps of initial error takes five or six one-sided cycles to cross, and slow has no margin. In the clean-clone run at commit 5b56873, before the change below, slow started at 10.19 ps, reversed at cycle 5 and locked, with 2.70 ps of dither. Starting the check run nearer its lock point would pass, but it would ease the check, so the row stays open at slow.
-
-The change after the clean-clone run: at fast, ngspice's operating point leaves every div5 and alias-divider flop node at half the supply, so the state the dividers start in is a numerical accident, and an earlier fast run started one ring cycle from its aim. The bench now reads the dividers' settled state from its own dividers run and sets it with .ic in every whole-deck run (note on the fast start).
+A third open-loop run (open2) now runs at the check run's own vint, fs delay and divider state, and corrects the fs delay once more, so every corner starts within 0.32 ps of its 10 ps aim (note on the check run's alignment). The initial error is measured from the sampler's aperture, and the detector's own decision point lies 1.2 to 8.7 ps from that zero, so at fast the check run starts only about 1 ps from where its detector turns and reverses in its first cycle.
 
 ### CPU time a corner
 
-CPU seconds of one thread in the clean-clone run, with every bench of the configuration sharing the 8 cores:
+CPU seconds of one thread in the runs above, with other benches sharing the 8 cores:
 
 | Run | Typical | Slow | Fast |
 |---|---|---|---|
-| ring fit (3 to 6 runs) | 65 | 62 | 136 |
-| aperture | 154 | 143 | 172 |
-| dividers fit | 29 | 27 | 31 |
-| view calibration | 2 | 2 | 2 |
-| settle_open0 and settle_open1 | 13 | 14 | 14 |
-| settle | 153 | 149 | 161 |
-| open0 | 114 | 108 | 118 |
-| open1 | 105 | 106 | 114 |
-| check | 731 | 685 | 804 |
-| total | 1366 (23 min) | 1296 (22 min) | 1550 (26 min) |
+| ring fit (3 to 6 runs) | 58 | 55 | 112 |
+| aperture | 127 | 127 | 161 |
+| dividers fit | 25 | 22 | 28 |
+| view calibration | 1 | 1 | 1 |
+| settle_open0 and settle_open1 | 11 | 10 | 13 |
+| settle | 128 | 124 | 150 |
+| open0, open1, open2 | 80, 77, 77 | 72, 86, 67 | 105, 107, 105 |
+| check | 663 | 661 | 701 |
+| total | 1245 (21 min) | 1225 (20 min) | 1483 (25 min) |
 
-The whole deck cost 9 to 14.5 ms a time point there, and the check run takes about 75,000 points. On the same machine at other times the same decks cost up to 17 ms a point, and a corner took up to 35 minutes, so the 30 minutes aimed at is met only when the machine runs at its usual speed. The whole sign-off run of the configuration took 38 minutes of wall time on 8 cores, the three loop corners in parallel.
+The other benches cost, a corner: model 409 / 367 / 495 s (of it 205 to 212 s for the ISF and noise runs), logic 25 s once, phases about 25 s a sample (20 samples at typical), ring about 400 s, pumps about 300 s, kickback about 220 s, startpoint about 160 s, gains about 140 s, drift about 150 s, and the other decks under 100 s.
 
 ### The one-run form
 
 `make lock-one-run` closes the whole transistor deck from about 10 ps of error and runs 40 reference cycles, then judges the last 16 with the lock criterion. It was run once at typical, on the netlists of commit cada2f2 (before the pump currents moved to the ring reference and the sampler got its NAND latch), and it locked: locked = 1, -0.75 ppm, pulses up to 4.90 ns, edges within 1.86 ps of the fitted grid, dither 3.69 ps, 5.421 mW, from an initial error of 11.75 ps. The closed run took 269,289 time points and 2405 s of CPU, and the whole form 2815 s (47 minutes), so it stays a make target outside CI.
 
-doc/plots/lock_typical.png shows the settle and check runs at typical from the clean-clone run.
+doc/plots/lock_typical.png shows the settle and check runs at typical from `make lock` on this release.
+
+## Control logic
+
+hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock detector, standby and register block, described for its users in doc/control.md. It is clean under Yosys (read_slang, no latch, no multiple driver; rtl/lint.sh), and the bench `logic` closes its loops around the loop model in cocotb on Icarus. Its 21 cases all pass: the eight cold starts, the refused codes, a target that calibration cannot reach, calibration gains of 0.85 and 1.15 of the true gain, lock only at (x1, x1), standby from LOCKED, from TRACK and 1.5 µs after a wake, a target written in standby, a standby over 100 µs, reference loss, a forced wrong-M lock, and the register port from two unrelated clocks. The reset test in Icarus leaves no output unknown. benches/logic/README.md lists each case and its pass rule. The logic has no run through the OpenROAD flow yet.
+
+## Loop model
+
+The loop model (model/) is a sampled loop in Python at the resolution of fs samples, fitted at each corner by the bench `model` to the block runs that bench makes itself. doc/model.md describes it and gives its figures. Its jitter-transfer rows need the decision jitter, which the ring's present bias-path noise does not let settle, and its cold-start rows need a calibration step within ±15 % of the TUNING gain, which holds at slow only.
+
+## Crossings
+
+`make crossings` runs the short block benches bias, outbuf, sampler, prescaler, refloss, pumps, kickback and startpoint once at the four crossings of the specification's ranges (ss at -40 °C and ff at 105 °C, each at 1.71 and 1.89 V, with the passives set against the transistors). It writes its table, misses too, to build/crossings/results.md. It is not part of CI. Its one run, on the netlists of this release (4119 s of CPU), gave:
+
+| Row | ss, -40 °C, 1.71 / 1.89 V | ff, 105 °C, 1.71 / 1.89 V |
+|---|---|---|
+| bias start-up | 0 / 0 (missed) | 0 / 0 (missed) |
+| vmid and vpref error | +0.023 / +0.025 % | +0.023 / +0.025 % |
+| sampler decisions | 1 / 1 | 1 / 1 |
+| prescaler ratio at 2.0 GHz | 16 / 16 | 16 / 16 |
+| pumps off after fs stops, UP / DOWN (periods) | 3.92 / 3.15 and 4.55 / 3.01 | 7.10 / 6.20 and 7.23 / 5.97 |
+| integral window low / high (V) | 0.13 / 1.49 and 0.13 / 1.70 | 0.15 / 1.53 and 0.15 / 1.72 |
+| vint follows vmid | 0.999 / 0.999 | 0.999 / 0.999 |
+| hold leakage (pA) | 1.9 / 1.7 | 3.3 / 3.2 |
+| kickback (ps) | 0.048 / 0.081 | 0.031 / 0.064 |
+| start point (%) | 0.0007 / 0.00004 | 0.0015 / run failed |
+
+The bias block starts at every crossing (2.1 to 2.9 µs), but the bias bench's start flag also asks every current to lie within ±20 % of its nominal, and the resistors set against the transistors move ib_ring to +26 % at ss and cold and to -24 % at ff and hot, so the flag reads 0. The startpoint bench at ff, 105 °C and 1.89 V failed because it chooses its band from the supply alone, which assumes that the fast corner is cold, and that band runs too slowly there to give its edges. Both are listed here and not mended in this release.
 
 ## Using the project
 
-You need the tools of this machine's image on the path: ngspice, xschem, make, Python 3 and `signoff`, the project's sign-off command. `signoff` judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and fault that is not met or not built yet. PDK_ROOT must name the folder that holds sky130A.
+You need the tools of this machine's image on the path: ngspice, xschem, make, Python 3, Icarus Verilog, Yosys with read_slang and `signoff`, the project's sign-off command. `signoff` judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and fault that is not met or not built yet. PDK_ROOT must name the folder that holds sky130A.
 
 | Command | What it does |
 |---|---|
 | `make lock` | runs the two-run loop bench at typical with `signoff sim` and draws doc/plots/lock_typical.png |
 | `make lock-one-run` | runs the one-run form at typical (about an hour of one thread, outside CI) |
+| `make crossings` | runs the short block benches at the four crossings (about 70 minutes of CPU, outside CI) |
 | `make check` | the test command: installs the Python packages, netlists the leaves, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-While you design, run one bench at one corner with `signoff sim signoff/hasp.toml BENCH --corner typical`. CI runs `.ci/run`, which installs the missing tools and the Python packages and calls `make check`.
+While you design, run one bench at one corner with `signoff sim signoff/hasp.toml BENCH --corner typical`. CI runs `.ci/run`, which installs the missing tools and the Python packages (numpy, pytest, matplotlib and cocotb) and calls `make check`.
 
 ## Layout of the repository
 
@@ -124,7 +161,9 @@ While you design, run one bench at one corner with `signoff sim signoff/hasp.tom
 |---|---|
 | blocks/ | one folder a leaf cell, with its hand-kept xschem sheet and floorplan sketch |
 | spice/ | hasp.spice, the hand-written top level, and spice/behavioural/ with a behavioural view of every leaf for debugging |
-| benches/ | bench decks and scripts, their measurement code, and block decks in benches/blocks/ |
-| tests/ | pytest tests, with tests/cases/ for inputs written here |
+| benches/ | bench decks and scripts, their measurement code, block decks in benches/blocks/, and the cocotb logic bench in benches/logic/ |
+| model/ | the Python loop model and its jitter transfer |
+| rtl/ | hasp_ctrl in SystemVerilog and its Yosys lint |
+| tests/ | pytest tests, the reset testbench in tests/logic/, planted faults in tests/faults/, and tests/cases/ for inputs written here |
 | signoff/ | hasp.toml, the locked limits it includes, and pending |
 | doc/ | datasheet, design review table, control and model descriptions, design notes, plots |

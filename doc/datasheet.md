@@ -1,8 +1,8 @@
 # HASP datasheet
 
-HASP generates eight phases of an 800 MHz clock from a 125 MHz input. The oscillator is folded down by a sampler to a 25 or 50 MHz alias and locked to fs/5, so only the ring, its output buffers and the calibration prescaler run at the oscillator's rate. The sampler and the prescaler read the ring through small isolated taps of the output buffers. This release holds the ten analog leaves as hand-kept transistor schematics with estimated wire loads, the hand-written top level, the block benches and the transistor loop bench. The control logic, the loop model and the drawn ring are not built yet (see doc/control.md and doc/model.md).
+HASP generates eight phases of an 800 MHz clock from a 125 MHz input. The oscillator is folded down by a sampler to a 25 or 50 MHz alias and locked to fs/5, so only the ring, its output buffers and the calibration prescaler run at the oscillator's rate. The sampler and the prescaler read the ring through small isolated taps of the output buffers. This release holds the ten analog leaves as hand-kept transistor schematics with estimated wire loads, the hand-written top level, the control logic hasp_ctrl in SystemVerilog (doc/control.md), the loop model (doc/model.md), the block benches and the transistor loop bench. The ring is not drawn yet, and the logic has no run through the OpenROAD flow yet.
 
-Every figure on this page comes from ngspice on the schematic netlists, in the clean-clone run of `.ci/run` at commit 5b56873 unless a line names another run. None comes from an extracted layout, and none from the model. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C).
+Every block figure on this page comes from ngspice on the schematic netlists, in the clean-clone run of `.ci/run` at commit 5b56873 unless a line names another run. The circuits of this release are those of that run. The loop, model, logic and phase figures come from `signoff sim` runs of this release, as each section says. None comes from an extracted layout. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C).
 
 ## Ports of the top level
 
@@ -37,19 +37,36 @@ The target code k gives fVCO = 575 + 25k MHz. HASP is signed off at k = 9 (800 M
 
 ## Locked loop at 800 MHz (bench loop)
 
-From the final `signoff sim` runs of the loop bench at each corner:
+From `signoff sim signoff/hasp.toml loop` at each corner on this release (schematic):
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| locked (settle and check runs) | 1 | 0 | 1 |
-| dither in the check run, peak to peak (ps) | 3.06 | not printed | 2.45 |
-| power with eight 50 fF loads (mW) | 5.40 | not printed | 6.12 |
+| locked (settle and check runs) | 1 | 1 | 1 |
+| dither in the check run, peak to peak (ps) | 3.07 | 1.04 | 2.22 |
+| power with eight 50 fF loads (mW) | 5.40 | 4.82 | 6.12 |
 | settle run: frequency error over the held cycles (ppm) | -2.17 | -0.92 | +1.03 |
 | settle run: largest detector pulse (ns) | 5.09 | 5.42 | 4.81 |
-
-At slow the check run reverses at cycle 6 and leaves four of the five cycles it needs after the first reversal, so it prints no dither or power.
+| model against the check run's phase step (%) | 5.41 | 7.03 | 1.14 |
 
 The README describes the two runs and their CPU time. The dither is a noiseless figure and is not random jitter.
+
+## Control logic (bench logic)
+
+The logic bench, cocotb on Icarus around the loop model (`signoff sim` on this release), ran 21 cases with no failure, and the reset test left no output unknown. Registers, states and timing are in doc/control.md.
+
+## Loop model (bench model)
+
+From `signoff sim signoff/hasp.toml model` at each corner on this release. The decision jitter has no operating point at any corner (the ring's bias-path noise gives 56 to 62 ps for 4.5 ps in), so no jitter-transfer or integrated jitter figure is given. At the plan's loop (sigma_d = 4.5 ps) the integrated jitter estimate from 10 kHz to 12.5 MHz is 61 ps rms at typical. This is an estimate from ISF and .noise sensitivities, not a measured random jitter.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| cold start, worst of eight targets (µs) | no lock | 26.6 | no lock |
+| relock after 20 µs of standby (µs) | not reached | 0.85 | not reached |
+| calibration step, 575 / 800 MHz (counts a reference cycle, TUNING gain 1.0) | 2.09 / 1.74 | 1.19 / 0.96 | 3.43 / 3.25 |
+
+## Output phases (bench phases)
+
+Over 20 mismatch samples at typical (`signoff sim` on this release), the worst spacing of adjacent phases at the buffer outputs is 6.02° from 45°, against 3°. Without mismatch it is 0.26° at typical, 0.30° at slow and 0.21° at fast.
 
 ## Block figures
 

@@ -1,7 +1,47 @@
 # Loop model
 
-The loop model is not built yet. It will be a sampled z-domain loop in Python, L(z) = [Kp + Ki z/(z - 1)]/(z - 1), with aliasing, the detector's quantisation, both paths and pump mismatch, fitted at each corner to the block benches that CI runs at that corner. Its rows are the jitter-transfer bandwidth and peaking, relock, cold start and integrated jitter.
+The loop model (model/) runs the alias-locked loop one reference period at a time. Within a period it steps at the fs half-periods: the ring's phase is integrated exactly from its band frequency, Kvco_i times vint - vmid and the proportional excursion of each pump_p pulse, the sampler takes the ring's phase at each rising fs edge, and the alias divider, the tri-state detector with its swap and wide flag, and both pumps with their gears follow. The integral pump takes separate UP and DOWN currents, so pump mismatch is in, and vint holds with the measured leakage while the ring is stopped. model/README.md describes the interface.
+
+The linear view (model/transfer.py) is the sampled loop L(z) = [Kp + Ki z/(z - 1)]/(z - 1), with the bang-bang detector's gain linearised at the decision jitter as sqrt(2/pi)/sigma_d. Kp is the x1 proportional step over sigma_d, and Ki the phase that one x1 integral pulse adds in a reference period over sigma_d. With the plan's figures (2.0 ps, 1.5 kHz, sigma_d = 4.5 ps) it gives 1.98 MHz and 0.67 dB at 800 MHz. tests/test_model.py checks the transfer against the continuous-time second-order loop at small gains, the detector's 4 ns plus 8 ns quantisation, and the sign of the alias at each target.
+
+## Fitting at a corner
+
+The bench `model` (benches/model_bench.py) measures every figure that the model takes at the corner it runs at, through the corner's header and netlist, and keeps nothing between runs.
+
+| Figure | Run |
+|---|---|
+| band table at vint = vmid | bias, ring and buffers, all 16 bands |
+| Kvco_i and Kvco_p on the 575 and 800 MHz bands | the same deck with vint at vmid ± 0.175 V and vprop about vpref |
+| x1 proportional step | pump_p driven by one x1 pulse, with the ring's Kvco_p |
+| x1 integral currents, calibration current, hold leakage, integral capacitance | bias feeding pump_i, DC sweeps and four-cycle calibration pulses |
+| decision jitter | the ring's ISF from charge kicks and .noise at the cycle's bias points (benches/jitter.py), iterated with the loop's gain |
+| cold start, relock | the RTL in Icarus driving the model through cocotb (benches/logic/starts.py), once with each band's gains |
+
+The jitter-transfer bandwidth is the one of the two bands that lies farther from 2.0 MHz, and the peaking the larger. Integrated jitter is printed at typical only.
+
+## Results
+
+Schematic, `signoff sim signoff/hasp.toml model` at each corner on the netlists of this release.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Kvco_i on the 575 / 800 MHz band (MHz/V) | 193 / 161 | 140 / 113 | 243 / 230 |
+| Kvco_p on the 575 / 800 MHz band (MHz/V) | 32.9 / 48.9 | 36.3 / 44.2 | 31.0 / 47.7 |
+| x1 proportional step, 575 / 800 MHz (ps) | 2.05 / 2.00 | 2.05 / 1.92 | 1.97 / 2.05 |
+| x1 integral current UP / DOWN (nA) | 104.0 / 103.6 | 93.0 / 92.6 | 120.0 / 119.7 |
+| calibration step, 575 / 800 MHz (counts a reference cycle) | 2.09 / 1.74 | 1.19 / 0.96 | 3.43 / 3.25 |
+| hold leakage (pA) | -1.9 | -3.3 | -2.0 |
+| decision jitter | no operating point | no operating point | no operating point |
+| jitter-transfer bandwidth and peaking | not printed | not printed | not printed |
+| cold start, worst of eight targets (µs) | no lock | 26.6 | no lock |
+| relock after 20 µs of standby (µs) | not reached | 0.85 | not reached |
+
+Two faults of the circuits stop the model's rows. The ring's bias path carries so much flicker noise that the decision jitter has no operating point: for 4.5 ps in, the noise estimate gives 56 to 62 ps out, the detector's gain falls, and the iteration passes one alias sample (note on the ring's bias-path noise). The calibration step spreads from 0.96 to 3.43 counts a reference cycle against the TUNING gain of 1.0, so at typical and fast each step overshoots and calibration ends in FAIL (note on the calibration step gain).
+
+## Agreement with the transistors
+
+The loop bench starts the model from the check run's measured initial phase error and frequency, with the corner's ring fit and the proportional gain of its own settle run, and compares the slew of the phase error and the cycle of the first reversal with the check run's. The figure is the larger of the slew difference times the reversal cycle and the reversal difference times the slew, over the initial error. The check run's zero is taken where its detector turns between UP and DOWN, which differs from the aperture sweep's zero by 4.4, 1.2 and 8.7 ps at typical, slow and fast. The model's pulses are ideal 4 ns, while the transistor detector gives about 4.6 ns UP and 3.0 ns DOWN pulses.
 
 ## Gain at low targets
 
-A 4 ns pulse moves the ring by a fixed fraction of a cycle for a fixed Kvco, so with a fixed V-to-I gain the step in picoseconds would grow as the target falls (2.0 ps at 800 MHz against 2.8 ps at 575 MHz) and the sampled loop would reach about 3.1 MHz at 575 MHz. The ring therefore makes its proportional gain follow the band current, and the pump currents stay fixed. The gains bench holds the x1 step between 1.91 and 2.06 ps on the 575 and 800 MHz bands at every corner. Only the proportional path is compensated, so the integral step in picoseconds is about 1.4 times larger at 575 MHz than at 800 MHz, and the model must report the worst bandwidth and peaking of 575 and 800 MHz, not 800 MHz alone.
+A 4 ns pulse moves the ring by a fixed fraction of a cycle for a fixed Kvco, so with a fixed V-to-I gain the step in picoseconds would grow as the target falls (2.0 ps at 800 MHz against 2.8 ps at 575 MHz). The ring therefore makes its proportional gain follow the band current, and the pump currents stay fixed. Only the proportional path is compensated, so the integral step in picoseconds is about 1.4 times larger at 575 MHz than at 800 MHz, and the model reports the worst bandwidth and peaking of the two.
