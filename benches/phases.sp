@@ -2,9 +2,9 @@ hasp phase spacing of the eight clock outputs
 .options method=trap bypass=0
 .csparam vsup={vdd}
 
-* Band 7 is the band nearest 800 MHz at typical in the band table (782 MHz at vint = vmid).
+* Band 7 is the band nearest 800 MHz at typical in the band table (804.6 MHz at vint = vmid).
 * The mismatch samples run at typical alone, so the band stays fixed. At slow and fast it runs
-* well away from 800 MHz, which moved the spacing without mismatch by less than 0.1 degree.
+* near 672 and 1001 MHz, which moves the spacing without mismatch by less than 0.1 degree.
 
 * supplies
 vdda vdda 0 {vdd}

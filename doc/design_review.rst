@@ -222,7 +222,7 @@ Review of the updated plan
 Findings of this build
 ----------------------
 
-The control logic, the loop model and the phase-spacing bench of this release found the faults below in the circuits. Each is open, with its figure in signoff/pending and a design note.
+The control logic, the loop model and the phase-spacing bench of this release found the faults below in the circuits. Each has a design note, and each open one stands in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -243,4 +243,4 @@ The control logic, the loop model and the phase-spacing bench of this release fo
    * - C3
      - The eight phases miss 3 degrees in the mismatch run.
      - 6.02 degrees worst over 20 samples at typical, 0.43 to 1.89 degrees at the ring nodes, so the output buffers' first stage sets most of it.
-     - open
+     - open; an n-heavy first stage gave 2.81 degrees but broke the loop bench at typical and fast, so it is not in the release (note on output buffer matching)

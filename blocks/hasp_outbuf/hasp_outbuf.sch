@@ -15,10 +15,10 @@ C {devices/opin.sym} 420 360 0 0 {name=p5 lab=tap}
 N -140 -140 860 -140 {lab=vddd}
 N -140 140 860 140 {lab=vss}
 N -120 0 -20 0 {lab=in}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M2 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M1 L=0.25 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {M2: weak p puts the trip point low, onto M1} -20 -190 0 0 0.15 0.15 {}
-T {M1: 0.45 um2 for matching on the slow ring edge} -20 165 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=M2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M2: equal-load rule input size} -20 -190 0 0 0.15 0.15 {}
+T {M1: equal-load rule input size} -20 165 0 0 0.15 0.15 {}
 N 20 -140 20 -90 {lab=vddd}
 N 20 -60 50 -60 {lab=vddd}
 N 50 -60 50 -140 {lab=vddd}
@@ -29,10 +29,10 @@ N 50 60 50 140 {lab=vss}
 N 20 90 20 140 {lab=vss}
 N 20 0 240 0 {lab=n1}
 C {devices/lab_wire.sym} 190 0 0 0 {name=l3 sig_type=std_logic lab=n1}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -60 0 0 {name=M4 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 260 60 0 0 {name=M3 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {M4: narrow p, with M3 against the stage 1 skew} 240 -190 0 0 0.15 0.15 {}
-T {M3: wide n takes back the stage 1 skew} 240 165 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 -60 0 0 {name=M4 L=0.15 W=3.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 60 0 0 {name=M3 L=0.15 W=1.95 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M4: taper x2.3, narrow p: delay balance} 240 -190 0 0 0.15 0.15 {}
+T {M3: taper x2.3, wide n: rise/fall delay balance} 240 165 0 0 0.15 0.15 {}
 N 280 -140 280 -90 {lab=vddd}
 N 280 -60 310 -60 {lab=vddd}
 N 310 -60 310 -140 {lab=vddd}
@@ -76,9 +76,9 @@ C {devices/lab_pin.sym} 200 220 0 0 {name=l1 sig_type=std_logic lab=vddd}
 C {devices/lab_pin.sym} 200 500 0 0 {name=l2 sig_type=std_logic lab=vss}
 N 200 220 440 220 {lab=vddd}
 N 200 500 440 500 {lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 260 300 0 0 {name=MTP L=0.15 W=0.9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 260 420 0 0 {name=MTN L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {MTP: narrow p, tap rise/fall balance} 340 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 300 0 0 {name=MTP L=0.15 W=1.28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 420 0 0 {name=MTN L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MTP: 2:1 p/n} 340 260 0 0 0.15 0.15 {}
 T {MTN: sampler pair and 5 fF in 40 ps} 340 440 0 0 0.15 0.15 {}
 N 280 220 280 270 {lab=vddd}
 N 280 300 310 300 {lab=vddd}

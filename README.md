@@ -58,7 +58,7 @@ Four things keep rows open, each with a design note:
 
 - The ring's bias path carries so much flicker noise that the jitter estimate at the plan's loop is 61 ps rms, and the decision jitter, iterated with the bang-bang gain it sets, has no operating point. The jitter and jitter-transfer rows are therefore not printed. Three attempts on the band DAC reached 25 ps at best (note on the ring's bias-path noise).
 - The calibration step spreads from 0.96 to 3.43 counts a reference cycle over corners against the TUNING gain of 1.0, so cold starts at typical and fast overshoot and end in FAIL (note on the calibration step gain).
-- The output buffers' mismatch sets the phase spacing (6.02° worst, 0.43 to 1.89° at the ring nodes on the same samples).
+- The output buffers' mismatch sets the phase spacing (6.02° worst, 0.43 to 1.89° at the ring nodes on the same samples). A buffer sized for matching gave 2.81° but broke the loop bench at two corners and is not kept (note on output buffer matching).
 - Supply pushing and drift at slow, as in the notes on supply pushing and drift at slow.
 
 ## The transistor loop
@@ -113,7 +113,7 @@ The other benches cost, a corner: model 409 / 367 / 495 s (of it 205 to 212 s fo
 
 `make lock-one-run` closes the whole transistor deck from about 10 ps of error and runs 40 reference cycles, then judges the last 16 with the lock criterion. It was run once at typical, on the netlists of commit cada2f2 (before the pump currents moved to the ring reference and the sampler got its NAND latch), and it locked: locked = 1, -0.75 ppm, pulses up to 4.90 ns, edges within 1.86 ps of the fitted grid, dither 3.69 ps, 5.421 mW, from an initial error of 11.75 ps. The closed run took 269,289 time points and 2405 s of CPU, and the whole form 2815 s (47 minutes), so it stays a make target outside CI.
 
-doc/plots/lock_typical.png shows the settle and check runs at typical from `make lock` on this release.
+doc/plots/lock_typical.png shows the settle and check runs at typical from the clean-clone run at commit 5b56873, before the third open-loop run was added.
 
 ## Control logic
 

@@ -71,3 +71,7 @@ Block benches at typical, schematic:
 | sampler decisions_fit | | 1 |
 
 Eight buffers draw 3.09 mW, within the 4 mW that the power budget gives them. The loop bench and its power row were not rerun.
+
+## Status
+
+The release keeps the buffer as first drawn. With the sizes above, a whole `signoff run` of the configuration (schematic) gave 2.81 degrees in the phases bench and met the ring, gains, kickback, prescaler and sampler rows, but the loop bench failed at two corners. At typical the ring's band 7 fell to 781.5 MHz, the settle run locked about 105 ps from the aperture's zero, and the check run's detector pulled its error away from the 10 ps aim with DOWN pulses, so the sign test failed. At fast band 5 fell to 743 MHz, vint for 800 MHz sat at 1.21 V near the top of the window, the two open-loop runs predicted 70 kHz off, and the third open-loop run landed a whole ring cycle from its aim. The n-heavy first stage also moved the tap's rise and fall delays 50 ps apart (139 against 189 ps), which the loop bench's tap view and aperture do not follow. The next attempt must keep the tap's rise and fall balanced and the ring's band plan, for example by matching on a larger first stage with the ring's bands trimmed up to take back its load.

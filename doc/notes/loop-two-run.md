@@ -12,7 +12,7 @@ The whole transistor deck costs about 10 to 15 ms a time step, so a closed run t
 | view calibration (2) | the divider views alone | view delays matched to the transistors |
 | settle_open0, settle_open1 | settle deck, pumps off | fs delay and alias divider state for the settle run |
 | settle | bias, sampler, detector and both pumps on transistors; ring, div5 and alias divider as fitted B-source views; 50 ps steps | settling from about 40 ps of phase error, then 16 held cycles judged by the lock criterion |
-| open0, open1 | whole transistor deck, pumps off, 200 steps a cycle; open0 2.5 MHz below target | vint within 20 kHz of 800 MHz, fs delay and alias divider state for the check run |
+| open0, open1, open2 | whole transistor deck, pumps off, 200 steps a cycle; open0 2.5 MHz below target, open2 at the check run's own vint, fs delay and divider state | vint within 20 kHz of 800 MHz, fs delay and alias divider state for the check run |
 | check | whole transistor deck with 50 fF on each ck output and fs from 50 ohm with 150 ps edges | ten judged reference cycles from about 10 ps of phase error |
 
 In both closed runs the detector is enabled halfway through a reference cycle and the pumps one reference cycle later, with the band, vint and pumps at ×1 preset. The settle run's ring is a phase integral against the 800 MHz grid, driven by the fitted Kvco_i and Kvco_p, so its step is set by what the sampler needs at each fs edge rather than by the ring.
@@ -33,4 +33,4 @@ Its run at typical, on the netlists of commit cada2f2, locked. Its figures and C
 
 ## Margin at slow
 
-The check run aims at 10 ps. The x1 step is 1.9 to 2.1 ps, so 10 ps takes five or six one-sided cycles to cross, and the first reversal then leaves four or five of the ten judged cycles. With the dividers started from their settled state, slow started at 11.76 ps, reversed at cycle 6 and left four cycles, so it printed locked = 0 (`signoff sim`, schematic). An aim of 8 ps passed at every corner, but it eases the check, so the aim stays at 10 ps and lock_corners stays open at slow. A check run with more judged cycles, or a larger x1 step, would give slow its margin.
+The check run aims at 10 ps. The x1 step with the integral path is about 2.0 to 2.3 ps a cycle, so 10 ps takes five one-sided cycles to cross, and the first reversal then leaves five of the ten judged cycles. A start 1.76 ps past the aim left only four at slow. A third open-loop run now aligns the check run to within 0.32 ps of its aim at every corner, and slow locks with five cycles after its reversal (note on the check run's alignment). The aim stays at 10 ps, because a smaller aim would ease the check.
