@@ -123,6 +123,8 @@ hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock de
 
 The loop model (model/) is a sampled loop in Python at the resolution of fs samples, fitted at each corner by the bench `model` to the block runs that bench makes itself. doc/model.md describes it and gives its figures. Its jitter-transfer rows need the decision jitter, which the ring's present bias-path noise does not let settle, and its cold-start rows need a calibration step within ±15 % of the TUNING gain, which holds at slow only.
 
+doc/plots/phase_noise_typical.png shows the phase noise by source at typical, free-running and in the plan's loop (sigma_d = 4.5 ps), from benches/jitter.py on this release's schematic. It is an estimate from the ring's ISF and .noise at the cycle's bias points, not a measured random jitter.
+
 ## Crossings
 
 `make crossings` runs the short block benches bias, outbuf, sampler, prescaler, refloss, pumps, kickback and startpoint once at the four crossings of the specification's ranges (ss at -40 °C and ff at 105 °C, each at 1.71 and 1.89 V, with the passives set against the transistors). It writes its table, misses too, to build/crossings/results.md. It is not part of CI. Its one run, on the netlists of this release (4119 s of CPU), gave:

@@ -19,6 +19,8 @@ The bench `model` (benches/model_bench.py) measures every figure that the model 
 
 The jitter-transfer bandwidth is the one of the two bands that lies farther from 2.0 MHz, and the peaking the larger. Integrated jitter is printed at typical only.
 
+The jitter estimate follows the ISF method of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators"): 32 charge kicks of 2 fC over the eight phase nodes and three on each control line give the ISF, .noise with the nodes held at four points of the cycle gives the current noise into them, and the two combine into the free-running phase noise. The ring and bias-path noise is shaped by |1 - H|^2 and the fs input by |H|^2, the noiseless bang-bang dither is added, and the sum is integrated from 10 kHz to 12.5 MHz. The decision jitter takes the same sources without the loop above fref/2 and is iterated with the gain 0.8/sigma_d it sets.
+
 ## Results
 
 Schematic, `signoff sim signoff/hasp.toml model` at each corner on the netlists of this release.
