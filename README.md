@@ -52,7 +52,7 @@ The table holds every row of the specification and of the project's own configur
 | proportional step on the 575 and 800 MHz bands (project) | 1.84 to 2.16 ps | 1.99 to 2.06 / 1.91 to 2.06 / 1.96 to 2.06 ps | schematic, bench gains (A) | met |
 | sign of the proportional path (project) | 1 | 1 / 1 / 1 | schematic, bench gains (A) | met |
 
-(A) The clean-clone run of `.ci/run` at commit 5b56873. The circuits of this release are those of that run. (B) `signoff sim signoff/hasp.toml BENCH --corner CORNER` on this release's benches and netlists (bench phases with its 20 samples at typical). The final clean-clone run of this release is reported in the closing section below.
+(A) The clean-clone run of `.ci/run` at commit 5b56873. The circuits of this release are those of that run. (B) `signoff sim signoff/hasp.toml BENCH --corner CORNER` on this release's benches and netlists (bench phases with its 20 samples at typical). The clean-clone run of `.ci/run` at commit da4c215 (empty HOME, 526 tests passed, SIGNOFF OPEN with every failure on the pending list, 47 minutes of wall time on 8 cores) gave the same figures for every (B) row.
 
 Four things keep rows open, each with a design note:
 
@@ -107,7 +107,7 @@ CPU seconds of one thread in the runs above, with other benches sharing the 8 co
 | check | 663 | 661 | 701 |
 | total | 1245 (21 min) | 1225 (20 min) | 1483 (25 min) |
 
-The other benches cost, a corner: model 409 / 367 / 495 s (of it 205 to 212 s for the ISF and noise runs), logic 25 s once, phases about 25 s a sample (20 samples at typical), ring about 400 s, pumps about 300 s, kickback about 220 s, startpoint about 160 s, gains about 140 s, drift about 150 s, and the other decks under 100 s.
+In the clean-clone run at commit da4c215, with every bench sharing the 8 cores, the loop bench took 1742, 1659 and 2048 s (29, 28 and 34 minutes), so the fast corner passed the 30 minutes aimed at when the machine is loaded. The other benches cost, a corner: model 409 / 367 / 495 s alone and 558 / 519 / 672 s in the clean-clone run (of it about 210 s for the ISF and noise runs), logic 25 to 35 s once, phases about 25 s a sample (20 samples at typical), ring about 400 s, pumps about 300 s, kickback about 220 s, startpoint about 160 s, gains about 140 s, drift about 150 s, and the other decks under 100 s.
 
 ### The one-run form
 
