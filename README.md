@@ -107,7 +107,7 @@ CPU seconds of one thread in the runs above, with other benches sharing the 8 co
 | check | 663 | 661 | 701 |
 | total | 1245 (21 min) | 1225 (20 min) | 1483 (25 min) |
 
-In the clean-clone run at commit da4c215, with every bench sharing the 8 cores, the loop bench took 1742, 1659 and 2048 s (29, 28 and 34 minutes), so the fast corner passed the 30 minutes aimed at when the machine is loaded. The other benches cost, a corner: model 409 / 367 / 495 s alone and 558 / 519 / 672 s in the clean-clone run (of it about 210 s for the ISF and noise runs), logic 25 to 35 s once, phases about 25 s a sample (20 samples at typical), ring about 400 s, pumps about 300 s, kickback about 220 s, startpoint about 160 s, gains about 140 s, drift about 150 s, and the other decks under 100 s.
+In the clean-clone run at commit da4c215, with every bench sharing the 8 cores, the loop bench took 1742, 1659 and 2048 s (29, 28 and 34 minutes), so the fast corner went over the 30 minutes aimed at when the machine is loaded. The other benches cost, a corner: model 409 / 367 / 495 s alone and 558 / 519 / 672 s in the clean-clone run (of it about 210 s for the ISF and noise runs), logic 25 to 35 s once, phases about 25 s a sample (20 samples at typical), ring about 400 s, pumps about 300 s, kickback about 220 s, startpoint about 160 s, gains about 140 s, drift about 150 s, and the other decks under 100 s.
 
 ### The one-run form
 
