@@ -44,6 +44,8 @@ Two faults of the circuits stop the model's rows. The ring's bias path carries s
 
 The loop bench starts the model from the check run's measured initial phase error and frequency, with the corner's ring fit and the proportional gain of its own settle run, and compares the slew of the phase error and the cycle of the first reversal with the check run's. The figure is the larger of the slew difference times the reversal cycle and the reversal difference times the slew, over the initial error. The check run's zero is taken where its detector turns between UP and DOWN, which differs from the aperture sweep's zero by 4.4, 1.2 and 8.7 ps at typical, slow and fast. The model's pulses are ideal 4 ns, while the transistor detector gives about 4.6 ns UP and 3.0 ns DOWN pulses.
 
+The loop bench does not run the integral pump, so the model it starts takes the x1 integral current (0.1 µA) and the calibration leg (20 µA) at their design values, not measured ones. The model bench measures 93 to 120 nA for the x1 current over corners. Over the few one-sided cycles before the first reversal the integral path adds well under a picosecond, so the agreement rests on the measured proportional path.
+
 ## Gain at low targets
 
 A 4 ns pulse moves the ring by a fixed fraction of a cycle for a fixed Kvco, so with a fixed V-to-I gain the step in picoseconds would grow as the target falls (2.0 ps at 800 MHz against 2.8 ps at 575 MHz). The ring therefore makes its proportional gain follow the band current, and the pump currents stay fixed. Only the proportional path is compensated, so the integral step in picoseconds is about 1.4 times larger at 575 MHz than at 800 MHz, and the model reports the worst bandwidth and peaking of the two.
