@@ -6,7 +6,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 .PHONY: netlist
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/hasp_ring_wired.spice
+
+# the ring with the floorplan sketch's wire loads, the reference for the drawn ring
+build/netlist/hasp_ring_wired.spice: build/netlist/hasp_ring.spice blocks/hasp_ring/floorplan.md blocks/hasp_ring/wire_loads.py
+	python3 blocks/hasp_ring/wire_loads.py build/netlist/hasp_ring.spice blocks/hasp_ring/floorplan.md $@
 
 # netlist one leaf as a subcircuit
 .SECONDEXPANSION:
@@ -57,9 +61,27 @@ lock-one-run: deps netlist
 crossings: deps netlist
 	$(PYTHON) benches/crossings.py
 
+# draw the ring in Magic and write its GDS
+# Magic reads its stdin after a script that stops on an error, so stdin is closed to end it
+# there. The old GDS is removed first, so a failed run never leaves a stale one behind.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RING_GDS := build/layout/hasp_ring.gds
+.PHONY: layout
+layout:
+	@mkdir -p build/layout
+	@rm -f $(RING_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hasp_ring/hasp_ring.tcl < /dev/null
+	@test -s $(RING_GDS) || (echo "$(RING_GDS) is missing or empty"; exit 1)
+
+# layout picture, and the tuning curves and band table of the last `signoff run` of signoff/hasp.toml
+.PHONY: ring-plots
+ring-plots: layout
+	klayout -zz -r layout/hasp_ring/plot_layout.py -rd gds=$(RING_GDS) -rd png=doc/plots/ring_layout.png
+	$(PYTHON) benches/plot_tuning.py build/signoff/hasp/spec doc/plots/tuning_curves.png | tee build/layout/bands.md
+
 # the test command
 .PHONY: check
-check: deps netlist
+check: deps netlist layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

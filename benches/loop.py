@@ -62,7 +62,9 @@ OPEN_STOP = FS_START + 1.5 / F_REF
 OPEN_SKIP = FS_START + 18e-9  # start of the frequency fit of an open-loop run
 OPEN_DETUNE = -2.5e6          # first whole-deck run, so that the two runs span a secant
 APERTURE_DETUNE = 400e3       # settle-deck sweep of the sampler's decisions
-APERTURE_SAMPLES = 64
+APERTURE_SAMPLES = 160     # decisions a sweep: the aperture is known to half a sample, 3.9 ps
+APERTURE_RUNS = 4
+APERTURE_PROBE = OPEN_SKIP + 80e-9  # stop of a probe that measures the sweep's detune
 START_TIME = FS_START + 10e-9  # the detector starts in the first reference cycle after it
 SETTLE_CYCLES = 40
 HELD_CYCLES = 16
@@ -793,11 +795,37 @@ def sweep_aperture(setup, ring_fit):
     At 800 MHz the fs edges see only five phases of the ring, which leaves the aperture 0.2 cycle
     wide, so the ring drifts through the cycle instead. The sampler kicks the buffers' taps at
     each fs edge, which a tap view driven by a B-source would not feel."""
+    sweep = ring_fit["preset"] + APERTURE_DETUNE / ring_fit["kvco_i"]
+
+    # The preset comes from Kvco_i at vmid, which can be far from the slope at the preset, so
+    # short probes of the same deck measure the detune and move the sweep point until it lies
+    # within 25 % of its aim.
+    points = []
+    for attempt in range(APERTURE_RUNS):
+        name = f"aperture_probe{attempt}"
+        data = run_deck(setup, name, ring_fit_deck(setup, name, ring_fit["band"], sweep, 0.0, APERTURE_PROBE))
+        detune = ring_frequency(data) - F_TARGET
+        log(f"{name}: vint {sweep:.5f} V detunes the ring by {detune / 1e3:+.1f} kHz")
+        if abs(detune - APERTURE_DETUNE) <= 0.25 * APERTURE_DETUNE:
+            break
+        points.append((sweep, detune))
+        slope = ring_fit["kvco_i"]
+        if len(points) > 1:
+            (v0, d0), (v1, d1) = points[-2:]
+            if v1 != v0 and (d1 - d0) / (v1 - v0) > 0:
+                slope = (d1 - d0) / (v1 - v0)
+        sweep += (APERTURE_DETUNE - detune) / slope
+    else:
+        raise BenchFailure(f"the aperture sweep's detune stayed at {detune / 1e3:+.1f} kHz "
+                           f"after {APERTURE_RUNS} probes")
+
     name = "aperture"
     stop = FS_START + (APERTURE_SAMPLES + 6) / F_S
-    sweep = ring_fit["preset"] + APERTURE_DETUNE / ring_fit["kvco_i"]
     data = run_deck(setup, name, ring_fit_deck(setup, name, ring_fit["band"], sweep, 0.0, stop))
-    aperture, duty, misfits = fit_aperture(data, setup.vdd, False, FS_START + 1 / F_REF)
+    try:
+        aperture, duty, misfits = fit_aperture(data, setup.vdd, False, FS_START + 1 / F_REF)
+    except ValueError as error:
+        raise BenchFailure(f"{name}: {error}") from error
     log(f"{name}: sampler aperture {aperture / F_TARGET * 1e12:.1f} ps after the fs crossing, "
         f"duty {duty:.3f}, {misfits} misfit decisions")
     return aperture

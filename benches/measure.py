@@ -237,12 +237,14 @@ def settle_time(cycle_times, cycle_errors, band):
     return float(cycle_times[last + 1])
 
 
-def sampler_aperture(theta, bits, step=1e-3):
+def sampler_aperture(theta, bits, step=1e-3, max_gap=0.05):
     """Fit bit = [frac(theta + aperture) < duty] to sampled decisions.
 
     theta is the ring phase in cycles at each clock edge, measured from the
     rising crossing of the differential input; bits are the decisions.
     Returns (aperture, duty, errors), aperture in cycles in [0, 1).
+    The phases must cover the cycle with no gap wider than max_gap, because a
+    decision edge inside a gap could sit anywhere in it.
     """
     theta = np.asarray(theta, dtype=np.float64)
     bits = np.asarray(bits)
@@ -254,6 +256,10 @@ def sampler_aperture(theta, bits, step=1e-3):
         raise ValueError("phases must be finite and decisions 0 or 1")
     if bits.min() == bits.max():
         raise ValueError("decisions never change, so the aperture is unknown")
+    ordered = np.sort(np.mod(theta, 1.0))
+    gap = max(np.max(np.diff(ordered), initial=0.0), ordered[0] + 1.0 - ordered[-1])
+    if gap > max_gap:
+        raise ValueError(f"the phases leave a gap of {gap:.3f} cycle, so the aperture is undetermined")
 
     # count misfits over a grid of apertures and duties
     apertures = np.arange(0.0, 1.0, step)

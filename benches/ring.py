@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Ring range and band overlap"""
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -70,9 +71,28 @@ def band_range(low, high):
     return low[first], max(high[first:last + 1]), min(overlaps)
 
 
+def swap_cell(netlist, view, cell="hasp_ring"):
+    """Return the netlist with the subcircuit `cell` replaced by the one in the view's text."""
+    pattern = re.compile(rf"^\.subckt\s+{cell}\s.*?^\.ends\b[^\n]*\n?", re.M | re.S | re.I)
+    found = pattern.findall(view)
+    if len(found) != 1:
+        raise ValueError(f"the view holds {len(found)} subcircuits {cell}, not one")
+    if len(pattern.findall(netlist)) != 1:
+        raise ValueError(f"the netlist holds no single subcircuit {cell}")
+    return pattern.sub(lambda _: found[0], netlist)
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--view", type=Path, help="hasp_ring netlist to run in place of the sign-off one")
+    args = parser.parse_args()
     try:
         bench = gains.Bench(CELLS, "build/ring")
+        if args.view:
+            swapped = bench.folder / "cells_view.spice"
+            swapped.write_text(swap_cell(bench.netlist.read_text(), args.view.read_text()))
+            bench.netlist = swapped
+            log(f"hasp_ring from {args.view}")
         bottom, top = window_at(supply_of(bench.header))
     except (KeyError, OSError, ValueError) as error:
         raise SystemExit(f"ring: {error}")

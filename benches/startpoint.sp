@@ -3,8 +3,9 @@ hasp start from the operating point, pumps idle
 .options method=trap bypass=0
 
 * choose the band nearest 800 MHz at vint = vmid
-* The corner is known here only by its supply: band 9 at 1.71 V (slow), 5 at 1.89 V (fast), else 7.
-.param band = {vdd < 1.75 ? 9 : (vdd > 1.85 ? 5 : 7)}
+* The corner is known here only by its supply: on the drawn ring, band 12 at 1.71 V (slow), 7 at
+* 1.89 V (fast), else 9.
+.param band = {vdd < 1.75 ? 12 : (vdd > 1.85 ? 7 : 9)}
 .param b0 = {band - 2*floor(band/2)}
 .param b1 = {floor(band/2) - 2*floor(band/4)}
 .param b2 = {floor(band/4) - 2*floor(band/8)}

@@ -44,8 +44,8 @@ Plan review
      - A 12 % margin of the top band at slow becomes 717 MHz after extraction, so 775 and 800 MHz fail calibration.
      - high
      - Estimated wire loads in the ring schematic and band 15 at slow of at least 1000 MHz there.
-     - row band15_reach (bench ring) at slow; range rows on the wire-loaded schematic now and on the drawn ring later
-     - built in the schematic
+     - row band15_reach (bench ring_wired, the wire-loaded view) at slow; range rows (bench ring) on the extracted ring
+     - built; the drawn ring keeps 0.806 to 0.879 of the wire-loaded schematic band by band at every corner
    * - R6
      - fs stops in an UP cycle, so UP stays on and the ring runs away with locked still set.
      - high
@@ -244,3 +244,7 @@ The control logic, the loop model and the phase-spacing bench of this release fo
      - The eight phases miss 3 degrees in the mismatch run.
      - 6.02 degrees worst over 20 samples at typical, 0.43 to 1.89 degrees at the ring nodes, so the output buffers' first stage sets most of it.
      - open; an n-heavy first stage gave 2.81 degrees but broke the loop bench at typical and fast, so it is not in the release (note on output buffer matching)
+   * - C4
+     - On the drawn ring the check run at slow started 0.6 ps from its detector's decision point and failed its sign test, and at typical the settle run failed.
+     - The aperture sweep took 64 decisions, so the sampler's aperture was known only to about 10 ps, and it set its detune from Kvco_i at vmid, which at the preset of the drawn ring's bands left the detune at 98 kHz against 400 kHz and the phases in five clusters with gaps between them.
+     - built; the sweep takes 160 decisions, short probes set its detune within 25 %, and the aperture fit refuses phases with gaps (note on the sampler aperture)

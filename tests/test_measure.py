@@ -388,6 +388,18 @@ def test_sampler_aperture_tells_the_sign_of_the_offset():
     assert abs(early - 0.9) < 0.005
 
 
+def test_sampler_aperture_refuses_phases_with_gaps():
+    # five clusters 0.05 cycle wide, as a ring detuned too little leaves them: every duty from
+    # 0.30 to 0.45 fits with no misfit, so the aperture is not known
+    theta = np.concatenate([np.linspace(0.127, 0.176, 13) + 0.2 * k for k in range(5)]) % 1.0
+    bits = (np.mod(theta + 0.62, 1.0) < 0.4).astype(int)
+    with pytest.raises(ValueError, match="gap"):
+        measure.sampler_aperture(theta, bits)
+    filled = np.linspace(0, 1, 200, endpoint=False)
+    found, _, _ = measure.sampler_aperture(filled, (np.mod(filled + 0.62, 1.0) < 0.4).astype(int))
+    assert abs(found - 0.62) < 0.01
+
+
 @pytest.mark.parametrize("theta, bits", [
     (np.linspace(0, 1, 20), np.ones(20, dtype=int)),
     (np.linspace(0, 1, 20), np.arange(20) % 3),

@@ -25,8 +25,8 @@ N -100 -300 5500 -300 {lab=vdda}
 N -100 500 5500 500 {lab=vss}
 
 T {gp0 stage, x1 or x2} 0 180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=M1 L=2 W=1.07 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {M1: 5 units, trimmed, takes ib_pp} 130 410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=M1 L=2 W=0.995 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M1: 5 units, trimmed on the drawn ring for a 2.0 ps step, takes ib_pp} 130 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=M2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {M2: 1 unit, 2 uA fixed} 290 410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=M3 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

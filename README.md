@@ -146,14 +146,16 @@ The bias block starts at every crossing (2.1 to 2.9 µs), but the bias bench's s
 
 ## Using the project
 
-You need the tools of this machine's image on the path: ngspice, xschem, make, Python 3, Icarus Verilog, Yosys with read_slang and `signoff`, the project's sign-off command. `signoff` judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and fault that is not met or not built yet. PDK_ROOT must name the folder that holds sky130A.
+You need the tools of this machine's image on the path: ngspice, xschem, Magic, netgen, KLayout, make, Python 3, Icarus Verilog, Yosys with read_slang and `signoff`, the project's sign-off command. `signoff` judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and fault that is not met or not built yet. PDK_ROOT must name the folder that holds sky130A.
 
 | Command | What it does |
 |---|---|
 | `make lock` | runs the two-run loop bench at typical with `signoff sim` and draws doc/plots/lock_typical.png |
 | `make lock-one-run` | runs the one-run form at typical (about an hour of one thread, outside CI) |
 | `make crossings` | runs the short block benches at the four crossings (about 70 minutes of CPU, outside CI) |
-| `make check` | the test command: installs the Python packages, netlists the leaves, runs pytest and `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make layout` | draws hasp_ring in Magic from layout/hasp_ring/hasp_ring.tcl and writes build/layout/hasp_ring.gds |
+| `make ring-plots` | draws doc/plots/ring_layout.png, and doc/plots/tuning_curves.png with the band table from the last `signoff run` of signoff/hasp.toml |
+| `make check` | the test command: installs the Python packages, netlists the leaves, draws the ring, runs pytest and `signoff run` on each configuration in signoff/ (hasp.toml and ring.toml), and prints signoff/pending |
 
 While you design, run one bench at one corner with `signoff sim signoff/hasp.toml BENCH --corner typical`. CI runs `.ci/run`, which installs the missing tools and the Python packages (numpy, pytest, matplotlib and cocotb) and calls `make check`.
 
@@ -161,11 +163,12 @@ While you design, run one bench at one corner with `signoff sim signoff/hasp.tom
 
 | Folder | Contents |
 |---|---|
-| blocks/ | one folder a leaf cell, with its hand-kept xschem sheet and floorplan sketch |
+| blocks/ | one folder a leaf cell, with its hand-kept xschem sheet, and for the ring its floorplan and the wire-load generator of its wire-loaded view |
+| layout/ | the Magic script that draws hasp_ring, and the script that draws its picture |
 | spice/ | hasp.spice, the hand-written top level, and spice/behavioural/ with a behavioural view of every leaf for debugging |
 | benches/ | bench decks and scripts, their measurement code, block decks in benches/blocks/, and the cocotb logic bench in benches/logic/ |
 | model/ | the Python loop model and its jitter transfer |
 | rtl/ | hasp_ctrl in SystemVerilog and its Yosys lint |
 | tests/ | pytest tests, the reset testbench in tests/logic/, planted faults in tests/faults/, and tests/cases/ for inputs written here |
-| signoff/ | hasp.toml, the locked limits it includes, and pending |
+| signoff/ | hasp.toml and ring.toml, the locked limits they include, and pending |
 | doc/ | datasheet, design review table, control and model descriptions, design notes, plots |

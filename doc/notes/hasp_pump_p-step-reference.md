@@ -19,3 +19,7 @@ ib_pp comes from the bias block's beta multiplier, whose current happens to hold
 ## Fix
 
 No change was made in pump_p, which has no second reference to draw on. The pump currents (ib_pp, and ib_pi for the integral step) must come from the same reference as ib_ring. A one-off run of the gains bench's pulse deck with pump_p fed from half of ib_ring (on the bias netlist before its latest change) gave 32.6, 31.4 and 34.2 mV ns at typical, slow and fast, so the area then moves by −4% and +5% instead of +18% and −12%.
+
+## Trim on the drawn ring
+
+With the drawn ring, 800 MHz falls on a higher band at every corner (12 instead of 9 at slow), where Kvco_p is a smaller part of the frequency, and the x1 step on the 800 MHz band fell to 1.74 ps at slow in the model bench, under the 1.84 ps row. The loop's proportional gain was set again from the extracted ring's gains: the input diode trim went from 1.07 to 0.99, which raises the x1 pulse area by 8 % (37.2 mV·ns at slow). The gains bench at slow then gives 1.87 to 2.08 ps, the same trim at 1.03 gave 1.80 ps.
