@@ -14,52 +14,61 @@ HASP is an 800 MHz eight-phase clock PLL for the DRAM interface of an SoC, in SK
 
 ## Results
 
-The table holds every row of the specification and of the project's own configuration. "Schematic" means ngspice on the hand-kept xschem netlists of the leaves with estimated wire loads, "model" the loop model fitted at the corner, and "RTL" hasp_ctrl in Icarus. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). Figures are given as typical / slow / fast. Every row marked open is listed in signoff/pending with its reason. No figure comes from an extracted layout.
+The table holds every row of the specification and of the project's own configurations. "Drawn ring" means that the bench simulates hasp_ring's netlist extracted from its layout (capacitance only) with every other block on its schematic, "schematic" ngspice on the hand-kept xschem netlists of the leaves, "model" the loop model fitted at the corner to the bench's own runs on the drawn ring, and "RTL" hasp_ctrl in Icarus. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). Figures are given as typical / slow / fast, all from the clean-clone run of `.ci/run` at commit 46aae82. Every row marked open is listed in signoff/pending with its reason.
 
 | Row | Limit | Typical / slow / fast | From | Status |
 |---|---|---|---|---|
-| range low (ring) | ≤ 570 MHz | 76.8 / 66.0 / 94.1 MHz | schematic, bench ring (A) | met on the schematic; the extracted ring is not drawn yet |
-| range high (ring) | ≥ 800 MHz | 1356 / 1084 / 1746 MHz | schematic, bench ring (A) | met on the schematic |
-| band overlap (ring) | ≥ 20 % | 25.8 / 25.3 / 27.7 % | schematic, bench ring (A) | met on the schematic |
-| integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.14 / 0.18 / 0.12 V and 1.62 / 1.49 / 1.73 V, each a measured edge | schematic, bench pumps (A) | met |
-| bias start-up | 1 | 1 / 1 / 1 | schematic, bench bias (A) | met |
-| jitter-transfer bandwidth and peaking | 1.5 to 2.5 MHz, ≤ 1 dB | not printed: the decision jitter has no operating point | model, bench model (B) | open |
-| relock after 20 µs of standby | ≤ 1.2 µs | not reached / 0.85 µs / not reached | model with the RTL, bench model (B) | met at slow, open at typical and fast |
-| cold start, worst of eight targets | ≤ 30 µs | no lock / 26.6 µs / no lock | model with the RTL, bench model (B) | met at slow, open at typical and fast |
-| cold start on the right M and sign | 1 | 0 / 1 / 0 | model with the RTL, bench model (B) | met at slow, open at typical and fast |
-| integrated jitter at typical | ≤ 15 ps | not printed (61 ps at the plan's loop) | model, bench model (B) | open |
-| closed loop on transistors locks at typical | 1 | 1 | schematic, bench loop (B) | met |
-| closed loop on transistors locks at every corner | 1 | 1 / 1 / 1 | schematic, bench loop (B) | met |
-| locked dither at slow | ≤ 30 ps | 1.04 ps (3.07 / 2.22 ps at typical / fast) | schematic, check run of bench loop (B) | met on the schematic; the extracted ring is not drawn yet |
-| power at typical, 800 MHz | ≤ 28 mW | 5.40 mW | schematic, check run of bench loop (B) | met |
-| model against transistors on the phase step | ≤ 20 % | 5.41 / 7.03 / 1.14 % | model and schematic, bench loop (B) | met |
-| phase spacing, worst of 20 mismatch samples | ≤ 3° | 6.02° at typical | schematic, bench phases (B) | open |
-| logic bench failures, cases, unknown outputs after reset | 0, ≥ 12, 0 | 0, 21, 0 | RTL, bench logic (B) | met |
+| range low (ring) | ≤ 570 MHz | 67.5 / 58.1 / 82.3 MHz | drawn ring, bench ring | met |
+| range high (ring) | ≥ 800 MHz | 1145 / 919 / 1471 MHz | drawn ring, bench ring | met |
+| band overlap (ring) | ≥ 20 % | 25.8 / 25.4 / 27.5 % | drawn ring, bench ring | met |
+| ring alone, band 15 at the window's top (signoff/ring.toml) | ≥ 800 MHz | 1158 / 1043 / 1271 MHz | drawn ring, bench ring_alone | met |
+| integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.14 / 0.18 / 0.12 V and 1.62 / 1.49 / 1.73 V, each a measured edge | schematic, bench pumps | met |
+| bias start-up | 1 | 1 / 1 / 1 | schematic, bench bias | met |
+| jitter-transfer bandwidth and peaking | 1.5 to 2.5 MHz, ≤ 1 dB | not printed: the decision jitter has no operating point | model, bench model | open |
+| relock after 20 µs of standby | ≤ 1.2 µs | 0.82 / 0.84 µs / not reached | model with the RTL, bench model | met at typical and slow, open at fast |
+| cold start, worst of eight targets | ≤ 30 µs | no lock / 29.3 µs / no lock | model with the RTL, bench model | met at slow, open at typical and fast |
+| cold start on the right M and sign | 1 | 0 / 1 / 0 | model with the RTL, bench model | met at slow, open at typical and fast |
+| integrated jitter at typical | ≤ 15 ps | not printed (61 ps at the plan's loop on the schematic) | model, bench model | open |
+| closed loop on transistors locks at typical | 1 | 1 | drawn ring, bench loop | met |
+| closed loop on transistors locks at every corner | 1 | 1 / 0 / 1 | drawn ring, bench loop | open at slow |
+| locked dither at slow | ≤ 30 ps | not printed at slow (1.65 / 3.28 ps at typical / fast) | drawn ring, check run of bench loop | open |
+| power at typical, 800 MHz | ≤ 28 mW | 5.66 mW | drawn ring, check run of bench loop | met |
+| model against transistors on the phase step | ≤ 20 % | 14.33 / 7.40 / 32.52 % | model and drawn ring, bench loop | open at fast |
+| phase spacing, worst of 20 mismatch samples | ≤ 3° | 7.29° at typical | drawn ring, bench phases | open |
+| logic bench failures, cases, unknown outputs after reset | 0, ≥ 12, 0 | 0, 21, 0 | RTL, bench logic | met |
 | flow violations and slack | 0, ≥ 0 ns | not measured | the logic has no flow run yet | open |
-| loop alignment (project) | within ±5 ps of the 10 ps aim | -0.19 / +0.07 / -0.32 ps | schematic, check run of bench loop (B) | met |
-| vmid and vpref against vdda/2 (project) | within ±3 % | +0.024 / +0.023 / +0.025 % | schematic, bench bias (A) | met |
-| pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.13 / 7.39 / 3.62 and 4.36 / 6.55 / 2.82 | schematic, bench refloss (A) | met |
-| start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00005 / 0.00025 / 0.00014 % | schematic, bench startpoint (A) | met |
-| supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | +15.1 / +131.1 / -114.7 MHz/V | schematic, bench pushing (A) | open at slow and fast |
-| window edges measured, not sweep ends (project) | 0 | 0 / 0 / 0 | schematic, bench pumps (A) | met |
-| vint follows vmid on a supply step (project) | 0.95 to 1.05 | 0.999 / 0.999 / 0.999 | schematic, bench pumps (A) | met |
-| hold leakage of vint (project) | ≤ 300 pA | 1.8 / 3.3 / 1.7 pA | schematic, bench pumps (A) | met |
-| ring drift -40 to 105 °C on one band (project) | within ±13 MHz | +0.3 / +28.0 / +1.1 MHz | schematic, bench drift (A) | open at slow |
-| sampler decisions fit one sampling instant (project) | 1 | 1 / 1 / 1 | schematic, bench sampler (A) | met |
-| prescaler ratio at 2.0 GHz (project) | 15.9 to 16.1 | 16 / 16 / 16 | schematic, bench prescaler (A) | met |
-| kickback of the clocked sampler on the open ring (project) | ≤ 5 ps | 0.059 / 0.049 / 0.217 ps | schematic, bench kickback (A) | met |
-| band 15 at vint = vmid at slow (project) | ≥ 1000 MHz | 1061 MHz | schematic, bench ring (A) | met |
-| proportional step on the 575 and 800 MHz bands (project) | 1.84 to 2.16 ps | 1.99 to 2.06 / 1.91 to 2.06 / 1.96 to 2.06 ps | schematic, bench gains (A) | met |
-| sign of the proportional path (project) | 1 | 1 / 1 / 1 | schematic, bench gains (A) | met |
+| ring alone, phase spacing without mismatch (signoff/ring.toml, project) | ≤ 1° | 0.47 / 0.36 / 0.52° | drawn ring, bench ring_alone | met |
+| loop alignment (project) | within ±5 ps of the 10 ps aim | -1.31 / +0.25 / -1.00 ps | drawn ring, check run of bench loop | met |
+| vmid and vpref against vdda/2 (project) | within ±3 % | +0.024 / +0.023 / +0.025 % | schematic, bench bias | met |
+| pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.13 / 7.39 / 3.62 and 4.32 / 6.55 / 2.82 | schematic, bench refloss | met |
+| start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00005 / 0.00029 / 0.00015 % | drawn ring, bench startpoint | met |
+| supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | -30.9 / +62.3 / -117.7 MHz/V | drawn ring, bench pushing | open |
+| window edges measured, not sweep ends (project) | 0 | 0 / 0 / 0 | schematic, bench pumps | met |
+| vint follows vmid on a supply step (project) | 0.95 to 1.05 | 0.999 / 0.999 / 0.999 | schematic, bench pumps | met |
+| hold leakage of vint (project) | ≤ 300 pA | 1.8 / 3.3 / 1.7 pA | schematic, bench pumps | met |
+| ring drift -40 to 105 °C on one band (project) | within ±13 MHz | -5.4 / +10.9 / -5.3 MHz | drawn ring, bench drift | met |
+| sampler decisions fit one sampling instant (project) | 1 | 1 / 1 / 1 | schematic, bench sampler | met |
+| prescaler ratio at 2.0 GHz (project) | 15.9 to 16.1 | 16 / 16 / 16 | schematic, bench prescaler | met |
+| kickback of the clocked sampler on the open ring (project) | ≤ 5 ps | 0.055 / 0.045 / 0.113 ps | drawn ring, bench kickback | met |
+| band 15 at vint = vmid at slow (project) | ≥ 1000 MHz | 1061 MHz | wire-loaded schematic view, bench ring_wired | met |
+| proportional step on the 575 and 800 MHz bands (project) | 1.84 to 2.16 ps | 2.01 to 2.12 / 1.86 to 2.07 / 2.11 to 2.14 ps | drawn ring, bench gains | met |
+| sign of the proportional path (project) | 1 | 1 / 1 / 1 | drawn ring, bench gains | met |
 
-(A) The clean-clone run of `.ci/run` at commit 5b56873. The circuits of this release are those of that run. (B) `signoff sim signoff/hasp.toml BENCH --corner CORNER` on this release's benches and netlists (bench phases with its 20 samples at typical). The clean-clone run of `.ci/run` at commit da4c215 (empty HOME, 526 tests passed, SIGNOFF OPEN with every failure on the pending list, 47 minutes of wall time on 8 cores) gave the same figures for every (B) row.
+signoff/ring.toml judges the drawn ring alone: DRC (Magic and KLayout), LVS (netgen), extraction, and its two rows, and it holds the layout fault. It ended SIGNOFF PASS in the run above.
 
-Four things keep rows open, each with a design note:
+These things keep rows open, each with a design note:
 
-- The ring's bias path carries so much flicker noise that the jitter estimate at the plan's loop is 61 ps rms, and the decision jitter, iterated with the bang-bang gain it sets, has no operating point. The jitter and jitter-transfer rows are therefore not printed. Three attempts on the band DAC reached 25 ps at best (note on the ring's bias-path noise).
-- The calibration step spreads from 0.96 to 3.43 counts a reference cycle over corners against the TUNING gain of 1.0, so cold starts at typical and fast overshoot and end in FAIL (note on the calibration step gain).
-- The output buffers' mismatch sets the phase spacing (6.02° worst, 0.43 to 1.89° at the ring nodes on the same samples). A buffer sized for matching gave 2.81° but broke the loop bench at two corners and is not kept (note on output buffer matching).
-- Supply pushing and drift at slow, as in the notes on supply pushing and drift at slow.
+- The ring's bias path carries so much flicker noise that the jitter estimate at the plan's loop was 61 ps rms on the schematic, and the decision jitter, iterated with the bang-bang gain it sets, has no operating point. The jitter and jitter-transfer rows are therefore not printed. Three attempts on the band DAC reached 25 ps at best (note on the ring's bias-path noise).
+- The calibration step spreads from 0.70 to 2.67 counts a reference cycle over corners against the TUNING gain of 1.0, so cold starts at typical and fast overshoot and end in FAIL (note on the calibration step gain).
+- On the drawn ring the 800 MHz point falls on band 12 at slow, where the x1 step is at the low end of its row, and the check run's reversal comes one cycle too late for lock at slow (note on the check run at slow on the drawn ring). At fast the model slews 20 % slower than the check run.
+- The output buffers' mismatch sets the phase spacing. A buffer sized for matching gave 2.81° on the schematic but broke the loop bench at two corners and is not kept (note on output buffer matching).
+- Supply pushing, as in the notes on supply pushing and drift at slow. The drift row, open on the schematic, is met on the drawn ring.
+
+## The drawn ring
+
+layout/hasp_ring/hasp_ring.tcl draws hasp_ring in Magic as one flat cell (131 by 74 µm, doc/plots/ring_layout.png), and `make layout` writes build/layout/hasp_ring.gds for signoff, which extracts it for every bench of signoff/hasp.toml that holds the ring. The four stages stand in a row with a shielded phase channel between their two rows of half-stages, every phase carries the same length of wire, and the band DAC and V-to-I sit to the left (blocks/hasp_ring/floorplan.md). The estimated wire loads left the schematic, and blocks/hasp_ring/wire_loads.py adds them back as a wire-loaded view (bench ring_wired) that the drawn ring is compared with. Band by band the drawn ring keeps 0.806 to 0.847 of the wire-loaded schematic at every corner (datasheet, drawn ring). The first drawing kept 0.72 at band 15, and the phase wiring was redrawn twice before every band reached 0.8 (note on drawing the ring). The loop's proportional gain was set again from the drawn ring's gains, and the startpoint bench takes the drawn ring's bands.
+
+The layout fault tests/faults/ring_long_phase_wire.patch brings ph3 out a second time along the core's bottom edge, so that its wire is twice as long as the others, and the ring_alone row on phase spacing catches it.
 
 ## The transistor loop
 
@@ -72,48 +81,26 @@ The loop bench (benches/loop.py, bench `loop`) runs the specification's two-run 
 
 ### Figures of the two-run form
 
-From `signoff sim signoff/hasp.toml loop --corner CORNER` on this release's bench and netlists (schematic):
+From the clean-clone run of `.ci/run` at commit 46aae82, on the drawn ring:
 
 | Figure | Run | Typical | Slow | Fast |
-|---|---|---|---|---|
-| locked | both | 1 | 1 | 1 |
-| settle_ns | settle | 380 | 500 | 140 |
-| initial error and aim (ps) | settle | 39.65 / 40 | 39.93 / 40 | 39.53 / 40 |
-| frequency, largest pulse, edge residual | settle | -2.17 ppm, 5.09 ns, 2.30 ps | -0.92 ppm, 5.42 ns, 1.88 ps | +1.03 ppm, 4.81 ns, 2.97 ps |
-| initial error and aim (ps) | check | 9.81 / 10 | 10.07 / 10 | 9.68 / 10 |
-| first reversal, cycles from it | check | 3, 7 | 5, 5 | 1, 9 |
-| dither_pp_ps | check | 3.07 | 1.04 | 2.22 |
-| power_mw | check | 5.397 | 4.823 | 6.116 |
-| agreement_pct, model against the check run | check and model | 5.41 | 7.03 | 1.14 |
-| detector's decision point from the aperture zero (ps) | check | 4.38 | 1.21 | 8.73 |
-| band, Kvco_i, Kvco_p (MHz/V) | ring fit | 7, 162.5, 48.9 | 9, 113.6, 44.1 | 5, 234.0, 49.6 |
-| sampler aperture after the fs crossing (ps) | aperture | 15.0 | 26.3 | 7.5 |
-
-A third open-loop run (open2) now runs at the check run's own vint, fs delay and divider state, and corrects the fs delay once more, so every corner starts within 0.32 ps of its 10 ps aim (note on the check run's alignment). The initial error is measured from the sampler's aperture, and the detector's own decision point lies 1.2 to 8.7 ps from that zero, so at fast the check run starts only about 1 ps from where its detector turns and reverses in its first cycle.
-
-### CPU time a corner
-
-CPU seconds of one thread in the runs above, with other benches sharing the 8 cores:
-
-| Run | Typical | Slow | Fast |
 |---|---|---|---|
-| ring fit (3 to 6 runs) | 58 | 55 | 112 |
-| aperture | 127 | 127 | 161 |
-| dividers fit | 25 | 22 | 28 |
-| view calibration | 1 | 1 | 1 |
-| settle_open0 and settle_open1 | 11 | 10 | 13 |
-| settle | 128 | 124 | 150 |
-| open0, open1, open2 | 80, 77, 77 | 72, 86, 67 | 105, 107, 105 |
-| check | 663 | 661 | 701 |
-| total | 1245 (21 min) | 1225 (20 min) | 1483 (25 min) |
+| ring fit (3 to 6 runs) | 98 | 92 | 165 |
+| aperture, with its probes | 685 | 652 | 722 |
+| dividers fit | 28 | 23 | 29 |
+| settle_open0 and settle_open1 | 13 | 10 | 15 |
+| settle | 134 | 141 | 256 |
+| open0, open1, open2 | 154, 177, 185 | 152, 183, 186 | 209, 231, 209 |
+| check | 1199 | 1214 | 1146 |
+| total | 2671 (45 min) | 2655 (44 min) | 2985 (50 min) |
 
-In the clean-clone run at commit da4c215, with every bench sharing the 8 cores, the loop bench took 1742, 1659 and 2048 s (29, 28 and 34 minutes), so the fast corner went over the 30 minutes aimed at when the machine is loaded. The other benches cost, a corner: model 409 / 367 / 495 s alone and 558 / 519 / 672 s in the clean-clone run (of it about 210 s for the ISF and noise runs), logic 25 to 35 s once, phases about 25 s a sample (20 samples at typical), ring about 400 s, pumps about 300 s, kickback about 220 s, startpoint about 160 s, gains about 140 s, drift about 150 s, and the other decks under 100 s.
+The loop bench therefore goes over the 30 minutes aimed at. The other benches cost, a corner, model about 660 to 860 s, ring about 400 s, phases about 25 s a sample (20 samples at typical), and the rest under 300 s.
 
 ### The one-run form
 
 `make lock-one-run` closes the whole transistor deck from about 10 ps of error and runs 40 reference cycles, then judges the last 16 with the lock criterion. It was run once at typical, on the netlists of commit cada2f2 (before the pump currents moved to the ring reference and the sampler got its NAND latch), and it locked: locked = 1, -0.75 ppm, pulses up to 4.90 ns, edges within 1.86 ps of the fitted grid, dither 3.69 ps, 5.421 mW, from an initial error of 11.75 ps. The closed run took 269,289 time points and 2405 s of CPU, and the whole form 2815 s (47 minutes), so it stays a make target outside CI.
 
-doc/plots/lock_typical.png shows the settle and check runs at typical from the clean-clone run at commit 5b56873, before the third open-loop run was added.
+doc/plots/lock_typical.png shows the settle and check runs at typical from the clean-clone run at commit 5b56873, on the schematic, before the third open-loop run was added. doc/plots/tuning_curves.png shows the drawn ring's bands against the wire-loaded schematic's at every corner, drawn by `make ring-plots` from the runs named in the datasheet.
 
 ## Control logic
 
@@ -123,7 +110,7 @@ hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock de
 
 The loop model (model/) is a sampled loop in Python at the resolution of fs samples, fitted at each corner by the bench `model` to the block runs that bench makes itself. doc/model.md describes it and gives its figures. Its jitter-transfer rows need the decision jitter, which the ring's present bias-path noise does not let settle, and its cold-start rows need a calibration step within ±15 % of the TUNING gain, which holds at slow only.
 
-doc/plots/phase_noise_typical.png shows the phase noise by source at typical, free-running and in the plan's loop (sigma_d = 4.5 ps), from benches/jitter.py on this release's schematic. It is an estimate from the ring's ISF and .noise at the cycle's bias points, not a measured random jitter.
+doc/plots/phase_noise_typical.png shows the phase noise by source at typical, free-running and in the plan's loop (sigma_d = 4.5 ps), from benches/jitter.py on the wire-loaded schematic of commit f868869, before the ring was drawn. It is an estimate from the ring's ISF and .noise at the cycle's bias points, not a measured random jitter.
 
 ## Crossings
 

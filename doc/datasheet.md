@@ -1,8 +1,8 @@
 # HASP datasheet
 
-HASP generates eight phases of an 800 MHz clock from a 125 MHz input. The oscillator is folded down by a sampler to a 25 or 50 MHz alias and locked to fs/5, so only the ring, its output buffers and the calibration prescaler run at the oscillator's rate. The sampler and the prescaler read the ring through small isolated taps of the output buffers. This release holds the ten analog leaves as hand-kept transistor schematics with estimated wire loads, the hand-written top level, the control logic hasp_ctrl in SystemVerilog (doc/control.md), the loop model (doc/model.md), the block benches and the transistor loop bench. The ring is not drawn yet, and the logic has no run through the OpenROAD flow yet.
+HASP generates eight phases of an 800 MHz clock from a 125 MHz input. The oscillator is folded down by a sampler to a 25 or 50 MHz alias and locked to fs/5, so only the ring, its output buffers and the calibration prescaler run at the oscillator's rate. The sampler and the prescaler read the ring through small isolated taps of the output buffers. This release holds the ring (hasp_ring, with its band DAC and V-to-I) drawn in Magic, the nine other analog leaves as hand-kept transistor schematics, the hand-written top level, the control logic hasp_ctrl in SystemVerilog (doc/control.md), the loop model (doc/model.md), the block benches and the transistor loop bench. The logic has no run through the OpenROAD flow yet.
 
-Every block figure on this page comes from ngspice on the schematic netlists, in the clean-clone run of `.ci/run` at commit 5b56873 unless a line names another run. The circuits of this release are those of that run. The loop, model, logic and phase figures come from `signoff sim` runs of this release, as each section says. None comes from an extracted layout. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C).
+Every figure on this page comes from the clean-clone run of `.ci/run` at commit 46aae82 (`signoff run` of signoff/hasp.toml and signoff/ring.toml), unless a line names another run. Every bench that holds the ring simulates its netlist extracted from the layout (capacitance only); the other blocks are schematics. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C).
 
 ## Ports of the top level
 
@@ -37,18 +37,19 @@ The target code k gives fVCO = 575 + 25k MHz. HASP is signed off at k = 9 (800 M
 
 ## Locked loop at 800 MHz (bench loop)
 
-From `signoff sim signoff/hasp.toml loop` at each corner on this release (schematic):
+On the drawn ring, with every other block on its schematic:
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| locked (settle and check runs) | 1 | 1 | 1 |
-| dither in the check run, peak to peak (ps) | 3.07 | 1.04 | 2.22 |
-| power with eight 50 fF loads (mW) | 5.40 | 4.82 | 6.12 |
-| settle run: frequency error over the held cycles (ppm) | -2.17 | -0.92 | +1.03 |
+| locked (settle and check runs) | 1 | 0 (check run reverses in cycle 6 of 10) | 1 |
+| dither in the check run, peak to peak (ps) | 1.65 | not printed | 3.28 |
+| power with eight 50 fF loads (mW) | 5.66 | not printed | 6.43 |
+| settle run: frequency error over the held cycles (ppm) | -2.90 | +0.78 | -1.52 |
 | settle run: largest detector pulse (ns) | 5.09 | 5.42 | 4.81 |
-| model against the check run's phase step (%) | 5.41 | 7.03 | 1.14 |
+| band of 800 MHz, Kvco_i, Kvco_p (MHz/V) | 9, 125.1, 44.6 | 12, 83.6, 40.0 | 7, 177.1, 48.3 |
+| model against the check run's phase step (%) | 14.33 | 7.40 | 32.52 |
 
-The README describes the two runs and their CPU time. The dither is a noiseless figure and is not random jitter.
+At slow the check run starts 10.25 ps from the detector's decision point and slews 1.54 ps a cycle, so only four of its ten cycles follow the first reversal, against five (note on the check run at slow on the drawn ring). The README describes the two runs and their CPU time. The dither is a noiseless figure and is not random jitter.
 
 ## Control logic (bench logic)
 
@@ -56,17 +57,18 @@ The logic bench, cocotb on Icarus around the loop model (`signoff sim` on this r
 
 ## Loop model (bench model)
 
-From `signoff sim signoff/hasp.toml model` at each corner on this release. The decision jitter has no operating point at any corner (the ring's bias-path noise gives 56 to 62 ps for 4.5 ps in), so no jitter-transfer or integrated jitter figure is given. At the plan's loop (sigma_d = 4.5 ps) the integrated jitter estimate from 10 kHz to 12.5 MHz is 61 ps rms at typical. This is an estimate from ISF and .noise sensitivities, not a measured random jitter.
+The model bench fits the loop model at each corner to its own block runs on the drawn ring. The decision jitter has no operating point at any corner (the ring's bias-path noise), so no jitter-transfer or integrated jitter figure is given. At the plan's loop (sigma_d = 4.5 ps) the integrated jitter estimate from 10 kHz to 12.5 MHz was 61 ps rms at typical on the schematic. This is an estimate from ISF and .noise sensitivities, not a measured random jitter.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| cold start, worst of eight targets (µs) | no lock | 26.6 | no lock |
-| relock after 20 µs of standby (µs) | not reached | 0.85 | not reached |
-| calibration step, 575 / 800 MHz (counts a reference cycle, TUNING gain 1.0) | 2.09 / 1.74 | 1.19 / 0.96 | 3.43 / 3.25 |
+| cold start, worst of eight targets (µs) | no lock | 29.3 | no lock |
+| relock after 20 µs of standby (µs) | 0.82 | 0.84 | not reached |
+| calibration step, 575 / 800 MHz (counts a reference cycle, TUNING gain 1.0) | 1.56 / 1.34 | 0.90 / 0.70 | 2.67 / 2.47 |
+| x1 proportional step, 575 / 800 MHz (ps) | 2.11 / 2.02 | 2.06 / 1.87 | 2.13 / 2.13 |
 
 ## Output phases (bench phases)
 
-Over 20 mismatch samples at typical (`signoff sim` on this release), the worst spacing of adjacent phases at the buffer outputs is 6.02° from 45°, against 3°. Without mismatch it is 0.26° at typical, 0.30° at slow and 0.21° at fast.
+Over 20 mismatch samples at typical on the drawn ring, the worst spacing of adjacent phases at the buffer outputs is 7.29° from 45°, against 3° (13 of the 20 samples over 3°, mean 3.72°). Without mismatch the drawn ring's own differential crossings are within 0.47, 0.36 and 0.52° of 45° at typical, slow and fast (bench ring_alone).
 
 ## Block figures
 
@@ -82,22 +84,52 @@ Over 20 mismatch samples at typical (`signoff sim` on this release), the worst s
 
 ib_ring falls with temperature to hold the ring's frequency. ib_pp and ib_pi blend a share of the ring reference with a share of the core current, so that the proportional step holds over the corners.
 
-### Ring (benches ring, gains, drift, kickback)
+### Ring (benches ring, gains, drift, kickback), drawn
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| continuous range with vint in its window (MHz) | 76.8 to 1356 | 66.0 to 1084 | 94.1 to 1746 |
-| least overlap of adjacent bands | 25.8 % | 25.3 % | 27.7 % |
-| band 15 at vint = vmid (MHz) | 1324 | 1061 | 1701 |
-| band nearest 800 MHz and its frequency (MHz) | 7, 804.6 | 9, 787.4 | 5, 767.5 |
-| Kvco_i on the 575 and 800 MHz bands (MHz/V) | 195 / 162 | 141 / 114 | 245 / 231 |
-| Kvco_p on the 575 and 800 MHz bands (MHz/V) | 32.9 / 48.9 | 36.3 / 44.2 | 31.0 / 47.7 |
-| proportional step of a x1 pulse, 575 and 800 MHz bands (ps) | 2.06 / 2.02 | 2.06 / 1.93 | 1.98 / 2.06 |
-| drift from -40 to 105 °C on one band at vint = vmid (MHz) | +0.3 | +28.0 | +1.1 |
-| supply pushing of bias, ring, held vint and resting vprop (MHz/V, bench pushing) | +15.1 | +131.1 | -114.7 |
-| fs-rate modulation of the open ring, sampler clocked, peak to peak (ps) | 0.059 | 0.049 | 0.217 |
+| continuous range with vint in its window (MHz) | 67.5 to 1145 | 58.1 to 919 | 82.3 to 1471 |
+| least overlap of adjacent bands | 25.8 % | 25.4 % | 27.5 % |
+| band 15 at vint = vmid (MHz) | 1116 | 897 | 1430 |
+| band nearest 800 MHz and its frequency (MHz) | 9, 785.7 | 12, 784.2 | 7, 811.1 |
+| Kvco_i on the 575 and 800 MHz bands (MHz/V) | 145 / 125 | 106 / 83 | 191 / 176 |
+| Kvco_p on the 575 and 800 MHz bands (MHz/V) | 34.5 / 44.5 | 33.5 / 39.9 | 36.9 / 48.2 |
+| proportional step of a x1 pulse, 575 and 800 MHz bands (ps) | 2.12 / 2.03 | 2.07 / 1.88 | 2.14 / 2.13 |
+| drift from -40 to 105 °C on one band at vint = vmid (MHz) | -5.4 | +10.9 | -5.3 |
+| supply pushing of bias, ring, held vint and resting vprop (MHz/V, bench pushing) | -30.9 | +62.3 | -117.7 |
+| fs-rate modulation of the open ring, sampler clocked, peak to peak (ps) | 0.055 | 0.045 | 0.113 |
 
-The window of vint is 0.5 to 1.2 V at the slow supply, scaled with the supply at the other corners. The drift at slow and the supply pushing at slow and fast miss the project's rows and are listed in signoff/pending.
+The window of vint is 0.5 to 1.2 V at the slow supply, scaled with the supply at the other corners. The supply pushing misses the project's row at every corner and is listed in signoff/pending. The proportional step is the loop's gain set from the drawn ring: pump_p's x1 current was trimmed up by 8 % for it (note on the pump_p step reference).
+
+### Drawn ring (signoff/ring.toml)
+
+hasp_ring is drawn by layout/hasp_ring/hasp_ring.tcl (`make layout`) as one flat cell of 131 by 74 µm, shown in doc/plots/ring_layout.png. blocks/hasp_ring/floorplan.md describes the floorplan. It passes Magic's and KLayout's DRC and matches its schematic in netgen. Its area is 9638 µm² (hasp_ring.area_um2) and its extracted wiring 558 fF in all (hasp_ring.wiring_fF). The table comes from signoff/ring.toml, which ended SIGNOFF PASS with the layout fault caught.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| ring alone, band 15 at the top of the window, 20 µA into ib_ring (MHz) | 1158 | 1043 | 1271 |
+| ring alone, worst spacing of the eight differential crossings from 45° | 0.47 | 0.36 | 0.52 |
+
+Each band's range on the drawn ring, with vint at both ends of its window (bench ring), and the lower of its two ratios to the wire-loaded schematic (the floorplan sketch's capacitors on the schematic, bench ring_wired at slow and `signoff sim` of it at typical and fast on this release). doc/plots/tuning_curves.png draws both. Every band keeps at least 0.806 of the wire-loaded schematic at every corner.
+
+| Band | typical (MHz) | slow (MHz) | fast (MHz) | Ratio typical / slow / fast |
+|---|---|---|---|---|
+| 0 | 67.5 to 161.3 | 58.1 to 140.4 | 82.3 to 198.3 | 0.844 / 0.838 / 0.847 |
+| 1 | 135.8 to 237.7 | 118.1 to 208.2 | 164.7 to 288.7 | 0.822 / 0.816 / 0.827 |
+| 2 | 209.4 to 318.1 | 183.8 to 277.1 | 251.8 to 385.0 | 0.811 / 0.808 / 0.814 |
+| 3 | 289.2 to 399.7 | 253.2 to 345.1 | 346.5 to 485.3 | 0.807 / 0.807 / 0.807 |
+| 4 | 369.2 to 478.2 | 320.3 to 408.8 | 443.8 to 584.0 | 0.807 / 0.807 / 0.806 |
+| 5 | 450.2 to 555.6 | 386.7 to 470.7 | 544.9 to 683.3 | 0.806 / 0.808 / 0.806 |
+| 6 | 528.4 to 629.3 | 449.5 to 528.8 | 644.5 to 778.5 | 0.808 / 0.811 / 0.807 |
+| 7 | 603.7 to 699.5 | 509.1 to 583.7 | 741.9 to 869.9 | 0.812 / 0.815 / 0.810 |
+| 8 | 670.6 to 762.1 | 561.3 to 631.9 | 829.5 to 952.6 | 0.815 / 0.818 / 0.814 |
+| 9 | 738.9 to 825.8 | 614.4 to 680.8 | 918.9 to 1037.1 | 0.818 / 0.822 / 0.816 |
+| 10 | 803.6 to 886.0 | 664.1 to 726.6 | 1003.9 to 1117.0 | 0.822 / 0.826 / 0.818 |
+| 11 | 865.2 to 943.8 | 711.1 to 770.0 | 1086.1 to 1195.4 | 0.825 / 0.830 / 0.820 |
+| 12 | 922.9 to 997.6 | 754.6 to 810.1 | 1164.4 to 1269.6 | 0.829 / 0.834 / 0.824 |
+| 13 | 978.7 to 1049.5 | 796.4 to 848.6 | 1240.4 to 1340.5 | 0.834 / 0.837 / 0.829 |
+| 14 | 1031.6 to 1098.4 | 835.5 to 884.7 | 1313.3 to 1407.2 | 0.838 / 0.840 / 0.835 |
+| 15 | 1081.5 to 1144.5 | 872.6 to 919.0 | 1382.1 to 1470.7 | 0.840 / 0.844 / 0.839 |
 
 ### Pumps (bench pumps, bench gains)
 
@@ -106,7 +138,7 @@ The window of vint is 0.5 to 1.2 V at the slow supply, scaled with the supply at
 | pump_i window, UP and DOWN each within 30 % of the gear's nominal and within 10 % of each other (V) | 0.14 to 1.62 | 0.18 to 1.49 | 0.12 to 1.73 |
 | vint step over vmid step for a 10 mV supply step | 0.999 | 0.999 | 0.999 |
 | vint leakage with the hold switch open (pA) | 1.8 | 3.3 | 1.7 |
-| pump_p x1 pulse area, UP and DOWN (mV·ns) | 33.2 / -32.8 | 34.4 / -34.0 | 33.1 / -32.8 |
+| pump_p x1 pulse area, UP and DOWN (mV·ns) | 35.9 / -35.5 | 37.0 / -36.6 | 35.9 / -35.6 |
 
 Every window edge above is a measured edge, set by the x128 gear, not the end of the sweep.
 
@@ -114,7 +146,7 @@ Every window edge above is a measured edge, set by the x128 gear, not the end of
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| pumps off and ref_lost set after fs stops, UP and DOWN cycle (reference periods) | 5.13 / 4.36 | 7.39 / 6.55 | 3.62 / 2.82 |
+| pumps off and ref_lost set after fs stops, UP and DOWN cycle (reference periods) | 5.13 / 4.32 | 7.39 / 6.55 | 3.62 / 2.82 |
 
 ### Sampler and prescaler (benches sampler, prescaler)
 

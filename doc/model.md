@@ -23,26 +23,27 @@ The jitter estimate follows the ISF method of Hajimiri and Lee ("A General Theor
 
 ## Results
 
-Schematic, `signoff sim signoff/hasp.toml model` at each corner on the netlists of this release.
+On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extracted netlist), bench model in the clean-clone run of `.ci/run` at commit 46aae82.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Kvco_i on the 575 / 800 MHz band (MHz/V) | 193 / 161 | 140 / 113 | 243 / 230 |
-| Kvco_p on the 575 / 800 MHz band (MHz/V) | 32.9 / 48.9 | 36.3 / 44.2 | 31.0 / 47.7 |
-| x1 proportional step, 575 / 800 MHz (ps) | 2.05 / 2.00 | 2.05 / 1.92 | 1.97 / 2.05 |
+| band of 575 / 800 MHz | 6 / 9 | 8 / 12 | 5 / 7 |
+| Kvco_i on the 575 / 800 MHz band (MHz/V) | 144 / 124 | 105 / 83 | 189 / 175 |
+| Kvco_p on the 575 / 800 MHz band (MHz/V) | 34.4 / 44.4 | 33.6 / 39.9 | 36.9 / 48.3 |
+| x1 proportional step, 575 / 800 MHz (ps) | 2.11 / 2.02 | 2.06 / 1.87 | 2.13 / 2.13 |
 | x1 integral current UP / DOWN (nA) | 104.0 / 103.6 | 93.0 / 92.6 | 120.0 / 119.7 |
-| calibration step, 575 / 800 MHz (counts a reference cycle) | 2.09 / 1.74 | 1.19 / 0.96 | 3.43 / 3.25 |
+| calibration step, 575 / 800 MHz (counts a reference cycle) | 1.56 / 1.34 | 0.90 / 0.70 | 2.67 / 2.47 |
 | hold leakage (pA) | -1.9 | -3.3 | -2.0 |
 | decision jitter | no operating point | no operating point | no operating point |
 | jitter-transfer bandwidth and peaking | not printed | not printed | not printed |
-| cold start, worst of eight targets (µs) | no lock | 26.6 | no lock |
-| relock after 20 µs of standby (µs) | not reached | 0.85 | not reached |
+| cold start, worst of eight targets (µs) | no lock | 29.3 | no lock |
+| relock after 20 µs of standby (µs) | 0.82 | 0.84 | not reached |
 
-Two faults of the circuits stop the model's rows. The ring's bias path carries so much flicker noise that the decision jitter has no operating point: for 4.5 ps in, the noise estimate gives 56 to 62 ps out, the detector's gain falls, and the iteration passes one alias sample (note on the ring's bias-path noise). The calibration step spreads from 0.96 to 3.43 counts a reference cycle against the TUNING gain of 1.0, so at typical and fast each step overshoots and calibration ends in FAIL (note on the calibration step gain).
+Two faults of the circuits stop the model's rows. The ring's bias path carries so much flicker noise that the decision jitter has no operating point: for 4.5 ps in, the noise estimate gives 56 to 62 ps out, the detector's gain falls, and the iteration passes one alias sample (note on the ring's bias-path noise). The calibration step spreads from 0.70 to 2.67 counts a reference cycle against the TUNING gain of 1.0, so at typical and fast each step overshoots and calibration ends in FAIL (note on the calibration step gain).
 
 ## Agreement with the transistors
 
-The loop bench starts the model from the check run's measured initial phase error and frequency, with the corner's ring fit and the proportional gain of its own settle run, and compares the slew of the phase error and the cycle of the first reversal with the check run's. The figure is the larger of the slew difference times the reversal cycle and the reversal difference times the slew, over the initial error. The check run's zero is taken where its detector turns between UP and DOWN, which differs from the aperture sweep's zero by 4.4, 1.2 and 8.7 ps at typical, slow and fast. The model's pulses are ideal 4 ns, while the transistor detector gives about 4.6 ns UP and 3.0 ns DOWN pulses.
+The loop bench starts the model from the check run's measured initial phase error and frequency, with the corner's ring fit and the proportional gain of its own settle run, and compares the slew of the phase error and the cycle of the first reversal with the check run's. The figure is the larger of the slew difference times the reversal cycle and the reversal difference times the slew, over the initial error. The check run's zero is taken where its detector turns between UP and DOWN, which differs from the aperture sweep's zero by -0.78, +1.83 and -0.65 ps at typical, slow and fast on the drawn ring. The model agrees within 14.33 and 7.40 % at typical and slow, and 32.52 % at fast, where the check run slews 2.93 ps a cycle against the model's 2.36. The model's pulses are ideal 4 ns, while the transistor detector gives about 4.6 ns UP and 3.0 ns DOWN pulses.
 
 The loop bench does not run the integral pump, so the model it starts takes the x1 integral current (0.1 µA) and the calibration leg (20 µA) at their design values, not measured ones. The model bench measures 93 to 120 nA for the x1 current over corners. Over the few one-sided cycles before the first reversal the integral path adds well under a picosecond, so the agreement rests on the measured proportional path.
 
