@@ -1,5 +1,9 @@
 # HASP build, lock run and checks
 
+# a recipe that pipes into tee fails when its simulation does
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 CELLS := hasp_bias hasp_ring hasp_sampler hasp_div5 hasp_aliasdiv \
          hasp_detector hasp_pump_p hasp_pump_i hasp_prescaler hasp_outbuf
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -36,24 +40,33 @@ test: deps
 # two-run loop at typical as CI runs it, with its figures and the lock transient plot
 LOCK_RUN := build/signoff/hasp.sim.loop/spec/loop/typical
 .PHONY: lock
-lock: deps netlist
+lock: deps netlist layout
 	@mkdir -p build/lock
 	signoff sim signoff/hasp.toml loop --corner typical | tee build/lock/figures.txt
 	$(PYTHON) benches/plot_lock.py $(LOCK_RUN) doc/plots/lock_typical.png
 
-# one-run loop at typical: the sign-off tool checks and leaves the corner's header and
-# netlist, then the whole transistor deck runs from about 10 ps of error until settled
-# and held (about an hour of one thread)
-ONE_RUN := build/lock-one-run
+# one-run loop at a corner (CORNER, default typical): the sign-off tool checks and leaves the
+# corner's header and netlist, then the whole transistor deck runs from about 10 ps of error
+# until settled and held (one to two hours of one thread)
+CORNER ?= typical
+ONE_RUN = build/lock-one-run/$(CORNER)
 .PHONY: lock-one-run
-lock-one-run: deps netlist
+lock-one-run: deps netlist layout
 	@mkdir -p $(ONE_RUN)
-	HASP_LOOP_FORM=inputs signoff sim signoff/hasp.toml loop --corner typical --out $(ONE_RUN)/signoff \
-	  || grep -q "header and netlist checked" $(ONE_RUN)/signoff/spec/loop/typical/command.log
+	HASP_LOOP_FORM=inputs signoff sim signoff/hasp.toml loop --corner $(CORNER) --out $(ONE_RUN)/signoff \
+	  || grep -q "header and netlist checked" $(ONE_RUN)/signoff/spec/loop/$(CORNER)/command.log
 	SPICE_USERINIT_DIR=$(CURDIR)/$(ONE_RUN)/signoff/spice $(PYTHON) benches/loop.py --form one-run \
-	  --header $(ONE_RUN)/signoff/spec/loop/typical/header.spice \
-	  --netlist $(ONE_RUN)/signoff/spec/loop/typical/cells.spice \
-	  --dir $(ONE_RUN)/run --corner typical | tee $(ONE_RUN)/figures.txt
+	  --header $(ONE_RUN)/signoff/spec/loop/$(CORNER)/header.spice \
+	  --netlist $(ONE_RUN)/signoff/spec/loop/$(CORNER)/cells.spice \
+	  --dir $(ONE_RUN)/run --corner $(CORNER) | tee $(ONE_RUN)/figures.txt
+
+# two-run loop on another target code (TARGET, 0 to 9 but 2 and 7) at a corner, outside CI
+TARGET ?= 9
+.PHONY: lock-target
+lock-target: deps netlist layout
+	@mkdir -p build/lock-target
+	HASP_LOOP_TARGET=$(TARGET) signoff sim signoff/hasp.toml loop --corner $(CORNER) \
+	  --out build/lock-target/k$(TARGET)-$(CORNER) | tee build/lock-target/k$(TARGET)-$(CORNER).txt
 
 # block benches once at the crossings of the specification's ranges, outside CI;
 # the table, misses too, is kept in build/crossings/results.md

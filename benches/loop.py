@@ -8,6 +8,7 @@ import re
 import resource
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -26,22 +27,52 @@ CELLS = ["hasp_bias", "hasp_ring", "hasp_sampler", "hasp_div5", "hasp_aliasdiv",
          "hasp_outbuf"]
 FORM_VARIABLE = "HASP_LOOP_FORM"
 
-# Target k = 9: 800 MHz = 6 fs + 50 MHz, alias halved to 25 MHz
-F_TARGET = 800e6
 F_S = 125e6
 F_REF = F_S / 5
-F_ALIAS = 50e6
-SWAP = 0
-DIV2 = 1
+TARGET_VARIABLE = "HASP_LOOP_TARGET"
+DEFAULT_TARGET = 9
 
-# Transistor decks keep one step setting, because a change of step moves the
-# trapezoidal ring frequency by more than the hold range (design review R8).
-STEP = 1.0 / (F_TARGET * 200)
 # The settle run's ring is a phase integral, so its step only has to serve the
 # sampler at each fs edge, where the fs source's breakpoints refine it anyway.
 SETTLE_STEP = 50e-12
-FIT_STEP = 1.0 / (F_TARGET * 100)
 DIVIDER_STEP = 10e-12
+
+
+STEPS_PER_CYCLE = 200.5
+
+
+def target_of(code):
+    """(ring frequency, signed alias, swap, div2) of target code k, the ring at 575 + 25 k MHz."""
+    if isinstance(code, str):
+        code = code.strip()
+        if not re.fullmatch(r"\d+", code):
+            raise ValueError(f"target code {code!r} is not a whole number")
+        code = int(code)
+    if code not in (0, 1, 3, 4, 5, 6, 8, 9):
+        raise ValueError(f"target code {code!r} is refused: codes 2 and 7 give no alias, and codes run 0 to 9")
+    frequency = 575e6 + 25e6 * code
+    alias = frequency - round(frequency / F_S) * F_S
+    return frequency, alias, int(alias < 0), int(abs(alias) > 1.5 * F_REF)
+
+
+def use_target(code):
+    """Set the module's target figures; every deck and measurement reads them."""
+    global TARGET, F_TARGET, F_ALIAS, ALIAS_SIGN, SWAP, DIV2, STEP, FIT_STEP
+    F_TARGET, alias, SWAP, DIV2 = target_of(code)
+    TARGET = int(code)
+    F_ALIAS = abs(alias)
+    ALIAS_SIGN = 1 if alias > 0 else -1
+
+    # Transistor decks keep one step setting, because a change of step moves the
+    # trapezoidal ring frequency by more than the hold range (design review R8). It is a
+    # 200.5th of a cycle, because at exactly 200 the ring's edges fall at the same place
+    # against the steps that restart at every fs edge, and the ring's frequency then moved by
+    # up to 44 kHz with a fraction of a picosecond of fs delay (5 kHz at 200.5).
+    STEP = 1.0 / (F_TARGET * STEPS_PER_CYCLE)
+    FIT_STEP = 1.0 / (F_TARGET * 100)
+
+
+use_target(DEFAULT_TARGET)
 
 FS_START = 2e-9
 EDGE = 150e-12
@@ -53,38 +84,63 @@ ENABLE_SLACK = 0.1            # of a reference cycle about mid-cycle
 # Counts of every run
 BAND_RUNS = 6
 BAND_STEP_GUESS = 53e6
-FIT_SKIP_CYCLES = 10          # ring cycles left out of a fit run, then fitted over
-FIT_CYCLES = 20
+FIT_SKIP_CYCLES = 8           # ring cycles left out of a fit run, then fitted over
+FIT_CYCLES = 14
 KVCO_DELTA = 0.02
+KVCO_GUESS = 150e6            # Hz/V, for the first step toward the target
 DIVIDER_FS_CYCLES = 16
 VIEW_CALIBRATIONS = 2
-OPEN_STOP = FS_START + 1.5 / F_REF
-OPEN_SKIP = FS_START + 18e-9  # start of the frequency fit of an open-loop run
-OPEN_DETUNE = -2.5e6          # first whole-deck run, so that the two runs span a secant
-APERTURE_DETUNE = 400e3       # settle-deck sweep of the sampler's decisions
-APERTURE_SAMPLES = 160     # decisions a sweep: the aperture is known to half a sample, 3.9 ps
-APERTURE_RUNS = 4
-APERTURE_PROBE = OPEN_SKIP + 80e-9  # stop of a probe that measures the sweep's detune
-START_TIME = FS_START + 10e-9  # the detector starts in the first reference cycle after it
+OPEN_SKIP = FS_START + 18e-9  # start of the frequency fit of a settle-deck open-loop run
+# The whole deck's ring settles from its operating point with a phase tail of about 0.3 ps at
+# 20 ns and under 0.05 ps from 30 ns, which biases a frequency fit that starts at 20 ns by 5 to
+# 10 kHz, so its open-loop runs fit the frequency from 35 ns.
+WHOLE_SKIP = 35e-9
+# The aperture is found in two runs of the sampler deck. The first places 41 decisions evenly over
+# the ring cycle; the second walks one phase in five across the edge that the alias's sign makes
+# its rising edge, 0.002 cycle at a time over +-0.02 cycle.
+COARSE_DECISIONS = 41
+FINE_STEP = 0.002
+FINE_SPAN = 0.02
+APERTURE_SOURCE_OHMS = 50
+HARMONICS = 12                # of each ring phase that drives the aperture deck
+START_TIME = FS_START + 10e-9  # the settle run's detector starts in the first reference cycle after it
+# The whole deck's first reference edge comes on the fourth falling fs edge, about 30 ns in, and
+# is the check run's first judged cycle. The ring has settled from its operating point 20 ns in
+# (the start point row), and the detector and pumps are enabled together half a reference
+# cycle before it, so no pulse is cut short.
+FIRST_REF_FALL = 4
+JUDGE_FROM = 20e-9
+SETTLE_OPEN_STOP = FS_START + 1.5 / F_REF
+WHOLE_OPEN_STOP = WHOLE_SKIP + 16e-9
+# the first two whole-deck runs need the first judged cycle's error and a rough frequency
+SHORT_OPEN_STOP = FS_START + 4e-9 + (FIRST_REF_FALL - 1) / F_S + 1.25e-9 + 10e-9
 SETTLE_CYCLES = 40
 HELD_CYCLES = 16
 CHECK_CYCLES = 10
 ONE_RUN_CYCLES = 40
+ONE_RUN_ERROR = 10e-12
 MIN_AFTER_REVERSAL = 5
 
 # Model comparison with the check run
 PULSE_UNIT = 4e-9
 MODEL_ENABLE_DELAY = 0.5 / F_REF
-MODEL_LEAD_CYCLES = 2         # detector period, then the pump period, before the first judged cycle
+MODEL_LEAD_CYCLES = 1         # the period in which detector and pumps are enabled
 PUMP_I_DESIGN = 0.1e-6        # x1 integral pump current of the plan's Loop budget
 PUMP_CAL_DESIGN = 20e-6
 C_INT = 40e-12
 MIN_GAIN_CYCLES = 8
+# The ring's frequency follows a pulse's vprop reply with a lag: at slow it stood 130 kHz up 8 to
+# 16 ns after an UP pulse, 36 kHz up 16 to 25 ns after, and within a few kilohertz from 25 ns
+# until the next cycle's pulses. The model starts from the check run's frequency in these windows.
+QUIET_WINDOW = (25e-9, 35e-9)
 
 SETTLE_ERROR = 40e-12
-CHECK_ERROR = 10e-12
-PRESET_TOLERANCE = 20e3
-ALIGN_LIMIT = 100e-12       # third open-loop run against the aim
+CHECK_STEPS = 2.5             # initial error of the check run in x1 steps, so it reverses in its fourth cycle
+PRESET_TOLERANCE = 2.5e3      # open-loop frequency of the check run's own settings against the target
+PRESET_RUNS = 4               # whole-deck open-loop runs after the two that find the fs delay
+ALIGN_TOLERANCE = 1.0e-12     # miss of the aim that a run at the check run's settings may keep
+MIN_SECANT = 20e3             # least frequency span of two runs whose secant replaces the ring fit's slope
+ALIGN_LIMIT = 100e-12       # later open-loop runs against the aim
 SETTLE_BAND = 25e-12
 SIGN_DEADBAND = 1e-12
 
@@ -101,6 +157,10 @@ def log(message):
 
 class BenchFailure(Exception):
     pass
+
+
+# sampler decision boundaries: rising one at phase, falling one duty later, in ring cycles
+Aperture = namedtuple("Aperture", "phase duty")
 
 
 # Corner and inputs
@@ -221,10 +281,8 @@ def deck_text(setup, name, body, step, stop, saves, cells=True):
         ""])
 
 
-def ring_fit_deck(setup, name, band, vint, vprop_offset, stop=None):
-    """Bias, ring, buffers and their loads with vint and vprop driven.
-
-    fs is held low for a fit run; given a stop, it runs and clocks the sampler."""
+def ring_fit_deck(setup, name, band, vint, vprop_offset):
+    """Bias, ring, buffers and their loads with vint and vprop driven, fs held low."""
     top = setup.top
     keep = ["xbias", "xring", *top.buffers()]
     keep += [instance for instance in ("xsampler", "xprescaler") if instance in top.instances]
@@ -233,13 +291,9 @@ def ring_fit_deck(setup, name, band, vint, vprop_offset, stop=None):
     loads = [f"xd_{net} {net} {net} vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
              for net in ("ib_pp", "ib_pi")]
     part, ports = top.part(keep, loads, ["ib_pp", "ib_pi"], exposed=["vint", "vprop", "vpref"])
-    clocked = stop is not None
-    lines, connected = drivers(setup, ports, band, 0.0, None, None, fs_held=not clocked)
-    if not clocked:
-        stop = (FIT_SKIP_CYCLES + FIT_CYCLES + 1) / F_TARGET * 1.25
+    lines, connected = drivers(setup, ports, band, 0.0, None, None, fs_held=True)
+    stop = (FIT_SKIP_CYCLES + FIT_CYCLES + 1) / F_TARGET * 1.25
     saves = ["v(xhasp.ph0)", "v(xhasp.ph4)"] + [f"v(xhasp.{net})" for net in top.sampler_inputs()]
-    if clocked:
-        saves += ["v(fs)", f"v(xhasp.{top.alias_net()})"]
     body = [f".include {TOP}", part,
             *lines,
             f"vvint vint 0 {vint:.6f}",
@@ -247,6 +301,46 @@ def ring_fit_deck(setup, name, band, vint, vprop_offset, stop=None):
             f"voffset offset 0 {vprop_offset:.6f}",
             f"xhasp {' '.join(connected)} hasp_part",
             f".ic {ring_ic(setup)}"]
+    return deck_text(setup, name, body, FIT_STEP, stop, saves), stop
+
+
+def sampler_buffers(top):
+    """Output buffers whose taps feed the sampler, and the ring phases they read."""
+    taps = set(top.sampler_inputs())
+    buffers = [name for name in top.buffers() if taps & set(top.instances[name].nets)]
+    if len(buffers) != len(taps):
+        raise BenchFailure(f"the sampler's inputs {sorted(taps)} come from buffers {buffers}")
+    return buffers, [top.instances[name].nets[2] for name in buffers]
+
+
+def aperture_deck(setup, name, waves, frequency, decisions, phase0=0.0):
+    """The sampler, the buffers that feed it and the fs path, with the ring phases they read
+    driven from 50 ohm by the fitted ring waveforms at the given frequency, for a count of decisions.
+
+    waves maps each ring phase to (dc, [(amplitude, phase in degrees) of each harmonic]), with the
+    rising crossing of ph0 - ph4 at time zero; phase0, in cycles, moves the waves earlier."""
+    top = setup.top
+    buffers, phases = sampler_buffers(top)
+    if sorted(phases) != sorted(waves):
+        raise BenchFailure(f"the sampler reads the ring through {phases}, but the waveforms are of {sorted(waves)}")
+    # div5's fs input, one small inverter, moves the fs edge by about 0.2 ps through 50 ohm, so
+    # the deck leaves div5 out; the fs wire stays.
+    part, ports = top.part(["xsampler", *buffers], [], ["fs"], exposed=phases)
+    lines, connected = drivers(setup, ports, 0, 0.0, None, None)
+
+    # each phase as a sum of sinusoids from 50 ohm
+    for net in phases:
+        dc, harmonics = waves[net]
+        node = f"{net}_h0"
+        lines.append(f"v{net}_h0 {node} 0 {dc:.6f}")
+        for k, (amplitude, degrees) in enumerate(harmonics, start=1):
+            lines.append(f"v{net}_h{k} {net}_h{k} {node} SIN(0 {amplitude:.6f} {k * frequency:.9e} 0 0 "
+                         f"{(degrees + 360 * k * phase0) % 360:.4f})")
+            node = f"{net}_h{k}"
+        lines.append(f"r{net} {node} {net} {APERTURE_SOURCE_OHMS}")
+    stop = FS_START + (decisions + 6) / F_S
+    body = [f".include {TOP}", part, *lines, f"xhasp {' '.join(connected)} hasp_part"]
+    saves = ["v(fs)", f"v(xhasp.{top.alias_net()})"] + [f"v({net})" for net in phases]
     return deck_text(setup, name, body, FIT_STEP, stop, saves), stop
 
 
@@ -361,14 +455,30 @@ def enable_times(refs, fs_delay):
     return detector, detector + 1 / F_REF
 
 
-def check_enable(data, vdd, detector_at, name):
-    """The detector enable must fall mid-cycle between the run's own reference edges."""
+def first_judged(refs, fs_delay=0.0):
+    """The whole deck's first judged reference edge, from the edges of a run delayed by fs_delay less."""
+    later = refs[refs >= JUDGE_FROM]
+    if later.size == 0:
+        raise BenchFailure(f"no reference edge after {JUDGE_FROM * 1e9:g} ns")
+    return later[0] + fs_delay
+
+
+def check_enables(refs, fs_delay):
+    """Detector and pumps on together, half a reference cycle before the first judged edge."""
+    at = first_judged(refs, fs_delay) - 0.5 / F_REF
+    return at, at
+
+
+def check_enable(data, vdd, enabled_at, name):
+    """The enable must fall half a reference cycle before the run's next reference edge."""
     refs = measure.crossings(data["time"], data["v(clk_ref)"], vdd / 2, "rise")
-    phase = measure.cycle_phase(refs, detector_at, 1 / F_REF)
-    log(f"{name}: detector enabled {phase / F_REF * 1e9:.2f} ns after its reference edge")
-    if abs(phase - 0.5) > ENABLE_SLACK:
-        raise BenchFailure(f"{name}: detector enabled {phase / F_REF * 1e9:.2f} ns after a reference edge, "
-                           f"not mid-cycle")
+    later = refs[refs > enabled_at]
+    if later.size == 0:
+        raise BenchFailure(f"{name}: no reference edge after the enable")
+    lead = (later[0] - enabled_at) * F_REF
+    log(f"{name}: detector and pumps enabled {lead / F_REF * 1e9:.2f} ns before the first judged reference edge")
+    if abs(lead - 0.5) > ENABLE_SLACK:
+        raise BenchFailure(f"{name}: enabled {lead / F_REF * 1e9:.2f} ns before a reference edge, not mid-cycle")
 
 
 def stop_time(cycles, pumps_at):
@@ -466,10 +576,13 @@ def fit_ring(setup):
     band = min(candidates, key=lambda b: abs(seen[b][0] - F_TARGET))
     f0, data, edges = seen[band]
 
-    # gains about vmid on the chosen band
-    f_int, _, _ = ring_fit_run(setup, "ring_kvco_i", band, vmid + KVCO_DELTA, 0.0)
+    # A run toward the target gives Kvco_i as the secant from vmid, which is also the slope
+    # the whole deck's open-loop runs step along. It is at least KVCO_DELTA from vmid.
+    guess = (F_TARGET - f0) / KVCO_GUESS
+    step = math.copysign(max(abs(guess), KVCO_DELTA), guess if guess else 1.0)
+    f_int, data_int, edges_int = ring_fit_run(setup, "ring_kvco_i", band, vmid + step, 0.0)
     f_prop, _, _ = ring_fit_run(setup, "ring_kvco_p", band, vmid, KVCO_DELTA)
-    kvco_i = (f_int - f0) / KVCO_DELTA
+    kvco_i = (f_int - f0) / step
     kvco_p = (f_prop - f0) / KVCO_DELTA
     if kvco_i <= 0 or kvco_p <= 0:
         raise BenchFailure(f"ring gains are not positive: Kvco_i {kvco_i:.3e}, Kvco_p {kvco_p:.3e}")
@@ -485,6 +598,12 @@ def fit_ring(setup):
     fit["preset"] = vmid + (F_TARGET - f0) / kvco_i
     log(f"ring fit: band {band}, {f0 / 1e6:.3f} MHz at vmid, Kvco_i {kvco_i / 1e6:.1f} MHz/V, "
         f"Kvco_p {kvco_p / 1e6:.1f} MHz/V, preset vint {fit['preset']:.5f} V")
+
+    # the phases that drive the aperture deck, from the run nearest the target
+    nearest = (data, edges) if abs(f0 - F_TARGET) < abs(f_int - F_TARGET) else (data_int, edges_int)
+    _, phases = sampler_buffers(setup.top)
+    fit["waves"] = {net: views.harmonics(nearest[0]["time"], nearest[1], nearest[0][f"v(xhasp.{net})"], HARMONICS)
+                    for net in phases}
     for net, tap in taps.items():
         log(f"ring fit: {net} high from {tap['middle'] - tap['width'] / 2:+.3f} to "
             f"{tap['middle'] + tap['width'] / 2:+.3f} cycle, {tap['slope'] / 1e9:.2f} V/ns")
@@ -493,10 +612,8 @@ def fit_ring(setup):
 
 # Divider fits
 
-def quiet_state(data, vdd, clock, high, prefix, nodes):
-    """Node values in the middle of the last whole phase of a clock at the given level.
-
-    Every flop node must then sit within a quarter of the supply of a rail."""
+def quiet_moments(data, vdd, clock, high):
+    """Middles of the whole phases of a clock at the given level."""
     t = data["time"]
     rises = measure.crossings(t, data[clock], vdd / 2, "rise")
     falls = measure.crossings(t, data[clock], vdd / 2, "fall")
@@ -504,11 +621,36 @@ def quiet_state(data, vdd, clock, high, prefix, nodes):
     moments = [0.5 * (start + ends[ends > start][0]) for start in starts if (ends > start).any()]
     if not moments:
         raise BenchFailure(f"{clock} has no whole {'high' if high else 'low'} phase")
-    state = {node: float(np.interp(moments[-1], t, data[f"v({prefix}.{node})"])) for node in nodes}
+    return moments
+
+
+def quiet_state(data, vdd, clock, high, prefix, nodes, at=None):
+    """Node values in the middle of a whole phase of a clock at the given level, the last one
+    unless a moment is given.
+
+    Every flop node must then sit within a quarter of the supply of a rail."""
+    t = data["time"]
+    moment = quiet_moments(data, vdd, clock, high)[-1] if at is None else at
+    state = {node: float(np.interp(moment, t, data[f"v({prefix}.{node})"])) for node in nodes}
     balanced = [node for node, value in state.items() if STORAGE.search(node) and 0.25 < value / vdd < 0.75]
     if balanced:
-        raise BenchFailure(f"{prefix} is not settled at {moments[-1] * 1e9:.2f} ns: {', '.join(balanced)}")
+        raise BenchFailure(f"{prefix} is not settled at {moment * 1e9:.2f} ns: {', '.join(balanced)}")
     return state
+
+
+def reference_moment(data, vdd, falls_before):
+    """The last fs-low moment after which the reference rises on the given falling fs edge."""
+    t = data["time"]
+    fs_falls = measure.crossings(t, data["v(fs)"], vdd / 2, "fall")
+    ref_rises = measure.crossings(t, data["v(clk_ref)"], vdd / 2, "rise")
+    chosen = None
+    for moment in quiet_moments(data, vdd, "v(fs)", False):
+        later = ref_rises[ref_rises > moment]
+        if later.size and np.count_nonzero((fs_falls > moment) & (fs_falls < later[0])) == falls_before:
+            chosen = moment
+    if chosen is None:
+        raise BenchFailure(f"the reference never rises on the falling fs edge {falls_before} after a low phase")
+    return chosen
 
 
 def ic_line(prefix, state):
@@ -518,10 +660,12 @@ def ic_line(prefix, state):
 def divider_start(data, setup):
     """.ic lines that start div5 (fs low) and the alias divider (alias high) in the fit run's settled state.
 
-    The whole deck holds fs low and the sampler holds alias high until fs starts."""
+    The whole deck holds fs low and the sampler holds alias high until fs starts. div5 starts in
+    the state that makes its first reference edge on the falling fs edge FIRST_REF_FALL."""
     vdd = setup.vdd
     div5 = quiet_state(data, vdd, "v(fs)", False, "xhasp.xdiv5",
-                       views.internal_nodes(setup.netlist_text, "hasp_div5"))
+                       views.internal_nodes(setup.netlist_text, "hasp_div5"),
+                       at=reference_moment(data, vdd, FIRST_REF_FALL))
     alias = quiet_state(data, vdd, f"v({setup.top.alias_net()})", True, "xhasp.xaliasdiv",
                         views.internal_nodes(setup.netlist_text, "hasp_aliasdiv"))
     return {"div5": ic_line("xhasp.xdiv5", div5), "aliasdiv": ic_line("xhasp.xaliasdiv", alias)}
@@ -608,7 +752,7 @@ def ring_edges_of(data, settle=False):
     return measure.crossings(t, data["v(xhasp.ph0)"] - data["v(xhasp.ph4)"], 0.0, "rise")
 
 
-def decisions(data, vdd, ring_rises, start):
+def decisions_of(data, vdd, ring_rises, start, alias="v(xhasp.alias)"):
     """Ring phase at every fs rising edge and the sampler's decision on it."""
     t = data["time"]
     fs_rises = measure.crossings(t, data["v(fs)"], vdd / 2, "rise")
@@ -620,7 +764,7 @@ def decisions(data, vdd, ring_rises, start):
         if last.size == 0 or settled > t[-1]:
             continue
         theta.append(((edge - last[-1]) / period) % 1.0)
-        bits.append(int(np.interp(settled, t, data["v(xhasp.alias)"]) > vdd / 2))
+        bits.append(int(np.interp(settled, t, data[alias]) > vdd / 2))
     return np.array(theta), np.array(bits)
 
 
@@ -634,18 +778,20 @@ def cycle_view(data, vdd, settle, aperture):
     rises = ring_edges_of(data, settle)
     period = 1.0 / F_TARGET
     refs = refs[refs > fs_rises[0] + 1 / F_S] if fs_rises.size else refs
-    return measure.phase_errors(refs, fbs, fs_rises, rises, period, aperture, 1 / F_ALIAS, 1 / F_REF)
+    return measure.phase_errors(refs, fbs, fs_rises, rises, period, aperture.phase, 1 / F_ALIAS, 1 / F_REF,
+                                ALIAS_SIGN, aperture.duty)
 
 
-def fit_aperture(data, vdd, settle, start):
-    rises = ring_edges_of(data, settle)
-    theta, bits = decisions(data, vdd, rises, start)
-    aperture, duty, misfits = measure.sampler_aperture(theta, bits)
-    return aperture, duty, misfits
+def fit_aperture(data, vdd, rises, start, alias="v(xhasp.alias)"):
+    theta, bits = decisions_of(data, vdd, rises, start, alias)
+    phase, duty, misfits = measure.sampler_aperture(theta, bits)
+    return Aperture(phase, duty), misfits
 
 
 def open_error(data, vdd, settle, aperture, drift):
-    """Phase error that a closed run of the same deck will start its pumps with, and their enable times."""
+    """Phase error that a closed run of the same deck will start its judged cycles with, at drift.
+
+    The settle run judges from its pump enable, the whole deck from its first judged reference edge."""
     cycles = cycle_view(data, vdd, settle, aperture)
     usable = [c for c in cycles if c["error"] is not None]
     if len(usable) < 1:
@@ -657,15 +803,15 @@ def open_error(data, vdd, settle, aperture, drift):
     slope = -(ring_frequency(data, settle) - F_TARGET) / F_TARGET
     intercept = float(np.median(errors - slope * times))
     refs = measure.crossings(data["time"], data["v(clk_ref)"], vdd / 2, "rise")
-    _, pumps_at = enable_times(refs, 0.0)
-    return intercept + drift * pumps_at, slope, refs
+    at = enable_times(refs, 0.0)[1] if settle else first_judged(refs)
+    return intercept + drift * at, slope, refs
 
 
 def first_shift(data, vdd, settle, aperture, aim, drift, label):
     """fs delay from an undelayed open-loop run; a delay moves the error only within one ring cycle."""
     expected, slope, _ = open_error(data, vdd, settle, aperture, drift)
     delay = measure.fs_shift(expected, aim, 1.0 / F_TARGET, 1)
-    log(f"{label}: open-loop error {expected * 1e12:+.1f} ps expected at the pump enable "
+    log(f"{label}: open-loop error {expected * 1e12:+.1f} ps expected at the first judged cycle "
         f"(open-loop drift {slope * 1e6:+.2f} ps/us), fs to be delayed by {delay * 1e12:.1f} ps")
     return delay
 
@@ -678,12 +824,12 @@ def second_shift(data, vdd, settle, aperture, aim, drift, delay, label):
     expected, slope, refs = open_error(data, vdd, settle, aperture, drift)
     period = 1.0 / F_TARGET
     miss = (expected - aim + period / 2) % period - period / 2
-    parity = int(abs(expected - aim) > period / 2)
+    parity = int(bool(DIV2) and abs(expected - aim) > period / 2)
     delay = delay + miss
-    enables = enable_times(refs, miss)
-    log(f"{label}: open-loop error {expected * 1e12:+.1f} ps expected at the pump enable, "
+    enables = enable_times(refs, miss) if settle else check_enables(refs, miss)
+    log(f"{label}: open-loop error {expected * 1e12:+.1f} ps expected at the first judged cycle, "
         f"{'other' if parity else 'same'} divider state, fs delayed by {delay * 1e12:.1f} ps")
-    return delay, parity, enables
+    return delay, parity, enables, miss
 
 
 def flipped_divider(data, vdd, nodes):
@@ -777,6 +923,7 @@ def judge_check(data, vdd, pumps_at, aperture):
     report = measure.judge_check(judged, MIN_AFTER_REVERSAL, SIGN_DEADBAND)
     report["cycles"] = judged
     report["initial_error_s"] = judged[0]["error"]
+    report["rises"] = ring_edges_of(data)
     if report["reversal"] is not None:
         start = judged[report["reversal"]]["ref"] - 0.5 / F_REF
         end = judged[-1]["ref"] + 0.5 / F_REF
@@ -789,45 +936,61 @@ def judge_check(data, vdd, pumps_at, aperture):
 
 # The two runs
 
+def replayed_decisions(setup, name, waves, frequency, decisions, phase0=0.0):
+    """Run the aperture deck; return the fs edges, the ring phase at each and the decisions."""
+    data = run_deck(setup, name, aperture_deck(setup, name, waves, frequency, decisions, phase0))
+    _, phases = sampler_buffers(setup.top)
+    t = data["time"]
+    rises = measure.crossings(t, data[f"v({phases[0]})"] - data[f"v({phases[1]})"], 0.0, "rise")
+    got = 1.0 / measure.fit_grid(rises[rises >= OPEN_SKIP])[0]
+    if abs(got - frequency) > 1e-4 * frequency:
+        raise BenchFailure(f"{name}: the replayed ring runs at {got / 1e6:.4f} MHz, not {frequency / 1e6:.4f} MHz")
+    start = FS_START + 1 / F_REF
+    edges = measure.crossings(t, data["v(fs)"], setup.vdd / 2, "rise")
+    theta, bits = decisions_of(data, setup.vdd, rises, start, f"v(xhasp.{setup.top.alias_net()})")
+    edges = edges[edges >= start][:theta.size]
+    if edges.size != theta.size or theta.size < decisions:
+        raise BenchFailure(f"{name}: {theta.size} decisions against {decisions}")
+    return edges, theta, bits
+
+
 def sweep_aperture(setup, ring_fit):
-    """Sampler aperture from transistor ring, buffers and sampler with the ring slightly detuned.
+    """Sampler aperture from the sampler, the buffers that feed it and the fs path, with the ring
+    phases replayed from the ring fit's run nearest the target.
 
-    At 800 MHz the fs edges see only five phases of the ring, which leaves the aperture 0.2 cycle
-    wide, so the ring drifts through the cycle instead. The sampler kicks the buffers' taps at
-    each fs edge, which a tap view driven by a B-source would not feel."""
-    sweep = ring_fit["preset"] + APERTURE_DETUNE / ring_fit["kvco_i"]
-
-    # The preset comes from Kvco_i at vmid, which can be far from the slope at the preset, so
-    # short probes of the same deck measure the detune and move the sweep point until it lies
-    # within 25 % of its aim.
-    points = []
-    for attempt in range(APERTURE_RUNS):
-        name = f"aperture_probe{attempt}"
-        data = run_deck(setup, name, ring_fit_deck(setup, name, ring_fit["band"], sweep, 0.0, APERTURE_PROBE))
-        detune = ring_frequency(data) - F_TARGET
-        log(f"{name}: vint {sweep:.5f} V detunes the ring by {detune / 1e3:+.1f} kHz")
-        if abs(detune - APERTURE_DETUNE) <= 0.25 * APERTURE_DETUNE:
-            break
-        points.append((sweep, detune))
-        slope = ring_fit["kvco_i"]
-        if len(points) > 1:
-            (v0, d0), (v1, d1) = points[-2:]
-            if v1 != v0 and (d1 - d0) / (v1 - v0) > 0:
-                slope = (d1 - d0) / (v1 - v0)
-        sweep += (APERTURE_DETUNE - detune) / slope
-    else:
-        raise BenchFailure(f"the aperture sweep's detune stayed at {detune / 1e3:+.1f} kHz "
-                           f"after {APERTURE_RUNS} probes")
-
-    name = "aperture"
-    stop = FS_START + (APERTURE_SAMPLES + 6) / F_S
-    data = run_deck(setup, name, ring_fit_deck(setup, name, ring_fit["band"], sweep, 0.0, stop))
+    A first run spreads the decisions evenly over the cycle, because near the target the fs edges
+    see only five phases of the ring. A second run at the target plus a little walks every fifth
+    decision across the edge that makes the rising alias edge, placed there from the first run.
+    The sampler kicks the buffers' taps at each fs edge, which transistor buffers feel and a
+    B-source tap would not."""
+    waves = ring_fit["waves"]
+    whole = math.floor(F_TARGET / F_S)
+    steps = round((F_TARGET / F_S - whole) * COARSE_DECISIONS)
+    coarse_frequency = F_S * (whole + steps / COARSE_DECISIONS)
+    edges, theta, bits = replayed_decisions(setup, "aperture_coarse", waves, coarse_frequency, COARSE_DECISIONS)
     try:
-        aperture, duty, misfits = fit_aperture(data, setup.vdd, False, FS_START + 1 / F_REF)
+        phase, duty, misfits = measure.sampler_aperture(theta, bits, max_gap=1.5 / COARSE_DECISIONS)
     except ValueError as error:
-        raise BenchFailure(f"{name}: {error}") from error
-    log(f"{name}: sampler aperture {aperture / F_TARGET * 1e12:.1f} ps after the fs crossing, "
-        f"duty {duty:.3f}, {misfits} misfit decisions")
+        raise BenchFailure(f"aperture_coarse: {error}") from error
+    log(f"aperture_coarse: {phase / F_TARGET * 1e12:.1f} ps after the fs crossing, duty {duty:.3f}, "
+        f"{misfits} misfit decisions, decisions {1 / COARSE_DECISIONS:.4f} cycle apart")
+
+    # place every fifth decision of the fine run just before the edge, from the coarse run's phases
+    rising = ALIAS_SIGN > 0
+    edge = np.mod(-phase if rising else duty - phase, 1.0)
+    offset = np.angle(np.mean(np.exp(2j * np.pi * (theta - coarse_frequency * edges)))) / (2 * np.pi)
+    fine_frequency = F_TARGET + FINE_STEP * F_S / 5
+    phase0 = np.mod(edge - FINE_SPAN - fine_frequency * edges[0] - offset, 1.0)
+    count = 5 * math.ceil(2 * FINE_SPAN / FINE_STEP) + 1
+    _, theta, bits = replayed_decisions(setup, "aperture_fine", waves, fine_frequency, count, phase0)
+    try:
+        found = measure.decision_edge(theta, bits, edge, FINE_SPAN * 1.5, rising, 1.5 * FINE_STEP)
+    except ValueError as error:
+        raise BenchFailure(f"aperture_fine: {error}") from error
+    aperture = Aperture(np.mod(-found, 1.0), duty) if rising else Aperture(phase, np.mod(found + phase, 1.0))
+    log(f"aperture_fine: the {'rising' if rising else 'falling'} decision edge lies "
+        f"{(np.mod(found - edge + 0.5, 1.0) - 0.5) / F_TARGET * 1e12:+.2f} ps from the coarse run's, so the sampler "
+        f"aperture is {aperture.phase / F_TARGET * 1e12:.1f} ps after the fs crossing, duty {aperture.duty:.3f}")
     return aperture
 
 
@@ -839,11 +1002,11 @@ def settle_run(setup, ring_fit, div5_fit, alias_fit):
 
     # open loop undelayed, then delayed, for the phase and the divider state
     name = "settle_open0"
-    data = run_deck(setup, name, settle_deck(setup, name, band, vint, 0.0, 0.0, OPEN_STOP, None, fits))
+    data = run_deck(setup, name, settle_deck(setup, name, band, vint, 0.0, 0.0, SETTLE_OPEN_STOP, None, fits))
     delay = first_shift(data, setup.vdd, True, aperture, SETTLE_ERROR, 0.0, name)
     name = "settle_open1"
-    data = run_deck(setup, name, settle_deck(setup, name, band, vint, 0.0, delay, OPEN_STOP, None, fits))
-    delay, parity, enables = second_shift(data, setup.vdd, True, aperture, SETTLE_ERROR, 0.0, delay, name)
+    data = run_deck(setup, name, settle_deck(setup, name, band, vint, 0.0, delay, SETTLE_OPEN_STOP, None, fits))
+    delay, parity, enables, _ = second_shift(data, setup.vdd, True, aperture, SETTLE_ERROR, 0.0, delay, name)
 
     # closed run from the preset
     name = "settle"
@@ -856,56 +1019,70 @@ def settle_run(setup, ring_fit, div5_fit, alias_fit):
     return report
 
 
-def ring_frequency(data, settle=False):
+def ring_frequency(data, settle=False, skip=None):
     rises = ring_edges_of(data, settle)
-    rises = rises[rises >= OPEN_SKIP]
+    rises = rises[rises >= (skip if skip is not None else OPEN_SKIP if settle else WHOLE_SKIP)]
     return 1.0 / measure.fit_grid(rises)[0]
 
 
-def aligned_start(setup, ring_fit, aperture):
-    """Two open-loop runs on the whole deck: vint within 20 kHz, aperture, fs delay and divider state."""
-    band, kvco_i = ring_fit["band"], ring_fit["kvco_i"]
-    vint = ring_fit["preset"] + OPEN_DETUNE / kvco_i
+def aligned_start(setup, ring_fit, aperture, aim):
+    """Open-loop runs of the whole deck: the fs delay that puts the first judged cycle at aim, the
+    alias divider's state, and then, at that delay, vint within PRESET_TOLERANCE of the target by
+    the measured frequency.
 
+    The fs delay sets where the solver's steps fall against the ring's edges, and that moves the
+    open-loop frequency by up to about 30 kHz, while a small change of vint moves it smoothly. So
+    vint is found at the check run's own delay, and the check run repeats the last run's settings."""
+    band = ring_fit["band"]
     start = setup.divider_start
     pinned = start["div5"] + "\n" + start["aliasdiv"]
+    runs = []
 
-    # first run detuned, undelayed
-    name = "open0"
-    data = run_deck(setup, name, whole_deck(setup, name, band, vint, 0.0, OPEN_STOP, None, pinned))
-    check_start(data, setup.vdd, name)
-    first = (vint, ring_frequency(data))
-    log(f"{name}: vint {vint:.6f} V gives {first[1] / 1e6:.6f} MHz ({(first[1] - F_TARGET) / 1e3:+.1f} kHz)")
+    def open_run(name, vint, delay, divider_ic, stop, skip):
+        data = run_deck(setup, name, whole_deck(setup, name, band, vint, delay, stop, None, divider_ic))
+        check_start(data, setup.vdd, name)
+        frequency = ring_frequency(data, skip=skip)
+        runs.append((vint, frequency))
+        log(f"{name}: vint {vint:.6f} V gives {frequency / 1e6:.6f} MHz ({(frequency - F_TARGET) / 1e3:+.2f} kHz)")
+        return data
 
-    delay = first_shift(data, setup.vdd, False, aperture, CHECK_ERROR, 0.0, name)
+    # first run at the ring fit's preset, undelayed, for the phase
+    data = open_run("open0", ring_fit["preset"], 0.0, pinned, SHORT_OPEN_STOP, OPEN_SKIP)
+    delay = first_shift(data, setup.vdd, False, aperture, aim, 0.0, "open0")
 
-    # second run at the corrected vint, delayed
-    vint = vint + (F_TARGET - first[1]) / kvco_i
-    name = "open1"
-    data = run_deck(setup, name, whole_deck(setup, name, band, vint, delay, OPEN_STOP, None, pinned))
-    check_start(data, setup.vdd, name)
-    second = (vint, ring_frequency(data))
-    log(f"{name}: vint {vint:.6f} V gives {second[1] / 1e6:.6f} MHz ({(second[1] - F_TARGET) / 1e3:+.1f} kHz)")
-    vint, predicted = measure.preset_from_two([first, second], kvco_i, F_TARGET)
-    log(f"open-loop runs: vint {vint:.6f} V predicted at {(predicted - F_TARGET) / 1e3:+.2f} kHz")
-    drift = -(predicted - F_TARGET) / F_TARGET
-    delay, parity, enables = second_shift(data, setup.vdd, False, aperture, CHECK_ERROR, drift, delay, name)
+    # second run at the corrected vint, delayed, for the divider state
+    vint = measure.next_vint(runs, ring_fit["kvco_i"], F_TARGET, MIN_SECANT)
+    data = open_run("open1", vint, delay, pinned, SHORT_OPEN_STOP, OPEN_SKIP)
+    delay, parity, enables, _ = second_shift(data, setup.vdd, False, aperture, aim, 0.0, delay, "open1")
     divider_ic = pinned
     if parity:
         nodes = views.internal_nodes(setup.netlist_text, "hasp_aliasdiv")
         divider_ic = start["div5"] + "\n" + flipped_divider(data, setup.vdd, nodes)
 
-    # third run at the check run's own vint, delay and divider state
-    name = "open2"
-    data = run_deck(setup, name, whole_deck(setup, name, band, vint, delay, OPEN_STOP, None, divider_ic))
-    expected, _, _ = open_error(data, setup.vdd, False, aperture, drift)
-    miss = expected - CHECK_ERROR
-    if abs(miss) > ALIGN_LIMIT:
-        raise BenchFailure(f"{name}: open-loop error {expected * 1e12:+.1f} ps, {miss * 1e12:+.1f} ps from the aim")
-    delay = delay + miss
-    log(f"{name}: open-loop error {expected * 1e12:+.2f} ps expected at the pump enable, "
-        f"fs delayed by {delay * 1e12:.2f} ps")
-    return vint, predicted, aperture, delay, enables, divider_ic
+    # runs at the check run's own settings: the delay moves only on a miss of the aim, and vint
+    # steps along the secant of the runs at the present delay
+    previous, at_delay = runs[-1:], []
+    for attempt in range(PRESET_RUNS):
+        name = f"open{2 + attempt}"
+        vint = measure.next_vint(at_delay or previous, ring_fit["kvco_i"], F_TARGET, MIN_SECANT)
+        data = open_run(name, vint, delay, divider_ic, WHOLE_OPEN_STOP, WHOLE_SKIP)
+        at_delay.append(runs[-1])
+        drift = -(runs[-1][1] - F_TARGET) / F_TARGET
+        expected, _, refs = open_error(data, setup.vdd, False, aperture, drift)
+        miss = expected - aim
+        log(f"{name}: open-loop error {expected * 1e12:+.2f} ps expected at the first judged cycle against "
+            f"{aim * 1e12:.2f} ps")
+        if abs(miss) > ALIGN_LIMIT:
+            raise BenchFailure(f"{name}: open-loop error {expected * 1e12:+.1f} ps, {miss * 1e12:+.1f} ps from the aim")
+        if abs(miss) > ALIGN_TOLERANCE:
+            delay += miss
+            previous, at_delay = at_delay[-1:], []
+            log(f"{name}: fs delayed by {delay * 1e12:.2f} ps for the next run")
+            continue
+        if abs(runs[-1][1] - F_TARGET) <= PRESET_TOLERANCE:
+            return vint, runs[-1][1], delay, check_enables(refs, 0.0), divider_ic
+    raise BenchFailure(f"the open-loop runs leave the ring {(runs[-1][1] - F_TARGET) / 1e3:+.2f} kHz and the first "
+                       f"judged cycle {miss * 1e12:+.2f} ps from their aims after {PRESET_RUNS + 2} runs")
 
 
 def check_start(data, vdd, name):
@@ -915,19 +1092,21 @@ def check_start(data, vdd, name):
 
 
 def check_run(setup, ring_fit, settle):
-    vint, predicted, aperture, delay, enables, divider_ic = aligned_start(setup, ring_fit, settle["aperture"])
+    step = model_params(ring_fit, settle["prop_gain_v"], setup.vdd, setup.corner).step_p_s
+    aim = CHECK_STEPS * step
+    log(f"check run: aimed at {aim * 1e12:.2f} ps, {CHECK_STEPS} x1 steps of {step * 1e12:.3f} ps")
+    vint, frequency, delay, enables, divider_ic = aligned_start(setup, ring_fit, settle["aperture"], aim)
     name = "check"
     stop = stop_time(CHECK_CYCLES, enables[1])
     data = run_deck(setup, name, whole_deck(setup, name, ring_fit["band"], vint, delay, stop, enables, divider_ic))
     check_enable(data, setup.vdd, enables[0], name)
-    report = judge_check(data, setup.vdd, enables[1], aperture)
-    report.update(vint=vint, predicted=predicted, aperture=aperture)
-    report["passed"] = report["passed"] and abs(predicted - F_TARGET) <= PRESET_TOLERANCE
+    report = judge_check(data, setup.vdd, enables[1], settle["aperture"])
+    report.update(vint=vint, frequency=frequency, aim=aim, aperture=settle["aperture"])
     return report
 
 
 def one_run(setup, ring_fit, aperture):
-    vint, predicted, aperture, delay, enables, divider_ic = aligned_start(setup, ring_fit, aperture)
+    vint, _, delay, enables, divider_ic = aligned_start(setup, ring_fit, aperture, ONE_RUN_ERROR)
     name = "one_run"
     stop = stop_time(ONE_RUN_CYCLES, enables[1])
     data = run_deck(setup, name, whole_deck(setup, name, ring_fit["band"], vint, delay, stop, enables, divider_ic))
@@ -975,51 +1154,70 @@ def model_params(ring_fit, prop_gain_v, vdd, corner):
 
 
 def model_cycles(params, band, f_start, initial_error, cycles):
-    """Model run in the check run's order: the detector enabled mid-cycle, the pumps mid-cycle one
-    reference cycle later, then the judged cycles from the first reference edge after that.
+    """Model run in the check run's order: detector and pumps enabled together mid-cycle, then the
+    judged cycles from the next reference edge, the first of them initial_error from lock.
 
-    Returns one cycle a reference edge with the check run's keys, the pulse taken as UP after the edge
-    minus DOWN before it."""
+    Returns one cycle a reference edge with the check run's keys, the error ring late positive and
+    the pulse taken as UP after the edge minus DOWN before it. The model counts a late feedback
+    edge positive, which a negative alias makes of an early ring."""
     drift = (f_start - F_TARGET) / f_start * MODEL_LEAD_CYCLES / F_REF
-    model = Loop(params, vint_v=params.vint_for(band, f_start), phase_s=initial_error + drift)
-    lead = Controls(band=band, swap=SWAP, div2=DIV2, run=1, pd_en=1)
-    model.period(lead, MODEL_ENABLE_DELAY)
-    last = model.period(Controls(**{**vars(lead), "pp_en": 1, "pi_en": 1}), MODEL_ENABLE_DELAY)
+    model = Loop(params, vint_v=params.vint_for(band, f_start), phase_s=ALIAS_SIGN * (initial_error + drift))
+    enabled = Controls(band=band, swap=SWAP, div2=DIV2, run=1, pd_en=1, pp_en=1, pi_en=1)
+    last = model.period(enabled, MODEL_ENABLE_DELAY)
     judged = []
     for _ in range(cycles):
-        cycle = model.period(Controls(**{**vars(lead), "pp_en": 1, "pi_en": 1}))
+        cycle = model.period(Controls(**vars(enabled)))
         pulse = cycle.up_s - last.dn_s
-        judged.append({"ref": cycle.t_start, "count": 1, "place_ok": True, "error": cycle.error_s,
+        judged.append({"ref": cycle.t_start, "count": 1, "place_ok": True, "error": ALIAS_SIGN * cycle.error_s,
                        "pulse": pulse, "proportional": pulse})
         last = cycle
     return judged
 
 
-def slew(errors, reversal):
-    """Least-squares slope of the error, per cycle, from the first cycle through the first reversal."""
+def zero_crossing(errors):
+    """Cycle, interpolated between reference edges, at which the error first reaches the other sign."""
+    errors = np.asarray(errors, dtype=np.float64)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("errors must be a finite 1-D sequence of at least two cycles")
+    if errors[0] == 0:
+        raise ValueError("the first cycle has no error to cross from")
+    for index in range(1, errors.size):
+        if np.sign(errors[index]) != np.sign(errors[0]):
+            before, after = errors[index - 1], errors[index]
+            return float(index - 1 + before / (before - after))
+    return None
+
+
+def slew(errors, last):
+    """Least-squares slope of the error, per cycle, from the first cycle through cycle last."""
     errors = np.asarray(errors, dtype=np.float64)
     if errors.ndim != 1 or not np.all(np.isfinite(errors)):
         raise ValueError("errors must be a finite 1-D sequence")
-    if reversal is None or int(reversal) != reversal or not 1 <= reversal < errors.size:
-        raise ValueError(f"reversal {reversal!r} is not a cycle after the first")
-    cycles = np.arange(reversal + 1, dtype=np.float64)
-    return float(np.polyfit(cycles, errors[:reversal + 1], 1)[0])
+    if last is None or int(last) != last or not 1 <= last < errors.size:
+        raise ValueError(f"cycle {last!r} is not a cycle after the first")
+    cycles = np.arange(last + 1, dtype=np.float64)
+    return float(np.polyfit(cycles, errors[:last + 1], 1)[0])
 
 
-def agreement(check_errors, check_reversal, model_errors, model_reversal, initial=None):
+def agreement(check_errors, model_errors, initial=None):
     """Model against the check run, in percent of the check run's initial error (or of initial).
 
-    A slew off by d per cycle misses by d times the check run's cycles to reversal, and a reversal off
-    by n cycles misses by n steps of the check run's slew; the larger miss is taken."""
-    check_slew = slew(check_errors, check_reversal)
-    model_slew = slew(model_errors, model_reversal)
+    Each slews to its first zero crossing. A slew off by d a cycle misses by d times the check run's
+    cycles to its crossing, and a crossing off by n cycles misses by n cycles of the check run's slew;
+    the larger miss is taken."""
+    check_cross, model_cross = zero_crossing(check_errors), zero_crossing(model_errors)
+    if check_cross is None or model_cross is None:
+        raise ValueError(f"no zero crossing in the {'check run' if check_cross is None else 'model'}")
+    check_slew = slew(check_errors, math.ceil(check_cross))
+    model_slew = slew(model_errors, math.ceil(model_cross))
     initial = float(check_errors[0] if initial is None else initial)
     if not (math.isfinite(initial) and initial != 0):
         raise ValueError("the check run starts with no phase error")
-    slew_miss = abs(model_slew - check_slew) * check_reversal
-    reversal_miss = abs(model_reversal - check_reversal) * abs(check_slew)
-    return {"agreement_pct": 100 * max(slew_miss, reversal_miss) / abs(initial),
-            "check_slew_s": check_slew, "model_slew_s": model_slew}
+    slew_miss = abs(model_slew - check_slew) * check_cross
+    crossing_miss = abs(model_cross - check_cross) * abs(check_slew)
+    return {"agreement_pct": 100 * max(slew_miss, crossing_miss) / abs(initial),
+            "check_slew_s": check_slew, "model_slew_s": model_slew,
+            "check_crossing": check_cross, "model_crossing": model_cross}
 
 
 def decision_boundary(cycles):
@@ -1036,30 +1234,35 @@ def decision_boundary(cycles):
 
 def compare_model(setup, ring_fit, settle, check):
     params = model_params(ring_fit, settle["prop_gain_v"], setup.vdd, setup.corner)
-    result = {"step_p_s": params.step_p_s, "model_reversal": None}
+    result = {"step_p_s": params.step_p_s}
     if check["reversal"] is None:
         log("no comparison: the check run has no reversal")
         return result
     boundary = decision_boundary(check["cycles"])
     start = check["initial_error_s"] - boundary
+    check_errors = [c["error"] - boundary for c in check["cycles"]]
+
+    # the check run's own frequency between its pulses, up to its first zero crossing
+    crossing = zero_crossing(check_errors)
+    slewing = check["cycles"][:(math.ceil(crossing) if crossing is not None else len(check["cycles"]))]
+    windows = [(c["ref"] + QUIET_WINDOW[0], c["ref"] + QUIET_WINDOW[1]) for c in slewing]
+    frequency = measure.windowed_frequency(check["rises"], windows)
+    result["quiet_offset_hz"] = frequency - F_TARGET
     log(f"model: band {ring_fit['band']} at {ring_fit['f0'] / 1e6:.3f} MHz, Kvco_i {params.kvco_i_hz_per_v / 1e6:.1f} "
-        f"MHz/V, x1 step {params.step_p_s * 1e12:.3f} ps, started at {(check['predicted'] - F_TARGET) / 1e3:+.2f} kHz "
-        f"and {start * 1e12:+.2f} ps, the check run's {check['initial_error_s'] * 1e12:+.2f} ps less its "
-        f"decision point at {boundary * 1e12:+.2f} ps")
+        f"MHz/V, x1 step {params.step_p_s * 1e12:.3f} ps, started at the check run's "
+        f"{(frequency - F_TARGET) / 1e3:+.2f} kHz between pulses over {len(windows)} cycles (open loop "
+        f"{(check['frequency'] - F_TARGET) / 1e3:+.2f} kHz) and {start * 1e12:+.2f} ps, its "
+        f"{check['initial_error_s'] * 1e12:+.2f} ps less its decision point at {boundary * 1e12:+.2f} ps")
     result["boundary_s"] = boundary
-    judged = model_cycles(params, ring_fit["band"], check["predicted"], start, CHECK_CYCLES)
-    report = measure.judge_check(judged, MIN_AFTER_REVERSAL, SIGN_DEADBAND)
+    judged = model_cycles(params, ring_fit["band"], frequency, start, CHECK_CYCLES)
     log("model, cycle by cycle (error ps, net pulse ns): " + ", ".join(
         f"{c['error'] * 1e12:+.2f} {c['pulse'] * 1e9:+.0f}" for c in judged))
-    result["model_reversal"] = report["reversal"]
-    if report["reversal"] is None:
-        log("no comparison: the model has no reversal")
-        return result
 
     # errors as seen from each side's own decision point; the percentage keeps the check run's error
-    check_errors = [c["error"] - boundary for c in check["cycles"]]
-    result.update(agreement(check_errors, check["reversal"], [c["error"] for c in judged], report["reversal"],
-                            check["initial_error_s"]))
+    try:
+        result.update(agreement(check_errors, [c["error"] for c in judged], check["initial_error_s"]))
+    except ValueError as error:
+        log(f"no comparison: {error}")
     return result
 
 
@@ -1094,15 +1297,23 @@ def main():
     parser.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS"))
     parser.add_argument("--form", choices=["two-run", "one-run", "inputs"],
                         default=os.environ.get(FORM_VARIABLE, "two-run"))
+    parser.add_argument("--target", default=os.environ.get(TARGET_VARIABLE, str(DEFAULT_TARGET)),
+                        help="target code k, the ring at 575 + 25 k MHz")
     args = parser.parse_args()
     if not args.header or not args.netlist:
         raise SystemExit("loop: give --header and --netlist, or run it from signoff")
+    try:
+        use_target(args.target)
+    except ValueError as error:
+        raise SystemExit(f"loop: {error}")
 
     try:
         setup = Setup(args.header, args.netlist, args.dir, args.corner, args.vdd, args.temp, args.process)
         setup.folder.mkdir(parents=True, exist_ok=True)
         setup.check()
         log(f"corner {setup.corner}, vdd {setup.vdd} V, {args.form} form, in {setup.folder}")
+        log(f"target code {TARGET}: {F_TARGET / 1e6:.0f} MHz, alias {ALIAS_SIGN * F_ALIAS / 1e6:+.0f} MHz, "
+            f"swap {SWAP}, alias divided by {2 if DIV2 else 1}")
         if args.form == "inputs":
             log(f"header and netlist checked; run the one-run form by hand on {setup.header} and {setup.netlist}")
             return 0
@@ -1136,8 +1347,10 @@ def main():
 
     locked = int(settle["locked"] == 1 and check["passed"])
     log("figures: locked from both runs; settle_* from the settle run; initial_error_*, check_*, "
-        "dither_pp_ps and power_mw from the check run; ring_* from the ring fit runs; all schematic; "
-        "agreement_pct and model_* from the model against the check run")
+        "dither_pp_ps and power_mw from the check run; ring_* from the ring fit runs, all on the netlists "
+        "signoff gives (the ring extracted where it has a layout); agreement_pct and model_* from the "
+        "model against the check run")
+    print(f"target_code = {TARGET}")
     print(f"locked = {locked}")
     print(f"settle_locked = {settle['locked']}")
     print(f"check_passed = {int(check['passed'])}")
@@ -1149,16 +1362,18 @@ def main():
     figure("settle_max_pulse_ns", settle["max_pulse_s"], 1e9, 3)
     figure("settle_max_residual_ps", settle["max_residual_s"], 1e12)
     figure("initial_error_ps", check["initial_error_s"], 1e12)
-    figure("initial_error_aim_ps", CHECK_ERROR, 1e12)
-    figure("initial_error_miss_ps", check["initial_error_s"] - CHECK_ERROR, 1e12)
+    figure("initial_error_aim_ps", check["aim"], 1e12)
+    figure("initial_error_miss_ps", check["initial_error_s"] - check["aim"], 1e12)
     figure("check_vint_v", check["vint"], 1, 6)
-    figure("check_predicted_khz", check["predicted"] - F_TARGET, 1e-3)
+    figure("check_offset_khz", check["frequency"] - F_TARGET, 1e-3)
+    figure("check_quiet_offset_khz", compared.get("quiet_offset_hz"), 1e-3)
     print(f"check_count_ok = {int(check['count_ok'])}")
     print(f"check_sign_ok = {int(check['sign_ok'])}")
     if check["reversal"] is not None:
         print(f"check_reversal_cycle = {check['reversal']}")
     print(f"check_cycles_after_reversal = {check['after_reversal']}")
-    figure("sampler_aperture_ps", settle["aperture"] / F_TARGET, 1e12)
+    figure("sampler_aperture_ps", settle["aperture"].phase / F_TARGET, 1e12)
+    figure("sampler_duty", settle["aperture"].duty, 1, 3)
     figure("ring_kvco_i_mhz_per_v", ring_fit["kvco_i"], 1e-6)
     figure("ring_kvco_p_mhz_per_v", ring_fit["kvco_p"], 1e-6)
     print(f"ring_band = {ring_fit['band']}")
@@ -1172,8 +1387,8 @@ def main():
     figure("check_decision_point_ps", compared.get("boundary_s"), 1e12)
     figure("check_slew_ps_per_cycle", compared.get("check_slew_s"), 1e12, 3)
     figure("model_slew_ps_per_cycle", compared.get("model_slew_s"), 1e12, 3)
-    if compared["model_reversal"] is not None:
-        print(f"model_reversal_cycle = {compared['model_reversal']}")
+    figure("check_crossing_cycle", compared.get("check_crossing"), 1, 3)
+    figure("model_crossing_cycle", compared.get("model_crossing"), 1, 3)
     figure("model_step_p_ps", compared["step_p_s"], 1e12, 3)
     print_cpu(setup)
     return 0
@@ -1181,13 +1396,15 @@ def main():
 
 def print_cpu(setup):
     groups = {"ring_fit": "ring_", "aperture": "aperture", "dividers_fit": "dividers_fit", "views": "views_cal",
-              "settle_open": "settle_open", "settle": "settle", "open0": "open0", "open1": "open1", "open2": "open2",
-              "check": "check", "one_run": "one_run"}
+              "settle_open": "settle_open", "settle": "settle", "check": "check", "one_run": "one_run"}
+    groups.update({name: name for name in sorted(setup.cpu) if re.fullmatch(r"open\d+", name)})
     for label, prefix in groups.items():
         runs = [name for name in setup.cpu if name.startswith(prefix) and (label != "settle" or name == "settle")]
         if runs:
             print(f"cpu_{label}_s = {sum(setup.cpu[name] for name in runs):.1f}")
-    print(f"cpu_total_s = {sum(setup.cpu.values()):.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_python_s = {own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_total_s = {sum(setup.cpu.values()) + own.ru_utime + own.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

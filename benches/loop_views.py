@@ -139,6 +139,35 @@ def tap_shape(t, ring_rises, wave, level_low, level_high):
             "low": float(level_low), "high": float(level_high), "slope": slope}
 
 
+def harmonics(t, ring_rises, wave, count):
+    """Fourier series of a periodic wave against the ring's rising crossings, over whole cycles.
+
+    Returns (dc, [(amplitude, phase in degrees)]) such that the wave is dc plus the sum over k of
+    amplitude_k sin(2 pi k (t - t0) / period + phase_k), with t0 on the fitted grid of ring_rises."""
+    t, wave = measure._check_waveform(t, wave)
+    ring_rises = np.asarray(ring_rises, dtype=np.float64)
+    if ring_rises.size < 3:
+        raise ValueError("too few ring cycles to take harmonics over")
+    if not isinstance(count, int) or count < 1:
+        raise ValueError("count of harmonics must be a positive whole number")
+    period, t0, _ = measure.fit_grid(ring_rises)
+    cycles = int((ring_rises[-1] - ring_rises[0]) / period + 0.5)
+    start, end = ring_rises[0], ring_rises[0] + cycles * period
+    if start < t[0] or end > t[-1]:
+        raise ValueError("the ring cycles lie outside the waveform")
+
+    # integrate over whole cycles on a dense uniform grid
+    grid = np.linspace(start, end, 400 * cycles + 1)
+    values = np.interp(grid, t, wave)
+    span = end - start
+    dc = float(np.trapezoid(values, grid) / span)
+    series = []
+    for k in range(1, count + 1):
+        c = 2.0 / span * np.trapezoid(values * np.exp(-1j * TWO_PI * k * (grid - t0) / period), grid)
+        series.append((float(abs(c)), float(math.degrees(np.angle(c) + math.pi / 2) % 360)))
+    return dc, series
+
+
 # Divider views
 
 def _gate(node, vdd, fraction=0.5, width=0.02):

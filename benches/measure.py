@@ -263,18 +263,45 @@ def sampler_aperture(theta, bits, step=1e-3, max_gap=0.05):
 
     # count misfits over a grid of apertures and duties
     apertures = np.arange(0.0, 1.0, step)
-    best = None
-    for duty in np.arange(0.30, 0.701, 0.005):
-        shifted = np.mod(theta[None, :] + apertures[:, None], 1.0)
-        misfits = np.sum((shifted < duty) != (bits[None, :] == 1), axis=1)
-        if best is None or misfits.min() < best[0]:
-            best = (misfits.min(), duty, misfits)
-    errors, duty, misfits = best
+    duties = np.arange(0.30, 0.701, step)
+    shifted = np.mod(theta[None, :] + apertures[:, None], 1.0)
+    misfits = np.array([np.sum((shifted < duty) != (bits[None, :] == 1), axis=1) for duty in duties])
+    errors = misfits.min()
 
-    # take the circular middle of the best apertures
-    angles = 2 * np.pi * apertures[misfits == errors]
-    middle = np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi)
-    return float(np.mod(middle, 1.0)), float(duty), int(errors)
+    # Take the circular middle of the apertures that fit best at any duty, so the rising boundary
+    # is not pulled by a duty grid that misses the falling one, then the middle of the duties there.
+    angles = 2 * np.pi * apertures[(misfits == errors).any(axis=0)]
+    middle = np.mod(np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi), 1.0)
+    column = misfits[:, int(np.argmin(np.abs(np.angle(np.exp(2j * np.pi * (apertures - middle))))))]
+    fitting = duties[column == column.min()]
+    return float(middle), float(np.mean(fitting)), int(errors)
+
+
+def decision_edge(theta, bits, center, span, rising=True, max_gap=0.004):
+    """Phase in cycles, near center, at which the decisions change: 0 below and 1 above for a rising
+    edge, 1 below and 0 above for a falling one. Only decisions within span of center count; they
+    must change exactly once, and the two decisions either side of the change must lie within
+    max_gap of each other."""
+    theta = np.asarray(theta, dtype=np.float64)
+    bits = np.asarray(bits)
+    if theta.shape != bits.shape or theta.ndim != 1:
+        raise ValueError("phases and decisions must be 1-D and of equal length")
+    if not np.all(np.isfinite(theta)) or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("phases must be finite and decisions 0 or 1")
+    if not (np.isfinite(center) and 0 < span < 0.5 and max_gap > 0):
+        raise ValueError("center must be finite, span inside (0, 0.5) and max_gap positive")
+    offset = np.mod(theta - center + 0.5, 1.0) - 0.5
+    near = np.abs(offset) <= span
+    order = np.argsort(offset[near])
+    x, b = offset[near][order], bits[near][order]
+    expect = (0, 1) if rising else (1, 0)
+    changes = np.flatnonzero(np.diff(b) != 0)
+    if changes.size != 1 or (b[0], b[-1]) != expect:
+        raise ValueError(f"the decisions near {center:.4f} cycle do not change once from {expect[0]} to {expect[1]}")
+    k = changes[0]
+    if x[k + 1] - x[k] > max_gap:
+        raise ValueError(f"the decision edge lies in a gap of {x[k + 1] - x[k]:.4f} cycle")
+    return float(np.mod(center + 0.5 * (x[k] + x[k + 1]), 1.0))
 
 
 def high_time(t, v, level, start, end):
@@ -316,13 +343,17 @@ def excursion(t, v, start, end):
     return float(change[np.argmax(np.abs(change))])
 
 
-def phase_errors(refs, feedbacks, sample_edges, ring_rises, period, aperture, alias_period, ref_period):
+def phase_errors(refs, feedbacks, sample_edges, ring_rises, period, aperture, alias_period, ref_period,
+                 alias_sign=1, duty=0.5):
     """Phase error of each reference cycle of an alias-locked loop, ring late positive.
 
     The feedback edge nearest each reference edge came from the last sample edge before it. The
     ring phase that the sampler saw there, past its decision boundary, puts the alias edge back to
     where a continuous sampler would have made it; its distance from the last sample edge before the
-    reference edge, in alias time, divided by the alias-to-ring period ratio, is the error."""
+    reference edge, in alias time, divided by the alias-to-ring period ratio, is the error.
+
+    A negative alias (alias_sign -1) walks the sampled phase backwards, so its rising alias edge
+    comes at the boundary duty past the aperture, and a late ring makes an early alias edge."""
     refs = np.asarray(refs, dtype=np.float64)
     feedbacks = np.asarray(feedbacks, dtype=np.float64)
     sample_edges = np.asarray(sample_edges, dtype=np.float64)
@@ -331,6 +362,8 @@ def phase_errors(refs, feedbacks, sample_edges, ring_rises, period, aperture, al
         raise ValueError("periods must be positive and the alias slower than the ring")
     if not 0 <= aperture < 1:
         raise ValueError("aperture must be in [0, 1) of a cycle")
+    if alias_sign not in (1, -1) or not 0 < duty < 1:
+        raise ValueError("alias_sign must be 1 or -1 and duty inside (0, 1)")
     sample_period = np.median(np.diff(sample_edges)) if sample_edges.size > 1 else np.nan
     cycles = []
     for ref in refs:
@@ -344,11 +377,12 @@ def phase_errors(refs, feedbacks, sample_edges, ring_rises, period, aperture, al
             source = sample_edges[sample_edges < feedback]
             last = ring_rises[ring_rises <= source[-1]] if source.size else ring_rises[:0]
             if last.size:
-                theta = ((source[-1] - last[-1]) / period + aperture) % 1.0
+                seen = (source[-1] - last[-1]) / period + aperture
+                theta = (seen if alias_sign > 0 else duty - seen) % 1.0
                 if theta >= 0.5:
                     theta -= 1.0
                 alias_edge = source[-1] - theta * alias_period
-                cycle["error"] = float((alias_edge - critical[-1]) * period / alias_period)
+                cycle["error"] = float(alias_sign * (alias_edge - critical[-1]) * period / alias_period)
         cycles.append(cycle)
     return cycles
 
@@ -362,23 +396,52 @@ def fs_shift(error, aim, period, cycles):
     return float((error - aim) % (cycles * period))
 
 
-def preset_from_two(points, kvco, target):
-    """Return (vint, predicted frequency) from two open-loop runs (vint, frequency).
+def next_vint(runs, slope, target, min_span):
+    """vint for the next open-loop run from the runs so far, each (vint, measured frequency).
 
-    vint steps from the second run by the measured gain kvco; the frequency there is predicted from
-    the line through both runs."""
-    if len(points) != 2:
-        raise ValueError("need exactly two open-loop runs")
-    (v1, f1), (v2, f2) = points
-    if not (kvco > 0 and np.isfinite([v1, f1, v2, f2]).all()):
-        raise ValueError("gain must be positive and the runs finite")
-    if v1 == v2:
-        raise ValueError("the two runs have the same vint")
-    slope = (f2 - f1) / (v2 - v1)
-    if slope <= 0:
-        raise ValueError("frequency does not rise with vint between the two runs")
-    vint = v2 + (target - f2) / kvco
-    return float(vint), float(f2 + slope * (vint - v2))
+    It steps from the last run along the secant of the last two, or along slope when there is
+    one run or their frequencies lie closer than min_span, where the secant is mostly noise."""
+    runs = [tuple(map(float, run)) for run in runs]
+    if not runs or not all(len(run) == 2 and np.isfinite(run).all() for run in runs):
+        raise ValueError("need at least one finite open-loop run (vint, frequency)")
+    if not (np.isfinite(slope) and slope > 0 and min_span >= 0):
+        raise ValueError("slope must be positive and min_span not negative")
+    v2, f2 = runs[-1]
+    if len(runs) > 1:
+        v1, f1 = runs[-2]
+        if v1 != v2 and abs(f2 - f1) >= min_span:
+            secant = (f2 - f1) / (v2 - v1)
+            if secant <= 0:
+                raise ValueError("frequency does not rise with vint between the last two runs")
+            slope = secant
+    return float(v2 + (target - f2) / slope)
+
+
+def windowed_frequency(edges, windows, min_edges=4):
+    """Frequency of edges that a phase step may move between windows, from one period fitted to
+    every window with an intercept of its own. windows holds (start, end) times."""
+    edges = np.asarray(edges, dtype=np.float64)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edges must be finite and increasing")
+    if len(windows) < 1:
+        raise ValueError("no window to fit")
+    rows, times = [], []
+    for index, (start, end) in enumerate(windows):
+        if not end > start:
+            raise ValueError(f"window {index} does not rise from {start!r} to {end!r}")
+        inside = edges[(edges >= start) & (edges <= end)]
+        if inside.size < min_edges:
+            raise ValueError(f"window {index} holds {inside.size} edges, fewer than {min_edges}")
+        period = np.median(np.diff(inside))
+        if np.any(np.abs(np.diff(inside) / period - 1) > 0.2):
+            raise ValueError(f"window {index} has a missed or doubled edge")
+        for count, edge in enumerate(inside):
+            row = np.zeros(len(windows) + 1)
+            row[0], row[1 + index] = count, 1.0
+            rows.append(row)
+            times.append(edge - inside[0])
+    solution = np.linalg.lstsq(np.array(rows), np.array(times), rcond=None)[0]
+    return float(1.0 / solution[0])
 
 
 def dither_pp(edge_times, period):

@@ -216,13 +216,101 @@ Review of the updated plan
      - The loop bench aimed at 10 ps of initial error and started at -72 ps.
      - medium
      - The aperture is swept on transistors in a run of its own, with the ring detuned so that the fs edges walk across the cycle, and the same aperture aligns and judges both runs. The check run prints its initial error and its aim.
-     - row loop_alignment (initial_error_miss_ps within ±5 ps) at every corner, from the loop bench figures initial_error_ps and initial_error_aim_ps
-     - built; a third open-loop run at the check run's own settings brings every corner within 0.32 ps
+     - row loop_alignment (initial_error_miss_ps, within ±1.5 ps since R31) at every corner, from the loop bench figures initial_error_ps and initial_error_aim_ps
+     - built; the last open-loop run is the check run's own deck up to the enable
+
+Review of the drawn-ring build and of the changed plan
+------------------------------------------------------
+
+The drawn-ring build was reviewed by reading its netlists, benches, notes and pending list, with a clean-clone run of CI and two one-run transistor loops, and the plan changed after it was reviewed again by count-level and L(z) arithmetic. Each finding is a repair to what was built or to the plan. Those whose part is not built yet are marked "to come".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R24
+     - At slow the check run started 10.3 ps out with a 1.86 ps step and -10.3 kHz of preset error, reversed in cycle 6 and kept four cycles against five. At fast the model, not given the check run's frequency offset, slewed 2.36 ps a cycle against 2.93 ps.
+     - high
+     - vint is preset from the measured frequency of open-loop runs at the check run's own fs delay to within 2.5 kHz (``check_offset_khz``), the check run starts 2.5 of the corner's measured x1 steps from its aim's zero, and the model starts from the check run's measured phase error and from its frequency between pulses (``check_quiet_offset_khz``).
+     - rows lock_corners, dither and model_agreement at every corner (bench loop)
+     - built; see the README for the figures of the clean-clone run
+   * - R25
+     - A fixed calibration gain overshoots at typical and fast (1.34 to 3.43 counts a cycle against 1.0), and up and down steps differ by 33 %.
+     - high
+     - The logic measures its own step after the first one; the calibration leg is steered into a dump node while off; the circuit keeps the step within 0.6 to 1.25 counts a cycle at every corner and target.
+     - rows cold_start, cold_start_target and relock at every corner; logic bench cases from 0.4 to 1.6 counts a cycle
+     - to come
+   * - R26
+     - The ring's bias path gives 61 ps of the jitter estimate at typical, and the decision jitter has no operating point.
+     - high
+     - A noise budget for the bias path (2.5 ps), a free-running ring at -98 dBc/Hz at 1 MHz as the design target and -92 dBc/Hz as a project row.
+     - rows jitter, jtf_bandwidth and jtf_peaking; a phase-noise row
+     - to come
+   * - R27
+     - The output buffers' mismatch sets the phase spacing (7.29 degrees worst of 20), and a buffer sized for matching broke the loop bench.
+     - high
+     - A first stage sized for matching with rise and fall within 20 ps, band currents trimmed for the added load, tap delays taken from the buffer's own bench.
+     - row phase_spacing; the loop bench at every corner
+     - to come; the phases bench now runs the ring at 800 MHz at typical (it ran at 656 MHz on the drawn ring), where the worst of 20 samples is 7.62 degrees
+   * - R28
+     - The loop bench took 44 to 50 minutes a corner, 11 of them in a 160-decision aperture sweep on the ring deck.
+     - medium
+     - The aperture comes from the sampler, its two buffers and the fs wire with the ring phases replayed, in two runs of 41 and 101 decisions; the open-loop runs are shorter and start their judged cycle at about 31 ns.
+     - CPU of each run a corner, printed by the loop bench and recorded in the README; tests/test_loop.py (aperture of a replayed ring with a known answer)
+     - built
+   * - R29
+     - The x1 step was centred on a decision jitter of 4.5 ps that the circuit does not have.
+     - medium
+     - Centre the step on sigma_d at the loop's fixed point once the ring's noise is known, and hold sigma_d within 20 % over corners.
+     - row jtf_bandwidth at every corner
+     - to come
+   * - R30
+     - Each 128-cycle count opens at its own clk_pre phase, so the three-count calibration bounces between readings of ±2 into FAIL.
+     - high
+     - Count both edges of clk_pre, hand over within three half-counts, keep the step under 1.25 counts a cycle.
+     - logic bench cases with each count at its own phase; row cold_start
+     - to come
+   * - R31
+     - Three steps put the check run's reversal on the edge between cycles 4 and 5, and the alignment row allowed ±5 ps.
+     - high
+     - Aim at 2.5 steps, tighten loop_alignment to ±1.5 ps, and judge the agreement by the slew and the interpolated time of the first zero crossing.
+     - row loop_alignment at ±1.5 ps; rows lock_corners and model_agreement
+     - built
+   * - R32
+     - The spread of sigma_d and of the step together break the bandwidth row, and Ki has no bound.
+     - high
+     - Budget step over sigma_d at 0.85 to 1.15 of nominal at every corner and at 575 and 800 MHz, and Ki within ±15 % of its Kp-squared value.
+     - rows jtf_bandwidth and jtf_peaking at the worst of 575 and 800 MHz
+     - to come
+   * - R33
+     - The noise sub-budgets did not add up: a ring at -92 dBc/Hz gives 7.9 ps alone through the loop.
+     - medium
+     - Bias path at most 2.5 ps, ring with bias at -98 dBc/Hz as the design target, -92 dBc/Hz as the project row.
+     - the phase-noise row; row jitter at typical
+     - to come
+   * - R34
+     - Without the aperture sweep the loop bench still took 33 to 39 minutes, 20 of them in the check run.
+     - medium
+     - The detector and pumps are enabled together half a reference cycle before the first judged edge, which div5's starting state puts at about 31 ns, and the open-loop runs stop at 43 and 51 ns.
+     - CPU of each run a corner in the README
+     - built
+   * - R35
+     - A clean-clone CI run took 575 CPU-minutes and failed on its time-outs with two more simulations on the machine; the pumps bench spent 1622 s in gmin stepping.
+     - high
+     - Every bench within its budget and at least three times under its time-out: the pumps bench's gear sweeps as slow transient ramps, the ring benches' band table in shorter runs, the pushing bench in one run, the phases bench over 20 ns, the jitter estimate in two short kick runs, and shorter settles in the kickback and startpoint benches.
+     - the CPU of every bench a corner in the README; the clean-clone run of CI
+     - built; see the README for the clean-clone run
 
 Findings of this build
 ----------------------
 
-The control logic, the loop model and the phase-spacing bench of this release found the faults below in the circuits. Each has a design note, and each open one stands in signoff/pending with its figure.
+The builds found the faults below in the circuits and in the benches. Each has a design note, and each open one stands in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -248,3 +336,19 @@ The control logic, the loop model and the phase-spacing bench of this release fo
      - On the drawn ring the check run at slow started 0.6 ps from its detector's decision point and failed its sign test, and at typical the settle run failed.
      - The aperture sweep took 64 decisions, so the sampler's aperture was known only to about 10 ps, and it set its detune from Kvco_i at vmid, which at the preset of the drawn ring's bands left the detune at 98 kHz against 400 kHz and the phases in five clusters with gaps between them.
      - built; the sweep takes 160 decisions, short probes set its detune within 25 %, and the aperture fit refuses phases with gaps (note on the sampler aperture)
+   * - C5
+     - Five open-loop runs at typical never brought the measured frequency within 2.5 kHz of 800 MHz, and runs a fraction of a picosecond of fs delay apart read up to 44 kHz apart.
+     - The frequency was fitted from 20 ns, through the ring's start-up tail, and at exactly 200 steps a cycle every ring edge fell at the same place against the steps that restart at each fs edge.
+     - built; the fit starts at 35 ns, the whole deck steps at a 200.5th of a cycle (5 kHz spread), vint is stepped at the check run's own fs delay, and the model takes the check run's frequency between pulses (note on the open-loop frequency of the whole deck)
+   * - C6
+     - The check run at slow failed its sign test after the aperture moved to a short deck.
+     - Its 160 decisions at 400 kHz detune fell in five combs that left a 16 ps gap around the rising decision edge at slow, and the fit put the aperture 7 ps late in the gap.
+     - built; a first run spreads 41 decisions evenly and a second walks 2.5 ps steps across the edge (note on the sampler aperture on a short deck)
+   * - C7
+     - The phases bench judged the drawn ring at 656 MHz.
+     - Its band was chosen on the wire-loaded schematic, where band 7 ran at 804.6 MHz.
+     - built; it runs at 800 MHz at typical and fails a run without mismatch that is more than 2 % away (note on the band of the phases bench)
+   * - C8
+     - The pumps bench spent 1622 s of CPU at fast.
+     - signoff runs ngspice in HSPICE compatibility mode, where every point of a DC sweep is a fresh operating point, and the replica buffer's loop never converges from cold without gmin stepping.
+     - built; the gear sweeps are slow transient ramps on the same 10 mV grid (note on the pumps bench time)

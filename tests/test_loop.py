@@ -15,6 +15,10 @@ P_ALIAS = 1 / 50e6
 P_FS = 1 / 125e6
 P_REF = 1 / 25e6
 
+def log(message):
+    print(f"# loop test: {message}", flush=True)
+
+
 STUB_NETLIST = """\
 .subckt hasp_div5 vddd vss fs ref strobe_early strobe_late
 .ends
@@ -46,17 +50,21 @@ def fake_fits(setup):
     return ring, div5, {"tau": 500e-12, "width": 0.05}
 
 
+def fake_waves():
+    return {"ph0": (0.9, [(0.8, 95.0), (0.0, 0.0), (0.1, 300.0)]), "ph4": (0.9, [(0.8, 275.0), (0.0, 0.0), (0.1, 120.0)])}
+
+
 def every_deck(setup):
     fits = fake_fits(setup)
     enables = (45e-9, 85e-9)
     return {
         "ring fit": loop.ring_fit_deck(setup, "ring_band07", 7, 0.9, 0.02)[0],
-        "aperture": loop.ring_fit_deck(setup, "aperture", 7, 0.9, 0.0, 5.3e-7)[0],
+        "aperture": loop.aperture_deck(setup, "aperture", fake_waves(), 800.4e6, 101, 0.25)[0],
         "dividers fit": loop.dividers_fit_deck(setup, "dividers_fit")[0],
         "view calibration": loop.view_calibration_deck(setup, "views_cal0", fits[1], fits[2])[0],
-        "settle open loop": loop.settle_deck(setup, "settle_open0", 7, 0.875, 0.0, 0.0, loop.OPEN_STOP, None, fits)[0],
+        "settle open loop": loop.settle_deck(setup, "settle_open0", 7, 0.875, 0.0, 0.0, loop.SETTLE_OPEN_STOP, None, fits)[0],
         "settle": loop.settle_deck(setup, "settle", 7, 0.875, 0.0, 1e-10, 2e-6, enables, fits)[0],
-        "open loop": loop.whole_deck(setup, "open0", 7, 0.875, 0.0, loop.OPEN_STOP, None)[0],
+        "open loop": loop.whole_deck(setup, "open0", 7, 0.875, 0.0, loop.WHOLE_OPEN_STOP, None)[0],
         "check": loop.whole_deck(setup, "check", 7, 0.875, 1e-10, 5e-7, enables)[0],
         "one run": loop.whole_deck(setup, "one_run", 7, 0.875, 1e-10, 2e-6, enables)[0],
     }
@@ -74,6 +82,12 @@ def test_every_deck_has_bypass_0_and_one_thread(setup):
         assert text.splitlines()[0].startswith("* "), name
 
 
+def test_transistor_decks_step_off_the_ring_period(setup):
+    # 200.5 steps a cycle of 800 MHz, the same in every whole-deck run
+    for name in ("open loop", "check", "one run"):
+        assert re.search(r"^tran 6\.234414e-12 \S+ 0 6\.234414e-12$", every_deck(setup)[name], re.M), name
+
+
 def test_settle_deck_has_no_xspice(setup):
     text = every_deck(setup)["settle"]
     assert not re.search(r"^a\S*\s", text, re.M | re.I)
@@ -83,11 +97,35 @@ def test_settle_deck_has_no_xspice(setup):
     assert re.search(r"^xsampler ", text, re.M) and re.search(r"^xdetector ", text, re.M)
 
 
-def test_only_the_aperture_deck_clocks_the_ring_fit(setup):
-    decks = every_deck(setup)
-    assert "vfs fs_source 0 PULSE" in decks["aperture"] and "rfs fs_source fs 50" in decks["aperture"]
-    assert "vfs " not in decks["ring fit"]
-    assert re.search(r"^xhasp vdda vddd 0 0 ", decks["ring fit"], re.M)
+def test_the_ring_fit_holds_fs_low(setup):
+    text = every_deck(setup)["ring fit"]
+    assert "vfs " not in text
+    assert re.search(r"^xhasp vdda vddd 0 0 ", text, re.M)
+
+
+def test_aperture_deck_drives_the_sampler_buffers_from_the_ring_waves(setup):
+    text = every_deck(setup)["aperture"]
+    assert "vfs fs_source 0 PULSE" in text and "rfs fs_source fs 50" in text
+    for net in ("ph0", "ph4"):
+        assert re.search(rf"^r{net} {net}_h3 {net} 50$", text, re.M)
+        assert re.search(rf"^v{net}_h1 {net}_h1 {net}_h0 SIN\(0 0\.800000 8\.004000000e\+08 0 0 ", text, re.M)
+        assert re.search(rf"^v{net}_h3 {net}_h3 {net}_h2 SIN\(0 0\.100000 2\.401200000e\+09 ", text, re.M)
+    # a quarter cycle earlier moves the k-th harmonic by k x 90 degrees
+    assert re.search(r"^vph0_h1 ph0_h1 ph0_h0 SIN\(.* 185\.0000\)$", text, re.M)
+    assert re.search(r"^vph0_h3 ph0_h3 ph0_h2 SIN\(.* 210\.0000\)$", text, re.M)
+    # 101 decisions and six fs cycles before them
+    assert re.search(r"^tran 1\.25\d*e-11 8\.58\d*e-07 ", text, re.M)
+    assert re.search(r"^xsampler ", text, re.M) and re.search(r"^Cw_fs fs vss 15f", text, re.M)
+    assert re.search(r"^xoutbuf0 ", text, re.M) and re.search(r"^xoutbuf4 ", text, re.M)
+    assert not re.search(r"^x(ring|bias|outbuf1|prescaler|detector|div5) ", text, re.M)
+    assert re.search(r"^cload_ck0 ck0 0 50f$", text, re.M)
+
+
+def test_aperture_deck_wants_the_phases_the_sampler_reads(setup):
+    waves = fake_waves()
+    del waves["ph4"]
+    with pytest.raises(loop.BenchFailure):
+        loop.aperture_deck(setup, "aperture", waves, 800.4e6, 101)
 
 
 def test_check_deck_loads_every_clock_output(setup):
@@ -168,6 +206,49 @@ def test_phase_errors_count_and_place():
     assert far["count"] == 1 and not far["place_ok"]
 
 
+def sampled_loop(f_ring, error, aperture=0.13, duty=0.46):
+    """Ring rises, fs edges and the feedback edge nearest a reference edge at 44 ns, for a ring late by error.
+
+    The sampler decides 1 while frac(phase + aperture) < duty. With no error the continuous alias
+    edge falls on the critical fs edge at 40 ns: the upper boundary for a negative alias."""
+    period = 1 / f_ring
+    alias = f_ring - round(f_ring / 125e6) * 125e6
+    boundary = 0.0 if alias > 0 else duty
+    critical = 40e-9
+    # phase at the critical edge sits on the boundary: (critical - r0) / period + aperture = boundary
+    r0 = critical - (boundary - aperture) * period + error
+    rises = r0 + np.arange(-200, 200) * period
+    samples = np.arange(0, 16) * P_FS
+    bits = (np.mod((samples - r0) / period + aperture, 1.0) < duty).astype(int)
+    alias_rises = samples[1:][(bits[1:] == 1) & (bits[:-1] == 0)] + 1e-9
+    ref = 44e-9
+    nearest = alias_rises[np.argmin(np.abs(alias_rises - ref))]
+    return [ref], [nearest], samples, rises, 1 if alias > 0 else -1
+
+
+@pytest.mark.parametrize("f_ring", [800e6, 575e6, 650e6, 700e6])
+@pytest.mark.parametrize("error", [12e-12, -12e-12, 3e-12, -31e-12])
+def test_phase_errors_known_error_either_alias_sign(f_ring, error):
+    # a late ring reads positive whether the alias walks forward or backward
+    refs, fbs, samples, rises, sign = sampled_loop(f_ring, error)
+    alias_period = 1 / abs(f_ring - round(f_ring / 125e6) * 125e6)
+    (cycle,) = measure.phase_errors(refs, fbs, samples, rises, 1 / f_ring, 0.13, alias_period, P_REF,
+                                    alias_sign=sign, duty=0.46)
+    assert cycle["error"] == pytest.approx(error, abs=1e-15)
+
+    # the other sign, or the wrong boundary, reads a different error
+    flipped = measure.phase_errors(refs, fbs, samples, rises, 1 / f_ring, 0.13, alias_period, P_REF,
+                                   alias_sign=-sign, duty=0.46)[0]
+    assert abs(flipped["error"] - error) > 1e-12
+
+
+def test_phase_errors_reject_a_bad_sign_or_duty():
+    refs, fbs, samples, rises = locked_edges(5e-12, 40e-9)
+    for sign, duty in ((0, 0.5), (2, 0.5), (1, 0.0), (-1, 1.0)):
+        with pytest.raises(ValueError):
+            measure.phase_errors(refs, fbs, samples, rises, P_RING, 0.1, P_ALIAS, P_REF, alias_sign=sign, duty=duty)
+
+
 @pytest.mark.parametrize("aperture, alias", [(1.0, P_ALIAS), (-0.1, P_ALIAS), (0.1, P_RING / 2)])
 def test_phase_errors_reject_bad_settings(aperture, alias):
     refs, fbs, samples, rises = locked_edges(5e-12, 40e-9)
@@ -205,27 +286,76 @@ def test_fs_shift_rejects_bad_input(error, period):
 
 # preset_from_two
 
-def test_preset_from_two_known_answer():
-    vint, predicted = measure.preset_from_two([(0.80, 790e6), (0.86, 799.5e6)], 150e6, 800e6)
-    assert vint == pytest.approx(0.86 + 0.5e6 / 150e6, abs=1e-12)
-    assert predicted == pytest.approx(799.5e6 + 9.5e6 / 0.06 * 0.5e6 / 150e6, abs=1e-3)
+def test_next_vint_steps_along_the_given_slope_from_one_run():
+    # 1 MHz low at 150 MHz/V: step up by 6.67 mV
+    assert measure.next_vint([(0.8, 799e6)], 150e6, 800e6, 20e3) == pytest.approx(0.8 + 1e6 / 150e6, rel=1e-12)
+    assert measure.next_vint([(0.8, 801e6)], 150e6, 800e6, 20e3) == pytest.approx(0.8 - 1e6 / 150e6, rel=1e-12)
 
 
-def test_preset_from_two_steps_from_the_second_run():
-    vint, _ = measure.preset_from_two([(0.86, 799.5e6), (0.80, 790e6)], 150e6, 800e6)
-    assert vint == pytest.approx(0.80 + 10e6 / 150e6, abs=1e-12)
+def test_next_vint_takes_the_secant_of_the_last_two_runs():
+    # a ring at 100 MHz/V between the runs, though the slope given is 150
+    runs = [(0.70, 780e6), (0.80, 790e6), (0.85, 795e6)]
+    assert measure.next_vint(runs, 150e6, 800e6, 20e3) == pytest.approx(0.90, rel=1e-12)
+    assert measure.next_vint(runs[::-1][1:] + [runs[-1]], 150e6, 800e6, 20e3) == pytest.approx(0.90, rel=1e-12)
 
 
-@pytest.mark.parametrize("points, kvco", [
-    ([(0.8, 790e6), (0.8, 795e6)], 150e6),
-    ([(0.8, 795e6), (0.9, 790e6)], 150e6),
-    ([(0.8, 790e6), (0.9, 805e6)], -150e6),
-    ([(0.8, 790e6)], 150e6),
-    ([(0.8, float("nan")), (0.9, 805e6)], 150e6),
+def test_next_vint_ignores_a_secant_too_short_to_trust():
+    runs = [(0.8000, 799.990e6), (0.8001, 799.995e6)]
+    assert measure.next_vint(runs, 150e6, 800e6, 20e3) == pytest.approx(0.8001 + 5e3 / 150e6, rel=1e-12)
+
+
+@pytest.mark.parametrize("runs, slope", [
+    ([], 150e6),
+    ([(0.8, float("nan"))], 150e6),
+    ([(0.8, 799e6)], 0.0),
+    ([(0.8, 799e6)], -150e6),
+    ([(0.8, 799e6), (0.9, 798e6)], 150e6),
+    ([(0.8, 799e6, 1.0)], 150e6),
 ])
-def test_preset_from_two_rejects_bad_runs(points, kvco):
+def test_next_vint_rejects_bad_runs(runs, slope):
     with pytest.raises(ValueError):
-        measure.preset_from_two(points, kvco, 800e6)
+        measure.next_vint(runs, slope, 800e6, 20e3)
+
+
+# windowed_frequency
+
+def stepped_edges(frequency, steps_ps, windows):
+    """Ring edges at frequency with a phase step before each window after the first."""
+    edges, shift = [], 0.0
+    for index, (start, end) in enumerate(windows):
+        shift += steps_ps[index] * 1e-12 if index else 0.0
+        first = np.ceil((start - shift) * frequency)
+        count = np.arange(first, np.floor((end - shift) * frequency) + 1)
+        edges.extend(count / frequency + shift)
+    return np.array(edges)
+
+
+QUIET = [(16e-9 + 40e-9 * k, 34e-9 + 40e-9 * k) for k in range(4)]
+
+
+@pytest.mark.parametrize("offset_hz", [25e3, -25e3, 2.5e3])
+def test_windowed_frequency_sees_through_phase_steps(offset_hz):
+    # 2 ps steps between windows would read as 50 kHz in a single fit
+    edges = stepped_edges(800e6 + offset_hz, [0, -2.0, -2.0, 3.0], QUIET)
+    found = measure.windowed_frequency(edges, QUIET)
+    log(f"offset {offset_hz / 1e3:+.1f} kHz found {(found - 800e6) / 1e3:+.3f} kHz")
+    assert found - 800e6 == pytest.approx(offset_hz, abs=100.0)
+    single = 1 / measure.fit_grid(edges)[0]
+    assert abs(single - 800e6 - offset_hz) > 5e3
+
+
+def test_windowed_frequency_rejects_bad_input():
+    edges = stepped_edges(800e6, [0, 0, 0, 0], QUIET)
+    with pytest.raises(ValueError):
+        measure.windowed_frequency(edges, [])
+    with pytest.raises(ValueError):
+        measure.windowed_frequency(edges, [(34e-9, 16e-9)])
+    with pytest.raises(ValueError):
+        measure.windowed_frequency(edges[::-1], QUIET)
+    with pytest.raises(ValueError):
+        measure.windowed_frequency(np.delete(edges, 5), QUIET)
+    with pytest.raises(ValueError):
+        measure.windowed_frequency(edges, QUIET + [(400e-9, 420e-9)])
 
 
 # dither_pp
@@ -355,6 +485,77 @@ def test_judge_check_rejects_garbled_cycles():
 
 # Ring and divider views
 
+def from_harmonics(t, period, dc, series):
+    wave = np.full_like(t, dc)
+    for k, (amplitude, degrees) in enumerate(series, start=1):
+        wave += amplitude * np.sin(2 * np.pi * k * t / period + np.radians(degrees))
+    return wave
+
+
+RING_WAVE = (0.9, [(0.85, 30.0), (0.0, 0.0), (0.12, 200.0), (0.0, 0.0), (0.03, 75.0)])
+
+
+def test_harmonics_recovers_a_known_wave():
+    t = np.arange(0, 40e-9, 12.5e-12)
+    t0 = 0.31e-9
+    wave = from_harmonics(t - t0, P_RING, *RING_WAVE)
+    rises = t0 + np.arange(3, 30) * P_RING
+    dc, series = loop_views.harmonics(t, rises, wave, 5)
+    assert dc == pytest.approx(0.9, abs=1e-4)
+    for (amplitude, degrees), (true_amplitude, true_degrees) in zip(series, RING_WAVE[1]):
+        assert amplitude == pytest.approx(true_amplitude, abs=2e-3)
+        if true_amplitude:
+            assert (degrees - true_degrees + 180) % 360 - 180 == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("rises, count", [([1e-9, 2e-9], 3), (None, 0), (None, 2.5)])
+def test_harmonics_rejects_bad_input(rises, count):
+    t = np.arange(0, 40e-9, 12.5e-12)
+    wave = from_harmonics(t, P_RING, *RING_WAVE)
+    rises = np.arange(3, 30) * P_RING if rises is None else rises
+    with pytest.raises(ValueError):
+        loop_views.harmonics(t, rises, wave, count)
+    with pytest.raises(ValueError):
+        loop_views.harmonics(t[:100], np.arange(3, 30) * P_RING, wave[:100], 3)
+
+
+def replayed_sweep(aperture_s, duty=0.47, detune=400e3, samples=160):
+    """The aperture deck's signals for an ideal sampler that decides aperture_s after each ring crossing."""
+    frequency = 800e6 + detune
+    period = 1 / frequency
+    t = np.arange(0, 2e-9 + (samples + 6) * P_FS, 10e-12)
+    dc, series = RING_WAVE
+    ph0 = from_harmonics(t, period, dc, series)
+    ph4 = from_harmonics(t + period / 2, period, dc, series)
+    fs_edges = 2e-9 + np.arange(samples + 6) * P_FS
+    # fs rises through 0.9 V on each edge, with 100 ps ramps
+    phase = np.mod(t - 2e-9 + 50e-12, P_FS)
+    fs = 1.8 * np.clip(np.minimum(phase, P_FS / 2 + 100e-12 - phase) / 100e-12, 0.0, 1.0) * (t >= 2e-9 - 50e-12)
+    rises = measure.crossings(t, ph0 - ph4, 0.0, "rise")
+    alias = np.zeros_like(t)
+    for edge in fs_edges:
+        theta = ((edge - rises[rises <= edge][-1]) / period if (rises <= edge).any() else 0.0) + aperture_s / period
+        alias[t >= edge + 1e-9] = 1.8 * (np.mod(theta, 1.0) < duty)
+    return {"time": t, "v(fs)": fs, "v(xhasp.alias)": alias, "v(ph0)": ph0, "v(ph4)": ph4}, rises, period
+
+
+@pytest.mark.parametrize("aperture_ps", [15.0, 40.0, -120.0])
+def test_aperture_of_a_replayed_ring_known_answer(aperture_ps):
+    data, rises, period = replayed_sweep(aperture_ps * 1e-12)
+    found, misfits = loop.fit_aperture(data, 1.8, rises, 2e-9 + P_REF)
+    got_ps = ((found.phase * period * 1e12 - aperture_ps + 625) % 1250) - 625
+    log(f"aperture {aperture_ps:+.0f} ps: found {found.phase * period * 1e12:.1f} ps, duty {found.duty:.3f}")
+    assert misfits == 0
+    assert got_ps == pytest.approx(0.0, abs=5.0)
+    assert found.duty == pytest.approx(0.47, abs=0.01)
+
+
+def test_aperture_of_a_replayed_ring_needs_the_whole_cycle():
+    data, rises, _ = replayed_sweep(15e-12, samples=40)
+    with pytest.raises(ValueError):
+        loop.fit_aperture(data, 1.8, rises, 2e-9 + P_REF)
+
+
 def test_tap_shape_recovers_a_known_tap():
     t = np.arange(0, 40e-9, 2e-12)
     phase = t / P_RING
@@ -473,7 +674,7 @@ def test_quiet_state_needs_a_whole_phase():
 def test_whole_deck_carries_the_divider_start(setup):
     line = loop.ic_line("xhasp.xdiv5", {"f0_m": 0.0, "q0": 1.8})
     assert line == ".ic v(xhasp.xdiv5.f0_m)=0.0000 v(xhasp.xdiv5.q0)=1.8000"
-    text = loop.whole_deck(setup, "open0", 7, 0.875, 0.0, loop.OPEN_STOP, None, line)[0]
+    text = loop.whole_deck(setup, "open0", 7, 0.875, 0.0, loop.WHOLE_OPEN_STOP, None, line)[0]
     assert line in text.splitlines()
 
 
@@ -494,6 +695,6 @@ def test_check_enable_rejects_an_enable_near_a_reference_edge(after):
         loop.check_enable(reference_run(14.4e-9), 1.8, 14.4e-9 + 40e-9 + after, "check")
 
 
-def test_check_enable_needs_a_reference_edge_before():
-    with pytest.raises(ValueError):
-        loop.check_enable(reference_run(38.4e-9), 1.8, 20e-9, "check")
+def test_check_enable_needs_a_reference_edge_after():
+    with pytest.raises(loop.BenchFailure):
+        loop.check_enable(reference_run(14.4e-9), 1.8, 199e-9, "check")

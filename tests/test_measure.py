@@ -427,3 +427,45 @@ def test_cycle_phase_known_answer(at, expected):
 def test_cycle_phase_rejects_bad_input(edges, at, period):
     with pytest.raises(ValueError):
         measure.cycle_phase(edges, at, period)
+
+
+# decision_edge
+
+def walked(edge, duty=0.47, step=0.002, count=40, start=-0.0403):
+    theta = np.mod(edge + start + step * np.arange(count), 1.0)
+    bits = (np.mod(theta - edge, 1.0) < duty).astype(int)
+    return theta, bits
+
+
+@pytest.mark.parametrize("edge", [0.021, 0.5, 0.993])
+def test_decision_edge_rising_known_answer(edge):
+    theta, bits = walked(edge)
+    found = measure.decision_edge(theta, bits, edge + 0.01, 0.045)
+    assert abs(np.mod(found - edge + 0.5, 1.0) - 0.5) <= 0.001
+
+
+def test_decision_edge_falling_known_answer():
+    # the falling edge is duty after the rising one
+    theta, bits = walked(0.3 + 0.47)
+    theta = np.mod(theta, 1.0)
+    bits = (np.mod(theta - 0.3, 1.0) < 0.47).astype(int)
+    found = measure.decision_edge(theta, bits, 0.765, 0.045, rising=False)
+    assert found == pytest.approx(0.77, abs=0.001)
+    with pytest.raises(ValueError):
+        measure.decision_edge(theta, bits, 0.765, 0.045, rising=True)
+
+
+def test_decision_edge_refuses_a_gap_or_a_second_change():
+    theta, bits = walked(0.2, step=0.01)
+    with pytest.raises(ValueError):
+        measure.decision_edge(theta, bits, 0.2, 0.045, max_gap=0.004)
+    theta, bits = walked(0.2)
+    bits[5] = 1
+    with pytest.raises(ValueError):
+        measure.decision_edge(theta, bits, 0.2, 0.045)
+
+
+@pytest.mark.parametrize("theta, bits", [([0.1, 0.2], [0, 1, 1]), ([0.1, np.nan], [0, 1]), ([0.1, 0.2], [0, 2])])
+def test_decision_edge_rejects_bad_input(theta, bits):
+    with pytest.raises(ValueError):
+        measure.decision_edge(theta, bits, 0.15, 0.045)

@@ -290,39 +290,55 @@ def test_garbled_controls_raise(change):
 # Agreement with the check run
 
 PS = 1e-12
-CHECK = [10, 8, 6, 4, 2, 0, 1, -1, 1, -1]
-MODEL = [10, 7.5, 5, 2.5, 0, -1, 1, -1, 1, -1]
+CHECK = [7.5, 5.5, 3.5, 1.5, -0.5, 1.5, -0.5, 1.5, -0.5, 1.5]
+MODEL = [7.5, 5.0, 2.5, 0.0, -2.5, 2.5, -2.5, 2.5, -2.5, 2.5]
+
+
+def test_zero_crossing_interpolates_between_cycles():
+    assert bench.zero_crossing([e * PS for e in CHECK]) == pytest.approx(3.75)
+    assert bench.zero_crossing([e * PS for e in MODEL]) == pytest.approx(3.0)
+    assert bench.zero_crossing([-4 * PS, -1 * PS, 2 * PS]) == pytest.approx(1 + 1 / 3)
+    assert bench.zero_crossing([4 * PS, 3 * PS, 2 * PS]) is None
 
 
 def test_agreement_known_answer():
-    got = bench.agreement([e * PS for e in CHECK], 5, [e * PS for e in MODEL], 4)
+    # slew -2 against -2.5 ps a cycle over 3.75 cycles: 1.875 ps of 7.5
+    got = bench.agreement([e * PS for e in CHECK], [e * PS for e in MODEL])
     assert got["check_slew_s"] == pytest.approx(-2 * PS)
     assert got["model_slew_s"] == pytest.approx(-2.5 * PS)
+    assert got["check_crossing"] == pytest.approx(3.75) and got["model_crossing"] == pytest.approx(3.0)
     assert got["agreement_pct"] == pytest.approx(25.0)
 
 
 def test_agreement_takes_the_larger_miss_in_both_orders():
-    # slew miss 0.5 x 5 = 2.5 ps against reversal miss 1 x 2 = 2 ps, and 2 against 2.5 swapped
-    forward = bench.agreement([e * PS for e in CHECK], 5, [e * PS for e in MODEL], 4)
-    backward = bench.agreement([e * PS for e in MODEL], 4, [e * PS for e in CHECK], 5)
+    # forward: slew miss 0.5 x 3.75 = 1.875 ps against crossing miss 0.75 x 2 = 1.5 ps
+    # backward: slew miss 0.5 x 3 = 1.5 ps against crossing miss 0.75 x 2.5 = 1.875 ps
+    forward = bench.agreement([e * PS for e in CHECK], [e * PS for e in MODEL])
+    backward = bench.agreement([e * PS for e in MODEL], [e * PS for e in CHECK])
     assert forward["agreement_pct"] == pytest.approx(25.0)
     assert backward["agreement_pct"] == pytest.approx(25.0)
-    same = bench.agreement([e * PS for e in CHECK], 5, [e * PS for e in CHECK], 5)
+    same = bench.agreement([e * PS for e in CHECK], [e * PS for e in CHECK])
     assert same["agreement_pct"] == 0.0
 
 
-@pytest.mark.parametrize("check, check_reversal, model, model_reversal", [
-    (CHECK, None, MODEL, 4),
-    (CHECK, 5, MODEL, 0),
-    (CHECK, 5, MODEL, 10),
-    (CHECK, 5.5, MODEL, 4),
-    ([0] + CHECK[1:], 5, MODEL, 4),
-    (CHECK[:3] + [float("nan")] + CHECK[4:], 5, MODEL, 4),
-    (CHECK, 5, [], 4),
+def test_agreement_sees_a_late_crossing_with_the_same_slew():
+    # the same slew from 1 ps further out crosses half a cycle later: 1 ps of 7.5
+    later = [8.5, 6.5, 4.5, 2.5, 0.5, -1.5, 0.5, -1.5, 0.5, -1.5]
+    got = bench.agreement([e * PS for e in CHECK], [e * PS for e in later])
+    assert got["agreement_pct"] == pytest.approx(100 * 1.0 / 7.5)
+
+
+@pytest.mark.parametrize("check, model", [
+    ([4, 3, 2, 1, 0.5], MODEL),
+    (CHECK, [4, 3, 2, 1, 0.5]),
+    ([0] + CHECK[1:], MODEL),
+    (CHECK[:3] + [float("nan")] + CHECK[4:], MODEL),
+    (CHECK, []),
+    (CHECK, [7.5]),
 ])
-def test_agreement_rejects_garbled_input(check, check_reversal, model, model_reversal):
+def test_agreement_rejects_garbled_input(check, model):
     with pytest.raises(ValueError):
-        bench.agreement([e * PS for e in check], check_reversal, [e * PS for e in model], model_reversal)
+        bench.agreement([e * PS for e in check], [e * PS for e in model])
 
 
 def pulse_run(widths_ns, gain_v, offset_v=1e-3, cycles=12):
@@ -383,12 +399,47 @@ def test_model_cycles_start_from_the_check_error():
     assert report["passed"] and 4 <= report["reversal"] <= 6
 
 
+@pytest.fixture
+def negative_alias():
+    bench.use_target(0)
+    yield
+    bench.use_target(bench.DEFAULT_TARGET)
+
+
+def test_model_cycles_correct_a_late_ring_on_a_negative_alias(negative_alias):
+    # 575 MHz: alias -50 MHz halved, swap; a late ring still gets UP pulses and slews to zero
+    band_575 = {"band": 3, "f0": 570e6, "kvco_i": 150e6, "kvco_p": 50e6}
+    params = bench.model_params(band_575, 8e-3, 1.8, "typical")
+    judged = bench.model_cycles(params, 3, 575e6, 5e-12, 10)
+    errors = [c["error"] for c in judged]
+    log("model at 575 MHz from 5 ps: " + " ".join(f"{e * 1e12:+.2f}" for e in errors))
+    assert errors[0] == pytest.approx(5e-12, abs=1e-16)
+    assert judged[0]["pulse"] > 0 and errors[1] < errors[0]
+    assert bench.zero_crossing(errors) is not None
+
+
+def test_use_target_sets_the_alias_path():
+    try:
+        bench.use_target(0)
+        assert (bench.F_TARGET, bench.F_ALIAS, bench.ALIAS_SIGN, bench.SWAP, bench.DIV2) == (575e6, 50e6, -1, 1, 1)
+        bench.use_target("3")
+        assert (bench.F_TARGET, bench.F_ALIAS, bench.ALIAS_SIGN, bench.SWAP, bench.DIV2) == (650e6, 25e6, 1, 0, 0)
+        for refused in (2, 7, 10, -1, "nine", "1.5"):
+            with pytest.raises(ValueError):
+                bench.use_target(refused)
+    finally:
+        bench.use_target(bench.DEFAULT_TARGET)
+    assert (bench.F_TARGET, bench.SWAP, bench.DIV2) == (800e6, 0, 1)
+
+
 def synthetic_check(step_scale):
     """A check run made by the model with the proportional step scaled."""
     params = bench.model_params(RING_FIT, 8e-3 * step_scale, 1.8, "typical")
     judged = bench.model_cycles(params, 7, 800e6 + 15e3, 10e-12, 10)
     report = bench.measure.judge_check(judged, 5, 1e-12)
-    return {"cycles": judged, "reversal": report["reversal"], "initial_error_s": 10e-12, "predicted": 800e6 + 15e3}
+    rises = np.arange(0, judged[-1]["ref"] + 40e-9, 1 / (800e6 + 15e3))
+    return {"cycles": judged, "reversal": report["reversal"], "initial_error_s": 10e-12, "frequency": 800e6 + 15e3,
+            "rises": rises}
 
 
 @pytest.mark.parametrize("step_scale, low, high", [(1.0, 0.0, 10.0), (1.25, 15.0, 60.0)])
