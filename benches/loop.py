@@ -323,10 +323,12 @@ def aperture_deck(setup, name, waves, frequency, decisions, phase0=0.0):
     buffers, phases = sampler_buffers(top)
     if sorted(phases) != sorted(waves):
         raise BenchFailure(f"the sampler reads the ring through {phases}, but the waveforms are of {sorted(waves)}")
-    # div5's fs input, one small inverter, moves the fs edge by about 0.2 ps through 50 ohm, so
-    # the deck leaves div5 out; the fs wire stays.
-    part, ports = top.part(["xsampler", *buffers], [], ["fs"], exposed=phases)
+    # The sampler's own loads stay: div5 on fs and the alias divider on its output, both from
+    # the settled state of the bench's dividers run.
+    part, ports = top.part(["xsampler", "xdiv5", "xaliasdiv", *buffers], [], [], exposed=phases)
     lines, connected = drivers(setup, ports, 0, 0.0, None, None)
+    if setup.divider_start is None:
+        raise BenchFailure("the aperture deck needs the dividers' starting state")
 
     # each phase as a sum of sinusoids from 50 ohm
     for net in phases:
@@ -339,7 +341,8 @@ def aperture_deck(setup, name, waves, frequency, decisions, phase0=0.0):
             node = f"{net}_h{k}"
         lines.append(f"r{net} {node} {net} {APERTURE_SOURCE_OHMS}")
     stop = FS_START + (decisions + 6) / F_S
-    body = [f".include {TOP}", part, *lines, f"xhasp {' '.join(connected)} hasp_part"]
+    body = [f".include {TOP}", part, *lines, f"xhasp {' '.join(connected)} hasp_part",
+            setup.divider_start["div5"], setup.divider_start["aliasdiv"]]
     saves = ["v(fs)", f"v(xhasp.{top.alias_net()})"] + [f"v({net})" for net in phases]
     return deck_text(setup, name, body, FIT_STEP, stop, saves), stop
 

@@ -56,6 +56,7 @@ def fake_waves():
 
 def every_deck(setup):
     fits = fake_fits(setup)
+    setup.divider_start = {"div5": ".ic v(xhasp.xdiv5.q0)=1.8000", "aliasdiv": ".ic v(xhasp.xaliasdiv.q)=1.8000"}
     enables = (45e-9, 85e-9)
     return {
         "ring fit": loop.ring_fit_deck(setup, "ring_band07", 7, 0.9, 0.02)[0],
@@ -116,12 +117,15 @@ def test_aperture_deck_drives_the_sampler_buffers_from_the_ring_waves(setup):
     # 101 decisions and six fs cycles before them
     assert re.search(r"^tran 1\.25\d*e-11 8\.58\d*e-07 ", text, re.M)
     assert re.search(r"^xsampler ", text, re.M) and re.search(r"^Cw_fs fs vss 15f", text, re.M)
+    assert re.search(r"^xdiv5 ", text, re.M) and re.search(r"^xaliasdiv ", text, re.M)
     assert re.search(r"^xoutbuf0 ", text, re.M) and re.search(r"^xoutbuf4 ", text, re.M)
-    assert not re.search(r"^x(ring|bias|outbuf1|prescaler|detector|div5) ", text, re.M)
+    assert not re.search(r"^x(ring|bias|outbuf1|prescaler|detector) ", text, re.M)
+    assert ".ic v(xhasp.xdiv5.q0)=1.8000" in text and ".ic v(xhasp.xaliasdiv.q)=1.8000" in text
     assert re.search(r"^cload_ck0 ck0 0 50f$", text, re.M)
 
 
 def test_aperture_deck_wants_the_phases_the_sampler_reads(setup):
+    setup.divider_start = {"div5": "", "aliasdiv": ""}
     waves = fake_waves()
     del waves["ph4"]
     with pytest.raises(loop.BenchFailure):

@@ -43,9 +43,9 @@ Two faults of the circuits stop the model's rows. The ring's bias path carries s
 
 ## Agreement with the transistors
 
-The loop bench starts the model from the check run's measured initial phase error and frequency, with the corner's ring fit and the proportional gain of its own settle run, and compares the slew of the phase error and the cycle of the first reversal with the check run's. The figure is the larger of the slew difference times the reversal cycle and the reversal difference times the slew, over the initial error. The check run's zero is taken where its detector turns between UP and DOWN, which differs from the aperture sweep's zero by -0.78, +1.83 and -0.65 ps at typical, slow and fast on the drawn ring. The model agrees within 14.33 and 7.40 % at typical and slow, and 32.52 % at fast, where the check run slews 2.93 ps a cycle against the model's 2.36. The model's pulses are ideal 4 ns, while the transistor detector gives about 4.6 ns UP and 3.0 ns DOWN pulses.
+The loop bench starts the model from the check run's measured initial phase error and its measured frequency, with the corner's ring fit and the proportional gain of its own settle run. The frequency is the check run's own between pulses: one period fitted to the ring's edges from 25 to 35 ns after each reference edge up to the first zero crossing, each window with an intercept of its own, because the proportional node's reply and the solver's step pattern make it differ from the open-loop runs' figure (note on the open-loop frequency of the whole deck). The check run's zero is taken where its detector turns between UP and DOWN. Both sides slew to their first zero crossing, interpolated between reference edges, and the figure is the larger of the slew difference times the check run's crossing time and the crossing-time difference times the check run's slew, over the initial error. A whole-cycle reversal count would flip between 4 and 5 for a 2 % change of step. The model's pulses are ideal 4 ns, while the transistor detector gives about 4.6 ns UP and 3.0 ns DOWN pulses.
 
-The loop bench does not run the integral pump, so the model it starts takes the x1 integral current (0.1 µA) and the calibration leg (20 µA) at their design values, not measured ones. The model bench measures 93 to 120 nA for the x1 current over corners. Over the few one-sided cycles before the first reversal the integral path adds well under a picosecond, so the agreement rests on the measured proportional path.
+The loop bench does not run the integral pump, so the model it starts takes the x1 integral current (0.1 µA) and the calibration leg (20 µA) at their design values, not measured ones. The model bench measures 93 to 120 nA for the x1 current over corners. Over the few one-sided cycles before the first zero crossing the integral path adds well under a picosecond, so the agreement rests on the measured proportional path.
 
 ## Gain at low targets
 
