@@ -1,6 +1,10 @@
 hasp_pump_i bench: up and down current window, gears, calibration leg, hold, a single pulse and a supply step
 * Keep the tolerances tight, because a 10 uV step must resolve on 0.9 V.
 .options method=trap reltol=1e-4 abstol=1e-14 vntol=1e-8 chgtol=1e-18
+* Skip the direct attempt at each operating point and step gmin by 3 rather than 10.
+* Every operating point here starts cold and converges only through gmin stepping,
+* and the smaller steps take a quarter of the iterations.
+.options noopiter gminfactor=3
 .csparam vsup={vdd}
 
 * set supplies and logic levels
@@ -33,7 +37,8 @@ xpump vdda 0 d_up d_upb d_dn d_dnb d_gi0 d_gi1 d_gi2 d_cal d_cal_up d_cal_dn d_p
 .ends
 
 * hold vint from the sweep source, one ammeter a pump
-vsweep vs 0 dc 0.9
+* The control section replaces the flat pwl with the gear ramp.
+vsweep vs 0 dc 0.9 pwl(0 0.9 1 0.9)
 vam_up vs vint_up 0
 vam_dn vs vint_dn 0
 vam_idle vs vint_idle 0
@@ -70,8 +75,9 @@ xpush vdda_push vint_push vmid_push lo hi lo hi lo lo lo lo lo lo tpre hi lo pum
 
 .control
 set num_threads=1
+set noinit
 
-* Create the results in the constant plot, so they outlast each sweep.
+* Create the results in the constant plot, so they outlast each analysis.
 let vm = 0
 let x1_up_ua = 0
 let x1_dn_ua = 0
@@ -84,8 +90,53 @@ let off_na = 0
 let leak_pa = 0
 let track_mv = 0
 let idle_pa = 0
+let cal_first = 0
+let cal_last = 0
+let miss = 0
 
-* sweep every gear from rail to rail, up and down pumps side by side
+* Ramp vint slowly in a transient rather than sweeping it with dc. In the sign-off's
+* HSPICE mode each dc point is a new operating point that needs gmin stepping.
+* Every 10 mV grid point is a corner of the ramp, so the transient lands on it, and
+* 100 ms a step leaves 4 pA of charging current in the 40 pF on vint.
+let span = 100m
+let points = floor(vsup/0.01 + 0.5) + 1
+let top = (points - 1)*0.01
+let ramp_end = (points - 1)*span
+compose grid start=0 stop=$&top lin=$&points
+let ramp = vector(2*points)
+let k = 0
+while k < points
+  let ramp[2*k] = k*span
+  let ramp[2*k+1] = grid[k]
+  let k = k + 1
+end
+alter vsweep dc = 0
+alter @vsweep[pwl] = ramp
+
+* hold the pulse and supply step sources at their start values while vint ramps
+let low = vector(4)*0
+let low[2] = 1
+let high = low*0 + vsup
+let high[0] = 0
+let high[2] = 1
+let mid = low*0 + 0.9
+let mid[2] = 1
+let tup_wave = @vtup[pwl]
+let tupb_wave = @vtupb[pwl]
+let tdn_wave = @vtdn[pwl]
+let tdnb_wave = @vtdnb[pwl]
+let tpre_wave = @vtpre[pwl]
+let tpi_wave = @vtpi[pwl]
+let push_wave = @vpush[pwl]
+alter @vtup[pwl] = low
+alter @vtupb[pwl] = high
+alter @vtdn[pwl] = low
+alter @vtdnb[pwl] = high
+alter @vtpre[pwl] = high
+alter @vtpi[pwl] = high
+alter @vpush[pwl] = high
+
+* ramp every gear from rail to rail, up and down pumps side by side
 * Write each sweep for benches/window.py, which finds the window and its edges.
 set wr_singlescale
 set wr_vecnames
@@ -99,13 +150,24 @@ foreach code 0 1 2 3 4 5 6 7
   alter vg0 dc = $&v0
   alter vg1 dc = $&v1
   alter vg2 dc = $&v2
-  dc vsweep 0 $&vsup 0.01
-  let vv = v(vs)
+  tran $&span $&ramp_end 0 $&span
   let vm = v(vmid)[0]
+  linearize v(vs) i(vam_up) i(vam_dn) v(vmid)
+  compose v-sweep start=0 stop=$&top lin=$&points
+  setscale v-sweep
+  let vv = v(vs)
   let up_a = -i(vam_up)
   let down_a = i(vam_dn)
   let vmid_v = v(vmid)
-  wrdata window_code{$code}.dat up_a down_a vmid_v
+  let miss = 1
+  if length(vv) = points
+    let miss = vecmax(abs(vv - grid))
+  end
+  if miss < 1e-6
+    wrdata window_code{$code}.dat up_a down_a vmid_v
+  else
+    echo "pump_i: code $code ramp is $&miss V off its grid, no sweep written"
+  end
   let near = abs(vv - vm) lt 0.0051
   let iup_mid = mean(up_a*near)/mean(near)
   let idn_mid = mean(down_a*near)/mean(near)
@@ -113,7 +175,6 @@ foreach code 0 1 2 3 4 5 6 7
   let idn_ua = idn_mid*1e6
   echo "pump_i: code $code up $&iup_ua uA down $&idn_ua uA at vmid"
   if $code = 0
-    let idle_pa = vecmax(abs(i(vam_idle))*(vv ge 0.5)*(vv le 1.2))*1e12
     let x1_up_ua = iup_ua
     let x1_dn_ua = idn_ua
     let x1_up = iup_mid
@@ -124,36 +185,51 @@ foreach code 0 1 2 3 4 5 6 7
   end
 end
 
-* check that reference loss stops both pumps at x128
+* check that reference loss stops both pumps at x128, idle pump leakage with the hold closed
 echo "pump_i: reference loss"
 let rl_on = vsup
 alter vrl dc = $&rl_on
 dc vsweep 0.5 1.2 0.05
 let off_na = vecmax(abs(i(vam_up)) + abs(i(vam_dn)))*1e9
+let idle_pa = vecmax(abs(i(vam_idle)))*1e12
 alter vrl dc = 0
 
-* measure the calibration leg both ways
+* measure the calibration leg both ways at the 10 mV grid points next to vmid
 echo "pump_i: calibration leg"
+let cal_first = 0.5 + ceil((vm - 0.0051 - 0.5)/0.01)*0.01
+let cal_last = 0.5 + floor((vm + 0.0051 - 0.5)/0.01)*0.01
 alter vcal dc = $&vsup
 alter vcu dc = $&vsup
-dc vsweep 0.5 1.2 0.01
+dc vsweep $&cal_first $&cal_last 0.01
 let near = abs(v(vs) - vm) lt 0.0051
 let cal_up_ua = -mean(i(vam_idle)*near)/mean(near)*1e6
 alter vcu dc = 0
 alter vcd dc = $&vsup
-dc vsweep 0.5 1.2 0.01
+dc vsweep $&cal_first $&cal_last 0.01
 let near = abs(v(vs) - vm) lt 0.0051
 let cal_dn_ua = mean(i(vam_idle)*near)/mean(near)*1e6
 alter vcd dc = 0
 alter vcal dc = 0
 
 * open the hold switch, measure vint leakage and replica tracking
+* Use 50 mV steps. The leakage and the buffer offset rise toward both ends of the range.
 echo "pump_i: hold open"
 alter vpi dc = 0
-dc vsweep 0.5 1.2 0.01
+dc vsweep 0.5 1.2 0.05
 let leak_pa = vecmax(abs(i(vam_idle)))*1e12
 let track_mv = vecmax(abs(v(xidle.xpump.replica) - v(vs)))*1e3
 alter vpi dc = $&vsup
+
+* give the pulse sources back their waveforms and vint_up and vint_dn their 0.9 V
+alter vsweep dc = 0.9
+alter @vsweep[pwl] = mid
+alter @vtup[pwl] = tup_wave
+alter @vtupb[pwl] = tupb_wave
+alter @vtdn[pwl] = tdn_wave
+alter @vtdnb[pwl] = tdnb_wave
+alter @vtpre[pwl] = tpre_wave
+alter @vtpi[pwl] = tpi_wave
+alter @vpush[pwl] = push_wave
 
 * pulse 4 ns each way at x1, then open the hold switch
 echo "pump_i: single pulses on a floating vint"
