@@ -10,9 +10,8 @@ hasp supply pushing of bias, ring and idle pumps
 .param b3 = {floor(band/8)}
 
 * power both supplies from one step source
-* The step is 0 in the reference run and a 10 mV ramp from 300 to 310 ns in the pushed run.
-* A breakpoint before about 300 ns stops the run with too small a time step, so the step waits.
-vstep step 0 pwl(0 0 300n 0 310n 0)
+* The step is a 10 mV ramp from 235 to 245 ns, once the reference window has ended.
+vstep step 0 pwl(0 0 235n 0 245n 10m)
 vdda vdda step {vdd}
 vddd vddd step {vdd}
 vss vss 0 0
@@ -25,7 +24,7 @@ vb3 band3 0 {vdd*b3}
 vrun run 0 {vdd}
 
 * preset vint to vmid, then release it
-vpreset preset_source 0 pwl(0 {vdd} 20n {vdd} 20.15n 0)
+vpreset preset_source 0 pwl(0 {vdd} 5n {vdd} 5.15n 0)
 rpreset preset_source preset 50
 
 * bias, ring and both pumps, enabled and idle at x1
@@ -66,85 +65,104 @@ xl7 ph7 vddd vss phase_load
 
 .control
 set num_threads=1
-let early = vector(2)
-let middle = vector(2)
-let late = vector(2)
-let supply = vector(2)
-let hold = vector(2)
-let rest = vector(2)
 
-* run without and then with the step
-foreach run 0 1
-  if $run = 1
-    alter @vstep[pwl] = [ 0 0 300n 0 310n 10m ]
-  end
-  tran 20p 1000n 0 20p
+* run through the reference window, the step and the settle
+* A 29 ps step gives 50 steps a cycle of the 666 to 686 MHz ring.
+tran 29p 710n 0 29p
 
-  * time 64 cycles before the step, then 64 cycles from 600 ns and from 900 ns
-  let t_early = -1
-  let t_early_end = -1
-  let t_middle = -1
-  let t_middle_end = -1
-  let t_late = -1
-  let t_late_end = -1
-  meas tran t_early when v(ph0)=v(ph4) rise=1 td=200n
-  meas tran t_early_end when v(ph0)=v(ph4) rise=65 td=200n
-  meas tran t_middle when v(ph0)=v(ph4) rise=1 td=600n
-  meas tran t_middle_end when v(ph0)=v(ph4) rise=65 td=600n
-  meas tran t_late when v(ph0)=v(ph4) rise=1 td=900n
-  meas tran t_late_end when v(ph0)=v(ph4) rise=65 td=900n
-  if t_early < 200e-9 | t_early_end > 300e-9 | t_early_end <= t_early
-    echo "pushing: ring edges missing before the step in run $run"
-    quit 1
-  end
-  if t_middle < 600e-9 | t_middle_end <= t_middle | t_late < 900e-9 | t_late_end <= t_late
-    echo "pushing: ring edges missing after the step in run $run"
-    quit 1
-  end
-  let early[$run] = 64/(t_early_end - t_early)
-  let middle[$run] = 64/(t_middle_end - t_middle)
-  let late[$run] = 64/(t_late_end - t_late)
+* time the reference, middle and pushed windows
+* The preset switch's gate edge pulls vmid down by about 0.2 mV, which its divider takes back
+* with a time constant of 55 to 72 ns, so the reference window starts at 170 ns.
+* The bias core settles from the step with a time constant of about 150 ns. The pushed window
+* starts 400 ns after the ramp, within about 1 MHz/V of a window 600 ns after it, and the
+* middle window shows the settling at 200 ns.
+let starts = vector(3)
+let starts[0] = 170e-9
+let starts[1] = 445e-9
+let starts[2] = 645e-9
+let ends = vector(3)
+let ends[0] = 235e-9
+let ends[1] = 645e-9
+let ends[2] = 710e-9
+let freq_hz = vector(3)
+let supply = vector(3)
+let hold = vector(3)
+let rest = vector(3)
+let hold_now = v(vint) - v(vmid)
+let rest_now = v(vprop) - v(vpref)
+foreach window 0 1 2
+  let window_start = starts[$window]
+  let window_end = ends[$window]
 
-  * read the supply and the held inputs over the late window
+  * average eight overlapping 32-cycle counts
+  * A crossing interpolated between time steps is off by up to 0.13 ps, which moves one
+  * 32-cycle count by up to 4 kHz. The mean of eight counts stays within about 1 kHz.
+  let first_sum = 0
+  let last_sum = 0
+  foreach rank 1 2 3 4 5 6 7 8
+    let t_edge = -1
+    meas tran t_edge when v(ph0)=v(ph4) rise=$rank td=$&window_start
+    if t_edge < window_start
+      echo "pushing: ring edges missing in window $window"
+      quit 1
+    end
+    let first_sum = first_sum + t_edge
+    if $rank = 1
+      let t_first = t_edge
+    end
+  end
+  foreach rank 33 34 35 36 37 38 39 40
+    let t_edge = -1
+    meas tran t_edge when v(ph0)=v(ph4) rise=$rank td=$&window_start
+    if t_edge < window_start
+      echo "pushing: ring edges missing in window $window"
+      quit 1
+    end
+    if t_edge > window_end
+      echo "pushing: window $window runs past $&window_end s"
+      quit 1
+    end
+    let last_sum = last_sum + t_edge
+    if $rank = 40
+      let t_last = t_edge
+    end
+  end
+  let freq_hz[$window] = 32*8/(last_sum - first_sum)
+
+  * read the supply and the held inputs over the window
   let v_supply = -1
   let v_hold = -1
   let v_rest = -1
-  meas tran v_supply avg v(vdda) from=900n to=980n
-  let hold_now = v(vint) - v(vmid)
-  let rest_now = v(vprop) - v(vpref)
-  meas tran v_hold avg hold_now from=900n to=980n
-  meas tran v_rest avg rest_now from=900n to=980n
+  meas tran v_supply avg v(vdda) from=$&t_first to=$&t_last
+  meas tran v_hold avg hold_now from=$&t_first to=$&t_last
+  meas tran v_rest avg rest_now from=$&t_first to=$&t_last
   if v_supply < 1 | abs(v_hold) > 0.5 | abs(v_rest) > 0.5
-    echo "pushing: supply or held inputs not measured in run $run"
+    echo "pushing: supply or held inputs not measured in window $window"
     quit 1
   end
-  let supply[$run] = v_supply
-  let hold[$run] = v_hold
-  let rest[$run] = v_rest
+  let supply[$window] = v_supply
+  let hold[$window] = v_hold
+  let rest[$window] = v_rest
 end
 
-* check that the runs agree before the step
+* check the supply step
 let vdd_v = v(vdda)[0]
 let band = v(band0)[0]/vdd_v + 2*v(band1)[0]/vdd_v + 4*v(band2)[0]/vdd_v + 8*v(band3)[0]/vdd_v
-if abs(early[1]/early[0] - 1) > 1e-6
-  echo "pushing: runs differ before the step"
-  quit 1
-end
-let step_mv = 1e3*(supply[1] - supply[0])
+let step_mv = 1e3*(supply[2] - supply[0])
 if abs(step_mv - 10) > 0.5
   echo "pushing: supply step not 10 mV"
   quit 1
 end
 
 * report the frequency change per volt
-let f_mhz = late[0]/1e6
-let pushed_mhz = late[1]/1e6
-let pushing_mhz_per_v = (late[1] - late[0])/(supply[1] - supply[0])/1e6
-let middle_mhz_per_v = (middle[1] - middle[0])/(supply[1] - supply[0])/1e6
+let f_mhz = freq_hz[0]/1e6
+let pushed_mhz = freq_hz[2]/1e6
+let pushing_mhz_per_v = (freq_hz[2] - freq_hz[0])/(supply[2] - supply[0])/1e6
+let middle_mhz_per_v = (freq_hz[1] - freq_hz[0])/(supply[1] - supply[0])/1e6
 let hold_mv = 1e3*hold[0]
-let pushed_hold_mv = 1e3*hold[1]
+let pushed_hold_mv = 1e3*hold[2]
 let rest_mv = 1e3*rest[0]
-let pushed_rest_mv = 1e3*rest[1]
+let pushed_rest_mv = 1e3*rest[2]
 print band f_mhz pushed_mhz step_mv
 print hold_mv pushed_hold_mv rest_mv pushed_rest_mv
 print middle_mhz_per_v pushing_mhz_per_v

@@ -44,3 +44,17 @@ def test_stopped_ring_gives_no_figure(tmp_path):
     log = run_deck(tmp_path, 0, 15)
     with pytest.raises(ValueError):
         figure(log, "pushing_mhz_per_v")
+
+
+def test_ring_stopped_by_the_step_gives_no_figure(tmp_path):
+    log = run_deck(tmp_path, 800, -80000)
+    assert "ring edges missing in window 1" in log
+    with pytest.raises(ValueError):
+        figure(log, "pushing_mhz_per_v")
+
+
+def test_slow_ring_overruns_the_reference_window(tmp_path):
+    log = run_deck(tmp_path, 500, 15)
+    assert "window 0 runs past" in log
+    with pytest.raises(ValueError):
+        figure(log, "pushing_mhz_per_v")

@@ -2,7 +2,21 @@
 
 ## Bench
 
-The pushing bench (benches/pushing.sp) runs bias, ring, pump_i and pump_p on transistors, with the ring on the band nearest 800 MHz and every phase loaded as in the drift bench. vint is preset to vmid and then released at 20 ns, so that pump_i holds it on its integral capacitor with its pumps idle, and vprop rests on pump_p's resistor to vpref. The bench runs twice, once as a reference and once with a 10 mV ramp on both supplies from 300 to 310 ns. It prints the frequency change per volt from 64 cycles at 900 ns, and the same figure from 600 ns (middle_mhz_per_v) so that you can see whether the step has settled. The row supply_pushing allows ±20 MHz/V.
+The pushing bench (benches/pushing.sp) runs bias, ring, pump_i and pump_p on transistors, with the ring on the band nearest 800 MHz and every phase loaded as in the drift bench. vint is preset to vmid and then released at 5 ns, so that pump_i holds it on its integral capacitor with its pumps idle, and vprop rests on pump_p's resistor to vpref. One run of 710 ns at 29 ps (50 steps a ring cycle) holds a reference window from 170 ns, a 10 mV ramp on both supplies from 235 to 245 ns and a pushed window from 645 ns. A window's frequency is the mean of eight overlapping 32-cycle counts. The bench prints the frequency change per volt from the pushed window, and the same figure from a window at 445 ns (middle_mhz_per_v) so that you can see how far the step has settled. The row supply_pushing allows ±20 MHz/V.
+
+### Window timing
+
+Two slow settlings set the windows. The preset switch's gate edge pulls vmid down by about 0.2 mV, and the vmid divider takes it back with a time constant of 55 ns at typical and 72 ns at slow, so the reference window waits until 170 ns. After the step the bias core settles with a time constant of about 150 ns, and the figure first overshoots by about 2 MHz/V at typical. From 400 ns after the ramp it lies within about 1 MHz/V of a window 600 ns after the ramp.
+
+The bench first ran twice for 1000 ns at 20 ps, a reference run and a run with the step at 300 ns, and took 64 cycles from 900 ns in both. The table compares the two forms with `signoff sim signoff/hasp.toml pushing --corner CORNER` on the drawn ring, CPU as user and system seconds of the whole command on one thread. The one-run form was run twice at each corner with the same figures, and its CPU moved with the machine's load.
+
+| Corner | Two runs (MHz/V) | One run (MHz/V) | Two runs (s) | One run (s) |
+|---|---|---|---|---|
+| typical | -30.88 | -31.71 | 706 | 155 and 170 |
+| slow | +62.22 | +61.18 | 568 | 176 and 143 |
+| fast | -117.74 | -117.57 | 653 | 168 and 183 |
+
+vint is released by the same preset edge as before, 15 ns earlier. vint - vmid reads -12 / -4 / -19 uV (typical / slow / fast) in the reference window against -18 / -16 / -22 uV at 900 ns, since vmid has not fully recovered from the preset edge, and -24 / -12 / -30 uV in the pushed window against -26 / -22 / -30 uV. vprop - vpref stays within 0.02 uV in both forms. At 29 ps the ring runs about 0.1 % slower than at 20 ps (685.4 against 686.1 MHz at typical), which moves the figure, a difference of two windows at the same step, far less. The two-run form held its step until 300 ns because an earlier breakpoint had once stopped a run with too small a time step. At 29 ps the step at 235 ns ran at every corner.
 
 ## What was seen
 
