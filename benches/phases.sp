@@ -1,10 +1,22 @@
 hasp phase spacing of the eight clock outputs
 .options method=trap bypass=0
 .csparam vsup={vdd}
+.csparam mismatch={MC_MM_SWITCH}
 
-* Band 7 is the band nearest 800 MHz at typical in the band table (804.6 MHz at vint = vmid).
-* The mismatch samples run at typical alone, so the band stays fixed. At slow and fast it runs
-* near 672 and 1001 MHz, which moves the spacing without mismatch by less than 0.1 degree.
+* ring at 800 MHz, band and vint by corner supply
+* Band 9 with vint 0.109 V above vmid puts the drawn ring at 800 MHz at typical. The loop bench's
+* ring fit at typical gave 786.4 MHz on band 9 at vint = vmid and a Kvco_i of 125.1 MHz/V.
+* Slow takes band 12 and +0.189 V, and fast band 7 and -0.063 V, from the ring bench's band
+* nearest 800 MHz (784.2 and 811.1 MHz) and the loop bench's Kvco_i (83.6 and 177.1 MHz/V).
+* Without mismatch this deck ran at 800.38, 800.47 and 800.21 MHz at typical, slow and fast.
+* The mismatch samples keep the same band and vint, so they spread about 800 MHz, and only the
+* run without mismatch is held to it.
+.param band = {vdd < 1.75 ? 12 : (vdd > 1.85 ? 7 : 9)}
+.param vint_offset = {vdd < 1.75 ? 0.189 : (vdd > 1.85 ? -0.063 : 0.109)}
+.param b0 = {band - 2*floor(band/2)}
+.param b1 = {floor(band/2) - 2*floor(band/4)}
+.param b2 = {floor(band/4) - 2*floor(band/8)}
+.param b3 = {floor(band/8)}
 
 * supplies
 vdda vdda 0 {vdd}
@@ -16,8 +28,18 @@ xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
 xd_pp ib_pp ib_pp vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.07 nf=1 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
 xd_pi ib_pi ib_pi vss vss sky130_fd_pr__nfet_01v8 L=5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* ring on band 7 with vint at vmid and vprop at vpref
-xring vdda vss vddd vddd vddd vss vmid vmid vpref vpref vddd ib_ring
+* static band code
+vb0 band0 0 {vdd*b0}
+vb1 band1 0 {vdd*b1}
+vb2 band2 0 {vdd*b2}
+vb3 band3 0 {vdd*b3}
+
+* vint held from its own source through 1 kohm, as the integral capacitor holds it
+vint_source int_source 0 {vdd/2 + vint_offset}
+rint int_source vint 1k
+
+* ring with vprop at vpref
+xring vdda vss band0 band1 band2 band3 vint vmid vpref vpref vddd ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 
 * output buffers
@@ -67,7 +89,7 @@ Cw_tap6 tap6 vss 0.5f
 Cw_tap7 tap7 vss 0.5f
 Cw_fs fs vss 15f
 Cw_alias alias vss 4f
-Cw_vint vmid vss 10f
+Cw_vint vint vss 10f
 Cw_vmid vmid vss 10f
 Cw_vprop vpref vss 6f
 Cw_vpref vpref vss 6f
@@ -79,23 +101,27 @@ Cw_ib_pi ib_pi vss 8f
 .ic v(ph0)={vdd} v(ph1)={vdd*0.8536} v(ph2)={vdd/2} v(ph3)={vdd*0.1464}
 .ic v(ph4)=0 v(ph5)={vdd*0.1464} v(ph6)={vdd/2} v(ph7)={vdd*0.8536}
 
-.save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vmid) v(vpref)
+.save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vint) v(vmid) v(vpref)
 
 .control
 set num_threads=1
 
-* run 60 ns at 200 steps a cycle of 800 MHz
-echo "phases: transient to 60 ns"
-tran 6.25p 60n 0 6.25p
+* run four ck0 cycles from 10 ns at 200 steps a cycle of 800 MHz
+* From its snapshot the ring's spacing settles to within 0.01 degree in 3 ns and its frequency
+* to within 0.05 % in 10 ns. The stop leaves room for five periods down to 570 MHz.
+let start = 10n
+let cycles = 4
+let stop = start + (cycles + 1)*1.75n
+echo "phases: transient to $&stop s"
+tran 6.25p $&stop 0 6.25p
 
-* find the window, sixteen ck0 cycles from 30 ns
+* find the window
 let vh = vsup/2
-let start = 30n
-let cycles = 16
 let first = -1
 let last = -1
+let closing = cycles + 1
 meas tran first when v(ck0)=$&vh rise=1 td=$&start
-meas tran last when v(ck0)=$&vh rise=17 td=$&start
+meas tran last when v(ck0)=$&vh rise=$&closing td=$&start
 if first < start | last <= first
   echo "phases: ck0 edges missing"
   quit 1
@@ -138,5 +164,13 @@ foreach k 0 1 2 3 4 5 6 7
 end
 echo spacing_error_deg = $&spacing_error_deg
 echo freq_mhz = $&freq_mhz
+
+* hold the run without mismatch to 800 MHz within 2 %
+if mismatch = 0
+  if abs(freq_mhz/800 - 1) > 0.02
+    echo "phases: the run without mismatch is at $&freq_mhz MHz, more than 2 % from 800 MHz"
+    quit 1
+  end
+end
 .endc
 .end

@@ -15,26 +15,31 @@ DEGREES_PER_PS = 360 / (PERIOD * 1e12)
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
-def run_deck(tmp_path, shifts=None, order=range(8), missing=None):
-    """Run the deck's measurement on eight ideal 800 MHz clocks; return its figures or None on failure.
+def run_deck(tmp_path, shifts=None, order=range(8), missing=None, period=PERIOD, mismatch=0, header=None):
+    """Run the deck's measurement on eight ideal clocks; return its figures or None on failure.
 
-    shifts moves single clocks by seconds, order gives each output's place in the sequence, and
-    missing names an output held low."""
+    shifts moves single clocks by seconds, order gives each output's place in the sequence,
+    missing names an output held low, and mismatch stands for the sign-off header's switch."""
     shifts = shifts or {}
     sources = []
     for k in range(8):
         if k == missing:
             sources.append(f"vck{k} ck{k} 0 0")
             continue
-        delay = 1e-9 + order[k] * PERIOD / 8 + shifts.get(k, 0.0)
-        sources.append(f"vck{k} ck{k} 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {PERIOD / 2 - 30e-12:.6e} {PERIOD:.6e})")
+        delay = 1e-9 + order[k] * period / 8 + shifts.get(k, 0.0)
+        sources.append(f"vck{k} ck{k} 0 pulse(0 {{vdd}} {delay:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})")
         sources.append(f"rck{k} ck{k} 0 1k")
-    control = DECK.read_text().split(".control", 1)[1]
+    text = DECK.read_text()
+    control = text.split(".control", 1)[1]
+    csparams = [line for line in text.splitlines() if line.startswith(".csparam")]
+    if header is None:
+        header = f".param vdd=1.8\n.param MC_MM_SWITCH={mismatch}\n"
     deck = tmp_path / "phases.sp"
-    deck.write_text("phase spacing stand-in\n.param vdd=1.8\n.csparam vsup={vdd}\n" + "\n".join(sources)
+    deck.write_text("phase spacing stand-in\n" + header + "\n".join(csparams) + "\n" + "\n".join(sources)
                     + "\n.control" + control)
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    print(f"stand-in: shifts {shifts}, order {list(order)}, missing {missing}")
+    print(f"stand-in: shifts {shifts}, order {list(order)}, missing {missing}, "
+          f"{1e-6 / period:.1f} MHz, mismatch {mismatch}")
 
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     figures = {}
@@ -99,3 +104,28 @@ def test_swapped_pair_fails(tmp_path):
     order = list(range(8))
     order[2], order[3] = 3, 2
     assert run_deck(tmp_path, order=order) is None
+
+
+# frequency of the run without mismatch
+
+@pytest.mark.parametrize("mhz", [790, 810])
+def test_nominal_within_two_percent_passes(tmp_path, mhz):
+    figures = run_deck(tmp_path, period=1e-6 / mhz)
+    assert figures["freq_mhz"] == pytest.approx(mhz, rel=1e-4)
+    assert figures["spacing_error_deg"] < 0.01
+
+
+@pytest.mark.parametrize("mhz", [400, 700, 770, 830, 1600])
+def test_nominal_off_800_mhz_fails(tmp_path, mhz):
+    assert run_deck(tmp_path, period=1e-6 / mhz) is None
+
+
+@pytest.mark.parametrize("mhz", [740, 860])
+def test_mismatch_sample_off_800_mhz_is_judged(tmp_path, mhz):
+    figures = run_deck(tmp_path, {4: 5e-12}, period=1e-6 / mhz, mismatch=1)
+    assert figures["freq_mhz"] == pytest.approx(mhz, rel=1e-4)
+    assert figures["spacing_error_deg"] == pytest.approx(5e-12 * mhz * 1e6 * 360, rel=0.02)
+
+
+def test_missing_mismatch_switch_fails(tmp_path):
+    assert run_deck(tmp_path, header=".param vdd=1.8\n") is None

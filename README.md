@@ -34,7 +34,7 @@ The table holds every row of the specification and of the project's own configur
 | locked dither at slow | ≤ 30 ps | not printed at slow (1.65 / 3.28 ps at typical / fast) | drawn ring, check run of bench loop | open |
 | power at typical, 800 MHz | ≤ 28 mW | 5.66 mW | drawn ring, check run of bench loop | met |
 | model against transistors on the phase step | ≤ 20 % | 14.33 / 7.40 / 32.52 % | model and drawn ring, bench loop | open at fast |
-| phase spacing, worst of 20 mismatch samples | ≤ 3° | 7.29° at typical | drawn ring, bench phases | open |
+| phase spacing, worst of 20 mismatch samples | ≤ 3° | 7.62° at typical, ring at 800 MHz | drawn ring, bench phases | open |
 | logic bench failures, cases, unknown outputs after reset | 0, ≥ 12, 0 | 0, 21, 0 | RTL, bench logic | met |
 | flow violations and slack | 0, ≥ 0 ns | not measured | the logic has no flow run yet | open |
 | ring alone, phase spacing without mismatch (signoff/ring.toml, project) | ≤ 1° | 0.47 / 0.36 / 0.52° | drawn ring, bench ring_alone | met |
@@ -94,7 +94,7 @@ From the clean-clone run of `.ci/run` at commit 46aae82, on the drawn ring:
 | check | 1199 | 1214 | 1146 |
 | total | 2671 (45 min) | 2655 (44 min) | 2985 (50 min) |
 
-The loop bench therefore goes over the 30 minutes aimed at. The other benches cost, a corner, model about 660 to 860 s, ring about 400 s, phases about 25 s a sample (20 samples at typical), and the rest under 300 s.
+The loop bench therefore goes over the 30 minutes aimed at. The other benches cost, a corner, model about 660 to 860 s, ring about 400 s, phases about 19 s a sample (389 s for its 20 samples at typical), and the rest under 300 s.
 
 ### The one-run form
 

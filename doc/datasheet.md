@@ -68,7 +68,7 @@ The model bench fits the loop model at each corner to its own block runs on the 
 
 ## Output phases (bench phases)
 
-Over 20 mismatch samples at typical on the drawn ring, the worst spacing of adjacent phases at the buffer outputs is 7.29° from 45°, against 3° (13 of the 20 samples over 3°, mean 3.72°). Without mismatch the drawn ring's own differential crossings are within 0.47, 0.36 and 0.52° of 45° at typical, slow and fast (bench ring_alone).
+Over 20 mismatch samples at typical on the drawn ring, with the ring on band 9 and vint set for 800 MHz without mismatch, the worst spacing of adjacent phases at the buffer outputs is 7.62° from 45°, against 3° (13 of the 20 samples over 3°, mean 3.83°). The samples run at 738 to 862 MHz, and the run without mismatch at 800.4 MHz with 0.39°. Without mismatch the drawn ring's own differential crossings are within 0.47, 0.36 and 0.52° of 45° at typical, slow and fast (bench ring_alone).
 
 ## Block figures
 
