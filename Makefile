@@ -73,6 +73,17 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hasp_ring/hasp_ring.tcl < /dev/null
 	@test -s $(RING_GDS) || (echo "$(RING_GDS) is missing or empty"; exit 1)
 
+# the control logic through the stock OpenROAD flow, into build/flow
+.PHONY: flow
+flow:
+	flow/run.sh
+
+# picture of the routed logic from the last `make flow`
+.PHONY: logic-plot
+logic-plot:
+	klayout -zz -r flow/plot_layout.py -rd gds=build/flow/results/sky130hd/hasp_ctrl/base/6_final.gds \
+	  -rd png=doc/plots/logic_layout.png
+
 # layout picture, and the tuning curves and band table of the last `signoff run` of signoff/hasp.toml
 .PHONY: ring-plots
 ring-plots: layout
