@@ -41,11 +41,12 @@ def check_netlist(text, cells):
             raise ValueError(f"{cell} holds a behavioural source or XSPICE model")
 
 
-def nearest_band(frequency_of, target, first, runs):
+def nearest_band(frequency_of, target, first, runs, stride=2):
     """Return (band, frequencies) for the band whose frequency is nearest target.
 
-    The frequency must rise with the band. A secant guess from two bands is followed by steps of one
-    until adjacent bands bracket the target or the range ends."""
+    The frequency must rise with the band. A secant guess from first and the band stride away
+    towards the target is followed by steps of one until adjacent bands bracket the target or the
+    range ends. A stride of one finds a band in two runs when first is already next to the target."""
     seen = {}
 
     def run(band):
@@ -57,7 +58,9 @@ def nearest_band(frequency_of, target, first, runs):
 
     # secant guess from two bands
     low = run(first)
-    other = min(15, first + 2) if low < target else max(0, first - 2)
+    other = min(15, first + stride) if low < target else max(0, first - stride)
+    if other == first:
+        return first, dict(seen)
     slope = (run(other) - low) / (other - first)
     if slope <= 0:
         raise RuntimeError(f"frequency does not rise from band {min(first, other)} to {max(first, other)}")

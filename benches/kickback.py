@@ -2,8 +2,10 @@
 """Sampler kickback on the ring"""
 
 import os
+import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -14,18 +16,23 @@ from corner_runs import check_netlist, nearest_band  # noqa: E402
 
 CELLS = ["hasp_bias", "hasp_ring", "hasp_outbuf", "hasp_sampler"]
 TARGET = 800e6
-FIRST_BAND = 8
+FIRST_BAND = 9
 BAND_RUNS = 6
 FS_PERIOD = 8e-9
 
 # band probes: 50 steps a cycle, fs held
+# A probe only has to tell bands 40 to 95 MHz apart, and the 1 to 3 ps of start-up phase left at
+# 8 ns moves its frequency by under 0.1 MHz.
 PROBE_STEP = 25e-12
-PROBE_STOP = 80e-9
-PROBE_SETTLE = 30e-9
+PROBE_STOP = 28e-9
+PROBE_SETTLE = 8e-9
+PROBE_CYCLES = 10
 
-# judged runs: 200 steps a ring cycle, twelve fs cycles after the bias has settled
+# judged runs: 200 steps a ring cycle, twelve fs cycles after the start has settled
+# From the snapshot .ic below the ring's phase is within 0.05 ps of its settled grid at 20 ns and
+# within the measure's own floor by 24 ns at every corner, so the window opens after three fs cycles.
 STEPS_PER_CYCLE = 200
-SETTLE = 200e-9
+SETTLE = 24e-9
 WINDOW_FS_CYCLES = 12
 MIN_FS_CYCLES = 10
 
@@ -35,6 +42,12 @@ TAP_WIRES = {0: "4f", 1: "0.5f", 2: "4f", 3: "0.5f", 4: "4f", 5: "0.5f", 6: "0.5
 
 def log(message):
     print(f"# kickback: {message}", flush=True)
+
+
+def cpu_seconds():
+    """Return the CPU spent so far by the bench and the ngspice runs it waited for."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 # Measurement
@@ -82,6 +95,18 @@ def ring_frequency(t, ph0, ph4, start, min_cycles=16):
         raise ValueError(f"only {edges.size} ring edges after {start * 1e9:g} ns")
     period, _, _ = measure.fit_grid(edges)
     return 1.0 / period
+
+
+def first_band(vdd):
+    """Return the band to start the search from, by the corner's supply.
+
+    On the drawn ring band 12 lies nearest 800 MHz at 1.71 V (slow), 7 at 1.89 V (fast) and 9 at
+    1.8 V; the probes still choose the band."""
+    if vdd < 1.75:
+        return 12
+    if vdd > 1.85:
+        return 7
+    return FIRST_BAND
 
 
 def sampler_activity(data, vdd, start, stop):
@@ -141,7 +166,9 @@ xsampler vdda vss fs tap0 tap4 alias hasp_sampler
 cw_alias alias vss 4f
 calias alias vss 5f
 
-.ic v(ph0)=0 v(ph4)={{vdd}}
+* start the ring from a snapshot of its fundamental mode
+.ic v(ph0)=0 v(ph1)={{vdd*0.1464}} v(ph2)={{vdd/2}} v(ph3)={{vdd*0.8536}}
+.ic v(ph4)={{vdd}} v(ph5)={{vdd*0.8536}} v(ph6)={{vdd/2}} v(ph7)={{vdd*0.1464}}
 .save v(ph0) v(ph4) v(fs) v(xsampler.outp) v(xsampler.outn)
 
 .control
@@ -203,15 +230,16 @@ def main():
 
         def probe(band):
             data = bench.run(band, False, PROBE_STEP, PROBE_STOP, f"band{band}")
-            probes[band] = ring_frequency(data["time"], data["v(ph0)"], data["v(ph4)"], PROBE_SETTLE)
+            probes[band] = ring_frequency(data["time"], data["v(ph0)"], data["v(ph4)"], PROBE_SETTLE,
+                                          PROBE_CYCLES)
             log(f"band {band} runs at {probes[band] / 1e6:.2f} MHz")
             return probes[band]
 
-        band, _ = nearest_band(probe, TARGET, FIRST_BAND, BAND_RUNS)
+        band, _ = nearest_band(probe, TARGET, first_band(vdd), BAND_RUNS, stride=1)
         log(f"band {band} is nearest {TARGET / 1e6:g} MHz")
         cycle = 1.0 / probes[band]
         step = cycle / STEPS_PER_CYCLE
-        stop = SETTLE + WINDOW_FS_CYCLES * FS_PERIOD + 2 * cycle
+        stop = SETTLE + WINDOW_FS_CYCLES * FS_PERIOD + cycle
 
         # same band with fs running, then held
         figures = {}
@@ -237,6 +265,8 @@ def main():
     print(f"held_mhz = {1e-6 / figures['held'][1]:.3f}")
     print(f"kickback_pp_ps = {figures['running'][0] * 1e12:.3f}")
     print(f"held_pp_ps = {figures['held'][0] * 1e12:.3f}")
+
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
 """Kickback bench measurement tests"""
 
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -104,9 +107,86 @@ def test_band_search_stops_after_its_runs():
         corner_runs.nearest_band(lambda b: 320e6 + 68e6 * b, 800e6, kickback.FIRST_BAND, 2)
 
 
+@pytest.mark.parametrize("first", [7, 8])
+def test_band_search_from_a_next_band_takes_two_runs(first):
+    frequencies = {b: 320e6 + 68e6 * b for b in range(16)}
+    runs = []
+
+    def probe(band):
+        runs.append(band)
+        return frequencies[band]
+
+    band, _ = corner_runs.nearest_band(probe, 800e6, first, kickback.BAND_RUNS, stride=1)
+    print(f"from band {first}: ran {runs}")
+    assert band == 7
+    assert sorted(runs) == [7, 8]
+
+
+@pytest.mark.parametrize("first", [0, 3, 12, 15])
+def test_band_search_in_steps_of_one_reaches_a_far_band(first):
+    frequencies = {b: 320e6 + 68e6 * b for b in range(16)}
+    band, seen = corner_runs.nearest_band(frequencies.__getitem__, 800e6, first, kickback.BAND_RUNS, stride=1)
+    print(f"from band {first}: ran {sorted(seen)}")
+    assert band == 7
+
+
+@pytest.mark.parametrize("first, target, band", [(15, 3e9, 15), (0, 100e6, 0)])
+def test_band_search_stops_at_the_end_of_the_range(first, target, band):
+    frequencies = {b: 320e6 + 68e6 * b for b in range(16)}
+    assert corner_runs.nearest_band(frequencies.__getitem__, target, first, 6, stride=1)[0] == band
+
+
+@pytest.mark.parametrize("vdd, band", [(1.71, 12), (1.8, 9), (1.89, 7)])
+def test_search_starts_from_the_band_of_the_supply(vdd, band):
+    assert kickback.first_band(vdd) == band
+
+
 def test_band_search_refuses_a_falling_band():
     with pytest.raises(RuntimeError, match="does not rise"):
         corner_runs.nearest_band(lambda b: 1.5e9 - 68e6 * b, 800e6, kickback.FIRST_BAND, kickback.BAND_RUNS)
+
+
+# band probes
+
+def ring_at(frequency, stop=kickback.PROBE_STOP, step=kickback.PROBE_STEP):
+    """Return t, ph0, ph4 of a ring at frequency, sampled at the probe's step."""
+    print(f"ring at {frequency / 1e6:g} MHz to {stop * 1e9:g} ns")
+    t = np.arange(0.0, stop, step)
+    phase = 2 * np.pi * frequency * t
+    return t, 0.9 + 0.9 * np.sin(phase), 0.9 - 0.9 * np.sin(phase)
+
+
+@pytest.mark.parametrize("frequency", [600e6, 785e6, 824e6])
+def test_probe_reads_its_ring_frequency(frequency):
+    t, ph0, ph4 = ring_at(frequency)
+    measured = kickback.ring_frequency(t, ph0, ph4, kickback.PROBE_SETTLE, kickback.PROBE_CYCLES)
+    assert measured == pytest.approx(frequency, rel=1e-4)
+
+
+def test_probe_of_a_ring_too_slow_for_its_window_fails():
+    t, ph0, ph4 = ring_at(400e6)
+    with pytest.raises(ValueError, match="ring edges"):
+        kickback.ring_frequency(t, ph0, ph4, kickback.PROBE_SETTLE, kickback.PROBE_CYCLES)
+
+
+def test_judged_window_fits_the_run_and_opens_on_an_fs_cycle():
+    cycles = kickback.SETTLE / kickback.FS_PERIOD
+    assert cycles == pytest.approx(round(cycles), abs=1e-9)
+    t, ph0, ph4 = ring_phases(3e-12, stop=kickback.SETTLE + kickback.WINDOW_FS_CYCLES * kickback.FS_PERIOD
+                              + 1 / RING)
+    peak, _ = window_residual(t, ph0, ph4)
+    assert peak == pytest.approx(3e-12, rel=0.02)
+
+
+# CPU report
+
+def test_cpu_counts_the_runs_the_bench_waited_for():
+    before = kickback.cpu_seconds()
+    busy = "import time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass"
+    subprocess.run([sys.executable, "-c", busy], check=True)
+    spent = kickback.cpu_seconds() - before
+    print(f"child spent {spent:.2f} s of CPU")
+    assert 0.3 <= spent < 1.5
 
 
 # sampler activity

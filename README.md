@@ -94,7 +94,7 @@ From the clean-clone run of `.ci/run` at commit 46aae82, on the drawn ring:
 | check | 1199 | 1214 | 1146 |
 | total | 2671 (45 min) | 2655 (44 min) | 2985 (50 min) |
 
-The loop bench therefore goes over the 30 minutes aimed at. The other benches cost, a corner, model about 660 to 860 s, ring about 400 s, phases about 25 s a sample (20 samples at typical), and the rest under 300 s.
+The loop bench therefore goes over the 30 minutes aimed at. The other benches cost, a corner, model about 660 to 860 s, ring about 400 s, phases about 25 s a sample (20 samples at typical), and the rest under 300 s. Run one at a time with `signoff sim` on a shared machine, kickback took 163 to 177 s and startpoint 146 to 185 s, against 538 to 623 s and 259 to 328 s before their windows moved earlier (note on the settling of the kickback and startpoint benches).
 
 ### The one-run form
 

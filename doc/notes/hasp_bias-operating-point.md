@@ -28,7 +28,7 @@ Note that the xhigh_po resistor model turns its resistance negative above about 
 
 ## Check
 
-The startpoint bench (benches/startpoint.sp) runs the whole deck from ngspice's operating point with no .nodeset and no .ic on the bias, pumps idle and vint at vmid. It compares the ring's frequency over 16 cycles from 20 ns with its frequency over 32 cycles from 150 ns. The row startpoint_error allows 0.1 %. The figures below are from `signoff sim` on the schematics of every block as they stood on the day of the change.
+The startpoint bench (benches/startpoint.sp) runs the whole deck from ngspice's operating point with no .nodeset and no .ic on the bias, pumps idle and vint at vmid. It compares the ring's frequency over 16 cycles from 20 ns with its settled frequency over 32 cycles from 50 ns. When the figures below were taken, the settled window started at 150 ns (see the note on the settling of the kickback and startpoint benches). The row startpoint_error allows 0.1 %. The figures below are from `signoff sim` on the schematics of every block as they stood on the day of the change.
 
 | Corner | Band | From 20 ns (MHz) | Settled (MHz) | Error (%) |
 |---|---|---|---|---|
