@@ -33,21 +33,22 @@ FREF = FS / 5
 PULSE = 4e-9
 BAND = (10e3, 12.5e6)
 
-# kick transient
+# kick transients
 STEPS_PER_CYCLE = 200
-SETTLE = 20e-9
-REFERENCE_CYCLES = 8
+SETTLE = 25e-9
+REFERENCE_CYCLES = 4
 PHASE_KICKS = 32
-CONTROL_KICKS = 3
+CONTROL_KICKS = 1
 KICK_CHARGE = 2e-15
 KICK_WIDTH = 10e-12
 
-# A phase kick also moves pctl, which settles with a time constant of about 2.5 cycles, so every
-# kick's shift is read only after that tail has died away.
-KICK_SPACING = 12
-SKIP_CYCLES = 9
-CONTROL_SPACING = 24
-CONTROL_SKIP = 18
+# A phase kick's shift read one cycle after it gives the ISF's rms within 2 % of a read nine cycles on,
+# so the phase kicks come every two cycles. A pctl kick settles with a time constant of about 2.6
+# cycles and an nctl kick within about 5, so each control kick waits out its own tail.
+KICK_SPACING = 2
+SKIP_CYCLES = 1
+CONTROL_SPACING = {"pctl": 18, "nctl": 8}
+CONTROL_SKIP = {"pctl": 15, "nctl": 5}
 
 # .noise at the cycle's bias points
 BIAS_POINTS = 4
@@ -194,21 +195,32 @@ class Isf:
 def kick_plan(period, origin, phase_kicks=PHASE_KICKS, control_kicks=CONTROL_KICKS):
     """Return a list of (time, node name, skip) kicks and the stop time.
 
-    period and origin place ph0's rising edges, and the phase kicks step through the cycle of the node
-    they land on, which is taken to rise k/8 of a cycle after ph0."""
-    first = origin + math.ceil((SETTLE - origin) / period + REFERENCE_CYCLES) * period
+    period and origin place ph0's rising edges. The control kicks come first, each pctl kick followed by
+    one on nctl, and the phase kicks step through the cycle of the node they land on, which is taken to
+    rise k/8 of a cycle after ph0."""
+    if not period > 0:
+        raise ValueError("period must be positive")
+    if min(phase_kicks, control_kicks) < 0 or phase_kicks + control_kicks < 1:
+        raise ValueError("a plan needs at least one kick and no negative count")
+    start = origin + math.ceil((SETTLE - origin) / period + REFERENCE_CYCLES) * period
     plan = []
+    for k in range(control_kicks):
+        fraction = (k + 0.5) / control_kicks
+        for node in ("pctl", "nctl"):
+            plan.append((start + fraction * period, node, CONTROL_SKIP[node]))
+            start += CONTROL_SPACING[node] * period
+
+    # Take the phase kicks in order of where they fall in ph0's cycle, so that each follows the one
+    # before by at least KICK_SPACING cycles and the run grows by one cycle at most.
+    targets = []
     for k in range(phase_kicks):
         node = k % PHASES
-        fraction = ((k + 0.5) / phase_kicks + node / PHASES) % 1.0
-        plan.append((first + (k * KICK_SPACING + fraction) * period, f"ph{node}", SKIP_CYCLES))
-    first += phase_kicks * KICK_SPACING * period
-    for k in range(2 * control_kicks):
-        name = "pctl" if k % 2 == 0 else "nctl"
-        fraction = ((k // 2) + 0.5) / control_kicks
-        plan.append((first + (k * CONTROL_SPACING + fraction) * period, name, CONTROL_SKIP))
-    stop = first + (2 * control_kicks * CONTROL_SPACING + 2) * period
-    return plan, stop
+        targets.append((((k + 0.5) / phase_kicks + node / PHASES) % 1.0, node))
+    for k, (fraction, node) in enumerate(sorted(targets)):
+        plan.append((start + (k * KICK_SPACING + fraction) * period, f"ph{node}", SKIP_CYCLES))
+    if phase_kicks:
+        start += (phase_kicks * KICK_SPACING + 1) * period
+    return plan, start + period
 
 
 # Decks
@@ -446,7 +458,7 @@ def _children_cpu():
 
 def ring_isf(header, netlist, folder, band, frequency=None, phase_kicks=PHASE_KICKS,
              control_kicks=CONTROL_KICKS):
-    """Measure the ISF of the loaded ring at one band, vint = vmid, from one kicked transient.
+    """Measure the ISF of the loaded ring at one band, vint = vmid, from two kicked transients.
 
     header may also be a Runner, which then carries the netlist and the folder."""
     runner = header if isinstance(header, Runner) else Runner(header, netlist, folder)
@@ -454,62 +466,85 @@ def ring_isf(header, netlist, folder, band, frequency=None, phase_kicks=PHASE_KI
     if frequency is None:
         frequency = runner.ring([(band, 0, 0)], "isf_band")[0]
 
-    # run the same deck without kicks to place them on the ring's own grid
-    name = "isf_probe"
-    stop = SETTLE + (REFERENCE_CYCLES + 4) / frequency
-    (runner.folder / f"{name}.raw").unlink(missing_ok=True)
-    log(f"band {band}: unkicked run to {stop * 1e9:.1f} ns")
-    runner.simulate(kick_deck(runner.header, runner.netlist, band, runner.vdd, [], frequency, stop, name), name)
-    data = runner.waveforms(runner.folder / f"{name}.raw", stop)
-    edges = rising_edges(data["time"], data["v(ph0)"], runner.vdd / 2)
-    edges = edges[edges >= SETTLE]
-    period, origin, _ = measure.fit_grid(edges)
+    # control kicks first, their fit places the phase kicks on the ring's own grid
+    plan, stop = kick_plan(1.0 / frequency, 0.0, 0, control_kicks)
+    log(f"band {band}: {len(plan)} control kicks over {stop * 1e9:.0f} ns at {STEPS_PER_CYCLE} steps a cycle")
+    data = kick_run(runner, band, plan, frequency, stop, "isf_control")
+    fit = fit_kicks(data, plan, frequency, runner.vdd)
+    control = control_isf(fit, plan)
 
-    plan, stop = kick_plan(period, origin, phase_kicks, control_kicks)
-    name = "isf"
-    (runner.folder / f"{name}.raw").unlink(missing_ok=True)
-    log(f"kick transient: {len(plan)} kicks over {stop * 1e9:.0f} ns at {STEPS_PER_CYCLE} steps a cycle")
-    runner.simulate(kick_deck(runner.header, runner.netlist, band, runner.vdd, plan, 1 / period, stop, name),
-                    name)
-    data = runner.waveforms(runner.folder / f"{name}.raw", stop)
-    result = isf_from_waveforms(data, plan, 1 / period, runner.vdd)
+    plan, stop = kick_plan(fit.period, fit.origins[0], phase_kicks, 0)
+    log(f"band {band}: {len(plan)} phase kicks over {stop * 1e9:.0f} ns")
+    data = kick_run(runner, band, plan, 1 / fit.period, stop, "isf")
+    result = isf_from_waveforms(data, plan, 1 / fit.period, runner.vdd)
+    result.control = control
     result.band = band
     result.cpu_s = runner.cpu_s - spent
     return result
 
 
-def isf_from_waveforms(data, plan, frequency, vdd):
-    """Return the Isf of a kicked transient given as a dict of vectors."""
+def kick_run(runner, band, plan, frequency, stop, name):
+    (runner.folder / f"{name}.raw").unlink(missing_ok=True)
+    text = kick_deck(runner.header, runner.netlist, band, runner.vdd, plan, frequency, stop, name)
+    runner.simulate(text, name)
+    return runner.waveforms(runner.folder / f"{name}.raw", stop)
+
+
+@dataclasses.dataclass
+class KickFit:
+    period: float
+    origins: np.ndarray
+    positions: np.ndarray
+    sensitivity: np.ndarray
+    residual_s: float
+
+
+def fit_kicks(data, plan, frequency, vdd):
+    """Fit the rising edges of every phase to the kicked grid, and place and size each kick.
+
+    Positions are against the kicked node's rising edge, and control kicks against ph0's. Sensitivity is
+    the phase shift per kick charge, rad/C."""
     t = data["time"]
-    level = vdd / 2
     edges = []
     for k in range(PHASES):
-        found = rising_edges(t, data[f"v(ph{k})"], level)
+        found = rising_edges(t, data[f"v(ph{k})"], vdd / 2)
         edges.append(found[found >= SETTLE])
     kicks = np.array([when for when, _, _ in plan])
     names = [node for _, node, _ in plan]
     skips = [skip for _, _, skip in plan]
     period, shifts, origins, residual = kick_shifts(edges, kicks, 1.0 / frequency, skips)
-
-    # each node's rising edge against ph0's
-    node_phase = 2 * np.pi * (((origins - origins[0]) / period) % 1.0)
-
-    # kick positions against the kicked node's rising edge, control kicks against ph0
     owners = [int(node[2:]) if node.startswith("ph") else 0 for node in names]
     positions = kick_positions(kicks + KICK_WIDTH / 2, owners, shifts, origins, period)
     sensitivity = -2 * np.pi * shifts / period / KICK_CHARGE
-    phase_rows = [i for i, node in enumerate(names) if node.startswith("ph")]
+    return KickFit(period=period, origins=origins, positions=positions, sensitivity=sensitivity,
+                   residual_s=residual)
+
+
+def control_isf(fit, plan):
+    """Return {node: (positions, sensitivities)} of the control kicks in a fitted plan."""
+    names = [node for _, node, _ in plan]
     control = {}
     for node in CONTROL_NODES:
         rows = [i for i, name in enumerate(names) if name == node]
         if rows:
-            control[node] = (positions[rows], sensitivity[rows])
+            control[node] = (fit.positions[rows], fit.sensitivity[rows])
+    return control
 
+
+def isf_from_waveforms(data, plan, frequency, vdd):
+    """Return the Isf of a kicked transient given as a dict of vectors."""
+    fit = fit_kicks(data, plan, frequency, vdd)
+    period, origins = fit.period, fit.origins
+
+    # each node's rising edge against ph0's
+    node_phase = 2 * np.pi * (((origins - origins[0]) / period) % 1.0)
+
+    phase_rows = [i for i, (_, node, _) in enumerate(plan) if node.startswith("ph")]
     capacitance = node_capacitance(data, plan, period, vdd)
     points = bias_points(data, origins[0], period)
-    return Isf(band=-1, frequency_hz=1.0 / period, node_phase=node_phase, x=positions[phase_rows],
-               sensitivity=sensitivity[phase_rows], control=control, capacitance_f=capacitance, vdd=vdd,
-               bias_points=points, residual_s=residual, cpu_s=0.0)
+    return Isf(band=-1, frequency_hz=1.0 / period, node_phase=node_phase, x=fit.positions[phase_rows],
+               sensitivity=fit.sensitivity[phase_rows], control=control_isf(fit, plan),
+               capacitance_f=capacitance, vdd=vdd, bias_points=points, residual_s=fit.residual_s, cpu_s=0.0)
 
 
 def node_capacitance(data, plan, period, vdd, window=40e-12):

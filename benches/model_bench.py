@@ -268,8 +268,10 @@ C{prefix}w_ib_pi {prefix}ib_pi vss 8f
 {pump}"""
 
 
-def pump_deck(header, netlist, name, window, supply):
-    """Return a deck that sweeps vint for each pump mode, then pulses the calibration leg each way."""
+def pump_decks(header, netlist, name, window, supply):
+    """Return two decks, one that sweeps vint for each pump mode and one that pulses the calibration leg
+    each way. The swept pump and the pulsed pumps share nothing, so each deck holds only its own, and no
+    analysis solves the other's devices."""
     centre = supply / 2
     ranges = {mode: (centre - CURRENT_SPAN, centre + CURRENT_SPAN, CURRENT_STEP) for mode, _ in SWEEP_MODES}
     ranges["hold"] = (window[0], window[1], LEAK_STEP)
@@ -300,15 +302,16 @@ def pump_deck(header, netlist, name, window, supply):
             f"wrdata {name}_{mode}.dat into_vint vmid_v"] + resting))
     sweeps = "\n\n".join(runs)
 
-    return f"""* hasp_bias and hasp_pump_i, x1 currents, calibration leg, hold leakage and capacitance, {name}
-{header}.include {netlist}
+    options = f"""{header}.include {netlist}
 * The hold leakage is a few pA, so abstol sits well below it.
 .options method=trap bypass=0 reltol=1e-4 abstol=1e-14
-.csparam vsup={{vdd}}
 
 * supplies
 vdda vdda 0 {{vdd}}
 vss vss 0 0
+"""
+    sweep_deck = f"""* hasp_bias and hasp_pump_i, x1 currents, calibration leg and hold leakage, {name}
+{options}.csparam vsup={{vdd}}
 
 * swept pump, vint held through an ammeter
 {bias_feeding("s", sweep_pump)}
@@ -316,6 +319,18 @@ vsweep svs 0 dc {centre:.4f}
 vam svs svint 0
 {control_sources("s", RESTING)}
 
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+{sweeps}
+quit 0
+.endc
+.end
+"""
+    pulse_deck = f"""* hasp_bias and hasp_pump_i, calibration pulses and integral capacitance, {name}
+{options}
 * pulsed pumps, one on a floating vint preset to vmid and one held at vdd/2
 {bias_feeding("r", floating_pump)}
 {bias_feeding("h", held_pump)}
@@ -332,11 +347,6 @@ vch_preset hpreset 0 0
 .control
 set num_threads=1
 set filetype=binary
-set wr_singlescale
-set wr_vecnames
-
-{sweeps}
-
 echo "model: pump_i calibration pulses"
 tran {PULSE_STEP:.4g} {PULSE_STOP:.4g} 0 {PULSE_STEP:.4g}
 write {name}_pulses.raw v(rvint) i(vhm)
@@ -344,6 +354,7 @@ quit 0
 .endc
 .end
 """
+    return sweep_deck, pulse_deck
 
 
 class Bench(gains.Bench):
@@ -361,7 +372,10 @@ class Bench(gains.Bench):
         for mode, _ in SWEEP_MODES:
             (self.folder / f"{name}_{mode}.dat").unlink(missing_ok=True)
         (self.folder / f"{name}_pulses.raw").unlink(missing_ok=True)
-        self.simulate(pump_deck(self.header, self.netlist, name, self.window, self.supply), name)
+        sweep_deck, pulse_deck = pump_decks(self.header, self.netlist, name, self.window, self.supply)
+        with self.clock(name):
+            gains.Bench.simulate(self, sweep_deck, f"{name}_sweeps")
+            gains.Bench.simulate(self, pulse_deck, f"{name}_pulses")
 
         sweeps, vmids = {}, []
         for mode, _ in SWEEP_MODES:
@@ -424,6 +438,29 @@ def import_jitter():
         if not hasattr(jitter, name):
             raise RuntimeError(f"benches/jitter.py has no {name}")
     return jitter
+
+
+def log_noise(jitter, isf, noise):
+    """Log the ISF figures and the free-running phase noise of each source at 1 MHz."""
+    stats = noise.stats
+    log(f"ISF at {isf.frequency_hz / 1e6:.2f} MHz: Gamma_rms {stats['gamma_rms']:.4f}, "
+        f"Gamma_dc {stats['gamma_dc']:.4f}, q_max {stats['q_max_fc']:.1f} fC, "
+        f"pctl {stats['pctl_sensitivity_rad_per_fc']:.4f} and nctl "
+        f"{stats['nctl_sensitivity_rad_per_fc']:.4f} rad/fC")
+    levels = [f"{source} {10 * math.log10(noise.phase_psd(source, 1e6) / 2):.2f}"
+              for source in ("ring", "bias", "pumps")]
+    log(f"free-running phase noise at 1 MHz: {', '.join(levels)} dBc/Hz")
+
+
+def log_plan_loop(jitter, noise, params, target):
+    """Log the decision error and the integrated jitter of each source in the loop at the plan's sigma_d."""
+    transfer, _ = jitter.loop_transfer(params, target)
+    step_i = jitter.integral_step_s(params, target)
+    parts = jitter.decision_error(noise, transfer, params.step_p_s, step_i, by_source=True)
+    shares = jitter.jitter(noise, transfer, params.step_p_s, step_i)
+    for name, values in (("decision error", parts), ("integrated jitter", shares)):
+        listed = ", ".join(f"{source} {value * 1e12:.3f}" for source, value in values.items())
+        log(f"{name} at sigma_d = {params.sigma_d_s * 1e12:g} ps: {listed} ps rms")
 
 
 def import_starts():
@@ -511,12 +548,14 @@ def main():
             runner = jitter.Runner(bench.header_path, bench.netlist, bench.folder / "jitter")
             isf = jitter.ring_isf(runner, None, None, bands["800"], table[bands["800"]])
             noise = jitter.noise_sources(runner, None, None, isf, kvco_i["800"], kvco_p["800"])
+            log_noise(jitter, isf, noise)
             try:
                 sigma_d, tuned, jtf_800, source = jitter.decision_jitter(noise, params["800"], TARGETS["800"])
             except jitter.Runaway as error:
                 # No operating point, so the jitter-transfer and jitter figures are left unprinted and
                 # their rows fail as not measured.
                 log(f"{error}; no jitter-transfer or integrated jitter figure is printed")
+                log_plan_loop(jitter, noise, params["800"], TARGETS["800"])
         if sigma_d is not None:
             if source != "model":
                 raise RuntimeError(f"the jitter estimate used the {source} transfer, not the model's")

@@ -18,12 +18,15 @@ VDD = 1.8
 
 # synthetic ring
 
+ORIGIN = 0.3 * PERIOD
+
+
 def kicked_ring(sensitivity, control_shift, capacitance=50e-15, phase_kicks=16, control_kicks=2):
     """Return the vectors of an eight-phase ring whose phase steps at each kick by sensitivity(x) * q.
 
     Node k rises k/8 of a cycle after ph0, and a phase kick also lifts its node by q / capacitance."""
     print(f"jitter: synthetic ring, {phase_kicks} phase kicks and {2 * control_kicks} control kicks")
-    origin = 0.3 * PERIOD
+    origin = ORIGIN
     plan, stop = jitter.kick_plan(PERIOD, origin, phase_kicks, control_kicks)
     t = np.arange(0.0, stop, PERIOD / 200)
     phase = 2 * np.pi * (t - origin) / PERIOD
@@ -40,8 +43,8 @@ def kicked_ring(sensitivity, control_shift, capacitance=50e-15, phase_kicks=16, 
         else:
             step = control_shift[node] * jitter.KICK_CHARGE
 
-        # spread each step over two cycles, because a sudden step backwards would cross the edge again
-        offset += step * np.clip((t - when - jitter.KICK_WIDTH) / (2 * PERIOD), 0.0, 1.0)
+        # spread each step over one cycle, because a sudden step backwards would cross the edge again
+        offset += step * np.clip((t - when - jitter.KICK_WIDTH) / PERIOD, 0.0, 1.0)
     data = {"time": t}
     for k in range(8):
         argument = phase + offset - 2 * np.pi * k / 8
@@ -89,6 +92,64 @@ def test_node_capacitance_from_the_bump():
     print("jitter: a 2 fC kick lifting a 50 fF node by 40 mV reads 50 fF")
     isf = isf_of(lambda x: SINE * np.sin(x), CONTROL, capacitance=50e-15)
     assert isf.capacitance_f == pytest.approx(50e-15, rel=0.05)
+
+
+def test_control_run_alone_gives_its_shifts_and_the_grid():
+    print("jitter: one pctl and one nctl kick alone give their shifts, the period and ph0's origin")
+    data, plan = kicked_ring(lambda x: 0.0 * x, CONTROL, phase_kicks=0, control_kicks=1)
+    fit = jitter.fit_kicks(data, plan, 1.01 * F_RING, VDD)
+    assert fit.period == pytest.approx(PERIOD, rel=1e-6)
+    cycles = (fit.origins[0] - ORIGIN) / PERIOD
+    assert cycles == pytest.approx(round(cycles), abs=1e-3)
+    control = jitter.control_isf(fit, plan)
+    assert sorted(control) == ["nctl", "pctl"]
+    for node, value in CONTROL.items():
+        assert control[node][1] == pytest.approx([value], rel=0.01)
+
+
+def test_control_run_cut_short_fails():
+    print("jitter: a control run that stops before the nctl kick has settled fails")
+    data, plan = kicked_ring(lambda x: 0.0 * x, CONTROL, phase_kicks=0, control_kicks=1)
+    keep = data["time"] < plan[-1][0] + 3 * PERIOD
+    with pytest.raises(ValueError):
+        jitter.fit_kicks({key: value[keep] for key, value in data.items()}, plan, F_RING, VDD)
+
+
+# kick plan
+
+def test_phase_kicks_keep_their_spacing_and_targets():
+    print("jitter: 32 phase kicks land at (k + 0.5)/32 of node k mod 8's cycle, two cycles or more apart")
+    plan, stop = jitter.kick_plan(PERIOD, ORIGIN, 32, 0)
+    times = np.array([when for when, _, _ in plan])
+    gaps = np.diff(times) / PERIOD
+    assert np.all(gaps >= jitter.KICK_SPACING - 1e-9) and np.all(gaps < jitter.KICK_SPACING + 1)
+    assert (stop - times[-1]) / PERIOD >= jitter.SKIP_CYCLES + 2
+    seen = set()
+    for when, node, skip in plan:
+        own = ((when - ORIGIN) / PERIOD - int(node[2:]) / 8) % 1.0
+        k = round(own * 32 - 0.5)
+        assert own == pytest.approx((k + 0.5) / 32, abs=1e-9)
+        assert node == f"ph{k % 8}" and skip == jitter.SKIP_CYCLES
+        seen.add(k)
+    assert seen == set(range(32))
+
+
+def test_control_kicks_come_first_each_waiting_out_its_tail():
+    print("jitter: pctl, nctl, pctl, nctl, then the phase kicks")
+    plan, _ = jitter.kick_plan(PERIOD, ORIGIN, 8, 2)
+    names = [node for _, node, _ in plan]
+    assert names[:4] == ["pctl", "nctl", "pctl", "nctl"]
+    assert all(name.startswith("ph") for name in names[4:])
+    for (when, node, skip), (later, _, _) in zip(plan[:4], plan[1:5]):
+        assert skip == jitter.CONTROL_SKIP[node]
+        assert (later - when) / PERIOD >= jitter.CONTROL_SPACING[node] - 1
+
+
+def test_kick_plan_refuses_bad_counts():
+    print("jitter: a plan without kicks, with a negative count or a zero period fails")
+    for args in ((PERIOD, 0.0, 0, 0), (PERIOD, 0.0, -1, 1), (0.0, 0.0, 8, 1)):
+        with pytest.raises(ValueError):
+            jitter.kick_plan(*args)
 
 
 # fit of the kicked grid

@@ -267,22 +267,25 @@ def test_loop_params_carry_every_measured_figure():
     assert params.window_v == (0.5, 1.2)
 
 
-def test_pump_deck_settings_and_bias():
-    print("model bench: the pump deck runs trap, bypass=0, one thread, and the bias feeds every pump")
-    deck = bench.pump_deck("* header\n", "cells.spice", "pump", (0.5, 1.2), 1.71)
-    assert re.search(r"^\.options .*method=trap", deck, re.M)
-    assert re.search(r"^\.options .*bypass=0", deck, re.M)
-    assert "set num_threads=1" in deck
-    pumps = re.findall(r"^x(\w)pump .* (\w+)ib_pi \w+ \w+ hasp_pump_i$", deck, re.M)
-    assert len(pumps) == 3
-    for prefix, feed in pumps:
-        assert prefix == feed
-        assert re.search(rf"^x{prefix}bias vdda vss \S+ \S+ {prefix}ib_pi ", deck, re.M)
-    assert not re.search(r"^i\S*\s", deck, re.M | re.I)
+def test_pump_decks_settings_and_bias():
+    print("model bench: both pump decks run trap, bypass=0, one thread, and the bias feeds every pump")
+    sweep_deck, pulse_deck = bench.pump_decks("* header\n", "cells.spice", "pump", (0.5, 1.2), 1.71)
+    for deck, prefixes in ((sweep_deck, ["s"]), (pulse_deck, ["r", "h"])):
+        assert re.search(r"^\.options .*method=trap", deck, re.M)
+        assert re.search(r"^\.options .*bypass=0", deck, re.M)
+        assert "set num_threads=1" in deck
+        pumps = re.findall(r"^x(\w)pump .* (\w+)ib_pi \w+ \w+ hasp_pump_i$", deck, re.M)
+        assert [prefix for prefix, _ in pumps] == prefixes
+        for prefix, feed in pumps:
+            assert prefix == feed
+            assert re.search(rf"^x{prefix}bias vdda vss \S+ \S+ {prefix}ib_pi ", deck, re.M)
+        assert not re.search(r"^i\S*\s", deck, re.M | re.I)
     for mode, _ in bench.SWEEP_MODES:
-        assert f"wrdata pump_{mode}.dat into_vint vmid_v" in deck
-    assert deck.count("dc vsweep 0.7950 0.9150 0.01") == 4
-    assert "dc vsweep 0.5000 1.2000 0.02" in deck
+        assert f"wrdata pump_{mode}.dat into_vint vmid_v" in sweep_deck
+    assert sweep_deck.count("dc vsweep 0.7950 0.9150 0.01") == 4
+    assert "dc vsweep 0.5000 1.2000 0.02" in sweep_deck
+    assert "tran " not in sweep_deck and "dc vsweep" not in pulse_deck
+    assert "write pump_pulses.raw v(rvint) i(vhm)" in pulse_deck
 
 
 def test_clock_records_each_run():

@@ -19,7 +19,7 @@ The bench `model` (benches/model_bench.py) measures every figure that the model 
 
 The jitter-transfer bandwidth is the one of the two bands that lies farther from 2.0 MHz, and the peaking the larger. Integrated jitter is printed at typical only.
 
-The jitter estimate follows the ISF method of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators"): 32 charge kicks of 2 fC over the eight phase nodes and three on each control line give the ISF, .noise with the nodes held at four points of the cycle gives the current noise into them, and the two combine into the free-running phase noise. The ring and bias-path noise is shaped by |1 - H|^2 and the fs input by |H|^2, the noiseless bang-bang dither is added, and the sum is integrated from 10 kHz to 12.5 MHz. The decision jitter takes the same sources without the loop above fref/2 and is iterated with the gain 0.8/sigma_d it sets.
+The jitter estimate follows the ISF method of Hajimiri and Lee ("A General Theory of Phase Noise in Electrical Oscillators"): charge kicks of 2 fC give the ISF, .noise with the nodes held at four points of the cycle gives the current noise into them, and the two combine into the free-running phase noise. A first transient kicks pctl and then nctl once each, far enough apart for each tail to settle, and its fit places the kicks of a second transient on the ring's own grid. There 32 kicks land at (k + 0.5)/32 of the cycle of node k mod 8, two cycles apart, and each shift is read from the edges one to two cycles after its kick. Both transients run at 200 steps a cycle and fit only the edges from 25 ns on, after the start-up has settled. The ring and bias-path noise is shaped by |1 - H|^2 and the fs input by |H|^2, the noiseless bang-bang dither is added, and the sum is integrated from 10 kHz to 12.5 MHz. The decision jitter takes the same sources without the loop above fref/2 and is iterated with the gain 0.8/sigma_d it sets.
 
 ## Results
 
