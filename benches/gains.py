@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 """Ring gains and proportional step"""
 
+import math
 import os
+import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -40,6 +43,15 @@ BAD_LOG = ("simulation interrupted", "timestep too small", "doanalyses:", "error
 
 def log(message):
     print(f"# gains: {message}", flush=True)
+
+
+def cpu_seconds():
+    """Return the CPU time of this process and its finished children, user and system."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 # Measurement
@@ -131,36 +143,76 @@ def summarize(kvco_p, frequency, up_area, down_area):
 
 # Decks
 
-def ring_deck(header, netlist, points, name, stop=STOP, vint_from_vmid=True):
+def header_supply(header):
+    """Return the supply that the corner header sets with .param vdd."""
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", header, re.M | re.I)
+    if not match:
+        raise ValueError("header sets no numeric vdd")
+    return float(match.group(1))
+
+
+def per_point(value, points, what):
+    """Return value once for each point, from one number or a sequence of one a point."""
+    values = list(value) if isinstance(value, (list, tuple)) else [value] * len(points)
+    if len(values) != len(points):
+        raise ValueError(f"{len(values)} {what} values for {len(points)} points")
+    for item in values:
+        if not (isinstance(item, (int, float)) and math.isfinite(item) and item > 0):
+            raise ValueError(f"{what} {item!r} is not a positive time")
+    return values
+
+
+def ring_deck(header, netlist, points, name, stop=STOP, vint_from_vmid=True, step=STEP, klu=False, split=None):
     """Return a deck that runs the ring once for each (band, dvint, dvprop) and writes point<n>.raw.
 
-    dvint is an offset from vmid, or with vint_from_vmid false the vint voltage itself."""
+    dvint is an offset from vmid, or with vint_from_vmid false the vint voltage itself. stop, step and
+    vint_from_vmid hold for every run or are sequences with one value a point. klu selects the KLU solver
+    in place of Sparse. Every run starts from ph0 low and ph4 high, or with split in volts from ph0 and ph4
+    that far below and above half the supply."""
+    supply = header_supply(header)
+    stops = per_point(stop, points, "stop")
+    steps = per_point(step, points, "step")
+    from_vmid = list(vint_from_vmid) if isinstance(vint_from_vmid, (list, tuple)) else [vint_from_vmid] * len(points)
+    if len(from_vmid) != len(points):
+        raise ValueError(f"{len(from_vmid)} vint references for {len(points)} points")
+
+    # Each run alters the sources in place, because a reset would read the kit's models again (over a
+    # second a run); every tran still starts from its own operating point.
     runs = []
     for index, (band, dvint, dvprop) in enumerate(points):
-        runs.append(f"""alterparam band = {band}
-alterparam dvint = {dvint:g}
-alterparam dvprop = {dvprop:g}
-reset
-tran {STEP:.4g} {stop:.4g} 0 {STEP:.4g}
+        if band not in range(16):
+            raise ValueError(f"point {index}: band {band!r} is not a code from 0 to 15")
+        if not steps[index] < stops[index]:
+            raise ValueError(f"point {index}: step {steps[index]:g} s is not under its stop {stops[index]:g} s")
+        bits = "".join(f"alter vb{bit} dc = {supply * (int(band) >> bit & 1):g}\n" for bit in range(4))
+        runs.append(f"""{bits}alter eint gain = {1 if from_vmid[index] else 0}
+alter vdint dc = {dvint:g}
+alter vdprop dc = {dvprop:g}
+tran {steps[index]:.4g} {stops[index]:.4g} 0 {steps[index]:.4g}
 write {name}_point{index}.raw v(ph0) v(ph4)
 destroy all""")
     loads = "".join(f"xbuf{k} vddd vss ph{k} ck{k} tap{k} hasp_outbuf\n"
                     f"cck{k} ck{k} vss 50f\nctap{k} tap{k} vss 4f\nCw_ph{k} ph{k} vss 8f\n" for k in range(8))
     control = "\n".join(runs)
-    int_reference = "eint int_ref 0 vmid 0 1" if vint_from_vmid else "vint_ref int_ref 0 0"
+    solver = ".options klu\n" if klu else ""
+    if split is None:
+        start = ".ic v(ph0)=0 v(ph4)={vdd}"
+    elif isinstance(split, (int, float)) and 0 < split < 0.5:
+        start = f".ic v(ph0)={{vdd/2-{split:g}}} v(ph4)={{vdd/2+{split:g}}}"
+    else:
+        raise ValueError(f"start split {split!r} is not a voltage between 0 and 0.5 V")
     return f"""* hasp_bias, hasp_ring and buffers, {name}
 {header}.include {netlist}
 .options method=trap bypass=0
-.param band=8 dvint=0 dvprop=0
-
+{solver}
 * supplies, band code and run through 50 ohm
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 vss vss 0 0
-vb0 b0 0 {{vdd*(band - 2*floor(band/2))}}
-vb1 b1 0 {{vdd*(floor(band/2) - 2*floor(band/4))}}
-vb2 b2 0 {{vdd*(floor(band/4) - 2*floor(band/8))}}
-vb3 b3 0 {{vdd*floor(band/8)}}
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
 vrun runs 0 {{vdd}}
 rb0 b0 band0 50
 rb1 b1 band1 50
@@ -176,12 +228,12 @@ Cw_vmid vmid vss 10f
 Cw_vpref vpref vss 6f
 Cw_ib_ring ib_ring vss 5f
 
-* vint and vprop offset from vmid and vpref, each through 1 kohm
-{int_reference}
-vdint int_src int_ref {{dvint}}
+* vint and vprop offset from vmid and vpref, each through 1 kohm (eint's gain is 0 where vint is set alone)
+eint int_ref 0 vmid 0 1
+vdint int_src int_ref 0
 rint int_src vint 1k
 eprop prop_ref 0 vpref 0 1
-vdprop prop_src prop_ref {{dvprop}}
+vdprop prop_src prop_ref 0
 rprop prop_src vprop 1k
 Cw_vint vint vss 10f
 Cw_vprop vprop vss 6f
@@ -191,7 +243,7 @@ xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 
 * every phase drives one output buffer with its 50 fF
 {loads}
-.ic v(ph0)=0 v(ph4)={{vdd}}
+{start}
 
 .control
 set num_threads=1
@@ -289,16 +341,19 @@ class Bench:
         keep = np.concatenate(([True], np.diff(t) > 0))
         return {key: value[keep] for key, value in data.items()}
 
-    def ring(self, points, name, stop=STOP, min_cycles=MIN_CYCLES, vint_from_vmid=True):
+    def ring_waves(self, points, name, stop=STOP, vint_from_vmid=True, step=STEP, klu=False, split=None):
+        """Run the ring once for each point and return each run's waveforms."""
+        stops = per_point(stop, points, "stop")
         for index in range(len(points)):
             (self.folder / f"{name}_point{index}.raw").unlink(missing_ok=True)
-        self.simulate(ring_deck(self.header, self.netlist, points, name, stop, vint_from_vmid), name)
-        frequencies = []
-        for index in range(len(points)):
-            data = self.waveforms(self.folder / f"{name}_point{index}.raw", stop)
-            frequencies.append(ring_frequency(data["time"], data["v(ph0)"], data["v(ph4)"],
-                                              min_cycles=min_cycles))
-        return frequencies
+        self.simulate(ring_deck(self.header, self.netlist, points, name, stops, vint_from_vmid, step, klu, split),
+                      name)
+        return [self.waveforms(self.folder / f"{name}_point{index}.raw", stops[index]) for index in range(len(points))]
+
+    def ring(self, points, name, stop=STOP, min_cycles=MIN_CYCLES, vint_from_vmid=True, step=STEP, settle=SETTLE):
+        runs = self.ring_waves(points, name, stop, vint_from_vmid, step)
+        return [ring_frequency(data["time"], data["v(ph0)"], data["v(ph4)"], settle=settle, min_cycles=min_cycles)
+                for data in runs]
 
     def pulse(self, name):
         raw = self.folder / f"{name}.raw"
@@ -370,6 +425,7 @@ def main():
     print(f"step_ps_max = {high:.4f}")
     print(f"prop_sign = {sign}")
     print(f"kvco_p_x32_ratio = {linearity:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

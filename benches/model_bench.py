@@ -25,9 +25,9 @@ CELLS = ["hasp_bias", "hasp_ring", "hasp_sampler", "hasp_div5", "hasp_aliasdiv",
 TARGETS = gains.TARGETS
 BANDS = 16
 
-# Bands below 4 run under 500 MHz and take the ring bench's 90 ns run, the others fit 10 cycles in 45 ns.
-LOW_BANDS = 4
-SHORT_STOP = 45e-9
+# Bands 0 and 15 at vint = vmid, planned for every corner. The band table keeps the low-high start and its
+# 15 ns settle, because from the split start bands 3 to 6 at vmid settle for over 10 ns.
+END_PLANS = ((80e6, 180e6), (800e6, 2e9))
 
 # Kvco_i is the secant over the middle half of the 0.7 V window, where calibration leaves vint.
 VINT_OFFSET = 0.175
@@ -449,11 +449,15 @@ def main():
         jitter = import_jitter()
         run_starts = import_starts()
 
-        # band table at vint = vmid
+        # band table at vint = vmid, its two ends first and the other bands sized from them
         points = [(band, 0, 0) for band in range(BANDS)]
-        table = bench.ring(points[:LOW_BANDS], "bands_low", stop=ring.STOP, min_cycles=ring.MIN_CYCLES)
-        table += bench.ring(points[LOW_BANDS:], "bands", stop=SHORT_STOP)
-        table = band_table(table)
+        labels = [f"band {band} at vint = vmid" for band in range(BANDS)]
+        first, last = ring.run_planned(bench, [points[0], points[-1]], END_PLANS, "band_ends",
+                                       [labels[0], labels[-1]], from_vmid=True, low_start=True)
+        scale = (ring.EXPECTED_VMID_MHZ[0], ring.EXPECTED_VMID_MHZ[-1]), (first, last)
+        ranges = [ring.planned_range(value) for value in ring.expected(ring.EXPECTED_VMID_MHZ[1:-1], *scale)]
+        middle = ring.run_planned(bench, points[1:-1], ranges, "bands", labels[1:-1], from_vmid=True, low_start=True)
+        table = band_table([first, *middle, last])
         for band, frequency in enumerate(table):
             log(f"band {band} at vint = vmid runs at {frequency / 1e6:.2f} MHz")
         seen = dict(enumerate(table))

@@ -96,6 +96,8 @@ From the clean-clone run of `.ci/run` at commit 46aae82, on the drawn ring:
 
 The loop bench therefore goes over the 30 minutes aimed at. The other benches cost, a corner, model about 660 to 860 s, ring about 400 s, phases about 25 s a sample (20 samples at typical), and the rest under 300 s.
 
+Since that run the ring bench sizes each band's run to its expected frequency (note on the ring bench runs). In `signoff sim` runs on this machine, two at a time beside other work, ring took 100 to 148 s of CPU a corner and ring_wired 58 to 91 s, against 638 to 1143 s and 409 to 749 s before, and the model bench at typical 529 s against 1030 s. The clean-clone run has not been repeated.
+
 ### The one-run form
 
 `make lock-one-run` closes the whole transistor deck from about 10 ps of error and runs 40 reference cycles, then judges the last 16 with the lock criterion. It was run once at typical, on the netlists of commit cada2f2 (before the pump currents moved to the ring reference and the sampler got its NAND latch), and it locked: locked = 1, -0.75 ppm, pulses up to 4.90 ns, edges within 1.86 ps of the fitted grid, dither 3.69 ps, 5.421 mW, from an initial error of 11.75 ps. The closed run took 269,289 time points and 2405 s of CPU, and the whole form 2815 s (47 minutes), so it stays a make target outside CI.
