@@ -706,14 +706,17 @@ def divider_timing(data, vdd, alias_node, fb_name):
     half = vdd / 2
     fs_falls = measure.crossings(t, data["v(fs)"], half, "fall")
     alias_rises = measure.crossings(t, data[f"v({alias_node})"], half, "rise")
+    alias_falls = measure.crossings(t, data[f"v({alias_node})"], half, "fall")
     result = {}
     for output, node in (("ref", "v(clk_ref)"), ("strobe_early", "v(xhasp.strobe_early)" if "v(xhasp.strobe_early)" in data else "v(strobe_early)"),
                          ("strobe_late", "v(xhasp.strobe_late)" if "v(xhasp.strobe_late)" in data else "v(strobe_late)"),
                          ("fb", f"v({fb_name})")):
         rises = measure.crossings(t, data[node], half, "rise")
         falls = measure.crossings(t, data[node], half, "fall")
+        # an undivided alias passes both of its edges to fb
         triggers = alias_rises if output == "fb" else fs_falls
-        delays = np.concatenate((views.edge_delays(triggers, rises), views.edge_delays(triggers, falls)))
+        fall_triggers = alias_falls if output == "fb" and not DIV2 else triggers
+        delays = np.concatenate((views.edge_delays(triggers, rises), views.edge_delays(fall_triggers, falls)))
         if delays.size < 2 or not np.all((delays > 0) & (delays < 2e-9)):
             raise BenchFailure(f"{output} does not follow its clock within 2 ns")
         slopes = []
