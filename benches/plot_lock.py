@@ -22,7 +22,7 @@ def ring_phase_settle(data):
 def ring_phase_check(data):
     t = data["time"]
     edges = measure.crossings(t, data["v(xhasp.ph0)"] - data["v(xhasp.ph4)"], 0.0, "rise")
-    edges = edges[edges > 20e-9]
+    edges = edges[edges > 25e-9]
     return edges, measure.grid_error(edges, 1 / F_TARGET)
 
 
@@ -60,7 +60,7 @@ def main():
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="upper right", fontsize=6)
 
-    figure.suptitle("HASP loop at typical, 800 MHz (schematic; shaded: the held cycles of the settle run)", fontsize=9)
+    figure.suptitle("HASP loop at typical, 800 MHz (drawn ring; shaded: the held cycles of the settle run)", fontsize=9)
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, dpi=80)
