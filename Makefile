@@ -107,9 +107,21 @@ ring-plots: layout
 .PHONY: check
 check: deps netlist layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@# The first configuration prints as it runs; the others run beside it into logs that
+	@# are printed when it ends, so the whole check takes about as long as the longest one.
+	@mkdir -p build/check
+	@set -- $(CONFIGS); first=$$1; shift; pids=""; \
+	for config in "$$@"; do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config, beside the first, log build/check/$$name.log"; \
+	  signoff run $$config > build/check/$$name.log 2>&1 & pids="$$pids $$!:$$config:$$name"; \
+	done; \
+	echo "== signoff run $$first"; \
+	status=0; signoff run $$first || status=1; \
+	for entry in $$pids; do \
+	  pid=$${entry%%:*}; rest=$${entry#*:}; \
+	  wait $$pid || status=1; \
+	  echo "== signoff run $${rest%%:*}"; cat build/check/$${rest#*:}.log; \
 	done; \
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
