@@ -94,13 +94,13 @@ flow:
 # picture of the routed logic from the last `make flow`
 .PHONY: logic-plot
 logic-plot:
-	klayout -zz -r flow/plot_layout.py -rd gds=build/flow/results/sky130hd/hasp_ctrl/base/6_final.gds \
-	  -rd png=doc/plots/logic_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=build/flow/results/sky130hd/hasp_ctrl/base/6_final.gds \
+	  -rd png=doc/plots/logic_layout.png -rd size=600x600 -rd layers=67/20,68/20,69/20,70/20,71/20,72/20
 
 # layout picture, and the tuning curves and band table of the last `signoff run` of signoff/hasp.toml
 .PHONY: ring-plots
 ring-plots: layout
-	klayout -zz -r layout/hasp_ring/plot_layout.py -rd gds=$(RING_GDS) -rd png=doc/plots/ring_layout.png
+	klayout -zz -r layout/plot_layout.py -rd gds=$(RING_GDS) -rd png=doc/plots/ring_layout.png
 	$(PYTHON) benches/plot_tuning.py build/signoff/hasp/spec doc/plots/tuning_curves.png | tee build/layout/bands.md
 
 # the test command

@@ -2,9 +2,19 @@
 
 import os
 import re
+import resource
 from pathlib import Path
 
 INCLUDE = re.compile(r"(\.(?:include|lib)\s+)(['\"]?)([^'\"\s]+)['\"]?(.*)", re.I)
+
+
+def cpu_seconds():
+    """Return the CPU time of this process and its finished children, user and system."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def corner_header(text, folder, temp=None):

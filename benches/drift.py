@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from corner_runs import check_netlist, corner_header, nearest_band  # noqa: E402
+from corner_runs import check_netlist, corner_header, cpu_seconds, nearest_band  # noqa: E402
 
 CELLS = ["hasp_bias", "hasp_ring", "hasp_outbuf"]
 TARGET = 800e6
@@ -143,6 +143,7 @@ def main():
     print(f"cold_mhz = {cold / 1e6:.3f}")
     print(f"hot_mhz = {hot / 1e6:.3f}")
     print(f"drift_mhz = {(hot - cold) / 1e6:.3f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

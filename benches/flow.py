@@ -3,12 +3,14 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from corner_runs import cpu_seconds  # noqa: E402
+
 WORK = ROOT / "build" / "flow"
 RUN = Path("hasp_ctrl") / "base"
 LIBERTY = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "lib"
@@ -235,12 +237,6 @@ def flow_drv_count(metrics):
     """The flow's own final slew, capacitance and fanout checks."""
     keys = ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap", "finish__timing__drv__max_fanout")
     return sum(metric(metrics, key) for key in keys)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run_tool(command, log, env=None):

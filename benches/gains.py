@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from corner_runs import check_netlist, corner_header  # noqa: E402
+from corner_runs import check_netlist, corner_header, cpu_seconds  # noqa: E402
 
 CELLS = ["hasp_bias", "hasp_ring", "hasp_outbuf", "hasp_pump_p"]
 TARGETS = {"575": 575e6, "800": 800e6}
@@ -43,15 +42,6 @@ BAD_LOG = ("simulation interrupted", "timestep too small", "doanalyses:", "error
 
 def log(message):
     print(f"# gains: {message}", flush=True)
-
-
-def cpu_seconds():
-    """Return the CPU time of this process and its finished children, user and system."""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 # Measurement

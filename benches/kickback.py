@@ -2,17 +2,15 @@
 """Sampler kickback on the ring"""
 
 import os
-import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from corner_runs import check_netlist, nearest_band  # noqa: E402
+from corner_runs import check_netlist, cpu_seconds, nearest_band  # noqa: E402
 
 CELLS = ["hasp_bias", "hasp_ring", "hasp_outbuf", "hasp_sampler"]
 TARGET = 800e6
@@ -42,12 +40,6 @@ TAP_WIRES = {0: "4f", 1: "0.5f", 2: "4f", 3: "0.5f", 4: "4f", 5: "0.5f", 6: "0.5
 
 def log(message):
     print(f"# kickback: {message}", flush=True)
-
-
-def cpu_seconds():
-    """Return the CPU spent so far by the bench and the ngspice runs it waited for."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() + children.ru_utime + children.ru_stime
 
 
 # Measurement

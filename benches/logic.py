@@ -4,12 +4,13 @@ import contextlib
 import dataclasses
 import io
 import os
-import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from corner_runs import cpu_seconds  # noqa: E402
 from simulate import ROOT, CaseCrash, build, run_case  # noqa: E402
 
 GAIN_COUNT_HZ = 3.125e6
@@ -49,12 +50,6 @@ def cases(params):
         ("register_port", "register_port", params, {"bus_periods_ps": [30_030, 9_901]}),
     ]
     return listed
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

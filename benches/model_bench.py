@@ -4,7 +4,6 @@
 import contextlib
 import math
 import os
-import resource
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -15,6 +14,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import gains  # noqa: E402
+from corner_runs import cpu_seconds  # noqa: E402
 import measure  # noqa: E402
 import ring  # noqa: E402
 
@@ -60,14 +60,6 @@ COUNT_HZ = 3.125e6
 
 def log(message):
     print(f"# model: {message}", flush=True)
-
-
-def cpu_seconds():
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 class Clock:

@@ -239,7 +239,7 @@ The drawn-ring build was reviewed by reading its netlists, benches, notes and pe
      - high
      - vint is preset from the measured frequency of open-loop runs at the check run's own fs delay to within 2.5 kHz (``check_offset_khz``), the check run starts 2.5 of the corner's measured x1 steps from its aim's zero, and the model starts from the check run's measured phase error and from its frequency between pulses (``check_quiet_offset_khz``).
      - rows lock_corners, dither and model_agreement at every corner (bench loop)
-     - built; see the README for the figures of the clean-clone run
+     - built; in the clean-clone run at 85a6100 the loop locks at every corner, starting 0.39, 0.26 and 0.03 ps from its aim, the offset of the check run's deck is -1.18, -2.31 and -0.74 kHz, the dither at slow 2.39 ps and the agreement 3.09, 2.48 and 1.11 % at typical, slow and fast
    * - R25
      - A fixed calibration gain overshoots at typical and fast (1.34 to 3.43 counts a cycle against 1.0), and up and down steps differ by 33 %.
      - high
@@ -263,7 +263,7 @@ The drawn-ring build was reviewed by reading its netlists, benches, notes and pe
      - medium
      - The aperture comes from the sampler, its two buffers and the fs wire with the ring phases replayed, in two runs of 41 and 101 decisions; the open-loop runs are shorter and start their judged cycle at about 31 ns.
      - CPU of each run a corner, printed by the loop bench and recorded in the README; tests/test_loop.py (aperture of a replayed ring with a known answer)
-     - built
+     - built; the bench takes 1059, 945 and 1149 s of CPU at typical, slow and fast in the clean-clone run at 85a6100, the aperture 102 to 124 s of it
    * - R29
      - The x1 step was centred on a decision jitter of 4.5 ps that the circuit does not have.
      - medium
@@ -299,13 +299,13 @@ The drawn-ring build was reviewed by reading its netlists, benches, notes and pe
      - medium
      - The detector and pumps are enabled together half a reference cycle before the first judged edge, which div5's starting state puts at about 31 ns, and the open-loop runs stop at 43 and 51 ns.
      - CPU of each run a corner in the README
-     - built
+     - built; the check run takes 459 to 534 s and the open-loop runs 178 to 256 s
    * - R35
      - A clean-clone CI run took 575 CPU-minutes and failed on its time-outs with two more simulations on the machine; the pumps bench spent 1622 s in gmin stepping.
      - high
      - Every bench within its budget and at least three times under its time-out: the pumps bench's gear sweeps as slow transient ramps, the ring benches' band table in shorter runs, the pushing bench in one run, the phases bench over 20 ns, the jitter estimate in two short kick runs, and shorter settles in the kickback and startpoint benches.
      - the CPU of every bench a corner in the README; the clean-clone run of CI
-     - built; see the README for the clean-clone run
+     - built; the clean-clone run at 85a6100 took 133 CPU-minutes and 23 minutes of wall time on eight cores; the flow bench (393 s) stays over its 6 minutes
 
 Findings of this build
 ----------------------

@@ -14,99 +14,142 @@ HASP is an 800 MHz eight-phase clock PLL for the DRAM interface of an SoC, in SK
 
 ## Results
 
-The table holds every row of the specification and of the project's own configurations. "Drawn ring" means that the bench simulates hasp_ring's netlist extracted from its layout (capacitance only) with every other block on its schematic, "schematic" ngspice on the hand-kept xschem netlists of the leaves, "model" the loop model fitted at the corner to the bench's own runs on the drawn ring, and "RTL" hasp_ctrl in Icarus. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). Figures are given as typical / slow / fast, all from the clean-clone run of `.ci/run` at commit 46aae82. Every row marked open is listed in signoff/pending with its reason.
+The table holds every row of the specification and of the project's own configurations. "Drawn ring" means that the bench simulates hasp_ring's netlist extracted from its layout (capacitance only) with every other block on its schematic, "schematic" ngspice on the hand-kept xschem netlists of the leaves, "model" the loop model fitted at the corner to the bench's own runs on the drawn ring, and "RTL" hasp_ctrl in Icarus. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). Figures are given as typical / slow / fast, all from the clean-clone run of `.ci/run` at commit 85a6100 unless a row names another run. Every row marked open is listed in signoff/pending with its reason.
 
 | Row | Limit | Typical / slow / fast | From | Status |
 |---|---|---|---|---|
-| range low (ring) | ≤ 570 MHz | 67.5 / 58.1 / 82.3 MHz | drawn ring, bench ring | met |
-| range high (ring) | ≥ 800 MHz | 1145 / 919 / 1471 MHz | drawn ring, bench ring | met |
-| band overlap (ring) | ≥ 20 % | 25.8 / 25.4 / 27.5 % | drawn ring, bench ring | met |
+| range low (ring) | ≤ 570 MHz | 67.5 / 58.1 / 82.2 MHz | drawn ring, bench ring | met |
+| range high (ring) | ≥ 800 MHz | 1145 / 920 / 1471 MHz | drawn ring, bench ring | met |
+| band overlap (ring) | ≥ 20 % | 25.8 / 25.3 / 27.5 % | drawn ring, bench ring | met |
 | ring alone, band 15 at the window's top (signoff/ring.toml) | ≥ 800 MHz | 1158 / 1043 / 1271 MHz | drawn ring, bench ring_alone | met |
 | integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.14 / 0.18 / 0.12 V and 1.62 / 1.49 / 1.73 V, each a measured edge | schematic, bench pumps | met |
 | bias start-up | 1 | 1 / 1 / 1 | schematic, bench bias | met |
 | jitter-transfer bandwidth and peaking | 1.5 to 2.5 MHz, ≤ 1 dB | not printed: the decision jitter has no operating point | model, bench model | open |
-| relock after 20 µs of standby | ≤ 1.2 µs | 0.82 / 0.84 µs / not reached | model with the RTL, bench model | met at typical and slow, open at fast |
-| cold start, worst of eight targets | ≤ 30 µs | no lock / 29.3 µs / no lock | model with the RTL, bench model | met at slow, open at typical and fast |
+| relock after 20 µs of standby | ≤ 1.2 µs | 1.01 / 0.92 µs / not reached | model with the RTL, bench model | met at typical and slow, open at fast |
+| cold start, worst of eight targets | ≤ 30 µs | no lock / 29.5 µs / no lock | model with the RTL, bench model | met at slow, open at typical and fast |
 | cold start on the right M and sign | 1 | 0 / 1 / 0 | model with the RTL, bench model | met at slow, open at typical and fast |
 | integrated jitter at typical | ≤ 15 ps | not printed (61 ps at the plan's loop on the schematic) | model, bench model | open |
 | closed loop on transistors locks at typical | 1 | 1 | drawn ring, bench loop | met |
-| closed loop on transistors locks at every corner | 1 | 1 / 0 / 1 | drawn ring, bench loop | open at slow |
-| locked dither at slow | ≤ 30 ps | not printed at slow (1.65 / 3.28 ps at typical / fast) | drawn ring, check run of bench loop | open |
+| closed loop on transistors locks at every corner | 1 | 1 / 1 / 1 | drawn ring, bench loop | met |
+| locked dither at slow | ≤ 30 ps | 2.39 ps at slow (2.69 / 3.58 ps at typical / fast) | drawn ring, check run of bench loop | met |
 | power at typical, 800 MHz | ≤ 28 mW | 5.66 mW | drawn ring, check run of bench loop | met |
-| model against transistors on the phase step | ≤ 20 % | 14.33 / 7.40 / 32.52 % | model and drawn ring, bench loop | open at fast |
+| model against transistors on the phase step | ≤ 20 % | 3.09 / 2.48 / 1.11 % | model and drawn ring, bench loop | met |
 | phase spacing, worst of 20 mismatch samples | ≤ 3° | 7.62° at typical, ring at 800 MHz | drawn ring, bench phases | open |
 | logic bench failures, cases, unknown outputs after reset | 0, ≥ 12, 0 | 0, 21, 0 | RTL, bench logic | met |
-| flow violations and slack | 0, ≥ 0 ns | not measured | the logic has no flow run yet | open |
+| flow violations; setup and hold slack at slow and at fast with 5 % derate | 0; ≥ 0 ns | 0; 5.38 and 0.68 ns; 5.21 and 0.13 ns | routed logic, bench flow | met |
 | ring alone, phase spacing without mismatch (signoff/ring.toml, project) | ≤ 1° | 0.47 / 0.36 / 0.52° | drawn ring, bench ring_alone | met |
-| loop alignment (project) | within ±5 ps of the 10 ps aim | -1.31 / +0.25 / -1.00 ps | drawn ring, check run of bench loop | met |
+| loop alignment (project) | within ±1.5 ps of the aim, 2.5 measured x1 steps | -0.39 / +0.26 / -0.03 ps (aims 4.84 / 4.47 / 5.30 ps) | drawn ring, check run of bench loop | met |
 | vmid and vpref against vdda/2 (project) | within ±3 % | +0.024 / +0.023 / +0.025 % | schematic, bench bias | met |
 | pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.13 / 7.39 / 3.62 and 4.32 / 6.55 / 2.82 | schematic, bench refloss | met |
-| start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00005 / 0.00029 / 0.00015 % | drawn ring, bench startpoint | met |
-| supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | -30.9 / +62.3 / -117.7 MHz/V | drawn ring, bench pushing | open |
+| start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00002 / 0.00010 / 0.00030 % | drawn ring, bench startpoint | met |
+| supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | -31.7 / +61.2 / -117.6 MHz/V | drawn ring, bench pushing | open |
 | window edges measured, not sweep ends (project) | 0 | 0 / 0 / 0 | schematic, bench pumps | met |
 | vint follows vmid on a supply step (project) | 0.95 to 1.05 | 0.999 / 0.999 / 0.999 | schematic, bench pumps | met |
 | hold leakage of vint (project) | ≤ 300 pA | 1.8 / 3.3 / 1.7 pA | schematic, bench pumps | met |
 | ring drift -40 to 105 °C on one band (project) | within ±13 MHz | -5.4 / +10.9 / -5.3 MHz | drawn ring, bench drift | met |
 | sampler decisions fit one sampling instant (project) | 1 | 1 / 1 / 1 | schematic, bench sampler | met |
 | prescaler ratio at 2.0 GHz (project) | 15.9 to 16.1 | 16 / 16 / 16 | schematic, bench prescaler | met |
-| kickback of the clocked sampler on the open ring (project) | ≤ 5 ps | 0.055 / 0.045 / 0.113 ps | drawn ring, bench kickback | met |
-| band 15 at vint = vmid at slow (project) | ≥ 1000 MHz | 1061 MHz | wire-loaded schematic view, bench ring_wired | met |
+| kickback of the clocked sampler on the open ring (project) | ≤ 5 ps | 0.045 / 0.040 / 0.129 ps | drawn ring, bench kickback | met |
+| band 15 at vint = vmid at slow (project) | ≥ 1000 MHz | 1062 MHz | wire-loaded schematic view, bench ring_wired | met |
 | proportional step on the 575 and 800 MHz bands (project) | 1.84 to 2.16 ps | 2.01 to 2.12 / 1.86 to 2.07 / 2.11 to 2.14 ps | drawn ring, bench gains | met |
 | sign of the proportional path (project) | 1 | 1 / 1 / 1 | drawn ring, bench gains | met |
 
-signoff/ring.toml judges the drawn ring alone: DRC (Magic and KLayout), LVS (netgen), extraction, and its two rows, and it holds the layout fault. It ended SIGNOFF PASS in the run above.
+signoff/ring.toml judges the drawn ring alone: DRC (Magic and KLayout), LVS (netgen), extraction, and its two rows, and it holds the layout fault. It ended SIGNOFF PASS in the run above, and signoff/hasp.toml SIGNOFF OPEN with every miss on the pending list and both faults caught. The run took 23 minutes of wall time and 133 minutes of CPU on eight cores (user and system time of `.ci/run` as a whole, pytest included).
 
 These things keep rows open, each with a design note:
 
 - The ring's bias path carries so much flicker noise that the jitter estimate at the plan's loop was 61 ps rms on the schematic, and the decision jitter, iterated with the bang-bang gain it sets, has no operating point. The jitter and jitter-transfer rows are therefore not printed. Three attempts on the band DAC reached 25 ps at best (note on the ring's bias-path noise).
 - The calibration step spreads from 0.70 to 2.67 counts a reference cycle over corners against the TUNING gain of 1.0, so cold starts at typical and fast overshoot and end in FAIL (note on the calibration step gain).
-- On the drawn ring the 800 MHz point falls on band 12 at slow, where the x1 step is at the low end of its row, and the check run's reversal comes one cycle too late for lock at slow (note on the check run at slow on the drawn ring). At fast the model slews 20 % slower than the check run.
 - The output buffers' mismatch sets the phase spacing. A buffer sized for matching gave 2.81° on the schematic but broke the loop bench at two corners and is not kept (note on output buffer matching).
 - Supply pushing, as in the notes on supply pushing and drift at slow. The drift row, open on the schematic, is met on the drawn ring.
 
 ## The drawn ring
 
-layout/hasp_ring/hasp_ring.tcl draws hasp_ring in Magic as one flat cell (131 by 74 µm, doc/plots/ring_layout.png), and `make layout` writes build/layout/hasp_ring.gds for signoff, which extracts it for every bench of signoff/hasp.toml that holds the ring. The four stages stand in a row with a shielded phase channel between their two rows of half-stages, every phase carries the same length of wire, and the band DAC and V-to-I sit to the left (blocks/hasp_ring/floorplan.md). The estimated wire loads left the schematic, and blocks/hasp_ring/wire_loads.py adds them back as a wire-loaded view (bench ring_wired) that the drawn ring is compared with. Band by band the drawn ring keeps 0.806 to 0.847 of the wire-loaded schematic at every corner (datasheet, drawn ring). The first drawing kept 0.72 at band 15, and the phase wiring was redrawn twice before every band reached 0.8 (note on drawing the ring). The loop's proportional gain was set again from the drawn ring's gains, and the startpoint bench takes the drawn ring's bands.
+layout/hasp_ring/hasp_ring.tcl draws hasp_ring in Magic as one flat cell (131 by 74 µm, doc/plots/ring_layout.png), and `make layout` writes build/layout/hasp_ring.gds for signoff, which extracts it for every bench of signoff/hasp.toml that holds the ring. The four stages stand in a row with a shielded phase channel between their two rows of half-stages, every phase carries the same length of wire, and the band DAC and V-to-I sit to the left (blocks/hasp_ring/floorplan.md). The estimated wire loads left the schematic, and blocks/hasp_ring/wire_loads.py adds them back as a wire-loaded view (bench ring_wired) that the drawn ring is compared with. Band by band the drawn ring keeps 0.805 to 0.847 of the wire-loaded schematic at every corner (datasheet, drawn ring). The first drawing kept 0.72 at band 15, and the phase wiring was redrawn twice before every band reached 0.8 (note on drawing the ring). The loop's proportional gain was set again from the drawn ring's gains, and the startpoint bench takes the drawn ring's bands.
 
 The layout fault tests/faults/ring_long_phase_wire.patch brings ph3 out a second time along the core's bottom edge, so that its wire is twice as long as the others, and the ring_alone row on phase spacing catches it.
 
 ## The transistor loop
 
-The loop bench (benches/loop.py, bench `loop`) runs the specification's two-run form at every corner, because the whole transistor deck costs about 10 to 14 ms a time step and a closed run that settles and then holds 16 reference cycles takes 45 to 60 minutes a corner.
+The loop bench (benches/loop.py, bench `loop`) runs the specification's two-run form at every corner, because the whole transistor deck costs about 7 to 14 ms a time step and a closed run that settles and then holds 16 reference cycles takes 36 to 38 minutes of CPU a corner (the one-run figures below).
 
 - **settle**: the ring, div5 and alias divider are behavioural views fitted at the same corner to the bench's own transistor runs (band, Kvco_i and Kvco_p, tap shape and delay, divider delays), as B-sources with capacitors. Bias, sampler, detector and both pumps are transistors. The run starts from preset codes and vint with about 40 ps of phase error and is judged over its last 16 reference cycles by the lock criterion: no detector pulse over 8 ns, frequency within 50 ppm of 800 MHz, ring edges within ±25 ps of the fitted grid.
-- **check**: every block is transistors, with 50 fF on every output and fs from 50 Ω with 150 ps edges. The band comes from the bench's ring runs, and vint from two short open-loop runs of the whole deck interpolated with the measured Kvco_i to within 20 kHz. A third open-loop run at the check run's own settings corrects the fs delay. The dividers start from the settled state of the bench's own dividers run. The sampler's aperture is swept on transistors in a run of its own, and the same aperture aligns fs for 10 ps of initial error and judges the run. Over ten reference cycles the run must show one feedback edge a cycle at the right place, pulses and vprop - vpref that move against the error, and at least five cycles from the first reversal.
+- **check**: every block is transistors, with 50 fF on every output and fs from 50 Ω with 150 ps edges. The band comes from the bench's ring runs. Open-loop runs of the whole deck first find the fs delay and the alias divider's state that put the first judged cycle 2.5 of the corner's measured x1 steps from the aperture's zero, and then, at that delay, step vint until the measured open-loop frequency lies within 2.5 kHz of the target (`check_offset_khz`). The check run repeats the last open-loop run's deck exactly, with the detector and pumps enabled together half a reference cycle before its first judged edge, which div5's starting state puts at about 31 ns. Over ten reference cycles the run must show one feedback edge a cycle at the right place, pulses and vprop - vpref that move against the error, and at least five cycles from the first reversal.
 
-`locked` is 1 only when both runs pass. `dither_pp_ps` and `power_mw` come from the check cycles from the first reversal on, and `settle_ns` from the settle run. Every run is limited by counts of steps and cycles, uses `.options method=trap bypass=0` and one thread, and prints its CPU time.
+The sampler's aperture comes from the sampler with its own loads (the two buffers whose taps it reads, div5 on fs and the alias divider on its output), with the two ring phases replayed from 50 Ω from the bench's own ring fit run, in two runs: 41 decisions spread evenly over the cycle, then every fifth decision walking 2.5 ps steps across the decision edge (note on the sampler aperture on a short deck). Every whole-deck run steps at a 200.5th of the target's cycle, because at exactly 200 steps the ring's frequency moved by up to 44 kHz with a fraction of a picosecond of fs delay (note on the open-loop frequency of the whole deck).
+
+`locked` is 1 only when both runs pass. `dither_pp_ps` and `power_mw` come from the check cycles from the first reversal on, and `settle_ns` from the settle run. The model agreement starts the loop model from the check run's measured phase error and its own frequency between pulses, and compares the slew and the interpolated first zero crossing (doc/model.md). Every run is limited by counts of steps and cycles, uses `.options method=trap bypass=0` and one thread, and prints its CPU time. `make lock` runs the bench at typical and draws doc/plots/lock_typical.png. The bench takes the target code from `HASP_LOOP_TARGET` (default 9, 800 MHz), with the alias sign, ÷N and swap taken from it, and `make lock-target TARGET=k` runs it outside CI.
 
 ### Figures of the two-run form
 
-From the clean-clone run of `.ci/run` at commit 46aae82, on the drawn ring:
+From the clean-clone run of `.ci/run` at commit 85a6100, on the drawn ring:
 
 | Figure | Run | Typical | Slow | Fast |
-|---|---|---|---|
-| ring fit (3 to 6 runs) | 98 | 92 | 165 |
-| aperture, with its probes | 685 | 652 | 722 |
-| dividers fit | 28 | 23 | 29 |
-| settle_open0 and settle_open1 | 13 | 10 | 15 |
-| settle | 134 | 141 | 256 |
-| open0, open1, open2 | 154, 177, 185 | 152, 183, 186 | 209, 231, 209 |
-| check | 1199 | 1214 | 1146 |
-| total | 2671 (45 min) | 2655 (44 min) | 2985 (50 min) |
+|---|---|---|---|---|
+| locked | both | 1 | 1 | 1 |
+| band of 800 MHz; Kvco_i, Kvco_p (MHz/V) | ring fit | 9; 123.9, 44.5 | 12; 82.6, 40.0 | 7; 178.3, 48.4 |
+| sampler aperture after the fs crossing (ps), duty | aperture | 22.5, 0.488 | 30.0, 0.488 | 18.1, 0.488 |
+| initial error (ps), settled within 25 ps after (ns) | settle | 39.7, 460 | 39.9, 500 | 39.3, 340 |
+| held cycles: frequency (ppm), largest pulse (ns), edges from the fitted grid (ps) | settle | -3.75, 5.09, 2.29 | +0.14, 5.42, 1.85 | -1.00, 4.81, 3.99 |
+| aim and initial error (ps) | check | 4.84, 4.45 | 4.47, 4.73 | 5.30, 5.27 |
+| offset of the check run's deck open loop, and between its pulses (kHz) | open-loop runs, check | -1.18, +8.06 | -2.31, +4.17 | -0.74, +5.55 |
+| first reversal (judged cycle from 0), cycles from it | check | 3, 7 | 3, 7 | 3, 7 |
+| detector's decision point from the aperture's zero (ps) | check | -0.84 | -0.44 | -1.49 |
+| dither (ps peak to peak), power (mW) | check | 2.69, 5.664 | 2.39, 5.057 | 3.58, 6.427 |
+| slew, check / model (ps a cycle) | check, model | -2.39 / -2.45 | -2.04 / -2.07 | -2.58 / -2.56 |
+| first zero crossing, check / model (cycle) | check, model | 2.19 / 2.18 | 2.56 / 2.50 | 2.63 / 2.65 |
+| model against the check run | model | 3.09 % | 2.48 % | 1.11 % |
 
-The loop bench therefore goes over the 30 minutes aimed at. The other benches cost, a corner, model about 660 to 860 s, ring about 400 s, phases about 19 s a sample (389 s for its 20 samples at typical), and the rest under 300 s. Run one at a time with `signoff sim` on a shared machine, kickback took 163 to 177 s and startpoint 146 to 185 s, against 538 to 623 s and 259 to 328 s before their windows moved earlier (note on the settling of the kickback and startpoint benches).
+### CPU of the loop bench
 
-Since that run the ring bench sizes each band's run to its expected frequency (note on the ring bench runs). In `signoff sim` runs on this machine, two at a time beside other work, ring took 100 to 148 s of CPU a corner and ring_wired 58 to 91 s, against 638 to 1143 s and 409 to 749 s before, and the model bench at typical 529 s against 1030 s. The clean-clone run has not been repeated.
+Seconds of CPU of each run, before (the clean-clone run of `.ci/run` at commit 46aae82) and after (the clean-clone run at commit 85a6100). Both were taken with the other benches of the run on the machine's eight cores.
 
-### The one-run form
+| Run | Typical before | Typical after | Slow before | Slow after | Fast before | Fast after |
+|---|---|---|---|---|---|---|
+| ring fit | 98 | 65 | 92 | 60 | 165 | 75 |
+| aperture (before: sweep on the ring deck with probes; after: two runs of the sampler deck) | 685 | 105 | 652 | 102 | 722 | 124 |
+| dividers fit and view calibration | 28 | 23 | 23 | 21 | 29 | 23 |
+| settle_open0 and settle_open1 | 13 | 11 | 10 | 9 | 15 | 12 |
+| settle | 134 | 115 | 141 | 115 | 256 | 135 |
+| whole-deck open-loop runs | 516 (3 runs) | 256 (4 runs) | 521 (3) | 178 (3) | 649 (3) | 246 (3) |
+| check | 1199 | 483 | 1214 | 459 | 1146 | 534 |
+| total | 2671 (45 min) | 1059 (18 min) | 2655 (44 min) | 945 (16 min) | 2985 (50 min) | 1149 (19 min) |
 
-`make lock-one-run` closes the whole transistor deck from about 10 ps of error and runs 40 reference cycles, then judges the last 16 with the lock criterion. It was run once at typical, on the netlists of commit cada2f2 (before the pump currents moved to the ring reference and the sampler got its NAND latch), and it locked: locked = 1, -0.75 ppm, pulses up to 4.90 ns, edges within 1.86 ps of the fitted grid, dither 3.69 ps, 5.421 mW, from an initial error of 11.75 ps. The closed run took 269,289 time points and 2405 s of CPU, and the whole form 2815 s (47 minutes), so it stays a make target outside CI.
+The check run stops about 400 ns in, against about 500 ns before, because its first judged cycle is now the first reference edge. The rest of its fall, like that of the settle and open-loop runs, comes from the load on the machine: the run before shared it with more work.
 
-doc/plots/lock_typical.png shows the settle and check runs at typical from the clean-clone run at commit 5b56873, on the schematic, before the third open-loop run was added. doc/plots/tuning_curves.png shows the drawn ring's bands against the wire-loaded schematic's at every corner, drawn by `make ring-plots` from the runs named in the datasheet.
+### Lock beyond the one target, and the one-run form
+
+These runs are outside CI, each made once with the bench of this release on the drawn ring at the commit named, and recorded whatever they showed. Figures are typical unless named.
+
+| Run | Result | CPU |
+|---|---|---|
+| `make lock-target TARGET=3` (650 MHz, alias +25 MHz, ÷1), commit f9fa88a | locked = 1: settle run held at +1.27 ppm, pulses up to 5.06 ns; check run from 5.16 ps against an aim of 5.10 ps, reversal in cycle 3, seven cycles after it, dither 2.84 ps, 4.78 mW; agreement 2.20 % | 1006 s |
+| `make lock-target TARGET=0` (575 MHz, alias -50 MHz, swap, ÷2), commit 7c08369 | locked = 0. The check run on transistors passed: from 5.54 ps against 5.46 ps, one feedback edge a cycle, pulses of the right sign through the swap, reversal in cycle 5, five cycles after it, dither 2.68 ps, 4.35 mW. The settle run did not: its open-loop runs found the alias divider view one alias edge off, the flipped view start did not move it, and the run started 1779 ps (one ring cycle) from its aim and did not settle (+529 ppm). The settle deck's view of the alias divider does not yet follow a negative alias. The agreement (88 %) compares a model with ideal 4 ns pulses against the swapped detector's 2.7 ns UP pulses | 733 s |
+| `make lock-one-run CORNER=typical`, commit 7c08369 | locked = 1: from 9.67 ps, frequency within 0.53 ppm, pulses up to 5.08 ns, edges within 1.99 ps of the fitted grid, dither 3.41 ps, 5.663 mW | 2271 s (closed run 1923 s) |
+| `make lock-one-run CORNER=slow`, commit 7c08369 | locked = 1: from 9.97 ps, -0.78 ppm, pulses up to 5.45 ns, edges within 1.36 ps, dither 2.57 ps, 5.056 mW | 2162 s (closed run 1905 s) |
+
+Commit 7c08369 took the aperture from the sampler and its buffers without div5 and the alias divider, which put it 0.6 ps later at typical than the bench of this release.
+
+doc/plots/lock_typical.png shows the settle and check runs at typical on the drawn ring, from `signoff sim` of the bench on the code of commit b8841ce. doc/plots/tuning_curves.png shows the drawn ring's bands against the wire-loaded schematic's at every corner, drawn by `make ring-plots` from the runs named in the datasheet.
 
 ## Control logic
 
-hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock detector, standby and register block, described for its users in doc/control.md. It is clean under Yosys (read_slang, no latch, no multiple driver; rtl/lint.sh), and the bench `logic` closes its loops around the loop model in cocotb on Icarus. Its 21 cases all pass: the eight cold starts, the refused codes, a target that calibration cannot reach, calibration gains of 0.85 and 1.15 of the true gain, lock only at (x1, x1), standby from LOCKED, from TRACK and 1.5 µs after a wake, a target written in standby, a standby over 100 µs, reference loss, a forced wrong-M lock, and the register port from two unrelated clocks. The reset test in Icarus leaves no output unknown. benches/logic/README.md lists each case and its pass rule. The logic has no run through the OpenROAD flow yet.
+hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock detector, standby and register block, described for its users in doc/control.md. It is clean under Yosys (read_slang, no latch, no multiple driver; rtl/lint.sh), and the bench `logic` closes its loops around the loop model in cocotb on Icarus. Its 21 cases all pass: the eight cold starts, the refused codes, a target that calibration cannot reach, calibration gains of 0.85 and 1.15 of the true gain, lock only at (x1, x1), standby from LOCKED, from TRACK and 1.5 µs after a wake, a target written in standby, a standby over 100 µs, reference loss, a forced wrong-M lock, and the register port from two unrelated clocks. The reset test in Icarus leaves no output unknown. benches/logic/README.md lists each case and its pass rule.
+
+### Through the OpenROAD flow
+
+`make flow` runs flow/run.sh, which empties build/flow and takes hasp_ctrl through the stock OpenROAD flow scripts ($FLOW_HOME, platform sky130hd) from synthesis to the final GDS, with flow/config.mk and the constraints in flow/hasp_ctrl.sdc, and then checks that nothing was written into $FLOW_HOME. Yosys reads the SystemVerilog through the flow's slang front end, which calls the read_slang built into Yosys. clk_ref is constrained at 25 MHz and clk_pre at 91.94 MHz, the ring bench's band 15 at the top of the integral window at fast (1471 MHz) divided by 16. The crossing between the two clocks goes through the RTL's two-flop synchronisers and the count's stable-hold hand-over, so its paths keep a delay bound and drop only their hold checks, and every other path is timed. The flow repairs timing at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate and rereads the constraints with the built clock tree before its repair after clock tree synthesis. The slow library's 1.60 V lies below the IP's 1.71 V, which makes the slow corner harder than the specification asks. The flow's `make lvs` is left out because it fails as installed: KLayout stops on reading the netlist, whose cell calls disagree in pin count with the platform's CDL. No other LVS of the logic was run, and no DRC beyond the router's own.
+
+The bench `flow` (benches/flow.py, no corners) runs the script, then times the final netlist with its extracted parasitics in OpenSTA, one library at a time, at -40 and 100 °C for each corner, and counts routing DRC, antenna violations and the flow's own checks. doc/plots/logic_layout.png shows the routed logic.
+
+| Figure | Clean-clone run at 85a6100 |
+|---|---|
+| violations: routing DRC, antenna, the flow's own checks | 0, 0, 0 |
+| worst setup and hold slack at slow, 5 % derate (ns) | 5.38, 0.68 |
+| worst setup and hold slack at fast, 5 % derate (ns) | 5.21, 0.13 |
+| standard-cell area of the logic (µm²), cells | 16,560, 1747 |
+| block, square (µm) | 195.8 |
+| CPU of the bench | 393 s |
 
 ## Loop model
 
@@ -114,9 +157,33 @@ The loop model (model/) is a sampled loop in Python at the resolution of fs samp
 
 doc/plots/phase_noise_typical.png shows the phase noise by source at typical, free-running and in the plan's loop (sigma_d = 4.5 ps), from benches/jitter.py on the wire-loaded schematic of commit f868869, before the ring was drawn. It is an estimate from the ring's ISF and .noise at the cycle's bias points, not a measured random jitter.
 
+## CPU of the benches
+
+Seconds of CPU a corner. The command benches print their own (`cpu_s`, or `cpu_total_s` for the loop bench), and the figures after come from the clean-clone run at commit 85a6100. An ngspice deck cannot report its own CPU here (its `shell` command does nothing in batch mode), so the deck benches were timed as the user and system time of `signoff sim` of the one bench at one corner. Those runs, and every figure before, were made on this machine at commit d056b99 or on the bench's own change, one bench at a time while other simulations shared the cores, so they move by up to a third from run to run. The whole clean-clone run took 133 minutes of CPU and 23 minutes of wall time on eight cores, against 575 CPU-minutes and about 70 minutes at commit 46aae82.
+
+| Bench | Budget of the plan | Before, typical / slow / fast | After, typical / slow / fast | How the time came down |
+|---|---|---|---|---|
+| loop | 30 min | 2671 / 2655 / 2985 (clean-clone run at 46aae82) | 1059 / 945 / 1149 | the aperture on a short sampler deck, shorter open-loop runs and check run (section above) |
+| model | 8 min | 1015 / 938 / 1125 | 291 / 264 / 376 | the jitter estimate in two short kick runs, the band table in sized runs, the pump deck split in two (notes on the jitter kick train and the ring bench's runs) |
+| ring | 4 min | 864 / 638 / 1143 | 110 / 109 / 144 | each band's run sized to its frequency, with its settle scaled (note on the ring bench's runs) |
+| ring_wired | 4 min | 572 / 409 / 749 | 59 to 71 / 62 / 91 | the same |
+| gains | | 336 / 226 / 314 | 225 / 179 / 258 | the shared ring deck changes its sources in place instead of resetting |
+| pumps | 1 min | 491 / 450 / 831 (1622 at fast in the review) | 33 / 36 / 31 | gear sweeps as slow transient ramps (note on the pumps bench time) |
+| pushing | | 706 / 568 / 653 | 155 / 176 / 168 | one run with a reference and a pushed window (note on supply pushing) |
+| kickback | | 596 / 565 / 639 | 139 / 134 / 159 | its window opens once the ring has settled (note on the settling of the kickback and startpoint benches) |
+| startpoint | | 310 / 311 / 384 | 151 / 146 / 185 | its settled reference from 50 ns (the same note) |
+| phases, 20 samples at typical | 8 min | 1102 to 1482 | 389 | the spacing over four cycles from 10 ns (note on the band of the phases bench) |
+| drift | | 114 / 120 / 122 | unchanged | |
+| sampler, prescaler | | 91 / 87 / 87 and 91 / 96 / 96 | unchanged | |
+| bias, refloss, outbuf | 1 min | 2, 27 to 30, 2 | unchanged | |
+| logic (no corners) | 2 min | 45 | 21 | |
+| flow (no corners) | 6 min | not built | 393 | |
+
+The flow bench runs over the plan's 6 minutes, most of it in the router's pin access, which the stock flow runs twice (note on the flow bench's CPU). Every bench's time-out is at least three times its CPU: the loop bench's is 90 minutes and the others' 30.
+
 ## Crossings
 
-`make crossings` runs the short block benches bias, outbuf, sampler, prescaler, refloss, pumps, kickback and startpoint once at the four crossings of the specification's ranges (ss at -40 °C and ff at 105 °C, each at 1.71 and 1.89 V, with the passives set against the transistors). It writes its table, misses too, to build/crossings/results.md. It is not part of CI. Its one run, on the netlists of this release (4119 s of CPU), gave:
+`make crossings` runs the short block benches bias, outbuf, sampler, prescaler, refloss, pumps, kickback and startpoint once at the four crossings of the specification's ranges (ss at -40 °C and ff at 105 °C, each at 1.71 and 1.89 V, with the passives set against the transistors). It writes its table, misses too, to build/crossings/results.md. It is not part of CI. Its one run, on the netlists of this release and before the kickback, startpoint and pumps benches were shortened (4119 s of CPU), gave:
 
 | Row | ss, -40 °C, 1.71 / 1.89 V | ff, 105 °C, 1.71 / 1.89 V |
 |---|---|---|
@@ -135,16 +202,18 @@ The bias block starts at every crossing (2.1 to 2.9 µs), but the bias bench's s
 
 ## Using the project
 
-You need the tools of this machine's image on the path: ngspice, xschem, Magic, netgen, KLayout, make, Python 3, Icarus Verilog, Yosys with read_slang and `signoff`, the project's sign-off command. `signoff` judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and fault that is not met or not built yet. PDK_ROOT must name the folder that holds sky130A.
+You need the tools of this machine's image on the path: ngspice, xschem, Magic, netgen, KLayout, make, Python 3, Icarus Verilog, Yosys with read_slang, OpenROAD with its sta, the OpenROAD flow scripts in $FLOW_HOME, and `signoff`, the project's sign-off command. `signoff` judges every row of the specification, and only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, cell and fault that is not met or not built yet. PDK_ROOT must name the folder that holds sky130A.
 
 | Command | What it does |
 |---|---|
 | `make lock` | runs the two-run loop bench at typical with `signoff sim` and draws doc/plots/lock_typical.png |
-| `make lock-one-run` | runs the one-run form at typical (about an hour of one thread, outside CI) |
+| `make lock-one-run CORNER=c` | runs the one-run form at corner c, typical by default (about 40 minutes of one thread, outside CI) |
+| `make lock-target TARGET=k CORNER=c` | runs the two-run loop bench on target code k at corner c with `signoff sim` (outside CI) |
+| `make flow` | takes hasp_ctrl through the stock OpenROAD flow into build/flow |
 | `make crossings` | runs the short block benches at the four crossings (about 70 minutes of CPU, outside CI) |
 | `make layout` | draws hasp_ring in Magic from layout/hasp_ring/hasp_ring.tcl and writes build/layout/hasp_ring.gds |
 | `make ring-plots` | draws doc/plots/ring_layout.png, and doc/plots/tuning_curves.png with the band table from the last `signoff run` of signoff/hasp.toml |
-| `make check` | the test command: installs the Python packages, netlists the leaves, draws the ring, runs pytest and `signoff run` on each configuration in signoff/ (hasp.toml and ring.toml), and prints signoff/pending |
+| `make check` | the test command: installs the Python packages, netlists the leaves, draws the ring, runs pytest and `signoff run` on each configuration in signoff/ (hasp.toml, with ring.toml beside it), and prints signoff/pending |
 
 While you design, run one bench at one corner with `signoff sim signoff/hasp.toml BENCH --corner typical`. CI runs `.ci/run`, which installs the missing tools and the Python packages (numpy, pytest, matplotlib and cocotb) and calls `make check`.
 
@@ -153,7 +222,8 @@ While you design, run one bench at one corner with `signoff sim signoff/hasp.tom
 | Folder | Contents |
 |---|---|
 | blocks/ | one folder a leaf cell, with its hand-kept xschem sheet, and for the ring its floorplan and the wire-load generator of its wire-loaded view |
-| layout/ | the Magic script that draws hasp_ring, and the script that draws its picture |
+| layout/ | the Magic script that draws hasp_ring, and the script that draws the layout pictures of the ring and the routed logic |
+| flow/ | the flow configuration, constraints and script that take hasp_ctrl through the stock OpenROAD flow |
 | spice/ | hasp.spice, the hand-written top level, and spice/behavioural/ with a behavioural view of every leaf for debugging |
 | benches/ | bench decks and scripts, their measurement code, block decks in benches/blocks/, and the cocotb logic bench in benches/logic/ |
 | model/ | the Python loop model and its jitter transfer |

@@ -1,8 +1,8 @@
 # HASP datasheet
 
-HASP generates eight phases of an 800 MHz clock from a 125 MHz input. The oscillator is folded down by a sampler to a 25 or 50 MHz alias and locked to fs/5, so only the ring, its output buffers and the calibration prescaler run at the oscillator's rate. The sampler and the prescaler read the ring through small isolated taps of the output buffers. This release holds the ring (hasp_ring, with its band DAC and V-to-I) drawn in Magic, the nine other analog leaves as hand-kept transistor schematics, the hand-written top level, the control logic hasp_ctrl in SystemVerilog (doc/control.md), the loop model (doc/model.md), the block benches and the transistor loop bench. The logic has no run through the OpenROAD flow yet.
+HASP generates eight phases of an 800 MHz clock from a 125 MHz input. The oscillator is folded down by a sampler to a 25 or 50 MHz alias and locked to fs/5, so only the ring, its output buffers and the calibration prescaler run at the oscillator's rate. The sampler and the prescaler read the ring through small isolated taps of the output buffers. This release holds the ring (hasp_ring, with its band DAC and V-to-I) drawn in Magic, the nine other analog leaves as hand-kept transistor schematics, the hand-written top level, the control logic hasp_ctrl in SystemVerilog (doc/control.md), the loop model (doc/model.md), the block benches and the transistor loop bench. The logic goes through the stock OpenROAD flow.
 
-Every figure on this page comes from the clean-clone run of `.ci/run` at commit 46aae82 (`signoff run` of signoff/hasp.toml and signoff/ring.toml), unless a line names another run. Every bench that holds the ring simulates its netlist extracted from the layout (capacitance only); the other blocks are schematics. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C).
+Every figure on this page comes from the clean-clone run of `.ci/run` at commit 85a6100 (`signoff run` of signoff/hasp.toml and signoff/ring.toml), unless a line names another run. Every bench that holds the ring simulates its netlist extracted from the layout (capacitance only); the other blocks are schematics. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C).
 
 ## Ports of the top level
 
@@ -41,19 +41,25 @@ On the drawn ring, with every other block on its schematic:
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| locked (settle and check runs) | 1 | 0 (check run reverses in cycle 6 of 10) | 1 |
-| dither in the check run, peak to peak (ps) | 1.65 | not printed | 3.28 |
-| power with eight 50 fF loads (mW) | 5.66 | not printed | 6.43 |
-| settle run: frequency error over the held cycles (ppm) | -2.90 | +0.78 | -1.52 |
+| locked (settle and check runs) | 1 | 1 | 1 |
+| check run: initial error against its aim of 2.5 x1 steps (ps) | 4.45 / 4.84 | 4.73 / 4.47 | 5.27 / 5.30 |
+| check run: first reversal (judged cycle from 0), cycles from it | 3, 7 | 3, 7 | 3, 7 |
+| dither in the check run, peak to peak (ps) | 2.69 | 2.39 | 3.58 |
+| power with eight 50 fF loads (mW) | 5.66 | 5.06 | 6.43 |
+| settle run: frequency error over the held cycles (ppm) | -3.75 | +0.14 | -1.00 |
 | settle run: largest detector pulse (ns) | 5.09 | 5.42 | 4.81 |
-| band of 800 MHz, Kvco_i, Kvco_p (MHz/V) | 9, 125.1, 44.6 | 12, 83.6, 40.0 | 7, 177.1, 48.3 |
-| model against the check run's phase step (%) | 14.33 | 7.40 | 32.52 |
+| band of 800 MHz, Kvco_i, Kvco_p (MHz/V) | 9, 123.9, 44.5 | 12, 82.6, 40.0 | 7, 178.3, 48.4 |
+| model against the check run's phase step (%) | 3.09 | 2.48 | 1.11 |
 
-At slow the check run starts 10.25 ps from the detector's decision point and slews 1.54 ps a cycle, so only four of its ten cycles follow the first reversal, against five (note on the check run at slow on the drawn ring). The README describes the two runs and their CPU time. The dither is a noiseless figure and is not random jitter.
+The check run's vint is preset within 2.5 kHz of 800 MHz by the measured open-loop frequency of its own deck (-1.18, -2.31 and -0.74 kHz). The README describes the two runs and their CPU time. The dither is a noiseless figure and is not random jitter.
+
+Outside CI, with the same bench: the one-run form (the whole transistor deck from about 10 ps of error for 40 reference cycles) locked at typical and at slow, and the two-run form locked at 650 MHz (target code 3, alias divided by 1). At 575 MHz (code 0, negative alias with the swap) the check run on transistors passed, but the settle run did not start at its aim, so that target is not shown locked (README, lock beyond the one target).
 
 ## Control logic (bench logic)
 
-The logic bench, cocotb on Icarus around the loop model (`signoff sim` on this release), ran 21 cases with no failure, and the reset test left no output unknown. Registers, states and timing are in doc/control.md.
+The logic bench, cocotb on Icarus around the loop model, ran 21 cases with no failure, and the reset test left no output unknown. Registers, states and timing are in doc/control.md.
+
+Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl takes 1747 standard cells and 16,560 µm² of cell area in a block 195.8 µm square, with no routing, antenna or flow violation and a worst slack with 5 % derate of 5.38 ns setup and 0.68 ns hold at slow (ss, 1.60 V, both -40 and 100 °C) and 5.21 ns setup and 0.13 ns hold at fast (ff, 1.95 V). clk_ref runs at 25 MHz and clk_pre at 91.94 MHz, the highest ring band a calibration count can see, divided by 16.
 
 ## Loop model (bench model)
 
@@ -61,8 +67,8 @@ The model bench fits the loop model at each corner to its own block runs on the 
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| cold start, worst of eight targets (µs) | no lock | 29.3 | no lock |
-| relock after 20 µs of standby (µs) | 0.82 | 0.84 | not reached |
+| cold start, worst of eight targets (µs) | no lock | 29.5 | no lock |
+| relock after 20 µs of standby (µs) | 1.01 | 0.92 | not reached |
 | calibration step, 575 / 800 MHz (counts a reference cycle, TUNING gain 1.0) | 1.56 / 1.34 | 0.90 / 0.70 | 2.67 / 2.47 |
 | x1 proportional step, 575 / 800 MHz (ps) | 2.11 / 2.02 | 2.06 / 1.87 | 2.13 / 2.13 |
 
@@ -80,7 +86,7 @@ Over 20 mismatch samples at typical on the drawn ring, with the ring on band 9 a
 | ib_ring (µA) | 19.6 | 15.8 | 24.5 |
 | ib_pp, ib_pi (µA) | 10.05 | 8.93 | 11.67 |
 | vmid and vpref against vdda/2 | +0.024 % | +0.023 % | +0.025 % |
-| ring 20 ns after the operating point against its settled frequency (bench startpoint) | 0.00005 % | 0.00025 % | 0.00014 % |
+| ring 20 ns after the operating point against its settled frequency (bench startpoint) | 0.00002 % | 0.00010 % | 0.00030 % |
 
 ib_ring falls with temperature to hold the ring's frequency. ib_pp and ib_pi blend a share of the ring reference with a share of the core current, so that the proportional step holds over the corners.
 
@@ -88,16 +94,16 @@ ib_ring falls with temperature to hold the ring's frequency. ib_pp and ib_pi ble
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| continuous range with vint in its window (MHz) | 67.5 to 1145 | 58.1 to 919 | 82.3 to 1471 |
-| least overlap of adjacent bands | 25.8 % | 25.4 % | 27.5 % |
-| band 15 at vint = vmid (MHz) | 1116 | 897 | 1430 |
+| continuous range with vint in its window (MHz) | 67.5 to 1145 | 58.1 to 920 | 82.2 to 1471 |
+| least overlap of adjacent bands | 25.8 % | 25.3 % | 27.5 % |
+| band 15 at vint = vmid (MHz) | 1116 | 898 | 1429 |
 | band nearest 800 MHz and its frequency (MHz) | 9, 785.7 | 12, 784.2 | 7, 811.1 |
 | Kvco_i on the 575 and 800 MHz bands (MHz/V) | 145 / 125 | 106 / 83 | 191 / 176 |
 | Kvco_p on the 575 and 800 MHz bands (MHz/V) | 34.5 / 44.5 | 33.5 / 39.9 | 36.9 / 48.2 |
 | proportional step of a x1 pulse, 575 and 800 MHz bands (ps) | 2.12 / 2.03 | 2.07 / 1.88 | 2.14 / 2.13 |
 | drift from -40 to 105 °C on one band at vint = vmid (MHz) | -5.4 | +10.9 | -5.3 |
-| supply pushing of bias, ring, held vint and resting vprop (MHz/V, bench pushing) | -30.9 | +62.3 | -117.7 |
-| fs-rate modulation of the open ring, sampler clocked, peak to peak (ps) | 0.055 | 0.045 | 0.113 |
+| supply pushing of bias, ring, held vint and resting vprop (MHz/V, bench pushing) | -31.7 | +61.2 | -117.6 |
+| fs-rate modulation of the open ring, sampler clocked, peak to peak (ps) | 0.045 | 0.040 | 0.129 |
 
 The window of vint is 0.5 to 1.2 V at the slow supply, scaled with the supply at the other corners. The supply pushing misses the project's row at every corner and is listed in signoff/pending. The proportional step is the loop's gain set from the drawn ring: pump_p's x1 current was trimmed up by 8 % for it (note on the pump_p step reference).
 
@@ -110,26 +116,26 @@ hasp_ring is drawn by layout/hasp_ring/hasp_ring.tcl (`make layout`) as one flat
 | ring alone, band 15 at the top of the window, 20 µA into ib_ring (MHz) | 1158 | 1043 | 1271 |
 | ring alone, worst spacing of the eight differential crossings from 45° | 0.47 | 0.36 | 0.52 |
 
-Each band's range on the drawn ring, with vint at both ends of its window (bench ring), and the lower of its two ratios to the wire-loaded schematic (the floorplan sketch's capacitors on the schematic, bench ring_wired at slow and `signoff sim` of it at typical and fast on this release). doc/plots/tuning_curves.png draws both. Every band keeps at least 0.806 of the wire-loaded schematic at every corner.
+Each band's range on the drawn ring, with vint at both ends of its window (bench ring), and the lower of its two ratios to the wire-loaded schematic (the floorplan sketch's capacitors on the schematic, bench ring_wired at slow and `signoff sim` of it at typical and fast at commit 85a6100). doc/plots/tuning_curves.png draws both. Every band keeps at least 0.805 of the wire-loaded schematic at every corner.
 
 | Band | typical (MHz) | slow (MHz) | fast (MHz) | Ratio typical / slow / fast |
 |---|---|---|---|---|
-| 0 | 67.5 to 161.3 | 58.1 to 140.4 | 82.3 to 198.3 | 0.844 / 0.838 / 0.847 |
-| 1 | 135.8 to 237.7 | 118.1 to 208.2 | 164.7 to 288.7 | 0.822 / 0.816 / 0.827 |
-| 2 | 209.4 to 318.1 | 183.8 to 277.1 | 251.8 to 385.0 | 0.811 / 0.808 / 0.814 |
-| 3 | 289.2 to 399.7 | 253.2 to 345.1 | 346.5 to 485.3 | 0.807 / 0.807 / 0.807 |
-| 4 | 369.2 to 478.2 | 320.3 to 408.8 | 443.8 to 584.0 | 0.807 / 0.807 / 0.806 |
-| 5 | 450.2 to 555.6 | 386.7 to 470.7 | 544.9 to 683.3 | 0.806 / 0.808 / 0.806 |
-| 6 | 528.4 to 629.3 | 449.5 to 528.8 | 644.5 to 778.5 | 0.808 / 0.811 / 0.807 |
-| 7 | 603.7 to 699.5 | 509.1 to 583.7 | 741.9 to 869.9 | 0.812 / 0.815 / 0.810 |
-| 8 | 670.6 to 762.1 | 561.3 to 631.9 | 829.5 to 952.6 | 0.815 / 0.818 / 0.814 |
-| 9 | 738.9 to 825.8 | 614.4 to 680.8 | 918.9 to 1037.1 | 0.818 / 0.822 / 0.816 |
-| 10 | 803.6 to 886.0 | 664.1 to 726.6 | 1003.9 to 1117.0 | 0.822 / 0.826 / 0.818 |
-| 11 | 865.2 to 943.8 | 711.1 to 770.0 | 1086.1 to 1195.4 | 0.825 / 0.830 / 0.820 |
-| 12 | 922.9 to 997.6 | 754.6 to 810.1 | 1164.4 to 1269.6 | 0.829 / 0.834 / 0.824 |
-| 13 | 978.7 to 1049.5 | 796.4 to 848.6 | 1240.4 to 1340.5 | 0.834 / 0.837 / 0.829 |
-| 14 | 1031.6 to 1098.4 | 835.5 to 884.7 | 1313.3 to 1407.2 | 0.838 / 0.840 / 0.835 |
-| 15 | 1081.5 to 1144.5 | 872.6 to 919.0 | 1382.1 to 1470.7 | 0.840 / 0.844 / 0.839 |
+| 0 | 67.5 to 161.3 | 58.1 to 140.6 | 82.2 to 198.3 | 0.844 / 0.837 / 0.847 |
+| 1 | 135.8 to 237.8 | 118.3 to 208.4 | 164.7 to 288.6 | 0.822 / 0.816 / 0.827 |
+| 2 | 209.5 to 317.7 | 184.2 to 277.3 | 251.7 to 384.7 | 0.810 / 0.808 / 0.814 |
+| 3 | 289.2 to 399.5 | 253.5 to 345.4 | 346.2 to 485.1 | 0.806 / 0.806 / 0.807 |
+| 4 | 368.9 to 478.0 | 320.5 to 409.2 | 443.6 to 583.9 | 0.807 / 0.806 / 0.806 |
+| 5 | 450.0 to 555.0 | 387.1 to 471.1 | 544.6 to 683.1 | 0.806 / 0.808 / 0.805 |
+| 6 | 528.2 to 629.2 | 449.9 to 529.1 | 644.2 to 778.2 | 0.808 / 0.810 / 0.807 |
+| 7 | 603.6 to 699.5 | 509.5 to 584.2 | 741.6 to 869.6 | 0.812 / 0.814 / 0.810 |
+| 8 | 670.5 to 762.1 | 561.7 to 632.2 | 829.1 to 952.1 | 0.815 / 0.818 / 0.814 |
+| 9 | 738.9 to 825.8 | 614.8 to 681.2 | 918.5 to 1036.5 | 0.818 / 0.822 / 0.816 |
+| 10 | 803.6 to 886.0 | 664.5 to 727.0 | 1003.4 to 1116.9 | 0.822 / 0.826 / 0.818 |
+| 11 | 865.3 to 943.9 | 711.5 to 770.4 | 1085.6 to 1195.0 | 0.825 / 0.830 / 0.820 |
+| 12 | 923.0 to 997.8 | 755.0 to 810.5 | 1163.8 to 1269.1 | 0.829 / 0.833 / 0.824 |
+| 13 | 978.8 to 1049.7 | 796.8 to 848.9 | 1240.0 to 1340.0 | 0.834 / 0.837 / 0.829 |
+| 14 | 1031.8 to 1098.6 | 835.9 to 885.1 | 1312.8 to 1406.8 | 0.838 / 0.840 / 0.835 |
+| 15 | 1081.7 to 1144.7 | 872.9 to 919.6 | 1381.6 to 1470.6 | 0.840 / 0.843 / 0.839 |
 
 ### Pumps (bench pumps, bench gains)
 

@@ -23,7 +23,7 @@ The jitter estimate follows the ISF method of Hajimiri and Lee ("A General Theor
 
 ## Results
 
-On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extracted netlist), bench model in the clean-clone run of `.ci/run` at commit 46aae82.
+On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extracted netlist), bench model in the clean-clone run of `.ci/run` at commit 85a6100.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -36,8 +36,8 @@ On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extra
 | hold leakage (pA) | -1.9 | -3.3 | -2.0 |
 | decision jitter | no operating point | no operating point | no operating point |
 | jitter-transfer bandwidth and peaking | not printed | not printed | not printed |
-| cold start, worst of eight targets (µs) | no lock | 29.3 | no lock |
-| relock after 20 µs of standby (µs) | 0.82 | 0.84 | not reached |
+| cold start, worst of eight targets (µs) | no lock | 29.5 | no lock |
+| relock after 20 µs of standby (µs) | 1.01 | 0.92 | not reached |
 
 Two faults of the circuits stop the model's rows. The ring's bias path carries so much flicker noise that the decision jitter has no operating point: for 4.5 ps in, the noise estimate gives 56 to 62 ps out, the detector's gain falls, and the iteration passes one alias sample (note on the ring's bias-path noise). The calibration step spreads from 0.70 to 2.67 counts a reference cycle against the TUNING gain of 1.0, so at typical and fast each step overshoots and calibration ends in FAIL (note on the calibration step gain).
 
