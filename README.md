@@ -54,7 +54,7 @@ The table holds every row of the specification and of the project's own configur
 | proportional step on the 575 and 800 MHz bands (project) | 1.84 to 2.16 ps | 2.01 to 2.12 / 1.86 to 2.07 / 2.11 to 2.14 ps | drawn ring, bench gains | met |
 | sign of the proportional path (project) | 1 | 1 / 1 / 1 | drawn ring, bench gains | met |
 
-signoff/ring.toml judges the drawn ring alone: DRC (Magic and KLayout), LVS (netgen), extraction, and its two rows, and it holds the layout fault. It ended SIGNOFF PASS in the run above, and signoff/hasp.toml SIGNOFF OPEN with every miss on the pending list and both faults caught. The run took 23 minutes of wall time and 133 minutes of CPU on eight cores (user and system time of `.ci/run` as a whole, pytest included).
+signoff/ring.toml judges the drawn ring alone: DRC (Magic and KLayout), LVS (netgen), extraction, and its two rows, and it holds the layout fault. It ended SIGNOFF PASS in the run above, and signoff/hasp.toml SIGNOFF OPEN with every miss on the pending list and both faults caught. The run took 23 minutes of wall time and 133 minutes of CPU on eight cores (user and system time of `.ci/run` as a whole, pytest included). A second clean-clone run, at commit 712d648 (these documents and one shared CPU helper beside 85a6100) with the one-run form at fast running beside it, gave the same figures in 25 minutes of wall time and 135 minutes of CPU.
 
 These things keep rows open, each with a design note:
 
@@ -127,6 +127,7 @@ These runs are outside CI, each made once with the bench of this release on the 
 | `make lock-target TARGET=0` (575 MHz, alias -50 MHz, swap, ÷2), commit 7c08369 | locked = 0. The check run on transistors passed: from 5.54 ps against 5.46 ps, one feedback edge a cycle, pulses of the right sign through the swap, reversal in cycle 5, five cycles after it, dither 2.68 ps, 4.35 mW. The settle run did not: its open-loop runs found the alias divider view one alias edge off, the flipped view start did not move it, and the run started 1779 ps (one ring cycle) from its aim and did not settle (+529 ppm). The settle deck's view of the alias divider does not yet follow a negative alias. The agreement (88 %) compares a model with ideal 4 ns pulses against the swapped detector's 2.7 ns UP pulses | 733 s |
 | `make lock-one-run CORNER=typical`, commit 7c08369 | locked = 1: from 9.67 ps, frequency within 0.53 ppm, pulses up to 5.08 ns, edges within 1.99 ps of the fitted grid, dither 3.41 ps, 5.663 mW | 2271 s (closed run 1923 s) |
 | `make lock-one-run CORNER=slow`, commit 7c08369 | locked = 1: from 9.97 ps, -0.78 ppm, pulses up to 5.45 ns, edges within 1.36 ps, dither 2.57 ps, 5.056 mW | 2162 s (closed run 1905 s) |
+| `make lock-one-run CORNER=fast`, commit 712d648, beside the second clean-clone run of CI | locked = 1: from 9.92 ps, +0.50 ppm, pulses up to 4.82 ns, edges within 2.18 ps, dither 4.09 ps, 6.426 mW | 2542 s (closed run 2080 s) |
 
 Commit 7c08369 took the aperture from the sampler and its buffers without div5 and the alias divider, which put it 0.6 ps later at typical than the bench of this release.
 
