@@ -152,12 +152,11 @@ def per_point(value, points, what):
     return values
 
 
-def ring_deck(header, netlist, points, name, stop=STOP, vint_from_vmid=True, step=STEP, klu=False, split=None):
+def ring_deck(header, netlist, points, name, stop=STOP, vint_from_vmid=True, step=STEP, split=None):
     """Return a deck that runs the ring once for each (band, dvint, dvprop) and writes point<n>.raw.
 
     dvint is an offset from vmid, or with vint_from_vmid false the vint voltage itself. stop, step and
-    vint_from_vmid hold for every run or are sequences with one value a point. klu selects the KLU solver
-    in place of Sparse. Every run starts from ph0 low and ph4 high, or with split in volts from ph0 and ph4
+    vint_from_vmid hold for every run or are sequences with one value a point. Every run starts from ph0 low and ph4 high, or with split in volts from ph0 and ph4
     that far below and above half the supply."""
     supply = header_supply(header)
     stops = per_point(stop, points, "stop")
@@ -184,7 +183,6 @@ destroy all""")
     loads = "".join(f"xbuf{k} vddd vss ph{k} ck{k} tap{k} hasp_outbuf\n"
                     f"cck{k} ck{k} vss 50f\nctap{k} tap{k} vss 4f\nCw_ph{k} ph{k} vss 8f\n" for k in range(8))
     control = "\n".join(runs)
-    solver = ".options klu\n" if klu else ""
     if split is None:
         start = ".ic v(ph0)=0 v(ph4)={vdd}"
     elif isinstance(split, (int, float)) and 0 < split < 0.5:
@@ -194,7 +192,7 @@ destroy all""")
     return f"""* hasp_bias, hasp_ring and buffers, {name}
 {header}.include {netlist}
 .options method=trap bypass=0
-{solver}
+
 * supplies, band code and run through 50 ohm
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
@@ -331,12 +329,12 @@ class Bench:
         keep = np.concatenate(([True], np.diff(t) > 0))
         return {key: value[keep] for key, value in data.items()}
 
-    def ring_waves(self, points, name, stop=STOP, vint_from_vmid=True, step=STEP, klu=False, split=None):
+    def ring_waves(self, points, name, stop=STOP, vint_from_vmid=True, step=STEP, split=None):
         """Run the ring once for each point and return each run's waveforms."""
         stops = per_point(stop, points, "stop")
         for index in range(len(points)):
             (self.folder / f"{name}_point{index}.raw").unlink(missing_ok=True)
-        self.simulate(ring_deck(self.header, self.netlist, points, name, stops, vint_from_vmid, step, klu, split),
+        self.simulate(ring_deck(self.header, self.netlist, points, name, stops, vint_from_vmid, step, split),
                       name)
         return [self.waveforms(self.folder / f"{name}_point{index}.raw", stops[index]) for index in range(len(points))]
 

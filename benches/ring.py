@@ -214,7 +214,7 @@ def run_planned(bench, points, ranges, name, labels, from_vmid=False, speed=1.0,
             waves = bench.ring_waves([points[index] for index in group], deck,
                                      stop=[plans[index].stop for index in group],
                                      step=[plans[index].step for index in group],
-                                     vint_from_vmid=[modes[index] for index in group], klu=True, split=split)
+                                     vint_from_vmid=[modes[index] for index in group], split=split)
             for index, data in zip(group, waves):
                 plan, (lowest, highest) = plans[index], ranges[index]
                 args = data["time"], data["v(ph0)"], data["v(ph4)"]

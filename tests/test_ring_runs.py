@@ -22,7 +22,7 @@ class StandInBench:
         self.frequencies = frequencies
         self.calls = []
 
-    def ring_waves(self, points, name, stop, step, vint_from_vmid, klu, split):
+    def ring_waves(self, points, name, stop, step, vint_from_vmid, split):
         self.calls.append({"name": name, "points": list(points), "steps": list(step), "stops": list(stop),
                            "modes": list(vint_from_vmid), "split": split})
         return [sine_run(self.frequencies[point], each_step, each_stop)
@@ -191,8 +191,8 @@ def test_a_settling_run_runs_again_from_the_low_high_start():
     print("ring runs: a split-start run still settling runs again from the low-high start, which is not checked")
 
     class Settling(StandInBench):
-        def ring_waves(self, points, name, stop, step, vint_from_vmid, klu, split):
-            runs = super().ring_waves(points, name, stop, step, vint_from_vmid, klu, split)
+        def ring_waves(self, points, name, stop, step, vint_from_vmid, split):
+            runs = super().ring_waves(points, name, stop, step, vint_from_vmid, split)
             if split is not None:
                 plan = ring.run_plan(*ring.planned_range(500e6))
                 runs[0] = stepped_run(490e6, 500e6, plan.settle + 2.5 / 490e6, step[0], stop[0])
@@ -242,9 +242,9 @@ def test_a_second_miss_fails():
     print("ring runs: a run outside its second plan fails the bench")
 
     class Drifting(StandInBench):
-        def ring_waves(self, points, name, stop, step, vint_from_vmid, klu, split):
+        def ring_waves(self, points, name, stop, step, vint_from_vmid, split):
             self.frequencies = {key: value * 2 for key, value in self.frequencies.items()}
-            return super().ring_waves(points, name, stop, step, vint_from_vmid, klu, split)
+            return super().ring_waves(points, name, stop, step, vint_from_vmid, split)
 
     bench = Drifting({(5, 0.5, 0): 300e6})
     with pytest.raises(RuntimeError):
@@ -255,8 +255,8 @@ def test_a_stopped_ring_fails():
     print("ring runs: a ring with no edges fails")
 
     class Stopped(StandInBench):
-        def ring_waves(self, points, name, stop, step, vint_from_vmid, klu, split):
-            runs = super().ring_waves(points, name, stop, step, vint_from_vmid, klu, split)
+        def ring_waves(self, points, name, stop, step, vint_from_vmid, split):
+            runs = super().ring_waves(points, name, stop, step, vint_from_vmid, split)
             for data in runs:
                 data["v(ph0)"] = np.full_like(data["time"], 1.8)
                 data["v(ph4)"] = np.zeros_like(data["time"])
@@ -298,11 +298,11 @@ def test_deck_keeps_one_step_and_stop_for_every_run():
     assert "klu" not in deck
 
 
-def test_deck_takes_the_split_start_and_klu():
-    print("ring runs: a split start sets ph0 and ph4 either side of half the supply")
-    deck = gains.ring_deck(HEADER, "cells.spice", [(4, 0, 0)], "bands", klu=True, split=0.05)
+def test_deck_takes_the_split_start():
+    print("ring runs: a split start sets ph0 and ph4 either side of half the supply, still on Sparse")
+    deck = gains.ring_deck(HEADER, "cells.spice", [(4, 0, 0)], "bands", split=0.05)
     assert ".ic v(ph0)={vdd/2-0.05} v(ph4)={vdd/2+0.05}\n" in deck
-    assert ".options klu\n" in deck
+    assert "klu" not in deck.lower()
     for split in (0.0, -0.05, 0.9, "0.05"):
         with pytest.raises(ValueError):
             gains.ring_deck(HEADER, "cells.spice", [(4, 0, 0)], "bands", split=split)
@@ -334,9 +334,9 @@ class TableBench(StandInBench):
         self.folder = None
         self.calls = []
 
-    def ring_waves(self, points, name, stop, step, vint_from_vmid, klu, split):
+    def ring_waves(self, points, name, stop, step, vint_from_vmid, split):
         self.frequencies = {point: table_frequency(point, mode) for point, mode in zip(points, vint_from_vmid)}
-        return super().ring_waves(points, name, stop, step, vint_from_vmid, klu, split)
+        return super().ring_waves(points, name, stop, step, vint_from_vmid, split)
 
 
 def table_frequency(point, from_vmid):

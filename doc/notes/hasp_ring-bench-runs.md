@@ -18,7 +18,7 @@ ngspice's own truncation control takes about 50 steps a cycle on the top bands a
 | stop | 90 ns | settle plus four cycles at 15 % under the expected frequency |
 | step | 20 ps | 100 a cycle at 15 % over the expected frequency, but not under 20 ps |
 | between runs | alterparam and reset | alter, with no reset |
-| solver | Sparse | KLU |
+| solver | Sparse | Sparse |
 
 The expected frequency of each run comes from the drawn ring's band table at typical (benches/ring.py), log-scaled so that its two ends match the two runs measured first. A run whose frequency falls outside 15 % of its expected value is run once more, planned about the frequency it showed, and a second miss fails the bench, as does a ring with fewer than three edges. Every run still counts at least four rising edges of ph0 - ph4 after its settle.
 
@@ -46,3 +46,5 @@ At typical the model bench's band table moved by 0.004 to 0.039 %, its Kvco_i, K
 The gains bench prints the same figures as before and now also cpu_s, and took 226 s of CPU at typical against 296 s.
 
 If you rerun a deck by hand, give ngspice the `.spiceinit` that `signoff sim` writes (SPICE_USERINIT_DIR set to the run's spice folder). Without its `ngbehavior=hsa` the same deck ran the ring about 200 ppm slower.
+
+The sized runs first used the KLU solver. The ring bench's deck holds the bias block, whose running point the whole deck lost under KLU at fast (note on the bias operating point), so the bench went back to Sparse: at typical, slow and fast every printed figure stayed within 0.003 % and the CPU rose by 6 to 24 s a corner (118, 115 and 168 s of `cpu_s` in `signoff sim` runs at commit 7b66701 plus this change).
