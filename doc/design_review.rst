@@ -347,7 +347,7 @@ The builds found the faults below in the circuits and in the benches. Each has a
    * - C7
      - The phases bench judged the drawn ring at 656 MHz.
      - Its band was chosen on the wire-loaded schematic, where band 7 ran at 804.6 MHz.
-     - built; it runs at 800 MHz at typical and fails a run without mismatch that is more than 2 % away (note on the band of the phases bench)
+     - built; it runs at 800 MHz at typical, fails a run without mismatch that is more than 2 % away, and the project's row phases_frequency holds the mean of its 20 mismatch samples within 2 % of 800 MHz (790.8 MHz) (note on the band of the phases bench)
    * - C8
      - The pumps bench spent 1622 s of CPU at fast.
      - signoff runs ngspice in HSPICE compatibility mode, where every point of a DC sweep is a fresh operating point, and the replica buffer's loop never converges from cold without gmin stepping.

@@ -43,6 +43,7 @@ The table holds every row of the specification and of the project's own configur
 | pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.13 / 7.39 / 3.62 and 4.32 / 6.55 / 2.82 | schematic, bench refloss | met |
 | start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00002 / 0.00010 / 0.00030 % | drawn ring, bench startpoint | met |
 | supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | -31.7 / +61.2 / -117.6 MHz/V | drawn ring, bench pushing | open |
+| mean frequency of the 20 phase-spacing samples (project) | 784 to 816 MHz | 790.8 MHz at typical | drawn ring, bench phases | met |
 | window edges measured, not sweep ends (project) | 0 | 0 / 0 / 0 | schematic, bench pumps | met |
 | vint follows vmid on a supply step (project) | 0.95 to 1.05 | 0.999 / 0.999 / 0.999 | schematic, bench pumps | met |
 | hold leakage of vint (project) | ≤ 300 pA | 1.8 / 3.3 / 1.7 pA | schematic, bench pumps | met |
