@@ -26,9 +26,10 @@ def unreachable_params(params):
 def gain_params(params, ratio):
     """Return params whose calibration leg makes the TUNING_GAIN reset value ratio of the true gain.
 
-    The true gain is the reference cycles of i_cal_a that move the ring by one 128-cycle count."""
+    The true gain is the reference cycles of the calibration current that move the ring by one 128-cycle
+    count, the same up and down."""
     current = GAIN_COUNT_HZ * params.c_int_f * ratio / (CODE_PERIOD_S * params.kvco_i_hz_per_v)
-    return dataclasses.replace(params, i_cal_a=current)
+    return dataclasses.replace(params, i_cal_up_a=current, i_cal_dn_a=current)
 
 
 def cases(params):

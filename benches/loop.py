@@ -1155,7 +1155,8 @@ def model_params(ring_fit, prop_gain_v, vdd, corner):
     bands = tuple(ring_fit["f0"] + BAND_STEP_GUESS * (b - band) for b in range(16))
     return Params(corner=corner, band_hz=bands, kvco_i_hz_per_v=ring_fit["kvco_i"],
                   step_p_s=ring_fit["kvco_p"] * prop_gain_v * PULSE_UNIT / F_TARGET,
-                  i_up_a=PUMP_I_DESIGN, i_dn_a=PUMP_I_DESIGN, i_cal_a=PUMP_CAL_DESIGN, c_int_f=C_INT,
+                  i_up_a=PUMP_I_DESIGN, i_dn_a=PUMP_I_DESIGN, i_cal_up_a=PUMP_CAL_DESIGN,
+                  i_cal_dn_a=PUMP_CAL_DESIGN, c_int_f=C_INT,
                   leak_a=0.0, vmid_v=vdd / 2, window_v=(0.0, vdd))
 
 

@@ -23,6 +23,8 @@ sys.path.insert(0, str(ROOT))
 CELLS = ["hasp_bias", "hasp_ring", "hasp_sampler", "hasp_div5", "hasp_aliasdiv",
          "hasp_detector", "hasp_pump_p", "hasp_pump_i", "hasp_prescaler", "hasp_outbuf"]
 TARGETS = gains.TARGETS
+START_CODES = (0, 1, 3, 4, 5, 6, 8, 9)
+LAST_575_CODE = 5
 BANDS = 16
 
 # Bands 0 and 15 at vint = vmid, planned for every corner. The band table keeps the low-high start and its
@@ -395,9 +397,9 @@ class Bench(gains.Bench):
 def loop_params(params_class, corner, table, kvco_i, step, pump, window):
     """Return one target's Params from the measured figures."""
     return params_class(corner=corner, band_hz=tuple(table), kvco_i_hz_per_v=kvco_i, step_p_s=step,
-                        i_up_a=pump["i_up_a"], i_dn_a=pump["i_dn_a"], i_cal_a=pump["i_cal_a"],
-                        c_int_f=pump["c_int_f"], leak_a=pump["leak_a"], vmid_v=pump["vmid_v"],
-                        window_v=tuple(window))
+                        i_up_a=pump["i_up_a"], i_dn_a=pump["i_dn_a"], i_cal_up_a=pump["i_cal_up_a"],
+                        i_cal_dn_a=pump["i_cal_dn_a"], c_int_f=pump["c_int_f"], leak_a=pump["leak_a"],
+                        vmid_v=pump["vmid_v"], window_v=tuple(window))
 
 
 def start_figures(result):
@@ -411,14 +413,9 @@ def start_figures(result):
     return {key: result[key] for key in ("coldstart_us", "coldstart_right", "relock_us")}
 
 
-def worst_starts(results):
-    """Return the slowest cold start and relock over the runs, and 1 only when every run started right."""
-    if not results:
-        raise ValueError("no cold start run")
-    runs = list(results.values())
-    return {"coldstart_us": max(run["coldstart_us"] for run in runs),
-            "coldstart_right": min(run["coldstart_right"] for run in runs),
-            "relock_us": max(run["relock_us"] for run in runs)}
+def start_params(params):
+    """Return the Params of each target code: the 575 MHz fit up to code 5, the 800 MHz fit above."""
+    return {code: params["575" if code <= LAST_575_CODE else "800"] for code in START_CODES}
 
 
 def import_jitter():
@@ -584,14 +581,11 @@ def main():
                     raise ValueError(f"integrated jitter is {jitter_ps!r} ps")
                 print(f"jitter_ps = {jitter_ps:.4f}", flush=True)
 
-        # cold starts and relocks with the RTL, once with each band's gains; the model runs noiseless
-        results = {}
-        for name in TARGETS:
-            with clock(f"cold starts and relocks with the {name} MHz gains"):
-                results[name] = start_figures(run_starts(params[name], bench.folder / f"starts_{name}"))
-            log(f"{name} MHz gains: cold start {results[name]['coldstart_us']:.3f} us, right "
-                f"{results[name]['coldstart_right']}, relock {results[name]['relock_us']:.3f} us")
-        starts = worst_starts(results)
+        # cold starts and relocks with the RTL, each code with its nearer band's gains; the model runs noiseless
+        with clock("cold starts and relocks"):
+            starts = start_figures(run_starts(start_params(params), bench.folder / "starts"))
+        log(f"cold start {starts['coldstart_us']:.3f} us, right {starts['coldstart_right']}, "
+            f"relock {starts['relock_us']:.3f} us")
     except (ImportError, KeyError, OSError, RuntimeError, ValueError) as error:
         raise SystemExit(f"model: {error}")
 

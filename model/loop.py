@@ -62,7 +62,8 @@ class Params:
     step_p_s: float
     i_up_a: float
     i_dn_a: float
-    i_cal_a: float
+    i_cal_up_a: float
+    i_cal_dn_a: float
     c_int_f: float
     leak_a: float
     vmid_v: float
@@ -82,7 +83,7 @@ class Params:
         for name in ("kvco_i_hz_per_v", "step_p_s", "c_int_f", "vmid_v", "sigma_d_s"):
             if not _finite(getattr(self, name), name) > 0:
                 raise ValueError(f"{name} must be positive")
-        for name in ("i_up_a", "i_dn_a", "i_cal_a", "restart_phase_s"):
+        for name in ("i_up_a", "i_dn_a", "i_cal_up_a", "i_cal_dn_a", "restart_phase_s"):
             if _finite(getattr(self, name), name) < 0:
                 raise ValueError(f"{name} must not be negative")
         _finite(self.leak_a, "leak_a")
@@ -101,7 +102,8 @@ class Params:
             step_p_s=2.0e-12,
             i_up_a=0.1e-6,
             i_dn_a=0.1e-6,
-            i_cal_a=20e-6,
+            i_cal_up_a=20e-6,
+            i_cal_dn_a=20e-6,
             c_int_f=40e-12,
             leak_a=0.0,
             vmid_v=0.855,
@@ -315,7 +317,7 @@ class Loop:
                 if enables.pi_en:
                     current += 2 ** now.gear_i * (p.i_up_a * up - p.i_dn_a * dn)
                 if now.cal:
-                    current += p.i_cal_a * (now.cal_up - now.cal_dn)
+                    current += p.i_cal_up_a * now.cal_up - p.i_cal_dn_a * now.cal_dn
                 excursion = 0.0
                 if enables.pp_en:
                     excursion = (up - dn) * 2 ** now.gear_p * p.step_p_s * self._frequency() / PULSE_S

@@ -224,9 +224,10 @@ def test_gain_cases_set_the_true_gain():
         changed = logic.gain_params(params, ratio)
 
         # ring step of one reference cycle of calibration current, against one 128-cycle count
-        step_hz = changed.i_cal_a * 40e-9 / changed.c_int_f * changed.kvco_i_hz_per_v
-        true_gain = 3.125e6 / step_hz
-        assert 1.0 / true_gain == pytest.approx(ratio, rel=1e-9)
+        for current in (changed.i_cal_up_a, changed.i_cal_dn_a):
+            step_hz = current * 40e-9 / changed.c_int_f * changed.kvco_i_hz_per_v
+            true_gain = 3.125e6 / step_hz
+            assert 1.0 / true_gain == pytest.approx(ratio, rel=1e-9)
 
 
 def test_unreachable_case_is_out_of_reach():
@@ -281,8 +282,19 @@ def test_run_starts_at_typical(tmp_path):
     print("logic bench: cold starts and relocks of the typical model")
     import starts
 
-    values = starts.run_starts(Params.typical(), tmp_path)
+    values = starts.run_starts({code: Params.typical() for code in starts.START_CODES}, tmp_path)
     assert set(values) == {"coldstart_us", "coldstart_right", "relock_us"}
     assert values["coldstart_right"] == 1
     assert 10.0 < values["coldstart_us"] <= 30.0
     assert 0.1 < values["relock_us"] <= 1.2
+
+
+def test_run_starts_needs_every_code(tmp_path):
+    print("logic bench: cold starts refuse Params that miss a target code")
+    import starts
+
+    by_code = {code: Params.typical() for code in starts.START_CODES if code != 6}
+    with pytest.raises(ValueError):
+        starts.run_starts(by_code, tmp_path)
+    with pytest.raises(ValueError):
+        starts.run_starts({**by_code, 6: Params.typical(), 7: Params.typical()}, tmp_path)

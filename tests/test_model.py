@@ -206,6 +206,17 @@ def test_calibration_leg_and_clipping():
     assert cycle.vint_v == 0.855 and cycle.in_window
 
 
+def test_calibration_leg_up_and_down_currents():
+    params = dataclasses.replace(TYPICAL, i_cal_up_a=30e-6, i_cal_dn_a=20e-6)
+    for direction, change in (("cal_up", 30e-6), ("cal_dn", -20e-6)):
+        loop = Loop(params, vint_v=0.855)
+        cycle = loop.period(Controls(band=7, run=1, cal=1, **{direction: 1}))
+        assert cycle.vint_v - 0.855 == pytest.approx(change * 40e-9 / 40e-12, rel=1e-9)
+    swapped = dataclasses.replace(TYPICAL, i_cal_up_a=20e-6, i_cal_dn_a=30e-6)
+    cycle = Loop(swapped, vint_v=0.855).period(Controls(band=7, run=1, cal=1, cal_dn=1))
+    assert cycle.vint_v - 0.855 == pytest.approx(-30e-6 * 40e-9 / 40e-12, rel=1e-9)
+
+
 def test_prescaler_gives_every_16th_ring_edge_only_in_calibration():
     loop = Loop(TYPICAL, vint_v=TYPICAL.vint_for(7, 800e6))
     idle = loop.period(Controls(band=7, div2=1, run=1))
@@ -274,6 +285,7 @@ def test_force_places_the_phase():
     {"c_int_f": -40e-12},
     {"kvco_i_hz_per_v": float("nan")},
     {"i_up_a": -0.1e-6},
+    {"i_cal_dn_a": -20e-6},
     {"window_v": (1.2, 0.5)},
 ])
 def test_garbled_params_raise(change):

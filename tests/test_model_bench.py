@@ -228,14 +228,15 @@ def test_worst_peaking_refuses_a_failed_figure():
             bench.worst_peaking({"575": 0.5, "800": bad})
 
 
-def test_worst_starts_in_both_orders():
-    print("model bench: slowest start and relock, right only when both are")
-    fast = {"coldstart_us": 18.0, "coldstart_right": 1, "relock_us": 0.7}
-    slow = {"coldstart_us": 24.0, "coldstart_right": 0, "relock_us": 0.5}
-    for results in ({"575": fast, "800": slow}, {"575": slow, "800": fast}):
-        assert bench.worst_starts(results) == {"coldstart_us": 24.0, "coldstart_right": 0, "relock_us": 0.7}
-    with pytest.raises(ValueError):
-        bench.worst_starts({})
+def test_start_params_take_the_nearer_fit():
+    print("model bench: codes 0 to 5 start with the 575 MHz fit, 6 to 9 with the 800 MHz fit")
+    low, high = object(), object()
+    by_code = bench.start_params({"575": low, "800": high})
+    assert sorted(by_code) == [0, 1, 3, 4, 5, 6, 8, 9]
+    assert all(by_code[code] is low for code in (0, 1, 3, 4, 5))
+    assert all(by_code[code] is high for code in (6, 8, 9))
+    with pytest.raises(KeyError):
+        bench.start_params({"575": low})
 
 
 def test_start_figures_refuse_garbled_results():
@@ -254,15 +255,16 @@ def test_start_figures_refuse_garbled_results():
 
 def test_loop_params_carry_every_measured_figure():
     print("model bench: Params from the measured figures")
-    pump = {"i_up_a": 104e-9, "i_dn_a": 103e-9, "i_cal_a": 35e-6, "c_int_f": 41e-12, "leak_a": -2e-12,
-            "vmid_v": 0.9}
+    pump = {"i_up_a": 104e-9, "i_dn_a": 103e-9, "i_cal_up_a": 40e-6, "i_cal_dn_a": 30e-6, "i_cal_a": 35e-6,
+            "c_int_f": 41e-12, "leak_a": -2e-12, "vmid_v": 0.9}
     table = [100e6 + 80e6 * band for band in range(16)]
     params = bench.loop_params(Params, "slow", table, 160e6, 2.0e-12, pump, (0.5, 1.2))
     assert params.corner == "slow"
     assert params.band_hz == tuple(table)
     assert params.kvco_i_hz_per_v == 160e6
     assert params.step_p_s == 2.0e-12
-    assert (params.i_up_a, params.i_dn_a, params.i_cal_a) == (104e-9, 103e-9, 35e-6)
+    assert (params.i_up_a, params.i_dn_a) == (104e-9, 103e-9)
+    assert (params.i_cal_up_a, params.i_cal_dn_a) == (40e-6, 30e-6)
     assert (params.c_int_f, params.leak_a, params.vmid_v) == (41e-12, -2e-12, 0.9)
     assert params.window_v == (0.5, 1.2)
 

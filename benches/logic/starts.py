@@ -16,19 +16,23 @@ RELOCKS = (
 )
 
 
-def run_starts(params, folder):
-    """Return the worst cold start and relock of the RTL around the model with params.
+def run_starts(params_by_code, folder):
+    """Return the worst cold start and relock of the RTL around the model, each code with its own Params.
 
-    coldstart_us and relock_us are inf when a run never locks or never settles within its cycles."""
+    params_by_code maps each of the eight target codes to Params. coldstart_us and relock_us are inf
+    when a run never locks or never settles within its cycles."""
+    if sorted(params_by_code) != sorted(START_CODES):
+        raise ValueError(f"Params given for codes {sorted(params_by_code)}, not {list(START_CODES)}")
+    corners = sorted({params.corner for params in params_by_code.values()})
     folder = Path(folder)
-    print(f"logic starts at {params.corner}: building in {folder}", flush=True)
+    print(f"logic starts at {', '.join(corners)}: building in {folder}", flush=True)
     runner = build(folder)
 
     # eight cold starts
     lock_times = []
     right = 1
     for code in START_CODES:
-        _, _, reason, figures = run_case(runner, folder, f"cold_k{code}", "cold", params,
+        _, _, reason, figures = run_case(runner, folder, f"cold_k{code}", "cold", params_by_code[code],
                                          {"code": code, "budget": False})
         if "lock_us" not in figures or "right" not in figures:
             raise CaseCrash(f"cold start at code {code} gave no lock time")
@@ -43,7 +47,7 @@ def run_starts(params, folder):
         args = {"code": code, "seed": seed}
         if after_wake_us is not None:
             args["after_wake_us"] = after_wake_us
-        _, _, reason, figures = run_case(runner, folder, label, "relock", params, args)
+        _, _, reason, figures = run_case(runner, folder, label, "relock", params_by_code[code], args)
         if "relock_us" not in figures:
             raise CaseCrash(f"{label} gave no relock time: {reason}")
         relock_times.append(figures["relock_us"])

@@ -15,7 +15,7 @@ The bench `model` (benches/model_bench.py) measures every figure that the model 
 | x1 proportional step | pump_p driven by one x1 pulse, with the ring's Kvco_p |
 | x1 integral currents, calibration current, hold leakage, integral capacitance | bias feeding pump_i, DC sweeps and four-cycle calibration pulses |
 | decision jitter | the ring's ISF from charge kicks and .noise at the cycle's bias points (benches/jitter.py), iterated with the loop's gain |
-| cold start, relock | the RTL in Icarus driving the model through cocotb (benches/logic/starts.py), once with each band's gains |
+| cold start, relock | the RTL in Icarus driving the model through cocotb (benches/logic/starts.py), codes 0 to 5 with the 575 MHz band's gains and 6 to 9 with the 800 MHz band's |
 
 The jitter-transfer bandwidth is the one of the two bands that lies farther from 2.0 MHz, and the peaking the larger. Integrated jitter is printed at typical only.
 

@@ -50,11 +50,11 @@ Every case runs with `Params.typical()` and fixed model seeds. Each also fails w
 | wrong_m | model forced from 650 MHz to 775 MHz while locked at code 3 | locked never rises more than 12.5 MHz from target, a count runs, and the loop ends locked at 650 MHz |
 | register_port | every register written and read back from a 33.3 MHz and a 101 MHz grid | reset values 16 and 0x48 in the TUNING registers, each read returns what was written, RESULT ignores writes, recalibrate self-clears, sticky bits clear |
 
-The calibration gain cases scale the model's `i_cal_a` and leave TUNING_GAIN at its reset value of 16 (1.0). The true gain is the number of reference cycles of the calibration current that move the ring by one 128-cycle count (3.125 MHz).
+The calibration gain cases scale the model's `i_cal_up_a` and `i_cal_dn_a` together and leave TUNING_GAIN at its reset value of 16 (1.0). The true gain is the number of reference cycles of the calibration current that move the ring by one 128-cycle count (3.125 MHz).
 
 ## Cold start and relock figures
 
-`run_starts(params, folder)` in starts.py serves the model bench for one corner's fitted `Params`. It runs the eight cold starts and four relocks and returns three figures.
+`run_starts(params_by_code, folder)` in starts.py serves the model bench. It takes one corner's fitted `Params` for each of the eight target codes, runs each cold start and each relock with its own code's `Params`, and returns three figures. The model bench gives codes 0 to 5 the 575 MHz fit and codes 6 to 9 the 800 MHz fit.
 
 | Figure | Measured as |
 |---|---|
