@@ -16,6 +16,28 @@ from simulate import ROOT, CaseCrash, build, run_case  # noqa: E402
 GAIN_COUNT_HZ = 3.125e6
 CODE_PERIOD_S = 40e-9
 
+# true calibration steps in 128-cycle counts a reference cycle
+STEP_COUNTS = (0.4, 0.6, 1.0, 1.25, 1.6)
+BEYOND_BUDGET = (0.4, 1.6)
+WORST_START_COUNTS = 12.5
+
+# (true step, first error in counts, TUNING_GAIN, gain the logic must clamp to), gains in sixteenths
+# of a cycle a count
+CLAMPS = ((0.2, -20.0, 16, 64), (1.6, 8.0, 48, 12))
+
+# (up, down) steps and the first count's error in counts, None for the band search's own
+UP_DOWN_STARTS = (
+    (0.66, 0.6, None), (0.6, 0.66, None),
+    (1.25, 1.14, -WORST_START_COUNTS), (1.25, 1.14, WORST_START_COUNTS),
+    (1.14, 1.25, -WORST_START_COUNTS), (1.14, 1.25, WORST_START_COUNTS),
+    (1.33, 1.0, -WORST_START_COUNTS), (1.33, 1.0, WORST_START_COUNTS),
+)
+
+# At 1.3 counts a cycle an error of -6.58 counts read -6 on the rising edges alone, six cycles left
+# +1.22 that read +2, and the loop bounced between +2 and -2 into FAIL. The phases place each count.
+BOUNCE_COUNTS = 1.3
+BOUNCE_START = {"code": 9, "error_counts": -6.58, "phases": [0.8, 0.9, 0.1, 0.9, 0.1]}
+
 
 def unreachable_params(params):
     """Return params with every band scaled so band 15 sits at 600 MHz, out of reach of 800 MHz."""
@@ -23,13 +45,38 @@ def unreachable_params(params):
     return dataclasses.replace(params, band_hz=tuple(band * scale for band in params.band_hz))
 
 
+def step_params(params, up_counts, down_counts=None):
+    """Return params whose calibration leg moves the ring by up_counts 128-cycle counts a reference cycle
+    while cal_up is high, and by down_counts (the same if None) while cal_dn is high."""
+    def current(counts):
+        return GAIN_COUNT_HZ * params.c_int_f * counts / (CODE_PERIOD_S * params.kvco_i_hz_per_v)
+
+    down_counts = up_counts if down_counts is None else down_counts
+    return dataclasses.replace(params, i_cal_up_a=current(up_counts), i_cal_dn_a=current(down_counts))
+
+
 def gain_params(params, ratio):
     """Return params whose calibration leg makes the TUNING_GAIN reset value ratio of the true gain.
 
     The true gain is the reference cycles of the calibration current that move the ring by one 128-cycle
-    count, the same up and down."""
-    current = GAIN_COUNT_HZ * params.c_int_f * ratio / (CODE_PERIOD_S * params.kvco_i_hz_per_v)
-    return dataclasses.replace(params, i_cal_up_a=current, i_cal_dn_a=current)
+    count, so the ring moves by ratio counts a cycle."""
+    return step_params(params, ratio)
+
+
+def case_figures(figures):
+    """Return the lock time and the calibration of a case as text, empty when it has neither."""
+    parts = []
+    if "lock_us" in figures:
+        parts.append(f"lock {figures['lock_us']:.2f} us")
+    if "steps" in figures:
+        pulses = [f"{figures[f'step_{index}_cycles']:+.0f}" for index in range(1, int(figures["steps"]) + 1)]
+        parts.append(f"steps ({', '.join(pulses)}) cycles")
+    if "step_gain" in figures and "measured" in figures:
+        kind = "measured" if figures["measured"] else "TUNING_GAIN"
+        if figures.get("clamped"):
+            kind += ", clamped"
+        parts.append(f"gain {figures['step_gain']:g} cycles a count ({kind})")
+    return "".join(f", {part}" for part in parts)
 
 
 def cases(params):
@@ -50,6 +97,43 @@ def cases(params):
         ("wrong_m", "wrong_m", params, {"code": 3, "forced_code": 8}),
         ("register_port", "register_port", params, {"bus_periods_ps": [30_030, 9_901]}),
     ]
+
+    # measured steps across the circuit's spread and beyond it, where the 30 us budget is not asked
+    for counts in STEP_COUNTS:
+        for code in (0, 9):
+            args = {"code": code, "budget": counts not in BEYOND_BUDGET}
+            args.update(up_counts=counts, down_counts=counts)
+            listed.append((f"step_{counts}_k{code}", "cold", step_params(params, counts), args))
+
+    # the worst first error of the band search at both ends of the circuit's spread
+    for counts, error_counts in ((0.6, -WORST_START_COUNTS), (1.25, WORST_START_COUNTS)):
+        listed.append((f"step_{counts}_from_{error_counts:+g}_k9", "forced_start", step_params(params, counts),
+                       {"code": 9, "error_counts": error_counts, "up_counts": counts, "down_counts": counts}))
+
+    # up and down steps apart, the first step both ways where it overshoots
+    for up_counts, down_counts, error_counts in UP_DOWN_STARTS:
+        changed = step_params(params, up_counts, down_counts)
+        label = f"up_{up_counts}_down_{down_counts}_k9"
+        args = {"code": 9, "up_counts": up_counts, "down_counts": down_counts}
+        if error_counts is None:
+            listed.append((label, "cold", changed, args))
+        else:
+            listed.append((f"{label}_from_{error_counts:+g}", "forced_start", changed,
+                           dict(args, error_counts=error_counts)))
+
+    # measurements beyond 0.25 and 4 times TUNING_GAIN
+    for counts, error_counts, tuning_gain, clamped_gain in CLAMPS:
+        listed.append((f"clamp_{counts}_from_{error_counts:+g}_at_tuning_{tuning_gain / 16:g}_k9", "forced_start",
+                       step_params(params, counts), {"code": 9, "error_counts": error_counts,
+                                                     "tuning_gain": tuning_gain, "clamped_gain": clamped_gain,
+                                                     "budget": False}))
+
+    # the start that bounced into FAIL on counts read on one clk_pre edge
+    listed.append(("bounce_start", "forced_start", step_params(params, BOUNCE_COUNTS),
+                   dict(BOUNCE_START, up_counts=BOUNCE_COUNTS, down_counts=BOUNCE_COUNTS)))
+
+    # counts against the ring's frequency
+    listed += [(f"half_counts_k{code}", "half_counts", params, {"code": code}) for code in (0, 9)]
     return listed
 
 
@@ -69,7 +153,7 @@ def main():
     for label, case, case_params, args in cases(params):
         start = cpu_seconds()
         try:
-            _, verdict, reason, _ = run_case(runner, folder, label, case, case_params, args)
+            _, verdict, reason, figures = run_case(runner, folder, label, case, case_params, args)
         except CaseCrash as crash:
             crashes.append(str(crash))
             print(f"case {label}: could not run ({crash})", flush=True)
@@ -77,7 +161,7 @@ def main():
         ran += 1
         if verdict == "fail":
             misses.append((label, reason))
-        print(f"case {label}: {verdict} in {cpu_seconds() - start:.1f} s CPU", flush=True)
+        print(f"case {label}: {verdict} in {cpu_seconds() - start:.1f} s CPU{case_figures(figures)}", flush=True)
 
     for label, reason in misses:
         print(f"miss: {label}: {reason}")

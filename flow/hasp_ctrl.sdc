@@ -83,13 +83,16 @@ set_max_delay -ignore_clock_latency 20.0 -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # counter hand-over
-# The gate count_gate enters clk_pre through the two-flop synchroniser gate_pre1, gate_pre2.
+# The counter counts both edges of clk_pre. The gate count_gate enters the rising-edge flops
+# through gate_rise1, gate_rise2 and the falling-edge flops through gate_fall1, gate_fall2. The
+# two halves share no path, so every clk_pre path is timed over a whole period of its own edge.
 # The bound of one clk_pre period gives both ends of the gate the same delay to within an edge.
 set_max_delay -ignore_clock_latency 10.877 -from [get_cells count_gate*] -to [get_clocks clk_pre]
 set_false_path -hold -from [get_cells count_gate*] -to [get_clocks clk_pre]
 
-# count_pre stops one clk_pre edge before done_pre rises, and done_pre passes the two-flop
-# synchroniser done_ref1, done_ref2 before the sequencer reads the count, so the count holds
-# still for at least two reference cycles before it is used. The bound is one reference cycle.
-set_max_delay -ignore_clock_latency 40.0 -from [get_cells {count_pre* done_pre*}] -to [get_clocks clk_ref]
-set_false_path -hold -from [get_cells {count_pre* done_pre*}] -to [get_clocks clk_ref]
+# count_rise stops one clk_pre edge and count_fall half an edge to one and a half edges before
+# done_pre rises, and done_pre passes the two-flop synchroniser done_ref1, done_ref2 before the
+# sequencer reads their sum, so both counts hold still for at least one reference cycle before
+# they are used. The bound is one reference cycle.
+set_max_delay -ignore_clock_latency 40.0 -from [get_cells {count_rise* count_fall* done_pre*}] -to [get_clocks clk_ref]
+set_false_path -hold -from [get_cells {count_rise* count_fall* done_pre*}] -to [get_clocks clk_ref]

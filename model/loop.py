@@ -240,7 +240,10 @@ class Loop:
         self.theta += f * SLOT_S
         self.t = SLOT_S
 
-    def force(self, vint_v=None, phase_s=None):
+    def force(self, vint_v=None, phase_s=None, prescaler_phase=None):
+        """Set vint, the phase error, or the prescaler's phase in its periods past its last rising edge.
+
+        The prescaler's edges stay on rising ring edges, so its phase moves in sixteenths."""
         if vint_v is not None:
             self.vint_v = _finite(vint_v, "vint_v")
         if phase_s is not None:
@@ -249,6 +252,13 @@ class Loop:
                 self.pending_phase_s = phase_s
             else:
                 self._place(phase_s, self.t)
+        if prescaler_phase is not None:
+            fraction = _finite(prescaler_phase, "prescaler_phase")
+            if not 0 <= fraction < 1:
+                raise ValueError(f"prescaler_phase {fraction} is outside 0 to 1")
+            if self.prescaler_origin is None:
+                raise ValueError("the prescaler is not counting")
+            self.prescaler_origin = math.floor(self.theta) - round(PRESCALE * fraction) % PRESCALE
 
     # One reference period
 

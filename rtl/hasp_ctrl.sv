@@ -39,10 +39,11 @@ module hasp_ctrl (
   localparam logic [2:0] S_STANDBY = 3'd6;
 
   // count phases
-  localparam logic [1:0] P_SETTLE = 2'd0;
-  localparam logic [1:0] P_OPEN   = 2'd1;
-  localparam logic [1:0] P_CLOSE  = 2'd2;
-  localparam logic [1:0] P_APPLY  = 2'd3;
+  localparam logic [2:0] P_SETTLE = 3'd0;
+  localparam logic [2:0] P_OPEN   = 3'd1;
+  localparam logic [2:0] P_CLOSE  = 3'd2;
+  localparam logic [2:0] P_SIZE   = 3'd3;
+  localparam logic [2:0] P_APPLY  = 3'd4;
 
   // register addresses
   localparam logic [2:0] A_TARGET  = 3'd0;
@@ -51,6 +52,8 @@ module hasp_ctrl (
   localparam logic [2:0] A_RESULT  = 3'd3;
   localparam logic [2:0] A_GAIN    = 3'd4;
   localparam logic [2:0] A_WINDOW  = 3'd5;
+  localparam logic [2:0] A_STEP    = 3'd6;
+  localparam logic [2:0] A_MEASURE = 3'd7;
 
   // sequencer timing in reference cycles
   localparam int SETTLE_START = 3;
@@ -60,12 +63,16 @@ module hasp_ctrl (
   localparam int SHORT_COUNT  = 32;
   localparam int LONG_COUNT   = 128;
   localparam int STEP_LIMIT   = 4;
+  localparam int HAND_OVER    = 3;
+  localparam int MEASURE_MIN  = 8;
   localparam int LOCK_CYCLES  = 32;
   localparam int LOSS_WIDE    = 4;
   localparam int RELOCK_LIMIT = 250;
   localparam int LONG_STANDBY = 2500;
 
-  localparam int COUNT_BITS = 10;
+  // Counts read in half-counts, the sum of a rising-edge and a falling-edge counter.
+  localparam int EDGE_BITS  = 10;
+  localparam int COUNT_BITS = 11;
   localparam int TIMER_BITS = 14;
 
   // registers of the port
@@ -82,7 +89,7 @@ module hasp_ctrl (
 
   // sequencer
   logic [2:0]  state;
-  logic [1:0]  phase;
+  logic [2:0]  phase;
   logic [TIMER_BITS-1:0] timer;
   logic [3:0]  target_active;
   logic        locked_hold;
@@ -97,6 +104,23 @@ module hasp_ctrl (
 
   // integral steps
   logic [2:0]  steps;
+  logic [COUNT_BITS-1:0] step_error;
+  logic        step_up;
+  logic [COUNT_BITS-1:0] first_count;
+  logic [TIMER_BITS-1:0] first_cycles;
+  logic        first_up;
+
+  // measured step
+  logic        size_busy;
+  logic [19:0] size_rest;
+  logic [17:0] size_divisor;
+  logic [7:0]  size_quotient;
+  logic [2:0]  size_bit;
+  logic        size_over;
+  logic [7:0]  measured_gain;
+  logic        measured;
+  logic        clamped;
+  logic [7:0]  step_gain;
 
   // tracking
   logic [1:0]  track_step;
@@ -121,10 +145,14 @@ module hasp_ctrl (
 
   // counter hand-over
   logic                  count_gate;
-  logic                  gate_pre1;
-  logic                  gate_pre2;
+  logic                  gate_rise1;
+  logic                  gate_rise2;
+  logic                  gate_fall1;
+  logic                  gate_fall2;
   logic                  done_pre;
-  logic [COUNT_BITS-1:0] count_pre;
+  logic                  done_fall;
+  logic [EDGE_BITS-1:0]  count_rise;
+  logic [EDGE_BITS-1:0]  count_fall;
   logic                  done_ref1;
   logic                  done_ref2;
   logic                  busy_seen;
@@ -176,33 +204,55 @@ module hasp_ctrl (
   logic                  swap_next;
   logic                  div2_next;
 
-  // expected counts for fVCO = 575 + 25k MHz
-  assign target_short = COUNT_BITS'(46) + {5'd0, target_active, 1'b0};
-  assign target_long  = COUNT_BITS'(184) + {3'd0, target_active, 3'b000};
+  // expected half-counts for fVCO = 575 + 25k MHz
+  assign target_short = COUNT_BITS'(92) + {5'd0, target_active, 2'b00};
+  assign target_long  = COUNT_BITS'(368) + {3'd0, target_active, 4'b0000};
 
   // decode swap and div2 from the written code
   assign swap_next = (target == 4'd0) || (target == 4'd1) || (target == 4'd5) || (target == 4'd6);
   assign div2_next = (target == 4'd0) || (target == 4'd4) || (target == 4'd5) || (target == 4'd9);
 
-  // Counter on clk_pre
+  // Counter on both edges of clk_pre
 
+  // Each edge has its own gate synchroniser. A falling-edge counter gated on the rising-edge
+  // window would see exactly as many edges as the rising one and add no resolution.
   always_ff @(posedge clk_pre or negedge rst_n) begin
     if (!rst_n) begin
-      gate_pre1 <= 1'b0;
-      gate_pre2 <= 1'b0;
-      done_pre  <= 1'b1;
-      count_pre <= '0;
+      gate_rise1 <= 1'b0;
+      gate_rise2 <= 1'b0;
+      done_pre   <= 1'b1;
+      count_rise <= '0;
     end else begin
-      gate_pre1 <= count_gate;
-      gate_pre2 <= gate_pre1;
-      done_pre  <= !gate_pre2;
+      gate_rise1 <= count_gate;
+      gate_rise2 <= gate_rise1;
+      done_pre   <= !gate_rise2;
 
       // restart on the first edge of a window, then count and saturate
-      if (gate_pre2) begin
+      if (gate_rise2) begin
         if (done_pre)
-          count_pre <= COUNT_BITS'(1);
-        else if (count_pre != '1)
-          count_pre <= count_pre + 1'b1;
+          count_rise <= EDGE_BITS'(1);
+        else if (count_rise != '1)
+          count_rise <= count_rise + 1'b1;
+      end
+    end
+  end
+
+  always_ff @(negedge clk_pre or negedge rst_n) begin
+    if (!rst_n) begin
+      gate_fall1 <= 1'b0;
+      gate_fall2 <= 1'b0;
+      done_fall  <= 1'b1;
+      count_fall <= '0;
+    end else begin
+      gate_fall1 <= count_gate;
+      gate_fall2 <= gate_fall1;
+      done_fall  <= !gate_fall2;
+
+      if (gate_fall2) begin
+        if (done_fall)
+          count_fall <= EDGE_BITS'(1);
+        else if (count_fall != '1)
+          count_fall <= count_fall + 1'b1;
       end
     end
   end
@@ -223,11 +273,13 @@ module hasp_ctrl (
   logic                  count_valid;
   logic [COUNT_BITS-1:0] count;
 
-  // A window that never cleared the done flag saw no clk_pre edge, so it reads as zero.
+  // A window that never cleared the done flag saw no clk_pre edge, so it reads as zero. The
+  // falling-edge window closes within one and a half clk_pre periods of the rising one, well
+  // before done_pre has passed its two flops.
   assign count_valid = done_ref2 && busy_seen;
   assign measuring   = state == S_BAND || state == S_STEP || (state == S_TRACK && confirming);
   assign count_ready = measuring && phase == P_CLOSE && (count_valid || timer == '0);
-  assign count       = count_valid ? count_pre : '0;
+  assign count       = count_valid ? {1'b0, count_rise} + {1'b0, count_fall} : '0;
 
   // Reference loss
 
@@ -334,6 +386,8 @@ module hasp_ctrl (
             A_RESULT:  reg_rdata <= result;
             A_GAIN:    reg_rdata <= gain;
             A_WINDOW:  reg_rdata <= {window_relock, window_acquire};
+            A_STEP:    reg_rdata <= step_gain;
+            A_MEASURE: reg_rdata <= {6'd0, clamped, measured};
             default:   reg_rdata <= 8'h00;
           endcase
         end
@@ -399,7 +453,11 @@ module hasp_ctrl (
   logic [COUNT_BITS:0]   error_long;
   logic [COUNT_BITS-1:0] error_size;
   logic [COUNT_BITS-1:0] distance;
-  logic [17:0]           step_product;
+  logic [COUNT_BITS:0]   change;
+  logic [COUNT_BITS-1:0] change_size;
+  logic                  change_used;
+  logic                  size_start;
+  logic [18:0]           step_product;
   logic [TIMER_BITS-1:0] step_cycles;
   logic [3:0]            nearest_band;
   logic [3:0]            probe_mask;
@@ -411,8 +469,16 @@ module hasp_ctrl (
   assign error_long     = {1'b0, count} - {1'b0, target_long};
   assign error_size     = error_long[COUNT_BITS] ? COUNT_BITS'(-error_long) : error_long[COUNT_BITS-1:0];
   assign distance       = (count >= target_short) ? count - target_short : target_short - count;
-  assign step_product   = error_size * gain + 18'd8;
-  assign step_cycles    = step_product[17:4];
+  // gain in cycles per count, unsigned 4.4, applied to an error in half-counts
+  assign step_gain      = measured ? measured_gain : gain;
+  assign step_product   = step_error * step_gain + 19'd16;
+  assign step_cycles    = step_product[18:5];
+
+  // The first step's change counts only in its own direction and from 4 counts up.
+  assign change         = {1'b0, count} - {1'b0, first_count};
+  assign change_size    = change[COUNT_BITS] ? COUNT_BITS'(-change) : change[COUNT_BITS-1:0];
+  assign change_used    = first_cycles != '0 && change[COUNT_BITS] != first_up
+                       && change_size >= COUNT_BITS'(MEASURE_MIN);
   assign nearest_band   = (distance < best_distance) ? band : best_band;
   assign probe_mask     = 4'd1 << probe_bit;
   assign restart        = target_written || recalibrate;
@@ -470,15 +536,15 @@ module hasp_ctrl (
       case (state)
         S_BAND: go_step = count_ready && probe_bit == 2'd0;
         S_STEP: begin
-          go_track = count_ready && error_size <= COUNT_BITS'(1);
-          go_fail  = count_ready && error_size > COUNT_BITS'(1) && steps == 3'(STEP_LIMIT);
+          go_track = count_ready && error_size <= COUNT_BITS'(HAND_OVER);
+          go_fail  = count_ready && error_size > COUNT_BITS'(HAND_OVER) && steps == 3'(STEP_LIMIT);
         end
         S_TRACK: begin
           if (relock_expired) begin
             go_band = 1'b1;
           end else if (confirming) begin
-            go_locked = count_ready && distance <= COUNT_BITS'(1);
-            go_band   = count_ready && distance > COUNT_BITS'(1);
+            go_locked = count_ready && distance <= COUNT_BITS'(2);
+            go_band   = count_ready && distance > COUNT_BITS'(2);
           end else begin
             go_locked = lock_done && !confirm;
           end
@@ -516,6 +582,11 @@ module hasp_ctrl (
       best_band      <= 4'd0;
       best_distance  <= '1;
       steps          <= 3'd0;
+      step_error     <= '0;
+      step_up        <= 1'b0;
+      first_count    <= '0;
+      first_cycles   <= '0;
+      first_up       <= 1'b0;
       track_step     <= 2'd0;
       gear_index     <= 3'd0;
       relock_ladder  <= 1'b0;
@@ -608,8 +679,22 @@ module hasp_ctrl (
           end
 
           S_STEP: begin
+            // hold the error, and keep the first count for the measurement
             if (count_ready && !go_track && !go_fail) begin
-              steps <= steps + 1'b1;
+              steps      <= steps + 1'b1;
+              step_error <= error_size;
+              step_up    <= error_long[COUNT_BITS];
+              phase      <= P_SIZE;
+              if (steps == 3'd0)
+                first_count <= count;
+            end
+
+            // size the step once a measurement under way is done
+            if (phase == P_SIZE && !size_busy) begin
+              if (steps == 3'd1) begin
+                first_cycles <= step_cycles;
+                first_up     <= step_up;
+              end
 
               // a higher vint raises the frequency, so a low count steps up
               if (step_cycles == '0) begin
@@ -618,8 +703,8 @@ module hasp_ctrl (
               end else begin
                 phase  <= P_APPLY;
                 timer  <= step_cycles - 1'b1;
-                cal_up <= error_long[COUNT_BITS];
-                cal_dn <= !error_long[COUNT_BITS];
+                cal_up <= step_up;
+                cal_dn <= !step_up;
               end
             end
           end
@@ -704,6 +789,7 @@ module hasp_ctrl (
         best_band      <= 4'd8;
         best_distance  <= '1;
         steps          <= 3'd0;
+        first_cycles   <= '0;
         run            <= 1'b1;
         cal            <= 1'b1;
         cal_up         <= 1'b0;
@@ -792,6 +878,70 @@ module hasp_ctrl (
         force_band     <= restart || (state != S_LOCKED && state != S_TRACK);
         if (state == S_LOCKED)
           frequency_held <= 1'b1;
+      end
+    end
+  end
+
+  // Measured step
+
+  logic [19:0] size_numerator;
+  logic        size_take;
+  logic [7:0]  size_next;
+  logic [7:0]  gain_low;
+  logic [9:0]  gain_high;
+
+  // The gain is 32 x cycles / half-counts in 4.4, rounded. Eight restoring steps give its
+  // quotient, and a quotient of 256 or more is found before the first step.
+  assign size_start     = state == S_STEP && !mode_change && count_ready && !go_track && !go_fail
+                       && steps == 3'd1 && change_used;
+  assign size_numerator = {1'b0, first_cycles, 5'd0} + {10'd0, change_size[COUNT_BITS-1:1]};
+  assign size_take      = size_rest >= {2'd0, size_divisor};
+  assign size_next      = {size_quotient[6:0], size_take};
+  assign gain_low       = gain < 8'd4 ? 8'd1 : {2'd0, gain[7:2]};
+  assign gain_high      = {gain, 2'b00};
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      size_busy     <= 1'b0;
+      size_rest     <= '0;
+      size_divisor  <= '0;
+      size_quotient <= '0;
+      size_bit      <= '0;
+      size_over     <= 1'b0;
+      measured_gain <= '0;
+      measured      <= 1'b0;
+      clamped       <= 1'b0;
+    end else if (go_band) begin
+      size_busy <= 1'b0;
+      measured  <= 1'b0;
+      clamped   <= 1'b0;
+    end else if (size_start) begin
+      size_busy     <= 1'b1;
+      size_rest     <= size_numerator;
+      size_divisor  <= {change_size, 7'd0};
+      size_quotient <= '0;
+      size_bit      <= 3'd7;
+      size_over     <= size_numerator >= {1'b0, change_size, 8'd0};
+    end else if (size_busy) begin
+      if (size_take)
+        size_rest <= size_rest - {2'd0, size_divisor};
+      size_divisor  <= size_divisor >> 1;
+      size_quotient <= size_next;
+      size_bit      <= size_bit - 1'b1;
+
+      // clamp to 0.25 to 4 times TUNING_GAIN
+      if (size_bit == '0) begin
+        size_busy <= 1'b0;
+        measured  <= 1'b1;
+        if (size_over || {2'd0, size_next} > gain_high) begin
+          measured_gain <= gain_high > 10'd255 ? 8'd255 : gain_high[7:0];
+          clamped       <= 1'b1;
+        end else if (size_next < gain_low) begin
+          measured_gain <= gain_low;
+          clamped       <= 1'b1;
+        end else begin
+          measured_gain <= size_next;
+        end
       end
     end
   end

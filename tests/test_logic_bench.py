@@ -230,6 +230,47 @@ def test_gain_cases_set_the_true_gain():
             assert 1.0 / true_gain == pytest.approx(ratio, rel=1e-9)
 
 
+def test_step_params_set_up_and_down_apart():
+    print("logic bench: calibration steps of 1.25 up and 1.14 down, and the other way round")
+    logic = load_bench()
+
+    params = Params.typical()
+    for up_counts, down_counts in ((1.25, 1.14), (1.14, 1.25)):
+        changed = logic.step_params(params, up_counts, down_counts)
+        for current, counts in ((changed.i_cal_up_a, up_counts), (changed.i_cal_dn_a, down_counts)):
+            step_hz = current * 40e-9 / changed.c_int_f * changed.kvco_i_hz_per_v
+            assert step_hz / 3.125e6 == pytest.approx(counts, rel=1e-9)
+    # 20 uA for one cycle moves the typical ring by 3 MHz, 0.96 counts
+    same = logic.step_params(params, 0.4)
+    assert same.i_cal_up_a == same.i_cal_dn_a == pytest.approx(0.4 * 20e-6 / 0.96, rel=1e-9)
+
+
+def test_step_cases_span_the_spread():
+    print("logic bench: steps from 0.4 to 1.6 counts a cycle at codes 0 and 9, the ends outside the budget")
+    logic = load_bench()
+
+    listed = {label: args for label, _, _, args in logic.cases(Params.typical())}
+    for counts in (0.4, 0.6, 1.0, 1.25, 1.6):
+        for code in (0, 9):
+            args = listed[f"step_{counts}_k{code}"]
+            assert args["code"] == code
+            assert args["budget"] == (counts not in (0.4, 1.6))
+    assert listed["bounce_start"]["error_counts"] == -6.58
+    assert {"tuning_gain_0.85", "tuning_gain_1.15", "half_counts_k0", "half_counts_k9"} <= set(listed)
+
+
+def test_case_figures_print_lock_and_steps():
+    print("logic bench: a case's lock time, steps and gain as printed")
+    logic = load_bench()
+
+    figures = {"lock_us": 38.2, "steps": 2.0, "step_1_cycles": -9.0, "step_2_cycles": 5.0, "step_gain": 0.8125,
+               "measured": 1.0, "clamped": 0.0}
+    assert logic.case_figures(figures) == ", lock 38.20 us, steps (-9, +5) cycles, gain 0.8125 cycles a count (measured)"
+    assert logic.case_figures({}) == ""
+    with pytest.raises(KeyError):
+        logic.case_figures({"steps": 2.0, "step_1_cycles": 3.0})
+
+
 def test_unreachable_case_is_out_of_reach():
     print("logic bench: no band and vint reach 800 MHz in the unreachable case")
     logic = load_bench()
@@ -251,6 +292,16 @@ def test_register_port_case_runs(tmp_path):
     assert case == "register_port"
     assert verdict == "pass", reason
     assert values["accesses"] >= 14
+
+
+def test_counts_read_to_half_a_count(tmp_path):
+    print("logic bench: BAND and STEP counts on Icarus within one half-count of the ring's frequency")
+    runner = simulate.build(tmp_path)
+    case, verdict, reason, values = simulate.run_case(
+        runner, tmp_path, "half_counts", "half_counts", Params.typical(), {"code": 9})
+    assert verdict == "pass", reason
+    assert values["worst_half_counts"] < 1.0
+    assert values["odd_readings"] > 0
 
 
 def test_broken_rtl_cannot_run(tmp_path, monkeypatch):

@@ -228,6 +228,30 @@ def test_prescaler_gives_every_16th_ring_edge_only_in_calibration():
     assert loop.prescaler_edges == counted[-1].prescaler_edges
 
 
+def test_forced_prescaler_phase_moves_the_next_edge():
+    f = 800e6
+    for fraction, ring_cycles in ((0.25, 12), (0.75, 4)):
+        loop = Loop(TYPICAL, vint_v=TYPICAL.vint_for(7, f))
+        loop.period(Controls(band=7, div2=1, run=1, cal=1))
+        loop.force(prescaler_phase=fraction)
+        start = loop.t
+        lead = (loop.theta % 1.0) / f
+        edges = loop.period(Controls(band=7, div2=1, run=1, cal=1)).prescaler_edges
+        assert edges[0] - start == pytest.approx(ring_cycles / f - lead, abs=1e-15)
+        assert np.allclose(np.diff(edges), 16 / f, rtol=1e-6)
+
+
+def test_prescaler_phase_needs_a_counting_prescaler():
+    loop = Loop(TYPICAL, vint_v=0.855)
+    loop.period(Controls(band=7, run=1))
+    with pytest.raises(ValueError):
+        loop.force(prescaler_phase=0.5)
+    loop.period(Controls(band=7, run=1, cal=1))
+    for bad in (1.0, -0.1, float("nan")):
+        with pytest.raises(ValueError):
+            loop.force(prescaler_phase=bad)
+
+
 def test_stopped_ring_holds_leaks_and_restarts_within_its_window():
     params = dataclasses.replace(TYPICAL, leak_a=0.3e-9)
     moves = []

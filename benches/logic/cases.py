@@ -17,6 +17,11 @@ COLD_START_LIMIT_US = 30.0
 RELOCK_LIMIT_US = 1.2
 RELOCK_BAND_S = 25e-12
 RELOCK_CYCLES = 250
+COUNT_HZ = 3.125e6
+PRESCALE = 16
+SETTLE_PERIOD_S = 40e-9
+GAIN_TOLERANCE = 0.25
+COUNT_CYCLES = {1: 32, 2: 128}
 STANDBY_US = 20.0
 LOCK_COUNT_CYCLES = 32
 WRONG_M_HZ = 12.5e6
@@ -72,8 +77,20 @@ def locked_held(bench, count=HOLD_CYCLES):
 
 async def cold_lock(ctx, bench, code, limit=COLD_LIMIT_CYCLES):
     """Enable the loop at code k and return the lock time in s once locked has held 64 cycles."""
+    await enable(ctx, bench, code)
+    return await wait_lock(ctx, bench, limit)
+
+
+async def enable(ctx, bench, code):
+    """Write TUNING_GAIN if the case sets it, then TARGET, then CONTROL.enable."""
+    if "tuning_gain" in ctx.args:
+        await bench.write("gain", ctx.args["tuning_gain"])
     await bench.write("target", code)
     await bench.write("control", ENABLE)
+
+
+async def wait_lock(ctx, bench, limit=COLD_LIMIT_CYCLES):
+    """Return the lock time in s from reset release once locked has held 64 cycles."""
     used = bench.count - bench.release_count
     try:
         await bench.until(lambda record: locked_held(bench), limit - used, "lock held 64 cycles")
@@ -140,6 +157,57 @@ def relock_figure(bench, wake_ps):
     return float("inf") if settled is None else settled * 1e6
 
 
+def calibration_pulses(records):
+    """Return the signed lengths in reference cycles of the calibration pulses, up positive."""
+    pulses = []
+    previous = 0
+    for record in records:
+        controls = record.controls
+        level = controls.cal_up - controls.cal_dn
+        if level and level != previous:
+            pulses.append(0)
+        if level:
+            pulses[-1] += level
+        previous = level
+    return pulses
+
+
+def failed_once(records):
+    """Return True when the ring stopped after it first ran, which in a cold start is FAIL."""
+    started = False
+    for record in records:
+        if record.controls.run:
+            started = True
+        elif started:
+            return True
+    return False
+
+
+async def check_calibration(ctx, bench):
+    """Record the calibration pulses and the step gain that the logic reports."""
+    records = since(bench, bench.release_ps)
+    pulses = calibration_pulses(records)
+    ctx.figures["steps"] = len(pulses)
+    for index, pulse in enumerate(pulses, 1):
+        ctx.figures[f"step_{index}_cycles"] = pulse
+    step = await bench.read("step")
+    measure = await bench.read("measure")
+    ctx.figures["step_gain"] = step / 16
+    ctx.figures["measured"] = measure & 1
+    ctx.figures["clamped"] = measure >> 1 & 1
+    ctx.check(not failed_once(records), "the loop passed through FAIL")
+    if "clamped_gain" in ctx.args:
+        ctx.check(step == ctx.args["clamped_gain"] and measure == 3,
+                  f"step gain {step}/16 with flags {measure}, not clamped to {ctx.args['clamped_gain']}/16")
+
+    # a measurement is of the first step's own direction
+    if measure == 1 and "up_counts" in ctx.args and pulses:
+        counts = ctx.args["up_counts"] if pulses[0] > 0 else ctx.args["down_counts"]
+        ctx.figures["gain_error"] = step / 16 * counts - 1
+        ctx.check(abs(ctx.figures["gain_error"]) <= GAIN_TOLERANCE,
+                  f"measured gain {step / 16:g} against {1 / counts:.3f} cycles a count")
+
+
 def ladder_of(records):
     """Return the gear pairs that the enabled pumps went through, in order, without repeats."""
     steps = []
@@ -159,11 +227,92 @@ async def cold(ctx):
     code = ctx.args["code"]
     bench = ctx.harness(seed=ctx.args.get("seed", 1))
     await bench.start()
-    lock_s = await cold_lock(ctx, bench, code)
+    try:
+        lock_s = await cold_lock(ctx, bench, code, ctx.args.get("limit", COLD_LIMIT_CYCLES))
+    finally:
+        await check_calibration(ctx, bench)
     ctx.figures["lock_us"] = lock_s * 1e6
     await check_locked_on(ctx, bench, code)
     if ctx.args.get("budget", True):
         ctx.check(lock_s * 1e6 <= COLD_START_LIMIT_US, f"lock after {lock_s * 1e6:.2f} us")
+
+
+async def force_count_phase(bench, phase):
+    """Place the prescaler so that the count opening on the second edge from now starts at phase.
+
+    The model stands at the next reference edge, and the count opens one period later."""
+    loop = bench.loop
+    advance = loop.params.frequency_hz(loop.controls.band, loop.vint_v) * SETTLE_PERIOD_S / PRESCALE
+    loop.force(prescaler_phase=(phase - advance) % 1.0)
+
+
+@case
+async def forced_start(ctx):
+    code = ctx.args["code"]
+    phases = list(ctx.args.get("phases", []))
+    bench = ctx.harness(seed=ctx.args.get("seed", 1))
+    await bench.start()
+    await enable(ctx, bench, code)
+
+    # set the first count's error and phase as STEP begins
+    await bench.until(lambda record: record.controls.cal and not record.controls.preset, COLD_LIMIT_CYCLES,
+                      "entry to STEP")
+    loop = bench.loop
+    error_hz = ctx.args["error_counts"] * COUNT_HZ
+    loop.force(vint_v=ctx.params.vint_for(loop.controls.band, target_hz(code) + error_hz))
+    if phases:
+        await force_count_phase(bench, phases.pop(0))
+
+    # give each later count its phase as its calibration pulse ends
+    stepping = 0
+    for _ in range(COLD_LIMIT_CYCLES):
+        if locked_held(bench) or not phases:
+            break
+        await bench.cycles(1)
+        controls = bench.records[-1].controls
+        if stepping and not (controls.cal_up or controls.cal_dn):
+            await force_count_phase(bench, phases.pop(0))
+        stepping = controls.cal_up or controls.cal_dn
+
+    try:
+        lock_s = await wait_lock(ctx, bench)
+    finally:
+        await check_calibration(ctx, bench)
+    ctx.figures["lock_us"] = lock_s * 1e6
+    await check_locked_on(ctx, bench, code)
+    if ctx.args.get("budget", True):
+        ctx.check(lock_s * 1e6 <= COLD_START_LIMIT_US, f"lock after {lock_s * 1e6:.2f} us")
+
+
+@case
+async def half_counts(ctx):
+    code = ctx.args["code"]
+    dut = ctx.dut
+    bench = ctx.harness()
+    await bench.start()
+    await enable(ctx, bench, code)
+
+    # read each count of BAND and STEP as the sequencer takes it, against the ring's frequency
+    worst = 0.0
+    odd = 0
+    readings = 0
+    while readings < ctx.args.get("readings", 6):
+        await bench.until(lambda record: level(dut.count_ready) == 1, COLD_LIMIT_CYCLES, "a count")
+        state = level(dut.state)
+        if state not in COUNT_CYCLES:
+            break
+        reading = level(dut.count)
+        frequency = bench.records[-1].cycle.frequency_hz
+        expected = 2 * frequency * COUNT_CYCLES[state] * SETTLE_PERIOD_S / PRESCALE
+        worst = max(worst, abs(reading - expected))
+        odd += reading % 2
+        readings += 1
+    ctx.figures["readings"] = readings
+    ctx.figures["worst_half_counts"] = worst
+    ctx.figures["odd_readings"] = odd
+    ctx.check(readings >= 5, f"{readings} counts read")
+    ctx.check(worst < 1.0, f"a reading {worst:.2f} half-counts from the ring's frequency")
+    ctx.check(odd > 0, "no reading is odd, so the counts are whole")
 
 
 @case
@@ -201,6 +350,13 @@ async def unreachable(ctx):
     ctx.check(status["cal_fail"] == 1, "STATUS.cal_fail not set")
     ctx.check(not any(record.locked for record in bench.records), "locked rose on an unreachable target")
     ctx.check(status["locked"] == 0, "STATUS.locked set")
+
+    # a railed vint may give a measurement, but only a clamped one
+    step = await bench.read("step")
+    measure = await bench.read("measure")
+    ctx.figures["step_gain"] = step / 16
+    ctx.figures["measured"] = measure & 1
+    ctx.check(4 <= step <= 64, f"step gain {step / 16:g} outside 0.25 to 4 times TUNING_GAIN")
 
 
 @case
@@ -423,6 +579,18 @@ async def register_port(ctx):
     window = await bench.read("window")
     ctx.check(gain == 16, f"TUNING_GAIN resets to {gain}")
     ctx.check(window == 0x48, f"TUNING_WINDOW resets to {window:#04x}")
+
+    # the step gain in use is TUNING_GAIN until a measurement, and ignores writes
+    step = await bench.read("step")
+    measure = await bench.read("measure")
+    ctx.check(step == 16 and measure == 0, f"step gain {step:#04x} and flags {measure:#04x} after reset")
+    await bench.write("gain", 0x25)
+    await bench.write("step", 0x90)
+    await bench.write("measure", 0x03)
+    step = await bench.read("step")
+    measure = await bench.read("measure")
+    ctx.check(step == 0x25, f"step gain reads {step:#04x} with TUNING_GAIN at 0x25")
+    ctx.check(measure == 0, f"a write set the measurement flags to {measure:#04x}")
 
     for bus_period_ps in ctx.args.get("bus_periods_ps", [30_030]):
         bench.bus_period_ps = bus_period_ps

@@ -21,7 +21,8 @@ BUS_TICKS = 64
 RESET_CYCLES = 4
 GEAR_P_TOP = 5
 
-ADDRESS = {"target": 0, "control": 1, "status": 2, "result": 3, "gain": 4, "window": 5}
+ADDRESS = {"target": 0, "control": 1, "status": 2, "result": 3, "gain": 4, "window": 5, "step": 6,
+           "measure": 7}
 CONTROL_NAMES = tuple(Controls.__dataclass_fields__)
 ENABLE_NAMES = ("pd_en", "pp_en", "pi_en")
 
