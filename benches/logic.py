@@ -68,9 +68,11 @@ def case_figures(figures):
     parts = []
     if "lock_us" in figures:
         parts.append(f"lock {figures['lock_us']:.2f} us")
-    if "steps" in figures:
+    if figures.get("steps"):
         pulses = [f"{figures[f'step_{index}_cycles']:+.0f}" for index in range(1, int(figures["steps"]) + 1)]
         parts.append(f"steps ({', '.join(pulses)}) cycles")
+    elif "steps" in figures:
+        parts.append("no step")
     if "step_gain" in figures and "measured" in figures:
         kind = "measured" if figures["measured"] else "TUNING_GAIN"
         if figures.get("clamped"):

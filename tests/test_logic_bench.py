@@ -267,6 +267,7 @@ def test_case_figures_print_lock_and_steps():
                "measured": 1.0, "clamped": 0.0}
     assert logic.case_figures(figures) == ", lock 38.20 us, steps (-9, +5) cycles, gain 0.8125 cycles a count (measured)"
     assert logic.case_figures({}) == ""
+    assert logic.case_figures({"steps": 0.0}) == ", no step"
     with pytest.raises(KeyError):
         logic.case_figures({"steps": 2.0, "step_1_cycles": 3.0})
 
@@ -302,6 +303,23 @@ def test_counts_read_to_half_a_count(tmp_path):
     assert verdict == "pass", reason
     assert values["worst_half_counts"] < 1.0
     assert values["odd_readings"] > 0
+
+
+@pytest.mark.parametrize("label", ["bounce_start", "clamp_0.2_from_-20_at_tuning_1_k9"])
+def test_measured_step_cases_run(tmp_path, label):
+    print(f"logic bench: {label} on Icarus")
+    logic = load_bench()
+    listed = {name: (case, params, args) for name, case, params, args in logic.cases(Params.typical())}
+    case, params, args = listed[label]
+    runner = simulate.build(tmp_path)
+    _, verdict, reason, values = simulate.run_case(runner, tmp_path, label, case, params, args)
+    assert verdict == "pass", reason
+    assert values["measured"] == 1
+    if label == "bounce_start":
+        # 7 cycles at 1.3 counts a cycle leave +2.52 counts, measured as 0.75 cycles a count
+        assert (values["step_1_cycles"], values["step_gain"], values["clamped"]) == (7, 0.75, 0)
+    else:
+        assert (values["step_gain"], values["clamped"]) == (4.0, 1)
 
 
 def test_broken_rtl_cannot_run(tmp_path, monkeypatch):

@@ -136,7 +136,7 @@ doc/plots/lock_typical.png shows the settle and check runs at typical on the dra
 
 ## Control logic
 
-hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock detector, standby and register block, described for its users in doc/control.md. It is clean under Yosys (read_slang, no latch, no multiple driver; rtl/lint.sh), and the bench `logic` closes its loops around the loop model in cocotb on Icarus. Its 21 cases all pass: the eight cold starts, the refused codes, a target that calibration cannot reach, calibration gains of 0.85 and 1.15 of the true gain, lock only at (x1, x1), standby from LOCKED, from TRACK and 1.5 µs after a wake, a target written in standby, a standby over 100 µs, reference loss, a forced wrong-M lock, and the register port from two unrelated clocks. The reset test in Icarus leaves no output unknown. benches/logic/README.md lists each case and its pass rule.
+hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock detector, standby and register block, described for its users in doc/control.md. It is clean under Yosys (read_slang, no latch, no multiple driver; rtl/lint.sh), and the bench `logic` closes its loops around the loop model in cocotb on Icarus. Its 46 cases all pass: the eight cold starts, the refused codes, a target that calibration cannot reach, calibration gains of 0.85 and 1.15 of the true gain, lock only at (x1, x1), standby from LOCKED, from TRACK and 1.5 µs after a wake, a target written in standby, a standby over 100 µs, reference loss, a forced wrong-M lock, the register port from two unrelated clocks, true calibration steps from 0.4 to 1.6 counts a cycle at 575 and 800 MHz, up and down steps 10 % and 33 % apart, both clamps of the measured step, the start that bounced into FAIL on counts of rising edges alone, and the half-count readings. The logic counts both edges of clk_pre and measures its calibration step after the first one (doc/control.md). The model bench has not been rerun on this logic, so the cold-start rows in the results table come from the fixed gain. The reset test in Icarus leaves no output unknown. benches/logic/README.md lists each case and its pass rule.
 
 ### Through the OpenROAD flow
 
@@ -155,7 +155,7 @@ The bench `flow` (benches/flow.py, no corners) runs the script, then times the f
 
 ## Loop model
 
-The loop model (model/) is a sampled loop in Python at the resolution of fs samples, fitted at each corner by the bench `model` to the block runs that bench makes itself. doc/model.md describes it and gives its figures. Its jitter-transfer rows need the decision jitter, which the ring's present bias-path noise does not let settle, and its cold-start rows need a calibration step within ±15 % of the TUNING gain, which holds at slow only.
+The loop model (model/) is a sampled loop in Python at the resolution of fs samples, fitted at each corner by the bench `model` to the block runs that bench makes itself. doc/model.md describes it and gives its figures. Its jitter-transfer rows need the decision jitter, which the ring's present bias-path noise does not let settle, and its cold-start rows, last run with a fixed calibration gain, needed a step within ±15 % of the TUNING gain, which held at slow only. The logic now measures its own step (doc/control.md).
 
 doc/plots/phase_noise_typical.png shows the phase noise by source at typical, free-running and in the plan's loop (sigma_d = 4.5 ps), from benches/jitter.py on the wire-loaded schematic of commit f868869, before the ring was drawn. It is an estimate from the ring's ISF and .noise at the cycle's bias points, not a measured random jitter.
 

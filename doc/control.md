@@ -1,13 +1,13 @@
 # Control logic (hasp_ctrl)
 
-hasp_ctrl is the loop's sequencer and register block, written in SystemVerilog in rtl/hasp_ctrl.sv. It runs on clk_ref, the 25 MHz reference from the ÷5, and counts the ring on clk_pre, the prescaler's ÷16 output, which runs only while cal is asserted. It calibrates the band and the integral node, hands the loop to the detector, steps both pumps down their gear ladders, and reports lock. It also holds the standby state, which keeps the band, the sign and the integral node's voltage.
+hasp_ctrl is the loop's sequencer and register block, written in SystemVerilog in rtl/hasp_ctrl.sv. It runs on clk_ref, the 25 MHz reference from the ÷5, and counts the ring on both edges of clk_pre, the prescaler's ÷16 output, which runs only while cal is asserted. It calibrates the band and the integral node, hands the loop to the detector, steps both pumps down their gear ladders, and reports lock. It also holds the standby state, which keeps the band, the sign and the integral node's voltage.
 
 ## Ports
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk_ref | in | 1 | reference clock, 25 MHz |
-| clk_pre | in | 1 | ring ÷16 from the prescaler, low while cal = 0 |
+| clk_pre | in | 1 | ring ÷16 from the prescaler, low while cal = 0, both edges counted |
 | rst_n | in | 1 | reset, active low |
 | fb | in | 1 | alias divider output, sampled on the rising clk_ref edge |
 | wide | in | 1 | detector wide flag, sampled on the rising clk_ref edge |
@@ -44,8 +44,10 @@ You access the registers through a four-phase handshake. Drive reg_addr, reg_we 
 | 3 | RESULT | 3:0 band, 4 swap, 5 div2 | 0 | read |
 | 4 | TUNING_GAIN | 7:0 calibration step gain, unsigned 4.4 | 16 (1.0) | read and write |
 | 5 | TUNING_WINDOW | 3:0 W for acquisition, 7:4 W for relock | 8 and 4 | read and write |
+| 6 | STEP_GAIN | 7:0 calibration step gain in use, unsigned 4.4 | 16 (TUNING_GAIN) | read, writes ignored |
+| 7 | STEP_FLAGS | 0 measured, 1 clamped | 0 | read, writes ignored |
 
-Addresses 6 and 7 read 0 and ignore writes.
+STEP_GAIN reads the gain that sizes the calibration steps after the first one. It is the measured gain when STEP_FLAGS.measured is 1 and TUNING_GAIN otherwise, so it follows writes to TUNING_GAIN until a measurement is taken. STEP_FLAGS.clamped is 1 when the measurement fell outside 0.25 to 4 times TUNING_GAIN and STEP_GAIN holds the bound. Both are cleared on every entry to BAND and keep their values through TRACK, LOCKED, FAIL and STANDBY. To read the measured step, check that measured is 1 and clamped is 0, then take 16 / STEP_GAIN counts a reference cycle, which is 50 / STEP_GAIN MHz of ring frequency for each reference cycle of the calibration current. For example, a STEP_GAIN of 13 (0.8125) is 1.23 counts or 3.85 MHz a cycle. The resolution is one sixteenth of a cycle a count, and the measurement itself is good to about ±25 % at the smallest change that is used.
 
 The target frequency is fVCO = 575 + 25k MHz. A TARGET write of 2, 7 or a code above 9 is refused. The old target stays and STATUS.refused is set. The sequencer takes the target when it enters BAND, and it decodes swap and div2 there.
 
@@ -63,7 +65,7 @@ Enable is 0 after reset, so the logic waits in IDLE with the ring off. You write
 |---|---|---|---|---|---|---|
 | 0 | IDLE | 0 | 0 | 1 | off | enable is set |
 | 1 | BAND | 1 | 1 | 1 | off | four band counts are done |
-| 2 | STEP | 1 | 1 | 0 | off | a 128-cycle count is within one of target, or four steps have failed |
+| 2 | STEP | 1 | 1 | 0 | off | a 128-cycle count is within three half-counts of target, or four steps have failed |
 | 3 | TRACK | 1 | 0, 1 for a confirming count | 0 | on, gear ladder | 32 quiet cycles at (×1, ×1) |
 | 4 | LOCKED | 1 | 0 | 0 | on at (×1, ×1) | 4 wide flags in 16 cycles |
 | 5 | FAIL | 0 | 0 | 1 | off | a TARGET write, recalibrate, standby or enable cleared |
@@ -75,21 +77,27 @@ A clear of CONTROL.enable sends every state to IDLE. A valid TARGET write or a r
 
 Cold start runs IDLE, BAND, STEP, TRACK and LOCKED, and it is timed from the CONTROL write that sets enable.
 
-BAND ties vint to vmid (preset = 1), powers the prescaler and starts the ring. A binary search then probes bands 8, 4 or 12, and so on, on 32-cycle counts of clk_pre. One count is 12.5 MHz, and the target count is 46 + 2k. A probe keeps its bit while the count is at or below target. The search remembers the probe whose count was nearest the target, and it ends on that band, not on the last probe. Four probes suffice, because the last band at or below target and the next one above it are both probed. Band 0 is never probed, and the range plan puts it far below 575 MHz.
+Every count is read in half-counts, because the counter takes both edges of clk_pre (see Counter hand-over). A count opens at whatever clk_pre phase the free-running prescaler has at that moment, so a count of rising edges alone is off by up to a whole count, and a difference of two such counts by up to two. With both edges, a reading is within one half-count of the ring's frequency.
 
-STEP releases vint and measures on 128-cycle counts. One count is 3.125 MHz, and the target count is 184 + 8k. When the count is within one of target, the loop goes to TRACK. Otherwise the calibration current runs for abs(error) × TUNING_GAIN reference cycles, rounded to the nearest cycle. A count below target drives cal_up, because a higher vint raises the frequency, and a count above target drives cal_dn. The gain is never re-measured, because a gain taken from two quantised counts can be wrong by a factor of several. A count that is still off after four steps ends in FAIL with cal_fail asserted, so an unreachable target never reports lock.
+BAND ties vint to vmid (preset = 1), powers the prescaler and starts the ring. A binary search then probes bands 8, 4 or 12, and so on, on 32-cycle counts of clk_pre. One count is 12.5 MHz, and the target is 46 + 2k counts, which is 92 + 4k half-counts. A probe keeps its bit while the count is at or below target. The search remembers the probe whose count was nearest the target, and it ends on that band, not on the last probe. Four probes suffice, because the last band at or below target and the next one above it are both probed. Band 0 is never probed, and the range plan puts it far below 575 MHz.
 
-Each count waits for settling first. The first count after BAND starts waits 3 cycles for the ring and the prescaler to start, and every later count waits 2 cycles after a band change or a calibration step. The count is then handed back to clk_ref, which takes 4 cycles with clk_pre near 50 MHz and up to 6 cycles with clk_pre near 25 MHz.
+STEP releases vint and measures on 128-cycle counts. One count is 3.125 MHz, and the target is 184 + 8k counts, which is 368 + 16k half-counts. When the reading is within three half-counts of target, the loop goes to TRACK, and the true error is then under 2 counts (6.25 MHz). Otherwise the calibration current runs for a number of reference cycles given by the error in counts times the step gain in cycles a count, rounded to the nearest cycle. A count below target drives cal_up, because a higher vint raises the frequency, and a count above target drives cal_dn. A count that is still off after four steps ends in FAIL with cal_fail asserted, so an unreachable target never reports lock.
+
+The first step uses TUNING_GAIN. The true step of the calibration leg spreads by more than a factor of three over corners and targets, and its up and down currents differ, so the logic measures the step it got and sizes every later step from that. The measurement is the change from the first count to the second, divided by the first step's cycles, and is stored as a gain in cycles a count, 32 × cycles / change in half-counts in the 4.4 format of TUNING_GAIN. It is used only when the change is in the direction of the step and at least 4 counts (8 half-counts). A smaller change is too coarse after the half-count quantisation of two readings, and a change of the wrong sign comes from a railed vint or an unreachable target. The measured gain is clamped to 0.25 to 4 times TUNING_GAIN (never below 1/16), so it never gives a zero, negative or runaway step. Without a usable measurement the later steps keep TUNING_GAIN. A restoring divider forms the gain in 9 reference cycles after the second count, one quotient bit a cycle, and the second step waits for it. Every entry to BAND clears the measurement and starts a fresh one.
+
+The measurement holds the loop to three counts when the true step is within 0.6 to 1.25 counts a cycle. A step measured in one direction and applied in the other is wrong by the mismatch between the up and down currents, which the circuit keeps within 10 %. Below 0.6 counts a cycle the first step may move less than 4 counts and go unmeasured, and above 1.25 the first step from the worst band-search error of 12.5 counts leaves the integral window. The logic bench runs both ends (0.4 and 1.6), which lock on target but may need a fourth count and more than 30 µs.
+
+Each count waits for settling first. The first count after BAND starts waits 3 cycles for the ring and the prescaler to start, and every later count waits 2 cycles after a band change or a calibration step. The count is then handed back to clk_ref, which takes 4 cycles with clk_pre near 50 MHz and up to 6 cycles with clk_pre near 25 MHz. Each step is sized one cycle after its count, and the second step also waits for the divider.
 
 | Step | Reference cycles | Time at 40 ns a cycle |
 |---|---|---|
 | band search, 3 + 32 + 4 and three times 2 + 32 + 4 | 153 | 6.1 µs |
-| integral steps, three times 2 + 128 + 4, plus the two steps | 402 + steps | 16.1 µs + steps |
+| integral steps, three times 2 + 128 + 4, two sizing cycles and the divider, plus the two steps | 413 + steps | 16.5 µs + steps |
 | detector and pump enables | 2 | 0.08 µs |
 | gear ladder, at least 5 W with W = 8 | 40 or more | 1.6 µs or more |
 | lock count | 32 | 1.3 µs |
 
-With 15 cycles of calibration steps and a 50-cycle ladder the cold start takes about 654 cycles (26.2 µs), against the specification's 30 µs. The three cycles that the CONTROL write spends in the register port's synchroniser come on top.
+With 15 cycles of calibration steps and a 50-cycle ladder the cold start takes about 665 cycles (26.6 µs), against the specification's 30 µs. The three cycles that the CONTROL write spends in the register port's synchroniser come on top. A fourth count adds 135 cycles (5.4 µs) and the third step's cycles.
 
 ## Tracking and lock
 
@@ -103,7 +111,7 @@ Lock is 32 consecutive cycles with no wide flag, counted only once both gears ar
 
 ## Loss of lock
 
-In LOCKED, 4 wide flags within the last 16 cycles are a loss of lock. locked falls, STATUS.lost is set, and the loop runs TRACK again with the acquisition ladder. After the 32-cycle lock count at (×1, ×1) the logic powers the prescaler (cal = 1, with cal_up and cal_dn low), waits 3 cycles for it to start, and confirms the frequency with one 32-cycle count while the loop keeps tracking. A count within one of 46 + 2k sets locked again. Any other count means a wrong M or sign, and the logic recalibrates from BAND. If locked has not returned within 250 reference cycles (10 µs) of the loss, the logic also recalibrates from BAND.
+In LOCKED, 4 wide flags within the last 16 cycles are a loss of lock. locked falls, STATUS.lost is set, and the loop runs TRACK again with the acquisition ladder. After the 32-cycle lock count at (×1, ×1) the logic powers the prescaler (cal = 1, with cal_up and cal_dn low), waits 3 cycles for it to start, and confirms the frequency with one 32-cycle count while the loop keeps tracking. A reading within two half-counts (one count) of 92 + 4k sets locked again. Any other count means a wrong M or sign, and the logic recalibrates from BAND. If locked has not returned within 250 reference cycles (10 µs) of the loss, the logic also recalibrates from BAND.
 
 ## Standby and wake
 
@@ -136,7 +144,7 @@ The reference-loss flags are cleared by rst_n on a clk_ref edge, so hold reset f
 
 ## Counter hand-over
 
-The counter runs on clk_pre. A gate made on clk_ref passes two clk_pre flops, and the counter counts clk_pre edges while the synchronised gate is high. The same delay applies to both ends of the gate, so the window is 32 or 128 reference cycles to within one clk_pre edge. After the gate closes the count stays stable, and a done flag rises one clk_pre edge after the last increment. The done flag passes two clk_ref flops before the sequencer reads the count. The count saturates at 1023. If the done flag never falls during a window, no clk_pre edge arrived, and the count reads as 0, which sends the band search upward.
+The counter is two counters of 10 bits, one on the rising and one on the falling edge of clk_pre, and a reading is their sum in half-counts. A gate made on clk_ref passes two rising-edge flops into the first and two falling-edge flops into the second, and each counts its edges while its own synchronised gate is high. The same delay applies to both ends of each gate, so each window is 32 or 128 reference cycles to within one edge of its own. The two windows are offset by half a clk_pre period, so together they count every edge of a grid of half periods, and the sum is within one half-count of the ring's frequency. Note that a falling-edge counter gated by the rising-edge flops would see exactly as many edges as the rising one and add nothing. After the gate closes the counts stay stable, and a done flag rises one rising edge after the last increment. The falling-edge counter stops within one and a half clk_pre periods of that, which is well inside the two clk_ref flops that the done flag then passes before the sequencer reads the sum. Each counter saturates at 1023. If the done flag never falls during a window, no clk_pre edge arrived, and the count reads as 0, which sends the band search upward.
 
 ## Checks
 

@@ -4,7 +4,7 @@ The logic bench closes the loops of hasp_ctrl around the loop model. The RTL run
 
 ## How the harness works
 
-At each reference edge the harness reads the RTL's outputs into `Controls`, runs `Loop.period` and schedules the fb transitions, the clk_pre edges and the wide level of the period. Each clk_pre rise from `prescaler_edges` is followed by a fall eight ring cycles later. rst_n, ref_lost and the register port are driven by the cases.
+At each reference edge the harness reads the RTL's outputs into `Controls`, runs `Loop.period` and schedules the fb transitions, the clk_pre edges and the wide level of the period. Each clk_pre rise from `prescaler_edges` is followed by a fall eight ring cycles later. The model integrates the ring's phase and keeps the prescaler's origin while cal and run stay high, so the prescaler runs freely through BAND and STEP and each count opens at its own clk_pre phase. `Loop.force(prescaler_phase=...)` moves that origin, which only the forced-start cases do. rst_n, ref_lost and the register port are driven by the cases.
 
 hasp_ctrl changes pd_en, pp_en and pi_en on the falling clk_ref edge, so each period is run in two steps. At the rising edge a copy of the model runs the period with the old enables, and its fb and clk_pre edges up to the falling edge are scheduled. At the falling edge the model itself runs the period with the new enables from 20 ns on, and the rest of the edges and the wide level are scheduled. The two runs must agree on the first half, or the case fails.
 
@@ -32,11 +32,11 @@ The bench exits non-zero only when a case cannot run: the RTL does not compile, 
 
 ## Cases
 
-Every case runs with `Params.typical()` and fixed model seeds. Each also fails when an output is x or z at a reference edge, when locked is high while a gear code is above 0, when reg_ack moves against reg_req, or when an output other than the three enables changes away from the rising edge.
+Every case runs with `Params.typical()`, or with its calibration currents or bands changed as listed, and fixed model seeds. Each also fails when an output is x or z at a reference edge, when locked is high while a gear code is above 0, when reg_ack moves against reg_req, or when an output other than the three enables changes away from the rising edge.
 
 | Case | What is done | Pass rule |
 |---|---|---|
-| cold_k0 to cold_k9 (8 cases) | cold start at each allowed code | locked within 30 µs of reset release and held 64 cycles, final frequency within 1 MHz of 575 + 25k MHz, RESULT swap and div2 as in the frequency plan, STATUS reads LOCKED |
+| cold_k0 to cold_k9 (8 cases) | cold start at each allowed code | locked within 30 µs of reset release and held 64 cycles, final frequency within 1 MHz of 575 + 25k MHz, RESULT swap and div2 as in the frequency plan, STATUS reads LOCKED, no pass through FAIL |
 | refused_codes | codes 2, 7 and 10 to 15 written while locked at code 8 | STATUS.refused set by each and cleared by a write of 1, TARGET keeps 8, lock never drops |
 | unreachable_target | code 9 with every band scaled so band 15 sits at 600 MHz | after 1250 cycles STATUS reads FAIL with cal_fail set, and locked never rose |
 | tuning_gain_0.85, tuning_gain_1.15 | cold start at code 9 with TUNING_GAIN at 0.85 and 1.15 of the true gain | as a cold start |
@@ -48,9 +48,21 @@ Every case runs with `Params.typical()` and fixed model seeds. Each also fails w
 | long_standby | 110 µs standby at code 5 | wake calibrates and locks on target |
 | reference_loss | clk_ref and fb stopped, ref_lost raised five periods later | locked and the pump enables fall within 1 ns with no clock, pumps stay off on the first three edges back, STATUS.ref_lost holds until a write of 1 clears it, and the loop locks again |
 | wrong_m | model forced from 650 MHz to 775 MHz while locked at code 3 | locked never rises more than 12.5 MHz from target, a count runs, and the loop ends locked at 650 MHz |
-| register_port | every register written and read back from a 33.3 MHz and a 101 MHz grid | reset values 16 and 0x48 in the TUNING registers, each read returns what was written, RESULT ignores writes, recalibrate self-clears, sticky bits clear |
+| register_port | every register written and read back from a 33.3 MHz and a 101 MHz grid | reset values 16 and 0x48 in the TUNING registers, STEP_GAIN reads 16 and STEP_FLAGS 0 after reset, STEP_GAIN follows TUNING_GAIN before a measurement, STEP_GAIN and STEP_FLAGS ignore writes, each read returns what was written, RESULT ignores writes, recalibrate self-clears, sticky bits clear |
+| step_0.6_k0 to step_1.25_k9 (6 cases) | cold start at codes 0 and 9 with a true step of 0.6, 1.0 and 1.25 counts a cycle, the same up and down | as a cold start, no pass through FAIL, and a measured gain within 25 % of the true one |
+| step_0.4_k0, step_0.4_k9, step_1.6_k0, step_1.6_k9 | the same at 0.4 and 1.6 counts a cycle, outside what the circuit's rows allow | locked on target within the 1250-cycle limit, no pass through FAIL, a measured gain within 25 %; the lock time is printed and not held to 30 µs |
+| step_0.6_from_-12.5_k9, step_1.25_from_+12.5_k9 | the first STEP count forced to the worst band-search error of 12.5 counts, below target at 0.6 and above at 1.25 counts a cycle | as a cold start |
+| up_0.66_down_0.6_k9, up_0.6_down_0.66_k9 | up and down steps 10 % apart in both orders near 0.6 counts a cycle, from the band search's own error | as a cold start, with the measured gain within 25 % of the true step in the first step's direction |
+| up_1.25_down_1.14_k9 and up_1.14_down_1.25_k9, each from -12.5 and +12.5 (4 cases) | up and down 10 % apart near 1.25, the first error forced to both signs, so the first step overshoots and the step measured one way is applied the other | as above |
+| up_1.33_down_1.0_k9_from_-12.5, up_1.33_down_1.0_k9_from_+12.5 | the first build's 33 % (up 1.33 times down), first error of both signs | as above |
+| clamp_0.2_from_-20_at_tuning_1_k9 | 0.2 counts a cycle from 20 counts below target, so the measured gain (5) is above 4 times TUNING_GAIN | STEP_GAIN reads 64 (4.0) with STEP_FLAGS measured and clamped, locked on target within the cycle limit, no pass through FAIL |
+| clamp_1.6_from_+8_at_tuning_3_k9 | 1.6 counts a cycle from 8 counts above target with TUNING_GAIN at 3.0, so the measured gain (0.625) is below a quarter of it | STEP_GAIN reads 12 (0.75) with both flags set, locked on target within the cycle limit, no pass through FAIL |
+| bounce_start | 1.3 counts a cycle at code 9, the first STEP count forced to -6.58 counts and each count's clk_pre phase set (0.8, 0.9, 0.1, 0.9, 0.1 of a period) so that counts of rising edges alone read -6, +2, -2, +2, -2 | as a cold start, within 30 µs |
+| half_counts_k0, half_counts_k9 | the first six BAND and STEP counts of a cold start read inside the RTL as the sequencer takes them | each reading within one half-count of twice the ring's frequency times the window over 16, and at least one odd reading |
 
-The calibration gain cases scale the model's `i_cal_up_a` and `i_cal_dn_a` together and leave TUNING_GAIN at its reset value of 16 (1.0). The true gain is the number of reference cycles of the calibration current that move the ring by one 128-cycle count (3.125 MHz).
+The calibration gain cases scale the model's `i_cal_up_a` and `i_cal_dn_a` together and leave TUNING_GAIN at its reset value of 16 (1.0). The true gain is the number of reference cycles of the calibration current that move the ring by one 128-cycle count (3.125 MHz). The step cases set the two currents apart with `step_params`, from the true step in counts a reference cycle.
+
+A cold start passes through FAIL when run falls after it first rose, since only FAIL stops the ring during a cold start. The forced-start cases wait for STEP, force vint so that the first count sees the given error, and, when phases are listed, place the prescaler as each count's settling begins so that the count opens at the listed phase. On the logic that counted rising edges alone, bounce_start read -6, +2, -2, +2, -2 with steps of +6, -2, +2, -2 cycles and ended in FAIL, as design review finding R30 describes. The same case and phases now give steps of +7 and -2 cycles and lock. The cases print the lock time, the signed calibration pulses and the step gain with its flags.
 
 ## Cold start and relock figures
 
@@ -64,4 +76,4 @@ The calibration gain cases scale the model's `i_cal_up_a` and `i_cal_dn_a` toget
 
 A run that never locks or never settles gives inf. The relocks are 20 µs standbys from LOCKED with the corner's leak: code 9 with model seeds 1 and 2, code 0 with seed 3, and code 9 with seed 4 where a second standby begins 1.5 µs after the wake.
 
-At typical the bench takes about 35 s of CPU and `run_starts` about 20 s, on one core.
+At typical the bench takes about 60 s of CPU and `run_starts` about 20 s, on one core.
