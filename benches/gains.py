@@ -209,7 +209,7 @@ rb3 b3 band3 50
 rrun runs run 50
 
 * bias feeds the ring, the pump bias outputs into their mirror diodes
-xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 xd_pp ib_pp ib_pp vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_pi ib_pi ib_pi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_vmid vmid vss 10f
@@ -255,7 +255,7 @@ vdda vdda 0 {{vdd}}
 vss vss 0 0
 
 * bias feeds the pump, the other bias outputs into their mirror diodes
-xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 xd_ring ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_pi ib_pi ib_pi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cw_ib_pp ib_pp vss 8f

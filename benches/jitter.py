@@ -250,7 +250,7 @@ vss vss 0 0
 rrun runs run 50{quiet}
 
 * bias feeds the ring, the pump bias outputs into their mirror diodes
-xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 xd_pp ib_pp ib_pp vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_pi ib_pi ib_pi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_vmid vmid vss 10f
@@ -357,7 +357,7 @@ vdda vdda 0 {{vdd}} ac 1
 vss vss 0 0
 
 * bias feeds both pumps, the ring's output into its mirror diode
-xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 xd_ring ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_ring2 ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_ring3 ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -369,7 +369,8 @@ cw_ib_pi ib_pi vss 8f
 
 * pumps enabled, no pulse, gears at x1
 xpump_p vdda vss up upb dn dnb gp0 gp1 gp2 pp_en ref_lost ib_pp vprop vpref hasp_pump_p
-xpump_i vdda vss up upb dn dnb gi0 gi1 gi2 cal cal_up cal_dn preset pi_en ref_lost ib_pi vmid vint hasp_pump_i
+xpump_i vdda vss up upb dn dnb gi0 gi1 gi2 cal cal_up cal_dn preset pi_en ref_lost ib_pi vmid vint
++ vss vss vss vss ib_cal hasp_pump_i
 vup up 0 0
 vupb upb 0 {high}
 vdn dn 0 0

@@ -25,14 +25,23 @@ CELLS = ["hasp_bias", "hasp_ring", "hasp_sampler", "hasp_div5", "hasp_aliasdiv",
 TARGETS = gains.TARGETS
 START_CODES = (0, 1, 3, 4, 5, 6, 8, 9)
 LAST_575_CODE = 5
+CODE_TARGETS = {code: 575e6 + 25e6 * code for code in START_CODES}
 BANDS = 16
 
 # Bands 0 and 15 at vint = vmid, planned for every corner. The band table keeps the low-high start and its
 # 15 ns settle, because from the split start bands 3 to 6 at vmid settle for over 10 ns.
 END_PLANS = ((80e6, 180e6), (800e6, 2e9))
 
-# Kvco_i is the secant over the middle half of the 0.7 V window, where calibration leaves vint.
+# Kvco_i is the secant over the middle half of the 0.7 V window, where calibration leaves vint, and each
+# calibration direction takes its own half of it.
 VINT_OFFSET = 0.175
+
+# calibration step window in counts a reference cycle, and the agreement of up and down
+STEP_LOW = 0.6
+STEP_HIGH = 1.25
+
+# band of the swept pump: the calibration leg's DC current is read there
+SWEEP_BAND = 8
 
 # pump_i sweeps: currents about vdd/2, leakage over the whole window
 CURRENT_SPAN = 0.06
@@ -40,8 +49,7 @@ CURRENT_STEP = 0.01
 LEAK_STEP = 0.02
 MIN_SWEEP_POINTS = 10
 
-# Calibration pulses of four reference cycles with cal already high, because the leg's current starts near
-# twice its DC value when cal_up rises and takes microseconds to fall back.
+# Calibration pulses of four reference cycles with cal already high, the way the logic applies them.
 REF_PERIOD = 40e-9
 CAL_CYCLES = 4
 PRESET_END = 30e-9
@@ -203,6 +211,38 @@ def calibration_gain(i_cal, c_int, kvco_i):
     return i_cal * REF_PERIOD / c_int * kvco_i / COUNT_HZ
 
 
+def split_gains(f_high, f_middle, f_low, offset):
+    """Return the secants above and below the middle point, in Hz/V."""
+    above = gains.gain(f_high, f_middle, offset / 2)
+    below = gains.gain(f_middle, f_low, offset / 2)
+    if not (above > 0 and below > 0):
+        raise ValueError(f"the ring does not speed up with vint ({above / 1e6:.4g} and {below / 1e6:.4g} MHz/V)")
+    return above, below
+
+
+def calibration_steps(i_up, i_down, c_int, kvco_above, kvco_below):
+    """Return the up and down steps in counts a reference cycle: the up current moves vint over the
+    secant above vmid, the down current over the one below."""
+    return calibration_gain(i_up, c_int, kvco_above), calibration_gain(i_down, c_int, kvco_below)
+
+
+def step_summary(steps):
+    """Return the least and greatest step over every target and direction, the largest |up/down - 1| and
+    the targets that set each, from steps mapping a target to its (up, down) pair."""
+    if not steps:
+        raise ValueError("no calibration step")
+    for name, pair in steps.items():
+        if len(pair) != 2 or not all(math.isfinite(value) and value > 0 for value in pair):
+            raise ValueError(f"calibration step of {name} is {pair!r}")
+    flat = [(value, f"{name} {way}") for name, pair in steps.items() for value, way in zip(pair, ("up", "down"))]
+    low = min(flat)
+    high = max(flat)
+    mismatch = {name: abs(up / down - 1) for name, (up, down) in steps.items()}
+    worst = max(mismatch, key=mismatch.get)
+    return {"cal_step_min": low[0], "cal_step_min_at": low[1], "cal_step_max": high[0],
+            "cal_step_max_at": high[1], "cal_step_updown": mismatch[worst], "cal_step_updown_at": worst}
+
+
 def worst_bandwidth(bandwidths):
     """Return the name and the bandwidth farther from the centre of the bandwidth window."""
     if not bandwidths:
@@ -250,30 +290,47 @@ SWEEP_MODES = [
 ]
 
 
+def band_levels(band):
+    """Return the four band bits of a pump instance as supply nets."""
+    if not 0 <= band <= 15:
+        raise ValueError(f"band {band} is not 0 to 15")
+    return " ".join("vdda" if band >> bit & 1 else "vss" for bit in range(4))
+
+
 def bias_feeding(prefix, pump):
     """Return a bias instance with its ring and pump_p outputs into mirror diodes."""
     diode = "sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"
-    return f"""x{prefix}bias vdda vss {prefix}ib_ring {prefix}ib_pp {prefix}ib_pi {prefix}vmid {prefix}vpref hasp_bias
+    return f"""x{prefix}bias vdda vss {prefix}ib_ring {prefix}ib_pp {prefix}ib_pi {prefix}vmid {prefix}vpref {prefix}ib_cal hasp_bias
 x{prefix}d_ring {prefix}ib_ring {prefix}ib_ring vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 x{prefix}d_pp {prefix}ib_pp {prefix}ib_pp vss vss {diode}
 C{prefix}w_vmid {prefix}vmid vss 10f
 C{prefix}w_vpref {prefix}vpref vss 6f
 C{prefix}w_ib_pi {prefix}ib_pi vss 8f
+C{prefix}w_ib_cal {prefix}ib_cal vss 8f
 {pump}"""
 
 
-def pump_decks(header, netlist, name, window, supply):
+def pump_decks(header, netlist, name, window, supply, bands):
     """Return two decks, one that sweeps vint for each pump mode and one that pulses the calibration leg
-    each way. The swept pump and the pulsed pumps share nothing, so each deck holds only its own, and no
-    analysis solves the other's devices."""
+    each way on each of the given bands. The swept pump and the pulsed pumps share nothing, so each deck
+    holds only its own, and no analysis solves the other's devices."""
     centre = supply / 2
     ranges = {mode: (centre - CURRENT_SPAN, centre + CURRENT_SPAN, CURRENT_STEP) for mode, _ in SWEEP_MODES}
     ranges["hold"] = (window[0], window[1], LEAK_STEP)
     ports = {prefix: " ".join(f"{prefix}{net}" for net in PUMP_INPUTS) for prefix in "sr"}
     held_ports = ports["r"].replace("rpreset", "hpreset")
-    sweep_pump = f"xspump vdda vss {ports['s']} sib_pi svmid svint hasp_pump_i"
-    floating_pump = f"xrpump vdda vss {ports['r']} rib_pi rvmid rvint hasp_pump_i"
-    held_pump = f"xhpump vdda vss {held_ports} hib_pi hvmid hvint hasp_pump_i"
+    sweep_pump = f"xspump vdda vss {ports['s']} sib_pi svmid svint {band_levels(SWEEP_BAND)} sib_cal hasp_pump_i"
+    floating_pump = f"xrpump vdda vss {ports['r']} rib_pi rvmid rvint {band_levels(SWEEP_BAND)} rib_cal hasp_pump_i"
+    held = []
+    for band in bands:
+        prefix = f"h{band}_"
+        pump = (f"x{prefix}pump vdda vss {held_ports} {prefix}ib_pi {prefix}vmid {prefix}vint {band_levels(band)} "
+                f"{prefix}ib_cal hasp_pump_i")
+        held.append(f"""{bias_feeding(prefix, pump)}
+v{prefix}hold {prefix}vs 0 {{vdd/2}}
+v{prefix}m {prefix}vs {prefix}vint 0""")
+    held_pumps = "\n".join(held)
+    held_currents = " ".join(f"i(vh{band}_m)" for band in bands)
     pulsed = {"preset", "cal", "cal_up", "cal_dn"}
     static = {net: level for net, level in RESTING.items() if net not in pulsed}
     edge = 0.15e-9
@@ -325,11 +382,9 @@ quit 0
 """
     pulse_deck = f"""* hasp_bias and hasp_pump_i, calibration pulses and integral capacitance, {name}
 {options}
-* pulsed pumps, one on a floating vint preset to vmid and one held at vdd/2
+* pulsed pumps, one on a floating vint preset to vmid and one held at vdd/2 on each band
 {bias_feeding("r", floating_pump)}
-{bias_feeding("h", held_pump)}
-vhold hvs 0 {{vdd/2}}
-vhm hvs hvint 0
+{held_pumps}
 {control_sources("r", static)}
 vcr_preset rpreset_drive 0 pwl(0 {{vdd}} {PRESET_END:g} {{vdd}} {PRESET_END + edge:g} 0)
 rcr_preset rpreset_drive rpreset 50
@@ -343,7 +398,7 @@ set num_threads=1
 set filetype=binary
 echo "model: pump_i calibration pulses"
 tran {PULSE_STEP:.4g} {PULSE_STOP:.4g} 0 {PULSE_STEP:.4g}
-write {name}_pulses.raw v(rvint) i(vhm)
+write {name}_pulses.raw v(rvint) {held_currents}
 quit 0
 .endc
 .end
@@ -362,11 +417,12 @@ class Bench(gains.Bench):
         with self.clock(name):
             super().simulate(text, name)
 
-    def pump(self, name):
+    def pump(self, name, bands):
         for mode, _ in SWEEP_MODES:
             (self.folder / f"{name}_{mode}.dat").unlink(missing_ok=True)
         (self.folder / f"{name}_pulses.raw").unlink(missing_ok=True)
-        sweep_deck, pulse_deck = pump_decks(self.header, self.netlist, name, self.window, self.supply)
+        bands = sorted(set(bands))
+        sweep_deck, pulse_deck = pump_decks(self.header, self.netlist, name, self.window, self.supply, bands)
         with self.clock(name):
             gains.Bench.simulate(self, sweep_deck, f"{name}_sweeps")
             gains.Bench.simulate(self, pulse_deck, f"{name}_pulses")
@@ -382,12 +438,17 @@ class Bench(gains.Bench):
         figures = pump_currents(sweeps, vmid)
 
         data = self.waveforms(self.folder / f"{name}_pulses.raw", PULSE_STOP)
-        t, held, floating = data["time"], -data["i(vhm)"], data["v(rvint)"]
+        t, floating = data["time"], data["v(rvint)"]
         width = CAL_CYCLES * REF_PERIOD
-        charge_up = pulse_charge(t, held, (CAL_UP_AT, CAL_UP_AT + width + TAIL))
-        charge_down = -pulse_charge(t, held, (CAL_DOWN_AT, CAL_DOWN_AT + width + TAIL))
         rise = mean_level(t, floating, AFTER_UP) - mean_level(t, floating, BEFORE_UP)
-        figures.update(calibration_figures(charge_up, charge_down, rise))
+        by_band = {}
+        for band in bands:
+            held = -data[f"i(vh{band}_m)"]
+            charge_up = pulse_charge(t, held, (CAL_UP_AT, CAL_UP_AT + width + TAIL))
+            charge_down = -pulse_charge(t, held, (CAL_DOWN_AT, CAL_DOWN_AT + width + TAIL))
+            by_band[band] = calibration_figures(charge_up, charge_down, rise)
+        figures["c_int_f"] = by_band[bands[0]]["c_int_f"]
+        figures["calibration"] = by_band
         figures["vmid_v"] = vmid
         return figures
 
@@ -416,6 +477,21 @@ def start_figures(result):
 def start_params(params):
     """Return the Params of each target code: the 575 MHz fit up to code 5, the 800 MHz fit above."""
     return {code: params["575" if code <= LAST_575_CODE else "800"] for code in START_CODES}
+
+
+def code_params(params, kvco_i, pump, bands):
+    """Return the Params of each target code from that code's own Kvco_i and the calibration currents of
+    its band, with the proportional step of the nearer of the 575 and 800 MHz fits."""
+    missing = [code for code in START_CODES if code not in kvco_i or code not in bands]
+    if missing:
+        raise ValueError(f"no Kvco_i or band for codes {missing}")
+    nearer = start_params(params)
+    result = {}
+    for code in START_CODES:
+        leg = pump["calibration"][bands[code]]
+        result[code] = replace(nearer[code], kvco_i_hz_per_v=kvco_i[code], i_cal_up_a=leg["i_cal_up_a"],
+                               i_cal_dn_a=leg["i_cal_dn_a"])
+    return result
 
 
 def import_jitter():
@@ -488,18 +564,27 @@ def main():
             log(f"band {band} at vint = vmid runs at {frequency / 1e6:.2f} MHz")
         seen = dict(enumerate(table))
         bands = {name: gains.nearest_band(seen, target) for name, target in TARGETS.items()}
+        code_bands = {code: gains.nearest_band(seen, target) for code, target in CODE_TARGETS.items()}
 
-        # vint across the window and vprop about vpref on both bands
+        # vint across the window on the band of every target code, vprop about vpref on the 575 and 800 MHz bands
+        vint_bands = sorted(set(code_bands.values()))
         points = []
+        for band in vint_bands:
+            points += [(band, VINT_OFFSET, 0), (band, 0, 0), (band, -VINT_OFFSET, 0)]
         for name in TARGETS:
-            band = bands[name]
-            points += [(band, VINT_OFFSET, 0), (band, -VINT_OFFSET, 0),
-                       (band, 0, gains.DELTA_PROP), (band, 0, -gains.DELTA_PROP)]
+            points += [(bands[name], 0, gains.DELTA_PROP), (bands[name], 0, -gains.DELTA_PROP)]
         runs = iter(bench.ring(points, "gains"))
-        kvco_i, kvco_p = {}, {}
+        kvco_band, halves = {}, {}
+        for band in vint_bands:
+            high, middle, low = next(runs), next(runs), next(runs)
+            kvco_band[band] = gains.gain(high, low, VINT_OFFSET)
+            halves[band] = split_gains(high, middle, low, VINT_OFFSET)
+            log(f"band {band}: Kvco_i {kvco_band[band] / 1e6:.2f} MHz/V, {halves[band][0] / 1e6:.2f} above vmid "
+                f"and {halves[band][1] / 1e6:.2f} below")
+        kvco_p = {name: gains.gain(next(runs), next(runs), gains.DELTA_PROP) for name in TARGETS}
+        kvco_i = {name: kvco_band[bands[name]] for name in TARGETS}
+        kvco_code = {code: kvco_band[band] for code, band in code_bands.items()}
         for name in TARGETS:
-            kvco_i[name] = gains.gain(next(runs), next(runs), VINT_OFFSET)
-            kvco_p[name] = gains.gain(next(runs), next(runs), gains.DELTA_PROP)
             log(f"{name} MHz: band {bands[name]}, Kvco_i {kvco_i[name] / 1e6:.2f} MHz/V, "
                 f"Kvco_p {kvco_p[name] / 1e6:.2f} MHz/V")
 
@@ -508,15 +593,29 @@ def main():
         log(f"x1 pulse area {up_area * 1e12:.3f} mV ns up, {down_area * 1e12:.3f} mV ns down")
         step = {name: proportional_step(kvco_p[name], up_area, down_area, table[bands[name]]) for name in TARGETS}
 
-        # pump_i's currents, leakage and capacitance
-        pump = bench.pump("pump")
-        log(f"pump_i x1 {pump['i_up_a'] * 1e9:.1f} nA up, {pump['i_dn_a'] * 1e9:.1f} nA down, "
-            f"calibration {pump['i_cal_up_a'] * 1e6:.3f} uA up, {pump['i_cal_dn_a'] * 1e6:.3f} uA down "
-            f"over {CAL_CYCLES} reference cycles ({pump['i_cal_dc_a'] * 1e6:.3f} uA in DC), "
-            f"hold {pump['leak_a'] * 1e12:+.2f} pA, {pump['c_int_f'] * 1e12:.2f} pF, vmid {pump['vmid_v']:.4f} V")
-        cal_gain = {name: calibration_gain(pump["i_cal_a"], pump["c_int_f"], kvco_i[name]) for name in TARGETS}
-        log("calibration step " + ", ".join(f"{cal_gain[name]:.3f} counts a cycle at {name} MHz" for name in TARGETS))
-        params = {name: loop_params(loop.Params, corner, table, kvco_i[name], step[name], pump, bench.window)
+        # pump_i's currents, leakage and capacitance, with the calibration leg pulsed on every target's band
+        pump = bench.pump("pump", code_bands.values())
+        log(f"pump_i x1 {pump['i_up_a'] * 1e9:.1f} nA up, {pump['i_dn_a'] * 1e9:.1f} nA down, calibration "
+            f"{pump['i_cal_dc_a'] * 1e6:.3f} uA in DC on band {SWEEP_BAND}, hold {pump['leak_a'] * 1e12:+.2f} pA, "
+            f"{pump['c_int_f'] * 1e12:.2f} pF, vmid {pump['vmid_v']:.4f} V")
+        for band, leg in sorted(pump["calibration"].items()):
+            log(f"band {band}: calibration {leg['i_cal_up_a'] * 1e6:.3f} uA up, {leg['i_cal_dn_a'] * 1e6:.3f} uA "
+                f"down over {CAL_CYCLES} reference cycles")
+
+        # calibration step of one reference cycle on every target, each way
+        cal_steps = {}
+        for code, band in code_bands.items():
+            leg = pump["calibration"][band]
+            cal_steps[code] = calibration_steps(leg["i_cal_up_a"], leg["i_cal_dn_a"], pump["c_int_f"], *halves[band])
+            log(f"{CODE_TARGETS[code] / 1e6:.0f} MHz (code {code}, band {band}): calibration step "
+                f"{cal_steps[code][0]:.3f} counts a cycle up, {cal_steps[code][1]:.3f} down")
+        summary = step_summary({CODE_TARGETS[code] / 1e6: pair for code, pair in cal_steps.items()})
+        log(f"calibration step {summary['cal_step_min']:.3f} ({summary['cal_step_min_at']} MHz) to "
+            f"{summary['cal_step_max']:.3f} ({summary['cal_step_max_at']} MHz) counts a cycle, up and down apart by "
+            f"{summary['cal_step_updown'] * 100:.2f} % at most ({summary['cal_step_updown_at']:.0f} MHz); "
+            f"the window is {STEP_LOW} to {STEP_HIGH}")
+        ends = {name: dict(pump, **pump["calibration"][bands[name]]) for name in TARGETS}
+        params = {name: loop_params(loop.Params, corner, table, kvco_i[name], step[name], ends[name], bench.window)
                   for name in TARGETS}
 
         for name in TARGETS:
@@ -524,12 +623,22 @@ def main():
             print(f"kvco_i_{name}_mhz_per_v = {kvco_i[name] / 1e6:.3f}")
             print(f"kvco_p_{name}_mhz_per_v = {kvco_p[name] / 1e6:.3f}")
             print(f"step_p_{name}_ps = {step[name] * 1e12:.4f}")
-            print(f"cal_gain_{name} = {cal_gain[name]:.4f}")
+        for code, band in code_bands.items():
+            mhz = f"{CODE_TARGETS[code] / 1e6:.0f}"
+            leg = pump["calibration"][band]
+            print(f"cal_band_{mhz} = {band}")
+            print(f"cal_kvco_i_{mhz}_mhz_per_v = {kvco_code[code] / 1e6:.3f}")
+            print(f"cal_up_{mhz}_ua = {leg['i_cal_up_a'] * 1e6:.4f}")
+            print(f"cal_dn_{mhz}_ua = {leg['i_cal_dn_a'] * 1e6:.4f}")
+            print(f"cal_step_{mhz}_up = {cal_steps[code][0]:.4f}")
+            print(f"cal_step_{mhz}_dn = {cal_steps[code][1]:.4f}")
+        print(f"cal_step_min = {summary['cal_step_min']:.4f}")
+        print(f"cal_step_max = {summary['cal_step_max']:.4f}")
+        print(f"cal_step_updown = {summary['cal_step_updown']:.4f}")
         print(f"band0_mhz = {table[0] / 1e6:.3f}")
         print(f"band15_mhz = {table[-1] / 1e6:.3f}")
         print(f"i_up_x1_na = {pump['i_up_a'] * 1e9:.3f}")
         print(f"i_dn_x1_na = {pump['i_dn_a'] * 1e9:.3f}")
-        print(f"i_cal_ua = {pump['i_cal_a'] * 1e6:.4f}")
         print(f"i_cal_dc_ua = {pump['i_cal_dc_a'] * 1e6:.4f}")
         print(f"leak_pa = {pump['leak_a'] * 1e12:.3f}")
         print(f"c_int_pf = {pump['c_int_f'] * 1e12:.3f}")
@@ -583,7 +692,8 @@ def main():
 
         # cold starts and relocks with the RTL, each code with its nearer band's gains; the model runs noiseless
         with clock("cold starts and relocks"):
-            starts = start_figures(run_starts(start_params(params), bench.folder / "starts"))
+            starts = start_figures(run_starts(code_params(params, kvco_code, pump, code_bands),
+                                              bench.folder / "starts"))
         log(f"cold start {starts['coldstart_us']:.3f} us, right {starts['coldstart_right']}, "
             f"relock {starts['relock_us']:.3f} us")
     except (ImportError, KeyError, OSError, RuntimeError, ValueError) as error:

@@ -24,7 +24,7 @@ vddd vddd 0 {vdd}
 vss vss 0 0
 
 * bias, with the pump mirror inputs as their loads
-xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 xd_pp ib_pp ib_pp vss vss sky130_fd_pr__nfet_01v8 L=2 W=1.07 nf=1 ad=0.3103 as=0.3103 pd=2.72 ps=2.72
 xd_pi ib_pi ib_pi vss vss sky130_fd_pr__nfet_01v8 L=5 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 

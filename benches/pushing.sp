@@ -28,11 +28,12 @@ vpreset preset_source 0 pwl(0 {vdd} 5n {vdd} 5.15n 0)
 rpreset preset_source preset 50
 
 * bias, ring and both pumps, enabled and idle at x1
-xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 xpump_p vdda vss vss vddd vss vddd vss vss vss vddd vss ib_pp vprop vpref hasp_pump_p
 xpump_i vdda vss vss vddd vss vddd vss vss vss vss vss vss preset vddd vss ib_pi vmid vint
++ band0 band1 band2 band3 ib_cal
 + hasp_pump_i
 
 * load every phase as the drift bench does: buffer input, sampler input, prescaler input and wire

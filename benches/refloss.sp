@@ -37,14 +37,14 @@ Clost ref_lost 0 10f
 .ic v(xdet.timer)=0
 
 * bias the pumps and hold ib_ring at a diode voltage
-Xbias vdda 0 ib_ring ib_pp ib_pi vmid vpref hasp_bias
+Xbias vdda 0 ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 Vring ib_ring 0 0.6
 
 * run both pumps with static controls
 Vgp0 gp0 0 {vdd*gp_code}
 Vgi0 gi0 0 {vdd*gi_code}
 Xpp vdda 0 up upb dn dnb gp0 0 0 vddd ref_lost ib_pp vprop vpref hasp_pump_p
-Xpi vdda 0 up upb dn dnb gi0 0 0 0 0 0 0 vdda ref_lost ib_pi vmid vint hasp_pump_i
+Xpi vdda 0 up upb dn dnb gi0 0 0 0 0 0 0 vdda ref_lost ib_pi vmid vint 0 0 0 0 ib_cal hasp_pump_i
 
 * hold the outputs through ammeters
 * vprop is held at vpref, so the 1 kohm filter resistor takes only 1 % of the

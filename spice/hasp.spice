@@ -10,7 +10,7 @@
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 clk_ref fb wide ref_lost clk_pre
 
 * bias and references
-xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 
 * oscillator
 xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
@@ -29,7 +29,7 @@ xdetector vddd vss clk_ref fb swap pd_en strobe_early strobe_late
 xpump_p vdda vss up upb dn dnb gp0 gp1 gp2 pp_en ref_lost ib_pp vprop vpref
 + hasp_pump_p
 xpump_i vdda vss up upb dn dnb gi0 gi1 gi2 cal cal_up cal_dn preset pi_en
-+ ref_lost ib_pi vmid vint hasp_pump_i
++ ref_lost ib_pi vmid vint band0 band1 band2 band3 ib_cal hasp_pump_i
 
 * calibration prescaler
 xprescaler vddd vss tap2 cal clk_pre hasp_prescaler

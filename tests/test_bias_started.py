@@ -100,7 +100,7 @@ def test_missing_or_reversed_output_fails(tmp_path, ring, pp, pi):
 
 def test_stand_in_without_an_output_port_fails(tmp_path):
     broken = tmp_path / "broken.spice"
-    text = STANDIN.read_text().replace("ib_pi vmid vpref\n", "vmid vpref\n", 1)
+    text = STANDIN.read_text().replace("ib_pi vmid vpref ib_cal\n", "vmid vpref ib_cal\n", 1)
     broken.write_text(re.sub(r"^bpi .*\n", "", text, flags=re.M))
     with pytest.raises(ValueError):
         started(tmp_path, 20, 10, 10, standin=broken)

@@ -271,23 +271,104 @@ def test_loop_params_carry_every_measured_figure():
 
 def test_pump_decks_settings_and_bias():
     print("model bench: both pump decks run trap, bypass=0, one thread, and the bias feeds every pump")
-    sweep_deck, pulse_deck = bench.pump_decks("* header\n", "cells.spice", "pump", (0.5, 1.2), 1.71)
-    for deck, prefixes in ((sweep_deck, ["s"]), (pulse_deck, ["r", "h"])):
+    sweep_deck, pulse_deck = bench.pump_decks("* header\n", "cells.spice", "pump", (0.5, 1.2), 1.71, [6, 9])
+    for deck, prefixes in ((sweep_deck, ["s"]), (pulse_deck, ["r", "h6_", "h9_"])):
         assert re.search(r"^\.options .*method=trap", deck, re.M)
         assert re.search(r"^\.options .*bypass=0", deck, re.M)
         assert "set num_threads=1" in deck
-        pumps = re.findall(r"^x(\w)pump .* (\w+)ib_pi \w+ \w+ hasp_pump_i$", deck, re.M)
-        assert [prefix for prefix, _ in pumps] == prefixes
-        for prefix, feed in pumps:
-            assert prefix == feed
-            assert re.search(rf"^x{prefix}bias vdda vss \S+ \S+ {prefix}ib_pi ", deck, re.M)
+        pumps = re.findall(r"^x(\w+?)pump .* (\w+?)ib_pi \w+ \w+ (\w+ \w+ \w+ \w+) (\w+?)ib_cal hasp_pump_i$",
+                           deck, re.M)
+        assert [found[0] for found in pumps] == prefixes
+        for prefix, feed, _, reference in pumps:
+            assert prefix == feed == reference
+            assert re.search(rf"^x{prefix}bias vdda vss \S+ \S+ {prefix}ib_pi \S+ \S+ {prefix}ib_cal hasp_bias",
+                             deck, re.M)
         assert not re.search(r"^i\S*\s", deck, re.M | re.I)
+    bits = {found[0]: found[2] for found in re.findall(
+        r"^x(\w+?)pump .* (\w+?)ib_pi \w+ \w+ (\w+ \w+ \w+ \w+) \w+ hasp_pump_i$", pulse_deck, re.M)}
+    assert bits == {"r": "vss vss vss vdda", "h6_": "vss vdda vdda vss", "h9_": "vdda vss vss vdda"}
     for mode, _ in bench.SWEEP_MODES:
         assert f"wrdata pump_{mode}.dat into_vint vmid_v" in sweep_deck
     assert sweep_deck.count("dc vsweep 0.7950 0.9150 0.01") == 4
     assert "dc vsweep 0.5000 1.2000 0.02" in sweep_deck
     assert "tran " not in sweep_deck and "dc vsweep" not in pulse_deck
-    assert "write pump_pulses.raw v(rvint) i(vhm)" in pulse_deck
+    assert "write pump_pulses.raw v(rvint) i(vh6_m) i(vh9_m)" in pulse_deck
+
+
+def test_band_levels_of_each_bit():
+    print("model bench: band bits, least significant first")
+    assert bench.band_levels(0) == "vss vss vss vss"
+    assert bench.band_levels(1) == "vdda vss vss vss"
+    assert bench.band_levels(12) == "vss vss vdda vdda"
+    for bad in (-1, 16):
+        with pytest.raises(ValueError):
+            bench.band_levels(bad)
+
+
+# calibration step of every target
+
+def test_split_gains_of_a_bent_curve():
+    print("model bench: 10 MHz over 0.175 V above vmid and 5 MHz below give 114.3 and 57.1 MHz/V")
+    above, below = bench.split_gains(710e6, 700e6, 695e6, 0.175)
+    assert above == pytest.approx(10e6 / 0.175)
+    assert below == pytest.approx(5e6 / 0.175)
+    with pytest.raises(ValueError):
+        bench.split_gains(700e6, 710e6, 695e6, 0.175)
+    with pytest.raises(ValueError):
+        bench.split_gains(710e6, float("nan"), 695e6, 0.175)
+
+
+def test_calibration_steps_take_each_direction_its_own_gain():
+    print("model bench: up with the gain above vmid, down with the gain below")
+    up, down = bench.calibration_steps(20e-6, 10e-6, 40e-12, 156.25e6, 312.5e6)
+    assert up == pytest.approx(1.0)
+    assert down == pytest.approx(1.0)
+    up, down = bench.calibration_steps(20e-6, 20e-6, 40e-12, 312.5e6, 156.25e6)
+    assert (up, down) == (pytest.approx(2.0), pytest.approx(1.0))
+
+
+def test_step_summary_known_answer_in_both_orders():
+    print("model bench: least and greatest step and the worst up/down mismatch, in both orders")
+    steps = {575: (0.9, 1.0), 800: (1.2, 0.8)}
+    for ordered in (steps, dict(reversed(list(steps.items())))):
+        summary = bench.step_summary(ordered)
+        assert summary["cal_step_min"] == pytest.approx(0.8)
+        assert summary["cal_step_min_at"] == "800 down"
+        assert summary["cal_step_max"] == pytest.approx(1.2)
+        assert summary["cal_step_max_at"] == "800 up"
+        assert summary["cal_step_updown"] == pytest.approx(0.5)
+        assert summary["cal_step_updown_at"] == 800
+    assert bench.step_summary({700: (0.5, 1.0)})["cal_step_updown"] == pytest.approx(0.5)
+    assert bench.step_summary({700: (1.0, 0.5)})["cal_step_updown"] == pytest.approx(1.0)
+
+
+def test_step_summary_refuses_garbled_steps():
+    print("model bench: a missing, failed or short step pair fails")
+    for bad in ({}, {575: (1.0, float("nan"))}, {575: (1.0, 0.0)}, {575: (1.0,)}, {575: (-1.0, 1.0)}):
+        with pytest.raises(ValueError):
+            bench.step_summary(bad)
+
+
+def test_code_params_take_each_code_its_own_gain_and_leg():
+    print("model bench: each code's Params carry its own Kvco_i and its band's calibration currents")
+    pump = {"i_up_a": 104e-9, "i_dn_a": 103e-9, "i_cal_up_a": 1e-6, "i_cal_dn_a": 1e-6, "c_int_f": 41e-12,
+            "leak_a": -2e-12, "vmid_v": 0.9,
+            "calibration": {band: {"i_cal_up_a": band * 2e-6, "i_cal_dn_a": band * 2.1e-6} for band in range(16)}}
+    table = [100e6 + 80e6 * band for band in range(16)]
+    ends = {name: bench.loop_params(Params, "typical", table, 150e6, step, pump, (0.5, 1.2))
+            for name, step in (("575", 2.1e-12), ("800", 1.9e-12))}
+    bands = {0: 6, 1: 6, 3: 7, 4: 7, 5: 8, 6: 8, 8: 9, 9: 9}
+    kvco = {code: 100e6 + 5e6 * code for code in bands}
+    by_code = bench.code_params(ends, kvco, pump, bands)
+    assert sorted(by_code) == [0, 1, 3, 4, 5, 6, 8, 9]
+    for code, params in by_code.items():
+        assert params.kvco_i_hz_per_v == kvco[code]
+        assert params.i_cal_up_a == pytest.approx(bands[code] * 2e-6)
+        assert params.i_cal_dn_a == pytest.approx(bands[code] * 2.1e-6)
+        assert params.step_p_s == (2.1e-12 if code <= 5 else 1.9e-12)
+    del kvco[9]
+    with pytest.raises(ValueError):
+        bench.code_params(ends, kvco, pump, bands)
 
 
 def test_clock_records_each_run():

@@ -33,7 +33,10 @@ rpre preset d_preset 50
 rpi pi_en d_pi_en 50
 rrl ref_lost d_ref_lost 50
 iib vdda ib 10u
-xpump vdda 0 d_up d_upb d_dn d_dnb d_gi0 d_gi1 d_gi2 d_cal d_cal_up d_cal_dn d_preset d_pi_en d_ref_lost ib vmid vint hasp_pump_i
+* band 8, the middle of the bands the targets use, and the calibration reference at its typical 3.7 uA
+iibc vdda ibc 3.7u
+xpump vdda 0 d_up d_upb d_dn d_dnb d_gi0 d_gi1 d_gi2 d_cal d_cal_up d_cal_dn d_preset d_pi_en d_ref_lost ib vmid vint
++ 0 0 0 vdda ibc hasp_pump_i
 .ends
 
 * hold vint from the sweep source, one ammeter a pump

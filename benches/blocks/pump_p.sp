@@ -7,7 +7,7 @@ vdda vdda 0 {vdd}
 vss vss 0 0
 
 * bias the pulse copy from the bias block and leave vprop free
-xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 xd_ring ib_ring ib_ring vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
 xd_pi ib_pi ib_pi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 xpump vdda vss up upb dn dnb gp0 gp1 gp2 pp_en ref_lost ib_pp vprop vpref hasp_pump_p
@@ -34,7 +34,7 @@ ven pp_en 0 {vdd}
 vrl ref_lost 0 0
 
 * hold vprop and vpref of the DC copy from the bench, with vprop's source as the ammeter
-xbiasd vdda vss ib_ringd ib_ppd ib_pid vmidd vprefd_open hasp_bias
+xbiasd vdda vss ib_ringd ib_ppd ib_pid vmidd vprefd_open ib_cald_open hasp_bias
 xdd_ring ib_ringd ib_ringd vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
 xdd_pi ib_pid ib_pid vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 xpumpd vdda vss upd upbd dnd dnbd gd0 gd1 gd2 end rld ib_ppd vpropd vprefd hasp_pump_p

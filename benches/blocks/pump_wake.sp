@@ -35,10 +35,10 @@ vdnb_src dnb_src 0 {vdd}
 
 * bias both pumps from one bias block per case
 .subckt wake_case vdda up upb dn dnb pp_en pi_en ref_lost lo
-xbias vdda 0 ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xbias vdda 0 ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 xring ib_ring ib_ring 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
 xpp vdda 0 up upb dn dnb lo lo lo pp_en ref_lost ib_pp vprop vpref hasp_pump_p
-xpi vdda 0 up upb dn dnb lo lo lo lo lo lo lo pi_en ref_lost ib_pi vmid vint hasp_pump_i
+xpi vdda 0 up upb dn dnb lo lo lo lo lo lo lo pi_en ref_lost ib_pi vmid vint lo lo lo lo ib_cal hasp_pump_i
 
 * hold vprop at vpref and vint at vdd/2 through 10 ohm and an ammeter
 * The 10 ohm damps the trap ringing of a capacitor held by an ideal source.

@@ -9,7 +9,7 @@ vddd vddd 0 {vdd}
 vss vss 0 0
 
 * hasp_bias feeds the ring; vint and vprop offset from vmid and vpref through 1 kohm
-xbias vdda vss ib_ring ib_pp ib_pi vmid vpref hasp_bias
+xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 xd_pp ib_pp ib_pp vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_pi ib_pi ib_pi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 eint int_ref 0 vmid 0 1

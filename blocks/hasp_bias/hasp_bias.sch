@@ -226,3 +226,39 @@ C {devices/capa.sym} 3840 360 0 0 {name=Cw_vpref value=5f}
 C {devices/lab_pin.sym} 3840 330 0 1 {name=l73 sig_type=std_logic lab=vpref}
 C {devices/lab_pin.sym} 3840 390 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {25 um} 3870 350 0 0 0.2 0.2 {}
+T {calibration reference} 4200 -220 0 0 0.35 0.35 {}
+T {PTAT share less 0.4 of a falling share, so the leg follows the MIM capacitor over the corners} 4200 -180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 0 0 0 {name=M20 L=2 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4320 -30 0 1 {name=l89 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 4320 30 0 1 {name=l90 sig_type=std_logic lab=ib_cal}
+C {devices/lab_pin.sym} 4320 0 0 1 {name=l91 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 4280 0 0 0 {name=l92 sig_type=std_logic lab=pg}
+T {5.5 uA, PTAT share as M19} 4340 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 0 0 0 {name=M21 L=2 W=1.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4620 -30 0 1 {name=l93 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 4620 30 0 1 {name=l94 sig_type=std_logic lab=cal_sub}
+C {devices/lab_pin.sym} 4620 0 0 1 {name=l95 sig_type=std_logic lab=vdda}
+C {devices/lab_pin.sym} 4580 0 0 0 {name=l96 sig_type=std_logic lab=ctat}
+T {0.4 of M10: 1.8 uA falling} 4640 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4600 300 0 0 {name=M22 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4620 270 0 1 {name=l97 sig_type=std_logic lab=cal_sub}
+C {devices/lab_pin.sym} 4620 330 0 1 {name=l98 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4620 300 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4580 300 0 0 {name=l100 sig_type=std_logic lab=cal_sub}
+T {diode, long L: mirror accuracy} 4640 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 300 0 0 {name=M23 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4320 270 0 1 {name=l101 sig_type=std_logic lab=ib_cal}
+C {devices/lab_pin.sym} 4320 330 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4320 300 0 1 {name=l103 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4280 300 0 0 {name=l104 sig_type=std_logic lab=cal_sub}
+T {1:1 with M22, takes the share off} 4340 340 0 0 0.15 0.15 {}
+C {devices/opin.sym} 4900 100 0 0 {name=p8 lab=ib_cal}
+C {devices/lab_pin.sym} 4900 100 0 1 {name=l105 sig_type=std_logic lab=ib_cal}
+C {devices/capa.sym} 5100 100 0 0 {name=Cw_ib_cal value=6f}
+C {devices/lab_pin.sym} 5100 70 0 1 {name=l106 sig_type=std_logic lab=ib_cal}
+C {devices/lab_pin.sym} 5100 130 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {30 um} 5130 90 0 0 0.15 0.15 {}
+C {devices/capa.sym} 5100 300 0 0 {name=Cw_cal_sub value=2f}
+C {devices/lab_pin.sym} 5100 270 0 1 {name=l108 sig_type=std_logic lab=cal_sub}
+C {devices/lab_pin.sym} 5100 330 0 1 {name=l109 sig_type=std_logic lab=vss}
+T {10 um} 5130 290 0 0 0.15 0.15 {}

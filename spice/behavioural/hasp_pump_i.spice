@@ -1,9 +1,11 @@
 * hasp_pump_i behavioural view
 .subckt hasp_pump_i vdda vss up upb dn dnb gi0 gi1 gi2 cal cal_up cal_dn preset pi_en ref_lost ib_pi vmid vint
-.param unit=0.1u cal_current=20u cint=40p ron_preset=10k edge=0.05 knee=0.08
++ band0 band1 band2 band3 ib_cal
+.param unit=0.1u cal_weight=2.4u cint=40p ron_preset=10k edge=0.05 knee=0.08
 
-* bias diode, 0.5 V at 10 uA, currents scale with it
+* bias diodes, 0.5 V at 10 uA and at 3.7 uA, currents scale with them
 rbias ib_pi vss 50k
+rcalbias ib_cal vss 135k
 
 * logic levels as smooth 0 to 1
 bok ok vss v = {0.5*(1 - tanh((v(ref_lost,vss) - v(vdda,vss)/2)/edge))}
@@ -20,13 +22,19 @@ bcode gear vss v = {exp(0.693147*(0.5*(1 + tanh((v(gi0,vss) - v(vdda,vss)/2)/edg
 + + 2*0.5*(1 + tanh((v(gi1,vss) - v(vdda,vss)/2)/edge))
 + + 4*0.5*(1 + tanh((v(gi2,vss) - v(vdda,vss)/2)/edge))))}
 
+* calibration weights: one fixed and the band code
+bweight weight vss v = {1 + 0.5*(1 + tanh((v(band0,vss) - v(vdda,vss)/2)/edge))
++ + 2*0.5*(1 + tanh((v(band1,vss) - v(vdda,vss)/2)/edge))
++ + 4*0.5*(1 + tanh((v(band2,vss) - v(vdda,vss)/2)/edge))
++ + 8*0.5*(1 + tanh((v(band3,vss) - v(vdda,vss)/2)/edge))}
+
 * compliance knees near each rail
 bknee_up knee_up vss v = {1 - exp(-max(v(vdda,vint), 0)/knee)}
 bknee_dn knee_dn vss v = {1 - exp(-max(v(vint,vss), 0)/knee)}
 
 * pump and calibration currents through the hold switch
-bpump vss vint i = {v(hold,vss)*v(ib_pi,vss)/0.5*(unit*v(gear,vss)*(v(up_on,vss)*v(knee_up,vss) - v(down_on,vss)*v(knee_dn,vss))
-+ + cal_current*(v(cal_up_on,vss)*v(knee_up,vss) - v(cal_down_on,vss)*v(knee_dn,vss)))}
+bpump vss vint i = {v(hold,vss)*(v(ib_pi,vss)/0.5*unit*v(gear,vss)*(v(up_on,vss)*v(knee_up,vss) - v(down_on,vss)*v(knee_dn,vss))
++ + v(ib_cal,vss)/0.5*cal_weight*v(weight,vss)*(v(cal_up_on,vss)*v(knee_up,vss) - v(cal_down_on,vss)*v(knee_dn,vss)))}
 
 * preset switch and integral capacitor, split between the rails as vmid is
 bpreset vint vmid i = {v(preset_on,vss)*v(vint,vmid)/ron_preset}

@@ -2,7 +2,7 @@
 
 * The ring runs at f0_mhz and moves by k_mhz_per_v per volt of vdda away from vdd, from .param
 * values the test sets. vint follows vmid and vprop rests on vpref.
-.subckt hasp_bias vdda vss ib_ring ib_pp ib_pi vmid vpref
+.subckt hasp_bias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal
 rmidtop vdda vmid 30k
 rmidbot vmid vss 30k
 rpreftop vdda vpref 30k
@@ -10,6 +10,7 @@ rprefbot vpref vss 30k
 rring ib_ring vss 1meg
 rpp ib_pp vss 1meg
 rpi ib_pi vss 1meg
+rcal ib_cal vss 1meg
 .ends hasp_bias
 
 .subckt hasp_ring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
@@ -38,6 +39,6 @@ rrest vprop vpref 1k
 .ends hasp_pump_p
 
 .subckt hasp_pump_i vdda vss up upb dn dnb gi0 gi1 gi2 cal cal_up cal_dn preset pi_en
-+ ref_lost ib_pi vmid vint
++ ref_lost ib_pi vmid vint band0 band1 band2 band3 ib_cal
 rhold vint vmid 1k
 .ends hasp_pump_i

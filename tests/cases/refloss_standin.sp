@@ -61,12 +61,13 @@ Rwide wide vss 1k
 .ends
 
 * hold the references, the bench holds ib_ring
-.subckt hasp_bias vdda vss ib_ring ib_pp ib_pi vmid vpref
+.subckt hasp_bias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal
 Vpref vpref vss 0.9
 Vmid vmid vss 0.9
 Rring ib_ring vss 1meg
 Rpp ib_pp vss 1meg
 Rpi ib_pi vss 1meg
+Rcal ib_cal vss 1meg
 .ends
 
 * follow up - dn through a first-order lag, so that a pump falls to 1 % of
@@ -79,6 +80,7 @@ Bout vss vprop I = polarity*ip*v(lag, vss)
 .ends
 
 .subckt hasp_pump_i vdda vss up upb dn dnb gi0 gi1 gi2 cal cal_up cal_dn preset pi_en ref_lost ib_pi vmid vint
++ band0 band1 band2 band3 ib_cal
 Bset set vss V = (v(up, vss) - v(dn, vss))/1.8
 Rlag set lag 1k
 Clag lag vss {tau_i/1k}
