@@ -421,7 +421,9 @@ class Bench(gains.Bench):
         for mode, _ in SWEEP_MODES:
             (self.folder / f"{name}_{mode}.dat").unlink(missing_ok=True)
         (self.folder / f"{name}_pulses.raw").unlink(missing_ok=True)
-        bands = sorted(set(bands))
+        # The floating pump runs on the swept pump's band, and the charge of a held pump on that same band
+        # gives the capacitance.
+        bands = sorted(set(bands) | {SWEEP_BAND})
         sweep_deck, pulse_deck = pump_decks(self.header, self.netlist, name, self.window, self.supply, bands)
         with self.clock(name):
             gains.Bench.simulate(self, sweep_deck, f"{name}_sweeps")
@@ -447,7 +449,7 @@ class Bench(gains.Bench):
             charge_up = pulse_charge(t, held, (CAL_UP_AT, CAL_UP_AT + width + TAIL))
             charge_down = -pulse_charge(t, held, (CAL_DOWN_AT, CAL_DOWN_AT + width + TAIL))
             by_band[band] = calibration_figures(charge_up, charge_down, rise)
-        figures["c_int_f"] = by_band[bands[0]]["c_int_f"]
+        figures["c_int_f"] = by_band[SWEEP_BAND]["c_int_f"]
         figures["calibration"] = by_band
         figures["vmid_v"] = vmid
         return figures
