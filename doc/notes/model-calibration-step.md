@@ -18,4 +18,39 @@ Three things add up. Only the proportional input of the V-to-I follows the band 
 
 ## Fix
 
-Not done in this release. The circuit fix is to give the integral input of the V-to-I the same band-current tail as the proportional input, so that Kvco_i at a given target holds over corners, to take the calibration leg from a reference that follows it, and to steer the leg's current into a dump node while it is off so that a pulse carries its DC current. The rows cold_start, cold_start_target and relock stay open at typical and fast until then.
+The leg is rebuilt in hasp_pump_i and gets its own reference from hasp_bias.
+
+Each direction of the leg is a set of copies of a new bias current ib_cal, one fixed weight and one for each band bit (1, 2, 4 and 8), about 2.4 uA a weight at typical. The band bits switch the copies, so the leg current is (band + 1) weights and rises on the slower bands, where Kvco_i is lower. hasp_bias makes ib_cal from a PTAT share of the core current (as in ib_pi) less 0.4 of a share of the ring reference, which falls with temperature. A DC run of the two shares into a diode at each corner gave a difference that moves by +11 % at slow and -10 % at fast against typical, and the MIM capacitor moves by +12 % and -10 %, so the leg current over the integral capacitance holds over the three corners. Note that the three corners pair process with temperature (slow at 105 C, fast at -40 C), and this cancellation was not run at any other pairing.
+
+The leg runs whenever the supply is up. While it is off, transmission gates steer each direction into the replica node, so its drain stays at the replica buffer's copy of vint, and a pulse carries the DC current from its first cycle. The gates to vint hold only the buffer's offset when the hold switch is open, so standby leakage is unchanged. During a pulse the replica buffer supplies the other direction's current, up to 34 uA at slow, so its tail was doubled to 60 uA and its PMOS load widened to 8 um.
+
+## Results
+
+`signoff sim signoff/hasp.toml model --corner CORNER` on schematics, one run at each corner. The step is the leg's mean current over a 4-cycle pulse on the target's band, times 40 ns, over the integral capacitance, times that band's Kvco_i secant above vmid for up and below it for down, in 3.125 MHz counts.
+
+| Target (MHz) | typical: band, up / down | slow: band, up / down | fast: band, up / down |
+|---|---|---|---|
+| 575 | 6, 0.727 / 0.767 | 8, 0.690 / 0.723 | 5, 0.819 / 0.858 |
+| 600 | 6, 0.727 / 0.767 | 8, 0.690 / 0.723 | 5, 0.819 / 0.858 |
+| 650 | 7, 0.788 / 0.828 | 9, 0.720 / 0.755 | 5, 0.819 / 0.858 |
+| 675 | 7, 0.788 / 0.828 | 10, 0.744 / 0.781 | 6, 0.921 / 0.971 |
+| 700 | 8, 0.848 / 0.888 | 10, 0.744 / 0.781 | 6, 0.921 / 0.971 |
+| 725 | 8, 0.848 / 0.888 | 11, 0.764 / 0.801 | 6, 0.921 / 0.971 |
+| 775 | 9, 0.893 / 0.939 | 12, 0.781 / 0.816 | 7, 1.006 / 1.061 |
+| 800 | 9, 0.893 / 0.939 | 12, 0.781 / 0.816 | 7, 1.006 / 1.061 |
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| cal_step_min, cal_step_max (counts a cycle) | 0.727, 0.939 | 0.690, 0.816 | 0.819, 1.061 |
+| cal_step_updown | 0.051 | 0.047 | 0.052 |
+| leg current over a 4-cycle pulse, up / down (uA) | 16.2 / 16.4 to 23.1 / 23.3 | 23.5 / 23.7 to 33.7 / 34.0 | 12.2 / 12.4 to 16.2 / 16.5 |
+| leg current in DC on band 8 (uA) | 20.95 | 23.66 | 18.46 |
+| integral capacitance (pF) | 40.1 | 45.0 | 35.5 |
+| coldstart_us, coldstart_right | 27.16, 1 | 36.84, 1 | 32.52, 1 |
+| relock_us | 0.683 | 0.683 | 0.886 |
+
+The up and down currents of a pulse agree within 1.7 % on every band. The up/down difference of the step comes from Kvco_i, which is about 5 % higher below vmid than above it. The steps span 0.69 to 1.06 counts a cycle, a spread of 1.54 against the 2.08 that the window allows.
+
+Every cold start now reaches the right target at every corner. The cold_start row is met at typical and missed at slow (36.84 us at 725 MHz) and fast (32.52 us at 675 MHz). The slow steps sit in the lower half of the window (0.69 to 0.82), and a leg about 8 % stronger would centre the three corners on it (0.75 to 1.15 by arithmetic, not run).
+
+The pumps bench is unchanged by the rebuild (window 0.14 to 1.62 V at typical, hold leakage 1.8, 3.3 and 1.7 pA, push_ratio 0.999 at every corner), refloss gives 5.10 / 7.29 / 3.60 periods up and 4.31 / 6.51 / 2.87 down (typical / slow / fast), and pushing -31.7 / +61.2 / -117.6 MHz/V, the figures of the release before the change.
