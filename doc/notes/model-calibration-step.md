@@ -54,3 +54,7 @@ The up and down currents of a pulse agree within 1.7 % on every band. The up/dow
 Every cold start now reaches the right target at every corner. The cold_start row is met at typical and missed at slow (36.84 us at 725 MHz) and fast (32.52 us at 675 MHz). The slow steps sit in the lower half of the window (0.69 to 0.82), and a leg about 8 % stronger would centre the three corners on it (0.75 to 1.15 by arithmetic, not run).
 
 The pumps bench is unchanged by the rebuild (window 0.14 to 1.62 V at typical, hold leakage 1.8, 3.3 and 1.7 pA, push_ratio 0.999 at every corner), refloss gives 5.10 / 7.29 / 3.60 periods up and 4.31 / 6.51 / 2.87 down (typical / slow / fast), and pushing -31.7 / +61.2 / -117.6 MHz/V, the figures of the release before the change.
+
+## Planted fault
+
+The fault pump_i_cal_feed draws the NMOS feed of the up leg's PMOS diode with 2 units instead of 3. The model bench was run at each corner on a copy of the project with the patch applied (`signoff sim signoff/hasp.toml model --corner CORNER`). cal_step_updown came to 0.366, 0.362 and 0.367 at typical, slow and fast, against 0.10, and cal_step_min to 0.486, 0.462 and 0.547, against 0.6.
