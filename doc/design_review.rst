@@ -245,7 +245,7 @@ The drawn-ring build was reviewed by reading its netlists, benches, notes and pe
      - high
      - The logic measures its own step after the first one; the calibration leg is steered into a dump node while off; the circuit keeps the step within 0.6 to 1.25 counts a cycle at every corner and target.
      - rows cold_start, cold_start_target and relock at every corner; logic bench cases from 0.4 to 1.6 counts a cycle
-     - logic built, with the step measured, clamped and read at STEP_GAIN, and every logic bench case from 0.4 to 1.6 counts a cycle locking on the model; the circuit's step to come
+     - logic built, with the step measured, clamped and read at STEP_GAIN, the gain doubled after a step too short to measure, and every logic bench case from 0.4 to 1.6 counts a cycle locking on the model; the circuit's step to come
    * - R26
      - The ring's bias path gives 61 ps of the jitter estimate at typical, and the decision jitter has no operating point.
      - high

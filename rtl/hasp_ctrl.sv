@@ -106,9 +106,10 @@ module hasp_ctrl (
   logic [2:0]  steps;
   logic [COUNT_BITS-1:0] step_error;
   logic        step_up;
-  logic [COUNT_BITS-1:0] first_count;
-  logic [TIMER_BITS-1:0] first_cycles;
-  logic        first_up;
+  logic [COUNT_BITS-1:0] last_count;
+  logic [TIMER_BITS-1:0] last_cycles;
+  logic        last_up;
+  logic [1:0]  doubling;
 
   // measured step
   logic        size_busy;
@@ -120,6 +121,7 @@ module hasp_ctrl (
   logic [7:0]  measured_gain;
   logic        measured;
   logic        clamped;
+  logic [7:0]  gain_used;
   logic [7:0]  step_gain;
 
   // tracking
@@ -387,7 +389,7 @@ module hasp_ctrl (
             A_GAIN:    reg_rdata <= gain;
             A_WINDOW:  reg_rdata <= {window_relock, window_acquire};
             A_STEP:    reg_rdata <= step_gain;
-            A_MEASURE: reg_rdata <= {6'd0, clamped, measured};
+            A_MEASURE: reg_rdata <= {5'd0, doubling != 2'd0, clamped, measured};
             default:   reg_rdata <= 8'h00;
           endcase
         end
@@ -455,7 +457,10 @@ module hasp_ctrl (
   logic [COUNT_BITS-1:0] distance;
   logic [COUNT_BITS:0]   change;
   logic [COUNT_BITS-1:0] change_size;
+  logic                  change_toward;
   logic                  change_used;
+  logic                  undershoot;
+  logic [9:0]            gain_doubled;
   logic                  size_start;
   logic [18:0]           step_product;
   logic [TIMER_BITS-1:0] step_cycles;
@@ -470,15 +475,19 @@ module hasp_ctrl (
   assign error_size     = error_long[COUNT_BITS] ? COUNT_BITS'(-error_long) : error_long[COUNT_BITS-1:0];
   assign distance       = (count >= target_short) ? count - target_short : target_short - count;
   // gain in cycles per count, unsigned 4.4, applied to an error in half-counts
-  assign step_gain      = measured ? measured_gain : gain;
+  assign gain_doubled   = {2'd0, gain} << doubling;
+  assign gain_used      = gain_doubled > 10'd255 ? 8'd255 : gain_doubled[7:0];
+  assign step_gain      = measured ? measured_gain : gain_used;
   assign step_product   = step_error * step_gain + 19'd16;
   assign step_cycles    = step_product[18:5];
 
-  // The first step's change counts only in its own direction and from 4 counts up.
-  assign change         = {1'b0, count} - {1'b0, first_count};
+  // A step's change counts only in its own direction and from 4 counts up. A smaller change
+  // in that direction that leaves the count on the same side of target doubles the gain.
+  assign change         = {1'b0, count} - {1'b0, last_count};
   assign change_size    = change[COUNT_BITS] ? COUNT_BITS'(-change) : change[COUNT_BITS-1:0];
-  assign change_used    = first_cycles != '0 && change[COUNT_BITS] != first_up
-                       && change_size >= COUNT_BITS'(MEASURE_MIN);
+  assign change_toward  = last_cycles != '0 && change_size != '0 && change[COUNT_BITS] != last_up;
+  assign change_used    = change_toward && change_size >= COUNT_BITS'(MEASURE_MIN);
+  assign undershoot     = change_toward && !change_used && error_long[COUNT_BITS] == last_up;
   assign nearest_band   = (distance < best_distance) ? band : best_band;
   assign probe_mask     = 4'd1 << probe_bit;
   assign restart        = target_written || recalibrate;
@@ -584,9 +593,10 @@ module hasp_ctrl (
       steps          <= 3'd0;
       step_error     <= '0;
       step_up        <= 1'b0;
-      first_count    <= '0;
-      first_cycles   <= '0;
-      first_up       <= 1'b0;
+      last_count     <= '0;
+      last_cycles    <= '0;
+      last_up        <= 1'b0;
+      doubling       <= 2'd0;
       track_step     <= 2'd0;
       gear_index     <= 3'd0;
       relock_ladder  <= 1'b0;
@@ -679,22 +689,23 @@ module hasp_ctrl (
           end
 
           S_STEP: begin
-            // hold the error, and keep the first count for the measurement
+            // hold the error, and keep the count for the next measurement
             if (count_ready && !go_track && !go_fail) begin
               steps      <= steps + 1'b1;
               step_error <= error_size;
               step_up    <= error_long[COUNT_BITS];
+              last_count <= count;
               phase      <= P_SIZE;
-              if (steps == 3'd0)
-                first_count <= count;
+
+              // double the gain after an unmeasured undershoot, up to 4 times TUNING_GAIN
+              if (steps != 3'd0 && !measured && undershoot && doubling != 2'd2)
+                doubling <= doubling + 1'b1;
             end
 
             // size the step once a measurement under way is done
             if (phase == P_SIZE && !size_busy) begin
-              if (steps == 3'd1) begin
-                first_cycles <= step_cycles;
-                first_up     <= step_up;
-              end
+              last_cycles <= step_cycles;
+              last_up     <= step_up;
 
               // a higher vint raises the frequency, so a low count steps up
               if (step_cycles == '0) begin
@@ -789,7 +800,8 @@ module hasp_ctrl (
         best_band      <= 4'd8;
         best_distance  <= '1;
         steps          <= 3'd0;
-        first_cycles   <= '0;
+        last_cycles    <= '0;
+        doubling       <= 2'd0;
         run            <= 1'b1;
         cal            <= 1'b1;
         cal_up         <= 1'b0;
@@ -893,8 +905,8 @@ module hasp_ctrl (
   // The gain is 32 x cycles / half-counts in 4.4, rounded. Eight restoring steps give its
   // quotient, and a quotient of 256 or more is found before the first step.
   assign size_start     = state == S_STEP && !mode_change && count_ready && !go_track && !go_fail
-                       && steps == 3'd1 && change_used;
-  assign size_numerator = {1'b0, first_cycles, 5'd0} + {10'd0, change_size[COUNT_BITS-1:1]};
+                       && steps != 3'd0 && !measured && change_used;
+  assign size_numerator = {1'b0, last_cycles, 5'd0} + {10'd0, change_size[COUNT_BITS-1:1]};
   assign size_take      = size_rest >= {2'd0, size_divisor};
   assign size_next      = {size_quotient[6:0], size_take};
   assign gain_low       = gain < 8'd4 ? 8'd1 : {2'd0, gain[7:2]};

@@ -256,6 +256,8 @@ def test_step_cases_span_the_spread():
             assert args["code"] == code
             assert args["budget"] == (counts not in (0.4, 1.6))
     assert listed["bounce_start"]["error_counts"] == -6.58
+    short = listed["step_0.4_from_+8_at_tuning_0.5_k9"]
+    assert (short["error_counts"], short["tuning_gain"], short["up_counts"], short["budget"]) == (8.0, 8, 0.4, False)
     assert {"tuning_gain_0.85", "tuning_gain_1.15", "half_counts_k0", "half_counts_k9"} <= set(listed)
 
 
@@ -267,6 +269,8 @@ def test_case_figures_print_lock_and_steps():
                "measured": 1.0, "clamped": 0.0}
     assert logic.case_figures(figures) == ", lock 38.20 us, steps (-9, +5) cycles, gain 0.8125 cycles a count (measured)"
     assert logic.case_figures({}) == ""
+    doubled = dict(figures, step_gain=2.0, measured=0.0, doubled=1.0)
+    assert logic.case_figures(doubled).endswith(", gain 2 cycles a count (TUNING_GAIN, doubled)")
     assert logic.case_figures({"steps": 0.0}) == ", no step"
     with pytest.raises(KeyError):
         logic.case_figures({"steps": 2.0, "step_1_cycles": 3.0})
@@ -315,11 +319,28 @@ def test_measured_step_cases_run(tmp_path, label):
     _, verdict, reason, values = simulate.run_case(runner, tmp_path, label, case, params, args)
     assert verdict == "pass", reason
     assert values["measured"] == 1
+    assert values["measured_step"] == 1
     if label == "bounce_start":
         # 7 cycles at 1.3 counts a cycle leave +2.52 counts, measured as 0.75 cycles a count
         assert (values["step_1_cycles"], values["step_gain"], values["clamped"]) == (7, 0.75, 0)
     else:
         assert (values["step_gain"], values["clamped"]) == (4.0, 1)
+
+
+def test_short_steps_double_the_gain(tmp_path):
+    print("logic bench: steps too short to measure double TUNING_GAIN of 0.5 twice on Icarus")
+    logic = load_bench()
+    label = "step_0.4_from_+8_at_tuning_0.5_k9"
+    listed = {name: (case, params, args) for name, case, params, args in logic.cases(Params.typical())}
+    case, params, args = listed[label]
+    runner = simulate.build(tmp_path)
+    _, verdict, reason, values = simulate.run_case(runner, tmp_path, label, case, params, args)
+    assert verdict == "pass", reason
+
+    # 4 cycles move 1.6 of 8 counts, then 6 cycles at 1.0 and 8 at 2.0 leave 0.8
+    pulses = [values[f"step_{index}_cycles"] for index in range(1, int(values["steps"]) + 1)]
+    assert pulses == [-4, -6, -8]
+    assert (values["step_gain"], values["doubled"], values["measured"], values["clamped"]) == (2.0, 1, 0, 0)
 
 
 def test_broken_rtl_cannot_run(tmp_path, monkeypatch):

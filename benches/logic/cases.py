@@ -183,6 +183,17 @@ def failed_once(records):
     return False
 
 
+async def watch_measurement(ctx, bench):
+    """Keep the number of calibration pulses given when the logic takes its measurement."""
+    before = 0
+    while True:
+        await bench.tick.wait()
+        now = level(ctx.dut.measured)
+        if now == 1 and before != 1 and "measured_step" not in ctx.figures:
+            ctx.figures["measured_step"] = len(calibration_pulses(since(bench, bench.release_ps)))
+        before = now
+
+
 async def check_calibration(ctx, bench):
     """Record the calibration pulses and the step gain that the logic reports."""
     records = since(bench, bench.release_ps)
@@ -195,17 +206,20 @@ async def check_calibration(ctx, bench):
     ctx.figures["step_gain"] = step / 16
     ctx.figures["measured"] = measure & 1
     ctx.figures["clamped"] = measure >> 1 & 1
+    ctx.figures["doubled"] = measure >> 2 & 1
     ctx.check(not failed_once(records), "the loop passed through FAIL")
     if "clamped_gain" in ctx.args:
-        ctx.check(step == ctx.args["clamped_gain"] and measure == 3,
+        ctx.check(step == ctx.args["clamped_gain"] and measure & 3 == 3,
                   f"step gain {step}/16 with flags {measure}, not clamped to {ctx.args['clamped_gain']}/16")
 
-    # a measurement is of the first step's own direction
-    if measure == 1 and "up_counts" in ctx.args and pulses:
-        counts = ctx.args["up_counts"] if pulses[0] > 0 else ctx.args["down_counts"]
-        ctx.figures["gain_error"] = step / 16 * counts - 1
-        ctx.check(abs(ctx.figures["gain_error"]) <= GAIN_TOLERANCE,
-                  f"measured gain {step / 16:g} against {1 / counts:.3f} cycles a count")
+    # a measurement is of its own step's direction
+    if measure & 3 == 1 and "up_counts" in ctx.args:
+        measured_step = int(ctx.figures.get("measured_step", 0))
+        if ctx.check(1 <= measured_step <= len(pulses), f"measured after {measured_step} of {len(pulses)} steps"):
+            counts = ctx.args["up_counts"] if pulses[measured_step - 1] > 0 else ctx.args["down_counts"]
+            ctx.figures["gain_error"] = step / 16 * counts - 1
+            ctx.check(abs(ctx.figures["gain_error"]) <= GAIN_TOLERANCE,
+                      f"measured gain {step / 16:g} against {1 / counts:.3f} cycles a count")
 
 
 def ladder_of(records):
@@ -227,6 +241,7 @@ async def cold(ctx):
     code = ctx.args["code"]
     bench = ctx.harness(seed=ctx.args.get("seed", 1))
     await bench.start()
+    cocotb.start_soon(watch_measurement(ctx, bench))
     try:
         lock_s = await cold_lock(ctx, bench, code, ctx.args.get("limit", COLD_LIMIT_CYCLES))
     finally:
@@ -252,6 +267,7 @@ async def forced_start(ctx):
     phases = list(ctx.args.get("phases", []))
     bench = ctx.harness(seed=ctx.args.get("seed", 1))
     await bench.start()
+    cocotb.start_soon(watch_measurement(ctx, bench))
     await enable(ctx, bench, code)
 
     # set the first count's error and phase as STEP begins

@@ -136,7 +136,7 @@ doc/plots/lock_typical.png shows the settle and check runs at typical on the dra
 
 ## Control logic
 
-hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock detector, standby and register block, described for its users in doc/control.md. It is clean under Yosys (read_slang, no latch, no multiple driver; rtl/lint.sh), and the bench `logic` closes its loops around the loop model in cocotb on Icarus. Its 46 cases all pass: the eight cold starts, the refused codes, a target that calibration cannot reach, calibration gains of 0.85 and 1.15 of the true gain, lock only at (x1, x1), standby from LOCKED, from TRACK and 1.5 µs after a wake, a target written in standby, a standby over 100 µs, reference loss, a forced wrong-M lock, the register port from two unrelated clocks, true calibration steps from 0.4 to 1.6 counts a cycle at 575 and 800 MHz, up and down steps 10 % and 33 % apart, both clamps of the measured step, the start that bounced into FAIL on counts of rising edges alone, and the half-count readings. The logic counts both edges of clk_pre and measures its calibration step after the first one (doc/control.md). The model bench has not been rerun on this logic, so the cold-start rows in the results table come from the fixed gain. The reset test in Icarus leaves no output unknown. benches/logic/README.md lists each case and its pass rule.
+hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock detector, standby and register block, described for its users in doc/control.md. It is clean under Yosys (read_slang, no latch, no multiple driver; rtl/lint.sh), and the bench `logic` closes its loops around the loop model in cocotb on Icarus. Its 47 cases all pass: the eight cold starts, the refused codes, a target that calibration cannot reach, calibration gains of 0.85 and 1.15 of the true gain, lock only at (x1, x1), standby from LOCKED, from TRACK and 1.5 µs after a wake, a target written in standby, a standby over 100 µs, reference loss, a forced wrong-M lock, the register port from two unrelated clocks, true calibration steps from 0.4 to 1.6 counts a cycle at 575 and 800 MHz, up and down steps 10 % and 33 % apart, both clamps of the measured step, a start whose steps are too short to measure, the start that bounced into FAIL on counts of rising edges alone, and the half-count readings. The logic counts both edges of clk_pre, measures its calibration step from the first pair of counts that moved far enough, and doubles a gain whose step fell short of target (doc/control.md). The model bench has not been rerun on this logic, so the cold-start rows in the results table come from the fixed gain. The reset test in Icarus leaves no output unknown. benches/logic/README.md lists each case and its pass rule.
 
 ### Through the OpenROAD flow
 

@@ -57,9 +57,9 @@ Outside CI, with the same bench: the one-run form (the whole transistor deck fro
 
 ## Control logic (bench logic)
 
-The logic bench, cocotb on Icarus around the loop model, ran 46 cases with no failure, and the reset test left no output unknown. Among them, cold starts with true calibration steps from 0.6 to 1.25 counts a reference cycle locked in 20.96 to 29.12 µs, and at 0.4 and 1.6 counts a cycle in up to 38.2 µs, all on target. Registers, states and timing are in doc/control.md.
+The logic bench, cocotb on Icarus around the loop model, ran 47 cases with no failure, and the reset test left no output unknown (`signoff sim`, logic that doubles a gain whose step fell short). Among them, cold starts with true calibration steps from 0.6 to 1.25 counts a reference cycle locked in 20.96 to 29.12 µs, and at 0.4 and 1.6 counts a cycle in up to 28.52 µs, all on target. Registers, states and timing are in doc/control.md.
 
-Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl with a fixed calibration gain took 1747 standard cells and 16,560 µm² of cell area in a block 195.8 µm square, with no routing, antenna or flow violation and a worst slack with 5 % derate of 5.38 ns setup and 0.68 ns hold at slow (ss, 1.60 V, both -40 and 100 °C) and 5.21 ns setup and 0.13 ns hold at fast (ff, 1.95 V). A `signoff sim` of the bench on the logic that counts both clk_pre edges and measures its calibration step gave 2674 cells, 25,318 µm² in a block 241.9 µm square, no violation, and 4.78 and 0.58 ns at slow and 5.32 and 0.18 ns at fast. clk_ref runs at 25 MHz and clk_pre at 91.94 MHz, the highest ring band a calibration count can see, divided by 16.
+Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl with a fixed calibration gain took 1747 standard cells and 16,560 µm² of cell area in a block 195.8 µm square, with no routing, antenna or flow violation and a worst slack with 5 % derate of 5.38 ns setup and 0.68 ns hold at slow (ss, 1.60 V, both -40 and 100 °C) and 5.21 ns setup and 0.13 ns hold at fast (ff, 1.95 V). A `signoff sim` of the bench on the logic that counts both clk_pre edges, measures its calibration step and doubles a gain whose step fell short gave 2697 cells, 25,481 µm² in a block 243.0 µm square, no violation, and 5.35 and 0.57 ns at slow and 5.32 and 0.17 ns at fast. clk_ref runs at 25 MHz and clk_pre at 91.94 MHz, the highest ring band a calibration count can see, divided by 16.
 
 ## Loop model (bench model)
 

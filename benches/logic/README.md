@@ -52,17 +52,20 @@ Every case runs with `Params.typical()`, or with its calibration currents or ban
 | step_0.6_k0 to step_1.25_k9 (6 cases) | cold start at codes 0 and 9 with a true step of 0.6, 1.0 and 1.25 counts a cycle, the same up and down | as a cold start, no pass through FAIL, and a measured gain within 25 % of the true one |
 | step_0.4_k0, step_0.4_k9, step_1.6_k0, step_1.6_k9 | the same at 0.4 and 1.6 counts a cycle, outside what the circuit's rows allow | locked on target within the 1250-cycle limit, no pass through FAIL, a measured gain within 25 %; the lock time is printed and not held to 30 µs |
 | step_0.6_from_-12.5_k9, step_1.25_from_+12.5_k9 | the first STEP count forced to the worst band-search error of 12.5 counts, below target at 0.6 and above at 1.25 counts a cycle | as a cold start |
-| up_0.66_down_0.6_k9, up_0.6_down_0.66_k9 | up and down steps 10 % apart in both orders near 0.6 counts a cycle, from the band search's own error | as a cold start, with the measured gain within 25 % of the true step in the first step's direction |
+| up_0.66_down_0.6_k9, up_0.6_down_0.66_k9 | up and down steps 10 % apart in both orders near 0.6 counts a cycle, from the band search's own error | as a cold start, with the measured gain within 25 % of the true step in the direction of the step it was measured on |
 | up_1.25_down_1.14_k9 and up_1.14_down_1.25_k9, each from -12.5 and +12.5 (4 cases) | up and down 10 % apart near 1.25, the first error forced to both signs, so the first step overshoots and the step measured one way is applied the other | as above |
 | up_1.33_down_1.0_k9_from_-12.5, up_1.33_down_1.0_k9_from_+12.5 | the first build's 33 % (up 1.33 times down), first error of both signs | as above |
 | clamp_0.2_from_-20_at_tuning_1_k9 | 0.2 counts a cycle from 20 counts below target, so the measured gain (5) is above 4 times TUNING_GAIN | STEP_GAIN reads 64 (4.0) with STEP_FLAGS measured and clamped, locked on target within the cycle limit, no pass through FAIL |
 | clamp_1.6_from_+8_at_tuning_3_k9 | 1.6 counts a cycle from 8 counts above target with TUNING_GAIN at 3.0, so the measured gain (0.625) is below a quarter of it | STEP_GAIN reads 12 (0.75) with both flags set, locked on target within the cycle limit, no pass through FAIL |
+| step_0.4_from_+8_at_tuning_0.5_k9 | 0.4 counts a cycle up and down at code 9 from 8 counts above target with TUNING_GAIN at 0.5 (8), so the first step of 4 cycles moves the ring by 1.6 counts, under the 4 counts that a measurement needs | locked on target within the cycle limit, no pass through FAIL; the lock time is printed and not held to 30 µs |
 | bounce_start | 1.3 counts a cycle at code 9, the first STEP count forced to -6.58 counts and each count's clk_pre phase set (0.8, 0.9, 0.1, 0.9, 0.1 of a period) so that counts of rising edges alone read -6, +2, -2, +2, -2 | as a cold start, within 30 µs |
 | half_counts_k0, half_counts_k9 | the first six BAND and STEP counts of a cold start read inside the RTL as the sequencer takes them | each reading within one half-count of twice the ring's frequency times the window over 16, and at least one odd reading |
 
+The cases that take a measurement also record after which calibration pulse the RTL's measured flag rose (measured_step), and the measured gain is compared with the true step of that pulse's direction.
+
 The calibration gain cases scale the model's `i_cal_up_a` and `i_cal_dn_a` together and leave TUNING_GAIN at its reset value of 16 (1.0). The true gain is the number of reference cycles of the calibration current that move the ring by one 128-cycle count (3.125 MHz). The step cases set the two currents apart with `step_params`, from the true step in counts a reference cycle.
 
-A cold start passes through FAIL when run falls after it first rose, since only FAIL stops the ring during a cold start. The forced-start cases wait for STEP, force vint so that the first count sees the given error, and, when phases are listed, place the prescaler as each count's settling begins so that the count opens at the listed phase. On the logic that counted rising edges alone, bounce_start read -6, +2, -2, +2, -2 with steps of +6, -2, +2, -2 cycles and ended in FAIL, as design review finding R30 describes. The same case and phases now give steps of +7 and -2 cycles and lock. The cases print the lock time, the signed calibration pulses and the step gain with its flags.
+A cold start passes through FAIL when run falls after it first rose, since only FAIL stops the ring during a cold start. The forced-start cases wait for STEP, force vint so that the first count sees the given error, and, when phases are listed, place the prescaler as each count's settling begins so that the count opens at the listed phase. On the logic that counted rising edges alone, bounce_start read -6, +2, -2, +2, -2 with steps of +6, -2, +2, -2 cycles and ended in FAIL, as design review finding R30 describes. The same case and phases now give steps of +7 and -2 cycles and lock. On the logic that measured only its first step, step_0.4_from_+8_at_tuning_0.5_k9 kept TUNING_GAIN, stepped -4, -3, -3 and -2 cycles and ended in FAIL. With the gain doubled after each short step it steps -4, -6 and -8 cycles and locks. The cases print the lock time, the signed calibration pulses and the step gain with its flags.
 
 ## Cold start and relock figures
 
