@@ -449,7 +449,11 @@ class Bench(gains.Bench):
             charge_up = pulse_charge(t, held, (CAL_UP_AT, CAL_UP_AT + width + TAIL))
             charge_down = -pulse_charge(t, held, (CAL_DOWN_AT, CAL_DOWN_AT + width + TAIL))
             by_band[band] = calibration_figures(charge_up, charge_down, rise)
+
+        # keep only the currents of each band, because the floating rise belongs to the swept band alone
         figures["c_int_f"] = by_band[SWEEP_BAND]["c_int_f"]
+        for leg in by_band.values():
+            del leg["c_int_f"]
         figures["calibration"] = by_band
         figures["vmid_v"] = vmid
         return figures
@@ -474,6 +478,12 @@ def start_figures(result):
     if result.get("coldstart_right") not in (0, 1):
         raise ValueError(f"coldstart_right is {result.get('coldstart_right')!r}")
     return {key: result[key] for key in ("coldstart_us", "coldstart_right", "relock_us")}
+
+
+def band_pump(pump, band):
+    """Return the pump figures with the calibration currents of one band and the swept band's capacitance."""
+    leg = pump["calibration"][band]
+    return dict(pump, i_cal_up_a=leg["i_cal_up_a"], i_cal_dn_a=leg["i_cal_dn_a"])
 
 
 def start_params(params):
@@ -616,7 +626,7 @@ def main():
             f"{summary['cal_step_max']:.3f} ({summary['cal_step_max_at']} MHz) counts a cycle, up and down apart by "
             f"{summary['cal_step_updown'] * 100:.2f} % at most ({summary['cal_step_updown_at']:.0f} MHz); "
             f"the window is {STEP_LOW} to {STEP_HIGH}")
-        ends = {name: dict(pump, **pump["calibration"][bands[name]]) for name in TARGETS}
+        ends = {name: band_pump(pump, bands[name]) for name in TARGETS}
         params = {name: loop_params(loop.Params, corner, table, kvco_i[name], step[name], ends[name], bench.window)
                   for name in TARGETS}
 

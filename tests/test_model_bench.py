@@ -349,6 +349,18 @@ def test_step_summary_refuses_garbled_steps():
             bench.step_summary(bad)
 
 
+def test_band_pump_keeps_the_swept_capacitance():
+    print("model bench: a band's pump figures take its currents and never its own charge over another band's rise")
+    pump = {"i_cal_up_a": 1e-6, "i_cal_dn_a": 1.1e-6, "c_int_f": 41e-12,
+            "calibration": {6: {"i_cal_up_a": 16e-6, "i_cal_dn_a": 17e-6, "c_int_f": 31e-12},
+                            9: {"i_cal_up_a": 23e-6, "i_cal_dn_a": 24e-6, "c_int_f": 44e-12}}}
+    for band, (up, down) in ((6, (16e-6, 17e-6)), (9, (23e-6, 24e-6))):
+        figures = bench.band_pump(pump, band)
+        assert (figures["i_cal_up_a"], figures["i_cal_dn_a"], figures["c_int_f"]) == (up, down, 41e-12)
+    with pytest.raises(KeyError):
+        bench.band_pump(pump, 12)
+
+
 def test_code_params_take_each_code_its_own_gain_and_leg():
     print("model bench: each code's Params carry its own Kvco_i and its band's calibration currents")
     pump = {"i_up_a": 104e-9, "i_dn_a": 103e-9, "i_cal_up_a": 1e-6, "i_cal_dn_a": 1e-6, "c_int_f": 41e-12,
@@ -362,6 +374,7 @@ def test_code_params_take_each_code_its_own_gain_and_leg():
     by_code = bench.code_params(ends, kvco, pump, bands)
     assert sorted(by_code) == [0, 1, 3, 4, 5, 6, 8, 9]
     for code, params in by_code.items():
+        assert params.c_int_f == 41e-12
         assert params.kvco_i_hz_per_v == kvco[code]
         assert params.i_cal_up_a == pytest.approx(bands[code] * 2e-6)
         assert params.i_cal_dn_a == pytest.approx(bands[code] * 2.1e-6)
