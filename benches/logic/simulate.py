@@ -64,7 +64,9 @@ def run_case(runner, folder, label, case, params, args=None):
     result.unlink(missing_ok=True)
     with open(work / "params.pickle", "wb") as handle:
         pickle.dump(params, handle)
+    # fix cocotb's own seed as well, though the cases draw only from the model's seeded generators
     env = {
+        "COCOTB_RANDOM_SEED": "1",
         "LOGIC_CASE": case,
         "LOGIC_ARGS": json.dumps(args or {}),
         "LOGIC_PARAMS": str(work / "params.pickle"),
