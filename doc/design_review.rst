@@ -21,7 +21,7 @@ Plan review
      - high
      - Binary gears in both pumps (pump_p to x32, pump_i to x128) and a ladder from (x32, x128) to (x1, x1) in TRACK.
      - logic bench cold starts at all eight targets; row cold_start (bench model) at every corner
-     - built; cold start 26.6 us at slow, and no lock at typical and fast, where the calibration step overshoots (see C2)
+     - built; in the clean-clone run at 601209b every cold start locks on target, in 23.00, 29.32 and 27.48 us at worst at typical, slow and fast (see R25)
    * - R2
      - Bandwidth estimated as Kp fref / 2 pi gives 3.3 MHz in the sampled loop, over the 2.5 MHz limit.
      - high
@@ -33,13 +33,13 @@ Plan review
      - high
      - pump_p steps down from x32 with W = 4 after wake, pump_i stays at x1, guarded hold switch, alias divider keeps its state, pumps start one cycle after the detector.
      - logic bench case standby_from_locked; row relock (bench model) at every corner
-     - built; relock 0.85 us at slow, not reached at typical and fast, where no cold start locks
+     - built; in the clean-clone run at 601209b relock takes 1.02, 0.84 and 1.05 us at worst at typical, slow and fast
    * - R4
      - A calibration gain re-measured from quantised counts can be zero, so a reachable target ends in FAIL.
      - high
      - The TUNING gain is never re-measured, and the first step comes from a 128-cycle count.
      - logic bench cases tuning_gain_0.85 and tuning_gain_1.15
-     - built; both pass, and the circuit's own step is outside the ±15 % at typical and fast (see C2)
+     - built; both pass; replaced by R25, where the logic measures its own step after the first one and the circuit's step lies within 0.69 to 1.06 counts a cycle
    * - R5
      - A 12 % margin of the top band at slow becomes 717 MHz after extraction, so 775 and 800 MHz fail calibration.
      - high
@@ -245,7 +245,7 @@ The drawn-ring build was reviewed by reading its netlists, benches, notes and pe
      - high
      - The logic measures its own step after the first one; the calibration leg is steered into a dump node while off; the circuit keeps the step within 0.6 to 1.25 counts a cycle at every corner and target.
      - rows cold_start, cold_start_target and relock at every corner; logic bench cases from 0.4 to 1.6 counts a cycle
-     - logic built, with the step measured, clamped and read at STEP_GAIN, the gain doubled after a step too short to measure, and every logic bench case from 0.4 to 1.6 counts a cycle locking on the model; the circuit's step to come
+     - built; the logic measures, clamps and reports its step (STEP_GAIN) and doubles a gain whose step fell short, and every logic bench case from 0.4 to 1.6 counts a cycle locks; the leg is steered into the replica buffer while off, band-weighted and fed from a reference that follows the MIM capacitor, so in the clean-clone run at 601209b the step is 0.69 to 1.06 counts a cycle over corners, targets and directions with up and down within 5.2 %, every cold start locks on target in 23.00, 29.32 and 27.48 µs at worst and relock takes 1.02, 0.84 and 1.05 µs at typical, slow and fast (rows cal_step_min, cal_step_max and cal_step_updown)
    * - R26
      - The ring's bias path gives 61 ps of the jitter estimate at typical, and the decision jitter has no operating point.
      - high
@@ -257,7 +257,7 @@ The drawn-ring build was reviewed by reading its netlists, benches, notes and pe
      - high
      - A first stage sized for matching with rise and fall within 20 ps, band currents trimmed for the added load, tap delays taken from the buffer's own bench.
      - row phase_spacing; the loop bench at every corner
-     - to come; the phases bench now runs the ring at 800 MHz at typical (it ran at 656 MHz on the drawn ring), where the worst of 20 samples is 7.62 degrees
+     - to come; the phases bench now runs the ring at 800 MHz at typical (it ran at 656 MHz on the drawn ring), where the worst of 20 samples is 7.00 degrees in the clean-clone run at 601209b
    * - R28
      - The loop bench took 44 to 50 minutes a corner, 11 of them in a 160-decision aperture sweep on the ring deck.
      - medium
@@ -275,7 +275,7 @@ The drawn-ring build was reviewed by reading its netlists, benches, notes and pe
      - high
      - Count both edges of clk_pre, hand over within three half-counts, keep the step under 1.25 counts a cycle.
      - logic bench cases with each count at its own phase; row cold_start
-     - logic built, with both edges counted and bounce_start, which ends in FAIL on the rising-edge counter, locking on the model; the circuit's step to come
+     - built; both edges are counted and the loop hands over within three half-counts, bounce_start, which ends in FAIL on the rising-edge counter, locks, and the circuit's step stays under 1.25 counts a cycle (1.06 at most, at fast); cold_start is met at every corner in the clean-clone run at 601209b, with 29.32 µs at slow
    * - R31
      - Three steps put the check run's reversal on the edge between cycles 4 and 5, and the alignment row allowed ±5 ps.
      - high
@@ -327,7 +327,7 @@ The builds found the faults below in the circuits and in the benches. Each has a
    * - C2
      - Cold starts at typical and fast end in FAIL.
      - The calibration step is 1.74 to 2.09 counts a reference cycle at typical and 3.25 to 3.43 at fast against the TUNING gain of 1.0, because Kvco_i spreads by two over corners and the calibration leg starts at about 1.7 times its DC current.
-     - open (note on the calibration step gain)
+     - built; the logic measures its own step, and the leg is band-weighted, fed from a reference that follows the MIM capacitor and steered into the replica buffer while off, which gives 0.69 to 1.06 counts a cycle and cold starts that lock at every corner (R25, note on the calibration step gain)
    * - C3
      - The eight phases miss 3 degrees in the mismatch run.
      - 6.02 degrees worst over 20 samples at typical, 0.43 to 1.89 degrees at the ring nodes, so the output buffers' first stage sets most of it.

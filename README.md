@@ -14,7 +14,7 @@ HASP is an 800 MHz eight-phase clock PLL for the DRAM interface of an SoC, in SK
 
 ## Results
 
-The table holds every row of the specification and of the project's own configurations. "Drawn ring" means that the bench simulates hasp_ring's netlist extracted from its layout (capacitance only) with every other block on its schematic, "schematic" ngspice on the hand-kept xschem netlists of the leaves, "model" the loop model fitted at the corner to the bench's own runs on the drawn ring, and "RTL" hasp_ctrl in Icarus. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). Figures are given as typical / slow / fast, all from the clean-clone run of `.ci/run` at commit 85a6100 unless a row names another run. Every row marked open is listed in signoff/pending with its reason.
+The table holds every row of the specification and of the project's own configurations. "Drawn ring" means that the bench simulates hasp_ring's netlist extracted from its layout (capacitance only) with every other block on its schematic, "schematic" ngspice on the hand-kept xschem netlists of the leaves, "model" the loop model fitted at the corner to the bench's own runs on the drawn ring, and "RTL" hasp_ctrl in Icarus. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). Figures are given as typical / slow / fast, all from the clean-clone run of `.ci/run` at commit 601209b unless a row names another run. Every row marked open is listed in signoff/pending with its reason.
 
 | Row | Limit | Typical / slow / fast | From | Status |
 |---|---|---|---|---|
@@ -25,25 +25,25 @@ The table holds every row of the specification and of the project's own configur
 | integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.14 / 0.18 / 0.12 V and 1.62 / 1.49 / 1.73 V, each a measured edge | schematic, bench pumps | met |
 | bias start-up | 1 | 1 / 1 / 1 | schematic, bench bias | met |
 | jitter-transfer bandwidth and peaking | 1.5 to 2.5 MHz, ≤ 1 dB | not printed: the decision jitter has no operating point | model, bench model | open |
-| relock after 20 µs of standby | ≤ 1.2 µs | 1.01 / 0.92 µs / not reached | model with the RTL, bench model | met at typical and slow, open at fast |
-| cold start, worst of eight targets | ≤ 30 µs | no lock / 29.5 µs / no lock | model with the RTL, bench model | met at slow, open at typical and fast |
-| cold start on the right M and sign | 1 | 0 / 1 / 0 | model with the RTL, bench model | met at slow, open at typical and fast |
+| relock after 20 µs of standby | ≤ 1.2 µs | 1.02 / 0.84 / 1.05 µs | model with the RTL, bench model | met |
+| cold start, worst of eight targets | ≤ 30 µs | 23.00 / 29.32 / 27.48 µs | model with the RTL, bench model | met |
+| cold start on the right M and sign | 1 | 1 / 1 / 1 | model with the RTL, bench model | met |
 | integrated jitter at typical | ≤ 15 ps | not printed (61 ps at the plan's loop on the schematic) | model, bench model | open |
 | closed loop on transistors locks at typical | 1 | 1 | drawn ring, bench loop | met |
 | closed loop on transistors locks at every corner | 1 | 1 / 1 / 1 | drawn ring, bench loop | met |
-| locked dither at slow | ≤ 30 ps | 2.39 ps at slow (2.69 / 3.58 ps at typical / fast) | drawn ring, check run of bench loop | met |
-| power at typical, 800 MHz | ≤ 28 mW | 5.66 mW | drawn ring, check run of bench loop | met |
-| model against transistors on the phase step | ≤ 20 % | 3.09 / 2.48 / 1.11 % | model and drawn ring, bench loop | met |
-| phase spacing, worst of 20 mismatch samples | ≤ 3° | 7.62° at typical, ring at 800 MHz | drawn ring, bench phases | open |
-| logic bench failures, cases, unknown outputs after reset | 0, ≥ 12, 0 | 0, 21, 0 | RTL, bench logic | met |
-| flow violations; setup and hold slack at slow and at fast with 5 % derate | 0; ≥ 0 ns | 0; 5.38 and 0.68 ns; 5.21 and 0.13 ns | routed logic, bench flow | met |
+| locked dither at slow | ≤ 30 ps | 2.41 ps at slow (2.72 / 3.63 ps at typical / fast) | drawn ring, check run of bench loop | met |
+| power at typical, 800 MHz | ≤ 28 mW | 5.77 mW | drawn ring, check run of bench loop | met |
+| model against transistors on the phase step | ≤ 20 % | 3.42 / 1.21 / 1.90 % | model and drawn ring, bench loop | met |
+| phase spacing, worst of 20 mismatch samples | ≤ 3° | 7.00° at typical, ring at 800 MHz | drawn ring, bench phases | open |
+| logic bench failures, cases, unknown outputs after reset | 0, ≥ 12, 0 | 0, 47, 0 | RTL, bench logic | met |
+| flow violations; setup and hold slack at slow and at fast with 5 % derate | 0; ≥ 0 ns | 0; 5.35 and 0.57 ns; 5.32 and 0.17 ns | routed logic, bench flow | met |
 | ring alone, phase spacing without mismatch (signoff/ring.toml, project) | ≤ 1° | 0.47 / 0.36 / 0.52° | drawn ring, bench ring_alone | met |
-| loop alignment (project) | within ±1.5 ps of the aim, 2.5 measured x1 steps | -0.39 / +0.26 / -0.03 ps (aims 4.84 / 4.47 / 5.30 ps) | drawn ring, check run of bench loop | met |
+| loop alignment (project) | within ±1.5 ps of the aim, 2.5 measured x1 steps | -0.39 / +0.26 / -0.02 ps (aims 4.84 / 4.47 / 5.30 ps) | drawn ring, check run of bench loop | met |
 | vmid and vpref against vdda/2 (project) | within ±3 % | +0.024 / +0.023 / +0.025 % | schematic, bench bias | met |
-| pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.13 / 7.39 / 3.62 and 4.32 / 6.55 / 2.82 | schematic, bench refloss | met |
-| start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00002 / 0.00010 / 0.00030 % | drawn ring, bench startpoint | met |
+| pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.10 / 7.29 / 3.60 and 4.31 / 6.51 / 2.87 | schematic, bench refloss | met |
+| start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00002 / 0.00010 / 0.00018 % | drawn ring, bench startpoint | met |
 | supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | -31.7 / +61.2 / -117.6 MHz/V | drawn ring, bench pushing | open |
-| mean frequency of the 20 phase-spacing samples (project) | 784 to 816 MHz | 790.8 MHz at typical | drawn ring, bench phases | met |
+| mean frequency of the 20 phase-spacing samples (project) | 784 to 816 MHz | 789.5 MHz at typical | drawn ring, bench phases | met |
 | window edges measured, not sweep ends (project) | 0 | 0 / 0 / 0 | schematic, bench pumps | met |
 | vint follows vmid on a supply step (project) | 0.95 to 1.05 | 0.999 / 0.999 / 0.999 | schematic, bench pumps | met |
 | hold leakage of vint (project) | ≤ 300 pA | 1.8 / 3.3 / 1.7 pA | schematic, bench pumps | met |
@@ -54,13 +54,16 @@ The table holds every row of the specification and of the project's own configur
 | band 15 at vint = vmid at slow (project) | ≥ 1000 MHz | 1062 MHz | wire-loaded schematic view, bench ring_wired | met |
 | proportional step on the 575 and 800 MHz bands (project) | 1.84 to 2.16 ps | 2.01 to 2.12 / 1.86 to 2.07 / 2.11 to 2.14 ps | drawn ring, bench gains | met |
 | sign of the proportional path (project) | 1 | 1 / 1 / 1 | drawn ring, bench gains | met |
+| calibration step of one reference cycle, least and most over the eight targets and both directions (project) | ≥ 0.6 and ≤ 1.25 counts of 3.125 MHz | 0.727 and 0.939 / 0.690 and 0.816 / 0.819 and 1.061 | drawn ring and schematic, bench model | met |
+| calibration step, up against down (project) | within 10 % | 5.1 / 4.7 / 5.2 % | drawn ring and schematic, bench model | met |
 
-signoff/ring.toml judges the drawn ring alone: DRC (Magic and KLayout), LVS (netgen), extraction, and its two rows, and it holds the layout fault. It ended SIGNOFF PASS in the run above, and signoff/hasp.toml SIGNOFF OPEN with every miss on the pending list and both faults caught. The run took 23 minutes of wall time and 133 minutes of CPU on eight cores (user and system time of `.ci/run` as a whole, pytest included). A second clean-clone run, at commit 712d648 (these documents and one shared CPU helper beside 85a6100) with the one-run form at fast running beside it, gave the same figures in 25 minutes of wall time and 135 minutes of CPU.
+signoff/ring.toml judges the drawn ring alone: DRC (Magic and KLayout), LVS (netgen), extraction, and its two rows, and it holds the layout fault. It ended SIGNOFF PASS in the run above, and signoff/hasp.toml SIGNOFF OPEN (44 of 49 rows met, every miss on the pending list, all three faults caught). The run took 38 minutes of wall time and 167 minutes of CPU on eight cores (user and system time of `.ci/run` as a whole, pytest included), against 23 minutes and 133 CPU-minutes at commit 85a6100, before the model bench measured all eight targets and the circuit fault of the model bench ran it once more at each corner.
+
+Four planted faults, each a patch applied to a copy of the project, must be caught. bias_vmid_divider draws the lower vmid divider resistor of hasp_bias 8.5 µm long instead of 9.5 µm (row vmid_error). ctrl_frequency_held takes hasp_ctrl's frequency-held flag from the state at the standby request alone, so a standby during the relock after a wake runs the whole acquisition ladder (logic bench). pump_i_cal_feed draws the NMOS feed of the up leg's PMOS diode in hasp_pump_i with 2 units instead of 3, and row cal_step_updown of the model bench catches it at every corner (0.366, 0.362 and 0.367 against 0.10 at typical, slow and fast, `signoff sim` of the model bench on a patched copy). ring_long_phase_wire, in signoff/ring.toml, is the layout fault described under the drawn ring.
 
 These things keep rows open, each with a design note:
 
 - The ring's bias path carries so much flicker noise that the jitter estimate at the plan's loop was 61 ps rms on the schematic, and the decision jitter, iterated with the bang-bang gain it sets, has no operating point. The jitter and jitter-transfer rows are therefore not printed. Three attempts on the band DAC reached 25 ps at best (note on the ring's bias-path noise).
-- The calibration step spreads from 0.70 to 2.67 counts a reference cycle over corners against the TUNING gain of 1.0, so cold starts at typical and fast overshoot and end in FAIL (note on the calibration step gain).
 - The output buffers' mismatch sets the phase spacing. A buffer sized for matching gave 2.81° on the schematic but broke the loop bench at two corners and is not kept (note on output buffer matching).
 - Supply pushing, as in the notes on supply pushing and drift at slow. The drift row, open on the schematic, is met on the drawn ring.
 
@@ -83,23 +86,25 @@ The sampler's aperture comes from the sampler with its own loads (the two buffer
 
 ### Figures of the two-run form
 
-From the clean-clone run of `.ci/run` at commit 85a6100, on the drawn ring:
+From the clean-clone run of `.ci/run` at commit 601209b, on the drawn ring:
 
 | Figure | Run | Typical | Slow | Fast |
 |---|---|---|---|---|
 | locked | both | 1 | 1 | 1 |
 | band of 800 MHz; Kvco_i, Kvco_p (MHz/V) | ring fit | 9; 123.9, 44.5 | 12; 82.6, 40.0 | 7; 178.3, 48.4 |
 | sampler aperture after the fs crossing (ps), duty | aperture | 22.5, 0.488 | 30.0, 0.488 | 18.1, 0.488 |
-| initial error (ps), settled within 25 ps after (ns) | settle | 39.7, 460 | 39.9, 500 | 39.3, 340 |
-| held cycles: frequency (ppm), largest pulse (ns), edges from the fitted grid (ps) | settle | -3.75, 5.09, 2.29 | +0.14, 5.42, 1.85 | -1.00, 4.81, 3.99 |
-| aim and initial error (ps) | check | 4.84, 4.45 | 4.47, 4.73 | 5.30, 5.27 |
-| offset of the check run's deck open loop, and between its pulses (kHz) | open-loop runs, check | -1.18, +8.06 | -2.31, +4.17 | -0.74, +5.55 |
+| initial error (ps), settled within 25 ps after (ns) | settle | 39.7, 460 | 39.9, 500 | 39.3, 300 |
+| held cycles: frequency (ppm), largest pulse (ns), edges from the fitted grid (ps) | settle | -2.88, 5.09, 2.39 | +0.22, 5.42, 1.91 | -0.61, 4.81, 3.35 |
+| aim and initial error (ps) | check | 4.84, 4.45 | 4.47, 4.73 | 5.30, 5.28 |
+| offset of the check run's deck open loop, and between its pulses (kHz) | open-loop runs, check | -1.18, +8.19 | -2.34, +3.45 | -1.66, +4.65 |
 | first reversal (judged cycle from 0), cycles from it | check | 3, 7 | 3, 7 | 3, 7 |
-| detector's decision point from the aperture's zero (ps) | check | -0.84 | -0.44 | -1.49 |
-| dither (ps peak to peak), power (mW) | check | 2.69, 5.664 | 2.39, 5.057 | 3.58, 6.427 |
-| slew, check / model (ps a cycle) | check, model | -2.39 / -2.45 | -2.04 / -2.07 | -2.58 / -2.56 |
-| first zero crossing, check / model (cycle) | check, model | 2.19 / 2.18 | 2.56 / 2.50 | 2.63 / 2.65 |
-| model against the check run | model | 3.09 % | 2.48 % | 1.11 % |
+| detector's decision point from the aperture's zero (ps) | check | -0.81 | -0.34 | -1.30 |
+| dither (ps peak to peak), power (mW) | check | 2.72, 5.773 | 2.41, 5.179 | 3.63, 6.530 |
+| slew, check / model (ps a cycle) | check, model | -2.39 / -2.46 | -2.02 / -2.04 | -2.56 / -2.52 |
+| first zero crossing, check / model (cycle) | check, model | 2.18 / 2.16 | 2.53 / 2.50 | 2.59 / 2.63 |
+| model against the check run | model | 3.42 % | 1.21 % | 1.90 % |
+
+The power is 0.11 mW above the run at 85a6100. By arithmetic that is what the calibration leg (23 µA on band 9, now running whenever the supply is up and steered into the replica buffer while off) and the replica buffer's doubled tail (30 µA more) draw from 1.8 V.
 
 ### CPU of the loop bench
 
@@ -136,7 +141,7 @@ doc/plots/lock_typical.png shows the settle and check runs at typical on the dra
 
 ## Control logic
 
-hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock detector, standby and register block, described for its users in doc/control.md. It is clean under Yosys (read_slang, no latch, no multiple driver; rtl/lint.sh), and the bench `logic` closes its loops around the loop model in cocotb on Icarus. Its 47 cases all pass: the eight cold starts, the refused codes, a target that calibration cannot reach, calibration gains of 0.85 and 1.15 of the true gain, lock only at (x1, x1), standby from LOCKED, from TRACK and 1.5 µs after a wake, a target written in standby, a standby over 100 µs, reference loss, a forced wrong-M lock, the register port from two unrelated clocks, true calibration steps from 0.4 to 1.6 counts a cycle at 575 and 800 MHz, up and down steps 10 % and 33 % apart, both clamps of the measured step, a start whose steps are too short to measure, the start that bounced into FAIL on counts of rising edges alone, and the half-count readings. The logic counts both edges of clk_pre, measures its calibration step from the first pair of counts that moved far enough, and doubles a gain whose step fell short of target (doc/control.md). The model bench has not been rerun on this logic, so the cold-start rows in the results table come from the fixed gain. The reset test in Icarus leaves no output unknown. benches/logic/README.md lists each case and its pass rule.
+hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock detector, standby and register block, described for its users in doc/control.md. It is clean under Yosys (read_slang, no latch, no multiple driver; rtl/lint.sh), and the bench `logic` closes its loops around the loop model in cocotb on Icarus. Its 47 cases all pass: the eight cold starts, the refused codes, a target that calibration cannot reach, calibration gains of 0.85 and 1.15 of the true gain, lock only at (x1, x1), standby from LOCKED, from TRACK and 1.5 µs after a wake, a target written in standby, a standby over 100 µs, reference loss, a forced wrong-M lock, the register port from two unrelated clocks, true calibration steps from 0.4 to 1.6 counts a cycle at 575 and 800 MHz, up and down steps 10 % and 33 % apart, both clamps of the measured step, a start whose steps are too short to measure, the start that bounced into FAIL on counts of rising edges alone, and the half-count readings. The logic counts both edges of clk_pre, measures its calibration step from the first pair of counts that moved far enough, and doubles a gain whose step fell short of target (doc/control.md). The reset test in Icarus leaves no output unknown. benches/logic/README.md lists each case and its pass rule.
 
 ### Through the OpenROAD flow
 
@@ -144,44 +149,46 @@ hasp_ctrl (rtl/hasp_ctrl.sv) is the sequencer, calibration, gear ladder, lock de
 
 The bench `flow` (benches/flow.py, no corners) runs the script, then times the final netlist with its extracted parasitics in OpenSTA, one library at a time, at -40 and 100 °C for each corner, and counts routing DRC, antenna violations and the flow's own checks. doc/plots/logic_layout.png shows the routed logic.
 
-| Figure | Clean-clone run at 85a6100 |
-|---|---|
-| violations: routing DRC, antenna, the flow's own checks | 0, 0, 0 |
-| worst setup and hold slack at slow, 5 % derate (ns) | 5.38, 0.68 |
-| worst setup and hold slack at fast, 5 % derate (ns) | 5.21, 0.13 |
-| standard-cell area of the logic (µm²), cells | 16,560, 1747 |
-| block, square (µm) | 195.8 |
-| CPU of the bench | 393 s |
+| Figure | Clean-clone run at 85a6100, fixed calibration gain | Clean-clone run at 601209b, measured step |
+|---|---|---|
+| violations: routing DRC, antenna, the flow's own checks | 0, 0, 0 | 0, 0, 0 |
+| worst setup and hold slack at slow, 5 % derate (ns) | 5.38, 0.68 | 5.35, 0.57 |
+| worst setup and hold slack at fast, 5 % derate (ns) | 5.21, 0.13 | 5.32, 0.17 |
+| standard-cell area of the logic (µm²), cells | 16,560, 1747 | 25,481, 2697 |
+| block, square (µm) | 195.8 | 243.0 |
+| CPU of the bench | 393 s | 518 s |
+
+The logic grew by half with the second counter, the multiplier and the divider of the measured step.
 
 ## Loop model
 
-The loop model (model/) is a sampled loop in Python at the resolution of fs samples, fitted at each corner by the bench `model` to the block runs that bench makes itself. doc/model.md describes it and gives its figures. Its jitter-transfer rows need the decision jitter, which the ring's present bias-path noise does not let settle, and its cold-start rows, last run with a fixed calibration gain, needed a step within ±15 % of the TUNING gain, which held at slow only. The logic now measures its own step (doc/control.md).
+The loop model (model/) is a sampled loop in Python at the resolution of fs samples, fitted at each corner by the bench `model` to the block runs that bench makes itself. doc/model.md describes it and gives its figures. Its jitter-transfer rows need the decision jitter, which the ring's present bias-path noise does not let settle. Its cold-start and relock rows run the RTL around the model with each target's own Kvco_i and calibration currents, and the logic measures its own calibration step (doc/control.md). The calibration leg of pump_i is band-weighted and fed from a bias reference that follows the MIM capacitor, and it is steered into the replica buffer while off, so one reference cycle of it moves the ring by 0.69 to 1.06 counts at every corner, target and direction, with up and down within 5.2 % (note on the calibration step gain).
 
 doc/plots/phase_noise_typical.png shows the phase noise by source at typical, free-running and in the plan's loop (sigma_d = 4.5 ps), from benches/jitter.py on the wire-loaded schematic of commit f868869, before the ring was drawn. It is an estimate from the ring's ISF and .noise at the cycle's bias points, not a measured random jitter.
 
 ## CPU of the benches
 
-Seconds of CPU a corner. The command benches print their own (`cpu_s`, or `cpu_total_s` for the loop bench), and the figures after come from the clean-clone run at commit 85a6100. An ngspice deck cannot report its own CPU here (its `shell` command does nothing in batch mode), so the deck benches were timed as the user and system time of `signoff sim` of the one bench at one corner. Those runs, and every figure before, were made on this machine at commit d056b99 or on the bench's own change, one bench at a time while other simulations shared the cores, so they move by up to a third from run to run. The whole clean-clone run took 133 minutes of CPU and 23 minutes of wall time on eight cores, against 575 CPU-minutes and about 70 minutes at commit 46aae82.
+Seconds of CPU a corner. The command benches print their own (`cpu_s`, or `cpu_total_s` for the loop bench), and the figures after come from the clean-clone run at commit 601209b, with those of the run at 85a6100 in parentheses where they differ by more than a third. An ngspice deck cannot report its own CPU here (its `shell` command does nothing in batch mode), so the deck benches were timed as the user and system time of `signoff sim` of the one bench at one corner. Those runs, and every figure before, were made on this machine at commit d056b99 or on the bench's own change, one bench at a time while other simulations shared the cores, so they move by up to a third from run to run. The whole clean-clone run took 167 minutes of CPU and 38 minutes of wall time on eight cores, against 133 and 23 at commit 85a6100 and 575 CPU-minutes and about 70 minutes at commit 46aae82.
 
 | Bench | Budget of the plan | Before, typical / slow / fast | After, typical / slow / fast | How the time came down |
 |---|---|---|---|---|
-| loop | 30 min | 2671 / 2655 / 2985 (clean-clone run at 46aae82) | 1059 / 945 / 1149 | the aperture on a short sampler deck, shorter open-loop runs and check run (section above) |
-| model | 8 min | 1015 / 938 / 1125 | 291 / 264 / 376 | the jitter estimate in two short kick runs, the band table in sized runs, the pump deck split in two (notes on the jitter kick train and the ring bench's runs) |
-| ring | 4 min | 864 / 638 / 1143 | 110 / 109 / 144 | each band's run sized to its frequency, with its settle scaled (note on the ring bench's runs) |
-| ring_wired | 4 min | 572 / 409 / 749 | 59 to 71 / 62 / 91 | the same |
-| gains | | 336 / 226 / 314 | 225 / 179 / 258 | the shared ring deck changes its sources in place instead of resetting |
-| pumps | 1 min | 491 / 450 / 831 (1622 at fast in the review) | 33 / 36 / 31 | gear sweeps as slow transient ramps (note on the pumps bench time) |
-| pushing | | 706 / 568 / 653 | 155 / 176 / 168 | one run with a reference and a pushed window (note on supply pushing) |
-| kickback | | 596 / 565 / 639 | 139 / 134 / 159 | its window opens once the ring has settled (note on the settling of the kickback and startpoint benches) |
+| loop | 30 min | 2671 / 2655 / 2985 (clean-clone run at 46aae82) | 1085 / 956 / 1193 | the aperture on a short sampler deck, shorter open-loop runs and check run (section above) |
+| model | 8 min | 1015 / 938 / 1125 | 406 / 396 / 471 (291 / 264 / 376 on two targets) | the jitter estimate in two short kick runs, the band table in sized runs, the pump deck split in two (notes on the jitter kick train and the ring bench's runs); Kvco_i and the calibration pulse on every target's band since 601209b |
+| ring | 4 min | 864 / 638 / 1143 | 134 / 133 / 190 | each band's run sized to its frequency, with its settle scaled (note on the ring bench's runs); back on the Sparse solver since 4b6913b |
+| ring_wired, at slow alone | 4 min | 409 | 71 | the same |
+| gains | | 336 / 226 / 314 | 224 / 179 / 257 | the shared ring deck changes its sources in place instead of resetting |
+| pumps | 1 min | 491 / 450 / 831 (1622 at fast in the review) | 30 / 29 / 32 (timed `signoff sim` on the new calibration leg) | gear sweeps as slow transient ramps (note on the pumps bench time) |
+| pushing | | 706 / 568 / 653 | 107 / 113 / 117 (timed `signoff sim` on the new calibration leg) | one run with a reference and a pushed window (note on supply pushing) |
+| kickback | | 596 / 565 / 639 | 142 / 138 / 160 | its window opens once the ring has settled (note on the settling of the kickback and startpoint benches) |
 | startpoint | | 310 / 311 / 384 | 151 / 146 / 185 | its settled reference from 50 ns (the same note) |
 | phases, 20 samples at typical | 8 min | 1102 to 1482 | 389 | the spacing over four cycles from 10 ns (note on the band of the phases bench) |
-| drift | | 114 / 120 / 122 | unchanged | |
+| drift | | 114 / 120 / 122 | 73 / 71 / 80 | |
 | sampler, prescaler | | 91 / 87 / 87 and 91 / 96 / 96 | unchanged | |
-| bias, refloss, outbuf | 1 min | 2, 27 to 30, 2 | unchanged | |
-| logic (no corners) | 2 min | 45 | 21 | |
-| flow (no corners) | 6 min | not built | 393 | |
+| bias, refloss, outbuf | 1 min | 2, 27 to 30, 2 | refloss 25 / 25 / 26 (timed `signoff sim`), the others unchanged | |
+| logic (no corners) | 2 min | 45 | 44 (21 at 85a6100) | 47 cases since 601209b, 21 before |
+| flow (no corners) | 6 min | not built | 518 (393 with a fixed calibration gain) | |
 
-The flow bench runs over the plan's 6 minutes, most of it in the router's pin access, which the stock flow runs twice (note on the flow bench's CPU). Every bench's time-out is at least three times its CPU: the loop bench's is 90 minutes and the others' 30.
+The flow bench runs over the plan's 6 minutes, most of it in the router's pin access, which the stock flow runs twice (note on the flow bench's CPU), and more so since the logic grew by half. Every bench's time-out is at least three times its CPU: the loop bench's is 90 minutes and the others' 30.
 
 ## Crossings
 

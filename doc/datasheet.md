@@ -2,7 +2,7 @@
 
 HASP generates eight phases of an 800 MHz clock from a 125 MHz input. The oscillator is folded down by a sampler to a 25 or 50 MHz alias and locked to fs/5, so only the ring, its output buffers and the calibration prescaler run at the oscillator's rate. The sampler and the prescaler read the ring through small isolated taps of the output buffers. This release holds the ring (hasp_ring, with its band DAC and V-to-I) drawn in Magic, the nine other analog leaves as hand-kept transistor schematics, the hand-written top level, the control logic hasp_ctrl in SystemVerilog (doc/control.md), the loop model (doc/model.md), the block benches and the transistor loop bench. The logic goes through the stock OpenROAD flow.
 
-Every figure on this page comes from the clean-clone run of `.ci/run` at commit 85a6100 (`signoff run` of signoff/hasp.toml and signoff/ring.toml), unless a line names another run. Every bench that holds the ring simulates its netlist extracted from the layout (capacitance only); the other blocks are schematics. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C).
+Every figure on this page comes from the clean-clone run of `.ci/run` at commit 601209b (`signoff run` of signoff/hasp.toml and signoff/ring.toml), unless a line names another run. Every bench that holds the ring simulates its netlist extracted from the layout (capacitance only); the other blocks are schematics. Corners are typical (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C).
 
 ## Ports of the top level
 
@@ -42,24 +42,24 @@ On the drawn ring, with every other block on its schematic:
 | Figure | typical | slow | fast |
 |---|---|---|---|
 | locked (settle and check runs) | 1 | 1 | 1 |
-| check run: initial error against its aim of 2.5 x1 steps (ps) | 4.45 / 4.84 | 4.73 / 4.47 | 5.27 / 5.30 |
+| check run: initial error against its aim of 2.5 x1 steps (ps) | 4.45 / 4.84 | 4.73 / 4.47 | 5.28 / 5.30 |
 | check run: first reversal (judged cycle from 0), cycles from it | 3, 7 | 3, 7 | 3, 7 |
-| dither in the check run, peak to peak (ps) | 2.69 | 2.39 | 3.58 |
-| power with eight 50 fF loads (mW) | 5.66 | 5.06 | 6.43 |
-| settle run: frequency error over the held cycles (ppm) | -3.75 | +0.14 | -1.00 |
+| dither in the check run, peak to peak (ps) | 2.72 | 2.41 | 3.63 |
+| power with eight 50 fF loads (mW) | 5.77 | 5.18 | 6.53 |
+| settle run: frequency error over the held cycles (ppm) | -2.88 | +0.22 | -0.61 |
 | settle run: largest detector pulse (ns) | 5.09 | 5.42 | 4.81 |
 | band of 800 MHz, Kvco_i, Kvco_p (MHz/V) | 9, 123.9, 44.5 | 12, 82.6, 40.0 | 7, 178.3, 48.4 |
-| model against the check run's phase step (%) | 3.09 | 2.48 | 1.11 |
+| model against the check run's phase step (%) | 3.42 | 1.21 | 1.90 |
 
-The check run's vint is preset within 2.5 kHz of 800 MHz by the measured open-loop frequency of its own deck (-1.18, -2.31 and -0.74 kHz). The README describes the two runs and their CPU time. The dither is a noiseless figure and is not random jitter.
+The check run's vint is preset within 2.5 kHz of 800 MHz by the measured open-loop frequency of its own deck (-1.18, -2.34 and -1.66 kHz). The README describes the two runs and their CPU time. The dither is a noiseless figure and is not random jitter.
 
 Outside CI, with the same bench: the one-run form (the whole transistor deck from about 10 ps of error for 40 reference cycles) locked at typical and at slow, and the two-run form locked at 650 MHz (target code 3, alias divided by 1). At 575 MHz (code 0, negative alias with the swap) the check run on transistors passed, but the settle run did not start at its aim, so that target is not shown locked (README, lock beyond the one target).
 
 ## Control logic (bench logic)
 
-The logic bench, cocotb on Icarus around the loop model, ran 47 cases with no failure, and the reset test left no output unknown (`signoff sim`, logic that doubles a gain whose step fell short). Among them, cold starts with true calibration steps from 0.6 to 1.25 counts a reference cycle locked in 20.96 to 29.12 µs, and at 0.4 and 1.6 counts a cycle in up to 28.52 µs, all on target. Registers, states and timing are in doc/control.md.
+The logic bench, cocotb on Icarus around the loop model, ran 47 cases with no failure, and the reset test left no output unknown. Among them, cold starts with true calibration steps from 0.6 to 1.25 counts a reference cycle locked in 20.96 to 29.12 µs, and at 0.4 and 1.6 counts a cycle in up to 28.52 µs, all on target. Registers, states and timing are in doc/control.md.
 
-Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl with a fixed calibration gain took 1747 standard cells and 16,560 µm² of cell area in a block 195.8 µm square, with no routing, antenna or flow violation and a worst slack with 5 % derate of 5.38 ns setup and 0.68 ns hold at slow (ss, 1.60 V, both -40 and 100 °C) and 5.21 ns setup and 0.13 ns hold at fast (ff, 1.95 V). A `signoff sim` of the bench on the logic that counts both clk_pre edges, measures its calibration step and doubles a gain whose step fell short gave 2697 cells, 25,481 µm² in a block 243.0 µm square, no violation, and 5.35 and 0.57 ns at slow and 5.32 and 0.17 ns at fast. clk_ref runs at 25 MHz and clk_pre at 91.94 MHz, the highest ring band a calibration count can see, divided by 16.
+Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl takes 2697 standard cells and 25,481 µm² of cell area in a block 243.0 µm square, with no routing, antenna or flow violation and a worst slack with 5 % derate of 5.35 ns setup and 0.57 ns hold at slow (ss, 1.60 V, both -40 and 100 °C) and 5.32 ns setup and 0.17 ns hold at fast (ff, 1.95 V). clk_ref runs at 25 MHz and clk_pre at 91.94 MHz, the highest ring band a calibration count can see, divided by 16.
 
 ## Loop model (bench model)
 
@@ -67,14 +67,41 @@ The model bench fits the loop model at each corner to its own block runs on the 
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| cold start, worst of eight targets (µs) | no lock | 29.5 | no lock |
-| relock after 20 µs of standby (µs) | 1.01 | 0.92 | not reached |
-| calibration step, 575 / 800 MHz (counts a reference cycle, TUNING gain 1.0) | 1.56 / 1.34 | 0.90 / 0.70 | 2.67 / 2.47 |
 | x1 proportional step, 575 / 800 MHz (ps) | 2.11 / 2.02 | 2.06 / 1.87 | 2.13 / 2.13 |
+| Kvco_i on the 575 / 800 MHz band (MHz/V) | 144 / 124 | 105 / 83 | 189 / 175 |
+
+## Start-up and relock (bench model)
+
+The model bench runs hasp_ctrl in Icarus around the loop model fitted at each corner, with each target's own Kvco_i and calibration currents, in the clean-clone run of `.ci/run` at commit 601209b. Cold start is timed from the release of reset, and includes the register write that sets enable. Every start locked on its target with the right M and sign.
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| cold start, worst of the eight targets (µs) | 23.00 | 29.32 | 27.48 |
+| cold start, best of the eight targets (µs) | 20.76 | 16.20 | 20.76 |
+| relock after 20 µs of standby, worst of four (µs) | 1.020 | 0.844 | 1.045 |
+
+| Target (MHz) | 575 | 600 | 650 | 675 | 700 | 725 | 775 | 800 |
+|---|---|---|---|---|---|---|---|---|
+| cold start, typical (µs) | 23.00 | 21.12 | 20.76 | 21.92 | 21.56 | 21.16 | 22.16 | 21.48 |
+| cold start, slow (µs) | 28.24 | 16.76 | 17.52 | 29.32 | 16.20 | 23.08 | 24.00 | 21.40 |
+| cold start, fast (µs) | 27.48 | 20.76 | 20.92 | 21.32 | 21.32 | 20.76 | 21.00 | 21.32 |
+
+A start whose first 128-cycle count is already within three half-counts of target hands over after that one count and locks in 16 to 18 µs. One calibration step adds a count, and two steps a second one, which brings the start to 28 to 29 µs at slow, where the gear ladder is slowest. The relock stretch goal of 0.6 µs is not met at any corner.
+
+The calibration leg moves the ring by the following steps in one reference cycle, in 128-cycle counts (3.125 MHz), up / down. The logic measures the step it gets after its first step (doc/control.md).
+
+| Target (MHz) | typical | slow | fast |
+|---|---|---|---|
+| 575, 600 | 0.727 / 0.767 | 0.690 / 0.723 | 0.819 / 0.858 |
+| 650 | 0.788 / 0.828 | 0.720 / 0.755 | 0.819 / 0.858 |
+| 675 | 0.788 / 0.828 | 0.744 / 0.781 | 0.921 / 0.971 |
+| 700 | 0.848 / 0.888 | 0.744 / 0.781 | 0.921 / 0.971 |
+| 725 | 0.848 / 0.888 | 0.764 / 0.801 | 0.921 / 0.971 |
+| 775, 800 | 0.893 / 0.939 | 0.781 / 0.816 | 1.006 / 1.061 |
 
 ## Output phases (bench phases)
 
-Over 20 mismatch samples at typical on the drawn ring, with the ring on band 9 and vint set for 800 MHz without mismatch, the worst spacing of adjacent phases at the buffer outputs is 7.62° from 45°, against 3° (13 of the 20 samples over 3°, mean 3.83°). The samples run at 738 to 862 MHz, and the run without mismatch at 800.4 MHz with 0.39°. Without mismatch the drawn ring's own differential crossings are within 0.47, 0.36 and 0.52° of 45° at typical, slow and fast (bench ring_alone).
+Over 20 mismatch samples at typical on the drawn ring, with the ring on band 9 and vint set for 800 MHz without mismatch, the worst spacing of adjacent phases at the buffer outputs is 7.00° from 45°, against 3° (10 of the 20 samples over 3°, mean 3.60°, clean-clone run at 601209b). The samples run at 721 to 877 MHz, and the run without mismatch at 800.4 MHz with 0.39°. Without mismatch the drawn ring's own differential crossings are within 0.47, 0.36 and 0.52° of 45° at typical, slow and fast (bench ring_alone).
 
 ## Block figures
 
@@ -85,10 +112,11 @@ Over 20 mismatch samples at typical on the drawn ring, with the ring on band 9 a
 | started on a 1 µs supply ramp | 1 | 1 | 1 |
 | ib_ring (µA) | 19.6 | 15.8 | 24.5 |
 | ib_pp, ib_pi (µA) | 10.05 | 8.93 | 11.67 |
+| ib_cal (µA) | 3.51 | 3.97 | 3.08 |
 | vmid and vpref against vdda/2 | +0.024 % | +0.023 % | +0.025 % |
-| ring 20 ns after the operating point against its settled frequency (bench startpoint) | 0.00002 % | 0.00010 % | 0.00030 % |
+| ring 20 ns after the operating point against its settled frequency (bench startpoint) | 0.00002 % | 0.00010 % | 0.00018 % |
 
-ib_ring falls with temperature to hold the ring's frequency. ib_pp and ib_pi blend a share of the ring reference with a share of the core current, so that the proportional step holds over the corners.
+ib_ring falls with temperature to hold the ring's frequency. ib_pp and ib_pi blend a share of the ring reference with a share of the core current, so that the proportional step holds over the corners. ib_cal is a share of the core current less 0.4 of a share of the ring reference, which rises with the MIM capacitor over the corners, so that the calibration leg's current over the integral capacitance holds.
 
 ### Ring (benches ring, gains, drift, kickback), drawn
 
@@ -146,7 +174,7 @@ Each band's range on the drawn ring, with vint at both ends of its window (bench
 | vint leakage with the hold switch open (pA) | 1.8 | 3.3 | 1.7 |
 | pump_p x1 pulse area, UP and DOWN (mV·ns) | 35.9 / -35.5 | 37.0 / -36.6 | 35.9 / -35.6 |
 
-Every window edge above is a measured edge, set by the x128 gear, not the end of the sweep.
+Every window edge above is a measured edge, set by the x128 gear, not the end of the sweep. The calibration leg is a fixed weight and four band-weighted copies of the bias block's calibration reference, steered into the replica buffer's output while off, and it gives 20.95 / 23.66 / 18.46 µA in DC on band 8 (bench model, typical / slow / fast).
 
 ### Dividers and detector (bench refloss)
 

@@ -12,10 +12,12 @@ The bench `model` (benches/model_bench.py) measures every figure that the model 
 |---|---|
 | band table at vint = vmid | bias, ring and buffers, all 16 bands |
 | Kvco_i and Kvco_p on the 575 and 800 MHz bands | the same deck with vint at vmid ± 0.175 V and vprop about vpref |
+| Kvco_i on the band of each of the eight targets, above and below vmid | the same deck with vint at vmid and vmid ± 0.175 V |
 | x1 proportional step | pump_p driven by one x1 pulse, with the ring's Kvco_p |
-| x1 integral currents, calibration current, hold leakage, integral capacitance | bias feeding pump_i, DC sweeps and four-cycle calibration pulses |
+| x1 integral currents, hold leakage, integral capacitance | bias feeding pump_i, DC sweeps, and a four-cycle pulse into a held and a floating vint on band 8 |
+| calibration current up and down on each target's band | the same pulse deck with one held pump_i on each band |
 | decision jitter | the ring's ISF from charge kicks and .noise at the cycle's bias points (benches/jitter.py), iterated with the loop's gain |
-| cold start, relock | the RTL in Icarus driving the model through cocotb (benches/logic/starts.py), codes 0 to 5 with the 575 MHz band's gains and 6 to 9 with the 800 MHz band's |
+| cold start, relock | the RTL in Icarus driving the model through cocotb (benches/logic/starts.py), each target code with its own band's Kvco_i and calibration currents, and the proportional step of the nearer of the 575 and 800 MHz fits |
 
 The jitter-transfer bandwidth is the one of the two bands that lies farther from 2.0 MHz, and the peaking the larger. Integrated jitter is printed at typical only.
 
@@ -23,7 +25,7 @@ The jitter estimate follows the ISF method of Hajimiri and Lee ("A General Theor
 
 ## Results
 
-On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extracted netlist), bench model in the clean-clone run of `.ci/run` at commit 85a6100.
+On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extracted netlist), bench model in the clean-clone run of `.ci/run` at commit 601209b.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -32,14 +34,21 @@ On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extra
 | Kvco_p on the 575 / 800 MHz band (MHz/V) | 34.4 / 44.4 | 33.6 / 39.9 | 36.9 / 48.3 |
 | x1 proportional step, 575 / 800 MHz (ps) | 2.11 / 2.02 | 2.06 / 1.87 | 2.13 / 2.13 |
 | x1 integral current UP / DOWN (nA) | 104.0 / 103.6 | 93.0 / 92.6 | 120.0 / 119.7 |
-| calibration step, 575 / 800 MHz (counts a reference cycle) | 1.56 / 1.34 | 0.90 / 0.70 | 2.67 / 2.47 |
+| calibration step, least and most over the eight targets and both directions (counts a reference cycle) | 0.727 / 0.939 | 0.690 / 0.816 | 0.819 / 1.061 |
+| calibration step, largest up / down difference | 5.1 % | 4.7 % | 5.2 % |
+| integral capacitance (pF) | 40.1 | 45.0 | 35.5 |
 | hold leakage (pA) | -1.9 | -3.3 | -2.0 |
 | decision jitter | no operating point | no operating point | no operating point |
 | jitter-transfer bandwidth and peaking | not printed | not printed | not printed |
-| cold start, worst of eight targets (µs) | no lock | 29.5 | no lock |
-| relock after 20 µs of standby (µs) | 1.01 | 0.92 | not reached |
+| cold start, worst of eight targets (µs) | 23.00 (575 MHz) | 29.32 (675 MHz) | 27.48 (575 MHz) |
+| every cold start on its target | yes | yes | yes |
+| relock after 20 µs of standby, worst of four (µs) | 1.020 | 0.844 | 1.045 |
 
-Two faults of the circuits stop the model's rows. The ring's bias path carries so much flicker noise that the decision jitter has no operating point: for 4.5 ps in, the noise estimate gives 56 to 62 ps out, the detector's gain falls, and the iteration passes one alias sample (note on the ring's bias-path noise). The calibration step spreads from 0.70 to 2.67 counts a reference cycle against the TUNING gain of 1.0, so at typical and fast each step overshoots and calibration ends in FAIL (note on the calibration step gain).
+The calibration step of a target is the leg's mean current over a four-cycle pulse on that target's band, times 40 ns, over the integral capacitance, times the band's Kvco_i secant above vmid for an up step and below it for a down step, in 3.125 MHz counts. It lies within 0.6 to 1.25 counts a cycle at every corner and target, because the leg is band-weighted and its reference follows the MIM capacitor (note on the calibration step gain). The logic measures the step it gets and sizes its later steps from that (doc/control.md), so the step's spread sets only the first step and the start time.
+
+The slowest cold start at slow takes 29.32 µs against 30 µs: two calibration steps, three 128-cycle counts, a gear ladder of 4.3 µs down to (x1, x1) and the 32-cycle lock count, where the low gears wait for the integral path to pull in the hand-over error. Kvco_i is lowest at slow (83 to 105 MHz/V), so its integral path is the weakest there.
+
+The ring's bias path carries so much flicker noise that the decision jitter has no operating point: for 4.5 ps in, the noise estimate gives 56 to 62 ps out, the detector's gain falls, and the iteration passes one alias sample (note on the ring's bias-path noise). The jitter and jitter-transfer rows are therefore not printed.
 
 ## Agreement with the transistors
 

@@ -51,7 +51,9 @@ The leg runs whenever the supply is up. While it is off, transmission gates stee
 
 The up and down currents of a pulse agree within 1.7 % on every band. The up/down difference of the step comes from Kvco_i, which is about 5 % higher below vmid than above it. The steps span 0.69 to 1.06 counts a cycle, a spread of 1.54 against the 2.08 that the window allows.
 
-Every cold start now reaches the right target at every corner. The cold_start row is met at typical and missed at slow (36.84 us at 725 MHz) and fast (32.52 us at 675 MHz). The slow steps sit in the lower half of the window (0.69 to 0.82), and a leg about 8 % stronger would centre the three corners on it (0.75 to 1.15 by arithmetic, not run).
+Every cold start now reaches the right target at every corner. In this run, still on the logic with a fixed gain, the cold_start row was met at typical and missed at slow (36.84 us at 725 MHz) and fast (32.52 us at 675 MHz). Two things then moved it. The model's Params still took each band's charge over band 8's rise as its capacitance, so the model stepped 30 % short at slow (note on the capacitance read across two bands), and the logic that measures its own step and counts half-counts was merged. The clean-clone run at commit 601209b then gave cold starts of 23.00, 29.32 and 27.48 us and relocks of 1.020, 0.844 and 1.045 us at typical, slow and fast, every start on its target, with the steps above unchanged.
+
+The slow steps sit in the lower half of the window (0.69 to 0.82), and a leg about 8 % stronger would centre the three corners on it (0.75 to 1.15 by arithmetic, not run). It was left as it is, because the logic measures the step after its first one and the slow start time is set by the gear ladder.
 
 The pumps bench is unchanged by the rebuild (window 0.14 to 1.62 V at typical, hold leakage 1.8, 3.3 and 1.7 pA, push_ratio 0.999 at every corner), refloss gives 5.10 / 7.29 / 3.60 periods up and 4.31 / 6.51 / 2.87 down (typical / slow / fast), and pushing -31.7 / +61.2 / -117.6 MHz/V, the figures of the release before the change.
 
