@@ -192,7 +192,7 @@ The flow bench runs over the plan's 6 minutes, most of it in the router's pin ac
 
 ## Crossings
 
-`make crossings` runs the short block benches bias, outbuf, sampler, prescaler, refloss, pumps, kickback and startpoint once at the four crossings of the specification's ranges (ss at -40 °C and ff at 105 °C, each at 1.71 and 1.89 V, with the passives set against the transistors). It writes its table, misses too, to build/crossings/results.md. It is not part of CI. Its one run, on the netlists of this release and before the kickback, startpoint and pumps benches were shortened (4119 s of CPU), gave:
+`make crossings` runs the short block benches bias, outbuf, sampler, prescaler, refloss, pumps, kickback and startpoint once at the four crossings of the specification's ranges (ss at -40 °C and ff at 105 °C, each at 1.71 and 1.89 V, with the passives set against the transistors). It writes its table, misses too, to build/crossings/results.md. It is not part of CI. Its one run, on the netlists before the calibration leg and its bias reference were rebuilt and before the kickback, startpoint and pumps benches were shortened (4119 s of CPU), gave the table below. It has not been run on this release, so the calibration reference's trend at the crossings (slow process at -40 °C, fast at 105 °C) is not known.
 
 | Row | ss, -40 °C, 1.71 / 1.89 V | ff, 105 °C, 1.71 / 1.89 V |
 |---|---|---|
