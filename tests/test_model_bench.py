@@ -365,10 +365,11 @@ def test_code_params_take_each_code_its_own_gain_and_leg():
     print("model bench: each code's Params carry its own Kvco_i and its band's calibration currents")
     pump = {"i_up_a": 104e-9, "i_dn_a": 103e-9, "i_cal_up_a": 1e-6, "i_cal_dn_a": 1e-6, "c_int_f": 41e-12,
             "leak_a": -2e-12, "vmid_v": 0.9,
-            "calibration": {band: {"i_cal_up_a": band * 2e-6, "i_cal_dn_a": band * 2.1e-6} for band in range(16)}}
+            "calibration": {band: {"i_cal_up_a": band * 2e-6, "i_cal_dn_a": band * 2.1e-6, "c_int_f": band * 5e-12}
+                            for band in range(16)}}
     table = [100e6 + 80e6 * band for band in range(16)]
-    ends = {name: bench.loop_params(Params, "typical", table, 150e6, step, pump, (0.5, 1.2))
-            for name, step in (("575", 2.1e-12), ("800", 1.9e-12))}
+    ends = {name: bench.loop_params(Params, "typical", table, 150e6, step, bench.band_pump(pump, band), (0.5, 1.2))
+            for name, step, band in (("575", 2.1e-12, 6), ("800", 1.9e-12, 9))}
     bands = {0: 6, 1: 6, 3: 7, 4: 7, 5: 8, 6: 8, 8: 9, 9: 9}
     kvco = {code: 100e6 + 5e6 * code for code in bands}
     by_code = bench.code_params(ends, kvco, pump, bands)
