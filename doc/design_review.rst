@@ -244,7 +244,7 @@ The drawn-ring build was reviewed by reading its netlists, benches, notes and pe
      - A fixed calibration gain overshoots at typical and fast (1.34 to 3.43 counts a cycle against 1.0), and up and down steps differ by 33 %.
      - high
      - The logic measures its own step after the first one; the calibration leg is steered into a dump node while off; the circuit keeps the step within 0.6 to 1.25 counts a cycle at every corner and target.
-     - rows cold_start, cold_start_target and relock at every corner; logic bench cases from 0.4 to 1.6 counts a cycle
+     - rows cold_start, cold_start_target and relock at every corner; logic bench cases from 0.4 to 1.6 counts a cycle; three new project rows of the model bench, cal_step_min (at least 0.6), cal_step_max (at most 1.25) and cal_step_updown (at most 0.10), which hold the plan's calibration-step budget and the 10 % up and down agreement at every corner and target, because a step outside them makes the first step miss the time budget or leave the window; they add gates and ease none
      - built; the logic measures, clamps and reports its step (STEP_GAIN) and doubles a gain whose step fell short, and every logic bench case from 0.4 to 1.6 counts a cycle locks; the leg is steered into the replica buffer while off, band-weighted and fed from a reference that follows the MIM capacitor, so in the clean-clone run at 601209b the step is 0.69 to 1.06 counts a cycle over corners, targets and directions with up and down within 5.2 %, every cold start locks on target in 23.00, 29.32 and 27.48 µs at worst and relock takes 1.02, 0.84 and 1.05 µs at typical, slow and fast (rows cal_step_min, cal_step_max and cal_step_updown)
    * - R26
      - The ring's bias path gives 61 ps of the jitter estimate at typical, and the decision jitter has no operating point.
@@ -347,7 +347,7 @@ The builds found the faults below in the circuits and in the benches. Each has a
    * - C7
      - The phases bench judged the drawn ring at 656 MHz.
      - Its band was chosen on the wire-loaded schematic, where band 7 ran at 804.6 MHz.
-     - built; it runs at 800 MHz at typical, fails a run without mismatch that is more than 2 % away, and the project's row phases_frequency holds the mean of its 20 mismatch samples within 2 % of 800 MHz (790.8 MHz) (note on the band of the phases bench)
+     - built; it runs at 800 MHz at typical, fails a run without mismatch that is more than 2 % away, and the project's row phases_frequency holds the mean of its 20 mismatch samples within 2 % of 800 MHz (784 to 816 MHz at typical, where the samples run; 789.5 MHz in the clean-clone run at 601209b), a new gate that eases none, because sign-off runs only the samples and the spacing must be judged at 800 MHz (note on the band of the phases bench)
    * - C8
      - The pumps bench spent 1622 s of CPU at fast.
      - signoff runs ngspice in HSPICE compatibility mode, where every point of a DC sweep is a fresh operating point, and the replica buffer's loop never converges from cold without gmin stepping.
