@@ -64,6 +64,16 @@ AFTER_UP = (900e-9, 990e-9)
 
 BANDWIDTH_WINDOW = (1.5e6, 2.5e6)
 
+# The plan's loop at 800 MHz: a 2.0 ps x1 step and a 1.5 kHz x1 integral step against sigma_d = 4.5 ps.
+# The x1 step is centred on sigma_d by the ratio Kp over this Kp, and Ki is held to Ki/Kp^2 of this loop.
+PLAN_STEP_S = 2.0e-12
+PLAN_INTEGRAL_HZ = 1.5e3
+PLAN_SIGMA_S = 4.5e-12
+PLAN_TARGET_HZ = 800e6
+
+# offset of the free-running phase noise figure
+NOISE_OFFSET_HZ = 1e6
+
 # one count of a 128-cycle calibration count
 COUNT_HZ = 3.125e6
 
@@ -241,6 +251,42 @@ def step_summary(steps):
     worst = max(mismatch, key=mismatch.get)
     return {"cal_step_min": low[0], "cal_step_min_at": low[1], "cal_step_max": high[0],
             "cal_step_max_at": high[1], "cal_step_updown": mismatch[worst], "cal_step_updown_at": worst}
+
+
+def plan_gains(detector_gain, reference_hz):
+    """Return (Kp, Ki) of the plan's loop at 800 MHz."""
+    kp = detector_gain * PLAN_STEP_S / PLAN_SIGMA_S
+    ki = detector_gain * PLAN_INTEGRAL_HZ / reference_hz / PLAN_TARGET_HZ / PLAN_SIGMA_S
+    return kp, ki
+
+
+def gain_ratios(kp, ki, plan):
+    """Return Kp over the plan's Kp, and Ki over the plan's Ki scaled by (Kp / plan's Kp)^2."""
+    plan_kp, plan_ki = plan
+    for name, value in (("Kp", kp), ("Ki", ki), ("plan's Kp", plan_kp), ("plan's Ki", plan_ki)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} is {value!r}")
+    ratio = kp / plan_kp
+    return ratio, ki / (plan_ki * ratio ** 2)
+
+
+def ratio_range(ratios):
+    """Return the least and greatest of the ratios of every target."""
+    if not ratios:
+        raise ValueError("no ratio")
+    for name, value in ratios.items():
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"ratio of {name} is {value!r}")
+    return min(ratios.values()), max(ratios.values())
+
+
+def phase_noise_dbc(noise, sources, offset=NOISE_OFFSET_HZ):
+    """Return the free-running ring's single-sided phase noise L(f) at offset, in dBc/Hz, of the sources
+    together."""
+    level = sum(float(noise.phase_psd(source, offset)) for source in sources) / 2
+    if not (math.isfinite(level) and level > 0):
+        raise ValueError(f"phase noise of {', '.join(sources)} is {level!r}")
+    return 10 * math.log10(level)
 
 
 def worst_bandwidth(bandwidths):
@@ -663,6 +709,10 @@ def main():
             isf = jitter.ring_isf(runner, None, None, bands["800"], table[bands["800"]])
             noise = jitter.noise_sources(runner, None, None, isf, kvco_i["800"], kvco_p["800"])
             log_noise(jitter, isf, noise)
+            levels = {source: phase_noise_dbc(noise, (source,)) for source in ("ring", "bias", "pumps")}
+            for source, level in levels.items():
+                print(f"pn_{source}_1mhz_dbc = {level:.3f}")
+            print(f"pn_1mhz_dbc = {phase_noise_dbc(noise, tuple(levels)):.3f}", flush=True)
             try:
                 sigma_d, tuned, jtf_800, source = jitter.decision_jitter(noise, params["800"], TARGETS["800"])
             except jitter.Runaway as error:
@@ -679,14 +729,23 @@ def main():
             print(f"sigma_d_ps = {sigma_d * 1e12:.4f}")
             params = {name: replace(value, sigma_d_s=sigma_d) for name, value in params.items()}
 
-            # jitter transfer on both bands
-            bandwidth, peaking = {}, {}
+            # jitter transfer on both bands, and the gains against the plan's loop
+            bandwidth, peaking, kp_ratio, ki_ratio = {}, {}, {}, {}
+            plan = plan_gains(transfer.DETECTOR_GAIN, loop.FREF_HZ)
             for name, target in TARGETS.items():
+                kp_ratio[name], ki_ratio[name] = gain_ratios(*transfer.gains(params[name], target), plan)
+                log(f"{name} MHz: Kp {kp_ratio[name]:.3f} of the plan's, Ki {ki_ratio[name]:.3f} of its Kp^2-scaled value")
+                print(f"kp_ratio_{name} = {kp_ratio[name]:.4f}")
+                print(f"ki_ratio_{name} = {ki_ratio[name]:.4f}")
                 bandwidth[name] = transfer.bandwidth_hz(params[name], target)
                 peaking[name] = transfer.peaking_db(params[name], target)
                 log(f"{name} MHz: jitter transfer {bandwidth[name] / 1e6:.3f} MHz, {peaking[name]:.3f} dB")
                 print(f"jtf_bw_{name}_mhz = {bandwidth[name] / 1e6:.4f}")
                 print(f"jtf_peak_{name}_db = {peaking[name]:.4f}")
+            for name, ratios in (("kp_ratio", kp_ratio), ("ki_ratio", ki_ratio)):
+                low, high = ratio_range(ratios)
+                print(f"{name}_min = {low:.4f}")
+                print(f"{name}_max = {high:.4f}")
             print(f"jtf_bw_mhz = {worst_bandwidth(bandwidth)[1] / 1e6:.4f}")
             print(f"jtf_peak_db = {worst_peaking(peaking)[1]:.4f}", flush=True)
 
@@ -697,6 +756,8 @@ def main():
                     shares = jitter.jitter(noise, jtf_800, params["800"].step_p_s, step_i)
                 for key, value in shares.items():
                     log(f"jitter {key} {value * 1e12:.3f} ps rms")
+                    if key != "total":
+                        print(f"jitter_{key}_ps = {value * 1e12:.4f}")
                 jitter_ps = shares["total"] * 1e12
                 if not (math.isfinite(jitter_ps) and jitter_ps > 0):
                     raise ValueError(f"integrated jitter is {jitter_ps!r} ps")

@@ -219,6 +219,70 @@ def test_worst_peaking_in_both_orders():
     assert bench.worst_peaking({"575": 0.0, "800": 0.0})[1] == 0.0
 
 
+def test_plan_gains_of_the_loop_budget():
+    print("model bench: the plan's Kp and Ki from 2.0 ps, 1.5 kHz and 4.5 ps")
+    kp, ki = bench.plan_gains(math.sqrt(2 / math.pi), 25e6)
+    assert kp == pytest.approx(0.3547, rel=1e-3)
+    assert ki == pytest.approx(0.0133, rel=1e-2)
+
+
+def test_gain_ratios_known_answer():
+    print("model bench: Kp against the plan's, Ki against its Kp^2-scaled value")
+    plan = (0.36, 0.013)
+    assert bench.gain_ratios(0.36, 0.013, plan) == pytest.approx((1.0, 1.0))
+
+    # a step twice as large wants four times the Ki
+    assert bench.gain_ratios(0.72, 0.052, plan) == pytest.approx((2.0, 1.0))
+    assert bench.gain_ratios(0.72, 0.013, plan) == pytest.approx((2.0, 0.25))
+    assert bench.gain_ratios(0.18, 0.013, plan) == pytest.approx((0.5, 4.0))
+
+
+def test_gain_ratios_refuse_bad_gains():
+    print("model bench: a zero, negative or missing gain fails")
+    for bad in (0.0, -0.1, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            bench.gain_ratios(bad, 0.013, (0.36, 0.013))
+        with pytest.raises(ValueError):
+            bench.gain_ratios(0.36, bad, (0.36, 0.013))
+
+
+def test_ratio_range_in_both_orders():
+    print("model bench: least and greatest ratio over the targets")
+    assert bench.ratio_range({"575": 0.9, "800": 1.2}) == (0.9, 1.2)
+    assert bench.ratio_range({"575": 1.2, "800": 0.9}) == (0.9, 1.2)
+    with pytest.raises(ValueError):
+        bench.ratio_range({})
+    with pytest.raises(ValueError):
+        bench.ratio_range({"575": 1.0, "800": float("nan")})
+
+
+class FlatNoise:
+    """Phase noise of 1e-10 rad^2/Hz from ring and 4e-10 from bias at every offset."""
+
+    levels = {"ring": 1e-10, "bias": 4e-10, "pumps": 0.0}
+
+    def phase_psd(self, source, f):
+        return self.levels[source]
+
+
+def test_phase_noise_known_answer():
+    print("model bench: L(f) is half the phase density, summed over the sources")
+    noise = FlatNoise()
+    assert bench.phase_noise_dbc(noise, ("ring",)) == pytest.approx(-103.01, abs=0.01)
+    assert bench.phase_noise_dbc(noise, ("bias",)) == pytest.approx(-96.99, abs=0.01)
+    assert bench.phase_noise_dbc(noise, ("ring", "bias", "pumps")) == pytest.approx(-96.02, abs=0.01)
+
+
+def test_phase_noise_refuses_no_noise():
+    print("model bench: a source with no noise or a bad density fails")
+    noise = FlatNoise()
+    with pytest.raises(ValueError):
+        bench.phase_noise_dbc(noise, ("pumps",))
+    noise.levels = dict(noise.levels, ring=float("nan"))
+    with pytest.raises(ValueError):
+        bench.phase_noise_dbc(noise, ("ring",))
+
+
 def test_worst_peaking_refuses_a_failed_figure():
     print("model bench: a missing or failed peaking fails")
     with pytest.raises(ValueError):
