@@ -928,9 +928,13 @@ def corner_params(band, frequency, kvco_i, corner):
     except ImportError as error:
         raise RuntimeError(f"model.loop is needed for the loop figures: {error}") from None
     params = Params.typical()
-    bands = list(params.band_hz)
-    bands[band] = frequency
-    return dataclasses.replace(params, corner=corner, band_hz=tuple(bands), kvco_i_hz_per_v=kvco_i)
+
+    # shift the plan's evenly spaced table so that the measured band sits in it and the table still rises
+    shift = frequency - params.band_hz[band]
+    bands = tuple(value + shift for value in params.band_hz)
+    if bands[0] <= 0:
+        raise ValueError(f"band {band} at {frequency / 1e6:.1f} MHz puts band 0 below zero in the plan's table")
+    return dataclasses.replace(params, corner=corner, band_hz=bands, kvco_i_hz_per_v=kvco_i)
 
 
 def find_band(runner, target=F_TARGET):

@@ -336,3 +336,14 @@ def test_missing_spectrum_fails():
     print("jitter: a missing noise file fails")
     with pytest.raises(RuntimeError):
         jitter.read_spectrum(CASES / "no_such_spectrum.dat")
+
+
+def test_corner_params_place_the_measured_band_in_a_rising_table():
+    print("jitter: the measured band sits in the plan's table, which still rises")
+    params = jitter.corner_params(9, 786e6, 125e6, "typical")
+    assert params.band_hz[9] == pytest.approx(786e6)
+    assert all(high > low for low, high in zip(params.band_hz, params.band_hz[1:]))
+    assert params.band_hz[10] - params.band_hz[9] == pytest.approx(800e6 / 15)
+    assert params.kvco_i_hz_per_v == 125e6
+    with pytest.raises(ValueError):
+        jitter.corner_params(15, 500e6, 125e6, "typical")
