@@ -10,6 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "blocks" / "bias_start.sp"
 STANDIN = ROOT / "tests" / "cases" / "bias_standin.spice"
+# the ring's filtered line settles 0.1 us after 1.5 us without ringing
+LINE = {"start": 1.5e-6, "tau": 0.1e-6, "sign": 1, "period": 1}
 MODELS = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet"]
 
 
@@ -34,11 +36,14 @@ def parse_started(log):
     return int(value)
 
 
-def run_deck(folder, ring_ua, pp_ua, pi_ua, temp=27, standin=STANDIN):
-    """Run the start-up deck on the stand-in and return its log."""
-    body = DECK.read_text().split("\n", 1)[1]
+def run_deck(folder, ring_ua, pp_ua, pi_ua, temp=27, standin=STANDIN, line=None, deck=None):
+    """Run the start-up deck on the stand-ins and return its log. line sets the ring's filtered line."""
+    line = {**LINE, **(line or {})}
+    body = (deck or DECK.read_text()).split("\n", 1)[1]
     text = (f"bias start-up on a stand-in\n{header(temp)}"
-            f".param ring_ua={ring_ua} pp_ua={pp_ua} pi_ua={pi_ua}\n.include {standin}\n{body}")
+            f".param ring_ua={ring_ua} pp_ua={pp_ua} pi_ua={pi_ua}\n"
+            + "".join(f".param filter_{name}={value}\n" for name, value in line.items())
+            + f".include {standin}\n{body}")
     (folder / "run.sp").write_text(text)
     print(f"running the start-up deck: ring {ring_ua} uA, pp {pp_ua} uA, pi {pi_ua} uA at {temp} C")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)

@@ -14,7 +14,7 @@ Every figure on this page comes from the clean-clone run of `.ci/run` at commit 
 | swap, div2 | in | alias sign and alias divider, from the target code |
 | gp0 to gp2, gi0 to gi2 | in | proportional and integral pump gears, x2^code |
 | pd_en, pp_en, pi_en | in | detector and pump enables; raise pd_en halfway through a reference cycle |
-| cal, cal_up, cal_dn, preset | in | calibration leg, prescaler power and vint preset |
+| cal, cal_up, cal_dn, preset | in | calibration leg, prescaler power, bypass of the ring's bias filter, and vint preset |
 | run | in | ring run (0 is standby) |
 | ck0 to ck7 | out | eight phases, 45° apart, each for 50 fF |
 | clk_ref, fb, wide, ref_lost | out | reference clock, divided alias, wide-error flag, reference loss |
