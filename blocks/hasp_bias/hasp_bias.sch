@@ -16,7 +16,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 40 480 0 1 {name=M1 L=2 W=2 nf=1 mult=1 ad="'int(
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M3 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=M2 L=2 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 320 600 0 0 {name=R1 L=3.95 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -60 2 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -60 2 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 20 -110 20 -30 {}
 N 320 -110 320 -30 {}
 N 200 -110 200 -90 {}
@@ -45,9 +45,9 @@ T {unit diode, long L: low offset} -330 455 0 0 0.2 0.2 {}
 T {unit 10 uA, long L: mirror accuracy} 400 -55 0 0 0.2 0.2 {}
 T {K = 4, sets delta Vgs} 400 495 0 0 0.2 0.2 {}
 T {12.4k: 10 uA core current} 100 620 0 0 0.2 0.2 {}
-T {2 x 1.85 pF: steadies the core gate} 220 -80 0 0 0.2 0.2 {}
+T {1.85 pF: steadies the core gate, one plate so the core starts within 0.7 us} 220 -80 0 0 0.2 0.2 {}
 T {start-up} 560 -220 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M5 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M5 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 240 0 0 {name=M6 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 760 120 0 0 {name=M7 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 620 -110 620 -30 {}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l18 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 620 240 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 120 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l80 sig_type=std_logic lab=st}
-T {weak pull-up, about 1 uA} 640 -55 0 0 0.2 0.2 {}
+T {pull-up, about 2.5 uA, under M6's 10 uA at every corner} 640 -55 0 0 0.2 0.2 {}
 T {copy of M1, 10 uA overrides M5} 640 255 0 0 0.2 0.2 {}
 T {kick pg to ng, off when running} 800 135 0 0 0.2 0.2 {}
 T {ring reference} 960 -220 0 0 0.35 0.35 {}
