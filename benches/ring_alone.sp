@@ -24,7 +24,7 @@ vcal cal_source 0 0
 rcal cal_source cal 50
 
 * feed the ring's reference current
-iring vdda ib_ring 20u
+iring vdda ib_ring 60u
 
 * hold vmid, vprop and vpref at rest, each through 1 kohm
 vmid_source mid_source 0 {vdd/2}

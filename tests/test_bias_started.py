@@ -66,10 +66,10 @@ def verdict(folder, *args, **kw):
 # nominal and near the 20 % bounds
 
 def test_nominal_currents_pass(tmp_path):
-    assert started(tmp_path, 20, 10, 10) == 1
+    assert started(tmp_path, 60, 10, 10) == 1
 
 
-@pytest.mark.parametrize("ring, pp, pi", [(16.4, 8.2, 11.8), (23.6, 11.8, 8.2)])
+@pytest.mark.parametrize("ring, pp, pi", [(49.2, 8.2, 11.8), (70.8, 11.8, 8.2)])
 def test_currents_within_bounds_pass(tmp_path, ring, pp, pi):
     assert started(tmp_path, ring, pp, pi) == 1
 
@@ -77,28 +77,28 @@ def test_currents_within_bounds_pass(tmp_path, ring, pp, pi):
 # each output low or high in turn
 
 @pytest.mark.parametrize("ring, pp, pi", [
-    (15.6, 10, 10), (10, 10, 10), (20, 7.8, 10), (20, 5, 10), (20, 10, 7.8), (20, 10, 5),
-    (24.4, 10, 10), (20, 12.2, 10), (20, 10, 12.2), (40, 20, 20)])
+    (46.8, 10, 10), (30, 10, 10), (60, 7.8, 10), (60, 5, 10), (60, 10, 7.8), (60, 10, 5),
+    (73.2, 10, 10), (60, 12.2, 10), (60, 10, 12.2), (120, 20, 20)])
 def test_an_output_out_of_bounds_fails(tmp_path, ring, pp, pi):
     assert verdict(tmp_path, ring, pp, pi) == 0
 
 
 @pytest.mark.parametrize("pp, pi", [(7.5, 12.5), (12.5, 7.5)])
 def test_unequal_pump_outputs_fail_in_both_orders(tmp_path, pp, pi):
-    assert verdict(tmp_path, 20, pp, pi) == 0
+    assert verdict(tmp_path, 60, pp, pi) == 0
 
 
 # the ring's nominal follows temperature
 
 def test_ring_nominal_falls_with_temperature(tmp_path):
-    assert started(tmp_path, 17, 10, 10, temp=27) == 1
-    assert verdict(tmp_path, 17, 10, 10, temp=-40) == 0
-    assert verdict(tmp_path, 22.5, 10, 10, temp=105) == 0
+    assert started(tmp_path, 51, 10, 10, temp=27) == 1
+    assert verdict(tmp_path, 51, 10, 10, temp=-40) == 0
+    assert verdict(tmp_path, 67.5, 10, 10, temp=105) == 0
 
 
 # missing, reversed or garbled outputs
 
-@pytest.mark.parametrize("ring, pp, pi", [(0, 10, 10), (20, 0, 10), (20, 10, 0), (20, -10, 10)])
+@pytest.mark.parametrize("ring, pp, pi", [(0, 10, 10), (60, 0, 10), (60, 10, 0), (60, -10, 10)])
 def test_missing_or_reversed_output_fails(tmp_path, ring, pp, pi):
     assert verdict(tmp_path, ring, pp, pi) == 0
 

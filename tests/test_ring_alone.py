@@ -111,7 +111,7 @@ def test_band_15_run_and_ring_pins():
     for pin in ("band0", "band1", "band2", "band3", "run"):
         assert any(re.fullmatch(rf"r\w+ code {pin} 50", line) for line in lines), pin
     assert "vcal cal_source 0 0" in lines and "rcal cal_source cal 50" in lines
-    assert "iring vdda ib_ring 20u" in lines
+    assert "iring vdda ib_ring 60u" in lines
 
     def ring_nodes(text):
         joined = re.sub(r"\n\+", " ", text)

@@ -48,14 +48,14 @@ meas tran t_start when i(vam_pp)=8e-6 rise=1
 meas tran i_supply avg i(vsupply) from=9u to=10u
 
 * judge start-up against 20 % of nominal
-* ib_ring falls with temperature to hold the ring (21.2 uA at -40 C to 18.0 uA at 105 C at typical),
+* ib_ring falls with temperature to hold the ring (64.0 uA at -40 C to 55.3 uA at 105 C at typical),
 * so its nominal here is that law at the run's temperature.
 meas tran temp_c avg v(temperature) from=9u to=10u
 let ib_ring_ua = i_ring*1e6
 let ib_pp_ua = i_pp*1e6
 let ib_pi_ua = i_pi*1e6
 let ib_cal_ua = i_cal*1e6
-let ring_nominal_ua = 20 - 0.02*(temp_c - 27)
+let ring_nominal_ua = 60 - 0.06*(temp_c - 27)
 let err_ring = abs(ib_ring_ua/ring_nominal_ua - 1)
 let err_pp = abs(ib_pp_ua/10 - 1)
 let err_pi = abs(ib_pi_ua/10 - 1)

@@ -16,12 +16,12 @@ rpreftop vdda vpref 30k
 rprefbot vpref vss 30k
 .ends hasp_bias
 
-* load ib_ring with 35 kohm, and settle the filtered line ib_f onto it after filter_start
+* load ib_ring with 12 kohm, and settle the filtered line ib_f onto it after filter_start
 * The line decays with filter_tau and rings with filter_period, from below for filter_sign = 1 and
 * from above for -1, from .param values the test sets.
 .subckt hasp_ring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run cal ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-rin ib_ring vss 35k
+rin ib_ring vss 12k
 bline ib_f vss v = v(ib_ring, vss)*(1 - filter_sign*exp(-max(time - filter_start, 0)/filter_tau)
 + *cos(2*pi*max(time - filter_start, 0)/filter_period))
 .ends hasp_ring

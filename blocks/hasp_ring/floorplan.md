@@ -10,7 +10,7 @@ The nctl and pctl lines run along each row on met1 over the starver gate bars, u
 
 ## Estimate used before drawing
 
-The first sketch put the four stages at the corners of a square, about 30 um on a side, with the band DAC and the V-to-I in rows to the left. The bias block as rebuilt for noise was sized from its device widths, with fingers of at most 8 um at a pitch of L + 0.29 um and every resistor folded into 8 um segments 0.56 um apart. That gives an NMOS row of about 270 um with the filter resistor at its input end, and a PMOS row of about 210 um, about three times the width of the block drawn before. The routes below run along rows of that length, with the ports and the switch drive at the left end, the run switch and the control stacks at the spine, and a 15 um channel between the rows. Wire capacitance was estimated at 0.15 fF/um for met1 and met2 at minimum width with neighbours on both sides. Nodes made only of shared diffusion between abutted devices (the DAC cells and the proportional legs, between source and switch) carry no wire and get no load.
+The first sketch put the four stages at the corners of a square, about 30 um on a side, with the band DAC and the V-to-I in rows to the left. The bias block as rebuilt for noise was sized from its device widths, with fingers of at most 8 um at a pitch of L + 0.29 um and every resistor folded into 8 um segments 0.56 um apart. That gives an NMOS row of about 270 um with a 32 um square for the filter capacitor at its input end, and a PMOS row of about 210 um, about three times the width of the block drawn before. The routes below run along rows of that length, with the ports and the switch drive at the left end, the run switch and the control stacks at the spine, and a 15 um channel between the rows. Wire capacitance was estimated at 0.15 fF/um for met1 and met2 at minimum width with neighbours on both sides. Nodes made only of shared diffusion between abutted devices (the DAC cells and the proportional legs, between source and switch) carry no wire and get no load.
 
 | Node | Route | Length | Cw |
 |---|---|---|---|
@@ -24,7 +24,7 @@ The first sketch put the four stages at the corners of a square, about 30 um on 
 | vtoi_p | pair drain across the channel to the proportional diode and its four legs | 120 um | 18 fF |
 | pbias | tail bias source across the channel to the tail diode and the four tails | 100 um | 15 fF |
 | ib_ring | input pin to the input diode, the filter resistor and both bypass switches | 60 um | 9 fF |
-| ib_f | filter resistor and bypass switches along the leg gates | 130 um | 19.5 fF |
+| ib_f | filter resistor and bypass switches through the capacitor array and along the leg gates | 130 um | 19.5 fF |
 | si1, si2, sp1, sp2 | tail drain to pair source and resistor end | 12 um | 1.8 fF each |
 | runb | standby inverter at the switch drive to the nctl clamp at the spine | 270 um | 40.5 fF |
 | sw, swb | switch drive across the channel to the bypass switch gates | 20 um | 3 fF each |
@@ -34,7 +34,7 @@ The first sketch put the four stages at the corners of a square, about 30 um on 
 | sl1 | two leg fingers to two resistors | 8 um | 1.2 fF |
 | sl2 | four leg fingers to four resistors | 16 um | 2.4 fF |
 | sl3 | eight leg fingers to eight resistors | 32 um | 4.8 fF |
-| s12, s21, s22 | eight fingers to their resistor | 12 um | 1.8 fF each |
+| s12, s21, s22, s23 | eight fingers to their resistor | 12 um | 1.8 fF each |
 | s13, s14, s17, s18 | six tail fingers to their resistor | 10 um | 1.5 fF each |
 | s80 | proportional diode, 32 fingers, to its resistor | 44 um | 6.6 fF |
 | s81, s82 | leg fingers to the folded resistor | 10 um | 1.5 fF each |

@@ -20,7 +20,7 @@ Two delays add up. The bias core reaches its operating point 0.75 to 1.9 us afte
 
 ## Fix
 
-The row needs both a faster start of the bias core and a lower-impedance charge path for the line while run is low, for example extra current into the line during reset or a diode with less degeneration in reset. Neither was tried here.
+The gate capacitor MC1 was taken off the line, so the line carries only the gates of the legs and of the tail reference (about 2 pF), and its corner with the 2 Mohm resistor rises from about 8 kHz to about 40 kHz. That still keeps the noise of M1 and of the bias block 28 dB down at 1 MHz, and the pctl line's noise at 1 MHz rose by 0.6 dB (-153.8 to -153.2 dB/Hz relative to its current, .noise on the wire-loaded schematic at typical on band 7). In the bias core, the decoupling on pg went from two 30 x 30 um plates to one (3.7 to 1.85 pF), and the start-up pull-up M5 from L = 10 to L = 4 (about 1 to 2.5 uA, still well under the 10 uA of M6 that turns the kick off), so the core leaves its zero state sooner. In hand runs of the bias deck on the wire-loaded schematic the line settles 1.06, 1.37 and 0.79 us after the rise at typical, slow and fast, with st back under 0.06 V once the core runs. Removing MC1 alone gave 2.14, 2.80 and 1.53 us, and the larger kick transistor M7 tried beside it (W = 2 and 4) moved the figures by under 0.15 us, so it was not kept.
 
 ## Load on ib_ring
 
