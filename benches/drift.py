@@ -63,7 +63,7 @@ vrun run 0 {{vdd}}
 xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 xd_pp ib_pp ib_pp vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd_pi ib_pi ib_pi vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xring vdda vss band0 band1 band2 band3 vmid vmid vpref vpref run vss ib_ring
+xring vdda vss band0 band1 band2 band3 vmid vmid vpref vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 
 {LOADS}

@@ -193,7 +193,7 @@ destroy all""")
 {header}.include {netlist}
 .options method=trap bypass=0
 
-* supplies, band code, run and cal through 50 ohm
+* supplies, band code and run through 50 ohm
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 vss vss 0 0
@@ -207,7 +207,6 @@ rb1 b1 band1 50
 rb2 b2 band2 50
 rb3 b3 band3 50
 rrun runs run 50
-rcal vss cal 50
 
 * bias feeds the ring, the pump bias outputs into their mirror diodes
 xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
@@ -227,7 +226,7 @@ rprop prop_src vprop 1k
 Cw_vint vint vss 10f
 Cw_vprop vprop vss 6f
 
-xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run cal ib_ring
+xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 
 * every phase drives one output buffer with its 50 fF

@@ -265,7 +265,7 @@ rprop prop_ref vprop 1k{quiet}
 cw_vint vint vss 10f
 cw_vprop vprop vss 6f
 
-xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run vss ib_ring
+xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 
 * every phase drives one output buffer

@@ -39,7 +39,7 @@ vint_source int_source 0 {vdd/2 + vint_offset}
 rint int_source vint 1k
 
 * ring with vprop at vpref
-xring vdda vss band0 band1 band2 band3 vint vmid vpref vpref vddd vss ib_ring
+xring vdda vss band0 band1 band2 band3 vint vmid vpref vpref vddd ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 
 * output buffers

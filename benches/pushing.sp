@@ -22,8 +22,6 @@ vb1 band1 0 {vdd*b1}
 vb2 band2 0 {vdd*b2}
 vb3 band3 0 {vdd*b3}
 vrun run 0 {vdd}
-* cal high bypasses the ring's bias filter at the same DC point, so the bias block's pushing reaches the legs in 600 ns
-vcal cal 0 {vdd}
 
 * preset vint to vmid, then release it
 vpreset preset_source 0 pwl(0 {vdd} 5n {vdd} 5.15n 0)
@@ -31,7 +29,7 @@ rpreset preset_source preset 50
 
 * bias, ring and both pumps, enabled and idle at x1
 xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
-xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run cal ib_ring
+xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 xpump_p vdda vss vss vddd vss vddd vss vss vss vddd vss ib_pp vprop vpref hasp_pump_p
 xpump_i vdda vss vss vddd vss vddd vss vss vss vss vss vss preset vddd vss ib_pi vmid vint

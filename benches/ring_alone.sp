@@ -19,12 +19,8 @@ rb2 code band2 50
 rb3 code band3 50
 rrun code run 50
 
-* hold cal low through 50 ohm
-vcal cal_source 0 0
-rcal cal_source cal 50
-
 * feed the ring's reference current
-iring vdda ib_ring 60u
+iring vdda ib_ring 20u
 
 * hold vmid, vprop and vpref at rest, each through 1 kohm
 vmid_source mid_source 0 {vdd/2}
@@ -37,7 +33,7 @@ rprop pref_source vprop 1k
 vint_source int_source 0 pwl(0 {vtop} 40n {vtop} 40.2n {vbottom})
 rint int_source vint 1k
 
-xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run cal ib_ring
+xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 
 * buffer every phase

@@ -251,7 +251,7 @@ The drawn-ring build was reviewed by reading its netlists, benches, notes and pe
      - high
      - A noise budget for the bias path (2.5 ps), a free-running ring at -98 dBc/Hz at 1 MHz as the design target and -92 dBc/Hz as a project row.
      - rows jitter, jtf_bandwidth and jtf_peaking; a phase-noise row
-     - to come
+     - to come; the model bench now prints the free-running ring's phase noise at 1 MHz by source (ring, bias path, pumps) at every corner, and the release's ring reads about -75 dBc/Hz; a rebuilt bias path (1:1 stacked control diodes, eight times the currents, degenerated legs and mirrors, a filtered and bypassed leg gate line) reached -95.3 dBc/Hz and 5.6 ps on the wire-loaded schematic but broke the drift, band-overlap or calibration-symmetry rows in each of five attempts, so it is not in the release (note on the ring's bias-path noise)
    * - R27
      - The output buffers' mismatch sets the phase spacing (7.29 degrees worst of 20), and a buffer sized for matching broke the loop bench.
      - high
@@ -269,7 +269,7 @@ The drawn-ring build was reviewed by reading its netlists, benches, notes and pe
      - medium
      - Centre the step on sigma_d at the loop's fixed point once the ring's noise is known, and hold sigma_d within 20 % over corners.
      - row jtf_bandwidth at every corner
-     - to come
+     - to come; with the rebuilt bias path the decision jitter settled at 5.7 to 6.7 ps on the wire-loaded schematic, and a x1 step centred on it (about 2.6 ps) gave 1.79 to 2.23 MHz; the release keeps the 2.0 ps step, because its ring's decision jitter has no operating point
    * - R30
      - Each 128-cycle count opens at its own clk_pre phase, so the three-count calibration bounces between readings of ±2 into FAIL.
      - high
@@ -287,13 +287,13 @@ The drawn-ring build was reviewed by reading its netlists, benches, notes and pe
      - high
      - Budget step over sigma_d at 0.85 to 1.15 of nominal at every corner and at 575 and 800 MHz, and Ki within ±15 % of its Kp-squared value.
      - rows jtf_bandwidth and jtf_peaking at the worst of 575 and 800 MHz
-     - to come
+     - to come; the model bench now prints Kp over the plan's Kp and Ki over its Kp-squared value at both targets whenever the decision jitter settles; on the rebuilt path Kp stayed within 0.92 to 1.08, but Ki spread 0.74 to 1.40, because Kvco_i is a fixed number of MHz/V on every band and over corners
    * - R33
      - The noise sub-budgets did not add up: a ring at -92 dBc/Hz gives 7.9 ps alone through the loop.
      - medium
      - Bias path at most 2.5 ps, ring with bias at -98 dBc/Hz as the design target, -92 dBc/Hz as the project row.
      - the phase-noise row; row jitter at typical
-     - to come
+     - to come; the rebuilt path gave the ring -100.1 and the bias path -97.1 dBc/Hz at 1 MHz (wire-loaded schematic), short of the -98 dBc/Hz design target and inside the -92 dBc/Hz row; the row comes with the rebuilt path
    * - R34
      - Without the aperture sweep the loop bench still took 33 to 39 minutes, 20 of them in the check run.
      - medium

@@ -13,7 +13,7 @@
 xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 
 * oscillator
-xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run cal ib_ring
+xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 
 * alias path

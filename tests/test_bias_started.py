@@ -10,8 +10,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "blocks" / "bias_start.sp"
 STANDIN = ROOT / "tests" / "cases" / "bias_standin.spice"
-# the ring's filtered line settles 0.1 us after 1.5 us without ringing
-LINE = {"start": 1.5e-6, "tau": 0.1e-6, "sign": 1, "period": 1}
 MODELS = ["parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global", "models_fet"]
 
 
@@ -36,14 +34,11 @@ def parse_started(log):
     return int(value)
 
 
-def run_deck(folder, ring_ua, pp_ua, pi_ua, temp=27, standin=STANDIN, line=None, deck=None):
-    """Run the start-up deck on the stand-ins and return its log. line sets the ring's filtered line."""
-    line = {**LINE, **(line or {})}
-    body = (deck or DECK.read_text()).split("\n", 1)[1]
+def run_deck(folder, ring_ua, pp_ua, pi_ua, temp=27, standin=STANDIN):
+    """Run the start-up deck on the stand-in and return its log."""
+    body = DECK.read_text().split("\n", 1)[1]
     text = (f"bias start-up on a stand-in\n{header(temp)}"
-            f".param ring_ua={ring_ua} pp_ua={pp_ua} pi_ua={pi_ua}\n"
-            + "".join(f".param filter_{name}={value}\n" for name, value in line.items())
-            + f".include {standin}\n{body}")
+            f".param ring_ua={ring_ua} pp_ua={pp_ua} pi_ua={pi_ua}\n.include {standin}\n{body}")
     (folder / "run.sp").write_text(text)
     print(f"running the start-up deck: ring {ring_ua} uA, pp {pp_ua} uA, pi {pi_ua} uA at {temp} C")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
@@ -66,10 +61,10 @@ def verdict(folder, *args, **kw):
 # nominal and near the 20 % bounds
 
 def test_nominal_currents_pass(tmp_path):
-    assert started(tmp_path, 60, 10, 10) == 1
+    assert started(tmp_path, 20, 10, 10) == 1
 
 
-@pytest.mark.parametrize("ring, pp, pi", [(49.2, 8.2, 11.8), (70.8, 11.8, 8.2)])
+@pytest.mark.parametrize("ring, pp, pi", [(16.4, 8.2, 11.8), (23.6, 11.8, 8.2)])
 def test_currents_within_bounds_pass(tmp_path, ring, pp, pi):
     assert started(tmp_path, ring, pp, pi) == 1
 
@@ -77,28 +72,28 @@ def test_currents_within_bounds_pass(tmp_path, ring, pp, pi):
 # each output low or high in turn
 
 @pytest.mark.parametrize("ring, pp, pi", [
-    (46.8, 10, 10), (30, 10, 10), (60, 7.8, 10), (60, 5, 10), (60, 10, 7.8), (60, 10, 5),
-    (73.2, 10, 10), (60, 12.2, 10), (60, 10, 12.2), (120, 20, 20)])
+    (15.6, 10, 10), (10, 10, 10), (20, 7.8, 10), (20, 5, 10), (20, 10, 7.8), (20, 10, 5),
+    (24.4, 10, 10), (20, 12.2, 10), (20, 10, 12.2), (40, 20, 20)])
 def test_an_output_out_of_bounds_fails(tmp_path, ring, pp, pi):
     assert verdict(tmp_path, ring, pp, pi) == 0
 
 
 @pytest.mark.parametrize("pp, pi", [(7.5, 12.5), (12.5, 7.5)])
 def test_unequal_pump_outputs_fail_in_both_orders(tmp_path, pp, pi):
-    assert verdict(tmp_path, 60, pp, pi) == 0
+    assert verdict(tmp_path, 20, pp, pi) == 0
 
 
 # the ring's nominal follows temperature
 
 def test_ring_nominal_falls_with_temperature(tmp_path):
-    assert started(tmp_path, 51, 10, 10, temp=27) == 1
-    assert verdict(tmp_path, 51, 10, 10, temp=-40) == 0
-    assert verdict(tmp_path, 67.5, 10, 10, temp=105) == 0
+    assert started(tmp_path, 17, 10, 10, temp=27) == 1
+    assert verdict(tmp_path, 17, 10, 10, temp=-40) == 0
+    assert verdict(tmp_path, 22.5, 10, 10, temp=105) == 0
 
 
 # missing, reversed or garbled outputs
 
-@pytest.mark.parametrize("ring, pp, pi", [(0, 10, 10), (60, 0, 10), (60, 10, 0), (60, -10, 10)])
+@pytest.mark.parametrize("ring, pp, pi", [(0, 10, 10), (20, 0, 10), (20, 10, 0), (20, -10, 10)])
 def test_missing_or_reversed_output_fails(tmp_path, ring, pp, pi):
     assert verdict(tmp_path, ring, pp, pi) == 0
 

@@ -106,12 +106,11 @@ def test_window_ends_at_the_corner_supplies():
 
 def test_band_15_run_and_ring_pins():
     lines = deck_lines()
-    print("ring alone: band0 to band3 and run tied high, cal low, ring pins as in the top level")
+    print("ring alone: band0 to band3 and run tied high, ring pins as in the top level")
     assert "vcode code 0 {vdd}" in lines
     for pin in ("band0", "band1", "band2", "band3", "run"):
         assert any(re.fullmatch(rf"r\w+ code {pin} 50", line) for line in lines), pin
-    assert "vcal cal_source 0 0" in lines and "rcal cal_source cal 50" in lines
-    assert "iring vdda ib_ring 60u" in lines
+    assert "iring vdda ib_ring 20u" in lines
 
     def ring_nodes(text):
         joined = re.sub(r"\n\+", " ", text)

@@ -12,19 +12,9 @@ xbias vdda vss ib_ring ib_pp ib_pi vmid vpref ib_cal hasp_bias
 * simulation temperature as a voltage, for the ring reference's nominal
 btemperature temperature 0 v=temper
 
-* load ib_ring with the ring, held in reset on band 7
-* The high bits come from vdda through 50 ohm, because the logic's outputs rise with its supply.
+* load each output with a consumer diode behind an ammeter
 vam_ring ib_ring d_ring 0
-rb0 vdda band0 50
-rb1 vdda band1 50
-rb2 vdda band2 50
-rb3 vss band3 50
-rrun vss run 50
-rcal vss cal 50
-xring vdda vss band0 band1 band2 band3 vmid vmid vpref vpref run cal d_ring
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
-
-* load the other outputs with a consumer diode behind an ammeter
+xd_ring d_ring d_ring vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=2 m=2
 vam_pp ib_pp d_pp 0
 xd_pp d_pp d_pp vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=1 m=1
 vam_pi ib_pi d_pi 0
@@ -34,7 +24,7 @@ xd_cal d_cal d_cal vss vss sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 mult=3 m=3
 
 .control
 set num_threads=1
-tran 1n 20u 0 5n
+tran 1n 10u 0 5n
 
 * read currents and references after the ramp
 meas tran i_ring avg i(vam_ring) from=9u to=10u
@@ -48,14 +38,14 @@ meas tran t_start when i(vam_pp)=8e-6 rise=1
 meas tran i_supply avg i(vsupply) from=9u to=10u
 
 * judge start-up against 20 % of nominal
-* ib_ring falls with temperature to hold the ring (64.0 uA at -40 C to 55.3 uA at 105 C at typical),
+* ib_ring falls with temperature to hold the ring (21.2 uA at -40 C to 18.0 uA at 105 C at typical),
 * so its nominal here is that law at the run's temperature.
 meas tran temp_c avg v(temperature) from=9u to=10u
 let ib_ring_ua = i_ring*1e6
 let ib_pp_ua = i_pp*1e6
 let ib_pi_ua = i_pi*1e6
 let ib_cal_ua = i_cal*1e6
-let ring_nominal_ua = 60 - 0.06*(temp_c - 27)
+let ring_nominal_ua = 20 - 0.02*(temp_c - 27)
 let err_ring = abs(ib_ring_ua/ring_nominal_ua - 1)
 let err_pp = abs(ib_pp_ua/10 - 1)
 let err_pi = abs(ib_pi_ua/10 - 1)
@@ -72,37 +62,5 @@ print ib_ring_ua ring_nominal_ua ib_pp_ua ib_pi_ua ib_cal_ua
 print vmid_v vpref_v vmid_err_pct vpref_err_pct
 print t_start_us supply_ua
 print started
-
-* find the supply's rise and the filtered line's final value
-* The line must move by less than a tenth of the settling band from 10 to 20 us. A line still
-* charging through the 2 Mohm filter (about 20 us) fails this, so it never sets its own final value.
-let v_rise = 0.9*vsup
-let t_rise = -1
-meas tran t_rise when v(vdda)=$&v_rise rise=1
-let ib_f_early = -1
-let ib_f_final = -1
-meas tran ib_f_early avg v(xring.ib_f) from=9.5u to=10u
-meas tran ib_f_final avg v(xring.ib_f) from=19.5u to=20u
-if t_rise <= 0 | ib_f_early <= 0 | ib_f_final <= 0
-  echo "bias: supply rise or filtered line not measured"
-  quit 1
-end
-let settle_band = 1e-3*ib_f_final
-if abs(ib_f_final - ib_f_early) > 0.1*settle_band
-  echo "bias: filtered line still moving after 10 us"
-  quit 1
-end
-
-* time the line's last entry into 0.1 % of its final value
-let outside = abs(v(xring.ib_f) - ib_f_final) - settle_band
-let last = length(outside) - 1
-let t_settle = -1
-meas tran t_settle when outside=0 fall=LAST
-if t_settle <= 0 | outside[last] >= 0
-  echo "bias: filtered line never settles within 0.1 %"
-  quit 1
-end
-let filter_settle_us = 1e6*(t_settle - t_rise)
-print ib_f_final filter_settle_us
 .endc
 .end

@@ -30,9 +30,8 @@ rb1 b1 band1 50
 rb2 b2 band2 50
 rb3 b3 band3 50
 rrun runs run 50
-rcal vss cal 50
 
-xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run cal ib_ring
+xring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 hasp_ring
 
 * every phase drives one output buffer with its 50 fF, and the top-level wire

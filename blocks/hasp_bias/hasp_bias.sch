@@ -16,7 +16,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 40 480 0 1 {name=M1 L=2 W=2 nf=1 mult=1 ad="'int(
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M3 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=M2 L=2 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 320 600 0 0 {name=R1 L=3.95 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -60 2 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -60 2 0 {name=C4 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 N 20 -110 20 -30 {}
 N 320 -110 320 -30 {}
 N 200 -110 200 -90 {}
@@ -45,9 +45,9 @@ T {unit diode, long L: low offset} -330 455 0 0 0.2 0.2 {}
 T {unit 10 uA, long L: mirror accuracy} 400 -55 0 0 0.2 0.2 {}
 T {K = 4, sets delta Vgs} 400 495 0 0 0.2 0.2 {}
 T {12.4k: 10 uA core current} 100 620 0 0 0.2 0.2 {}
-T {1.85 pF: steadies the core gate, one plate so the core starts within 0.7 us} 220 -80 0 0 0.2 0.2 {}
+T {2 x 1.85 pF: steadies the core gate} 220 -80 0 0 0.2 0.2 {}
 T {start-up} 560 -220 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M5 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=M5 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 600 240 0 0 {name=M6 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 760 120 0 0 {name=M7 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 620 -110 620 -30 {}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l18 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 620 240 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 120 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 120 0 0 {name=l80 sig_type=std_logic lab=st}
-T {pull-up, about 2.5 uA, under M6's 10 uA at every corner} 640 -55 0 0 0.2 0.2 {}
+T {weak pull-up, about 1 uA} 640 -55 0 0 0.2 0.2 {}
 T {copy of M1, 10 uA overrides M5} 640 255 0 0 0.2 0.2 {}
 T {kick pg to ng, off when running} 800 135 0 0 0.2 0.2 {}
 T {ring reference} 960 -220 0 0 0.35 0.35 {}
@@ -71,8 +71,8 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 360 0 1 {name=M12 L=0.5 W=32 nf=1 mult=4
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 0 0 1 {name=M14 L=2 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 360 0 0 {name=M13 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1320 600 0 0 {name=R6 L=53.4 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M15 L=2 W=8 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=M8 L=2 W=7.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M15 L=2 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 0 0 0 {name=M8 L=2 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 1020 -110 1020 -30 {}
 N 1320 -110 1320 -30 {}
 N 1620 -110 1620 -30 {}
@@ -112,13 +112,13 @@ T {W/L 256, weak inversion: Vgs -0.67 mV/K} 1080 410 0 0 0.2 0.2 {}
 T {CTAT diode, about 17 uA} 1100 65 0 0 0.2 0.2 {}
 T {follower, lvt for headroom at 1.71 V} 1340 385 0 0 0.2 0.2 {}
 T {28k, tc +0.05 %/K adds to CTAT} 1340 585 0 0 0.2 0.2 {}
-T {3:1 with M14} 1640 -55 0 0 0.2 0.2 {}
-T {PTAT share 9 uA: sets the drift balance of the corners} 1640 -150 0 0 0.2 0.2 {}
+T {1:1 with M14} 1640 -55 0 0 0.2 0.2 {}
+T {PTAT share 3 uA: sets the drift balance of the corners} 1640 -150 0 0 0.2 0.2 {}
 T {pump mirror} 1960 -220 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=M9 L=2 W=4.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 0 0 0 {name=M18 L=2 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 0 0 0 {name=M10 L=2 W=5.06 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 0 0 0 {name=M19 L=2 W=5.3 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 0 0 0 {name=M10 L=2 W=4.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 0 0 0 {name=M19 L=2 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 2020 -110 2020 -30 {}
 N 2160 -110 2160 -30 {}
 N 2400 -110 2400 -30 {}
@@ -126,9 +126,9 @@ N 2540 -110 2540 -30 {}
 N 2020 30 2020 220 {}
 N 2160 30 2160 220 {}
 N 2020 220 2240 220 {}
-C {devices/lab_pin.sym} 2400 30 0 1 {name=l110 sig_type=std_logic lab=pi_sub}
+N 2400 30 2400 220 {}
 N 2540 30 2540 220 {}
-N 2540 220 2620 220 {}
+N 2400 220 2620 220 {}
 C {devices/opin.sym} 2240 220 0 0 {name=p4 lab=ib_pp}
 C {devices/opin.sym} 2620 220 0 0 {name=p5 lab=ib_pi}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l34 sig_type=std_logic lab=ctat}
@@ -142,8 +142,8 @@ C {devices/lab_pin.sym} 2540 0 0 1 {name=l38 sig_type=std_logic lab=vdda}
 T {ctat and PTAT shares weighted so the x1 step holds over corners} 1960 -180 0 0 0.2 0.2 {}
 T {4.7 uA, falling share} 2040 -55 0 0 0.2 0.2 {}
 T {5.3 uA, PTAT share} 2180 -85 0 0 0.2 0.2 {}
-T {16 uA, falling share, taken off by M24 and M25} 2420 -55 0 0 0.2 0.2 {}
-T {28 uA, PTAT share} 2560 -85 0 0 0.2 0.2 {}
+T {4.7 uA, falling share} 2420 -55 0 0 0.2 0.2 {}
+T {5.3 uA, PTAT share} 2560 -85 0 0 0.2 0.2 {}
 T {vmid and vpref dividers} 2720 -220 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2800 0 0 0 {name=R2 L=9.5 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 2800 120 0 0 {name=R3 L=9.5 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
@@ -228,18 +228,18 @@ C {devices/lab_pin.sym} 3840 390 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {25 um} 3870 350 0 0 0.2 0.2 {}
 T {calibration reference} 4200 -220 0 0 0.35 0.35 {}
 T {PTAT share less 0.4 of a falling share, so the leg follows the MIM capacitor over the corners} 4200 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 0 0 0 {name=M20 L=2 W=4.83 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 0 0 0 {name=M20 L=2 W=4.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4320 -30 0 1 {name=l89 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 4320 30 0 1 {name=l90 sig_type=std_logic lab=ib_cal}
 C {devices/lab_pin.sym} 4320 0 0 1 {name=l91 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 4280 0 0 0 {name=l92 sig_type=std_logic lab=pg}
-T {6.3 uA, PTAT share, sets the calibration step} 4340 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 0 0 0 {name=M21 L=2 W=1.98 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {5.5 uA, PTAT share as M19} 4340 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 0 0 0 {name=M21 L=2 W=1.72 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 -30 0 1 {name=l93 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 4620 30 0 1 {name=l94 sig_type=std_logic lab=cal_sub}
 C {devices/lab_pin.sym} 4620 0 0 1 {name=l95 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l96 sig_type=std_logic lab=ctat}
-T {0.46 of the pump's first falling unit: 2.1 uA} 4640 40 0 0 0.15 0.15 {}
+T {0.4 of M10: 1.8 uA falling} 4640 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 300 0 0 {name=M22 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 270 0 1 {name=l97 sig_type=std_logic lab=cal_sub}
 C {devices/lab_pin.sym} 4620 330 0 1 {name=l98 sig_type=std_logic lab=vss}
@@ -262,20 +262,3 @@ C {devices/capa.sym} 5100 300 0 0 {name=Cw_cal_sub value=2f}
 C {devices/lab_pin.sym} 5100 270 0 1 {name=l108 sig_type=std_logic lab=cal_sub}
 C {devices/lab_pin.sym} 5100 330 0 1 {name=l109 sig_type=std_logic lab=vss}
 T {10 um} 5130 290 0 0 0.15 0.15 {}
-T {integral pump reference: a PTAT share less 0.7 of a falling share, so the x1 integral step holds over the corners against Kvco_i} 2360 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=M24 L=4 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 370 0 1 {name=l111 sig_type=std_logic lab=pi_sub}
-C {devices/lab_pin.sym} 2380 400 0 0 {name=l112 sig_type=std_logic lab=pi_sub}
-C {devices/lab_pin.sym} 2420 400 0 1 {name=l113 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2420 430 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {diode, long L: mirror accuracy} 2440 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 400 0 0 {name=M25 L=4 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2720 370 0 1 {name=l115 sig_type=std_logic lab=ib_pi}
-C {devices/lab_pin.sym} 2680 400 0 0 {name=l116 sig_type=std_logic lab=pi_sub}
-C {devices/lab_pin.sym} 2720 400 0 1 {name=l117 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 2720 430 0 1 {name=l118 sig_type=std_logic lab=vss}
-T {1:1 with M24, takes the falling share off ib_pi} 2740 440 0 0 0.15 0.15 {}
-C {devices/capa.sym} 5100 400 0 0 {name=Cw_pi_sub value=2f}
-C {devices/lab_pin.sym} 5100 370 0 1 {name=l119 sig_type=std_logic lab=pi_sub}
-C {devices/lab_pin.sym} 5100 430 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {10 um} 5130 390 0 0 0.15 0.15 {}

@@ -1,5 +1,5 @@
 * hasp_ring behavioural view
-.subckt hasp_ring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run cal ib_ring
+.subckt hasp_ring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 .param kvco_i=1.612e+08 kp_rel=0.0594 amp_rate=2e9
 

@@ -13,7 +13,7 @@ rpi ib_pi vss 1meg
 rcal ib_cal vss 1meg
 .ends hasp_bias
 
-.subckt hasp_ring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run cal ib_ring
+.subckt hasp_ring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
 * integrate the supply's frequency change into cycles, zero at the operating point

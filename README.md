@@ -40,7 +40,6 @@ The table holds every row of the specification and of the project's own configur
 | ring alone, phase spacing without mismatch (signoff/ring.toml, project) | ≤ 1° | 0.47 / 0.36 / 0.52° | drawn ring, bench ring_alone | met |
 | loop alignment (project) | within ±1.5 ps of the aim, 2.5 measured x1 steps | -0.39 / +0.26 / -0.02 ps (aims 4.84 / 4.47 / 5.30 ps) | drawn ring, check run of bench loop | met |
 | vmid and vpref against vdda/2 (project) | within ±3 % | +0.024 / +0.023 / +0.025 % | schematic, bench bias | met |
-| ring's filtered band-DAC line within 0.1 % after the supply's rise, ring in reset (project) | ≤ 2 µs | 3.93 / 4.86 / 3.11 µs from hand runs of the bias deck, not the clean-clone run | wire-loaded schematic view of the rebuilt ring, bench bias | open |
 | pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.10 / 7.29 / 3.60 and 4.31 / 6.51 / 2.87 | schematic, bench refloss | met |
 | start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00002 / 0.00010 / 0.00018 % | drawn ring, bench startpoint | met |
 | supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | -31.7 / +61.2 / -117.6 MHz/V | drawn ring, bench pushing | open |

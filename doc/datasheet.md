@@ -14,7 +14,7 @@ Every figure on this page comes from the clean-clone run of `.ci/run` at commit 
 | swap, div2 | in | alias sign and alias divider, from the target code |
 | gp0 to gp2, gi0 to gi2 | in | proportional and integral pump gears, x2^code |
 | pd_en, pp_en, pi_en | in | detector and pump enables; raise pd_en halfway through a reference cycle |
-| cal, cal_up, cal_dn, preset | in | calibration leg, prescaler power, bypass of the ring's bias filter, and vint preset |
+| cal, cal_up, cal_dn, preset | in | calibration leg, prescaler power and vint preset |
 | run | in | ring run (0 is standby) |
 | ck0 to ck7 | out | eight phases, 45° apart, each for 50 fF |
 | clk_ref, fb, wide, ref_lost | out | reference clock, divided alias, wide-error flag, reference loss |
@@ -63,7 +63,7 @@ Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl takes 2697 s
 
 ## Loop model (bench model)
 
-The model bench fits the loop model at each corner to its own block runs on the drawn ring. The decision jitter has no operating point at any corner (the ring's bias-path noise), so no jitter-transfer or integrated jitter figure is given. At the plan's loop (sigma_d = 4.5 ps) the integrated jitter estimate from 10 kHz to 12.5 MHz was 61 ps rms at typical on the schematic. This is an estimate from ISF and .noise sensitivities, not a measured random jitter.
+The model bench fits the loop model at each corner to its own block runs on the drawn ring. The decision jitter has no operating point at any corner (the ring's bias-path noise), so no jitter-transfer or integrated jitter figure is given. The bench prints the free-running ring's phase noise at 1 MHz on the 800 MHz band by source: at typical the ring's own devices give -101.7 dBc/Hz and the bias path -75.1 dBc/Hz, so the ring reads -75.1 dBc/Hz in all. At the plan's loop (sigma_d = 4.5 ps) the integrated jitter estimate from 10 kHz to 12.5 MHz is 57.1 ps rms at typical, 57.1 ps of it from the bias path (`signoff sim signoff/hasp.toml model --corner typical` on the drawn ring). These are estimates from ISF and .noise sensitivities, not a measured random jitter. The note on the ring's bias-path noise gives the figures of a rebuilt bias path that is not in this release.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|

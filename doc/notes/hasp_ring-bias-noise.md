@@ -76,6 +76,32 @@ The filtered line settles about 100 us after the supply comes up. The benches st
 
 The pushing bench steps the supply at 300 ns and reads the frequency 600 ns later. That is much shorter than the filter's time constant, so the bias block's share of the pushing (ib_ring rises about 8 %/V) does not reach the legs within the bench. The DC pushing is unchanged by the filter.
 
+## Rebuilt path (attempts 4 to 8, not in the release)
+
+The next design rebuilt every device that feeds pctl and nctl to a budget. The held-line .noise run above served as the measure, divided by the line's DC current, so that the bias path's share of -98 dBc/Hz at 1 MHz becomes about -155 dB/Hz of relative current noise on the pctl line; the first build read -128.5 dB/Hz (typical, band 7, wire-loaded schematic).
+
+- The control diodes are 1:1 with a starver instead of 1:8, each a series stack of four devices of the starvers' length with 16 times a starver's gate area, so the pctl and nctl lines carry about 330 and 350 uA at 800 MHz. A PMOS diode of one starver's size read -151.2 dB/Hz at 1 MHz at 376 uA, the stack -157.4.
+- Every DAC and V-to-I current is eight times the first build's, every band leg carries 0.3 to 0.4 V on its own high_po unit resistors, and the legs take their gate from a line behind 2 Mohm of xhigh_po and a 7 pF gate capacitor, with a transmission gate across the resistor that is closed while cal is high or run is low (a new ring input, cal).
+- The V-to-I's tails and output mirrors are degenerated, because the integral output mirror's flicker was two thirds of the pctl noise once the rest was fixed.
+
+| Run (typical, band 7, wire-loaded schematic) | pctl line at 10 kHz / 100 kHz / 1 MHz | free-running ring at 1 MHz: bias / ring / total |
+|---|---|---|
+| first build | -113.4 / -121.5 / -128.5 dB/Hz | -75.1 / -101.7 / -75 dBc/Hz |
+| stacks, currents x8, degenerated legs and tails, 8 kHz filter | -125.0 / -139.7 / -147.5 | not run |
+| with the output mirrors degenerated | -129.6 / -149.4 / -153.8 | -97.1 / -100.1 / -95.3 dBc/Hz |
+
+With that path and the x1 step re-centred on the decision jitter (R2 and the pump currents), the model bench on the wire-loaded schematic (`signoff sim` with the ring's schematic view, attempt 6 below) printed sigma_d 5.93, 5.73 and 6.65 ps, jtf_bandwidth 1.79 to 2.23 MHz and jtf_peaking 0.72 to 0.88 dB at typical, slow and fast, and 5.61 ps of jitter at typical (bias path 4.33 ps), against the rows' 1.5 to 2.5 MHz, 1 dB and 15 ps. The loop rows were met there, but the rebuilt path broke rows that the release meets:
+
+| Attempt | Change | Outcome |
+|---|---|---|
+| 4 | the path above | filter_settle missed: the filtered line took 3.9, 4.9 and 3.1 us to settle after the supply's rise at typical, slow and fast, against 2 us |
+| 5 | the 7 pF capacitor removed, the bias core started sooner | the line settled in 1.1 to 1.4 us, but the bias noise from 10 to 300 kHz rose 9 dB and sigma_d to 6.5 to 7.8 ps, so the bandwidth missed at typical and slow (1.47, 1.27 MHz) and the peaking at fast (1.13 dB); the undegenerated dump diode bent the integral pair, and cal_step_updown reached 0.13 to 0.14 against 0.10 |
+| 6 | the capacitor kept and charged through a diode of three times the current, the dump diode matched, the step and the integral pump re-centred | every model row met except Ki (0.74 to 1.40 of its Kp²-scaled value against 0.85 to 1.15), but drift_cold_to_hot read -21.4, +11.5 and -38.4 MHz against ±13, and the band overlap fell to about 15 % against 20 % |
+| 7 | legs at L = 1 in lvt with 0.3 V degeneration, more PTAT share in ib_ring, a band-weighted integral reference | drift -5.4, +11.5 and -10.5 MHz (met, with 1.5 MHz of margin at slow), but the bands moved and the band overlap and the step fell further |
+| 8 | output mirrors at 0.15 V or with the integral pair at 84 uA, R1 shortened for overlap | either the overlap (4.6 to 24 %), the drift at slow (15 to 26 MHz) or the calibration symmetry (up to 0.146) missed |
+
+The rebuilt path's drift spread between the slow and fast corners is 22 to 27 MHz against the row's 26 MHz window, because the slow ring's tempco is the steepest and the path adds its own; the band overlap needs about 30 % more Kvco_i than the degenerated V-to-I gives inside the integral window; and at 105 C on the typical process the integral pair's Kvco_i above and below vmid differ by 34 %, because the output mirrors' resistors take the pair's headroom at low vint.
+
 ## Status
 
-The release keeps the first band DAC. Attempt 3 cut the estimate from 61.1 to 25.0 ps but still misses 15 ps, moves the 575 MHz target to another band so that prop_step_high is missed at typical (2.167 ps), was not run at fast or through the kickback, drift and pushing benches, and brings a 100 us settling of the filtered line at power-up that the cold start, timed from reset release, would have to wait for. The row jitter and the jitter-transfer rows stay open with the first design's figures. The next change is the control diodes M29 to M31 as series stacks and source resistors on M21 and M22, with the gate filter and a fast-charge path for power-up, and a trim of the base leg to restore the band plan.
+The release keeps the first bias path, and the jitter and jitter-transfer rows stay open with its figures. The rebuilt path is kept on the project's ring-noise branch, with its drawn bias block (DRC and LVS clean at the state of attempt 6, 211 by 74 um). Its next step is a V-to-I that keeps its headroom without output resistors (long output mirrors instead), linearised so that Kvco_i can rise by a third inside the window, and a slow-corner term in the drift balance.
