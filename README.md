@@ -28,7 +28,7 @@ The table holds every row of the specification and of the project's own configur
 | relock after 20 µs of standby | ≤ 1.2 µs | 1.02 / 0.84 / 1.05 µs | model with the RTL, bench model | met |
 | cold start, worst of eight targets | ≤ 30 µs | 23.00 / 29.32 / 27.48 µs | model with the RTL, bench model | met |
 | cold start on the right M and sign | 1 | 1 / 1 / 1 | model with the RTL, bench model | met |
-| integrated jitter at typical | ≤ 15 ps | not printed (61 ps at the plan's loop on the schematic) | model, bench model | open |
+| integrated jitter at typical | ≤ 15 ps | not printed (57.1 ps at the plan's loop on the drawn ring; free-running ring -75.1 dBc/Hz at 1 MHz) | model, bench model | open |
 | closed loop on transistors locks at typical | 1 | 1 | drawn ring, bench loop | met |
 | closed loop on transistors locks at every corner | 1 | 1 / 1 / 1 | drawn ring, bench loop | met |
 | locked dither at slow | ≤ 30 ps | 2.41 ps at slow (2.72 / 3.63 ps at typical / fast) | drawn ring, check run of bench loop | met |
@@ -63,7 +63,7 @@ Four planted faults, each a patch applied to a copy of the project, must be caug
 
 These things keep rows open, each with a design note:
 
-- The ring's bias path carries so much flicker noise that the jitter estimate at the plan's loop was 61 ps rms on the schematic, and the decision jitter, iterated with the bang-bang gain it sets, has no operating point. The jitter and jitter-transfer rows are therefore not printed. Three attempts on the band DAC reached 25 ps at best (note on the ring's bias-path noise).
+- The ring's bias path carries so much flicker noise that the jitter estimate at the plan's loop was 61 ps rms on the schematic, and the decision jitter, iterated with the bang-bang gain it sets, has no operating point. The jitter and jitter-transfer rows are therefore not printed. Three attempts on the band DAC reached 25 ps at best. A rebuilt bias path reached 5.6 ps with both jitter-transfer rows met on the wire-loaded schematic, but it missed the drift, band-overlap or calibration-symmetry rows in each of five attempts and is kept on the ring-noise branch, out of this release (note on the ring's bias-path noise). The model bench prints the free-running ring's phase noise at 1 MHz by source at every corner.
 - The output buffers' mismatch sets the phase spacing. A buffer sized for matching gave 2.81° on the schematic but broke the loop bench at two corners and is not kept (note on output buffer matching).
 - Supply pushing, as in the notes on supply pushing and drift at slow. The drift row, open on the schematic, is met on the drawn ring.
 
