@@ -63,7 +63,7 @@ Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl takes 2697 s
 
 ## Loop model (bench model)
 
-The model bench fits the loop model at each corner to its own block runs on the drawn ring. The decision jitter has no operating point at any corner (the ring's bias-path noise), so no jitter-transfer or integrated jitter figure is given. The bench prints the free-running ring's phase noise at 1 MHz on the 800 MHz band by source: at typical the ring's own devices give -101.7 dBc/Hz and the bias path -75.1 dBc/Hz, so the ring reads -75.1 dBc/Hz in all. At the plan's loop (sigma_d = 4.5 ps) the integrated jitter estimate from 10 kHz to 12.5 MHz is 57.1 ps rms at typical, 57.1 ps of it from the bias path (`signoff sim signoff/hasp.toml model --corner typical` on the drawn ring). These are estimates from ISF and .noise sensitivities, not a measured random jitter. The note on the ring's bias-path noise gives the figures of a rebuilt bias path that is not in this release.
+The model bench fits the loop model at each corner to its own block runs on the drawn ring. The decision jitter has no operating point at any corner (the ring's bias-path noise), so no jitter-transfer or integrated jitter figure is given. The bench prints the free-running ring's phase noise at 1 MHz on the 800 MHz band by source. The ring's own devices give -101.7, -102.4 and -101.1 dBc/Hz at typical, slow and fast, and the bias path -75.1, -76.4 and -73.7 dBc/Hz, so the ring reads -75.1, -76.4 and -73.7 dBc/Hz in all (clean-clone CI run at f038cf6). At the plan's loop (sigma_d = 4.5 ps) the integrated jitter estimate from 10 kHz to 12.5 MHz is 57.1 ps rms at typical, 57.1 ps of it from the bias path (`signoff sim signoff/hasp.toml model --corner typical` on the drawn ring). These are estimates from ISF and .noise sensitivities, not a measured random jitter. The note on the ring's bias-path noise gives the figures of a rebuilt bias path that is not in this release.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
