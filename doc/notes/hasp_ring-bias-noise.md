@@ -104,4 +104,4 @@ The rebuilt path's drift spread between the slow and fast corners is 22 to 27 MH
 
 ## Status
 
-The release keeps the first bias path, and the jitter and jitter-transfer rows stay open with its figures. The rebuilt path is kept on the project's ring-noise branch, with its drawn bias block (DRC and LVS clean at the state of attempt 6, 211 by 74 um). Its next step is a V-to-I that keeps its headroom without output resistors (long output mirrors instead), linearised so that Kvco_i can rise by a third inside the window, and a slow-corner term in the drift balance.
+The release keeps the first bias path, and the jitter and jitter-transfer rows stay open with its figures. The rebuilt path is kept on the project's ring-noise branch, with its drawn bias block (DRC and LVS clean at the state of attempt 6, 211 by 74 um). A last trial on the wire-loaded schematic had output mirrors with no resistors (the integral mirror at L = 4, 16 um a finger) and R1 at 0.7 um. That version kept its headroom at 105 C and gave a band overlap of 34 to 36 %. But the mirrors' channel noise put the pctl line back at -149.8 dB/Hz at 1 MHz, Kvco_i above and below vmid still differed by 10 to 17 %, and the drift read -8.5, +15.4 and -13.2 MHz. The next step is a V-to-I that keeps both its headroom and its degeneration, for example with a lower-voltage output node fed through a cascode, and that is linear enough for Kvco_i to rise by a third inside the window. The drift balance also needs a term of its own at the slow corner.
