@@ -1156,7 +1156,7 @@ def model_params(ring_fit, prop_gain_v, vdd, corner):
     return Params(corner=corner, band_hz=bands, kvco_i_hz_per_v=ring_fit["kvco_i"],
                   step_p_s=ring_fit["kvco_p"] * prop_gain_v * PULSE_UNIT / F_TARGET,
                   i_up_a=PUMP_I_DESIGN, i_dn_a=PUMP_I_DESIGN, i_cal_up_a=PUMP_CAL_DESIGN,
-                  i_cal_dn_a=PUMP_CAL_DESIGN, c_int_f=C_INT,
+                  i_cal_dn_a=PUMP_CAL_DESIGN, cal_reach_up=1.0, cal_reach_dn=1.0, c_int_f=C_INT,
                   leak_a=0.0, vmid_v=vdd / 2, window_v=(0.0, vdd))
 
 

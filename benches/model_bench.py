@@ -61,6 +61,14 @@ PULSE_STEP = 0.5e-9
 PULSE_STOP = 1300e-9
 BEFORE_UP = (400e-9, 490e-9)
 AFTER_UP = (900e-9, 990e-9)
+AFTER_DOWN = (1200e-9, 1290e-9)
+
+# The step deck's reference path: fs from 50 ohm with 150 ps edges, as the loop bench drives it.
+FS_PERIOD = 8e-9
+FS_EDGE = 150e-12
+FS_DELAY = 2e-9
+MIN_REFERENCE_EDGES = 30
+STEP_NETS = ("v(cvint)", "v(cup)", "v(cdn)", "v(cref_lost)", "v(cclk_ref)")
 
 BANDWIDTH_WINDOW = (1.5e6, 2.5e6)
 
@@ -202,6 +210,57 @@ def calibration_figures(charge_up, charge_down, rise):
     duration = CAL_CYCLES * REF_PERIOD
     return {"i_cal_up_a": charge_up / duration, "i_cal_dn_a": charge_down / duration,
             "i_cal_a": (charge_up + charge_down) / 2 / duration, "c_int_f": charge_up / rise}
+
+
+def vint_changes(t, vint):
+    """Return the change of vint over the UP pulse and over the DOWN pulse, from the mean levels between
+    the pulses."""
+    before = mean_level(t, vint, BEFORE_UP)
+    between = mean_level(t, vint, AFTER_UP)
+    after = mean_level(t, vint, AFTER_DOWN)
+    return between - before, after - between
+
+
+def calibration_reach(step_changes, closed_changes):
+    """Return the share of each direction's change of vint that a pulse driven as in STEP gives, against
+    the same pulse through a closed hold switch, from (up, down) pairs of changes in V."""
+    names = ("up", "down")
+    for value in (*step_changes, *closed_changes):
+        if not math.isfinite(value):
+            raise ValueError(f"a change of vint is {value!r}")
+    closed_up, closed_down = closed_changes
+    if not (closed_up > 0 and closed_down < 0):
+        raise ValueError(f"the closed hold switch gives {closed_up * 1e3:+.4g} mV up and "
+                         f"{closed_down * 1e3:+.4g} mV down")
+    return {name: step / closed for name, step, closed in zip(names, step_changes, closed_changes)}
+
+
+def reach_range(reach):
+    """Return the least and greatest share, with the direction of each."""
+    if set(reach) != {"up", "down"}:
+        raise ValueError(f"reach of {sorted(reach)} where up and down belong")
+    for name, value in reach.items():
+        if not math.isfinite(value):
+            raise ValueError(f"reach {name} is {value!r}")
+    low = min(reach, key=reach.get)
+    high = max(reach, key=reach.get)
+    return reach[low], low, reach[high], high
+
+
+def step_deck_checks(data, supply):
+    """Raise ValueError unless the step deck's reference ran and the detector and the reference-loss timer
+    stayed quiet, so the pulses were taken as hasp_ctrl drives them in STEP."""
+    missing = [net for net in ("time", *STEP_NETS) if net not in data]
+    if missing:
+        raise ValueError(f"the step deck wrote no {', '.join(missing)}")
+    t = data["time"]
+    half = supply / 2
+    for net in ("v(cup)", "v(cdn)", "v(cref_lost)"):
+        if np.max(data[net]) > half:
+            raise ValueError(f"{net[2:-1]} rose above {half:.3f} V in the step deck")
+    edges = measure.crossings(t, data["v(cclk_ref)"], half, "rise")
+    if len(edges) < MIN_REFERENCE_EDGES:
+        raise ValueError(f"{len(edges)} reference edges in the step deck, fewer than {MIN_REFERENCE_EDGES}")
 
 
 def proportional_step(kvco_p, up_area, down_area, frequency):
@@ -452,6 +511,86 @@ quit 0
     return sweep_deck, pulse_deck
 
 
+def step_deck(header, netlist, name, band):
+    """Return a deck that pulses the calibration leg each way with every other input as hasp_ctrl drives it
+    in STEP: the detector and both pumps disabled, preset released, cal high. Bias, div5, detector and both
+    pumps are joined as the top level joins them, with its wire loads, and vint floats on its capacitor."""
+    edge = 0.15e-9
+    width = CAL_CYCLES * REF_PERIOD
+    diode = "sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+    static = {"fb": 0, "swap": 0, "pd_en": 0, "pp_en": 0, "pi_en": 0, "gp0": 0, "gp1": 0, "gp2": 0,
+              "gi0": 0, "gi1": 0, "gi2": 0, "cal": 1}
+
+    def pulse(net, start, end):
+        points = f"0 0 {start:g} 0 {start + edge:g} {{vdd}} {end:g} {{vdd}} {end + edge:g} 0"
+        return f"vcc_{net} c{net}_drive 0 pwl({points})\nrcc_{net} c{net}_drive c{net} 50"
+
+    return f"""* hasp_pump_i calibration step with the enables of STEP, {name}
+{header}.include {netlist}
+.options method=trap bypass=0 reltol=1e-4 abstol=1e-14
+
+* supplies
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+vss vss 0 0
+
+* fs from 50 ohm
+vcfs cfs_drive 0 pulse(0 {{vdd}} {FS_DELAY:g} {FS_EDGE:g} {FS_EDGE:g} {FS_PERIOD / 2 - FS_EDGE:g} {FS_PERIOD:g})
+rcfs cfs_drive cfs 50
+
+* blocks as the top level joins them, the ring's bias input into its diode
+xcbias vdda vss cib_ring cib_pp cib_pi cvmid cvpref cib_cal hasp_bias
+xcd_ring cib_ring cib_ring vss vss {diode}
+xcdiv5 vddd vss cfs cclk_ref cstrobe_early cstrobe_late hasp_div5
+xcdetector vddd vss cclk_ref cfb cswap cpd_en cstrobe_early cstrobe_late cup cupb cdn cdnb cwide cref_lost
++ hasp_detector
+xcpump_p vdda vss cup cupb cdn cdnb cgp0 cgp1 cgp2 cpp_en cref_lost cib_pp cvprop cvpref hasp_pump_p
+xcpump_i vdda vss cup cupb cdn cdnb cgi0 cgi1 cgi2 ccal ccal_up ccal_dn cpreset cpi_en cref_lost cib_pi cvmid cvint
++ {band_levels(band)} cib_cal hasp_pump_i
+
+* wire loads of the top level
+Cw_fs cfs vss 15f
+Cw_fb cfb vss 4f
+Cw_clk_ref cclk_ref vss 6f
+Cw_strobe_early cstrobe_early vss 4f
+Cw_strobe_late cstrobe_late vss 4f
+Cw_up cup vss 5f
+Cw_upb cupb vss 5f
+Cw_dn cdn vss 5f
+Cw_dnb cdnb vss 5f
+Cw_ref_lost cref_lost vss 5f
+Cw_vint cvint vss 10f
+Cw_vprop cvprop vss 6f
+Cw_vpref cvpref vss 6f
+Cw_vmid cvmid vss 10f
+Cw_ib_ring cib_ring vss 5f
+Cw_ib_pp cib_pp vss 8f
+Cw_ib_pi cib_pi vss 8f
+
+* start div5 in state 000 and the loss timer discharged, as after BAND's microseconds of reference
+.ic v(xcdiv5.f0_m)=0 v(xcdiv5.f1_m)=0 v(xcdiv5.f2_m)=0
+.ic v(xcdiv5.f0_s)={{vdd}} v(xcdiv5.f1_s)={{vdd}} v(xcdiv5.f2_s)={{vdd}}
+.ic v(xcdetector.timer)=0
+
+* logic outputs from 50 ohm
+{control_sources("c", static)}
+vcc_preset cpreset_drive 0 pwl(0 {{vdd}} {PRESET_END:g} {{vdd}} {PRESET_END + edge:g} 0)
+rcc_preset cpreset_drive cpreset 50
+{pulse("cal_up", CAL_UP_AT, CAL_UP_AT + width)}
+{pulse("cal_dn", CAL_DOWN_AT, CAL_DOWN_AT + width)}
+
+.control
+set num_threads=1
+set filetype=binary
+echo "model: pump_i calibration step as in STEP"
+tran {PULSE_STEP:.4g} {PULSE_STOP:.4g} 0 {PULSE_STEP:.4g}
+write {name}_step.raw {" ".join(STEP_NETS)}
+quit 0
+.endc
+.end
+"""
+
+
 class Bench(gains.Bench):
     def __init__(self, clock):
         super().__init__(CELLS, "build/modelbench")
@@ -467,6 +606,7 @@ class Bench(gains.Bench):
         for mode, _ in SWEEP_MODES:
             (self.folder / f"{name}_{mode}.dat").unlink(missing_ok=True)
         (self.folder / f"{name}_pulses.raw").unlink(missing_ok=True)
+        (self.folder / f"{name}_step.raw").unlink(missing_ok=True)
         # The floating pump runs on the swept pump's band, and the charge of a held pump on that same band
         # gives the capacitance.
         bands = sorted(set(bands) | {SWEEP_BAND})
@@ -474,6 +614,8 @@ class Bench(gains.Bench):
         with self.clock(name):
             gains.Bench.simulate(self, sweep_deck, f"{name}_sweeps")
             gains.Bench.simulate(self, pulse_deck, f"{name}_pulses")
+        with self.clock(f"{name} step"):
+            gains.Bench.simulate(self, step_deck(self.header, self.netlist, name, SWEEP_BAND), f"{name}_step")
 
         sweeps, vmids = {}, []
         for mode, _ in SWEEP_MODES:
@@ -488,7 +630,8 @@ class Bench(gains.Bench):
         data = self.waveforms(self.folder / f"{name}_pulses.raw", PULSE_STOP)
         t, floating = data["time"], data["v(rvint)"]
         width = CAL_CYCLES * REF_PERIOD
-        rise = mean_level(t, floating, AFTER_UP) - mean_level(t, floating, BEFORE_UP)
+        closed = vint_changes(t, floating)
+        rise = closed[0]
         by_band = {}
         for band in bands:
             held = -data[f"i(vh{band}_m)"]
@@ -502,6 +645,16 @@ class Bench(gains.Bench):
             del leg["c_int_f"]
         figures["calibration"] = by_band
         figures["vmid_v"] = vmid
+
+        # the same pulses with the enables of STEP, against the closed hold switch
+        step = self.waveforms(self.folder / f"{name}_step.raw", PULSE_STOP)
+        step_deck_checks(step, self.supply)
+        opened = vint_changes(step["time"], step["v(cvint)"])
+        reach = calibration_reach(opened, closed)
+        figures["vint_closed_v"] = closed
+        figures["vint_step_v"] = opened
+        figures["cal_reach_up"] = reach["up"]
+        figures["cal_reach_dn"] = reach["down"]
         return figures
 
 
@@ -511,7 +664,8 @@ def loop_params(params_class, corner, table, kvco_i, step, pump, window):
     """Return one target's Params from the measured figures."""
     return params_class(corner=corner, band_hz=tuple(table), kvco_i_hz_per_v=kvco_i, step_p_s=step,
                         i_up_a=pump["i_up_a"], i_dn_a=pump["i_dn_a"], i_cal_up_a=pump["i_cal_up_a"],
-                        i_cal_dn_a=pump["i_cal_dn_a"], c_int_f=pump["c_int_f"], leak_a=pump["leak_a"],
+                        i_cal_dn_a=pump["i_cal_dn_a"], cal_reach_up=pump["cal_reach_up"],
+                        cal_reach_dn=pump["cal_reach_dn"], c_int_f=pump["c_int_f"], leak_a=pump["leak_a"],
                         vmid_v=pump["vmid_v"], window_v=tuple(window))
 
 
@@ -656,6 +810,11 @@ def main():
         log(f"pump_i x1 {pump['i_up_a'] * 1e9:.1f} nA up, {pump['i_dn_a'] * 1e9:.1f} nA down, calibration "
             f"{pump['i_cal_dc_a'] * 1e6:.3f} uA in DC on band {SWEEP_BAND}, hold {pump['leak_a'] * 1e12:+.2f} pA, "
             f"{pump['c_int_f'] * 1e12:.2f} pF, vmid {pump['vmid_v']:.4f} V")
+        low, low_at, high, high_at = reach_range({"up": pump["cal_reach_up"], "down": pump["cal_reach_dn"]})
+        log(f"calibration pulse on band {SWEEP_BAND}: vint moves {pump['vint_closed_v'][0] * 1e3:+.3f} mV up and "
+            f"{pump['vint_closed_v'][1] * 1e3:+.3f} mV down through the closed hold switch, "
+            f"{pump['vint_step_v'][0] * 1e3:+.3f} and {pump['vint_step_v'][1] * 1e3:+.3f} mV with the enables of "
+            f"STEP, so the model passes {low:.4f} ({low_at}) to {high:.4f} ({high_at}) of the leg while pi_en is low")
         for band, leg in sorted(pump["calibration"].items()):
             log(f"band {band}: calibration {leg['i_cal_up_a'] * 1e6:.3f} uA up, {leg['i_cal_dn_a'] * 1e6:.3f} uA "
                 f"down over {CAL_CYCLES} reference cycles")
@@ -690,6 +849,14 @@ def main():
             print(f"cal_dn_{mhz}_ua = {leg['i_cal_dn_a'] * 1e6:.4f}")
             print(f"cal_step_{mhz}_up = {cal_steps[code][0]:.4f}")
             print(f"cal_step_{mhz}_dn = {cal_steps[code][1]:.4f}")
+        print(f"cal_vint_closed_up_mv = {pump['vint_closed_v'][0] * 1e3:.4f}")
+        print(f"cal_vint_closed_dn_mv = {pump['vint_closed_v'][1] * 1e3:.4f}")
+        print(f"cal_vint_step_up_mv = {pump['vint_step_v'][0] * 1e3:.4f}")
+        print(f"cal_vint_step_dn_mv = {pump['vint_step_v'][1] * 1e3:.4f}")
+        print(f"cal_reach_up = {pump['cal_reach_up']:.4f}")
+        print(f"cal_reach_dn = {pump['cal_reach_dn']:.4f}")
+        print(f"cal_reach_min = {low:.4f}")
+        print(f"cal_reach_max = {high:.4f}")
         print(f"cal_step_min = {summary['cal_step_min']:.4f}")
         print(f"cal_step_max = {summary['cal_step_max']:.4f}")
         print(f"cal_step_updown = {summary['cal_step_updown']:.4f}")

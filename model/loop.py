@@ -64,6 +64,9 @@ class Params:
     i_dn_a: float
     i_cal_up_a: float
     i_cal_dn_a: float
+    # share of each calibration current that reaches vint while pi_en is low
+    cal_reach_up: float
+    cal_reach_dn: float
     c_int_f: float
     leak_a: float
     vmid_v: float
@@ -87,6 +90,8 @@ class Params:
             if _finite(getattr(self, name), name) < 0:
                 raise ValueError(f"{name} must not be negative")
         _finite(self.leak_a, "leak_a")
+        _finite(self.cal_reach_up, "cal_reach_up")
+        _finite(self.cal_reach_dn, "cal_reach_dn")
 
         low, high = (_finite(v, "window_v entry") for v in self.window_v)
         if not 0 <= low < high:
@@ -104,6 +109,8 @@ class Params:
             i_dn_a=0.1e-6,
             i_cal_up_a=20e-6,
             i_cal_dn_a=20e-6,
+            cal_reach_up=1.0,
+            cal_reach_dn=1.0,
             c_int_f=40e-12,
             leak_a=0.0,
             vmid_v=0.855,
@@ -326,8 +333,11 @@ class Loop:
                 current = 0.0
                 if enables.pi_en:
                     current += 2 ** now.gear_i * (p.i_up_a * up - p.i_dn_a * dn)
+                # The calibration currents are measured through a closed hold switch. With pi_en
+                # low only the measured share of them reaches vint, as in STEP.
                 if now.cal:
-                    current += p.i_cal_up_a * now.cal_up - p.i_cal_dn_a * now.cal_dn
+                    up_share, down_share = (1.0, 1.0) if enables.pi_en else (p.cal_reach_up, p.cal_reach_dn)
+                    current += p.i_cal_up_a * up_share * now.cal_up - p.i_cal_dn_a * down_share * now.cal_dn
                 excursion = 0.0
                 if enables.pp_en:
                     excursion = (up - dn) * 2 ** now.gear_p * p.step_p_s * self._frequency() / PULSE_S

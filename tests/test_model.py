@@ -217,6 +217,39 @@ def test_calibration_leg_up_and_down_currents():
     assert cycle.vint_v - 0.855 == pytest.approx(-30e-6 * 40e-9 / 40e-12, rel=1e-9)
 
 
+def test_calibration_reaches_vint_by_its_measured_share_while_pi_en_is_low():
+    params = dataclasses.replace(TYPICAL, cal_reach_up=0.25, cal_reach_dn=0.75)
+    for direction, change in (("cal_up", 0.25 * 20e-6), ("cal_dn", -0.75 * 20e-6)):
+        cycle = Loop(params, vint_v=0.855).period(Controls(band=7, run=1, cal=1, **{direction: 1}))
+        assert cycle.vint_v - 0.855 == pytest.approx(change * 40e-9 / 40e-12, rel=1e-9)
+    swapped = dataclasses.replace(TYPICAL, cal_reach_up=0.75, cal_reach_dn=0.25)
+    cycle = Loop(swapped, vint_v=0.855).period(Controls(band=7, run=1, cal=1, cal_up=1))
+    assert cycle.vint_v - 0.855 == pytest.approx(0.75 * 20e-6 * 40e-9 / 40e-12, rel=1e-9)
+
+
+def test_calibration_through_an_open_hold_leaves_vint_and_a_closed_one_takes_it_all():
+    params = dataclasses.replace(TYPICAL, cal_reach_up=0.0, cal_reach_dn=0.0)
+    for direction in ("cal_up", "cal_dn"):
+        cycle = Loop(params, vint_v=0.855).period(Controls(band=7, run=1, cal=1, **{direction: 1}))
+        assert cycle.vint_v == 0.855
+    cycle = Loop(params, vint_v=0.855).period(Controls(band=7, run=1, cal=1, cal_up=1, pi_en=1))
+    assert cycle.vint_v - 0.855 == pytest.approx(20e-6 * 40e-9 / 40e-12, rel=1e-9)
+
+    # pi_en raised halfway through the period passes the whole current only from then on
+    loop = Loop(params, vint_v=0.855)
+    loop.period(Controls(band=7, run=1, cal=1))
+    cycle = loop.period(Controls(band=7, run=1, cal=1, cal_dn=1, pi_en=1), enable_delay_s=20e-9)
+    assert cycle.vint_v - 0.855 == pytest.approx(-20e-6 * 20e-9 / 40e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["cal_reach_up", "cal_reach_dn"])
+def test_params_refuse_a_garbled_calibration_share(name):
+    with pytest.raises(ValueError):
+        dataclasses.replace(TYPICAL, **{name: float("nan")})
+    with pytest.raises(ValueError):
+        dataclasses.replace(TYPICAL, **{name: "1.0"})
+
+
 def test_prescaler_gives_every_16th_ring_edge_only_in_calibration():
     loop = Loop(TYPICAL, vint_v=TYPICAL.vint_for(7, 800e6))
     idle = loop.period(Controls(band=7, div2=1, run=1))

@@ -167,6 +167,105 @@ def test_calibration_figures_refuse_wrong_signs():
             bench.calibration_figures(*charges)
 
 
+def step_pair(up=0.09, down=-0.07):
+    t = np.linspace(0.0, 1300e-9, 13001)
+    v = 0.9 + up * (t > 580e-9) + down * (t > 1080e-9)
+    return t, v
+
+
+def test_vint_changes_of_an_up_and_a_down_step():
+    print("model bench: vint +90 mV at the UP pulse and -70 mV at the DOWN pulse")
+    up, down = bench.vint_changes(*step_pair())
+    assert (up, down) == (pytest.approx(0.09, rel=1e-6), pytest.approx(-0.07, rel=1e-6))
+    up, down = bench.vint_changes(*step_pair(-0.07, 0.09))
+    assert (up, down) == (pytest.approx(-0.07, rel=1e-6), pytest.approx(0.09, rel=1e-6))
+
+
+def test_vint_changes_of_a_short_run_fail():
+    print("model bench: a run that ends before the DOWN pulse is over fails")
+    t, v = step_pair()
+    keep = t < 1100e-9
+    with pytest.raises(ValueError):
+        bench.vint_changes(t[keep], v[keep])
+
+
+def test_calibration_reach_known_answer_in_both_directions():
+    print("model bench: 45 of 90 mV up and 63 of -70 mV down are 0.5 and 0.9")
+    reach = bench.calibration_reach((0.045, -0.063), (0.09, -0.07))
+    assert reach == {"up": pytest.approx(0.5), "down": pytest.approx(0.9)}
+    reach = bench.calibration_reach((0.063, -0.035), (0.07, -0.07))
+    assert reach == {"up": pytest.approx(0.9), "down": pytest.approx(0.5)}
+    stuck = bench.calibration_reach((1e-7, 2e-7), (0.09, -0.07))
+    assert abs(stuck["up"]) < 1e-5 and stuck["down"] < 0
+
+
+def test_calibration_reach_refuses_a_reversed_or_failed_reference():
+    print("model bench: a closed-switch reference of the wrong sign, or a failed change, fails")
+    for step, closed in (((0.09, -0.07), (-0.09, -0.07)), ((0.09, -0.07), (0.09, 0.07)),
+                         ((0.09, -0.07), (0.0, -0.07)), ((float("nan"), -0.07), (0.09, -0.07)),
+                         ((0.09, -0.07), (0.09, float("inf")))):
+        with pytest.raises(ValueError):
+            bench.calibration_reach(step, closed)
+
+
+def test_reach_range_in_both_orders():
+    print("model bench: least and greatest share of the two directions, in both orders")
+    assert bench.reach_range({"up": 0.98, "down": 1.03}) == (0.98, "up", 1.03, "down")
+    assert bench.reach_range({"down": 0.98, "up": 1.03}) == (0.98, "down", 1.03, "up")
+    assert bench.reach_range({"up": 0.0001, "down": -0.002}) == (-0.002, "down", 0.0001, "up")
+    for bad in ({"up": 1.0}, {"up": 1.0, "down": float("nan")}, {"up": 1.0, "down": 1.0, "sideways": 1.0}):
+        with pytest.raises(ValueError):
+            bench.reach_range(bad)
+
+
+def step_data(up_peak=0.0, lost_peak=0.0, edges=32):
+    t = np.linspace(0.0, 1300e-9, 26001)
+    clock = np.where((t % 40e-9) < 20e-9, 1.8, 0.0) if edges else np.zeros_like(t)
+    clock[t > edges * 40e-9] = 0.0
+    return {"time": t, "v(cvint)": np.full_like(t, 0.9), "v(cup)": np.where(t > 600e-9, up_peak, 0.0),
+            "v(cdn)": np.zeros_like(t), "v(cref_lost)": np.where(t > 700e-9, lost_peak, 0.0), "v(cclk_ref)": clock}
+
+
+def test_step_deck_checks_pass_a_quiet_run():
+    print("model bench: a run with the reference running and the detector quiet passes")
+    bench.step_deck_checks(step_data(up_peak=0.2, lost_peak=0.3), 1.8)
+
+
+def test_step_deck_checks_refuse_a_pulse_a_loss_or_a_stopped_reference():
+    print("model bench: an UP pulse, a reference loss, a stopped reference or a missing net fails")
+    for data in (step_data(up_peak=1.8), step_data(lost_peak=1.8), step_data(edges=10), step_data(edges=0)):
+        with pytest.raises(ValueError):
+            bench.step_deck_checks(data, 1.8)
+    data = step_data()
+    del data["v(cref_lost)"]
+    with pytest.raises(ValueError):
+        bench.step_deck_checks(data, 1.8)
+
+
+def test_step_deck_drives_the_enables_of_step():
+    print("model bench: the step deck joins the blocks as the top level does, with pd_en, pp_en and pi_en low")
+    deck = bench.step_deck("* header\n", "cells.spice", "pump", 8)
+    assert re.search(r"^\.options .*method=trap", deck, re.M)
+    assert re.search(r"^\.options .*bypass=0", deck, re.M)
+    assert "set num_threads=1" in deck
+    for net in ("pd_en", "pp_en", "pi_en", "fb", "swap", "gi0", "gi1", "gi2", "gp0", "gp1", "gp2"):
+        assert re.search(rf"^vcc_{net} c{net}_drive 0 0$", deck, re.M), net
+        assert re.search(rf"^rcc_{net} c{net}_drive c{net} 50$", deck, re.M), net
+    assert re.search(r"^vcc_cal ccal_drive 0 \{vdd\}$", deck, re.M)
+    assert re.search(r"^vcc_preset cpreset_drive 0 pwl\(0 \{vdd\} 3e-08 \{vdd\} ", deck, re.M)
+    assert "pwl(0 0 5e-07 0 5.0015e-07 {vdd} 6.6e-07 {vdd} 6.6015e-07 0)" in deck
+    assert "pwl(0 0 1e-06 0 1.00015e-06 {vdd} 1.16e-06 {vdd} 1.16015e-06 0)" in deck
+    assert re.search(r"^xcdetector vddd vss cclk_ref cfb cswap cpd_en cstrobe_early cstrobe_late cup cupb cdn cdnb "
+                     r"cwide cref_lost$", deck, re.M)
+    assert re.search(r"^xcpump_p vdda vss cup cupb cdn cdnb cgp0 cgp1 cgp2 cpp_en cref_lost cib_pp cvprop cvpref "
+                     r"hasp_pump_p$", deck, re.M)
+    assert re.search(r"^xcpump_i vdda vss cup cupb cdn cdnb cgi0 cgi1 cgi2 ccal ccal_up ccal_dn cpreset cpi_en "
+                     r"cref_lost cib_pi cvmid cvint$", deck, re.M)
+    assert "+ vss vss vss vdda cib_cal hasp_pump_i" in deck
+    assert not re.search(r"^i\S*\s", deck, re.M | re.I)
+    assert "write pump_step.raw v(cvint) v(cup) v(cdn) v(cref_lost) v(cclk_ref)" in deck
+
+
 def test_calibration_gain_of_the_design_point():
     print("model bench: 20 uA into 40 pF at 156.25 MHz/V is one count a cycle")
     assert bench.calibration_gain(20e-6, 40e-12, 156.25e6) == pytest.approx(1.0)
@@ -320,7 +419,7 @@ def test_start_figures_refuse_garbled_results():
 def test_loop_params_carry_every_measured_figure():
     print("model bench: Params from the measured figures")
     pump = {"i_up_a": 104e-9, "i_dn_a": 103e-9, "i_cal_up_a": 40e-6, "i_cal_dn_a": 30e-6, "i_cal_a": 35e-6,
-            "c_int_f": 41e-12, "leak_a": -2e-12, "vmid_v": 0.9}
+            "cal_reach_up": 0.97, "cal_reach_dn": 0.02, "c_int_f": 41e-12, "leak_a": -2e-12, "vmid_v": 0.9}
     table = [100e6 + 80e6 * band for band in range(16)]
     params = bench.loop_params(Params, "slow", table, 160e6, 2.0e-12, pump, (0.5, 1.2))
     assert params.corner == "slow"
@@ -329,6 +428,7 @@ def test_loop_params_carry_every_measured_figure():
     assert params.step_p_s == 2.0e-12
     assert (params.i_up_a, params.i_dn_a) == (104e-9, 103e-9)
     assert (params.i_cal_up_a, params.i_cal_dn_a) == (40e-6, 30e-6)
+    assert (params.cal_reach_up, params.cal_reach_dn) == (0.97, 0.02)
     assert (params.c_int_f, params.leak_a, params.vmid_v) == (41e-12, -2e-12, 0.9)
     assert params.window_v == (0.5, 1.2)
 
@@ -428,7 +528,7 @@ def test_band_pump_keeps_the_swept_capacitance():
 def test_code_params_take_each_code_its_own_gain_and_leg():
     print("model bench: each code's Params carry its own Kvco_i and its band's calibration currents")
     pump = {"i_up_a": 104e-9, "i_dn_a": 103e-9, "i_cal_up_a": 1e-6, "i_cal_dn_a": 1e-6, "c_int_f": 41e-12,
-            "leak_a": -2e-12, "vmid_v": 0.9,
+            "cal_reach_up": 0.99, "cal_reach_dn": 1.01, "leak_a": -2e-12, "vmid_v": 0.9,
             "calibration": {band: {"i_cal_up_a": band * 2e-6, "i_cal_dn_a": band * 2.1e-6, "c_int_f": band * 5e-12}
                             for band in range(16)}}
     table = [100e6 + 80e6 * band for band in range(16)]
@@ -444,6 +544,7 @@ def test_code_params_take_each_code_its_own_gain_and_leg():
         assert params.i_cal_up_a == pytest.approx(bands[code] * 2e-6)
         assert params.i_cal_dn_a == pytest.approx(bands[code] * 2.1e-6)
         assert params.step_p_s == (2.1e-12 if code <= 5 else 1.9e-12)
+        assert (params.cal_reach_up, params.cal_reach_dn) == (0.99, 1.01)
     del kvco[9]
     with pytest.raises(ValueError):
         bench.code_params(ends, kvco, pump, bands)
