@@ -11,7 +11,8 @@ rcalbias ib_cal vss 135k
 bok ok vss v = {0.5*(1 - tanh((v(ref_lost,vss) - v(vdda,vss)/2)/edge))}
 bup up_on vss v = {0.5*(1 + tanh((v(up,vss) - v(vdda,vss)/2)/edge))*v(ok,vss)}
 bdn down_on vss v = {0.5*(1 + tanh((v(dn,vss) - v(vdda,vss)/2)/edge))*v(ok,vss)}
-bhold hold vss v = {0.5*(1 + tanh((v(pi_en,vss) - v(vdda,vss)/2)/edge))*v(ok,vss)}
+bhold hold vss v = {1 - (1 - 0.5*(1 + tanh((v(pi_en,vss) - v(vdda,vss)/2)/edge))*v(ok,vss))
++ *(1 - v(cal_up_on,vss))*(1 - v(cal_down_on,vss))}
 bcal cal_on vss v = {0.5*(1 + tanh((v(cal,vss) - v(vdda,vss)/2)/edge))*v(ok,vss)}
 bcu cal_up_on vss v = {0.5*(1 + tanh((v(cal_up,vss) - v(vdda,vss)/2)/edge))*v(cal_on,vss)}
 bcd cal_down_on vss v = {0.5*(1 + tanh((v(cal_dn,vss) - v(vdda,vss)/2)/edge))*v(cal_on,vss)}
