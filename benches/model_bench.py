@@ -415,6 +415,37 @@ C{prefix}w_ib_cal {prefix}ib_cal vss 8f
 {pump}"""
 
 
+CONTROL_EDGE = 0.15e-9
+
+
+def control_pulse(prefix, net, start, end=None):
+    """Return a 50 ohm control source on prefix + net that rises at start and falls at end, if given."""
+    points = f"0 0 {start:g} 0 {start + CONTROL_EDGE:g} {{vdd}}"
+    if end is not None:
+        points += f" {end:g} {{vdd}} {end + CONTROL_EDGE:g} 0"
+    return f"vc{prefix}_{net} {prefix}{net}_drive 0 pwl({points})\nrc{prefix}_{net} {prefix}{net}_drive {prefix}{net} 50"
+
+
+def preset_release(prefix):
+    """Return a 50 ohm preset source on prefix that falls at PRESET_END."""
+    return (f"vc{prefix}_preset {prefix}preset_drive 0 pwl(0 {{vdd}} {PRESET_END:g} {{vdd}} "
+            f"{PRESET_END + CONTROL_EDGE:g} 0)\nrc{prefix}_preset {prefix}preset_drive {prefix}preset 50")
+
+
+def pulse_control(name, raw, vectors):
+    """Return the control block of a calibration pulse deck, writing vectors into raw."""
+    return f""".control
+set num_threads=1
+set filetype=binary
+echo "model: {name}"
+tran {PULSE_STEP:.4g} {PULSE_STOP:.4g} 0 {PULSE_STEP:.4g}
+write {raw} {vectors}
+quit 0
+.endc
+.end
+"""
+
+
 def pump_decks(header, netlist, name, window, supply, bands):
     """Return two decks, one that sweeps vint for each pump mode and one that pulses the calibration leg
     each way on each of the given bands. The swept pump and the pulsed pumps share nothing, so each deck
@@ -438,14 +469,7 @@ v{prefix}m {prefix}vs {prefix}vint 0""")
     held_currents = " ".join(f"i(vh{band}_m)" for band in bands)
     pulsed = {"preset", "cal", "cal_up", "cal_dn"}
     static = {net: level for net, level in RESTING.items() if net not in pulsed}
-    edge = 0.15e-9
     width = CAL_CYCLES * REF_PERIOD
-
-    def pulse(net, start, end=None):
-        points = f"0 0 {start:g} 0 {start + edge:g} {{vdd}}"
-        if end is not None:
-            points += f" {end:g} {{vdd}} {end + edge:g} 0"
-        return f"vcr_{net} r{net}_drive 0 pwl({points})\nrcr_{net} r{net}_drive r{net} 50"
 
     runs = []
     for mode, changes in SWEEP_MODES:
@@ -491,23 +515,13 @@ quit 0
 {bias_feeding("r", floating_pump)}
 {held_pumps}
 {control_sources("r", static)}
-vcr_preset rpreset_drive 0 pwl(0 {{vdd}} {PRESET_END:g} {{vdd}} {PRESET_END + edge:g} 0)
-rcr_preset rpreset_drive rpreset 50
+{preset_release("r")}
 vch_preset hpreset 0 0
-{pulse("cal", CAL_ON)}
-{pulse("cal_up", CAL_UP_AT, CAL_UP_AT + width)}
-{pulse("cal_dn", CAL_DOWN_AT, CAL_DOWN_AT + width)}
+{control_pulse("r", "cal", CAL_ON)}
+{control_pulse("r", "cal_up", CAL_UP_AT, CAL_UP_AT + width)}
+{control_pulse("r", "cal_dn", CAL_DOWN_AT, CAL_DOWN_AT + width)}
 
-.control
-set num_threads=1
-set filetype=binary
-echo "model: pump_i calibration pulses"
-tran {PULSE_STEP:.4g} {PULSE_STOP:.4g} 0 {PULSE_STEP:.4g}
-write {name}_pulses.raw v(rvint) {held_currents}
-quit 0
-.endc
-.end
-"""
+{pulse_control("pump_i calibration pulses", f"{name}_pulses.raw", f"v(rvint) {held_currents}")}"""
     return sweep_deck, pulse_deck
 
 
@@ -515,15 +529,10 @@ def step_deck(header, netlist, name, band):
     """Return a deck that pulses the calibration leg each way with every other input as hasp_ctrl drives it
     in STEP: the detector and both pumps disabled, preset released, cal high. Bias, div5, detector and both
     pumps are joined as the top level joins them, with its wire loads, and vint floats on its capacitor."""
-    edge = 0.15e-9
     width = CAL_CYCLES * REF_PERIOD
     diode = "sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58"
     static = {"fb": 0, "swap": 0, "pd_en": 0, "pp_en": 0, "pi_en": 0, "gp0": 0, "gp1": 0, "gp2": 0,
               "gi0": 0, "gi1": 0, "gi2": 0, "cal": 1}
-
-    def pulse(net, start, end):
-        points = f"0 0 {start:g} 0 {start + edge:g} {{vdd}} {end:g} {{vdd}} {end + edge:g} 0"
-        return f"vcc_{net} c{net}_drive 0 pwl({points})\nrcc_{net} c{net}_drive c{net} 50"
 
     return f"""* hasp_pump_i calibration step with the enables of STEP, {name}
 {header}.include {netlist}
@@ -574,21 +583,11 @@ Cw_ib_pi cib_pi vss 8f
 
 * logic outputs from 50 ohm
 {control_sources("c", static)}
-vcc_preset cpreset_drive 0 pwl(0 {{vdd}} {PRESET_END:g} {{vdd}} {PRESET_END + edge:g} 0)
-rcc_preset cpreset_drive cpreset 50
-{pulse("cal_up", CAL_UP_AT, CAL_UP_AT + width)}
-{pulse("cal_dn", CAL_DOWN_AT, CAL_DOWN_AT + width)}
+{preset_release("c")}
+{control_pulse("c", "cal_up", CAL_UP_AT, CAL_UP_AT + width)}
+{control_pulse("c", "cal_dn", CAL_DOWN_AT, CAL_DOWN_AT + width)}
 
-.control
-set num_threads=1
-set filetype=binary
-echo "model: pump_i calibration step as in STEP"
-tran {PULSE_STEP:.4g} {PULSE_STOP:.4g} 0 {PULSE_STEP:.4g}
-write {name}_step.raw {" ".join(STEP_NETS)}
-quit 0
-.endc
-.end
-"""
+{pulse_control("pump_i calibration step as in STEP", f"{name}_step.raw", " ".join(STEP_NETS))}"""
 
 
 class Bench(gains.Bench):

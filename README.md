@@ -25,9 +25,9 @@ The table holds every row of the specification and of the project's own configur
 | integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.14 / 0.18 / 0.12 V and 1.62 / 1.49 / 1.73 V, each a measured edge | schematic, bench pumps | met |
 | bias start-up | 1 | 1 / 1 / 1 | schematic, bench bias | met |
 | jitter-transfer bandwidth and peaking | 1.5 to 2.5 MHz, ≤ 1 dB | not printed: the decision jitter has no operating point | model, bench model | open |
-| relock after 20 µs of standby | ≤ 1.2 µs | 1.02 / 0.84 / 1.05 µs | model with the RTL, bench model | met |
-| cold start, worst of eight targets | ≤ 30 µs | 23.00 / 29.32 / 27.48 µs | model with the RTL, bench model | met |
-| cold start on the right M and sign | 1 | 1 / 1 / 1 | model with the RTL, bench model | met |
+| relock after 20 µs of standby | ≤ 1.2 µs | 0.71 / 0.84 / 1.05 µs | model with the RTL, bench model (`signoff sim` at f873683) | met |
+| cold start, worst of eight targets | ≤ 30 µs | 22.96 / 28.96 / 27.60 µs | model with the RTL, bench model (`signoff sim` at f873683) | met |
+| cold start on the right M and sign | 1 | 1 / 1 / 1 | model with the RTL, bench model (`signoff sim` at f873683) | met |
 | integrated jitter at typical | ≤ 15 ps | not printed (57.1 ps at the plan's loop on the drawn ring; free-running ring -75.1 dBc/Hz at 1 MHz) | model, bench model | open |
 | closed loop on transistors locks at typical | 1 | 1 | drawn ring, bench loop | met |
 | closed loop on transistors locks at every corner | 1 | 1 / 1 / 1 | drawn ring, bench loop | met |
@@ -56,6 +56,7 @@ The table holds every row of the specification and of the project's own configur
 | sign of the proportional path (project) | 1 | 1 / 1 / 1 | drawn ring, bench gains | met |
 | calibration step of one reference cycle, least and most over the eight targets and both directions (project) | ≥ 0.6 and ≤ 1.25 counts of 3.125 MHz | 0.727 and 0.939 / 0.690 and 0.816 / 0.819 and 1.061 | drawn ring and schematic, bench model | met |
 | calibration step, up against down (project) | within 10 % | 5.1 / 4.7 / 5.2 % | drawn ring and schematic, bench model | met |
+| calibration pulse driven as in STEP against the closed hold switch, least and greatest of up and down (project) | 0.95 to 1.05 | 0.9997 to 0.9998 / 0.9997 / 0.9996 to 0.9998 | schematic, bench model (`signoff sim` at f873683) | met |
 
 signoff/ring.toml judges the drawn ring alone: DRC (Magic and KLayout), LVS (netgen), extraction, and its two rows, and it holds the layout fault. It ended SIGNOFF PASS in the run above, and signoff/hasp.toml SIGNOFF OPEN (44 of 49 rows met, every miss on the pending list, all three faults caught). The run took 38 minutes of wall time and 167 minutes of CPU on eight cores (user and system time of `.ci/run` as a whole, pytest included), against 23 minutes and 133 CPU-minutes at commit 85a6100, before the model bench measured all eight targets and the circuit fault of the model bench ran it once more at each corner.
 
@@ -162,7 +163,7 @@ The logic grew by half with the second counter, the multiplier and the divider o
 
 ## Loop model
 
-The loop model (model/) is a sampled loop in Python at the resolution of fs samples, fitted at each corner by the bench `model` to the block runs that bench makes itself. doc/model.md describes it and gives its figures. Its jitter-transfer rows need the decision jitter, which the ring's present bias-path noise does not let settle. Its cold-start and relock rows run the RTL around the model with each target's own Kvco_i and calibration currents, and the logic measures its own calibration step (doc/control.md). The calibration leg of pump_i is band-weighted and fed from a bias reference that follows the MIM capacitor, and it is steered into the replica buffer while off, so one reference cycle of it moves the ring by 0.69 to 1.06 counts at every corner, target and direction, with up and down within 5.2 % (note on the calibration step gain).
+The loop model (model/) is a sampled loop in Python at the resolution of fs samples, fitted at each corner by the bench `model` to the block runs that bench makes itself. doc/model.md describes it and gives its figures. Its jitter-transfer rows need the decision jitter, which the ring's present bias-path noise does not let settle. Its cold-start and relock rows run the RTL around the model with each target's own Kvco_i and calibration currents, and the logic measures its own calibration step (doc/control.md). The calibration leg of pump_i is band-weighted and fed from a bias reference that follows the MIM capacitor, and it is steered into the replica buffer while off, so one reference cycle of it moves the ring by 0.69 to 1.06 counts at every corner, target and direction, with up and down within 5.2 % (note on the calibration step gain). The integral pump's hold switch closes while the leg is on, so a step reaches vint with pi_en low as STEP drives it, and the model bench measures that share on a deck driven as in STEP.
 
 doc/plots/phase_noise_typical.png shows the phase noise by source at typical, free-running and in the plan's loop (sigma_d = 4.5 ps), from benches/jitter.py on the wire-loaded schematic of commit f868869, before the ring was drawn. It is an estimate from the ring's ISF and .noise at the cycle's bias points, not a measured random jitter.
 
@@ -173,7 +174,7 @@ Seconds of CPU a corner. The command benches print their own (`cpu_s`, or `cpu_t
 | Bench | Budget of the plan | Before, typical / slow / fast | After, typical / slow / fast | How the time came down |
 |---|---|---|---|---|
 | loop | 30 min | 2671 / 2655 / 2985 (clean-clone run at 46aae82) | 1085 / 956 / 1193 | the aperture on a short sampler deck, shorter open-loop runs and check run (section above) |
-| model | 8 min | 1015 / 938 / 1125 | 406 / 396 / 471 (291 / 264 / 376 on two targets) | the jitter estimate in two short kick runs, the band table in sized runs, the pump deck split in two (notes on the jitter kick train and the ring bench's runs); Kvco_i and the calibration pulse on every target's band since 601209b |
+| model | 8 min | 1015 / 938 / 1125 | 406 / 396 / 471 (291 / 264 / 376 on two targets); 458 / 449 / 521 at f873683 (`signoff sim` alone), 64 to 68 of it the deck driven as in STEP | the jitter estimate in two short kick runs, the band table in sized runs, the pump deck split in two (notes on the jitter kick train and the ring bench's runs); Kvco_i and the calibration pulse on every target's band since 601209b |
 | ring | 4 min | 864 / 638 / 1143 | 134 / 133 / 190 | each band's run sized to its frequency, with its settle scaled (note on the ring bench's runs); back on the Sparse solver since 4b6913b |
 | ring_wired, at slow alone | 4 min | 409 | 71 | the same |
 | gains | | 336 / 226 / 314 | 224 / 179 / 257 | the shared ring deck changes its sources in place instead of resetting |

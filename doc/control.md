@@ -65,7 +65,7 @@ Enable is 0 after reset, so the logic waits in IDLE with the ring off. You write
 |---|---|---|---|---|---|---|
 | 0 | IDLE | 0 | 0 | 1 | off | enable is set |
 | 1 | BAND | 1 | 1 | 1 | off | four band counts are done |
-| 2 | STEP | 1 | 1 | 0 | off | a 128-cycle count is within three half-counts of target, or four steps have failed |
+| 2 | STEP | 1 | 1 | 0 | off, the calibration leg reaches vint through the hold switch | a 128-cycle count is within three half-counts of target, or four steps have failed |
 | 3 | TRACK | 1 | 0, 1 for a confirming count | 0 | on, gear ladder | 32 quiet cycles at (×1, ×1) |
 | 4 | LOCKED | 1 | 0 | 0 | on at (×1, ×1) | 4 wide flags in 16 cycles |
 | 5 | FAIL | 0 | 0 | 1 | off | a TARGET write, recalibrate, standby or enable cleared |
@@ -81,7 +81,7 @@ Every count is read in half-counts, because the counter takes both edges of clk_
 
 BAND ties vint to vmid (preset = 1), powers the prescaler and starts the ring. A binary search then probes bands 8, 4 or 12, and so on, on 32-cycle counts of clk_pre. One count is 12.5 MHz, and the target is 46 + 2k counts, which is 92 + 4k half-counts. A probe keeps its bit while the count is at or below target. The search remembers the probe whose count was nearest the target, and it ends on that band, not on the last probe. Four probes suffice, because the last band at or below target and the next one above it are both probed. Band 0 is never probed, and the range plan puts it far below 575 MHz.
 
-STEP releases vint and measures on 128-cycle counts. One count is 3.125 MHz, and the target is 184 + 8k counts, which is 368 + 16k half-counts. When the reading is within three half-counts of target, the loop goes to TRACK, and the true error is then under 2 counts (6.25 MHz). Otherwise the calibration current runs for a number of reference cycles given by the error in counts times the step gain in cycles a count, rounded to the nearest cycle. A count below target drives cal_up, because a higher vint raises the frequency, and a count above target drives cal_dn. A count that is still off after four steps ends in FAIL with cal_fail asserted, so an unreachable target never reports lock.
+STEP releases vint and measures on 128-cycle counts. One count is 3.125 MHz, and the target is 184 + 8k counts, which is 368 + 16k half-counts. When the reading is within three half-counts of target, the loop goes to TRACK, and the true error is then under 2 counts (6.25 MHz). Otherwise the calibration current runs for a number of reference cycles given by the error in counts times the step gain in cycles a count, rounded to the nearest cycle. A count below target drives cal_up, because a higher vint raises the frequency, and a count above target drives cal_dn. pi_en stays low, because the integral pump closes its hold switch by itself while cal_up or cal_dn is high. A count that is still off after four steps ends in FAIL with cal_fail asserted, so an unreachable target never reports lock.
 
 The first step uses TUNING_GAIN. The true step of the calibration leg spreads by more than a factor of three over corners and targets, and its up and down currents differ, so the logic measures the step it got and sizes every later step from that. The measurement is the change from one count to the next, divided by the cycles of the step between them, and is stored as a gain in cycles a count, 32 × cycles / change in half-counts in the 4.4 format of TUNING_GAIN. It is used only when the change is in the direction of the step and at least 4 counts (8 half-counts). A smaller change is too coarse after the half-count quantisation of two readings, and a change of the wrong sign comes from a railed vint or an unreachable target. The measured gain is clamped to 0.25 to 4 times TUNING_GAIN (never below 1/16), so it never gives a zero, negative or runaway step. The logic tries the first two counts, then each later pair in turn, until a measurement is taken, and keeps that measurement for the rest of STEP. A restoring divider forms the gain in 9 reference cycles after the count that completes the measurement, one quotient bit a cycle, and the next step waits for it. Every entry to BAND clears the measurement and starts a fresh one.
 

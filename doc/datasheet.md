@@ -72,23 +72,23 @@ The model bench fits the loop model at each corner to its own block runs on the 
 
 ## Start-up and relock (bench model)
 
-The model bench runs hasp_ctrl in Icarus around the loop model fitted at each corner, with each target's own Kvco_i and calibration currents, in the clean-clone run of `.ci/run` at commit 601209b. Cold start is timed from the release of reset, and includes the register write that sets enable. Every start locked on its target with the right M and sign.
+The model bench runs hasp_ctrl in Icarus around the loop model fitted at each corner, with each target's own Kvco_i and calibration currents, in `signoff sim signoff/hasp.toml model --corner CORNER` at commit f873683. Cold start is timed from the release of reset, and includes the register write that sets enable. Every start locked on its target with the right M and sign.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| cold start, worst of the eight targets (µs) | 23.00 | 29.32 | 27.48 |
+| cold start, worst of the eight targets (µs) | 22.96 | 28.96 | 27.60 |
 | cold start, best of the eight targets (µs) | 20.76 | 16.20 | 20.76 |
-| relock after 20 µs of standby, worst of four (µs) | 1.020 | 0.844 | 1.045 |
+| relock after 20 µs of standby, worst of four (µs) | 0.709 | 0.844 | 1.046 |
 
 | Target (MHz) | 575 | 600 | 650 | 675 | 700 | 725 | 775 | 800 |
 |---|---|---|---|---|---|---|---|---|
-| cold start, typical (µs) | 23.00 | 21.12 | 20.76 | 21.92 | 21.56 | 21.16 | 22.16 | 21.48 |
-| cold start, slow (µs) | 28.24 | 16.76 | 17.52 | 29.32 | 16.20 | 23.08 | 24.00 | 21.40 |
-| cold start, fast (µs) | 27.48 | 20.76 | 20.92 | 21.32 | 21.32 | 20.76 | 21.00 | 21.32 |
+| cold start, typical (µs) | 22.96 | 21.48 | 20.76 | 22.16 | 22.00 | 20.88 | 21.88 | 21.56 |
+| cold start, slow (µs) | 28.96 | 16.76 | 17.52 | 28.64 | 16.20 | 22.88 | 23.88 | 21.40 |
+| cold start, fast (µs) | 27.60 | 20.80 | 20.92 | 21.96 | 21.64 | 20.76 | 20.96 | 20.96 |
 
 A start whose first 128-cycle count is already within three half-counts of target hands over after that one count and locks in 16 to 18 µs. One calibration step adds a count, and two steps a second one, which brings the start to 28 to 29 µs at slow, where the gear ladder is slowest. The relock stretch goal of 0.6 µs is not met at any corner.
 
-The calibration leg moves the ring by the following steps in one reference cycle, in 128-cycle counts (3.125 MHz), up / down. The logic measures the step it gets after its first step (doc/control.md).
+The calibration leg moves the ring by the following steps in one reference cycle, in 128-cycle counts (3.125 MHz), up / down. The logic measures the step it gets after its first step (doc/control.md). The steps are measured through the closed hold switch. Driven as in STEP, with pi_en low, a four-cycle pulse on band 8 moves vint by 0.9996 to 0.9998 of that change at every corner and in both directions, because the hold switch closes while the leg is on.
 
 | Target (MHz) | typical | slow | fast |
 |---|---|---|---|
@@ -174,7 +174,7 @@ Each band's range on the drawn ring, with vint at both ends of its window (bench
 | vint leakage with the hold switch open (pA) | 1.8 | 3.3 | 1.7 |
 | pump_p x1 pulse area, UP and DOWN (mV·ns) | 35.9 / -35.5 | 37.0 / -36.6 | 35.9 / -35.6 |
 
-Every window edge above is a measured edge, set by the x128 gear, not the end of the sweep. The calibration leg is a fixed weight and four band-weighted copies of the bias block's calibration reference, steered into the replica buffer's output while off, and it gives 20.95 / 23.66 / 18.46 µA in DC on band 8 (bench model, typical / slow / fast).
+Every window edge above is a measured edge, set by the x128 gear, not the end of the sweep. The calibration leg is a fixed weight and four band-weighted copies of the bias block's calibration reference, steered into the replica buffer's output while off, and it gives 20.95 / 23.66 / 18.46 µA in DC on band 8 (bench model, typical / slow / fast). The hold switch joins pump_out to vint while pi_en is high or while either direction of the leg is on, and ref_lost opens it.
 
 ### Dividers and detector (bench refloss)
 

@@ -16,6 +16,7 @@ The bench `model` (benches/model_bench.py) measures every figure that the model 
 | x1 proportional step | pump_p driven by one x1 pulse, with the ring's Kvco_p |
 | x1 integral currents, hold leakage, integral capacitance | bias feeding pump_i, DC sweeps, and a four-cycle pulse into a held and a floating vint on band 8 |
 | calibration current up and down on each target's band | the same pulse deck with one held pump_i on each band |
+| share of each calibration current that reaches vint while pi_en is low | a deck of bias, div5, detector and both pumps joined as the top level joins them and driven as hasp_ctrl drives STEP, pulsed as the floating vint on band 8 |
 | decision jitter | the ring's ISF from charge kicks and .noise at the cycle's bias points (benches/jitter.py), iterated with the loop's gain |
 | cold start, relock | the RTL in Icarus driving the model through cocotb (benches/logic/starts.py), each target code with its own band's Kvco_i and calibration currents, and the proportional step of the nearer of the 575 and 800 MHz fits |
 
@@ -25,7 +26,7 @@ The jitter estimate follows the ISF method of Hajimiri and Lee ("A General Theor
 
 ## Results
 
-On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extracted netlist), bench model in the clean-clone run of `.ci/run` at commit 601209b.
+On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extracted netlist), bench model in the clean-clone run of `.ci/run` at commit 601209b. The share of the calibration pulse and the cold start and relock rows come from `signoff sim signoff/hasp.toml model --corner CORNER` at commit f873683.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -40,13 +41,14 @@ On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extra
 | hold leakage (pA) | -1.9 | -3.3 | -2.0 |
 | decision jitter | no operating point | no operating point | no operating point |
 | jitter-transfer bandwidth and peaking | not printed | not printed | not printed |
-| cold start, worst of eight targets (µs) | 23.00 (575 MHz) | 29.32 (675 MHz) | 27.48 (575 MHz) |
+| calibration pulse driven as in STEP against the closed hold switch, least and greatest of up and down | 0.9997 / 0.9998 | 0.9997 / 0.9997 | 0.9996 / 0.9998 |
+| cold start, worst of eight targets (µs) | 22.96 (575 MHz) | 28.96 (575 MHz) | 27.60 (575 MHz) |
 | every cold start on its target | yes | yes | yes |
-| relock after 20 µs of standby, worst of four (µs) | 1.020 | 0.844 | 1.045 |
+| relock after 20 µs of standby, worst of four (µs) | 0.709 | 0.844 | 1.046 |
 
-The calibration step of a target is the leg's mean current over a four-cycle pulse on that target's band, times 40 ns, over the integral capacitance, times the band's Kvco_i secant above vmid for an up step and below it for a down step, in 3.125 MHz counts. It lies within 0.6 to 1.25 counts a cycle at every corner and target, because the leg is band-weighted and its reference follows the MIM capacitor (note on the calibration step gain). The logic measures the step it gets and sizes its later steps from that (doc/control.md), so the step's spread sets only the first step and the start time.
+The calibration step of a target is the leg's mean current over a four-cycle pulse on that target's band, times 40 ns, over the integral capacitance, times the band's Kvco_i secant above vmid for an up step and below it for a down step, in 3.125 MHz counts. It lies within 0.6 to 1.25 counts a cycle at every corner and target, because the leg is band-weighted and its reference follows the MIM capacitor (note on the calibration step gain). The step is measured through the closed hold switch, and the model passes it to vint whole while pi_en is high and scaled by the measured share while pi_en is low, as in STEP (model/README.md). The logic measures the step it gets and sizes its later steps from that (doc/control.md), so the step's spread sets only the first step and the start time.
 
-The slowest cold start at slow takes 29.32 µs against 30 µs: two calibration steps, three 128-cycle counts, a gear ladder of 4.3 µs down to (x1, x1) and the 32-cycle lock count, where the low gears wait for the integral path to pull in the hand-over error. Kvco_i is lowest at slow (83 to 105 MHz/V), so its integral path is the weakest there.
+The slowest cold start at slow takes 28.96 µs against 30 µs at 575 MHz: two calibration steps, so three 128-cycle counts, then the gear ladder down to (x1, x1) and the 32-cycle lock count, where the low gears wait for the integral path to pull in the hand-over error. Kvco_i is lowest at slow (83 to 105 MHz/V), so its integral path is the weakest there.
 
 The ring's bias path carries so much flicker noise that the decision jitter has no operating point: for 4.5 ps in, the noise estimate gives 56 to 62 ps out, the detector's gain falls, and the iteration passes one alias sample (note on the ring's bias-path noise). The jitter and jitter-transfer rows are therefore not printed.
 

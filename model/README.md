@@ -26,6 +26,10 @@ from model.loop import Params, Controls, Loop
 
 The detector pairs edges by their order after pd_en rises. An enable at a reference edge with a late feedback edge pairs every feedback edge with the following reference edge, and the loop then pushes the wrong way with 36 ns pulses. The model reproduces this. You must therefore raise pd_en halfway through a reference cycle. `Loop.period(controls, enable_delay_s=20e-9)` moves the change of pd_en, pp_en and pi_en to that point of the period.
 
+## Calibration leg
+
+`i_cal_up_a` and `i_cal_dn_a` are the leg's currents through a closed hold switch, and they reach vint whole while pi_en is high. While pi_en is low, as it is in STEP, each reaches vint scaled by `cal_reach_up` or `cal_reach_dn`. The model bench measures both shares on transistors with the enables of STEP, so a circuit whose hold switch stayed open in STEP would give shares near 0 and the model's calibration would stall as the circuit's does.
+
 ## Stop and restart
 
 With run = 0 the ring phase is held, vint moves only by `leak_a`, and the alias divider holds. When run rises, the ring restarts at a phase drawn uniformly within `restart_phase_s` of its held phase. A restart behind the last alias edge gives the divider one more alias edge, so the feedback edge can move by a whole ring cycle.

@@ -60,3 +60,51 @@ The pumps bench is unchanged by the rebuild (window 0.14 to 1.62 V at typical, h
 ## Planted fault
 
 The fault pump_i_cal_feed draws the NMOS feed of the up leg's PMOS diode with 2 units instead of 3. The model bench was run at each corner on a copy of the project with the patch applied (`signoff sim signoff/hasp.toml model --corner CORNER`). cal_step_updown came to 0.366, 0.362 and 0.367 at typical, slow and fast, against 0.10, and cal_step_min to 0.486, 0.462 and 0.547, against 0.6.
+
+# Calibration step with the enables of STEP
+
+## Failure
+
+hasp_ctrl keeps the detector and both pumps off in STEP, so pi_en is low while the calibration leg runs. In hasp_pump_i each direction of the leg is switched into pump_out, which reaches vint only through the hold switch, and the hold switch was closed by pi_en and ref_ok alone. While it was open, its guard tied pump_out to the replica node, so every calibration step ran into the replica buffer and vint did not move. The pumps bench and the model bench measured the leg with pi_en held high, and the loop model added the calibration current to vint whatever pi_en was, so neither saw it.
+
+The model bench now pulses the leg a third time in a deck of its own. It joins hasp_bias, hasp_div5, hasp_detector, hasp_pump_p and hasp_pump_i as the top level joins them, with the top level's wire loads and fs from 50 Ω, and drives cal, cal_up, cal_dn, preset, pd_en, pp_en and pi_en as hasp_ctrl drives them in STEP. It compares vint's change over a four-cycle pulse each way with the change through the closed hold switch on the same band (band 8), and the rows cal_reach_low and cal_reach_high hold that share to 0.95 to 1.05. The loop model passes only the measured share of each calibration current to vint while pi_en is low.
+
+On the circuit before the repair (`signoff sim signoff/hasp.toml model --corner CORNER` at commit 67e53dd, schematic with the drawn ring):
+
+| Corner | vint change through the closed switch, up / down (mV) | with the enables of STEP (mV) | cold starts that locked |
+|---|---|---|---|
+| typical | +82.873 / -83.888 | +0.0000 / -0.0000 | 725 MHz in 20.84 µs |
+| slow | +83.485 / -84.183 | +0.0000 / -0.0001 | 600, 650 and 700 MHz in 16.76, 17.52 and 16.20 µs |
+| fast | +82.308 / -83.836 | -0.0000 / -0.0000 | none |
+
+The starts that locked were those whose first 128-cycle count already lay within three half-counts of target. Every other start ended in FAIL with cal_fail set, and the relocks, which start from a cold start, never settled, so coldstart_us and relock_us were infinite at every corner.
+
+## Fix
+
+The hold switch now also closes while either direction of the leg is on. Its gate is an AOI211, hold_b = not((pi_en and ref_ok) or cal_up_on or cal_down_on), where cal_up_on and cal_down_on already carry cal and ref_ok, so a reference loss still opens the switch. pi_en stays low in STEP, and the logic is unchanged. The leg's steering into the replica node while off, the guard, the preset and the standby hold are unchanged, and in standby cal is low, so the switch stays open. The behavioural view follows the same rule.
+
+The pull-up of the new gate is a stack of three minimum devices, and hold_b rises in 0.43 ns through it. The kick on vint when the switch opens (the pumps bench's hold_step_uv) rose from 1.43 to 3.04 µV at typical, about 0.4 kHz on the 800 MHz band, well inside the ×1 hold range. Wider pull-up devices were tried on the pumps and refloss benches at typical: 1.26 µm gave 2.70 µV, and 2.52 µm gave 1.70 µV but moved the refloss figures from 5.09 / 4.32 to 5.19 / 4.54 periods, because the bench's vint current rings under trap integration near its 1 nA threshold (both read 5.09 / 4.31 with gear integration). The minimum size was kept.
+
+## Results
+
+`signoff sim signoff/hasp.toml model --corner CORNER` at commit f873683, schematic with the drawn ring:
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| vint change through the closed switch, up / down (mV) | +82.872 / -83.889 | +83.483 / -84.185 | +82.308 / -83.838 |
+| vint change with the enables of STEP, up / down (mV) | +82.853 / -83.860 | +83.460 / -84.157 | +82.294 / -83.807 |
+| share, least and greatest of up and down | 0.9997, 0.9998 | 0.9997, 0.9997 | 0.9996, 0.9998 |
+| cold start, worst of the eight targets (µs) | 22.96 | 28.96 | 27.60 |
+| every cold start on its target | yes | yes | yes |
+| relock after 20 µs of standby, worst of four (µs) | 0.709 | 0.844 | 1.046 |
+| CPU of the bench (s), of it the new deck | 458, 68 | 449, 64 | 521, 68 |
+
+| Target (MHz) | 575 | 600 | 650 | 675 | 700 | 725 | 775 | 800 |
+|---|---|---|---|---|---|---|---|---|
+| cold start, typical (µs) | 22.96 | 21.48 | 20.76 | 22.16 | 22.00 | 20.88 | 21.88 | 21.56 |
+| cold start, slow (µs) | 28.96 | 16.76 | 17.52 | 28.64 | 16.20 | 22.88 | 23.88 | 21.40 |
+| cold start, fast (µs) | 27.60 | 20.80 | 20.92 | 21.96 | 21.64 | 20.76 | 20.96 | 20.96 |
+
+The same bench at typical on the commit before both changes (56e52cf) gave 23.00 µs and a relock of 1.020 µs. Rerun with the shares set to exactly 1 and every other figure of the fit at f873683, the starts give 23.04 µs and 1.000 µs. Each relock starts from the state that its cold start leaves, so its worst case moves by up to a third with a step a few hundredths of a percent smaller.
+
+The calibration step rows are unchanged, because they are measured through the closed switch as before. At typical the pumps bench gives the release's window (0.14 to 1.62 V), hold leakage (1.80 pA) and push_ratio (0.999), and refloss 5.09 and 4.32 periods against 5.10 and 4.31 (`signoff sim` of each bench at commit 249dc24).
