@@ -58,6 +58,12 @@ xl5 ph5 vddd vss phase_load
 xl6 ph6 vddd vss phase_load
 xl7 ph7 vddd vss phase_load
 
+* start the operating point's search with vmid and vpref at half the supply
+* The kit's xhigh_po body resistance falls with the voltage across it and turns negative above
+* about 77 V on the 9.5 um divider resistors, so gmin stepping can also settle on a root with
+* vmid at hundreds of volts.
+.nodeset v(vmid)={vdd/2} v(vpref)={vdd/2}
+
 * start the ring from a snapshot of its fundamental mode
 .ic v(ph0)={vdd} v(ph1)={vdd*0.8536} v(ph2)={vdd/2} v(ph3)={vdd*0.1464}
 .ic v(ph4)=0 v(ph5)={vdd*0.1464} v(ph6)={vdd/2} v(ph7)={vdd*0.8536}

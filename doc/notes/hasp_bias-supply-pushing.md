@@ -18,6 +18,10 @@ The bench first ran twice for 1000 ns at 20 ps, a reference run and a run with t
 
 vint is released by the same preset edge as before, 15 ns earlier. vint - vmid reads -12 / -4 / -19 uV (typical / slow / fast) in the reference window against -18 / -16 / -22 uV at 900 ns, since vmid has not fully recovered from the preset edge, and -24 / -12 / -30 uV in the pushed window against -26 / -22 / -30 uV. vprop - vpref stays within 0.02 uV in both forms. At 29 ps the ring runs about 0.1 % slower than at 20 ps (685.4 against 686.1 MHz at typical), which moves the figure, a difference of two windows at the same step, far less. The two-run form held its step until 300 ns because an earlier breakpoint had once stopped a run with too small a time step. At 29 ps the step at 235 ns ran at every corner.
 
+### Operating point
+
+Once the integral pump's hold switch gained its calibration inputs, the bench at slow stopped with "window 0 runs past" in the clean-clone run of `.ci/run` at commit af0a69b. Its operating point had vmid at 370 V and the divider resistors' inner nodes at about ±370 V, and the ring ran at 608 MHz on band 10 instead of 666 MHz. The kit's xhigh_po model multiplies the body resistance by 1.1228 - 0.1228 sqrt(1 + (1.304 Efac V)^2), which turns negative above about 77 V on the 9.5 um divider resistors, so the DC equations have a second root far outside the supply. ngspice needs gmin stepping for this deck at every corner, and the hold gate's two extra devices changed its path enough to end on that root. The deck now gives vmid and vpref a .nodeset at half the supply. With it the bench gives -31.75, +61.15 and -117.60 MHz/V at typical, slow and fast, the figures of the commit before the hold gate changed (`signoff sim signoff/hasp.toml pushing --corner CORNER`).
+
 ## What was seen
 
 The figures below come from the bench on schematics, with every other block as it stood on the day of the change. The first three rows used an earlier timing of the same bench (step at 300 ns, frequency from 500 ns).
