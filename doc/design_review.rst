@@ -353,6 +353,6 @@ The builds found the faults below in the circuits and in the benches. Each has a
      - signoff runs ngspice in HSPICE compatibility mode, where every point of a DC sweep is a fresh operating point, and the replica buffer's loop never converges from cold without gmin stepping.
      - built; the gear sweeps are slow transient ramps on the same 10 mV grid (note on the pumps bench time)
    * - C9
-     - Calibration steps driven as in STEP never reach vint.
-     - pi_en is low in STEP, and only pi_en closed the hold switch.
-     - built; the leg also closes it, rows cal_reach_low and cal_reach_high (note on the calibration step gain)
+     - STEP's calibration steps never reach vint.
+     - Only pi_en, low in STEP, closed the hold switch.
+     - built; the leg closes it too; rows cal_reach_low (≥ 0.95) and cal_reach_high (≤ 1.05) hold STEP's step to the closed-switch step, easing nothing
