@@ -54,6 +54,10 @@ EXPECTED_VMID_MHZ = (116.1, 188.3, 266.2, 347.7, 427.4, 506.7, 582.7, 655.3,
                      719.8, 785.7, 848.0, 907.4, 963.1, 1017.0, 1067.5, 1115.6)
 MARGIN = 1.15
 
+# the targets' range, which the bands must cover with no gap
+TARGET_LOW = 570e6
+TARGET_HIGH = 800e6
+
 # band 0 at the window's bottom and band 15 at its top, planned for every corner and view
 END_PLANS = ((55e6, 110e6), (800e6, 2e9))
 
@@ -103,6 +107,29 @@ def band_range(low, high):
         span = ((high[band] - low[band]) + (high[band + 1] - low[band + 1])) / 2
         overlaps.append(100 * (high[band] - low[band + 1]) / span)
     return low[first], max(high[first:last + 1]), min(overlaps)
+
+
+def band_gaps(low, high, bottom=TARGET_LOW, top=TARGET_HIGH):
+    """Return the total width in Hz of the frequencies from bottom to top that no band covers.
+
+    Band n covers low[n] to high[n], its frequencies at the window's two ends."""
+    if len(low) != len(high) or not low:
+        raise ValueError("need the window ends of every band")
+    if not (math.isfinite(bottom) and math.isfinite(top) and 0 < bottom < top):
+        raise ValueError(f"target range {bottom!r} to {top!r} does not rise")
+    for band, (start, end) in enumerate(zip(low, high)):
+        if not (math.isfinite(start) and math.isfinite(end) and 0 < start < end):
+            raise ValueError(f"band {band} does not rise across the window ({start!r} to {end!r})")
+
+    # sweep the covered intervals in order of their starts
+    gaps, reached = 0.0, bottom
+    for start, end in sorted(zip(low, high)):
+        if start > reached:
+            gaps += min(start, top) - reached
+        reached = max(reached, end)
+        if reached >= top:
+            break
+    return gaps + max(top - reached, 0.0)
 
 
 def swap_cell(netlist, view, cell="hasp_ring"):
@@ -287,6 +314,7 @@ def main():
             log(f"band {band}: {low[band] / 1e6:.2f} to {high[band] / 1e6:.2f} MHz")
         log(f"band {BANDS - 1} at vint = vmid: {top_band / 1e6:.2f} MHz")
         low_hz, high_hz, overlap = band_range(low, high)
+        gaps = band_gaps(low, high)
     except (RuntimeError, ValueError) as error:
         raise SystemExit(f"ring: {error}")
 
@@ -298,6 +326,7 @@ def main():
     print(f"low_mhz = {low_hz / 1e6:.3f}")
     print(f"high_mhz = {high_hz / 1e6:.3f}")
     print(f"overlap_pct = {overlap:.2f}")
+    print(f"gap_mhz = {gaps / 1e6:.3f}")
     print(f"cpu_s = {gains.cpu_seconds():.1f}")
 
 

@@ -72,3 +72,38 @@ def test_missing_or_garbled_inputs_fail():
     with pytest.raises(ValueError):
         ring.supply_of(".temp 27\n.param vdd={1.8}\n")
     assert ring.supply_of(".temp 27\n.param vdd=1.89\n") == pytest.approx(1.89)
+
+
+def test_gaps_between_570_and_800_mhz():
+    print("ring: overlapping bands leave no gap, a lifted band leaves its own")
+    low, high = linear_bands(step=50e6, span=60e6, first=500e6)
+    assert ring.band_gaps(low, high) == 0.0
+    low[3] += 15e6
+    high[3] += 15e6
+    low[4] += 30e6
+    high[4] += 30e6
+    assert ring.band_gaps(low, high) == pytest.approx(10e6)
+
+
+def test_gaps_at_the_range_ends_in_both_orders():
+    print("ring: a range that starts late or ends early leaves a gap at that end")
+    low, high = linear_bands(step=50e6, span=60e6, first=580e6)
+    assert ring.band_gaps(low, high) == pytest.approx(10e6)
+    low, high = linear_bands(step=50e6, span=60e6, first=300e6, count=9)
+    assert high[-1] == pytest.approx(760e6)
+    assert ring.band_gaps(low, high) == pytest.approx(40e6)
+    assert ring.band_gaps(low[::-1], high[::-1]) == pytest.approx(40e6)
+
+
+def test_gaps_of_garbled_bands_fail():
+    print("ring: a falling band, a nan or a missing band fails the gap count")
+    low, high = linear_bands()
+    with pytest.raises(ValueError):
+        ring.band_gaps(low[:5], high)
+    low[2] = float("nan")
+    with pytest.raises(ValueError):
+        ring.band_gaps(low, high)
+    low, high = linear_bands()
+    low[4], high[4] = high[4], low[4]
+    with pytest.raises(ValueError):
+        ring.band_gaps(low, high)

@@ -353,10 +353,10 @@ proc draw_bias {} {
     m1v [lindex [dict get $m1 cols] 1] $nbus [expr {$ny + 1.8}]
     mcon_at {*}[dict get $m1 gate]
 
-    # M2: 1 uA base, sets band 0 with the V-to-I offset
-    set m2 [mos nfet [expr {[dict get $m1 x2] + 0.75}] $ny 0.42 1 1 bottom]
+    # M2: 4.4 uA base, keeps band 0 running with the pair switched off
+    set m2 [mos nfet [expr {[dict get $m1 x2] + 0.75}] $ny 1.8 1 1 bottom]
     col_tap $m2 0 $nytap
-    col_net $m2 1 isum [expr {$ny + 0.21}]
+    col_net $m2 1 isum [expr {$ny + 0.9}]
     mcon_at {*}[dict get $m2 gate]
 
     # M3..M10: band DAC, sources 2x L for flicker, switches short for small drop
