@@ -17,7 +17,7 @@ CONFIG = Path("signoff/hasp.toml")
 FOLDER = Path("build/crossings")
 PARALLEL = 2
 
-BENCHES = ["bias", "outbuf", "sampler", "prescaler", "refloss", "pumps", "kickback", "startpoint"]
+BENCHES = ["bias", "outbuf", "sampler", "prescaler", "refloss", "pumps", "kickback", "startpoint", "ring"]
 
 # Passives go against the transistors: res and cap low with the slow process, high with the fast.
 CROSSINGS = [
@@ -303,7 +303,7 @@ def main():
         log(f"configuration with {len(CROSSINGS)} crossings written to {config}")
 
         # run the longest benches first so that the two slots stay busy
-        jobs = [(bench, crossing["name"]) for bench in ("kickback", "pumps", "startpoint", "refloss",
+        jobs = [(bench, crossing["name"]) for bench in ("kickback", "ring", "pumps", "startpoint", "refloss",
                                                         "sampler", "prescaler", "bias", "outbuf")
                 for crossing in CROSSINGS]
         if sorted({bench for bench, _ in jobs}) != sorted(BENCHES):

@@ -41,7 +41,7 @@ def test_project_rows_name_the_crossing_benches():
     read = crossings.read_rows([crossings.ROOT / "signoff/hasp.limits.toml", crossings.ROOT / crossings.CONFIG])
     benches = {figure.split(".")[0] for figure in read}
     print(f"benches with rows: {sorted(benches)}")
-    assert {"bias", "pumps", "refloss", "sampler", "prescaler", "kickback", "startpoint"} <= benches
+    assert {"bias", "pumps", "refloss", "sampler", "prescaler", "kickback", "startpoint", "ring"} <= benches
 
 
 def test_limit_text_names_each_side():
