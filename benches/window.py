@@ -6,7 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-UNIT_CURRENT = 0.1e-6
+# x1 current of the gear reference, 0.45 of a 0.1 uA unit
+UNIT_CURRENT = 45e-9
 GEARS = 8
 TOLERANCE = 0.3
 AGREEMENT = 0.1
