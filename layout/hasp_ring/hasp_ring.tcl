@@ -252,21 +252,31 @@ proc pmos_one {kind x pt ytap w l drain gate} {
     return $dev
 }
 
-# V-to-I tail: 3 fingers 4/1 from pbias, tops at pt, drains to the net's track
-proc vtoi_tail {x pt ytap net} {
-    set dev [mos pfetlvt $x [expr {$pt - 4}] 4 1 3 bottom]
-    foreach c {0 2} {col_tap $dev $c $ytap}
-    foreach c {1 3} {col_net $dev $c $net [expr {$pt - 3.8}]}
+# V-to-I tail: nf fingers 4/1 from pbias, tops at pt, drains to the net's track
+proc vtoi_tail {x pt ytap net nf} {
+    set dev [mos pfetlvt $x [expr {$pt - 4}] 4 1 $nf bottom]
+    for {set c 0} {$c <= $nf} {incr c} {
+        if {$c % 2} {
+            col_net $dev $c $net [expr {$pt - 3.8}]
+        } else {
+            col_tap $dev $c $ytap
+        }
+    }
     gate_net $dev pbias
     return $dev
 }
 
-# V-to-I input: one finger w/0.5 in an n-well of its own tied to its source
-proc vtoi_input {x pt ytap w source drain gate} {
-    set dev [mos pfetlvt $x [expr {$pt - $w}] $w 0.5 1 bottom]
-    col_tap $dev 0 $ytap
+# V-to-I input: nf fingers w/0.5 in an n-well of its own tied to its source
+proc vtoi_input {x pt ytap w nf source drain gate} {
+    set dev [mos pfetlvt $x [expr {$pt - $w}] $w 0.5 $nf bottom]
     col_net $dev 0 $source [expr {$pt - $w + 0.2}]
-    col_net $dev 1 $drain [expr {$pt - $w + 0.2}]
+    for {set c 0} {$c <= $nf} {incr c} {
+        if {$c % 2} {
+            col_net $dev $c $drain [expr {$pt - $w + 0.2}]
+        } else {
+            col_tap $dev $c $ytap
+        }
+    }
     gate_net $dev $gate
     r nwell [expr {[dict get $dev x1] - 0.18}] [expr {$pt - $w - 0.18}] [expr {[dict get $dev x2] + 0.18}] [expr {$pt + 0.99}]
     tap_strip ntap [dict get $dev x1] [dict get $dev x2] [expr {$pt + 0.4}] 0
@@ -429,41 +439,44 @@ proc draw_bias {} {
     foreach c {1 3} {col_net $m12 $c pbias [expr {$pt - 3.8}]}
     gate_net $m12 pbias
 
-    # M13: vint tail 7.5 uA, 2x L for flicker
-    set m13 [vtoi_tail [expr {[dict get $m12 x2] + 0.75}] $pt $pytap si1]
+    # M13: vint tail 5 uA, 2x L for flicker
+    set m13 [vtoi_tail [expr {[dict get $m12 x2] + 0.75}] $pt $pytap si1 2]
     r nwell [expr {[dict get $m12 x1] - 0.18}] [expr {$pt - 4.18}] [expr {[dict get $m13 x2] + 0.18}] [expr {$pt + 0.99}]
     tap_strip ntap [dict get $m12 x1] [dict get $m13 x2] [expr {$pt + 0.4}] 1
 
-    # M15: wide for low Vsg, vint up to 1.2 V, own well on si1
-    set m15 [vtoi_input [expr {[dict get $m13 x2] + 1.63}] $pt $pytap 10 si1 vdump vint]
+    # M15: 3 x 10 um for low Vsg, vint up to 1.2 V, own well on si1
+    set m15 [vtoi_input [expr {[dict get $m13 x2] + 1.63}] $pt $pytap 10 3 si1 vdump vint]
 
-    # R1: sets Kvco_i 150 MHz/V, one straight 8.8 um body so that it has no inner node
-    # The top head reaches the si2 track by li to a met1 drop 0.55 um to its right.
+    # R1: 2 um of xhigh_po, light degeneration so the window's ends switch the pair fully
+    # The body is one straight piece, so that it has no inner node, and is drawn 1.84 um long
+    # because extraction adds 0.16 um at the heads. It sits just above the si1 track, and its
+    # top head reaches the si2 track by li to a met1 drop 0.55 um to its right.
     set xr [expr {[dict get $m15 x2] + 1.40}]
-    set rb [expr {$pt - 0.2 - 12.96}]
+    set rb [expr {$track(si1) + 0.14}]
+    set rt [expr {$rb + 6.16}]
     r xpc $xr $rb [expr {$xr + 0.35}] [expr {$rb + 2.16}]
-    r uhrpoly $xr [expr {$rb + 2.16}] [expr {$xr + 0.35}] [expr {$rb + 10.8}]
-    r xpc $xr [expr {$rb + 10.8}] [expr {$xr + 0.35}] [expr {$rb + 12.96}]
+    r uhrpoly $xr [expr {$rb + 2.16}] [expr {$xr + 0.35}] [expr {$rt - 2.16}]
+    r xpc $xr [expr {$rt - 2.16}] [expr {$xr + 0.35}] $rt
     head_net [expr {$xr + 0.175}] [expr {$rb + 0.3}] si1
     r m1 [expr {$xr + 0.015}] $track(si1) [expr {$xr + 0.335}] [expr {$rb + 0.445}]
     set xd [expr {$xr + 0.9}]
-    r li $xr [expr {$rb + 12.46}] [expr {$xd + 0.085}] [expr {$rb + 12.96}]
-    head_net $xd [expr {$rb + 12.71}] si2
+    r li $xr [expr {$rt - 0.5}] [expr {$xd + 0.085}] $rt
+    head_net $xd [expr {$rt - 0.25}] si2
     set rend [expr {$xd + 0.4}]
 
     # M16: matched to M15, own well on si2
-    set m16 [vtoi_input [expr {max($rend + 0.6, [dict get $m15 x2] + 1.63)}] $pt $pytap 10 si2 vtoi vmid]
+    set m16 [vtoi_input [expr {max($rend + 0.6, [dict get $m15 x2] + 1.63)}] $pt $pytap 10 3 si2 vtoi vmid]
 
     # M14: same as M13
-    set m14 [vtoi_tail [expr {[dict get $m16 x2] + 1.63}] $pt $pytap si2]
+    set m14 [vtoi_tail [expr {[dict get $m16 x2] + 1.63}] $pt $pytap si2 2]
 
     # M17: vprop tail 7.5 uA, keeps +-0.26 V of x32 linear
-    set m17 [vtoi_tail [expr {[dict get $m14 x2] + 0.75}] $pt $pytap sp1]
+    set m17 [vtoi_tail [expr {[dict get $m14 x2] + 0.75}] $pt $pytap sp1 3]
     r nwell [expr {[dict get $m14 x1] - 0.18}] [expr {$pt - 4.18}] [expr {[dict get $m17 x2] + 0.18}] [expr {$pt + 0.99}]
     tap_strip ntap [dict get $m14 x1] [dict get $m17 x2] [expr {$pt + 0.4}] 1
 
     # M19: wide for low Vsg, own well on sp1
-    set m19 [vtoi_input [expr {[dict get $m17 x2] + 1.63}] $pt $pytap 5 sp1 vdump vprop]
+    set m19 [vtoi_input [expr {[dict get $m17 x2] + 1.63}] $pt $pytap 5 1 sp1 vdump vprop]
 
     # R2: 96 kohm high_po like the pump's filter resistor, sets the step, folded into twelve 8 um segments
     set xr [expr {[dict get $m19 x2] + 1.10}]
@@ -473,10 +486,10 @@ proc draw_bias {} {
     set rend [expr {$xr + 11 * 0.56 + 0.35}]
 
     # M20: matched to M19, own well on sp2
-    set m20 [vtoi_input [expr {max($rend + 0.6, [dict get $m19 x2] + 1.63)}] $pt $pytap 5 sp2 vtoi_p vpref]
+    set m20 [vtoi_input [expr {max($rend + 0.6, [dict get $m19 x2] + 1.63)}] $pt $pytap 5 1 sp2 vtoi_p vpref]
 
     # M18: same as M17
-    set m18 [vtoi_tail [expr {[dict get $m20 x2] + 1.63}] $pt $pytap sp2]
+    set m18 [vtoi_tail [expr {[dict get $m20 x2] + 1.63}] $pt $pytap sp2 3]
 
     # M25: holds pctl high in standby
     set m25 [pmos_one pfet [expr {[dict get $m18 x2] + 0.75}] $pt $pytap 1 0.15 pctl run]
