@@ -46,12 +46,12 @@ SHORTEST_STEP = 20e-12
 # The drawn ring's band table at typical in MHz, with vint at the window's bottom and top and at vmid. It
 # only sizes the runs. Log-scaled to two ends measured first, it gives each run's expected frequency, and the
 # run is planned for 15 % either way of it.
-EXPECTED_LOW_MHZ = (67.5, 135.8, 209.4, 289.2, 369.2, 450.2, 528.4, 603.7,
-                    670.6, 738.9, 803.6, 865.2, 922.9, 978.7, 1031.6, 1081.5)
-EXPECTED_HIGH_MHZ = (161.3, 237.7, 318.1, 399.7, 478.2, 555.6, 629.3, 699.5,
-                     762.1, 825.8, 886.0, 943.8, 997.6, 1049.5, 1098.4, 1144.5)
-EXPECTED_VMID_MHZ = (116.1, 188.3, 266.2, 347.7, 427.4, 506.7, 582.7, 655.3,
-                     719.8, 785.7, 848.0, 907.4, 963.1, 1017.0, 1067.5, 1115.6)
+EXPECTED_LOW_MHZ = (65.1, 133.3, 206.7, 286.4, 366.1, 447.2, 525.5, 601.0,
+                    668.2, 736.6, 801.4, 863.2, 921.0, 977.0, 1030.0, 1080.0)
+EXPECTED_HIGH_MHZ = (193.1, 271.7, 352.4, 433.7, 511.2, 587.3, 659.4, 728.1,
+                     789.4, 851.9, 910.9, 967.4, 1020.2, 1070.7, 1118.5, 1163.2)
+EXPECTED_VMID_MHZ = (131.7, 205.3, 282.5, 363.0, 441.5, 520.1, 595.1, 667.1,
+                     731.2, 796.5, 858.3, 917.4, 972.6, 1025.7, 1076.0, 1124.6)
 MARGIN = 1.15
 
 # the targets' range, which the bands must cover with no gap

@@ -112,12 +112,13 @@ def test_expected_table_at_its_own_ends():
 
 def test_expected_table_follows_the_measured_ends():
     print("ring runs: doubled ends double every band, and a wider span stretches the table in log")
-    low = ring.expected(ring.EXPECTED_LOW_MHZ, ENDS_MHZ, (2 * 67.5e6, 2 * 1144.5e6))
-    assert low[7] == pytest.approx(2 * 603.7e6)
-    high = ring.expected(ring.EXPECTED_HIGH_MHZ, ENDS_MHZ, (67.5e6, 4 * 1144.5e6))
-    assert high[-1] == pytest.approx(4 * 1144.5e6)
-    position = math.log(629.3 / 67.5) / math.log(1144.5 / 67.5)
-    assert high[6] == pytest.approx(67.5e6 * (4 * 1144.5 / 67.5) ** position)
+    first, last = ENDS_MHZ
+    low = ring.expected(ring.EXPECTED_LOW_MHZ, ENDS_MHZ, (2 * first * 1e6, 2 * last * 1e6))
+    assert low[7] == pytest.approx(2 * ring.EXPECTED_LOW_MHZ[7] * 1e6)
+    high = ring.expected(ring.EXPECTED_HIGH_MHZ, ENDS_MHZ, (first * 1e6, 4 * last * 1e6))
+    assert high[-1] == pytest.approx(4 * last * 1e6)
+    position = math.log(ring.EXPECTED_HIGH_MHZ[6] / first) / math.log(last / first)
+    assert high[6] == pytest.approx(first * 1e6 * (4 * last / first) ** position)
 
 
 def test_expected_table_refuses_falling_or_missing_ends():
@@ -357,8 +358,9 @@ def test_bench_prints_every_band_end_in_order(monkeypatch, capsys):
         low, high = (0.8 * table[band] for table in (ring.EXPECTED_LOW_MHZ, ring.EXPECTED_HIGH_MHZ))
         assert f"# ring: band {band}: {low:.2f} to {high:.2f} MHz" in text
     figures = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
-    assert float(figures["band0_low_mhz"]) == pytest.approx(0.8 * 67.5, rel=1e-4)
-    assert float(figures["band15_high_mhz"]) == pytest.approx(0.8 * 1144.5, rel=1e-4)
-    assert float(figures["band15_vmid_mhz"]) == pytest.approx(0.4 * (1081.5 + 1144.5), rel=1e-4)
+    assert float(figures["band0_low_mhz"]) == pytest.approx(0.8 * ring.EXPECTED_LOW_MHZ[0], rel=1e-4)
+    assert float(figures["band15_high_mhz"]) == pytest.approx(0.8 * ring.EXPECTED_HIGH_MHZ[-1], rel=1e-4)
+    assert float(figures["band15_vmid_mhz"]) == pytest.approx(
+        0.4 * (ring.EXPECTED_LOW_MHZ[-1] + ring.EXPECTED_HIGH_MHZ[-1]), rel=1e-4)
     assert float(figures["window_low_v"]) == pytest.approx(0.5)
     assert float(figures["cpu_s"]) >= 0
