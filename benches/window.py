@@ -6,8 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-# x1 current of the gear reference, 0.45 of a 0.1 uA unit
-UNIT_CURRENT = 45e-9
+# x1 current of the gear reference, 0.75 of a 0.1 uA unit
+UNIT_CURRENT = 75e-9
 GEARS = 8
 TOLERANCE = 0.3
 AGREEMENT = 0.1

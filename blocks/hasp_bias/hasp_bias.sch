@@ -228,18 +228,18 @@ C {devices/lab_pin.sym} 3840 390 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {25 um} 3870 350 0 0 0.2 0.2 {}
 T {calibration reference} 4200 -220 0 0 0.35 0.35 {}
 T {PTAT share less 0.36 of a falling share, so the leg follows the MIM capacitor over the corners} 4200 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 0 0 0 {name=M20 L=2 W=1.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4300 0 0 0 {name=M20 L=2 W=1.91 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4320 -30 0 1 {name=l89 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 4320 30 0 1 {name=l90 sig_type=std_logic lab=ib_cal}
 C {devices/lab_pin.sym} 4320 0 0 1 {name=l91 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 4280 0 0 0 {name=l92 sig_type=std_logic lab=pg}
-T {2.6 uA PTAT share, 0.42 of M19, for the V-to-I's full-switching gain} 4340 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 0 0 0 {name=M21 L=2 W=0.63 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {2.8 uA PTAT share, 0.45 of M19, for the V-to-I's full-switching gain} 4340 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4600 0 0 0 {name=M21 L=2 W=0.69 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4620 -30 0 1 {name=l93 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 4620 30 0 1 {name=l94 sig_type=std_logic lab=cal_sub}
 C {devices/lab_pin.sym} 4620 0 0 1 {name=l95 sig_type=std_logic lab=vdda}
 C {devices/lab_pin.sym} 4580 0 0 0 {name=l96 sig_type=std_logic lab=ctat}
-T {0.15 of M10: 1 uA falling} 4640 40 0 0 0.15 0.15 {}
+T {0.16 of M10: 1 uA falling} 4640 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4600 300 0 0 {name=M22 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4620 270 0 1 {name=l97 sig_type=std_logic lab=cal_sub}
 C {devices/lab_pin.sym} 4620 330 0 1 {name=l98 sig_type=std_logic lab=vss}
