@@ -46,6 +46,28 @@ def log(message):
 
 # Measurement
 
+def bias_nodesets(text):
+    """Return the deck with vmid and vpref of every hasp_bias instance given a .nodeset at half the supply.
+
+    The kit's xhigh_po model turns negative far above the supply, and in HSPICE compatibility mode gmin
+    stepping can settle the vmid divider on that second root (vmid near 390 V)."""
+    nodes = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0][0] in "xX" and fields[-1].lower() == "hasp_bias":
+            if len(fields) != 10:
+                raise ValueError(f"hasp_bias instance with {len(fields) - 2} ports, not 8: {line.strip()}")
+            nodes += fields[6:8]
+    if not nodes:
+        return text
+    nodeset = ".nodeset " + " ".join(f"v({node})={{vdd/2}}" for node in nodes)
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.split()[:1] and line.split()[0].lower() in (".control", ".end"):
+            return "\n".join(lines[:index] + [nodeset] + lines[index:]) + "\n"
+    raise ValueError("deck has neither .control nor .end to place its .nodeset before")
+
+
 def ring_frequency(t, ph0, ph4, settle=SETTLE, min_cycles=MIN_CYCLES):
     """Return the mean frequency of ph0 - ph4 from its rising zero crossings after settle."""
     edges = measure.crossings(t, np.asarray(ph0) - np.asarray(ph4), 0.0, "rise")
@@ -306,7 +328,7 @@ class Bench:
         check_netlist(self.netlist.read_text(), cells)
 
     def simulate(self, text, name):
-        (self.folder / f"{name}.sp").write_text(text)
+        (self.folder / f"{name}.sp").write_text(bias_nodesets(text))
         with open(self.folder / f"{name}.log", "w") as out:
             result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
                                     stdout=out, stderr=subprocess.STDOUT)
