@@ -4,15 +4,14 @@ hasp phase spacing of the eight clock outputs
 .csparam mismatch={MC_MM_SWITCH}
 
 * ring at 800 MHz, band and vint by corner supply
-* Band 9 with vint 0.109 V above vmid puts the drawn ring at 800 MHz at typical. The loop bench's
-* ring fit at typical gave 786.4 MHz on band 9 at vint = vmid and a Kvco_i of 125.1 MHz/V.
-* Slow takes band 12 and +0.189 V, and fast band 7 and -0.063 V, from the ring bench's band
-* nearest 800 MHz (784.2 and 811.1 MHz) and the loop bench's Kvco_i (83.6 and 177.1 MHz/V).
-* Without mismatch this deck ran at 800.38, 800.47 and 800.21 MHz at typical, slow and fast.
+* Band 9 with vint 0.008 V above vmid puts the drawn ring at 800 MHz at typical, from the model
+* bench's band table on the drawn ring (798.1 MHz on band 9 at vint = vmid, Kvco_i 235 MHz/V above
+* vmid). Slow takes band 12 and +0.048 V (792.9 MHz, 149 MHz/V), and fast band 7 and -0.071 V
+* (826.4 MHz, 371 MHz/V below vmid).
 * The mismatch samples keep the same band and vint, so they spread about 800 MHz, and only the
 * run without mismatch is held to it.
 .param band = {vdd < 1.75 ? 12 : (vdd > 1.85 ? 7 : 9)}
-.param vint_offset = {vdd < 1.75 ? 0.189 : (vdd > 1.85 ? -0.063 : 0.109)}
+.param vint_offset = {vdd < 1.75 ? 0.048 : (vdd > 1.85 ? -0.071 : 0.008)}
 .param b0 = {band - 2*floor(band/2)}
 .param b1 = {floor(band/2) - 2*floor(band/4)}
 .param b2 = {floor(band/4) - 2*floor(band/8)}

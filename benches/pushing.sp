@@ -2,8 +2,8 @@ hasp supply pushing of bias, ring and idle pumps
 .options method=trap bypass=0
 
 * choose the band nearest 800 MHz at vint = vmid
-* The corner is known here only by its supply: band 10 at 1.71 V (slow), 6 at 1.89 V (fast), else 8.
-.param band = {vdd < 1.75 ? 10 : (vdd > 1.85 ? 6 : 8)}
+* The corner is known here only by its supply: band 12 at 1.71 V (slow), 7 at 1.89 V (fast), else 9.
+.param band = {vdd < 1.75 ? 12 : (vdd > 1.85 ? 7 : 9)}
 .param b0 = {band - 2*floor(band/2)}
 .param b1 = {floor(band/2) - 2*floor(band/4)}
 .param b2 = {floor(band/4) - 2*floor(band/8)}
