@@ -475,21 +475,22 @@ proc draw_bias {} {
     r nwell [expr {[dict get $m14 x1] - 0.18}] [expr {$pt - 4.18}] [expr {[dict get $m17 x2] + 0.18}] [expr {$pt + 0.99}]
     tap_strip ntap [dict get $m14 x1] [dict get $m17 x2] [expr {$pt + 0.4}] 1
 
-    # M19: wide for low Vsg, own well on sp1
-    set m19 [vtoi_input [expr {[dict get $m17 x2] + 1.63}] $pt $pytap 5 1 sp1 vdump vprop]
+    # M19: 3 x 5 um for low Vsg, own well on sp1
+    set m19 [vtoi_input [expr {[dict get $m17 x2] + 1.63}] $pt $pytap 5 3 sp1 vdump vprop]
 
-    # R2: 96 kohm high_po like the pump's filter resistor, sets the step, folded into twelve 8 um segments
+    # R2: 106 kohm high_po like the pump's filter resistor, sets the step, folded into twelve segments
+    # Each body is drawn 0.16 um short, because extraction adds that much to every segment.
     set xr [expr {[dict get $m19 x2] + 1.10}]
-    lassign [res_fold xhrpoly $xr [expr {$pt + 0.8 - 12.16}] 12 7.84] xa ya xb yb
+    lassign [res_fold xhrpoly $xr [expr {$pt + 0.8 - 12.993}] 12 8.673] xa ya xb yb
     head_net $xa $ya sp1
     head_net $xb $yb sp2
     set rend [expr {$xr + 11 * 0.56 + 0.35}]
 
     # M20: matched to M19, own well on sp2
-    set m20 [vtoi_input [expr {max($rend + 0.6, [dict get $m19 x2] + 1.63)}] $pt $pytap 5 1 sp2 vtoi_p vpref]
+    set m20 [vtoi_input [expr {max($rend + 0.6, [dict get $m19 x2] + 1.63)}] $pt $pytap 5 3 sp2 vtoi_p vpref]
 
-    # M18: same as M17
-    set m18 [vtoi_tail [expr {[dict get $m20 x2] + 1.63}] $pt $pytap sp2 3]
+    # M18: same as M17, 0.6 um further out so its pbias drop clears the vtoi_p drop of the NMOS row
+    set m18 [vtoi_tail [expr {[dict get $m20 x2] + 2.23}] $pt $pytap sp2 3]
 
     # M25: holds pctl high in standby
     set m25 [pmos_one pfet [expr {[dict get $m18 x2] + 0.75}] $pt $pytap 1 0.15 pctl run]
