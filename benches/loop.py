@@ -125,8 +125,8 @@ MIN_AFTER_REVERSAL = 5
 PULSE_UNIT = 4e-9
 MODEL_ENABLE_DELAY = 0.5 / F_REF
 MODEL_LEAD_CYCLES = 1         # the period in which detector and pumps are enabled
-PUMP_I_DESIGN = 0.1e-6        # x1 integral pump current of the plan's Loop budget
-PUMP_CAL_DESIGN = 20e-6
+PUMP_I_DESIGN = 75e-9         # x1 integral pump current of the design
+PUMP_CAL_DESIGN = 20e-6       # the plan's calibration leg, idle while cal is low
 C_INT = 40e-12
 MIN_GAIN_CYCLES = 8
 # The ring's frequency follows a pulse's vprop reply with a lag: at slow it stood 130 kHz up 8 to
