@@ -9,7 +9,7 @@
 bring vdda ib_ring i = 20u*min(1, max(0, (v(vdda, vss) - 1.2)/0.3))*min(1, max(0, v(vdda, ib_ring)/0.2))
 bpp vdda ib_pp i = 10u*min(1, max(0, (v(vdda, vss) - 1.2)/0.3))*min(1, max(0, v(vdda, ib_pp)/0.2))
 bpi vdda ib_pi i = 10u*min(1, max(0, (v(vdda, vss) - 1.2)/0.3))*min(1, max(0, v(vdda, ib_pi)/0.2))
-bcal vdda ib_cal i = 3.7u*min(1, max(0, (v(vdda, vss) - 1.2)/0.3))*min(1, max(0, v(vdda, ib_cal)/0.2))
+bcal vdda ib_cal i = 1.85u*min(1, max(0, (v(vdda, vss) - 1.2)/0.3))*min(1, max(0, v(vdda, ib_cal)/0.2))
 
 * divide the supply for vmid and vpref
 rmidtop vdda vmid 30k

@@ -1,11 +1,11 @@
 * hasp_pump_i behavioural view
 .subckt hasp_pump_i vdda vss up upb dn dnb gi0 gi1 gi2 cal cal_up cal_dn preset pi_en ref_lost ib_pi vmid vint
 + band0 band1 band2 band3 ib_cal
-.param unit=0.1u cal_weight=2.4u cint=40p ron_preset=10k edge=0.05 knee=0.08
+.param unit=75n cal_weight=1.3u cint=40p ron_preset=10k edge=0.05 knee=0.08
 
-* bias diodes, 0.5 V at 10 uA and at 3.7 uA, currents scale with them
+* bias diodes, 0.5 V at 10 uA and at 1.85 uA, currents scale with them
 rbias ib_pi vss 50k
-rcalbias ib_cal vss 135k
+rcalbias ib_cal vss 270k
 
 * logic levels as smooth 0 to 1
 bok ok vss v = {0.5*(1 - tanh((v(ref_lost,vss) - v(vdda,vss)/2)/edge))}

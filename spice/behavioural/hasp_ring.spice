@@ -1,7 +1,7 @@
 * hasp_ring behavioural view
 .subckt hasp_ring vdda vss band0 band1 band2 band3 vint vmid vprop vpref run ib_ring
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-.param kvco_i=1.612e+08 kp_rel=0.0594 amp_rate=2e9
+.param kvco_i=2.434e+08 vsat=0.237 kp_rel=0.0594 amp_rate=2e9
 
 * decode the band code and run with soft thresholds at half supply
 bcode code vss v = {0.5*(1 + tanh(20*(v(band0, vss)/v(vdda, vss) - 0.5)))
@@ -10,11 +10,13 @@ bcode code vss v = {0.5*(1 + tanh(20*(v(band0, vss)/v(vdda, vss) - 0.5)))
 + + 4*(1 + tanh(20*(v(band3, vss)/v(vdda, vss) - 0.5)))}
 brun enable vss v = {0.5*(1 + tanh(20*(v(run, vss)/v(vdda, vss) - 0.5)))}
 
-* frequency in GHz: band table from the typical transistor sweep plus the two V-to-I inputs;
+* frequency in GHz: band table of the drawn ring at typical, vint = vmid, plus the two V-to-I inputs;
+* the integral pair switches fully, so its share saturates at about vsat either side of vmid, and
 * the proportional gain follows the band, so Kvco_p is kp_rel times the frequency
-bband fband vss v = {v(enable, vss)*pwl(v(code, vss), 0, 0.1370, 1, 0.2296, 2, 0.3319, 3, 0.4379, 4, 0.5391, 5, 0.6377, 6, 0.7296, 7, 0.8165,
-+ 8, 0.8927, 9, 0.9699, 10, 1.0420, 11, 1.1089, 12, 1.1702, 13, 1.2289, 14, 1.2853, 15, 1.3378)}
-bfreq freq vss v = {max(0, v(fband, vss)*(1 + kp_rel*v(vprop, vpref)) + v(enable, vss)*1e-9*kvco_i*v(vint, vmid))}
+bband fband vss v = {v(enable, vss)*pwl(v(code, vss), 0, 0.1295, 1, 0.2029, 2, 0.2817, 3, 0.3635, 4, 0.4430, 5, 0.5218, 6, 0.5971, 7, 0.6688,
++ 8, 0.7328, 9, 0.7981, 10, 0.8597, 11, 0.9186, 12, 0.9736, 13, 1.0270, 14, 1.0770, 15, 1.1245)}
+bfreq freq vss v = {max(0, v(fband, vss)*(1 + kp_rel*v(vprop, vpref))
++ + v(enable, vss)*1e-9*kvco_i*vsat*tanh(v(vint, vmid)/vsat))}
 
 * quadrature oscillator with amplitude control; the decaying term starts it from rest
 bx vss x i = {1e-12*(-6.283185e9*v(freq, vss)*v(y, vss)
