@@ -46,11 +46,12 @@ def log(message):
 
 # Measurement
 
-def bias_nodesets(text):
-    """Return the deck with vmid and vpref of every hasp_bias instance given a .nodeset at half the supply.
+def bias_initial(text):
+    """Return the deck with vmid and vpref of every hasp_bias instance held at half the supply by an .ic.
 
     The kit's xhigh_po model turns negative far above the supply, and in HSPICE compatibility mode gmin
-    stepping can settle the vmid divider on that second root (vmid near 390 V)."""
+    stepping settled the vmid divider on that second root (vmid near 390 V) even from a .nodeset. An .ic
+    holds the two nodes through the operating point and releases them when the transient starts."""
     nodes = []
     for line in text.splitlines():
         fields = line.split()
@@ -60,12 +61,12 @@ def bias_nodesets(text):
             nodes += fields[6:8]
     if not nodes:
         return text
-    nodeset = ".nodeset " + " ".join(f"v({node})={{vdd/2}}" for node in nodes)
+    initial = ".ic " + " ".join(f"v({node})={{vdd/2}}" for node in nodes)
     lines = text.splitlines()
     for index, line in enumerate(lines):
         if line.split()[:1] and line.split()[0].lower() in (".control", ".end"):
-            return "\n".join(lines[:index] + [nodeset] + lines[index:]) + "\n"
-    raise ValueError("deck has neither .control nor .end to place its .nodeset before")
+            return "\n".join(lines[:index] + [initial] + lines[index:]) + "\n"
+    raise ValueError("deck has neither .control nor .end to place its .ic before")
 
 
 def ring_frequency(t, ph0, ph4, settle=SETTLE, min_cycles=MIN_CYCLES):
@@ -328,7 +329,7 @@ class Bench:
         check_netlist(self.netlist.read_text(), cells)
 
     def simulate(self, text, name):
-        (self.folder / f"{name}.sp").write_text(bias_nodesets(text))
+        (self.folder / f"{name}.sp").write_text(text)
         with open(self.folder / f"{name}.log", "w") as out:
             result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
                                     stdout=out, stderr=subprocess.STDOUT)

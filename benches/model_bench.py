@@ -611,10 +611,11 @@ class Bench(gains.Bench):
         bands = sorted(set(bands) | {SWEEP_BAND})
         sweep_deck, pulse_deck = pump_decks(self.header, self.netlist, name, self.window, self.supply, bands)
         with self.clock(name):
-            gains.Bench.simulate(self, sweep_deck, f"{name}_sweeps")
-            gains.Bench.simulate(self, pulse_deck, f"{name}_pulses")
+            gains.Bench.simulate(self, gains.bias_initial(sweep_deck), f"{name}_sweeps")
+            gains.Bench.simulate(self, gains.bias_initial(pulse_deck), f"{name}_pulses")
         with self.clock(f"{name} step"):
-            gains.Bench.simulate(self, step_deck(self.header, self.netlist, name, SWEEP_BAND), f"{name}_step")
+            gains.Bench.simulate(self, gains.bias_initial(step_deck(self.header, self.netlist, name, SWEEP_BAND)),
+                                 f"{name}_step")
 
         sweeps, vmids = {}, []
         for mode, _ in SWEEP_MODES:

@@ -170,22 +170,22 @@ def test_garbled_raw_fails(tmp_path):
         gains.measure.read_raw(tmp_path / "missing.raw")
 
 
-def test_bias_nodesets_hold_vmid_and_vpref_of_every_bias():
+def test_bias_initial_holds_vmid_and_vpref_of_every_bias():
     print("gains: each hasp_bias instance gets vmid and vpref at half the supply before .control")
     deck = ("* deck\nxa vdda vss a1 a2 a3 amid apref a4 hasp_bias\nxb vdda vss b1 b2 b3 bmid bpref b4 hasp_bias\n"
             "r1 a1 0 1k\n.control\ntran 1n 2n\n.endc\n.end\n")
-    text = gains.bias_nodesets(deck)
+    text = gains.bias_initial(deck)
     lines = text.splitlines()
-    assert lines.index(".nodeset v(amid)={vdd/2} v(apref)={vdd/2} v(bmid)={vdd/2} v(bpref)={vdd/2}") == 4
+    assert lines.index(".ic v(amid)={vdd/2} v(apref)={vdd/2} v(bmid)={vdd/2} v(bpref)={vdd/2}") == 4
     assert lines[5] == ".control"
-    assert gains.bias_nodesets("* deck\nr1 a 0 1k\n.end\n") == "* deck\nr1 a 0 1k\n.end\n"
-    inline = gains.bias_nodesets("* deck\n.subckt s a\nr1 a 0 1k\n.ends\nxa vdda vss a1 a2 a3 m p a4 hasp_bias\n.end\n")
-    assert inline.splitlines()[-2:] == [".nodeset v(m)={vdd/2} v(p)={vdd/2}", ".end"]
+    assert gains.bias_initial("* deck\nr1 a 0 1k\n.end\n") == "* deck\nr1 a 0 1k\n.end\n"
+    inline = gains.bias_initial("* deck\n.subckt s a\nr1 a 0 1k\n.ends\nxa vdda vss a1 a2 a3 m p a4 hasp_bias\n.end\n")
+    assert inline.splitlines()[-2:] == [".ic v(m)={vdd/2} v(p)={vdd/2}", ".end"]
 
 
-def test_bias_nodesets_refuse_a_garbled_bias():
+def test_bias_initial_refuses_a_garbled_bias():
     print("gains: a bias instance with a port missing, or a deck with no end, fails")
     with pytest.raises(ValueError):
-        gains.bias_nodesets("* deck\nxa vdda vss a1 a2 amid apref a4 hasp_bias\n.end\n")
+        gains.bias_initial("* deck\nxa vdda vss a1 a2 amid apref a4 hasp_bias\n.end\n")
     with pytest.raises(ValueError):
-        gains.bias_nodesets("* deck\nxa vdda vss a1 a2 a3 amid apref a4 hasp_bias\n")
+        gains.bias_initial("* deck\nxa vdda vss a1 a2 a3 amid apref a4 hasp_bias\n")
