@@ -478,10 +478,10 @@ proc draw_bias {} {
     # M19: 3 x 5 um for low Vsg, own well on sp1
     set m19 [vtoi_input [expr {[dict get $m17 x2] + 1.63}] $pt $pytap 5 3 sp1 vdump vprop]
 
-    # R2: 106 kohm high_po like the pump's filter resistor, sets the step, folded into twelve segments
+    # R2: 103 kohm high_po like the pump's filter resistor, sets the step, folded into twelve segments
     # Each body is drawn 0.16 um short, because extraction adds that much to every segment.
     set xr [expr {[dict get $m19 x2] + 1.10}]
-    lassign [res_fold xhrpoly $xr [expr {$pt + 0.8 - 12.993}] 12 8.673] xa ya xb yb
+    lassign [res_fold xhrpoly $xr [expr {$pt + 0.8 - 12.743}] 12 8.423] xa ya xb yb
     head_net $xa $ya sp1
     head_net $xb $yb sp2
     set rend [expr {$xr + 11 * 0.56 + 0.35}]

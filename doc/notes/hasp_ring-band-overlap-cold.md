@@ -35,7 +35,7 @@ The pair now switches fully inside the window, so a band's span is two tail curr
 - M15 and M16 are three fingers of 10 um, which lowers M16's Vsg and gives the tails their headroom at 1.71 V and -40 °C.
 - The band DAC's base M2 is 1.8 um (4.4 uA), because with the pair switched off band 0 at the window's bottom ran at 21 MHz and the ring bench could not time it.
 
-The proportional pair had the same fault at ss, 1.71 V and -40 °C, where its gain over the ring current fell to 51 /kV against 72 /kV at slow and the x1 step to 1.24 to 1.32 ps. M19 and M20 are now three fingers of 5 um, and R2 went from 96 to 106 kohm so that the gain at the corners stays within 2 % of its old value (63 /kV at ss and -40 °C).
+The proportional pair had the same fault at ss, 1.71 V and -40 °C, where its gain over the ring current fell to 51 /kV against 72 /kV at slow and the x1 step to 1.24 to 1.32 ps. M19 and M20 are now three fingers of 5 um, and R2 went from 96 to 103 kohm.
 
 Kvco_i about doubled, to 243 MHz/V on the 800 MHz band at typical. Two currents follow it.
 
