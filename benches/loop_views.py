@@ -230,8 +230,13 @@ def aliasdiv_view(ports, fit, vdd):
 
 
 def aliasdiv_ic(prefix, state=0, div2=1):
+    """.ic of the alias divider view in a given state.
+
+    The master starts equal to the slave, so the first toggle comes at the first alias rise after
+    the start. A master at the inverse toggled the view at once when the sampler's operating point
+    left alias high, and the two states then gave the same feedback edges."""
     fb = state if div2 else 0
-    return f"v({prefix}.m0)={1 - state} v({prefix}.q0)={state} v({prefix}.y_fb)={fb}"
+    return f"v({prefix}.m0)={state} v({prefix}.q0)={state} v({prefix}.y_fb)={fb}"
 
 
 def internal_nodes(netlist_text, cell):

@@ -702,3 +702,13 @@ def test_check_enable_rejects_an_enable_near_a_reference_edge(after):
 def test_check_enable_needs_a_reference_edge_after():
     with pytest.raises(loop.BenchFailure):
         loop.check_enable(reference_run(14.4e-9), 1.8, 199e-9, "check")
+
+
+def test_alias_divider_states_start_master_with_slave():
+    print("loop: each divider state starts its master equal to its slave, and the two states differ")
+    import loop_views
+    zero = loop_views.aliasdiv_ic("x", 0, 1)
+    one = loop_views.aliasdiv_ic("x", 1, 1)
+    assert zero == "v(x.m0)=0 v(x.q0)=0 v(x.y_fb)=0"
+    assert one == "v(x.m0)=1 v(x.q0)=1 v(x.y_fb)=1"
+    assert loop_views.aliasdiv_ic("x", 1, 0).endswith("v(x.y_fb)=0")

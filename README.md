@@ -193,22 +193,30 @@ The flow bench runs over the plan's 6 minutes, most of it in the router's pin ac
 
 ## Crossings
 
-`make crossings` runs the short block benches bias, outbuf, sampler, prescaler, refloss, pumps, kickback and startpoint once at the four crossings of the specification's ranges (ss at -40 °C and ff at 105 °C, each at 1.71 and 1.89 V, with the passives set against the transistors). It writes its table, misses too, to build/crossings/results.md. It is not part of CI. Its one run, on the netlists before the calibration leg and its bias reference were rebuilt and before the kickback, startpoint and pumps benches were shortened (4119 s of CPU), gave the table below. It has not been run on this release, so the calibration reference's trend at the crossings (slow process at -40 °C, fast at 105 °C) is not known.
+`make crossings` runs the short block benches bias, outbuf, sampler, prescaler, refloss, pumps, kickback, startpoint and ring once at the four crossings of the specification's ranges (ss at -40 °C and ff at 105 °C, each at 1.71 and 1.89 V, with the passives set against the transistors). It writes its table, misses too, to build/crossings/results.md. It is not part of CI. Its last run, on the drawn ring at commit 4c77306 (3400 s of CPU), gave the table below. This release differs from that commit in R2 of the proportional pair (103 against 106 kohm) and in benches that the run does not use, and none of these benches reads R2 with the proportional pump at rest.
 
 | Row | ss, -40 °C, 1.71 / 1.89 V | ff, 105 °C, 1.71 / 1.89 V |
 |---|---|---|
 | bias start-up | 0 / 0 (missed) | 0 / 0 (missed) |
+| bias start time t_start_us, ib_pp through 8 µA from the start of the supply ramp (µs) | 2.81 / 2.07 | 2.86 / 2.43 |
 | vmid and vpref error | +0.023 / +0.025 % | +0.023 / +0.025 % |
 | sampler decisions | 1 / 1 | 1 / 1 |
 | prescaler ratio at 2.0 GHz | 16 / 16 | 16 / 16 |
-| pumps off after fs stops, UP / DOWN (periods) | 3.92 / 3.15 and 4.55 / 3.01 | 7.10 / 6.20 and 7.23 / 5.97 |
-| integral window low / high (V) | 0.13 / 1.49 and 0.13 / 1.70 | 0.15 / 1.53 and 0.15 / 1.72 |
+| pumps off after fs stops, UP / DOWN (periods) | 3.91 / 3.14 and 4.49 / 3.01 | 7.12 / 6.13 and no UP figure (missed) / 6.39 |
+| integral window low / high (V) | 0.11 / 1.55 and 0.11 / 1.75 | 0.13 / 1.56 and 0.13 / 1.75 |
 | vint follows vmid | 0.999 / 0.999 | 0.999 / 0.999 |
-| hold leakage (pA) | 1.9 / 1.7 | 3.3 / 3.2 |
-| kickback (ps) | 0.048 / 0.081 | 0.031 / 0.064 |
-| start point (%) | 0.0007 / 0.00004 | 0.0015 / run failed |
+| hold leakage (pA) | 1.9 / 1.7 | 3.3 / 3.1 |
+| kickback (ps) | 0.070 / 0.039 | 0.083 / 0.099 |
+| start point (%) | 0.00006 / 0.0004 | 0.0004 / run failed |
+| ring range with vint in its window (MHz) | 66.2 to 1160 / 67.8 to 1302 | 71.3 to 1037 / 68.0 to 1041 |
+| least overlap of adjacent bands | 30.3 / 37.7 % | 48.2 / 50.2 % |
+| gaps from 570 to 800 MHz | none / none | none / none |
 
-The bias block starts at every crossing (2.1 to 2.9 µs), but the bias bench's start flag also asks every current to lie within ±20 % of its nominal, and the resistors set against the transistors move ib_ring to +26 % at ss and cold and to -24 % at ff and hot, so the flag reads 0. The startpoint bench at ff, 105 °C and 1.89 V failed because it chooses its band from the supply alone, which assumes that the fast corner is cold, and that band runs too slowly there to give its edges. Both are listed here and not mended in this release.
+Three rows miss, and they are listed here rather than mended in this release.
+
+- The bias block starts at every crossing, but the bias bench's start flag also asks every current to lie within ±20 % of its nominal, and the resistors set against the transistors move ib_ring to +26 % at ss and cold and to -24 % at ff and hot, so the flag reads 0.
+- The startpoint bench at ff, 105 °C and 1.89 V failed because it chooses its band from the supply alone, which assumes that the fast corner is cold, and that band runs too slowly there to give its edges.
+- The refloss bench gave no UP figure at ff, 105 °C and 1.89 V. Its x1 integral current, 64 nA since the gear reference went to 0.75 of a unit, differed by 1.02 % between the two halves of the on window, and the bench takes a figure only from currents steady within 1 %.
 
 ## Using the project
 
