@@ -356,3 +356,7 @@ The builds found the faults below in the circuits and in the benches. Each has a
      - STEP's calibration steps never reach vint.
      - Only pi_en, low in STEP, closed the hold switch.
      - built; the leg closes it too; rows cal_reach_low (≥ 0.95) and cal_reach_high (≤ 1.05) hold STEP's step to the closed-switch step, easing nothing
+   * - C10
+     - Bands did not overlap at ss, 1.71 V, -40 °C (-12.8 %).
+     - The V-to-I pair stayed linear, so its span fell with ib_ring times R1, and lost headroom.
+     - built; pair switches fully; rows there ease nothing; cold start there open

@@ -18,17 +18,20 @@ The table holds every row of the specification and of the project's own configur
 
 | Row | Limit | Typical / slow / fast | From | Status |
 |---|---|---|---|---|
-| range low (ring) | ≤ 570 MHz | 67.5 / 58.1 / 82.2 MHz | drawn ring, bench ring | met |
-| range high (ring) | ≥ 800 MHz | 1145 / 920 / 1471 MHz | drawn ring, bench ring | met |
-| band overlap (ring) | ≥ 20 % | 25.8 / 25.3 / 27.5 % | drawn ring, bench ring | met |
-| ring alone, band 15 at the window's top (signoff/ring.toml) | ≥ 800 MHz | 1158 / 1043 / 1271 MHz | drawn ring, bench ring_alone | met |
-| integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.14 / 0.18 / 0.12 V and 1.62 / 1.49 / 1.73 V, each a measured edge | schematic, bench pumps | met |
+| range low (ring) | ≤ 570 MHz | 65.1 / 56.4 / 79.0 MHz | drawn ring, bench ring (`signoff sim` at 4c77306) | met |
+| range high (ring) | ≥ 800 MHz | 1165 / 935 / 1495 MHz | drawn ring, bench ring (`signoff sim` at 4c77306) | met |
+| band overlap (ring) | ≥ 20 % | 44.5 / 44.2 / 44.1 % | drawn ring, bench ring (`signoff sim` at 4c77306) | met |
+| gaps from 570 to 800 MHz (project) | 0 MHz | 0 / 0 / 0 MHz | drawn ring, bench ring (`signoff sim` at 4c77306) | met |
+| range low, range high, overlap and gaps at -40 °C and 1.71 V, tt / ss with R and C high (project) | ≤ 570 MHz, ≥ 800 MHz, ≥ 20 %, 0 MHz | 60.3 / 48.2 MHz, 1132 / 947 MHz, 38.8 / 33.2 %, 0 / 0 MHz | drawn ring, bench ring (`signoff sim` at 4c77306) | met |
+| ring alone, band 15 at the window's top (signoff/ring.toml) | ≥ 800 MHz | 1179 / 1062 / 1288 MHz | drawn ring, bench ring_alone (`signoff run` at cf7b904) | met |
+| integral window low / high | ≤ 0.5 V / ≥ 1.2 V | 0.12 / 0.14 / 0.10 V and 1.65 / 1.54 / 1.76 V, each a measured edge | schematic, bench pumps (`signoff sim` at 4c77306) | met |
 | bias start-up | 1 | 1 / 1 / 1 | schematic, bench bias | met |
 | jitter-transfer bandwidth and peaking | 1.5 to 2.5 MHz, ≤ 1 dB | not printed: the decision jitter has no operating point | model, bench model | open |
-| relock after 20 µs of standby | ≤ 1.2 µs | 0.71 / 0.84 / 1.05 µs | model with the RTL, bench model (`signoff sim` at f873683) | met |
-| cold start, worst of eight targets | ≤ 30 µs | 22.96 / 28.96 / 27.60 µs | model with the RTL, bench model (`signoff sim` at f873683) | met |
-| cold start on the right M and sign | 1 | 1 / 1 / 1 | model with the RTL, bench model (`signoff sim` at f873683) | met |
-| integrated jitter at typical | ≤ 15 ps | not printed (57.1 ps at the plan's loop on the drawn ring; free-running ring -75.1 dBc/Hz at 1 MHz) | model, bench model | open |
+| relock after 20 µs of standby | ≤ 1.2 µs | 0.93 / 0.71 / 1.01 µs | model with the RTL, bench model (`signoff sim` at cf7b904) | met |
+| cold start, worst of eight targets | ≤ 30 µs | 21.48 / 29.00 / 26.72 µs | model with the RTL, bench model (`signoff sim` at cf7b904) | met |
+| cold start at ss, 1.71 V, -40 °C, worst of eight targets (project) | ≤ 30 µs | 34.32 µs, every start on its target | model with the RTL, bench model (`signoff sim` at cf7b904) | open |
+| cold start on the right M and sign | 1 | 1 / 1 / 1 (and 1 at ss, 1.71 V, -40 °C) | model with the RTL, bench model (`signoff sim` at cf7b904) | met |
+| integrated jitter at typical | ≤ 15 ps | not printed (55.3 ps at the plan's loop on the drawn ring; free-running ring -75.1 dBc/Hz at 1 MHz) | model, bench model (`signoff sim` at cf7b904) | open |
 | closed loop on transistors locks at typical | 1 | 1 | drawn ring, bench loop | met |
 | closed loop on transistors locks at every corner | 1 | 1 / 1 / 1 | drawn ring, bench loop | met |
 | locked dither at slow | ≤ 30 ps | 2.41 ps at slow (2.72 / 3.63 ps at typical / fast) | drawn ring, check run of bench loop | met |
@@ -40,23 +43,23 @@ The table holds every row of the specification and of the project's own configur
 | ring alone, phase spacing without mismatch (signoff/ring.toml, project) | ≤ 1° | 0.47 / 0.36 / 0.52° | drawn ring, bench ring_alone | met |
 | loop alignment (project) | within ±1.5 ps of the aim, 2.5 measured x1 steps | -0.39 / +0.26 / -0.02 ps (aims 4.84 / 4.47 / 5.30 ps) | drawn ring, check run of bench loop | met |
 | vmid and vpref against vdda/2 (project) | within ±3 % | +0.024 / +0.023 / +0.025 % | schematic, bench bias | met |
-| pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.10 / 7.29 / 3.60 and 4.31 / 6.51 / 2.87 | schematic, bench refloss | met |
-| start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00002 / 0.00010 / 0.00018 % | drawn ring, bench startpoint | met |
-| supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | -31.7 / +61.2 / -117.6 MHz/V | drawn ring, bench pushing | open |
+| pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.10 / 7.27 / 3.61 and 4.31 / 6.49 / 2.99 | schematic, bench refloss (`signoff sim` at 4c77306 and cf7b904) | met |
+| start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00017 / 0.00002 / 0.00062 % | drawn ring, bench startpoint (`signoff sim` at 4c77306) | met |
+| supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | -2.6 / +129.6 / -106.2 MHz/V | drawn ring, bench pushing (`signoff sim` at 4c77306) | open |
 | mean frequency of the 20 phase-spacing samples (project) | 784 to 816 MHz | 789.5 MHz at typical | drawn ring, bench phases | met |
 | window edges measured, not sweep ends (project) | 0 | 0 / 0 / 0 | schematic, bench pumps | met |
-| vint follows vmid on a supply step (project) | 0.95 to 1.05 | 0.999 / 0.999 / 0.999 | schematic, bench pumps | met |
-| hold leakage of vint (project) | ≤ 300 pA | 1.8 / 3.3 / 1.7 pA | schematic, bench pumps | met |
-| ring drift -40 to 105 °C on one band (project) | within ±13 MHz | -5.4 / +10.9 / -5.3 MHz | drawn ring, bench drift | met |
+| vint follows vmid on a supply step (project) | 0.95 to 1.05 | 0.999 / 0.999 / 0.999 | schematic, bench pumps (`signoff sim` at 4c77306) | met |
+| hold leakage of vint (project) | ≤ 300 pA | 1.8 / 3.3 / 1.7 pA | schematic, bench pumps (`signoff sim` at 4c77306) | met |
+| ring drift -40 to 105 °C on one band (project) | within ±13 MHz | -11.5 / +1.1 / -11.3 MHz | drawn ring, bench drift (`signoff sim` at 4c77306) | met |
 | sampler decisions fit one sampling instant (project) | 1 | 1 / 1 / 1 | schematic, bench sampler | met |
 | prescaler ratio at 2.0 GHz (project) | 15.9 to 16.1 | 16 / 16 / 16 | schematic, bench prescaler | met |
-| kickback of the clocked sampler on the open ring (project) | ≤ 5 ps | 0.045 / 0.040 / 0.129 ps | drawn ring, bench kickback | met |
-| band 15 at vint = vmid at slow (project) | ≥ 1000 MHz | 1062 MHz | wire-loaded schematic view, bench ring_wired | met |
-| proportional step on the 575 and 800 MHz bands (project) | 1.84 to 2.16 ps | 2.01 to 2.12 / 1.86 to 2.07 / 2.11 to 2.14 ps | drawn ring, bench gains | met |
-| sign of the proportional path (project) | 1 | 1 / 1 / 1 | drawn ring, bench gains | met |
-| calibration step of one reference cycle, least and most over the eight targets and both directions (project) | ≥ 0.6 and ≤ 1.25 counts of 3.125 MHz | 0.727 and 0.939 / 0.690 and 0.816 / 0.819 and 1.061 | drawn ring and schematic, bench model | met |
-| calibration step, up against down (project) | within 10 % | 5.1 / 4.7 / 5.2 % | drawn ring and schematic, bench model | met |
-| calibration pulse driven as in STEP against the closed hold switch, least and greatest of up and down (project) | 0.95 to 1.05 | 0.9997 to 0.9998 / 0.9997 / 0.9996 to 0.9998 | schematic, bench model (`signoff sim` at f873683) | met |
+| kickback of the clocked sampler on the open ring (project) | ≤ 5 ps | 0.036 / 0.034 / 0.043 ps | drawn ring, bench kickback (`signoff sim` at 4c77306) | met |
+| band 15 at vint = vmid at slow (project) | ≥ 1000 MHz | 1071 MHz | wire-loaded schematic view, bench ring_wired (`signoff sim` at 4c77306) | met |
+| proportional step on the 575 and 800 MHz bands (project) | 1.84 to 2.16 ps | 1.97 to 2.06 / 1.86 to 2.07 / 1.98 to 2.09 ps | drawn ring, bench gains (`signoff sim` at cf7b904) | met |
+| sign of the proportional path (project) | 1 | 1 / 1 / 1 | drawn ring, bench gains (`signoff sim` at cf7b904) | met |
+| calibration step of one reference cycle, least and most over the eight targets and both directions (project) | ≥ 0.6 and ≤ 1.25 counts of 3.125 MHz | 0.745 and 0.987 / 0.603 and 0.782 / 0.780 and 1.213 | drawn ring and schematic, bench model (`signoff sim` at cf7b904) | met |
+| calibration step, up against down (project) | within 10 % | 7.7 / 7.2 / 8.0 % | drawn ring and schematic, bench model (`signoff sim` at cf7b904) | met |
+| calibration pulse driven as in STEP against the closed hold switch, least and greatest of up and down (project) | 0.95 to 1.05 | 0.9996 to 0.9999 / 0.9996 to 0.9998 / 0.9995 to 1.000 | schematic, bench model (`signoff sim` at cf7b904) | met |
 
 signoff/ring.toml judges the drawn ring alone: DRC (Magic and KLayout), LVS (netgen), extraction, and its two rows, and it holds the layout fault. It ended SIGNOFF PASS in the run above, and signoff/hasp.toml SIGNOFF OPEN (44 of 49 rows met, every miss on the pending list, all three faults caught). The run took 38 minutes of wall time and 167 minutes of CPU on eight cores (user and system time of `.ci/run` as a whole, pytest included), against 23 minutes and 133 CPU-minutes at commit 85a6100, before the model bench measured all eight targets and the circuit fault of the model bench ran it once more at each corner.
 

@@ -63,41 +63,44 @@ Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl takes 2697 s
 
 ## Loop model (bench model)
 
-The model bench fits the loop model at each corner to its own block runs on the drawn ring. The decision jitter has no operating point at any corner (the ring's bias-path noise), so no jitter-transfer or integrated jitter figure is given. The bench prints the free-running ring's phase noise at 1 MHz on the 800 MHz band by source. The ring's own devices give -101.7, -102.4 and -101.1 dBc/Hz at typical, slow and fast, and the bias path -75.1, -76.4 and -73.7 dBc/Hz, so the ring reads -75.1, -76.4 and -73.7 dBc/Hz in all (clean-clone CI run at f038cf6). At the plan's loop (sigma_d = 4.5 ps) the integrated jitter estimate from 10 kHz to 12.5 MHz is 57.1 ps rms at typical, 57.1 ps of it from the bias path (`signoff sim signoff/hasp.toml model --corner typical` on the drawn ring). These are estimates from ISF and .noise sensitivities, not a measured random jitter. The note on the ring's bias-path noise gives the figures of a rebuilt bias path that is not in this release.
+The model bench fits the loop model at each corner to its own block runs on the drawn ring. The decision jitter has no operating point at any corner (the ring's bias-path noise), so no jitter-transfer or integrated jitter figure is given. The bench prints the free-running ring's phase noise at 1 MHz on the 800 MHz band by source. The ring's own devices give -101.7, -102.4 and -101.1 dBc/Hz at typical, slow and fast, and the bias path -75.1, -76.5 and -73.7 dBc/Hz, so the ring reads -75.1, -76.5 and -73.7 dBc/Hz in all. At the plan's loop (sigma_d = 4.5 ps) the integrated jitter estimate from 10 kHz to 12.5 MHz is 55.3 ps rms at typical, 55.3 ps of it from the bias path. Both come from `signoff sim signoff/hasp.toml model --corner CORNER` on the drawn ring at commit cf7b904. These are estimates from ISF and .noise sensitivities, not a measured random jitter. The note on the ring's bias-path noise gives the figures of a rebuilt bias path that is not in this release.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| x1 proportional step, 575 / 800 MHz (ps) | 2.11 / 2.02 | 2.06 / 1.87 | 2.13 / 2.13 |
-| Kvco_i on the 575 / 800 MHz band (MHz/V) | 144 / 124 | 105 / 83 | 189 / 175 |
+| x1 proportional step, 575 / 800 MHz (ps) | 2.05 / 1.98 | 2.06 / 1.87 | 1.99 / 2.08 |
+| Kvco_i on the 575 / 800 MHz band (MHz/V) | 283 / 243 | 207 / 154 | 396 / 359 |
 
 ## Start-up and relock (bench model)
 
-The model bench runs hasp_ctrl in Icarus around the loop model fitted at each corner, with each target's own Kvco_i and calibration currents, in `signoff sim signoff/hasp.toml model --corner CORNER` at commit f873683. Cold start is timed from the release of reset, and includes the register write that sets enable. Every start locked on its target with the right M and sign.
+The model bench runs hasp_ctrl in Icarus around the loop model fitted at each corner, with each target's own Kvco_i and calibration currents, in `signoff sim signoff/hasp.toml model --corner CORNER` at commit cf7b904. Cold start is timed from the release of reset, and includes the register write that sets enable. Every start locked on its target with the right M and sign, at the corners and at ss, 1.71 V and -40 °C.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| cold start, worst of the eight targets (µs) | 22.96 | 28.96 | 27.60 |
-| cold start, best of the eight targets (µs) | 20.76 | 16.20 | 20.76 |
-| relock after 20 µs of standby, worst of four (µs) | 0.709 | 0.844 | 1.046 |
+| cold start, worst of the eight targets (µs) | 21.48 | 29.00 | 26.72 |
+| cold start, best of the eight targets (µs) | 15.08 | 20.84 | 20.44 |
+| relock after 20 µs of standby, worst of four (µs) | 0.926 | 0.706 | 1.007 |
 
 | Target (MHz) | 575 | 600 | 650 | 675 | 700 | 725 | 775 | 800 |
 |---|---|---|---|---|---|---|---|---|
-| cold start, typical (µs) | 22.96 | 21.48 | 20.76 | 22.16 | 22.00 | 20.88 | 21.88 | 21.56 |
-| cold start, slow (µs) | 28.96 | 16.76 | 17.52 | 28.64 | 16.20 | 22.88 | 23.88 | 21.40 |
-| cold start, fast (µs) | 27.60 | 20.80 | 20.92 | 21.96 | 21.64 | 20.76 | 20.96 | 20.96 |
+| cold start, typical (µs) | 21.40 | 15.08 | 21.00 | 15.64 | 21.48 | 20.80 | 21.00 | 15.20 |
+| cold start, slow (µs) | 29.00 | 20.88 | 20.84 | 22.64 | 23.80 | 21.20 | 22.24 | 22.04 |
+| cold start, fast (µs) | 26.72 | 21.16 | 20.76 | 20.84 | 20.92 | 20.44 | 20.92 | 20.92 |
+| cold start, ss, 1.71 V, -40 °C (µs) | 27.60 | 27.32 | 15.40 | 28.92 | 17.04 | 34.32 | 27.04 | 23.12 |
 
-A start whose first 128-cycle count is already within three half-counts of target hands over after that one count and locks in 16 to 18 µs. One calibration step adds a count, and two steps a second one, which brings the start to 28 to 29 µs at slow, where the gear ladder is slowest. The relock stretch goal of 0.6 µs is not met at any corner.
+A start whose first 128-cycle count is already within three half-counts of target hands over after that one count and locks in 15 to 17 µs. One calibration step adds a count, and two steps a second one, which brings the start to 27 to 29 µs. At ss, 1.71 V and -40 °C the calibration step is only 0.27 to 0.37 counts a cycle, so a start can need three steps, and the worst start there (725 MHz, 34.32 µs) misses the 30 µs of the cold-start row, which is listed in signoff/pending. The relock stretch goal of 0.6 µs is not met at any corner.
 
-The calibration leg moves the ring by the following steps in one reference cycle, in 128-cycle counts (3.125 MHz), up / down. The logic measures the step it gets after its first step (doc/control.md). The steps are measured through the closed hold switch. Driven as in STEP, with pi_en low, a four-cycle pulse on band 8 moves vint by 0.9996 to 0.9998 of that change at every corner and in both directions, because the hold switch closes while the leg is on.
+The calibration leg moves the ring by the following steps in one reference cycle, in 128-cycle counts (3.125 MHz), up / down. The logic measures the step it gets after its first step (doc/control.md). The steps are measured through the closed hold switch. Driven as in STEP, with pi_en low, a four-cycle pulse on band 8 moves vint by 0.9995 to 1.000 of that change at every corner and in both directions, because the hold switch closes while the leg is on.
 
-| Target (MHz) | typical | slow | fast |
-|---|---|---|---|
-| 575, 600 | 0.727 / 0.767 | 0.690 / 0.723 | 0.819 / 0.858 |
-| 650 | 0.788 / 0.828 | 0.720 / 0.755 | 0.819 / 0.858 |
-| 675 | 0.788 / 0.828 | 0.744 / 0.781 | 0.921 / 0.971 |
-| 700 | 0.848 / 0.888 | 0.744 / 0.781 | 0.921 / 0.971 |
-| 725 | 0.848 / 0.888 | 0.764 / 0.801 | 0.921 / 0.971 |
-| 775, 800 | 0.893 / 0.939 | 0.781 / 0.816 | 1.006 / 1.061 |
+| Target (MHz) | typical | slow | fast | ss, 1.71 V, -40 °C |
+|---|---|---|---|---|
+| 575 | 0.745 / 0.806 | 0.603 / 0.650 | 0.780 / 0.827 | 0.274 / 0.317 |
+| 600 | 0.745 / 0.806 | 0.642 / 0.691 | 0.914 / 0.981 | 0.274 / 0.317 |
+| 650 | 0.808 / 0.871 | 0.670 / 0.722 | 0.914 / 0.981 | 0.291 / 0.336 |
+| 675 | 0.808 / 0.871 | 0.670 / 0.722 | 0.914 / 0.981 | 0.302 / 0.353 |
+| 700 | 0.808 / 0.871 | 0.693 / 0.746 | 1.021 / 1.110 | 0.302 / 0.353 |
+| 725 | 0.868 / 0.935 | 0.693 / 0.746 | 1.021 / 1.110 | 0.309 / 0.363 |
+| 775 | 0.914 / 0.987 | 0.726 / 0.782 | 1.021 / 1.110 | 0.322 / 0.370 |
+| 800 | 0.914 / 0.987 | 0.726 / 0.782 | 1.116 / 1.213 | 0.322 / 0.370 |
 
 ## Output phases (bench phases)
 
@@ -112,75 +115,86 @@ Over 20 mismatch samples at typical on the drawn ring, with the ring on band 9 a
 | started on a 1 µs supply ramp | 1 | 1 | 1 |
 | ib_ring (µA) | 19.6 | 15.8 | 24.5 |
 | ib_pp, ib_pi (µA) | 10.05 | 8.93 | 11.67 |
-| ib_cal (µA) | 3.51 | 3.97 | 3.08 |
+| ib_cal (µA) | 1.84 | 2.00 | 1.68 |
 | vmid and vpref against vdda/2 | +0.024 % | +0.023 % | +0.025 % |
-| ring 20 ns after the operating point against its settled frequency (bench startpoint) | 0.00002 % | 0.00010 % | 0.00018 % |
+| ring 20 ns after the operating point against its settled frequency (bench startpoint) | 0.00017 % | 0.00002 % | 0.00062 % |
 
-ib_ring falls with temperature to hold the ring's frequency. ib_pp and ib_pi blend a share of the ring reference with a share of the core current, so that the proportional step holds over the corners. ib_cal is a share of the core current less 0.4 of a share of the ring reference, which rises with the MIM capacitor over the corners, so that the calibration leg's current over the integral capacitance holds.
+ib_ring falls with temperature to hold the ring's frequency. ib_pp and ib_pi blend a share of the ring reference with a share of the core current, so that the proportional step holds over the corners. ib_cal is a share of the core current less 0.36 of a share of the ring reference, which rises with the MIM capacitor over the corners, so that the calibration leg's current over the integral capacitance holds at the three corners. It falls with temperature, to 1.62 µA at ss, 1.71 V and -40 °C with the passives low (crossings run). The figures come from `signoff sim` of bench bias at commit 4c77306.
 
 ### Ring (benches ring, gains, drift, kickback), drawn
 
+The integral pair of the V-to-I switches fully inside the window, so each band spans about two tail currents, 1.45 to 2.0 band steps at every supply and temperature crossing, and its gain falls off towards the window's ends. The figures come from `signoff sim` at commit 4c77306, and those of bench gains at cf7b904.
+
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| continuous range with vint in its window (MHz) | 67.5 to 1145 | 58.1 to 920 | 82.2 to 1471 |
-| least overlap of adjacent bands | 25.8 % | 25.3 % | 27.5 % |
-| band 15 at vint = vmid (MHz) | 1116 | 898 | 1429 |
-| band nearest 800 MHz and its frequency (MHz) | 9, 785.7 | 12, 784.2 | 7, 811.1 |
-| Kvco_i on the 575 and 800 MHz bands (MHz/V) | 145 / 125 | 106 / 83 | 191 / 176 |
-| Kvco_p on the 575 and 800 MHz bands (MHz/V) | 34.5 / 44.5 | 33.5 / 39.9 | 36.9 / 48.2 |
-| proportional step of a x1 pulse, 575 and 800 MHz bands (ps) | 2.12 / 2.03 | 2.07 / 1.88 | 2.14 / 2.13 |
-| drift from -40 to 105 °C on one band at vint = vmid (MHz) | -5.4 | +10.9 | -5.3 |
-| supply pushing of bias, ring, held vint and resting vprop (MHz/V, bench pushing) | -31.7 | +61.2 | -117.6 |
-| fs-rate modulation of the open ring, sampler clocked, peak to peak (ps) | 0.045 | 0.040 | 0.129 |
+| continuous range with vint in its window (MHz) | 65.1 to 1165 | 56.4 to 935 | 79.0 to 1495 |
+| least overlap of adjacent bands | 44.5 % | 44.2 % | 44.1 % |
+| gaps from 570 to 800 MHz | none | none | none |
+| band 15 at vint = vmid (MHz) | 1126 | 906 | 1440 |
+| band nearest 800 MHz and its frequency (MHz, bench model) | 9, 798.1 | 12, 792.9 | 7, 826.4 |
+| Kvco_i on the 575 and 800 MHz bands (MHz/V) | 320 / 275 | 235 / 175 | 455 / 411 |
+| Kvco_p on the 575 and 800 MHz bands (MHz/V) | 34.4 / 44.4 | 31.4 / 40.4 | 29.9 / 48.2 |
+| proportional step of a x1 UP pulse, 575 and 800 MHz bands (ps) | 2.06 / 2.00 | 2.07 / 1.89 | 2.00 / 2.09 |
+| drift from -40 to 105 °C on one band at vint = vmid (MHz) | -11.5 | +1.1 | -11.3 |
+| supply pushing of bias, ring, held vint and resting vprop (MHz/V, bench pushing) | -2.6 | +129.6 | -106.2 |
+| fs-rate modulation of the open ring, sampler clocked, peak to peak (ps) | 0.036 | 0.034 | 0.043 |
 
-The window of vint is 0.5 to 1.2 V at the slow supply, scaled with the supply at the other corners. The supply pushing misses the project's row at every corner and is listed in signoff/pending. The proportional step is the loop's gain set from the drawn ring: pump_p's x1 current was trimmed up by 8 % for it (note on the pump_p step reference).
+At -40 °C and 1.71 V (rows range_low_cold to band_gap_cold):
+
+| Figure | tt | ss, R and C high |
+|---|---|---|
+| continuous range with vint in its window (MHz) | 60.3 to 1132 | 48.2 to 947 |
+| least overlap of adjacent bands | 38.8 % | 33.2 % |
+| gaps from 570 to 800 MHz | none | none |
+
+The window of vint is 0.5 to 1.2 V at the slow supply, scaled with the supply at the other corners. The Kvco_i of bench gains is its secant over ±0.175 V, and that of bench model the band's slope near vmid. The supply pushing misses the project's row at every corner and is listed in signoff/pending. The proportional step is the loop's gain set from the drawn ring: pump_p's x1 current was trimmed up by 8 % for it (note on the pump_p step reference).
 
 ### Drawn ring (signoff/ring.toml)
 
-hasp_ring is drawn by layout/hasp_ring/hasp_ring.tcl (`make layout`) as one flat cell of 131 by 74 µm, shown in doc/plots/ring_layout.png. blocks/hasp_ring/floorplan.md describes the floorplan. It passes Magic's and KLayout's DRC and matches its schematic in netgen. Its area is 9638 µm² (hasp_ring.area_um2) and its extracted wiring 558 fF in all (hasp_ring.wiring_fF). The table comes from signoff/ring.toml, which ended SIGNOFF PASS with the layout fault caught.
+hasp_ring is drawn by layout/hasp_ring/hasp_ring.tcl (`make layout`) as one flat cell of 131 by 74 µm, shown in doc/plots/ring_layout.png. blocks/hasp_ring/floorplan.md describes the floorplan. It passes Magic's and KLayout's DRC and matches its schematic in netgen. Its area is 9638 µm² (hasp_ring.area_um2) and its extracted wiring 569 fF in all (hasp_ring.wiring_fF). The table comes from `signoff run signoff/ring.toml` at commit cf7b904, which ended SIGNOFF PASS with the layout fault caught.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| ring alone, band 15 at the top of the window, 20 µA into ib_ring (MHz) | 1158 | 1043 | 1271 |
-| ring alone, worst spacing of the eight differential crossings from 45° | 0.47 | 0.36 | 0.52 |
+| ring alone, band 15 at the top of the window, 20 µA into ib_ring (MHz) | 1179 | 1062 | 1288 |
+| ring alone, worst spacing of the eight differential crossings from 45° | 0.43 | 0.36 | 0.54 |
 
-Each band's range on the drawn ring, with vint at both ends of its window (bench ring), and the lower of its two ratios to the wire-loaded schematic (the floorplan sketch's capacitors on the schematic, bench ring_wired at slow and `signoff sim` of it at typical and fast at commit 85a6100). doc/plots/tuning_curves.png draws both. Every band keeps at least 0.805 of the wire-loaded schematic at every corner.
+Each band's range on the drawn ring, with vint at both ends of its window (bench ring), and the lower of its two ratios to the wire-loaded schematic (the floorplan sketch's capacitors on the schematic, bench ring_wired), both from `signoff sim` at commit 4c77306. doc/plots/tuning_curves.png draws both, from the same runs. Every band keeps at least 0.805 of the wire-loaded schematic at every corner.
 
 | Band | typical (MHz) | slow (MHz) | fast (MHz) | Ratio typical / slow / fast |
 |---|---|---|---|---|
-| 0 | 67.5 to 161.3 | 58.1 to 140.6 | 82.2 to 198.3 | 0.844 / 0.837 / 0.847 |
-| 1 | 135.8 to 237.8 | 118.3 to 208.4 | 164.7 to 288.6 | 0.822 / 0.816 / 0.827 |
-| 2 | 209.5 to 317.7 | 184.2 to 277.3 | 251.7 to 384.7 | 0.810 / 0.808 / 0.814 |
-| 3 | 289.2 to 399.5 | 253.5 to 345.4 | 346.2 to 485.1 | 0.806 / 0.806 / 0.807 |
-| 4 | 368.9 to 478.0 | 320.5 to 409.2 | 443.6 to 583.9 | 0.807 / 0.806 / 0.806 |
-| 5 | 450.0 to 555.0 | 387.1 to 471.1 | 544.6 to 683.1 | 0.806 / 0.808 / 0.805 |
-| 6 | 528.2 to 629.2 | 449.9 to 529.1 | 644.2 to 778.2 | 0.808 / 0.810 / 0.807 |
-| 7 | 603.6 to 699.5 | 509.5 to 584.2 | 741.6 to 869.6 | 0.812 / 0.814 / 0.810 |
-| 8 | 670.5 to 762.1 | 561.7 to 632.2 | 829.1 to 952.1 | 0.815 / 0.818 / 0.814 |
-| 9 | 738.9 to 825.8 | 614.8 to 681.2 | 918.5 to 1036.5 | 0.818 / 0.822 / 0.816 |
-| 10 | 803.6 to 886.0 | 664.5 to 727.0 | 1003.4 to 1116.9 | 0.822 / 0.826 / 0.818 |
-| 11 | 865.3 to 943.9 | 711.5 to 770.4 | 1085.6 to 1195.0 | 0.825 / 0.830 / 0.820 |
-| 12 | 923.0 to 997.8 | 755.0 to 810.5 | 1163.8 to 1269.1 | 0.829 / 0.833 / 0.824 |
-| 13 | 978.8 to 1049.7 | 796.8 to 848.9 | 1240.0 to 1340.0 | 0.834 / 0.837 / 0.829 |
-| 14 | 1031.8 to 1098.6 | 835.9 to 885.1 | 1312.8 to 1406.8 | 0.838 / 0.840 / 0.835 |
-| 15 | 1081.7 to 1144.7 | 872.9 to 919.6 | 1381.6 to 1470.6 | 0.840 / 0.843 / 0.839 |
+| 0 | 65.1 to 193.1 | 56.4 to 169.9 | 79.0 to 231.9 | 0.833 / 0.827 / 0.838 |
+| 1 | 133.5 to 271.9 | 116.5 to 239.0 | 161.6 to 325.0 | 0.817 / 0.811 / 0.820 |
+| 2 | 207.1 to 352.8 | 182.4 to 307.9 | 248.7 to 423.2 | 0.808 / 0.807 / 0.810 |
+| 3 | 286.9 to 434.3 | 251.9 to 374.9 | 343.1 to 524.2 | 0.806 / 0.807 / 0.806 |
+| 4 | 366.7 to 511.9 | 319.1 to 437.2 | 440.6 to 622.7 | 0.807 / 0.806 / 0.806 |
+| 5 | 448.1 to 588.1 | 386.0 to 497.7 | 541.9 to 720.9 | 0.806 / 0.808 / 0.805 |
+| 6 | 526.0 to 660.2 | 448.9 to 554.3 | 641.7 to 814.7 | 0.807 / 0.810 / 0.806 |
+| 7 | 602.1 to 729.1 | 508.8 to 607.9 | 739.4 to 904.8 | 0.812 / 0.814 / 0.810 |
+| 8 | 669.3 to 790.6 | 561.1 to 654.8 | 827.2 to 985.9 | 0.815 / 0.818 / 0.814 |
+| 9 | 737.9 to 853.0 | 614.4 to 702.5 | 916.9 to 1068.5 | 0.818 / 0.822 / 0.816 |
+| 10 | 802.8 to 912.1 | 664.2 to 747.2 | 1002.0 to 1148.7 | 0.822 / 0.826 / 0.818 |
+| 11 | 864.6 to 968.7 | 711.4 to 789.5 | 1084.4 to 1225.4 | 0.825 / 0.830 / 0.820 |
+| 12 | 922.5 to 1021.5 | 754.9 to 828.6 | 1162.8 to 1298.2 | 0.829 / 0.833 / 0.824 |
+| 13 | 978.6 to 1072.1 | 796.8 to 866.0 | 1239.1 to 1367.8 | 0.834 / 0.837 / 0.829 |
+| 14 | 1031.6 to 1119.9 | 836.0 to 901.2 | 1312.1 to 1432.8 | 0.838 / 0.840 / 0.835 |
+| 15 | 1081.7 to 1164.8 | 873.1 to 934.9 | 1381.2 to 1495.4 | 0.840 / 0.843 / 0.839 |
 
 ### Pumps (bench pumps, bench gains)
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| pump_i window, UP and DOWN each within 30 % of the gear's nominal and within 10 % of each other (V) | 0.14 to 1.62 | 0.18 to 1.49 | 0.12 to 1.73 |
+| pump_i window, UP and DOWN each within 30 % of the gear's nominal and within 10 % of each other (V) | 0.12 to 1.65 | 0.14 to 1.54 | 0.10 to 1.76 |
 | vint step over vmid step for a 10 mV supply step | 0.999 | 0.999 | 0.999 |
 | vint leakage with the hold switch open (pA) | 1.8 | 3.3 | 1.7 |
 | pump_p x1 pulse area, UP and DOWN (mV·ns) | 35.9 / -35.5 | 37.0 / -36.6 | 35.9 / -35.6 |
 
-Every window edge above is a measured edge, set by the x128 gear, not the end of the sweep. The calibration leg is a fixed weight and four band-weighted copies of the bias block's calibration reference, steered into the replica buffer's output while off, and it gives 20.95 / 23.66 / 18.46 µA in DC on band 8 (bench model, typical / slow / fast). The hold switch joins pump_out to vint while pi_en is high or while either direction of the leg is on, and ref_lost opens it.
+Every window edge above is a measured edge, set by the x128 gear, not the end of the sweep (`signoff sim` of bench pumps at commit 4c77306). The x1 current is 72, 62 and 87 nA at typical, slow and fast (bench model), 0.75 of the plan's 0.1 µA, because Kvco_i is about twice the plan's. The calibration leg is a fixed weight and four band-weighted copies of the bias block's calibration reference, steered into the replica buffer's output while off, and it gives 11.06 / 11.99 / 10.14 µA in DC on band 8 (bench model, typical / slow / fast). The hold switch joins pump_out to vint while pi_en is high or while either direction of the leg is on, and ref_lost opens it.
 
 ### Dividers and detector (bench refloss)
 
 | Figure | typical | slow | fast |
 |---|---|---|---|
-| pumps off and ref_lost set after fs stops, UP and DOWN cycle (reference periods) | 5.13 / 4.32 | 7.39 / 6.55 | 3.62 / 2.82 |
+| pumps off and ref_lost set after fs stops, UP and DOWN cycle (reference periods) | 5.10 / 4.31 | 7.27 / 6.49 | 3.61 / 2.99 |
 
 ### Sampler and prescaler (benches sampler, prescaler)
 

@@ -26,29 +26,31 @@ The jitter estimate follows the ISF method of Hajimiri and Lee ("A General Theor
 
 ## Results
 
-On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extracted netlist), bench model in the clean-clone run of `.ci/run` at commit 601209b. The share of the calibration pulse and the cold start and relock rows come from `signoff sim signoff/hasp.toml model --corner CORNER` at commit f873683.
+On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extracted netlist), from `signoff sim signoff/hasp.toml model --corner CORNER` at commit cf7b904.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| band of 575 / 800 MHz | 6 / 9 | 8 / 12 | 5 / 7 |
-| Kvco_i on the 575 / 800 MHz band (MHz/V) | 144 / 124 | 105 / 83 | 189 / 175 |
-| Kvco_p on the 575 / 800 MHz band (MHz/V) | 34.4 / 44.4 | 33.6 / 39.9 | 36.9 / 48.3 |
-| x1 proportional step, 575 / 800 MHz (ps) | 2.11 / 2.02 | 2.06 / 1.87 | 2.13 / 2.13 |
-| x1 integral current UP / DOWN (nA) | 104.0 / 103.6 | 93.0 / 92.6 | 120.0 / 119.7 |
-| calibration step, least and most over the eight targets and both directions (counts a reference cycle) | 0.727 / 0.939 | 0.690 / 0.816 | 0.819 / 1.061 |
-| calibration step, largest up / down difference | 5.1 % | 4.7 % | 5.2 % |
+| band of 575 / 800 MHz | 6 / 9 | 7 / 12 | 4 / 7 |
+| Kvco_i on the 575 / 800 MHz band (MHz/V) | 283 / 243 | 207 / 154 | 396 / 359 |
+| Kvco_p on the 575 / 800 MHz band (MHz/V) | 34.4 / 44.4 | 31.4 / 40.4 | 29.9 / 48.2 |
+| x1 proportional step, 575 / 800 MHz (ps) | 2.05 / 1.98 | 2.06 / 1.87 | 1.99 / 2.08 |
+| x1 integral current UP / DOWN (nA) | 72.4 / 72.2 | 62.5 / 62.1 | 87.4 / 87.2 |
+| calibration step, least and most over the eight targets and both directions (counts a reference cycle) | 0.745 / 0.987 | 0.603 / 0.782 | 0.780 / 1.213 |
+| calibration step, largest up / down difference | 7.7 % | 7.2 % | 8.0 % |
 | integral capacitance (pF) | 40.1 | 45.0 | 35.5 |
 | hold leakage (pA) | -1.9 | -3.3 | -2.0 |
 | decision jitter | no operating point | no operating point | no operating point |
 | jitter-transfer bandwidth and peaking | not printed | not printed | not printed |
-| calibration pulse driven as in STEP against the closed hold switch, least and greatest of up and down | 0.9997 / 0.9998 | 0.9997 / 0.9997 | 0.9996 / 0.9998 |
-| cold start, worst of eight targets (µs) | 22.96 (575 MHz) | 28.96 (575 MHz) | 27.60 (575 MHz) |
+| calibration pulse driven as in STEP against the closed hold switch, least and greatest of up and down | 0.9996 / 0.9999 | 0.9996 / 0.9998 | 0.9995 / 1.0000 |
+| cold start, worst of eight targets (µs) | 21.48 (700 MHz) | 29.00 (575 MHz) | 26.72 (575 MHz) |
 | every cold start on its target | yes | yes | yes |
-| relock after 20 µs of standby, worst of four (µs) | 0.709 | 0.844 | 1.046 |
+| relock after 20 µs of standby, worst of four (µs) | 0.926 | 0.706 | 1.007 |
+
+At ss, 1.71 V and -40 °C (row cold_start_cold) the calibration step is 0.274 to 0.370 counts a cycle, every start locks on its target, and the worst takes 34.32 µs at 725 MHz against 30 µs (note on band overlap cold at low supply).
 
 The calibration step of a target is the leg's mean current over a four-cycle pulse on that target's band, times 40 ns, over the integral capacitance, times the band's Kvco_i secant above vmid for an up step and below it for a down step, in 3.125 MHz counts. It lies within 0.6 to 1.25 counts a cycle at every corner and target, because the leg is band-weighted and its reference follows the MIM capacitor (note on the calibration step gain). The step is measured through the closed hold switch, and the model passes it to vint whole while pi_en is high and scaled by the measured share while pi_en is low, as in STEP (model/README.md). The logic measures the step it gets and sizes its later steps from that (doc/control.md), so the step's spread sets only the first step and the start time.
 
-The slowest cold start at slow takes 28.96 µs against 30 µs at 575 MHz: two calibration steps, so three 128-cycle counts, then the gear ladder down to (x1, x1) and the 32-cycle lock count, where the low gears wait for the integral path to pull in the hand-over error. Kvco_i is lowest at slow (83 to 105 MHz/V), so its integral path is the weakest there.
+The slowest cold start at slow takes 29.00 µs against 30 µs at 575 MHz: two calibration steps, so three 128-cycle counts, then the gear ladder down to (x1, x1) and the 32-cycle lock count, where the low gears wait for the integral path to pull in the hand-over error.
 
 The ring's bias path carries so much flicker noise that the decision jitter has no operating point: for 4.5 ps in, the noise estimate gives 56 to 62 ps out, the detector's gain falls, and the iteration passes one alias sample (note on the ring's bias-path noise). The jitter and jitter-transfer rows are therefore not printed.
 
@@ -56,7 +58,7 @@ The ring's bias path carries so much flicker noise that the decision jitter has 
 
 The loop bench starts the model from the check run's measured initial phase error and its measured frequency, with the corner's ring fit and the proportional gain of its own settle run. The frequency is the check run's own between pulses: one period fitted to the ring's edges from 25 to 35 ns after each reference edge up to the first zero crossing, each window with an intercept of its own, because the proportional node's reply and the solver's step pattern make it differ from the open-loop runs' figure (note on the open-loop frequency of the whole deck). The check run's zero is taken where its detector turns between UP and DOWN. Both sides slew to their first zero crossing, interpolated between reference edges, and the figure is the larger of the slew difference times the check run's crossing time and the crossing-time difference times the check run's slew, over the initial error. A whole-cycle reversal count would flip between 4 and 5 for a 2 % change of step. The model's pulses are ideal 4 ns, while the transistor detector gives about 4.6 ns UP and 3.0 ns DOWN pulses.
 
-The loop bench does not run the integral pump, so the model it starts takes the x1 integral current (0.1 µA) and the calibration leg (20 µA) at their design values, not measured ones. The model bench measures 93 to 120 nA for the x1 current over corners. Over the few one-sided cycles before the first zero crossing the integral path adds well under a picosecond, so the agreement rests on the measured proportional path.
+The loop bench does not run the integral pump, so the model it starts takes the x1 integral current (75 nA) at its design value, not a measured one, and the plan's 20 µA for the calibration leg, which is idle there. The model bench measures 62 to 87 nA for the x1 current over corners. Over the few one-sided cycles before the first zero crossing the integral path adds well under a picosecond, so the agreement rests on the measured proportional path.
 
 ## Gain at low targets
 

@@ -46,11 +46,33 @@ The drawn ring was redrawn with the new sizes. M18 moved 0.6 um to the right, be
 
 ## Results
 
-RESULTS
+The ring bench on the drawn ring (`signoff sim` at commit 4c77306, which has R2 at 106 kohm, and R2 is not read with the proportional pump at rest):
+
+| Where | Range (MHz) | Least overlap | Gaps from 570 to 800 MHz |
+|---|---|---|---|
+| typical | 65.1 to 1165 | 44.5 % | none |
+| slow | 56.4 to 935 | 44.2 % | none |
+| fast | 79.0 to 1495 | 44.1 % | none |
+| tt, 1.71 V, -40 °C | 60.3 to 1132 | 38.8 % | none |
+| ss, 1.71 V, -40 °C, R and C high | 48.2 to 947 | 33.2 % | none |
+| ss, 1.71 V, -40 °C, R and C low (crossings run) | 66.2 to 1160 | 30.3 % | none |
+| ss, 1.89 V, -40 °C, R and C low (crossings run) | 67.8 to 1302 | 37.7 % | none |
+| ff, 1.71 V, 105 °C, R and C high (crossings run) | 71.3 to 1037 | 48.2 % | none |
+| ff, 1.89 V, 105 °C, R and C high (crossings run) | 68.0 to 1041 | 50.2 % | none |
+
+The drawn ring keeps 0.805 to 0.843 of the wire-loaded schematic band by band. At commit cf7b904 the proportional step is 1.97 to 2.06, 1.86 to 2.07 and 1.98 to 2.09 ps at typical, slow and fast (bench gains), the calibration step 0.745 to 0.987, 0.603 to 0.782 and 0.780 to 1.213 counts a cycle, and the cold start 21.48, 29.00 and 26.72 µs with relocks of 0.93, 0.71 and 1.01 µs (bench model). The drift on one band is -11.5, +1.1 and -11.3 MHz, against -5.4, +10.9 and -5.3 MHz before, because the pair's standing current is now a smaller share of the band current. Supply pushing moved to -2.6, +129.6 and -106.2 MHz/V and stays open.
 
 ## Cold start at ss, 1.71 V, -40 °C
 
-COLDSTART
+The model fitted at ss, 1.71 V and -40 °C locks every target on the right M and sign, but the worst start misses 30 µs. The calibration step there is 0.27 to 0.37 counts a cycle against 0.60 to 0.78 at slow, so a start from a band-search error of 5 to 8 counts needs three steps, and four 128-cycle counts.
+
+| Attempt | Change | Worst cold start at ss, 1.71 V, -40 °C |
+|---|---|---|
+| 1 | switched pair, gear reference 0.45 of a unit, ib_cal 1.75 / 0.63 um | 30.16 µs |
+| 2 | gear reference 0.75 of a unit, ib_cal 9 % up for the slow corner's step row | 32.20 µs |
+| 3 | proportional pair widened against its headroom, R2 103 kohm | 34.32 µs |
+
+The leg's step has to stay within 0.6 to 1.25 counts a cycle at the three corners, and the binding pair is 575 MHz up at slow and 800 MHz down at fast, both on band 7. With the same leg current, the fast step is 2.4 times the slow one there, so ib_cal at fast must be at most 0.87 of ib_cal at slow. ib_cal is a blend of the bias core's two shares, the PTAT share (1.48, 1.48 and 1.01 uA/um at slow, fast and ss at -40 °C) and the falling share (1.29, 1.83 and 1.58 uA/um). Both give more current at fast than at ss at the same temperature, so meeting the corner rows needs the PTAT share and a subtraction, and then ib_cal at ss and -40 °C can reach at most about half of ib_cal at slow. With the step at 0.6 counts a cycle there, every start would take at most three counts. A reference that follows the MIM capacitor rather than temperature, such as a switched-capacitor current, would serve, and it is not built. The row cold_start_cold stays listed in signoff/pending with its figure.
 
 ## Bench fix
 
