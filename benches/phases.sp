@@ -100,6 +100,12 @@ Cw_ib_pi ib_pi vss 8f
 .ic v(ph0)={vdd} v(ph1)={vdd*0.8536} v(ph2)={vdd/2} v(ph3)={vdd*0.1464}
 .ic v(ph4)=0 v(ph5)={vdd*0.1464} v(ph6)={vdd/2} v(ph7)={vdd*0.8536}
 
+* shunt every node with 1 Tohm to ground
+* One mismatch sample at typical found no operating point by gmin or source stepping, with the matrix
+* singular at vmid, and its transient operating point ran past the time-out. A picoampere a volt
+* leaves the ring's microampere currents as they are.
+.option rshunt=1e12
+
 .save v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vint) v(vmid) v(vpref)
 
 .control
