@@ -57,7 +57,7 @@ The target frequency is fVCO = 575 + 25k MHz. A TARGET write of 2, 7 or a code a
 | swap | 1 | 1 | 0 | 0 | 1 | 1 | 0 | 0 |
 | div2 | 1 | 0 | 0 | 1 | 1 | 0 | 0 | 1 |
 
-Enable is 0 after reset, so the logic waits in IDLE with the ring off. You write TARGET first and then CONTROL with enable set. A write of 1 to CONTROL.recalibrate restarts at BAND, and the bit clears itself. lost, refused and ref_lost are sticky. cal_fail is asserted while the state is FAIL.
+Enable is 0 after reset, so the logic waits in IDLE with the ring off. You write TARGET first and then CONTROL with enable set. Set enable no sooner than 2.91 µs after the supplies reach 1.71 V, because the bias block needs up to 2.91 µs to start. A write of 1 to CONTROL.recalibrate restarts at BAND, and the bit clears itself. lost, refused and ref_lost are sticky. cal_fail is asserted while the state is FAIL.
 
 ## States
 

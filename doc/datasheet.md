@@ -113,13 +113,14 @@ Over 20 mismatch samples at typical on the drawn ring, with the ring on band 9 a
 | Figure | typical | slow | fast |
 |---|---|---|---|
 | started on a 1 µs supply ramp | 1 | 1 | 1 |
+| bias start-up time, ib_pp through 8 µA from the start of the supply ramp (µs) | 2.27 | 2.91 | 1.74 |
 | ib_ring (µA) | 19.6 | 15.8 | 24.5 |
 | ib_pp, ib_pi (µA) | 10.05 | 8.93 | 11.67 |
 | ib_cal (µA) | 1.84 | 2.00 | 1.68 |
 | vmid and vpref against vdda/2 | +0.024 % | +0.023 % | +0.025 % |
 | ring 20 ns after the operating point against its settled frequency (bench startpoint) | 0.00017 % | 0.00002 % | 0.00062 % |
 
-ib_ring falls with temperature to hold the ring's frequency. ib_pp and ib_pi blend a share of the ring reference with a share of the core current, so that the proportional step holds over the corners. ib_cal is a share of the core current less 0.36 of a share of the ring reference, which rises with the MIM capacitor over the corners, so that the calibration leg's current over the integral capacitance holds at the three corners. It falls with temperature, to 1.62 µA at ss, 1.71 V and -40 °C with the passives low (crossings run). The figures come from `signoff sim` of bench bias at commit 4c77306.
+ib_ring falls with temperature to hold the ring's frequency. ib_pp and ib_pi blend a share of the ring reference with a share of the core current, so that the proportional step holds over the corners. ib_cal is a share of the core current less 0.36 of a share of the ring reference, which rises with the MIM capacitor over the corners, so that the calibration leg's current over the integral capacitance holds at the three corners. It falls with temperature, to 1.62 µA at ss, 1.71 V and -40 °C with the passives low (crossings run). The figures come from `signoff sim` of bench bias at commit 4c77306. At the four crossings of the crossings run at the same commit the bias start-up time is 2.07 to 2.86 µs, so the slow corner's is the longest, and the control guide (Registers) gives it as the wait before enable.
 
 ### Ring (benches ring, gains, drift, kickback), drawn
 
