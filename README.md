@@ -192,7 +192,7 @@ Seconds of CPU a corner. The command benches print their own (`cpu_s`, or `cpu_t
 | logic (no corners) | 2 min | 45 | 44 (21 at 85a6100) | 47 cases since 601209b, 21 before |
 | flow (no corners) | 6 min | not built | 518 (393 with a fixed calibration gain) | |
 
-The flow bench runs over the plan's 6 minutes, most of it in the router's pin access, which the stock flow runs twice (note on the flow bench's CPU), and more so since the logic grew by half. Every bench's time-out is at least three times its CPU: the loop bench's is 90 minutes and the others' 30.
+The flow bench runs over the plan's 6 minutes, most of it in the router's pin access, which the stock flow runs twice (note on the flow bench's CPU), and more so since the logic grew by half. Every bench's time-out is at least three times its CPU: the loop bench's is 120 minutes and the others' 30.
 
 ## Crossings
 

@@ -74,6 +74,12 @@ The model fitted at ss, 1.71 V and -40 °C locks every target on the right M and
 
 The leg's step has to stay within 0.6 to 1.25 counts a cycle at the three corners, and the binding pair is 575 MHz up at slow and 800 MHz down at fast, both on band 7. With the same leg current, the fast step is 2.4 times the slow one there, so ib_cal at fast must be at most 0.87 of ib_cal at slow. ib_cal is a blend of the bias core's two shares, the PTAT share (1.48, 1.48 and 1.01 uA/um at slow, fast and ss at -40 °C) and the falling share (1.29, 1.83 and 1.58 uA/um). Both give more current at fast than at ss at the same temperature, so meeting the corner rows needs the PTAT share and a subtraction, and then ib_cal at ss and -40 °C can reach at most about half of ib_cal at slow. With the step at 0.6 counts a cycle there, every start would take at most three counts. A reference that follows the MIM capacitor rather than temperature, such as a switched-capacitor current, would serve, and it is not built. The row cold_start_cold stays listed in signoff/pending with its figure.
 
-## Bench fix
+## Bench fixes
 
 In HSPICE compatibility mode the model bench's pulse deck at tt, 1.71 V and -40 °C settled hasp_bias's vmid divider on the xhigh_po model's second root (vmid at 392 V), and the bench stopped with "calibration UP does not raise a floating vint". Every deck that passes through gains.Bench now gives vmid and vpref of each hasp_bias instance a .nodeset at half the supply, as the pushing bench already did.
+
+The loop bench's settle run at typical started 1210 ps, about one ring cycle, from its aim. The bench had chosen the alias divider's other state for it, but the view's .ic set the master to the inverse of the slave, and with the sampler's operating point leaving alias high the view toggled at once, so both states gave the same feedback edges. The master now starts equal to the slave, and the settle run then started 39.9 ps from its 40 ps aim and locked.
+
+The same bench steps vint until an open-loop run of the whole deck reads within 2.5 kHz of 800 MHz. That reading spreads by about ±5 kHz from run to run, and with Kvco_i doubled the four runs allowed at typical read -7.4, -3.9, -3.5 and +7.5 kHz. The bench now allows eight, and its time-out is 120 minutes.
+
+One mismatch sample of the phases bench found no operating point (gmin and source stepping failed, the matrix singular at vmid) and ran past its time-out. Every node of that deck now has 1 Tohm to ground, and the sample then ran in under a minute.
