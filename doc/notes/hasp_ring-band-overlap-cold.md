@@ -2,7 +2,7 @@
 
 ## Failure
 
-The ring bench was run only at typical, slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). On the drawn ring with its real hasp_bias and the top level's loads, at ss, 1.71 V and -40 °C with R and C high, bands 8 to 13 left gaps at 585.0-591.3, 639.8-645.6, 691.8-697.6, 741.5-746.0 and 787.9-793.1 MHz, and the least overlap was -12.8 %. At tt, 1.71 V and -40 °C it was 7.6 % (bands 8 and 9), against 20 %. In the model fitted there the band search handed 700 MHz to band 10, whose top at vint = 1.2 V was 691.8 MHz, and 700 and 800 MHz ended in FAIL.
+The ring bench was run only at typical, slow (ss, 1.71 V, 105 °C) and fast (ff, 1.89 V, -40 °C). On the drawn ring with its real hasp_bias and the top level's loads, at ss, 1.71 V and -40 °C with R and C high, bands 8 to 13 left gaps at 585.0-591.3, 639.8-645.6, 691.8-697.6, 741.5-746.0 and 787.9-793.1 MHz, and the least overlap was -12.8 %. At tt, 1.71 V and -40 °C it was 7.6 % (bands 8 and 9), against 20 %. By that band table the band search hands 700 MHz to band 10 (676.9 MHz at vmid), whose top at vint = 1.2 V was 691.8 MHz, so calibration could not reach the target.
 
 ## Cause
 
