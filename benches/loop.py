@@ -111,7 +111,8 @@ START_TIME = FS_START + 10e-9  # the settle run's detector starts in the first r
 FIRST_REF_FALL = 4
 JUDGE_FROM = 20e-9
 SETTLE_OPEN_STOP = FS_START + 1.5 / F_REF
-WHOLE_OPEN_STOP = WHOLE_SKIP + 16e-9
+# 32 ns of edges, because over 16 ns the reading stepped by up to 11 kHz for 13 uV of vint
+WHOLE_OPEN_STOP = WHOLE_SKIP + 32e-9
 # the first two whole-deck runs need the first judged cycle's error and a rough frequency
 SHORT_OPEN_STOP = FS_START + 4e-9 + (FIRST_REF_FALL - 1) / F_S + 1.25e-9 + 10e-9
 SETTLE_CYCLES = 40

@@ -399,13 +399,20 @@ def fs_shift(error, aim, period, cycles):
 def next_vint(runs, slope, target, min_span):
     """vint for the next open-loop run from the runs so far, each (vint, measured frequency).
 
-    It steps from the last run along the secant of the last two, or along slope when there is
-    one run or their frequencies lie closer than min_span, where the secant is mostly noise."""
+    When runs lie on both sides of target, with the highest vint below it under the lowest vint
+    above it, it halves that bracket, because readings a few kHz apart step unevenly with vint and
+    a secant between them can cycle. Otherwise it steps from the last run along the secant of the
+    last two, or along slope when there is one run or their frequencies lie closer than min_span,
+    where the secant is mostly noise."""
     runs = [tuple(map(float, run)) for run in runs]
     if not runs or not all(len(run) == 2 and np.isfinite(run).all() for run in runs):
         raise ValueError("need at least one finite open-loop run (vint, frequency)")
     if not (np.isfinite(slope) and slope > 0 and min_span >= 0):
         raise ValueError("slope must be positive and min_span not negative")
+    below = [vint for vint, frequency in runs if frequency < target]
+    above = [vint for vint, frequency in runs if frequency > target]
+    if below and above and max(below) < min(above):
+        return float((max(below) + min(above)) / 2)
     v2, f2 = runs[-1]
     if len(runs) > 1:
         v1, f1 = runs[-2]

@@ -303,6 +303,19 @@ def test_next_vint_takes_the_secant_of_the_last_two_runs():
     assert measure.next_vint(runs[::-1][1:] + [runs[-1]], 150e6, 800e6, 20e3) == pytest.approx(0.90, rel=1e-12)
 
 
+def test_next_vint_halves_a_bracket_in_either_order():
+    print("loop: runs on both sides of 800 MHz are bisected, whatever their order")
+    runs = [(0.898846, 799.99262e6), (0.898873, 799.99608e6), (0.898887, 799.99651e6), (0.898900, 800.00752e6)]
+    assert measure.next_vint(runs, 277e6, 800e6, 20e3) == pytest.approx(0.8988935, rel=1e-12)
+    assert measure.next_vint(runs[::-1], 277e6, 800e6, 20e3) == pytest.approx(0.8988935, rel=1e-12)
+
+
+def test_next_vint_steps_on_when_readings_cross():
+    print("loop: a reading above target at a lower vint than one below leaves the secant in charge")
+    runs = [(0.80, 800.01e6), (0.85, 799.99e6), (0.90, 799.995e6)]
+    assert measure.next_vint(runs, 150e6, 800e6, 20e3) == pytest.approx(0.90 + 5e3 / 150e6, rel=1e-12)
+
+
 def test_next_vint_ignores_a_secant_too_short_to_trust():
     runs = [(0.8000, 799.990e6), (0.8001, 799.995e6)]
     assert measure.next_vint(runs, 150e6, 800e6, 20e3) == pytest.approx(0.8001 + 5e3 / 150e6, rel=1e-12)

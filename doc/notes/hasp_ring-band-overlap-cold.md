@@ -80,6 +80,6 @@ In HSPICE compatibility mode the model bench's pulse deck at tt, 1.71 V and -40 
 
 The loop bench's settle run at typical started 1210 ps, about one ring cycle, from its aim. The bench had chosen the alias divider's other state for it, but the view's .ic set the master to the inverse of the slave, and with the sampler's operating point leaving alias high the view toggled at once, so both states gave the same feedback edges. The master now starts equal to the slave, and the settle run then started 39.9 ps from its 40 ps aim and locked.
 
-The same bench steps vint until an open-loop run of the whole deck reads within 2.5 kHz of 800 MHz. That reading spreads by about ±5 kHz from run to run, and with Kvco_i doubled the four runs allowed at typical read -7.4, -3.9, -3.5 and +7.5 kHz. The bench now allows eight, and its time-out is 120 minutes.
+The same bench steps vint until an open-loop run of the whole deck reads within 2.5 kHz of 800 MHz. Over the 16 ns of edges that it read, the reading stepped unevenly with vint, and at typical vint 0.898846, 0.898873, 0.898887 and 0.898900 V read -7.4, -3.9, -3.5 and +7.5 kHz. The secant then cycled between the last two, and a run of CI with eight runs allowed ended 4.6 kHz off. The bench now reads 32 ns of edges, halves the bracket once runs lie on both sides of the target, allows eight runs, and has a time-out of 120 minutes.
 
 One mismatch sample of the phases bench found no operating point (gmin and source stepping failed, the matrix singular at vmid) and ran past its time-out. Every node of that deck now has 1 Tohm to ground, and the sample then ran in under a minute.
