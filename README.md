@@ -32,21 +32,21 @@ The table holds every row of the specification and of the project's own configur
 | cold start at ss, 1.71 V, -40 °C, worst of eight targets (project) | ≤ 30 µs | 34.32 µs, every start on its target | model with the RTL, bench model (`signoff sim` at cf7b904) | open |
 | cold start on the right M and sign | 1 | 1 / 1 / 1 (and 1 at ss, 1.71 V, -40 °C) | model with the RTL, bench model (`signoff sim` at cf7b904) | met |
 | integrated jitter at typical | ≤ 15 ps | not printed (55.3 ps at the plan's loop on the drawn ring; free-running ring -75.1 dBc/Hz at 1 MHz) | model, bench model (`signoff sim` at cf7b904) | open |
-| closed loop on transistors locks at typical | 1 | 1 | drawn ring, bench loop | met |
-| closed loop on transistors locks at every corner | 1 | 1 / 1 / 1 | drawn ring, bench loop | met |
-| locked dither at slow | ≤ 30 ps | 2.41 ps at slow (2.72 / 3.63 ps at typical / fast) | drawn ring, check run of bench loop | met |
-| power at typical, 800 MHz | ≤ 28 mW | 5.77 mW | drawn ring, check run of bench loop | met |
-| model against transistors on the phase step | ≤ 20 % | 3.42 / 1.21 / 1.90 % | model and drawn ring, bench loop | met |
-| phase spacing, worst of 20 mismatch samples | ≤ 3° | 7.00° at typical, ring at 800 MHz | drawn ring, bench phases | open |
+| closed loop on transistors locks at typical | 1 | 1 | drawn ring, bench loop (clean-clone run at 5c8838a) | met |
+| closed loop on transistors locks at every corner | 1 | 1 / 1 / 1 | drawn ring, bench loop (clean-clone run at 5c8838a) | met |
+| locked dither at slow | ≤ 30 ps | 2.44 ps at slow (2.78 / 3.80 ps at typical / fast) | drawn ring, check run of bench loop (clean-clone run at 5c8838a) | met |
+| power at typical, 800 MHz | ≤ 28 mW | 5.73 mW | drawn ring, check run of bench loop (clean-clone run at 5c8838a) | met |
+| model against transistors on the phase step | ≤ 20 % | 6.19 / 5.46 / 7.75 % | model and drawn ring, bench loop (clean-clone run at 5c8838a) | met |
+| phase spacing, worst of 20 mismatch samples | ≤ 3° | 5.60° at typical, ring at 800 MHz | drawn ring, bench phases (clean-clone run at 5c8838a) | open |
 | logic bench failures, cases, unknown outputs after reset | 0, ≥ 12, 0 | 0, 47, 0 | RTL, bench logic | met |
 | flow violations; setup and hold slack at slow and at fast with 5 % derate | 0; ≥ 0 ns | 0; 5.35 and 0.57 ns; 5.32 and 0.17 ns | routed logic, bench flow | met |
-| ring alone, phase spacing without mismatch (signoff/ring.toml, project) | ≤ 1° | 0.47 / 0.36 / 0.52° | drawn ring, bench ring_alone | met |
-| loop alignment (project) | within ±1.5 ps of the aim, 2.5 measured x1 steps | -0.39 / +0.26 / -0.02 ps (aims 4.84 / 4.47 / 5.30 ps) | drawn ring, check run of bench loop | met |
+| ring alone, phase spacing without mismatch (signoff/ring.toml, project) | ≤ 1° | 0.43 / 0.36 / 0.54° | drawn ring, bench ring_alone (`signoff run` at cf7b904) | met |
+| loop alignment (project) | within ±1.5 ps of the aim, 2.5 measured x1 steps | -0.26 / +0.20 / -0.12 ps (aims 4.88 / 4.51 / 5.28 ps) | drawn ring, check run of bench loop (clean-clone run at 5c8838a) | met |
 | vmid and vpref against vdda/2 (project) | within ±3 % | +0.024 / +0.023 / +0.025 % | schematic, bench bias | met |
 | pumps off after fs stops, UP and DOWN (project) | ≤ 10 periods | 5.10 / 7.27 / 3.61 and 4.31 / 6.49 / 2.99 | schematic, bench refloss (`signoff sim` at 4c77306 and cf7b904) | met |
 | start point: ring 20 ns after the operating point (project) | within 0.1 % of settled | 0.00017 / 0.00002 / 0.00062 % | drawn ring, bench startpoint (`signoff sim` at 4c77306) | met |
 | supply pushing of bias, ring, held vint and resting vprop (project) | within ±20 MHz/V | -2.6 / +129.6 / -106.2 MHz/V | drawn ring, bench pushing (`signoff sim` at 4c77306) | open |
-| mean frequency of the 20 phase-spacing samples (project) | 784 to 816 MHz | 789.5 MHz at typical | drawn ring, bench phases | met |
+| mean frequency of the 20 phase-spacing samples (project) | 784 to 816 MHz | 786.1 MHz at typical | drawn ring, bench phases (clean-clone run at 5c8838a) | met |
 | window edges measured, not sweep ends (project) | 0 | 0 / 0 / 0 | schematic, bench pumps | met |
 | vint follows vmid on a supply step (project) | 0.95 to 1.05 | 0.999 / 0.999 / 0.999 | schematic, bench pumps (`signoff sim` at 4c77306) | met |
 | hold leakage of vint (project) | ≤ 300 pA | 1.8 / 3.3 / 1.7 pA | schematic, bench pumps (`signoff sim` at 4c77306) | met |
@@ -90,25 +90,25 @@ The sampler's aperture comes from the sampler with its own loads (the two buffer
 
 ### Figures of the two-run form
 
-From the clean-clone run of `.ci/run` at commit 601209b, on the drawn ring:
+From the clean-clone run of `.ci/run` at commit 5c8838a, on the drawn ring:
 
 | Figure | Run | Typical | Slow | Fast |
 |---|---|---|---|---|
 | locked | both | 1 | 1 | 1 |
-| band of 800 MHz; Kvco_i, Kvco_p (MHz/V) | ring fit | 9; 123.9, 44.5 | 12; 82.6, 40.0 | 7; 178.3, 48.4 |
+| band of 800 MHz; Kvco_i, Kvco_p (MHz/V) | ring fit | 9; 276.8, 44.8 | 12; 173.7, 40.4 | 7; 367.2, 48.2 |
 | sampler aperture after the fs crossing (ps), duty | aperture | 22.5, 0.488 | 30.0, 0.488 | 18.1, 0.488 |
-| initial error (ps), settled within 25 ps after (ns) | settle | 39.7, 460 | 39.9, 500 | 39.3, 300 |
-| held cycles: frequency (ppm), largest pulse (ns), edges from the fitted grid (ps) | settle | -2.88, 5.09, 2.39 | +0.22, 5.42, 1.91 | -0.61, 4.81, 3.35 |
-| aim and initial error (ps) | check | 4.84, 4.45 | 4.47, 4.73 | 5.30, 5.28 |
-| offset of the check run's deck open loop, and between its pulses (kHz) | open-loop runs, check | -1.18, +8.19 | -2.34, +3.45 | -1.66, +4.65 |
+| initial error (ps), settled within 25 ps after (ns) | settle | 39.7, 420 | 39.9, 500 | 39.3, 300 |
+| held cycles: frequency (ppm), largest pulse (ns), edges from the fitted grid (ps) | settle | -0.69, 5.09, 2.36 | +0.26, 5.42, 2.11 | -1.54, 4.81, 4.06 |
+| aim and initial error (ps) | check | 4.88, 4.62 | 4.51, 4.72 | 5.28, 5.15 |
+| offset of the check run's deck open loop, and between its pulses (kHz) | open-loop runs, check | -2.46, +9.28 | -1.53, +5.49 | +1.97, +16.70 |
 | first reversal (judged cycle from 0), cycles from it | check | 3, 7 | 3, 7 | 3, 7 |
-| detector's decision point from the aperture's zero (ps) | check | -0.81 | -0.34 | -1.30 |
-| dither (ps peak to peak), power (mW) | check | 2.72, 5.773 | 2.41, 5.179 | 3.63, 6.530 |
-| slew, check / model (ps a cycle) | check, model | -2.39 / -2.46 | -2.02 / -2.04 | -2.56 / -2.52 |
-| first zero crossing, check / model (cycle) | check, model | 2.18 / 2.16 | 2.53 / 2.50 | 2.59 / 2.63 |
+| detector's decision point from the aperture's zero (ps) | check | -0.93 | -0.70 | -1.05 |
+| dither (ps peak to peak), power (mW) | check | 2.78, 5.734 | 2.44, 5.133 | 3.80, 6.495 |
+| slew, check / model (ps a cycle) | check, model | -2.48 / -2.61 | -2.10 / -2.20 | -2.96 / -3.13 |
+| first zero crossing, check / model (cycle) | check, model | 2.21 / 2.16 | 2.59 / 2.48 | 2.12 / 1.98 |
 | model against the check run | model | 3.42 % | 1.21 % | 1.90 % |
 
-The power is 0.11 mW above the run at 85a6100. By arithmetic that is what the calibration leg (23 µA on band 9, now running whenever the supply is up and steered into the replica buffer while off) and the replica buffer's doubled tail (30 µA more) draw from 1.8 V.
+The power is 0.04 mW under the run at 601209b. By arithmetic that is what the smaller calibration leg (about 11 µA on band 9 against 23 µA, running whenever the supply is up) and the V-to-I's smaller tails save from 1.8 V.
 
 ### CPU of the loop bench
 

@@ -42,16 +42,16 @@ On the drawn ring, with every other block on its schematic:
 | Figure | typical | slow | fast |
 |---|---|---|---|
 | locked (settle and check runs) | 1 | 1 | 1 |
-| check run: initial error against its aim of 2.5 x1 steps (ps) | 4.45 / 4.84 | 4.73 / 4.47 | 5.28 / 5.30 |
+| check run: initial error against its aim of 2.5 x1 steps (ps) | 4.62 / 4.88 | 4.72 / 4.51 | 5.15 / 5.28 |
 | check run: first reversal (judged cycle from 0), cycles from it | 3, 7 | 3, 7 | 3, 7 |
-| dither in the check run, peak to peak (ps) | 2.72 | 2.41 | 3.63 |
-| power with eight 50 fF loads (mW) | 5.77 | 5.18 | 6.53 |
-| settle run: frequency error over the held cycles (ppm) | -2.88 | +0.22 | -0.61 |
+| dither in the check run, peak to peak (ps) | 2.78 | 2.44 | 3.80 |
+| power with eight 50 fF loads (mW) | 5.73 | 5.13 | 6.50 |
+| settle run: frequency error over the held cycles (ppm) | -0.69 | +0.26 | -1.54 |
 | settle run: largest detector pulse (ns) | 5.09 | 5.42 | 4.81 |
-| band of 800 MHz, Kvco_i, Kvco_p (MHz/V) | 9, 123.9, 44.5 | 12, 82.6, 40.0 | 7, 178.3, 48.4 |
-| model against the check run's phase step (%) | 3.42 | 1.21 | 1.90 |
+| band of 800 MHz, Kvco_i, Kvco_p (MHz/V) | 9, 276.8, 44.8 | 12, 173.7, 40.4 | 7, 367.2, 48.2 |
+| model against the check run's phase step (%) | 6.19 | 5.46 | 7.75 |
 
-The check run's vint is preset within 2.5 kHz of 800 MHz by the measured open-loop frequency of its own deck (-1.18, -2.34 and -1.66 kHz). The README describes the two runs and their CPU time. The dither is a noiseless figure and is not random jitter.
+The check run's vint is preset within 2.5 kHz of 800 MHz by the measured open-loop frequency of its own deck (-2.46, -1.53 and +1.97 kHz). The figures come from the clean-clone run of `.ci/run` at commit 5c8838a. The README describes the two runs and their CPU time. The dither is a noiseless figure and is not random jitter.
 
 Outside CI, with the same bench: the one-run form (the whole transistor deck from about 10 ps of error for 40 reference cycles) locked at typical and at slow, and the two-run form locked at 650 MHz (target code 3, alias divided by 1). At 575 MHz (code 0, negative alias with the swap) the check run on transistors passed, but the settle run did not start at its aim, so that target is not shown locked (README, lock beyond the one target).
 
@@ -104,7 +104,7 @@ The calibration leg moves the ring by the following steps in one reference cycle
 
 ## Output phases (bench phases)
 
-Over 20 mismatch samples at typical on the drawn ring, with the ring on band 9 and vint set for 800 MHz without mismatch, the worst spacing of adjacent phases at the buffer outputs is 7.00° from 45°, against 3° (10 of the 20 samples over 3°, mean 3.60°, clean-clone run at 601209b). The samples run at 721 to 877 MHz, and the run without mismatch at 800.4 MHz with 0.39°. Without mismatch the drawn ring's own differential crossings are within 0.47, 0.36 and 0.52° of 45° at typical, slow and fast (bench ring_alone).
+Over 20 mismatch samples at typical on the drawn ring, with the ring on band 9 and vint set for 800 MHz without mismatch, the worst spacing of adjacent phases at the buffer outputs is 5.60° from 45°, against 3° (11 of the 20 samples over 3°, mean 3.64°, clean-clone run of `.ci/run` at 5c8838a). The samples run at 713.8 to 847.0 MHz (mean 786.1 MHz), and the run without mismatch at 802.6 MHz with 0.39° (`signoff sim` with no samples at the same commit). Without mismatch the drawn ring's own differential crossings are within 0.43, 0.36 and 0.54° of 45° at typical, slow and fast (bench ring_alone).
 
 ## Block figures
 
