@@ -194,7 +194,7 @@ Seconds of CPU a corner. The command benches print their own (`cpu_s`, or `cpu_t
 
 In the clean-clone run at 5c8838a the changed benches took, in seconds of CPU at typical / slow / fast: loop 1454 / 1191 / 1771, model 560 / 523 / 684 and 572 at ss, -40 °C and 1.71 V, ring 140 / 142 / 196 and 176 / 170 at -40 °C and 1.71 V, ring_wired 76 at slow, gains 259 / 214 / 315. The model bench now runs over the plan's 8 minutes at every corner.
 
-The flow bench runs over the plan's 6 minutes, most of it in the router's pin access, which the stock flow runs twice (note on the flow bench's CPU), and more so since the logic grew by half. Every bench's time-out is at least three times its CPU: the loop bench's is 120 minutes and the others' 30.
+The flow bench runs over the plan's 6 minutes, most of it in the router's pin access, which the stock flow runs twice (note on the flow bench's CPU), and more so since the logic grew by half. Every bench's time-out is at least three times its CPU: the loop bench's is 120 minutes, the model bench's 40 and the others' 30.
 
 ## Crossings
 
