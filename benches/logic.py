@@ -16,10 +16,17 @@ from simulate import ROOT, CaseCrash, build, run_case  # noqa: E402
 GAIN_COUNT_HZ = 3.125e6
 CODE_PERIOD_S = 40e-9
 
-# true calibration steps in 128-cycle counts a reference cycle
-STEP_COUNTS = (0.4, 0.6, 1.0, 1.25, 1.6)
-BEYOND_BUDGET = (0.4, 1.6)
+# True calibration steps in 128-cycle counts a reference cycle. The model bench measures 0.27 to 0.37 at
+# ss, -40 C and 1.71 V and 1.68 to 2.45 at ff, 105 C and 1.89 V, so the cases run from 0.2 to 2.8, and
+# the 30 us budget is asked of every step within 0.27 to 2.45.
+STEP_COUNTS = (0.2, 0.27, 0.4, 0.6, 1.0, 1.25, 1.6, 2.0, 2.45, 2.8)
+BEYOND_BUDGET = (0.2, 2.8)
 WORST_START_COUNTS = 12.5
+
+# (true step, first error in counts) of the worst band-search error at the ends of the spread, and the
+# error at 2.8 counts a cycle whose whole-cycle steps needed a third step
+WORST_STARTS = ((0.6, -WORST_START_COUNTS), (1.25, WORST_START_COUNTS), (2.45, -WORST_START_COUNTS),
+                (2.45, WORST_START_COUNTS), (2.8, 10.3))
 
 # (true step, first error in counts, TUNING_GAIN, gain the logic must clamp to), gains in sixteenths
 # of a cycle a count
@@ -73,7 +80,7 @@ def case_figures(figures):
     if "lock_us" in figures:
         parts.append(f"lock {figures['lock_us']:.2f} us")
     if figures.get("steps"):
-        pulses = [f"{figures[f'step_{index}_cycles']:+.0f}" for index in range(1, int(figures["steps"]) + 1)]
+        pulses = [f"{figures[f'step_{index}_cycles']:+g}" for index in range(1, int(figures["steps"]) + 1)]
         parts.append(f"steps ({', '.join(pulses)}) cycles")
     elif "steps" in figures:
         parts.append("no step")
@@ -114,9 +121,10 @@ def cases(params):
             listed.append((f"step_{counts}_k{code}", "cold", step_params(params, counts), args))
 
     # the worst first error of the band search at both ends of the circuit's spread
-    for counts, error_counts in ((0.6, -WORST_START_COUNTS), (1.25, WORST_START_COUNTS)):
+    for counts, error_counts in WORST_STARTS:
         listed.append((f"step_{counts}_from_{error_counts:+g}_k9", "forced_start", step_params(params, counts),
-                       {"code": 9, "error_counts": error_counts, "up_counts": counts, "down_counts": counts}))
+                       {"code": 9, "error_counts": error_counts, "up_counts": counts, "down_counts": counts,
+                        "budget": counts not in BEYOND_BUDGET}))
 
     # up and down steps apart, the first step both ways where it overshoots
     for up_counts, down_counts, error_counts in UP_DOWN_STARTS:

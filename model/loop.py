@@ -269,14 +269,18 @@ class Loop:
 
     # One reference period
 
-    def period(self, controls, enable_delay_s=0.0):
+    def period(self, controls, enable_delay_s=0.0, cal_end_s=None):
         """Apply controls at the current reference edge and run to the next one.
 
         enable_delay_s moves the change of pd_en, pp_en and pi_en later into the period, as a
-        testbench does that enables the detector and pumps mid-cycle instead of at a reference edge."""
+        testbench does that enables the detector and pumps mid-cycle instead of at a reference edge.
+        cal_end_s, when given, ends a calibration pulse that far into the period: cal_up and cal_dn
+        hold until then and are low after it, as when the logic cuts a pulse on its falling edge."""
         controls.check()
         if not 0 <= enable_delay_s < REF_S:
             raise ValueError("enable_delay_s must fall inside the period")
+        if cal_end_s is not None and not 0 < cal_end_s < REF_S:
+            raise ValueError("cal_end_s must fall inside the period")
         if self.controls is None:
             self._start(controls)
         before, now = self.controls, controls
@@ -300,11 +304,16 @@ class Loop:
         if now.preset:
             self.vint_v = p.vmid_v
 
-        # snap the enable change onto the slot grid when it is meant to be there
-        slots = enable_delay_s / SLOT_S
-        if abs(slots - round(slots)) < 1e-6:
-            enable_delay_s = round(slots) * SLOT_S
-        offsets = sorted(set([SLOT_S * j for j in range(SLOTS + 1)] + [enable_delay_s]))
+        # snap the enable change and the pulse's end onto the slot grid when they are meant to be there
+        def snapped(delay):
+            slots = delay / SLOT_S
+            return round(slots) * SLOT_S if abs(slots - round(slots)) < 1e-6 else delay
+
+        enable_delay_s = snapped(enable_delay_s)
+        if cal_end_s is not None:
+            cal_end_s = snapped(cal_end_s)
+        marks = [enable_delay_s] if cal_end_s is None else [enable_delay_s, cal_end_s]
+        offsets = sorted(set([SLOT_S * j for j in range(SLOTS + 1)] + marks))
         for begin, finish in zip(offsets[:-1], offsets[1:]):
             start = t0 + begin
             slot = round(begin / SLOT_S)
@@ -335,7 +344,8 @@ class Loop:
                     current += 2 ** now.gear_i * (p.i_up_a * up - p.i_dn_a * dn)
                 # The calibration currents are measured through a closed hold switch. With pi_en
                 # low only the measured share of them reaches vint, as in STEP.
-                if now.cal:
+                pulsing = cal_end_s is None or begin < cal_end_s
+                if now.cal and pulsing:
                     up_share, down_share = (1.0, 1.0) if enables.pi_en else (p.cal_reach_up, p.cal_reach_dn)
                     current += p.i_cal_up_a * up_share * now.cal_up - p.i_cal_dn_a * down_share * now.cal_dn
                 excursion = 0.0

@@ -107,22 +107,28 @@ module hasp_ctrl (
   logic [COUNT_BITS-1:0] step_error;
   logic        step_up;
   logic [COUNT_BITS-1:0] last_count;
-  logic [TIMER_BITS-1:0] last_cycles;
+  logic [TIMER_BITS:0]   last_halves;
   logic        last_up;
   logic [1:0]  doubling;
 
   // measured step
   logic        size_busy;
-  logic [19:0] size_rest;
-  logic [17:0] size_divisor;
-  logic [7:0]  size_quotient;
-  logic [2:0]  size_bit;
+  logic [20:0] size_rest;
+  logic [19:0] size_divisor;
+  logic [9:0]  size_quotient;
+  logic [3:0]  size_bit;
   logic        size_over;
-  logic [7:0]  measured_gain;
+  logic [9:0]  measured_gain;
   logic        measured;
   logic        clamped;
   logic [7:0]  gain_used;
   logic [7:0]  step_gain;
+
+  // calibration pulse: held from a rising edge, cut at a falling edge when its half-cycles are odd
+  logic        cal_up_hold;
+  logic        cal_dn_hold;
+  logic        cal_trim;
+  logic        cal_cut;
 
   // tracking
   logic [1:0]  track_step;
@@ -462,8 +468,10 @@ module hasp_ctrl (
   logic                  undershoot;
   logic [9:0]            gain_doubled;
   logic                  size_start;
-  logic [18:0]           step_product;
-  logic [TIMER_BITS-1:0] step_cycles;
+  logic [9:0]            gain_fine;
+  logic [20:0]           step_product;
+  logic [TIMER_BITS:0]   step_halves;
+  logic [TIMER_BITS:0]   step_rounded;
   logic [3:0]            nearest_band;
   logic [3:0]            probe_mask;
   logic                  restart;
@@ -474,18 +482,22 @@ module hasp_ctrl (
   assign error_long     = {1'b0, count} - {1'b0, target_long};
   assign error_size     = error_long[COUNT_BITS] ? COUNT_BITS'(-error_long) : error_long[COUNT_BITS-1:0];
   assign distance       = (count >= target_short) ? count - target_short : target_short - count;
-  // gain in cycles per count, unsigned 4.4, applied to an error in half-counts
+  // A gain in cycles per count is also half-cycles per half-count. TUNING_GAIN and STEP_GAIN hold it
+  // in unsigned 4.4, and the step is sized from it in 4.6, in half-cycles of an error in half-counts.
   assign gain_doubled   = {2'd0, gain} << doubling;
   assign gain_used      = gain_doubled > 10'd255 ? 8'd255 : gain_doubled[7:0];
-  assign step_gain      = measured ? measured_gain : gain_used;
-  assign step_product   = step_error * step_gain + 19'd16;
-  assign step_cycles    = step_product[18:5];
+  assign gain_fine      = measured ? measured_gain : {gain_used, 2'b00};
+  assign step_gain      = measured ? measured_gain[9:2] + {7'd0, measured_gain[1] && measured_gain[9:2] != 8'd255}
+                                   : gain_used;
+  assign step_product   = step_error * gain_fine + 21'd32;
+  assign step_halves    = step_product[20:6];
+  assign step_rounded   = step_halves + 1'b1;
 
   // A step's change counts only in its own direction and from 4 counts up. A smaller change
   // in that direction that leaves the count on the same side of target doubles the gain.
   assign change         = {1'b0, count} - {1'b0, last_count};
   assign change_size    = change[COUNT_BITS] ? COUNT_BITS'(-change) : change[COUNT_BITS-1:0];
-  assign change_toward  = last_cycles != '0 && change_size != '0 && change[COUNT_BITS] != last_up;
+  assign change_toward  = last_halves != '0 && change_size != '0 && change[COUNT_BITS] != last_up;
   assign change_used    = change_toward && change_size >= COUNT_BITS'(MEASURE_MIN);
   assign undershoot     = change_toward && !change_used && error_long[COUNT_BITS] == last_up;
   assign nearest_band   = (distance < best_distance) ? band : best_band;
@@ -580,8 +592,8 @@ module hasp_ctrl (
       gear_i         <= 3'd0;
       run            <= 1'b0;
       cal            <= 1'b0;
-      cal_up         <= 1'b0;
-      cal_dn         <= 1'b0;
+      cal_up_hold         <= 1'b0;
+      cal_dn_hold         <= 1'b0;
       preset         <= 1'b1;
       locked_hold    <= 1'b0;
       detector_on    <= 1'b0;
@@ -594,7 +606,8 @@ module hasp_ctrl (
       step_error     <= '0;
       step_up        <= 1'b0;
       last_count     <= '0;
-      last_cycles    <= '0;
+      last_halves    <= '0;
+      cal_trim       <= 1'b0;
       last_up        <= 1'b0;
       doubling       <= 2'd0;
       track_step     <= 2'd0;
@@ -647,8 +660,8 @@ module hasp_ctrl (
           end
           P_APPLY: begin
             if (timer == '0) begin
-              cal_up <= 1'b0;
-              cal_dn <= 1'b0;
+              cal_up_hold <= 1'b0;
+              cal_dn_hold <= 1'b0;
               phase  <= P_SETTLE;
               timer  <= TIMER_BITS'(SETTLE_STEP - 1);
             end else begin
@@ -704,18 +717,20 @@ module hasp_ctrl (
 
             // size the step once a measurement under way is done
             if (phase == P_SIZE && !size_busy) begin
-              last_cycles <= step_cycles;
+              last_halves <= step_halves;
               last_up     <= step_up;
 
-              // a higher vint raises the frequency, so a low count steps up
-              if (step_cycles == '0) begin
+              // A higher vint raises the frequency, so a low count steps up. The pulse runs for the
+              // whole cycles that hold its half-cycles, and an odd last half is cut at the falling edge.
+              if (step_halves == '0) begin
                 phase <= P_SETTLE;
                 timer <= TIMER_BITS'(SETTLE_STEP - 1);
               end else begin
-                phase  <= P_APPLY;
-                timer  <= step_cycles - 1'b1;
-                cal_up <= step_up;
-                cal_dn <= !step_up;
+                phase       <= P_APPLY;
+                timer       <= step_rounded[TIMER_BITS:1] - 1'b1;
+                cal_trim    <= step_halves[0];
+                cal_up_hold <= step_up;
+                cal_dn_hold <= !step_up;
               end
             end
           end
@@ -775,8 +790,8 @@ module hasp_ctrl (
         state          <= S_IDLE;
         run            <= 1'b0;
         cal            <= 1'b0;
-        cal_up         <= 1'b0;
-        cal_dn         <= 1'b0;
+        cal_up_hold         <= 1'b0;
+        cal_dn_hold         <= 1'b0;
         preset         <= 1'b1;
         detector_on    <= 1'b0;
         pumps_on       <= 1'b0;
@@ -800,12 +815,12 @@ module hasp_ctrl (
         best_band      <= 4'd8;
         best_distance  <= '1;
         steps          <= 3'd0;
-        last_cycles    <= '0;
+        last_halves    <= '0;
         doubling       <= 2'd0;
         run            <= 1'b1;
         cal            <= 1'b1;
-        cal_up         <= 1'b0;
-        cal_dn         <= 1'b0;
+        cal_up_hold         <= 1'b0;
+        cal_dn_hold         <= 1'b0;
         preset         <= 1'b1;
         detector_on    <= 1'b0;
         pumps_on       <= 1'b0;
@@ -834,8 +849,8 @@ module hasp_ctrl (
         state         <= S_TRACK;
         run           <= 1'b1;
         cal           <= 1'b0;
-        cal_up        <= 1'b0;
-        cal_dn        <= 1'b0;
+        cal_up_hold        <= 1'b0;
+        cal_dn_hold        <= 1'b0;
         preset        <= 1'b0;
         detector_on   <= 1'b0;
         pumps_on      <= 1'b0;
@@ -879,8 +894,8 @@ module hasp_ctrl (
         state          <= S_STANDBY;
         standby_cycles <= 12'd0;
         cal            <= 1'b0;
-        cal_up         <= 1'b0;
-        cal_dn         <= 1'b0;
+        cal_up_hold         <= 1'b0;
+        cal_dn_hold         <= 1'b0;
         preset         <= 1'b0;
         detector_on    <= 1'b0;
         pumps_on       <= 1'b0;
@@ -896,21 +911,21 @@ module hasp_ctrl (
 
   // Measured step
 
-  logic [19:0] size_numerator;
+  logic [20:0] size_numerator;
   logic        size_take;
-  logic [7:0]  size_next;
-  logic [7:0]  gain_low;
-  logic [9:0]  gain_high;
+  logic [9:0]  size_next;
+  logic [9:0]  gain_low;
+  logic [11:0] gain_high;
 
-  // The gain is 32 x cycles / half-counts in 4.4, rounded. Eight restoring steps give its
-  // quotient, and a quotient of 256 or more is found before the first step.
+  // The gain is 64 x half-cycles / half-counts in 4.6, rounded. Ten restoring steps give its
+  // quotient, and a quotient of 1024 or more is found before the first step.
   assign size_start     = state == S_STEP && !mode_change && count_ready && !go_track && !go_fail
                        && steps != 3'd0 && !measured && change_used;
-  assign size_numerator = {1'b0, last_cycles, 5'd0} + {10'd0, change_size[COUNT_BITS-1:1]};
-  assign size_take      = size_rest >= {2'd0, size_divisor};
-  assign size_next      = {size_quotient[6:0], size_take};
-  assign gain_low       = gain < 8'd4 ? 8'd1 : {2'd0, gain[7:2]};
-  assign gain_high      = {gain, 2'b00};
+  assign size_numerator = {last_halves, 6'd0} + {11'd0, change_size[COUNT_BITS-1:1]};
+  assign size_take      = size_rest >= {1'b0, size_divisor};
+  assign size_next      = {size_quotient[8:0], size_take};
+  assign gain_low       = gain < 8'd4 ? 10'd4 : {2'd0, gain};
+  assign gain_high      = {gain, 4'b0000};
 
   always_ff @(posedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
@@ -930,23 +945,23 @@ module hasp_ctrl (
     end else if (size_start) begin
       size_busy     <= 1'b1;
       size_rest     <= size_numerator;
-      size_divisor  <= {change_size, 7'd0};
+      size_divisor  <= {change_size, 9'd0};
       size_quotient <= '0;
-      size_bit      <= 3'd7;
-      size_over     <= size_numerator >= {1'b0, change_size, 8'd0};
+      size_bit      <= 4'd9;
+      size_over     <= size_numerator >= {change_size, 10'd0};
     end else if (size_busy) begin
       if (size_take)
-        size_rest <= size_rest - {2'd0, size_divisor};
+        size_rest <= size_rest - {1'b0, size_divisor};
       size_divisor  <= size_divisor >> 1;
       size_quotient <= size_next;
       size_bit      <= size_bit - 1'b1;
 
-      // clamp to 0.25 to 4 times TUNING_GAIN
+      // clamp to 0.25 to 4 times TUNING_GAIN, and to 255/16
       if (size_bit == '0) begin
         size_busy <= 1'b0;
         measured  <= 1'b1;
-        if (size_over || {2'd0, size_next} > gain_high) begin
-          measured_gain <= gain_high > 10'd255 ? 8'd255 : gain_high[7:0];
+        if (size_over || {2'd0, size_next} > gain_high || size_next > 10'd1020) begin
+          measured_gain <= gain_high > 12'd1020 ? 10'd1020 : gain_high[9:0];
           clamped       <= 1'b1;
         end else if (size_next < gain_low) begin
           measured_gain <= gain_low;
@@ -973,6 +988,18 @@ module hasp_ctrl (
       pi_hold <= pumps_on;
     end
   end
+
+  // The last half of an odd pulse ends here, 20 ns into its last cycle. The cut falls on the
+  // next falling edge, after the rising edge has ended the pulse.
+  always_ff @(negedge clk_ref or negedge rst_n) begin
+    if (!rst_n)
+      cal_cut <= 1'b0;
+    else
+      cal_cut <= state == S_STEP && phase == P_APPLY && timer == '0 && cal_trim;
+  end
+
+  assign cal_up = cal_up_hold && !cal_cut;
+  assign cal_dn = cal_dn_hold && !cal_cut;
 
   // gate pumps and lock with the reference loss, no clock needed
   assign pd_en  = pd_hold;

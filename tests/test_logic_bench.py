@@ -4,6 +4,7 @@ import importlib.util
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -246,19 +247,35 @@ def test_step_params_set_up_and_down_apart():
 
 
 def test_step_cases_span_the_spread():
-    print("logic bench: steps from 0.4 to 1.6 counts a cycle at codes 0 and 9, the ends outside the budget")
+    print("logic bench: steps from 0.2 to 2.8 counts a cycle at codes 0 and 9, the ends outside the budget")
     logic = load_bench()
 
     listed = {label: args for label, _, _, args in logic.cases(Params.typical())}
-    for counts in (0.4, 0.6, 1.0, 1.25, 1.6):
+    for counts in (0.2, 0.27, 0.4, 0.6, 1.0, 1.25, 1.6, 2.0, 2.45, 2.8):
         for code in (0, 9):
             args = listed[f"step_{counts}_k{code}"]
             assert args["code"] == code
-            assert args["budget"] == (counts not in (0.4, 1.6))
+            assert args["budget"] == (counts not in (0.2, 2.8))
+    for label, budget in (("step_2.45_from_-12.5_k9", True), ("step_2.45_from_+12.5_k9", True),
+                          ("step_2.8_from_+10.3_k9", False)):
+        assert listed[label]["budget"] == budget
     assert listed["bounce_start"]["error_counts"] == -6.58
     short = listed["step_0.4_from_+8_at_tuning_0.5_k9"]
     assert (short["error_counts"], short["tuning_gain"], short["up_counts"], short["budget"]) == (8.0, 8, 0.4, False)
     assert {"tuning_gain_0.85", "tuning_gain_1.15", "half_counts_k0", "half_counts_k9"} <= set(listed)
+
+
+def test_calibration_pulses_count_a_cut_period_as_half():
+    print("logic bench: pulse lengths in cycles, a period cut on its falling edge counting one half")
+    import cases
+
+    def record(up, down, cut=False):
+        return SimpleNamespace(controls=SimpleNamespace(cal_up=up, cal_dn=down), cal_cut=cut)
+
+    records = ([record(0, 0)] + [record(1, 0)] * 3 + [record(1, 0, True), record(0, 0)]
+               + [record(0, 1)] * 2 + [record(0, 0)] + [record(0, 1, True)] + [record(1, 0)] * 2)
+    assert cases.calibration_pulses(records) == [3.5, -2, -0.5, 2]
+    assert cases.calibration_pulses([record(0, 0)] * 4) == []
 
 
 def test_case_figures_print_lock_and_steps():
@@ -321,8 +338,9 @@ def test_measured_step_cases_run(tmp_path, label):
     assert values["measured"] == 1
     assert values["measured_step"] == 1
     if label == "bounce_start":
-        # 7 cycles at 1.3 counts a cycle leave +2.52 counts, measured as 0.75 cycles a count
-        assert (values["step_1_cycles"], values["step_gain"], values["clamped"]) == (7, 0.75, 0)
+        # 6.5 cycles at 1.3 counts a cycle leave +1.87 counts, measured as 0.77 cycles a count, which
+        # STEP_GAIN reads to the sixteenth as 0.75
+        assert (values["step_1_cycles"], values["step_gain"], values["clamped"]) == (6.5, 0.75, 0)
     else:
         assert (values["step_gain"], values["clamped"]) == (4.0, 1)
 

@@ -206,6 +206,24 @@ def test_calibration_leg_and_clipping():
     assert cycle.vint_v == 0.855 and cycle.in_window
 
 
+def test_calibration_pulse_cut_at_the_falling_edge_moves_half():
+    for direction, sign in (("cal_up", 1), ("cal_dn", -1)):
+        whole = Loop(TYPICAL, vint_v=0.855).period(Controls(band=7, run=1, cal=1, **{direction: 1}))
+        half = Loop(TYPICAL, vint_v=0.855).period(Controls(band=7, run=1, cal=1, **{direction: 1}),
+                                                  enable_delay_s=20e-9, cal_end_s=20e-9)
+        assert whole.vint_v - 0.855 == pytest.approx(sign * 20e-6 * 40e-9 / 40e-12, rel=1e-9)
+        assert half.vint_v - 0.855 == pytest.approx(sign * 20e-6 * 20e-9 / 40e-12, rel=1e-9)
+    # an end off the slot grid, 12.5 ns in
+    early = Loop(TYPICAL, vint_v=0.855).period(Controls(band=7, run=1, cal=1, cal_up=1), cal_end_s=12.5e-9)
+    assert early.vint_v - 0.855 == pytest.approx(20e-6 * 12.5e-9 / 40e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("end", [0.0, 40e-9, -1e-9, 50e-9])
+def test_calibration_pulse_end_outside_the_period_raises(end):
+    with pytest.raises(ValueError):
+        Loop(TYPICAL, vint_v=0.855).period(Controls(band=7, run=1, cal=1, cal_up=1), cal_end_s=end)
+
+
 def test_calibration_leg_up_and_down_currents():
     params = dataclasses.replace(TYPICAL, i_cal_up_a=30e-6, i_cal_dn_a=20e-6)
     for direction, change in (("cal_up", 30e-6), ("cal_dn", -20e-6)):

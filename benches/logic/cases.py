@@ -158,7 +158,8 @@ def relock_figure(bench, wake_ps):
 
 
 def calibration_pulses(records):
-    """Return the signed lengths in reference cycles of the calibration pulses, up positive."""
+    """Return the signed lengths in reference cycles of the calibration pulses, up positive; a period
+    whose pulse ended on its falling edge counts one half."""
     pulses = []
     previous = 0
     for record in records:
@@ -167,8 +168,8 @@ def calibration_pulses(records):
         if level and level != previous:
             pulses.append(0)
         if level:
-            pulses[-1] += level
-        previous = level
+            pulses[-1] += level * (0.5 if record.cal_cut else 1)
+        previous = 0 if record.cal_cut else level
     return pulses
 
 

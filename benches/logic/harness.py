@@ -25,6 +25,8 @@ ADDRESS = {"target": 0, "control": 1, "status": 2, "result": 3, "gain": 4, "wind
            "measure": 7}
 CONTROL_NAMES = tuple(Controls.__dataclass_fields__)
 ENABLE_NAMES = ("pd_en", "pp_en", "pi_en")
+# a calibration pulse starts on a rising edge and may end on either edge
+PULSE_NAMES = ("cal_up", "cal_dn")
 
 
 class CaseFailure(Exception):
@@ -51,6 +53,8 @@ class Record:
     ref_lost: int
     cycle: object
     early: Controls
+    # the calibration pulse of this period ended on its falling edge
+    cal_cut: bool = False
 
 
 class Harness:
@@ -168,18 +172,23 @@ class Harness:
                 self.faults.append(
                     f"locked at gears ({controls.gear_p}, {controls.gear_i}) at {edge_ps / 1e6:.3f} us")
             changed = [name for name in CONTROL_NAMES
-                       if name not in ENABLE_NAMES and getattr(controls, name) != getattr(early, name)]
+                       if name not in ENABLE_NAMES + PULSE_NAMES and getattr(controls, name) != getattr(early, name)]
+            changed += [name for name in PULSE_NAMES if getattr(controls, name) > getattr(early, name)]
             if changed:
                 self.faults.append(f"{', '.join(changed)} changed off the rising edge at {edge_ps / 1e6:.3f} us")
             ref_lost = level(dut.ref_lost) or 0
 
-            # run the model over the whole period
+            # run the model over the whole period, with a pulse that fell on the falling edge ending there
+            cut = any(getattr(controls, name) < getattr(early, name) for name in PULSE_NAMES)
+            for name in PULSE_NAMES:
+                setattr(controls, name, getattr(early, name))
             applied = self._model_controls(controls, ref_lost)
-            cycle = self.loop.period(dataclasses.replace(applied), enable_delay_s=HALF_PS * 1e-12)
+            cycle = self.loop.period(dataclasses.replace(applied), enable_delay_s=HALF_PS * 1e-12,
+                                     cal_end_s=HALF_PS * 1e-12 if cut else None)
             if _before(preview.fb_edges, fall_ps) != _before(cycle.fb_edges, fall_ps):
                 self.faults.append(f"model preview differs from its period at {edge_ps / 1e6:.3f} us")
             self._schedule(edge_ps, cycle, first_half=False)
-            self.records.append(Record(edge_ps, controls, locked, ref_lost, cycle, early))
+            self.records.append(Record(edge_ps, controls, locked, ref_lost, cycle, early, cut))
             self.count += 1
 
             # wake the cases
