@@ -32,9 +32,10 @@ WORST_STARTS = ((0.6, -WORST_START_COUNTS), (1.25, WORST_START_COUNTS), (2.45, -
 # of a cycle a count
 CLAMPS = ((0.2, -20.0, 16, 64), (1.6, 8.0, 48, 12))
 
-# (true step, first error in counts, TUNING_GAIN) of a start whose steps move the ring by less than the
-# 4 counts that a measurement needs
-SHORT_STEP_START = (0.4, 8.0, 8)
+# (true step, first error in counts, TUNING_GAIN) of starts from a TUNING_GAIN well below the true gain:
+# from 8 counts the first step moves the ring by 1.6 counts, about the 2 counts that a measurement
+# needs, and from 4 counts every step moves it by less
+SHORT_STEP_STARTS = ((0.4, 8.0, 8), (0.4, 4.0, 8))
 
 # (up, down) steps and the first count's error in counts, None for the band search's own
 UP_DOWN_STARTS = (
@@ -144,11 +145,12 @@ def cases(params):
                                                      "tuning_gain": tuning_gain, "clamped_gain": clamped_gain,
                                                      "budget": False}))
 
-    # a first step too short to measure, from a TUNING_GAIN well below the true gain
-    counts, error_counts, tuning_gain = SHORT_STEP_START
-    listed.append((f"step_{counts}_from_{error_counts:+g}_at_tuning_{tuning_gain / 16:g}_k9", "forced_start",
-                   step_params(params, counts), {"code": 9, "error_counts": error_counts, "tuning_gain": tuning_gain,
-                                                 "up_counts": counts, "down_counts": counts, "budget": False}))
+    # first steps too short to measure, from a TUNING_GAIN well below the true gain
+    for counts, error_counts, tuning_gain in SHORT_STEP_STARTS:
+        listed.append((f"step_{counts}_from_{error_counts:+g}_at_tuning_{tuning_gain / 16:g}_k9", "forced_start",
+                       step_params(params, counts), {"code": 9, "error_counts": error_counts,
+                                                     "tuning_gain": tuning_gain, "up_counts": counts,
+                                                     "down_counts": counts, "budget": False}))
 
     # the start that bounced into FAIL on counts read on one clk_pre edge
     listed.append(("bounce_start", "forced_start", step_params(params, BOUNCE_COUNTS),

@@ -49,6 +49,13 @@ set analog_outputs [get_ports {band[*] swap div2 gear_p[*] gear_i[*] run cal cal
 set_output_delay -clock clk_ref -max 20.0 $analog_outputs
 set_output_delay -clock clk_ref -min 0.0 $analog_outputs
 
+# cal_up and cal_dn rise on the rising edge, and the cut of a calibration pulse with an odd
+# number of half-cycles lowers them on the falling edge. That fall must reach the pump at least
+# 4 ns before the next rising edge, as the enables do: 16 ns from the falling edge. OpenSTA
+# times a max_delay path from its own launch edge and takes the port's 20 ns output delay off
+# the bound, so the bound is 36 ns.
+set_max_delay 36.0 -fall_from [get_clocks clk_ref] -to [get_ports {cal_up cal_dn}]
+
 # The enables change on the falling edge and must reach the detector and pumps at least 4 ns
 # before the next rising edge.
 set enable_outputs [get_ports {pd_en pp_en pi_en}]

@@ -64,7 +64,7 @@ module hasp_ctrl (
   localparam int LONG_COUNT   = 128;
   localparam int STEP_LIMIT   = 4;
   localparam int HAND_OVER    = 3;
-  localparam int MEASURE_MIN  = 8;
+  localparam int MEASURE_MIN  = 4;
   localparam int LOCK_CYCLES  = 32;
   localparam int LOSS_WIDE    = 4;
   localparam int RELOCK_LIMIT = 250;
@@ -493,8 +493,9 @@ module hasp_ctrl (
   assign step_halves    = step_product[20:6];
   assign step_rounded   = step_halves + 1'b1;
 
-  // A step's change counts only in its own direction and from 4 counts up. A smaller change
-  // in that direction that leaves the count on the same side of target doubles the gain.
+  // A step's change counts only in its own direction and from 2 counts (4 half-counts) up. A
+  // smaller change in that direction that leaves the count on the same side of target doubles
+  // the gain.
   assign change         = {1'b0, count} - {1'b0, last_count};
   assign change_size    = change[COUNT_BITS] ? COUNT_BITS'(-change) : change[COUNT_BITS-1:0];
   assign change_toward  = last_halves != '0 && change_size != '0 && change[COUNT_BITS] != last_up;

@@ -260,8 +260,10 @@ def test_step_cases_span_the_spread():
                           ("step_2.8_from_+10.3_k9", False)):
         assert listed[label]["budget"] == budget
     assert listed["bounce_start"]["error_counts"] == -6.58
-    short = listed["step_0.4_from_+8_at_tuning_0.5_k9"]
-    assert (short["error_counts"], short["tuning_gain"], short["up_counts"], short["budget"]) == (8.0, 8, 0.4, False)
+    for error_counts in (8.0, 4.0):
+        short = listed[f"step_0.4_from_{error_counts:+g}_at_tuning_0.5_k9"]
+        assert (short["error_counts"], short["tuning_gain"], short["up_counts"], short["budget"]) == (error_counts, 8, 0.4,
+                                                                                                    False)
     assert {"tuning_gain_0.85", "tuning_gain_1.15", "half_counts_k0", "half_counts_k9"} <= set(listed)
 
 
@@ -348,16 +350,16 @@ def test_measured_step_cases_run(tmp_path, label):
 def test_short_steps_double_the_gain(tmp_path):
     print("logic bench: steps too short to measure double TUNING_GAIN of 0.5 twice on Icarus")
     logic = load_bench()
-    label = "step_0.4_from_+8_at_tuning_0.5_k9"
+    label = "step_0.4_from_+4_at_tuning_0.5_k9"
     listed = {name: (case, params, args) for name, case, params, args in logic.cases(Params.typical())}
     case, params, args = listed[label]
     runner = simulate.build(tmp_path)
     _, verdict, reason, values = simulate.run_case(runner, tmp_path, label, case, params, args)
     assert verdict == "pass", reason
 
-    # 4 cycles move 1.6 of 8 counts, then 6 cycles at 1.0 and 8 at 2.0 leave 0.8
+    # 2 cycles move 0.8 of 4 counts, then 3 cycles at 1.0 and 4 at 2.0 leave 0.4
     pulses = [values[f"step_{index}_cycles"] for index in range(1, int(values["steps"]) + 1)]
-    assert pulses == [-4, -6, -8]
+    assert pulses == [-2, -3, -4]
     assert (values["step_gain"], values["doubled"], values["measured"], values["clamped"]) == (2.0, 1, 0, 0)
 
 

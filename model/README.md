@@ -24,7 +24,7 @@ from model.loop import Params, Controls, Loop
 
 ## Enables
 
-The detector pairs edges by their order after pd_en rises. An enable at a reference edge with a late feedback edge pairs every feedback edge with the following reference edge, and the loop then pushes the wrong way with 36 ns pulses. The model reproduces this. You must therefore raise pd_en halfway through a reference cycle. `Loop.period(controls, enable_delay_s=20e-9)` moves the change of pd_en, pp_en and pi_en to that point of the period.
+The detector pairs edges by their order after pd_en rises. An enable at a reference edge with a late feedback edge pairs every feedback edge with the following reference edge, and the loop then pushes the wrong way with 36 ns pulses. The model reproduces this. You must therefore raise pd_en halfway through a reference cycle. `Loop.period(controls, enable_delay_s=20e-9)` moves the change of pd_en, pp_en and pi_en to that point of the period. `cal_end_s=20e-9` ends the period's calibration pulse there, as hasp_ctrl does when a step has an odd number of half-cycles.
 
 ## Calibration leg
 

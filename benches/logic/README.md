@@ -8,6 +8,8 @@ At each reference edge the harness reads the RTL's outputs into `Controls`, runs
 
 hasp_ctrl changes pd_en, pp_en and pi_en on the falling clk_ref edge, so each period is run in two steps. At the rising edge a copy of the model runs the period with the old enables, and its fb and clk_pre edges up to the falling edge are scheduled. At the falling edge the model itself runs the period with the new enables from 20 ns on, and the rest of the edges and the wide level are scheduled. The two runs must agree on the first half, or the case fails.
 
+A calibration pulse starts on a rising clk_ref edge and may end on the falling one. The harness runs the first half of the period with cal_up and cal_dn as the rising edge left them. When the falling edge lowers one of them, `Loop.period` ends the pulse there (`cal_end_s`), the record keeps the rising edge's value and notes the cut, and the pulse length counts that period as one half. A calibration output that rises on the falling edge fails the case.
+
 The pumps take ref_lost directly, so the model's pumps and calibration leg are off while ref_lost is high. While clk_ref is stopped, fb and wide are held and the model's detector is off, because the model has no notion of a missing reference.
 
 The register port is driven as a four-phase handshake on a grid of its own (30.03 ns, which is 33.3 MHz), unrelated to clk_ref. An access that gets no acknowledge within 64 bus cycles fails the case.
@@ -49,9 +51,10 @@ Every case runs with `Params.typical()`, or with its calibration currents or ban
 | reference_loss | clk_ref and fb stopped, ref_lost raised five periods later | locked and the pump enables fall within 1 ns with no clock, pumps stay off on the first three edges back, STATUS.ref_lost holds until a write of 1 clears it, and the loop locks again |
 | wrong_m | model forced from 650 MHz to 775 MHz while locked at code 3 | locked never rises more than 12.5 MHz from target, a count runs, and the loop ends locked at 650 MHz |
 | register_port | every register written and read back from a 33.3 MHz and a 101 MHz grid | reset values 16 and 0x48 in the TUNING registers, STEP_GAIN reads 16 and STEP_FLAGS 0 after reset, STEP_GAIN follows TUNING_GAIN before a measurement, STEP_GAIN and STEP_FLAGS ignore writes, each read returns what was written, RESULT ignores writes, recalibrate self-clears, sticky bits clear |
-| step_0.6_k0 to step_1.25_k9 (6 cases) | cold start at codes 0 and 9 with a true step of 0.6, 1.0 and 1.25 counts a cycle, the same up and down | as a cold start, no pass through FAIL, and a measured gain within 25 % of the true one |
-| step_0.4_k0, step_0.4_k9, step_1.6_k0, step_1.6_k9 | the same at 0.4 and 1.6 counts a cycle, outside what the circuit's rows allow | locked on target within the 1250-cycle limit, no pass through FAIL, a measured gain within 25 %; the lock time is printed and not held to 30 µs |
-| step_0.6_from_-12.5_k9, step_1.25_from_+12.5_k9 | the first STEP count forced to the worst band-search error of 12.5 counts, below target at 0.6 and above at 1.25 counts a cycle | as a cold start |
+| step_0.27_k0 to step_2.45_k9 (16 cases) | cold start at codes 0 and 9 with a true step of 0.27, 0.4, 0.6, 1.0, 1.25, 1.6, 2.0 and 2.45 counts a cycle, the same up and down, which spans the 0.27 to 2.45 that the model bench measures at the three corners and at ss, -40 °C, 1.71 V and ff, 105 °C, 1.89 V | as a cold start, no pass through FAIL, and a measured gain within 25 % of the true one |
+| step_0.2_k0, step_0.2_k9, step_2.8_k0, step_2.8_k9 | the same at 0.2 and 2.8 counts a cycle, beyond what the model bench measures | locked on target within the 1250-cycle limit, no pass through FAIL, a measured gain within 25 %; the lock time is printed and not held to 30 µs |
+| step_0.6_from_-12.5_k9, step_1.25_from_+12.5_k9, step_2.45_from_-12.5_k9, step_2.45_from_+12.5_k9 | the first STEP count forced to the worst band-search error of 12.5 counts: below target at 0.6, above at 1.25, and both ways at 2.45 counts a cycle | as a cold start |
+| step_2.8_from_+10.3_k9 | 2.8 counts a cycle from 10.3 counts above target, where steps of whole cycles needed a third step | locked on target within the cycle limit, no pass through FAIL; the lock time is printed and not held to 30 µs |
 | up_0.66_down_0.6_k9, up_0.6_down_0.66_k9 | up and down steps 10 % apart in both orders near 0.6 counts a cycle, from the band search's own error | as a cold start, with the measured gain within 25 % of the true step in the direction of the step it was measured on |
 | up_1.25_down_1.14_k9 and up_1.14_down_1.25_k9, each from -12.5 and +12.5 (4 cases) | up and down 10 % apart near 1.25, the first error forced to both signs, so the first step overshoots and the step measured one way is applied the other | as above |
 | up_1.33_down_1.0_k9_from_-12.5, up_1.33_down_1.0_k9_from_+12.5 | the first build's 33 % (up 1.33 times down), first error of both signs | as above |
@@ -65,7 +68,7 @@ The cases that take a measurement also record after which calibration pulse the 
 
 The calibration gain cases scale the model's `i_cal_up_a` and `i_cal_dn_a` together and leave TUNING_GAIN at its reset value of 16 (1.0). The true gain is the number of reference cycles of the calibration current that move the ring by one 128-cycle count (3.125 MHz). The step cases set the two currents apart with `step_params`, from the true step in counts a reference cycle.
 
-A cold start passes through FAIL when run falls after it first rose, since only FAIL stops the ring during a cold start. The forced-start cases wait for STEP, force vint so that the first count sees the given error, and, when phases are listed, place the prescaler as each count's settling begins so that the count opens at the listed phase. On the logic that counted rising edges alone, bounce_start read -6, +2, -2, +2, -2 with steps of +6, -2, +2, -2 cycles and ended in FAIL, as design review finding R30 describes. The same case and phases now give steps of +7 and -2 cycles and lock. On the logic that measured only its first step, step_0.4_from_+8_at_tuning_0.5_k9 kept TUNING_GAIN, stepped -4, -3, -3 and -2 cycles and ended in FAIL. With the gain doubled after each short step it steps -4, -6 and -8 cycles and locks. The cases print the lock time, the signed calibration pulses and the step gain with its flags.
+A cold start passes through FAIL when run falls after it first rose, since only FAIL stops the ring during a cold start. The forced-start cases wait for STEP, force vint so that the first count sees the given error, and, when phases are listed, place the prescaler as each count's settling begins so that the count opens at the listed phase. On the logic that counted rising edges alone, bounce_start read -6, +2, -2, +2, -2 with steps of +6, -2, +2, -2 cycles and ended in FAIL, as design review finding R30 describes. The same case and phases now give steps of +6.5 and -1.5 cycles and lock. On the logic that measured only its first step, step_0.4_from_+8_at_tuning_0.5_k9 kept TUNING_GAIN, stepped -4, -3, -3 and -2 cycles and ended in FAIL. With the gain doubled after each short step it steps -4, -6 and -8 cycles and locks. The cases print the lock time, the signed calibration pulses and the step gain with its flags.
 
 ## Cold start and relock figures
 
