@@ -359,4 +359,8 @@ The builds found the faults below in the circuits and in the benches. Each has a
    * - C10
      - Bands did not overlap at ss, 1.71 V, -40 °C (-12.8 %).
      - The V-to-I pair stayed linear, so its span fell with ib_ring times R1, and lost headroom.
-     - built; pair switches fully; rows there ease nothing; cold start there open
+     - built; pair switches fully; rows there ease nothing
+   * - C11
+     - Calibration hunted at ff, 1.89 V, 105 °C (37.5 µs).
+     - ib_cal rises with temperature: steps of 2.45 counts a whole cycle against a ±3 half-count window.
+     - built; half-cycle steps, finer measured gain, measurement from 2 counts; rows cold_start_hot and cold_start_cold met

@@ -47,7 +47,7 @@ You access the registers through a four-phase handshake. Drive reg_addr, reg_we 
 | 6 | STEP_GAIN | 7:0 calibration step gain in use, unsigned 4.4 | 16 (TUNING_GAIN) | read, writes ignored |
 | 7 | STEP_FLAGS | 0 measured, 1 clamped, 2 doubled | 0 | read, writes ignored |
 
-STEP_GAIN reads the gain that sizes the next calibration step. It is the measured gain when STEP_FLAGS.measured is 1. Otherwise it is TUNING_GAIN, or twice or four times TUNING_GAIN (at most 255) when the logic has doubled the gain, so it follows writes to TUNING_GAIN until a measurement is taken. STEP_FLAGS.clamped is 1 when the measurement fell outside 0.25 to 4 times TUNING_GAIN and STEP_GAIN holds the bound. STEP_FLAGS.doubled is 1 when a step too short to measure fell short of target and the gain was doubled at least once. Both are cleared on every entry to BAND and keep their values through TRACK, LOCKED, FAIL and STANDBY. To read the measured step, check that measured is 1 and clamped is 0, then take 16 / STEP_GAIN counts a reference cycle, which is 50 / STEP_GAIN MHz of ring frequency for each reference cycle of the calibration current. For example, a STEP_GAIN of 13 (0.8125) is 1.23 counts or 3.85 MHz a cycle. The logic holds a measured gain to 1/64 of a cycle a count and STEP_GAIN reads it rounded to the sixteenth. The measurement itself is good to about ±25 % at the smallest change that is used.
+STEP_GAIN reads the gain that sizes the next calibration step. It is the measured gain when STEP_FLAGS.measured is 1. Otherwise it is TUNING_GAIN, or twice or four times TUNING_GAIN (at most 255) when the logic has doubled the gain, so it follows writes to TUNING_GAIN until a measurement is taken. STEP_FLAGS.clamped is 1 when the measurement fell outside 0.25 to 4 times TUNING_GAIN and STEP_GAIN holds the bound. STEP_FLAGS.doubled is 1 when a step too short to measure fell short of target and the gain was doubled at least once. Both are cleared on every entry to BAND and keep their values through TRACK, LOCKED, FAIL and STANDBY. To read the measured step, check that measured is 1 and clamped is 0, then take 16 / STEP_GAIN counts a reference cycle, which is 50 / STEP_GAIN MHz of ring frequency for each reference cycle of the calibration current. For example, a STEP_GAIN of 13 (0.8125) is 1.23 counts or 3.85 MHz a cycle. The logic holds a measured gain to 1/64 of a cycle a count and STEP_GAIN reads it rounded to the sixteenth. The measurement itself is good to about ±50 % at the smallest change that is used, and to ±10 % from a change of 10 counts.
 
 The target frequency is fVCO = 575 + 25k MHz. A TARGET write of 2, 7 or a code above 9 is refused. The old target stays and STATUS.refused is set. The sequencer takes the target when it enters BAND, and it decodes swap and div2 there.
 
@@ -83,11 +83,11 @@ BAND ties vint to vmid (preset = 1), powers the prescaler and starts the ring. A
 
 STEP releases vint and measures on 128-cycle counts. One count is 3.125 MHz, and the target is 184 + 8k counts, which is 368 + 16k half-counts. When the reading is within three half-counts of target, the loop goes to TRACK, and the true error is then under 2 counts (6.25 MHz). Otherwise the calibration current runs for the error in counts times the step gain in cycles a count, rounded to the nearest half reference cycle. The pulse starts on a rising clk_ref edge. An odd number of half-cycles ends on the falling edge of the last cycle, where a falling-edge flop cuts cal_up or cal_dn. A count below target drives cal_up, because a higher vint raises the frequency, and a count above target drives cal_dn. pi_en stays low, because the integral pump closes its hold switch by itself while cal_up or cal_dn is high. A count that is still off after four steps ends in FAIL with cal_fail asserted, so an unreachable target never reports lock.
 
-The first step uses TUNING_GAIN. The true step of the calibration leg spreads by more than a factor of three over corners and targets, and its up and down currents differ, so the logic measures the step it got and sizes every later step from that. The measurement is the change from one count to the next, divided by the cycles of the step between them, and is stored as a gain in cycles a count, 64 × half-cycles / change in half-counts in unsigned 4.6, four times finer than TUNING_GAIN. A gain in cycles a count is also half-cycles a half-count, so a step is the error in half-counts times the gain, in half-cycles. It is used only when the change is in the direction of the step and at least 4 counts (8 half-counts). A smaller change is too coarse after the half-count quantisation of two readings, and a change of the wrong sign comes from a railed vint or an unreachable target. The measured gain is clamped to 0.25 to 4 times TUNING_GAIN (never below 1/16 and never above 255/16), so it never gives a zero, negative or runaway step. The logic tries the first two counts, then each later pair in turn, until a measurement is taken, and keeps that measurement for the rest of STEP. A restoring divider forms the gain in 11 reference cycles after the count that completes the measurement, one quotient bit a cycle, and the next step waits for it. Every entry to BAND clears the measurement and starts a fresh one.
+The first step uses TUNING_GAIN. The true step of the calibration leg spreads by more than a factor of three over corners and targets, and its up and down currents differ, so the logic measures the step it got and sizes every later step from that. The measurement is the change from one count to the next, divided by the cycles of the step between them, and is stored as a gain in cycles a count, 64 × half-cycles / change in half-counts in unsigned 4.6, four times finer than TUNING_GAIN. A gain in cycles a count is also half-cycles a half-count, so a step is the error in half-counts times the gain, in half-cycles. It is used only when the change is in the direction of the step and at least 2 counts (4 half-counts). A smaller change is too coarse after the half-count quantisation of two readings, and a change of the wrong sign comes from a railed vint or an unreachable target. The measured gain is clamped to 0.25 to 4 times TUNING_GAIN (never below 1/16 and never above 255/16), so it never gives a zero, negative or runaway step. The logic tries the first two counts, then each later pair in turn, until a measurement is taken, and keeps that measurement for the rest of STEP. A restoring divider forms the gain in 11 reference cycles after the count that completes the measurement, one quotient bit a cycle, and the next step waits for it. Every entry to BAND clears the measurement and starts a fresh one.
 
-A step that moves the count less than 4 counts in its own direction and leaves it on the same side of target has fallen short, because the gain in use is too small. The logic then doubles the gain in use for the next step, up to 4 times TUNING_GAIN, which is two doublings. A step that overshoots target, or moves the count the wrong way, never doubles the gain. Without a measurement the later steps use TUNING_GAIN with its doublings. The step limit stays at four, so an unreachable target still ends in FAIL.
+A step that moves the count less than 2 counts in its own direction and leaves it on the same side of target has fallen short, because the gain in use is too small. The logic then doubles the gain in use for the next step, up to 4 times TUNING_GAIN, which is two doublings. A step that overshoots target, or moves the count the wrong way, never doubles the gain. Without a measurement the later steps use TUNING_GAIN with its doublings. The step limit stays at four, so an unreachable target still ends in FAIL.
 
-The measurement holds the loop to three counts when the true step is within 0.6 to 2.8 counts a cycle. Half-cycle steps keep the last step's rounding within half the hand-over window: at 2.45 counts a cycle a whole cycle moves the count by 4.9 half-counts, against the window of three, and a half-cycle by 2.45. A step measured in one direction and applied in the other is wrong by the mismatch between the up and down currents, which the circuit keeps within 10 %. Below 0.6 counts a cycle the first step may move less than 4 counts and go unmeasured, and the doubled gain then brings the count in, which can take a fourth count and more than 30 µs. The logic bench runs true steps from 0.2 to 2.8 counts a cycle.
+The measurement holds the loop to three counts when the true step is within 0.6 to 2.8 counts a cycle. Half-cycle steps keep the last step's rounding within half the hand-over window: at 2.45 counts a cycle a whole cycle moves the count by 4.9 half-counts, against the window of three, and a half-cycle by 2.45. A step measured in one direction and applied in the other is wrong by the mismatch between the up and down currents, which the circuit keeps within 10 %. Below 0.6 counts a cycle the first step may move less than 2 counts and go unmeasured, and the doubled gain then brings the count in, which can take a fourth count and more than 30 µs. The logic bench runs true steps from 0.2 to 2.8 counts a cycle.
 
 Each count waits for settling first. The first count after BAND starts waits 3 cycles for the ring and the prescaler to start, and every later count waits 2 cycles after a band change or a calibration step. The count is then handed back to clk_ref, which takes 4 cycles with clk_pre near 50 MHz and up to 6 cycles with clk_pre near 25 MHz. Each step is sized one cycle after its count, and a step that follows a measurement also waits for the divider.
 

@@ -57,9 +57,9 @@ Outside CI, with the same bench: the one-run form (the whole transistor deck fro
 
 ## Control logic (bench logic)
 
-The logic bench, cocotb on Icarus around the loop model, ran 47 cases with no failure, and the reset test left no output unknown. Among them, cold starts with true calibration steps from 0.6 to 1.25 counts a reference cycle locked in 20.96 to 29.12 µs, and at 0.4 and 1.6 counts a cycle in up to 28.52 µs, all on target. Registers, states and timing are in doc/control.md.
+The logic bench, cocotb on Icarus around the loop model, ran 61 cases with no failure, and the reset test left no output unknown (`signoff sim` at 80760c3). Among them, cold starts with true calibration steps from 0.27 to 2.45 counts a reference cycle, the span that the model bench measures at the corners and at the two crossings it runs, locked in 21.76 to 28.84 µs, and from the worst band-search error of 12.5 counts at 0.6, 1.25 and 2.45 counts a cycle in 27.56 to 28.20 µs, all on target. At 0.2 and 2.8 counts a cycle, beyond that span, they locked in up to 34.56 µs. Registers, states and timing are in doc/control.md.
 
-Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl takes 2697 standard cells and 25,481 µm² of cell area in a block 243.0 µm square, with no routing, antenna or flow violation and a worst slack with 5 % derate of 5.35 ns setup and 0.57 ns hold at slow (ss, 1.60 V, both -40 and 100 °C) and 5.32 ns setup and 0.17 ns hold at fast (ff, 1.95 V). clk_ref runs at 25 MHz and clk_pre at 91.94 MHz, the highest ring band a calibration count can see, divided by 16.
+Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl takes 2821 standard cells and 27,201 µm² of cell area in a block 250.9 µm square, with no routing, antenna or flow violation and a worst slack with 5 % derate of 4.59 ns setup and 0.57 ns hold at slow (ss, 1.60 V, both -40 and 100 °C) and 5.31 ns setup and 0.17 ns hold at fast (ff, 1.95 V) (`signoff sim` at 80760c3). clk_ref runs at 25 MHz and clk_pre at 91.94 MHz, the highest ring band a calibration count can see, divided by 16.
 
 ## Loop model (bench model)
 
@@ -72,35 +72,36 @@ The model bench fits the loop model at each corner to its own block runs on the 
 
 ## Start-up and relock (bench model)
 
-The model bench runs hasp_ctrl in Icarus around the loop model fitted at each corner, with each target's own Kvco_i and calibration currents, in `signoff sim signoff/hasp.toml model --corner CORNER` at commit cf7b904. Cold start is timed from the release of reset, and includes the register write that sets enable. Every start locked on its target with the right M and sign, at the corners and at ss, 1.71 V and -40 °C.
+The model bench runs hasp_ctrl in Icarus around the loop model fitted at each corner, with each target's own Kvco_i and calibration currents, in `signoff sim signoff/hasp.toml model --corner CORNER` at commit 80760c3, and at the two crossings where the calibration step is least and greatest: ss transistors at 1.71 V and -40 °C, and ff transistors at 1.89 V and 105 °C with the fast corner's low R and C. Cold start is timed from the release of reset, and includes the register write that sets enable. Every start locked on its target with the right M and sign, at the corners and at both crossings.
 
-| Figure | typical | slow | fast |
-|---|---|---|---|
-| cold start, worst of the eight targets (µs) | 21.48 | 29.00 | 26.72 |
-| cold start, best of the eight targets (µs) | 15.08 | 20.84 | 20.44 |
-| relock after 20 µs of standby, worst of four (µs) | 0.926 | 0.706 | 1.007 |
+| Figure | typical | slow | fast | ss, 1.71 V, -40 °C | ff, 1.89 V, 105 °C |
+|---|---|---|---|---|---|
+| cold start, worst of the eight targets (µs) | 21.48 | 27.32 | 27.36 | 29.28 | 27.36 |
+| cold start, best of the eight targets (µs) | 15.08 | 20.84 | 20.44 | 15.40 | 26.36 |
+| relock after 20 µs of standby, worst of four (µs) | 0.726 | 0.685 | 0.727 | 0.984 | 0.906 |
 
 | Target (MHz) | 575 | 600 | 650 | 675 | 700 | 725 | 775 | 800 |
 |---|---|---|---|---|---|---|---|---|
-| cold start, typical (µs) | 21.40 | 15.08 | 21.00 | 15.64 | 21.48 | 20.80 | 21.00 | 15.20 |
-| cold start, slow (µs) | 29.00 | 20.88 | 20.84 | 22.64 | 23.80 | 21.20 | 22.24 | 22.04 |
-| cold start, fast (µs) | 26.72 | 21.16 | 20.76 | 20.84 | 20.92 | 20.44 | 20.92 | 20.92 |
-| cold start, ss, 1.71 V, -40 °C (µs) | 27.60 | 27.32 | 15.40 | 28.92 | 17.04 | 34.32 | 27.04 | 23.12 |
+| cold start, typical (µs) | 21.32 | 15.08 | 21.24 | 15.64 | 21.48 | 20.80 | 21.00 | 15.20 |
+| cold start, slow (µs) | 27.32 | 21.08 | 20.84 | 22.64 | 21.92 | 21.20 | 22.24 | 22.04 |
+| cold start, fast (µs) | 27.36 | 21.16 | 20.76 | 21.12 | 20.92 | 20.44 | 20.92 | 20.92 |
+| cold start, ss, 1.71 V, -40 °C (µs) | 27.60 | 27.32 | 15.40 | 29.28 | 17.04 | 29.04 | 27.16 | 22.64 |
+| cold start, ff, 1.89 V, 105 °C (µs) | 26.64 | 27.24 | 26.36 | 26.84 | 27.36 | 26.48 | 26.96 | 26.84 |
 
-A start whose first 128-cycle count is already within three half-counts of target hands over after that one count and locks in 15 to 17 µs. One calibration step adds a count, and two steps a second one, which brings the start to 27 to 29 µs. At ss, 1.71 V and -40 °C the calibration step is only 0.27 to 0.37 counts a cycle, so a start can need three steps, and the worst start there (725 MHz, 34.32 µs) misses the 30 µs of the cold-start row, which is listed in signoff/pending. The relock stretch goal of 0.6 µs is not met at any corner.
+A start whose first 128-cycle count is already within three half-counts of target hands over after that one count and locks in 15 to 17 µs. One calibration step adds a count, and two steps a second one, which brings the start to 26 to 30 µs. The logic sizes each step in half reference cycles and measures its step from the first change of 2 counts or more, so the steps of 0.27 to 2.45 counts a cycle below reach target in two steps. The relock stretch goal of 0.6 µs is not met at any corner.
 
-The calibration leg moves the ring by the following steps in one reference cycle, in 128-cycle counts (3.125 MHz), up / down. The logic measures the step it gets after its first step (doc/control.md). The steps are measured through the closed hold switch. Driven as in STEP, with pi_en low, a four-cycle pulse on band 8 moves vint by 0.9995 to 1.000 of that change at every corner and in both directions, because the hold switch closes while the leg is on.
+The calibration leg moves the ring by the following steps in one reference cycle, in 128-cycle counts (3.125 MHz), up / down, in the same runs. The logic measures the step it gets after its first step (doc/control.md). The steps are measured through the closed hold switch. Driven as in STEP, with pi_en low, a four-cycle pulse on band 8 moves vint by 0.9995 to 1.000 of that change at every corner and in both directions, because the hold switch closes while the leg is on.
 
-| Target (MHz) | typical | slow | fast | ss, 1.71 V, -40 °C |
-|---|---|---|---|---|
-| 575 | 0.745 / 0.806 | 0.603 / 0.650 | 0.780 / 0.827 | 0.274 / 0.317 |
-| 600 | 0.745 / 0.806 | 0.642 / 0.691 | 0.914 / 0.981 | 0.274 / 0.317 |
-| 650 | 0.808 / 0.871 | 0.670 / 0.722 | 0.914 / 0.981 | 0.291 / 0.336 |
-| 675 | 0.808 / 0.871 | 0.670 / 0.722 | 0.914 / 0.981 | 0.302 / 0.353 |
-| 700 | 0.808 / 0.871 | 0.693 / 0.746 | 1.021 / 1.110 | 0.302 / 0.353 |
-| 725 | 0.868 / 0.935 | 0.693 / 0.746 | 1.021 / 1.110 | 0.309 / 0.363 |
-| 775 | 0.914 / 0.987 | 0.726 / 0.782 | 1.021 / 1.110 | 0.322 / 0.370 |
-| 800 | 0.914 / 0.987 | 0.726 / 0.782 | 1.116 / 1.213 | 0.322 / 0.370 |
+| Target (MHz) | typical | slow | fast | ss, 1.71 V, -40 °C | ff, 1.89 V, 105 °C |
+|---|---|---|---|---|---|
+| 575 | 0.745 / 0.806 | 0.603 / 0.650 | 0.780 / 0.827 | 0.274 / 0.317 | 1.676 / 1.742 |
+| 600 | 0.745 / 0.806 | 0.641 / 0.691 | 0.914 / 0.981 | 0.274 / 0.317 | 1.927 / 2.023 |
+| 650 | 0.808 / 0.871 | 0.670 / 0.722 | 0.914 / 0.981 | 0.291 / 0.337 | 1.927 / 2.023 |
+| 675 | 0.808 / 0.871 | 0.670 / 0.722 | 0.914 / 0.981 | 0.302 / 0.353 | 1.927 / 2.023 |
+| 700 | 0.808 / 0.871 | 0.693 / 0.746 | 1.022 / 1.110 | 0.302 / 0.353 | 2.137 / 2.259 |
+| 725 | 0.868 / 0.935 | 0.693 / 0.746 | 1.022 / 1.110 | 0.309 / 0.363 | 2.137 / 2.259 |
+| 775 | 0.914 / 0.987 | 0.726 / 0.782 | 1.022 / 1.110 | 0.322 / 0.370 | 2.137 / 2.259 |
+| 800 | 0.914 / 0.987 | 0.726 / 0.782 | 1.116 / 1.213 | 0.322 / 0.370 | 2.314 / 2.451 |
 
 ## Output phases (bench phases)
 

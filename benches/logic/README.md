@@ -60,7 +60,8 @@ Every case runs with `Params.typical()`, or with its calibration currents or ban
 | up_1.33_down_1.0_k9_from_-12.5, up_1.33_down_1.0_k9_from_+12.5 | the first build's 33 % (up 1.33 times down), first error of both signs | as above |
 | clamp_0.2_from_-20_at_tuning_1_k9 | 0.2 counts a cycle from 20 counts below target, so the measured gain (5) is above 4 times TUNING_GAIN | STEP_GAIN reads 64 (4.0) with STEP_FLAGS measured and clamped, locked on target within the cycle limit, no pass through FAIL |
 | clamp_1.6_from_+8_at_tuning_3_k9 | 1.6 counts a cycle from 8 counts above target with TUNING_GAIN at 3.0, so the measured gain (0.625) is below a quarter of it | STEP_GAIN reads 12 (0.75) with both flags set, locked on target within the cycle limit, no pass through FAIL |
-| step_0.4_from_+8_at_tuning_0.5_k9 | 0.4 counts a cycle up and down at code 9 from 8 counts above target with TUNING_GAIN at 0.5 (8), so the first step of 4 cycles moves the ring by 1.6 counts, under the 4 counts that a measurement needs | locked on target within the cycle limit, no pass through FAIL; the lock time is printed and not held to 30 µs |
+| step_0.4_from_+8_at_tuning_0.5_k9 | 0.4 counts a cycle up and down at code 9 from 8 counts above target with TUNING_GAIN at 0.5 (8), so the first step of 4 cycles moves the ring by 1.6 counts, about the 2 counts that a measurement needs | locked on target within the cycle limit, no pass through FAIL; the lock time is printed and not held to 30 µs |
+| step_0.4_from_+4_at_tuning_0.5_k9 | the same from 4 counts above target, so steps of 2 and then 3 cycles move the ring by 0.8 and 1.2 counts and the gain is doubled twice | as above |
 | bounce_start | 1.3 counts a cycle at code 9, the first STEP count forced to -6.58 counts and each count's clk_pre phase set (0.8, 0.9, 0.1, 0.9, 0.1 of a period) so that counts of rising edges alone read -6, +2, -2, +2, -2 | as a cold start, within 30 µs |
 | half_counts_k0, half_counts_k9 | the first six BAND and STEP counts of a cold start read inside the RTL as the sequencer takes them | each reading within one half-count of twice the ring's frequency times the window over 16, and at least one odd reading |
 
@@ -68,7 +69,7 @@ The cases that take a measurement also record after which calibration pulse the 
 
 The calibration gain cases scale the model's `i_cal_up_a` and `i_cal_dn_a` together and leave TUNING_GAIN at its reset value of 16 (1.0). The true gain is the number of reference cycles of the calibration current that move the ring by one 128-cycle count (3.125 MHz). The step cases set the two currents apart with `step_params`, from the true step in counts a reference cycle.
 
-A cold start passes through FAIL when run falls after it first rose, since only FAIL stops the ring during a cold start. The forced-start cases wait for STEP, force vint so that the first count sees the given error, and, when phases are listed, place the prescaler as each count's settling begins so that the count opens at the listed phase. On the logic that counted rising edges alone, bounce_start read -6, +2, -2, +2, -2 with steps of +6, -2, +2, -2 cycles and ended in FAIL, as design review finding R30 describes. The same case and phases now give steps of +6.5 and -1.5 cycles and lock. On the logic that measured only its first step, step_0.4_from_+8_at_tuning_0.5_k9 kept TUNING_GAIN, stepped -4, -3, -3 and -2 cycles and ended in FAIL. With the gain doubled after each short step it steps -4, -6 and -8 cycles and locks. The cases print the lock time, the signed calibration pulses and the step gain with its flags.
+A cold start passes through FAIL when run falls after it first rose, since only FAIL stops the ring during a cold start. The forced-start cases wait for STEP, force vint so that the first count sees the given error, and, when phases are listed, place the prescaler as each count's settling begins so that the count opens at the listed phase. On the logic that counted rising edges alone, bounce_start read -6, +2, -2, +2, -2 with steps of +6, -2, +2, -2 cycles and ended in FAIL, as design review finding R30 describes. The same case and phases now give steps of +6.5 and -1.5 cycles and lock. On the logic that measured only its first step, step_0.4_from_+8_at_tuning_0.5_k9 kept TUNING_GAIN, stepped -4, -3, -3 and -2 cycles and ended in FAIL. It now measures its first step and steps -4 and -12 cycles, and step_0.4_from_+4_at_tuning_0.5_k9 doubles the gain twice, steps -2, -3 and -4 cycles and locks. The cases print the lock time, the signed calibration pulses and the step gain with its flags.
 
 ## Cold start and relock figures
 
