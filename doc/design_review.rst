@@ -362,5 +362,5 @@ The builds found the faults below in the circuits and in the benches. Each has a
      - built; pair switches fully; rows there ease nothing
    * - C11
      - Calibration hunted at ff, 1.89 V, 105 °C (37.5 µs).
-     - ib_cal rises with temperature: steps of 2.45 counts a whole cycle against a ±3 half-count window.
+     - ib_cal rises with temperature, so a whole cycle stepped 2.45 counts against a ±3 half-count window.
      - built; half-cycle steps, finer measured gain, measurement from 2 counts; rows cold_start_hot and cold_start_cold met

@@ -149,7 +149,7 @@ At -40 °C and 1.71 V (rows range_low_cold to band_gap_cold):
 | least overlap of adjacent bands | 38.8 % | 33.2 % |
 | gaps from 570 to 800 MHz | none | none |
 
-The window of vint is 0.5 to 1.2 V at the slow supply, scaled with the supply at the other corners. The Kvco_i of bench gains is its secant over ±0.175 V, and that of bench model the band's slope near vmid. The supply pushing misses the project's row at every corner and is listed in signoff/pending. The proportional step is the loop's gain set from the drawn ring: pump_p's x1 current was trimmed up by 8 % for it (note on the pump_p step reference).
+The window of vint is 0.5 to 1.2 V at the slow supply, scaled with the supply at the other corners. The Kvco_i of bench gains is its secant over ±0.175 V, and that of bench model the same secant on each target's band, with its halves above and below vmid for the calibration steps. The ring's slope right at vmid, where the V-to-I pair's gain peaks, is higher: a fit made outside the project's benches gave 386 MHz/V on band 5 at ff, 1.89 V and 105 °C, against the bench's secant of 349 MHz/V (note on the calibration step when hot). The supply pushing misses the project's row at every corner and is listed in signoff/pending. The proportional step is the loop's gain set from the drawn ring: pump_p's x1 current was trimmed up by 8 % for it (note on the pump_p step reference).
 
 ### Drawn ring (signoff/ring.toml)
 
