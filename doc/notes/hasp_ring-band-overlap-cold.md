@@ -74,6 +74,8 @@ The model fitted at ss, 1.71 V and -40 °C locks every target on the right M and
 
 The leg's step has to stay within 0.6 to 1.25 counts a cycle at the three corners, and the binding pair is 575 MHz up at slow and 800 MHz down at fast, both on band 7. With the same leg current, the fast step is 2.4 times the slow one there, so ib_cal at fast must be at most 0.87 of ib_cal at slow. ib_cal is a blend of the bias core's two shares, the PTAT share (1.48, 1.48 and 1.01 uA/um at slow, fast and ss at -40 °C) and the falling share (1.29, 1.83 and 1.58 uA/um). Both give more current at fast than at ss at the same temperature, so meeting the corner rows needs the PTAT share and a subtraction, and then ib_cal at ss and -40 °C can reach at most about half of ib_cal at slow. With the step at 0.6 counts a cycle there, every start would take at most three counts. A reference that follows the MIM capacitor rather than temperature, such as a switched-capacitor current, would serve, and it is not built. The row cold_start_cold stays listed in signoff/pending with its figure.
 
+The logic later took its measurement from a change of 2 counts instead of 4 and sized its steps in half reference cycles, and the worst start there came to 29.28 µs with the ring unchanged (note on the calibration step when hot).
+
 ## Bench fixes
 
 In HSPICE compatibility mode the model bench's pulse deck at tt, 1.71 V and -40 °C settled hasp_bias's vmid divider on the xhigh_po model's second root (vmid at 392 V), and the bench stopped with "calibration UP does not raise a floating vint". Every deck that passes through gains.Bench now gives vmid and vpref of each hasp_bias instance a .nodeset at half the supply, as the pushing bench already did.
