@@ -61,9 +61,9 @@ The table holds every row of the specification and of the project's own configur
 | calibration step, up against down (project) | within 10 % | 7.7 / 7.2 / 8.0 % | drawn ring and schematic, bench model (`signoff sim` at cf7b904) | met |
 | calibration pulse driven as in STEP against the closed hold switch, least and greatest of up and down (project) | 0.95 to 1.05 | 0.9996 to 0.9999 / 0.9996 to 0.9998 / 0.9995 to 1.000 | schematic, bench model (`signoff sim` at cf7b904) | met |
 
-signoff/ring.toml judges the drawn ring alone: DRC (Magic and KLayout), LVS (netgen), extraction, and its two rows, and it holds the layout fault. In the clean-clone run of `.ci/run` at 5c8838a it ended SIGNOFF PASS, and signoff/hasp.toml SIGNOFF OPEN (52 of 58 items met, every miss on the pending list, all three faults caught). That run took 54 minutes of wall time and 226 minutes of CPU on eight cores (user and system time of `.ci/run` as a whole, pytest included), over the plan's 45 minutes, against 46 minutes and 188 CPU-minutes at commit e721310, because the ring bench now also runs at -40 °C and 1.71 V at typical and slow, the model bench at ss, -40 °C and 1.71 V, and the loop bench's open-loop runs read twice as many edges.
+signoff/ring.toml judges the drawn ring alone: DRC (Magic and KLayout), LVS (netgen), extraction, and its two rows, and it holds the layout fault. In the clean-clone run of `.ci/run` at 0b85500 it ended SIGNOFF PASS, and signoff/hasp.toml SIGNOFF OPEN (55 of 60 items met, every miss on the pending list, all three faults caught, pytest 739 passed). That run took 47 minutes of wall time on eight cores, and its CPU was not recorded. The run at 5c8838a took 54 minutes and 226 minutes of CPU (user and system time of `.ci/run` as a whole, pytest included), over the plan's 45 minutes, against 46 minutes and 188 CPU-minutes at commit e721310, because the ring bench now also runs at -40 °C and 1.71 V at typical and slow, the model bench at ss, -40 °C and 1.71 V, and the loop bench's open-loop runs read twice as many edges.
 
-Four planted faults, each a patch applied to a copy of the project, must be caught. bias_vmid_divider draws the lower vmid divider resistor of hasp_bias 8.5 µm long instead of 9.5 µm (row vmid_error). ctrl_frequency_held takes hasp_ctrl's frequency-held flag from the state at the standby request alone, so a standby during the relock after a wake runs the whole acquisition ladder (logic bench). pump_i_cal_feed draws the NMOS feed of the up leg's PMOS diode in hasp_pump_i with 2 units instead of 3, and row cal_step_updown of the model bench catches it at every corner (0.366, 0.362 and 0.367 against 0.10 at typical, slow and fast, `signoff sim` of the model bench on a patched copy). ring_long_phase_wire, in signoff/ring.toml, is the layout fault described under the drawn ring.
+Four planted faults, each a patch applied to a copy of the project, must be caught. bias_vmid_divider draws the lower vmid divider resistor of hasp_bias 8.5 µm long instead of 9.5 µm (row vmid_error). ctrl_frequency_held takes hasp_ctrl's frequency-held flag from the state at the standby request alone, so a standby during the relock after a wake runs the whole acquisition ladder (logic bench). pump_i_cal_feed draws the NMOS feed of the up leg's PMOS diode in hasp_pump_i with 2 units instead of 3, and row cal_step_updown of the model bench catches it at every corner (0.381 to 0.385 against 0.10 over typical, slow and fast in the clean-clone run at 0b85500). ring_long_phase_wire, in signoff/ring.toml, is the layout fault described under the drawn ring.
 
 These things keep rows open, each with a design note:
 
@@ -189,10 +189,10 @@ Seconds of CPU a corner. The command benches print their own (`cpu_s`, or `cpu_t
 | drift | | 114 / 120 / 122 | 73 / 71 / 80 | |
 | sampler, prescaler | | 91 / 87 / 87 and 91 / 96 / 96 | unchanged | |
 | bias, refloss, outbuf | 1 min | 2, 27 to 30, 2 | refloss 25 / 25 / 26 (timed `signoff sim`), the others unchanged | |
-| logic (no corners) | 2 min | 45 | 94 at 80760c3 (44 at 601209b, 21 at 85a6100) | 61 cases since 80760c3, 47 since 601209b, 21 before |
-| flow (no corners) | 6 min | not built | 779 at 80760c3 (518 at 601209b, 393 with a fixed calibration gain) | |
+| logic (no corners) | 2 min | 45 | 66 at 0b85500 (44 at 601209b, 21 at 85a6100) | 61 cases since 80760c3, 47 since 601209b, 21 before |
+| flow (no corners) | 6 min | not built | 643 at 0b85500 (518 at 601209b, 393 with a fixed calibration gain) | |
 
-In the clean-clone run at 5c8838a the changed benches took, in seconds of CPU at typical / slow / fast: loop 1454 / 1191 / 1771, model 560 / 523 / 684 and 572 at ss, -40 °C and 1.71 V, ring 140 / 142 / 196 and 176 / 170 at -40 °C and 1.71 V, ring_wired 76 at slow, gains 259 / 214 / 315. The model bench now runs over the plan's 8 minutes at every corner. In `signoff sim` at 80760c3, with seven benches sharing the eight cores, the model bench took 540 / 521 / 686 s, and 572 s at ss, -40 °C and 1.71 V and 537 s at ff, 105 °C and 1.89 V, the logic bench 94 s and the flow bench 779 s.
+In the clean-clone run at 5c8838a the changed benches took, in seconds of CPU at typical / slow / fast: loop 1454 / 1191 / 1771, model 560 / 523 / 684 and 572 at ss, -40 °C and 1.71 V, ring 140 / 142 / 196 and 176 / 170 at -40 °C and 1.71 V, ring_wired 76 at slow, gains 259 / 214 / 315. The model bench now runs over the plan's 8 minutes at every corner. In the clean-clone run at 0b85500 the model bench took 464 / 452 / 578 s, and 499 s at ss, -40 °C and 1.71 V and 471 s at ff, 105 °C and 1.89 V, the loop bench 1175 / 1026 / 1481 s, the logic bench 66 s and the flow bench 643 s. The flow bench took 779 s in `signoff sim` at 80760c3 with six other benches on the eight cores, and its time-out is 45 minutes for that.
 
 The flow bench runs over the plan's 6 minutes, most of it in the router's pin access, which the stock flow runs twice (note on the flow bench's CPU), and more so since the logic grew by half. Every bench's time-out is at least three times its CPU: the loop bench's is 120 minutes, the flow bench's 45, the model bench's 40 and the others' 30.
 
