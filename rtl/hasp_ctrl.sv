@@ -593,8 +593,8 @@ module hasp_ctrl (
       gear_i         <= 3'd0;
       run            <= 1'b0;
       cal            <= 1'b0;
-      cal_up_hold         <= 1'b0;
-      cal_dn_hold         <= 1'b0;
+      cal_up_hold    <= 1'b0;
+      cal_dn_hold    <= 1'b0;
       preset         <= 1'b1;
       locked_hold    <= 1'b0;
       detector_on    <= 1'b0;
@@ -663,8 +663,8 @@ module hasp_ctrl (
             if (timer == '0) begin
               cal_up_hold <= 1'b0;
               cal_dn_hold <= 1'b0;
-              phase  <= P_SETTLE;
-              timer  <= TIMER_BITS'(SETTLE_STEP - 1);
+              phase       <= P_SETTLE;
+              timer       <= TIMER_BITS'(SETTLE_STEP - 1);
             end else begin
               timer <= timer - 1'b1;
             end
@@ -791,8 +791,8 @@ module hasp_ctrl (
         state          <= S_IDLE;
         run            <= 1'b0;
         cal            <= 1'b0;
-        cal_up_hold         <= 1'b0;
-        cal_dn_hold         <= 1'b0;
+        cal_up_hold    <= 1'b0;
+        cal_dn_hold    <= 1'b0;
         preset         <= 1'b1;
         detector_on    <= 1'b0;
         pumps_on       <= 1'b0;
@@ -820,8 +820,8 @@ module hasp_ctrl (
         doubling       <= 2'd0;
         run            <= 1'b1;
         cal            <= 1'b1;
-        cal_up_hold         <= 1'b0;
-        cal_dn_hold         <= 1'b0;
+        cal_up_hold    <= 1'b0;
+        cal_dn_hold    <= 1'b0;
         preset         <= 1'b1;
         detector_on    <= 1'b0;
         pumps_on       <= 1'b0;
@@ -850,8 +850,8 @@ module hasp_ctrl (
         state         <= S_TRACK;
         run           <= 1'b1;
         cal           <= 1'b0;
-        cal_up_hold        <= 1'b0;
-        cal_dn_hold        <= 1'b0;
+        cal_up_hold   <= 1'b0;
+        cal_dn_hold   <= 1'b0;
         preset        <= 1'b0;
         detector_on   <= 1'b0;
         pumps_on      <= 1'b0;
@@ -895,8 +895,8 @@ module hasp_ctrl (
         state          <= S_STANDBY;
         standby_cycles <= 12'd0;
         cal            <= 1'b0;
-        cal_up_hold         <= 1'b0;
-        cal_dn_hold         <= 1'b0;
+        cal_up_hold    <= 1'b0;
+        cal_dn_hold    <= 1'b0;
         preset         <= 1'b0;
         detector_on    <= 1'b0;
         pumps_on       <= 1'b0;
