@@ -363,4 +363,4 @@ The builds found the faults below in the circuits and in the benches. Each has a
    * - C11
      - Calibration hunted at ff, 1.89 V, 105 °C (37.5 µs).
      - ib_cal rises with temperature, so a whole cycle stepped 2.45 counts against a ±3 half-count window.
-     - built; half-cycle steps, finer gain, measurement from 2 counts; new rows cold_start_hot and cold_start_target_hot ease nothing; cold_start_cold met
+     - built; half-cycle steps, finer gain, 2-count measurement; new hot rows ease nothing; cold_start_cold met
