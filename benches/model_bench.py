@@ -36,6 +36,11 @@ END_PLANS = ((80e6, 180e6), (800e6, 2e9))
 # calibration direction takes its own half of it.
 VINT_OFFSET = 0.175
 
+# The tuning curve of each band that a start can end its search on, as vint offsets from vmid. The
+# calibration's first step can carry vint far from vmid, where the V-to-I pair's slope falls, so the model's
+# ring follows these points and the window's two ends; offsets outside the window are left out.
+CURVE_OFFSETS = (0.05, 0.12, 0.18, 0.26, 0.31, 0.36)
+
 # calibration step window in counts a reference cycle, and the agreement of up and down
 STEP_LOW = 0.6
 STEP_HIGH = 1.25
@@ -686,14 +691,53 @@ def band_pump(pump, band):
     return dict(pump, i_cal_up_a=leg["i_cal_up_a"], i_cal_dn_a=leg["i_cal_dn_a"])
 
 
+def bracketing_bands(table, targets):
+    """Return the bands at vmid just below and just above each target, which the band search ends on."""
+    bands = set()
+    for target in targets:
+        below = [band for band, frequency in enumerate(table) if frequency <= target]
+        above = [band for band, frequency in enumerate(table) if frequency > target]
+        if not below or not above:
+            raise ValueError(f"{target / 1e6:g} MHz is not between two bands at vmid")
+        bands.update((below[-1], above[0]))
+    return sorted(bands)
+
+
+def curve_offsets(vmid, window, offsets=CURVE_OFFSETS):
+    """Return the vint offsets of a tuning curve: those inside the window, either way, and the window's ends."""
+    low, high = window[0] - vmid, window[1] - vmid
+    if not low < 0 < high:
+        raise ValueError(f"vmid {vmid:.4f} V lies outside the window {window[0]:.3f} to {window[1]:.3f} V")
+    inside = [sign * offset for offset in offsets for sign in (-1, 1) if low < sign * offset < high]
+    return sorted([low, *inside, high])
+
+
+def tuning_curve(points):
+    """Return a band's curve as (offsets, frequencies) from (offset, frequency) pairs, which must rise."""
+    ordered = sorted(points)
+    offsets = tuple(offset for offset, _ in ordered)
+    frequencies = tuple(frequency for _, frequency in ordered)
+    for value in frequencies:
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"a tuning point has frequency {value!r}")
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise ValueError("two tuning points share an offset")
+    for (v0, f0), (v1, f1) in zip(ordered, ordered[1:]):
+        if not f1 > f0:
+            raise ValueError(f"the ring does not speed up from {v0:+.3f} to {v1:+.3f} V about vmid "
+                             f"({f0 / 1e6:.2f} to {f1 / 1e6:.2f} MHz)")
+    return offsets, frequencies
+
+
 def start_params(params):
     """Return the Params of each target code: the 575 MHz fit up to code 5, the 800 MHz fit above."""
     return {code: params["575" if code <= LAST_575_CODE else "800"] for code in START_CODES}
 
 
-def code_params(params, kvco_i, pump, bands):
+def code_params(params, kvco_i, pump, bands, tuning=None):
     """Return the Params of each target code from that code's own Kvco_i and the calibration currents of
-    its band, with the proportional step of the nearer of the 575 and 800 MHz fits."""
+    its band, with the proportional step of the nearer of the 575 and 800 MHz fits, and the measured tuning
+    curves if given."""
     missing = [code for code in START_CODES if code not in kvco_i or code not in bands]
     if missing:
         raise ValueError(f"no Kvco_i or band for codes {missing}")
@@ -702,7 +746,7 @@ def code_params(params, kvco_i, pump, bands):
     for code in START_CODES:
         leg = pump["calibration"][bands[code]]
         result[code] = replace(nearer[code], kvco_i_hz_per_v=kvco_i[code], i_cal_up_a=leg["i_cal_up_a"],
-                               i_cal_dn_a=leg["i_cal_dn_a"])
+                               i_cal_dn_a=leg["i_cal_dn_a"], tuning=tuning)
     return result
 
 
@@ -786,13 +830,15 @@ def main():
         for name in TARGETS:
             points += [(bands[name], 0, gains.DELTA_PROP), (bands[name], 0, -gains.DELTA_PROP)]
         runs = iter(bench.ring(points, "gains"))
-        kvco_band, halves = {}, {}
+        kvco_band, halves, sides = {}, {}, {}
         for band in vint_bands:
             high, middle, low = next(runs), next(runs), next(runs)
+            sides[band] = (high, low)
             kvco_band[band] = gains.gain(high, low, VINT_OFFSET)
             halves[band] = split_gains(high, middle, low, VINT_OFFSET)
             log(f"band {band}: Kvco_i {kvco_band[band] / 1e6:.2f} MHz/V, {halves[band][0] / 1e6:.2f} above vmid "
                 f"and {halves[band][1] / 1e6:.2f} below")
+        secants = {band: {VINT_OFFSET: high, -VINT_OFFSET: low} for band, (high, low) in sides.items()}
         kvco_p = {name: gains.gain(next(runs), next(runs), gains.DELTA_PROP) for name in TARGETS}
         kvco_i = {name: kvco_band[bands[name]] for name in TARGETS}
         kvco_code = {code: kvco_band[band] for code, band in code_bands.items()}
@@ -831,6 +877,22 @@ def main():
             f"{summary['cal_step_max']:.3f} ({summary['cal_step_max_at']} MHz) counts a cycle, up and down apart by "
             f"{summary['cal_step_updown'] * 100:.2f} % at most ({summary['cal_step_updown_at']:.0f} MHz); "
             f"the window is {STEP_LOW} to {STEP_HIGH}")
+        # the tuning curve of every band that a search can end on, through the band table at vmid
+        curve_bands = bracketing_bands(table, CODE_TARGETS.values())
+        offsets = curve_offsets(pump["vmid_v"], bench.window)
+        points = [(band, offset, 0) for band in curve_bands for offset in offsets]
+        runs = iter(bench.ring(points, "tuning"))
+        tuning = {}
+        for band in curve_bands:
+            measured = {offset: next(runs) for offset in offsets}
+            measured.update(secants.get(band, {}))
+            measured[0.0] = table[band]
+            tuning[band] = tuning_curve(measured.items())
+            listed = ", ".join(f"{offset:+.3f} V {frequency / 1e6:.1f}" for offset, frequency in zip(*tuning[band]))
+            log(f"band {band} tuning curve about vmid: {listed} MHz")
+        print(f"tuning_bands = {len(curve_bands)}")
+        print(f"tuning_points = {len(points)}")
+
         ends = {name: band_pump(pump, bands[name]) for name in TARGETS}
         params = {name: loop_params(loop.Params, corner, table, kvco_i[name], step[name], ends[name], bench.window)
                   for name in TARGETS}
@@ -932,7 +994,7 @@ def main():
 
         # cold starts and relocks with the RTL, each code with its nearer band's gains; the model runs noiseless
         with clock("cold starts and relocks"):
-            starts = start_figures(run_starts(code_params(params, kvco_code, pump, code_bands),
+            starts = start_figures(run_starts(code_params(params, kvco_code, pump, code_bands, tuning),
                                               bench.folder / "starts"))
         log(f"cold start {starts['coldstart_us']:.3f} us, right {starts['coldstart_right']}, "
             f"relock {starts['relock_us']:.3f} us")

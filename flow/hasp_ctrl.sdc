@@ -3,8 +3,9 @@
 current_design hasp_ctrl
 
 # clocks
-# clk_ref is fs/5, 25 MHz.
-create_clock -name clk_ref -period 40.0 [get_ports clk_ref]
+# clk_ref is fs/5, 25 MHz. hasp_div5 makes it the AND of two state bits that are both high in one
+# state of five, so it is high for one fs period, the first 8 ns of its 40.
+create_clock -name clk_ref -period 40.0 -waveform {0.0 8.0} [get_ports clk_ref]
 
 # clk_pre is the ring divided by 16 in the prescaler, taken at the highest ring frequency a
 # calibration count can see: 1471 MHz, the ring bench's band 15 at the top of the integral
@@ -49,15 +50,14 @@ set analog_outputs [get_ports {band[*] swap div2 gear_p[*] gear_i[*] run cal cal
 set_output_delay -clock clk_ref -max 20.0 $analog_outputs
 set_output_delay -clock clk_ref -min 0.0 $analog_outputs
 
-# cal_up and cal_dn rise on the rising edge, and the cut of a calibration pulse with an odd
-# number of half-cycles lowers them on the falling edge. That fall must reach the pump at least
-# 4 ns before the next rising edge, as the enables do: 16 ns from the falling edge. OpenSTA
-# times a max_delay path from its own launch edge and takes the port's 20 ns output delay off
-# the bound, so the bound is 36 ns.
-set_max_delay 36.0 -fall_from [get_clocks clk_ref] -to [get_ports {cal_up cal_dn}]
+# cal_up and cal_dn rise on the rising edge, and the cut of a calibration pulse lowers them on
+# the falling edge, 8 ns in. That fall must reach the pump at least 4 ns before the next rising
+# edge, as the enables do: 28 ns from the falling edge. OpenSTA times a max_delay path from its
+# own launch edge and takes the port's 20 ns output delay off the bound, so the bound is 48 ns.
+set_max_delay 48.0 -fall_from [get_clocks clk_ref] -to [get_ports {cal_up cal_dn}]
 
-# The enables change on the falling edge and must reach the detector and pumps at least 4 ns
-# before the next rising edge.
+# The enables change on the falling edge, 8 ns after the rising one, and must reach the detector
+# and pumps at least 4 ns before the next rising edge.
 set enable_outputs [get_ports {pd_en pp_en pi_en}]
 set_output_delay -clock clk_ref -max 4.0 $enable_outputs
 set_output_delay -clock clk_ref -min 0.0 $enable_outputs

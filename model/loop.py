@@ -54,6 +54,33 @@ def _finite(value, name):
     return float(value)
 
 
+def _curve(band, points, band_hz):
+    """Check a band's tuning curve and return it as (offsets, frequencies)."""
+    if int(band) != band or not 0 <= band < BANDS:
+        raise ValueError(f"tuning curve for band {band!r}, which is not 0 to {BANDS - 1}")
+    offsets, frequencies = (tuple(_finite(v, "tuning entry") for v in side) for side in points)
+    if len(offsets) != len(frequencies) or len(offsets) < 3:
+        raise ValueError(f"band {band}: a tuning curve needs three or more (offset, frequency) pairs")
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise ValueError(f"band {band}: tuning offsets do not rise")
+    if frequencies[0] <= 0 or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise ValueError(f"band {band}: the ring does not speed up with vint along its tuning curve")
+    if 0.0 not in offsets or frequencies[offsets.index(0.0)] != band_hz[int(band)]:
+        raise ValueError(f"band {band}: the tuning curve does not pass through band_hz at vmid")
+    return offsets, frequencies
+
+
+def _along(xs, ys, x):
+    """Piecewise-linear y at x, the end segments extended."""
+    if x <= xs[0]:
+        k = 1
+    elif x >= xs[-1]:
+        k = len(xs) - 1
+    else:
+        k = int(np.searchsorted(xs, x, side="right"))
+    return ys[k - 1] + (ys[k] - ys[k - 1]) * (x - xs[k - 1]) / (xs[k] - xs[k - 1])
+
+
 @dataclass
 class Params:
     corner: str
@@ -73,6 +100,9 @@ class Params:
     window_v: tuple
     sigma_d_s: float = 4.5e-12
     restart_phase_s: float = 625e-12
+    # measured tuning curves, band -> (vint offsets from vmid, frequencies); bands without one are straight
+    # lines of slope kvco_i_hz_per_v through band_hz, unless curves are given, when they hold only at vmid
+    tuning: dict = None
 
     def __post_init__(self):
         bands = [_finite(b, "band_hz entry") for b in self.band_hz]
@@ -98,6 +128,9 @@ class Params:
             raise ValueError(f"window_v {self.window_v!r} is not a rising pair of voltages")
         self.window_v = (low, high)
 
+        if self.tuning is not None:
+            self.tuning = {int(band): _curve(band, points, self.band_hz) for band, points in self.tuning.items()}
+
     @classmethod
     def typical(cls):
         return cls(
@@ -121,12 +154,29 @@ class Params:
     def supply_v(self):
         return 2 * self.vmid_v
 
+    def _points(self, band, vint_v=None):
+        """The band's measured curve, or None where the band is a straight line."""
+        if self.tuning is None:
+            return None
+        if band in self.tuning:
+            return self.tuning[band]
+        if vint_v is not None and abs(vint_v - self.vmid_v) < 1e-9:
+            return None
+        raise ValueError(f"band {band} has no measured tuning curve")
+
     def frequency_hz(self, band, vint_v):
-        return self.band_hz[band] + self.kvco_i_hz_per_v * (vint_v - self.vmid_v)
+        """Frequency of band at vint, on the measured curve with its end segments extended."""
+        points = self._points(band, vint_v)
+        if points is None:
+            return self.band_hz[band] + self.kvco_i_hz_per_v * (vint_v - self.vmid_v)
+        return _along(points[0], points[1], vint_v - self.vmid_v)
 
     def vint_for(self, band, f_ring):
         """vint that puts band at f_ring."""
-        return self.vmid_v + (f_ring - self.band_hz[band]) / self.kvco_i_hz_per_v
+        points = self._points(band)
+        if points is None:
+            return self.vmid_v + (f_ring - self.band_hz[band]) / self.kvco_i_hz_per_v
+        return self.vmid_v + _along(points[1], points[0], f_ring)
 
     def nearest_band(self, f_ring):
         return int(np.argmin([abs(b - f_ring) for b in self.band_hz]))
@@ -409,9 +459,10 @@ class Loop:
             self.reference = (t_ref, theta_ref, x_ref + sign * m * FS_HZ * width, sign, m)
             return
 
+        # the ring's frequency follows vint, which ramps for ramp and then rests on the rail
         f0 = p.frequency_hz(self.controls.band, v0) + excursion
-        gain = p.kvco_i_hz_per_v * rate
-        turn = f0 * width + 0.5 * gain * ramp ** 2 + gain * ramp * (width - ramp)
+        f1 = p.frequency_hz(self.controls.band, v0 + rate * ramp) + excursion if rate else f0
+        turn = 0.5 * (f0 + f1) * ramp + f1 * (width - ramp)
         theta = self.theta
         self.theta += turn
 

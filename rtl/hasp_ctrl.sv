@@ -65,6 +65,17 @@ module hasp_ctrl (
   localparam int STEP_LIMIT   = 4;
   localparam int HAND_OVER    = 3;
   localparam int MEASURE_MIN  = 4;
+  // The first step, sized from TUNING_GAIN alone, runs for at most 8 cycles. At the largest leg
+  // current, 20.9 uA on 35.5 pF at ff, 105 C, 1.89 V, that keeps vint within 0.19 V of vmid, where
+  // the V-to-I pair's slope is still over half its slope at vmid, and at the least, 0.27 counts a
+  // cycle at ss, -40 C, 1.71 V, it still moves the ring by the 2 counts that a measurement needs.
+  localparam int FIRST_MAX    = 8;
+  // clk_ref is high for one fs period, so the falling edge comes 0.2 of a cycle in. A pulse cut
+  // there lasts 26/128 of a cycle, and a step whose fraction lies from 13/128 to 77/128 of a
+  // cycle is cut; below it the pulse ends a cycle sooner, above it a cycle later.
+  localparam int CUT_LENGTH   = 26;
+  localparam int CUT_FROM     = 13;
+  localparam int CUT_TO       = 77;
   localparam int LOCK_CYCLES  = 32;
   localparam int LOSS_WIDE    = 4;
   localparam int RELOCK_LIMIT = 250;
@@ -107,9 +118,10 @@ module hasp_ctrl (
   logic [COUNT_BITS-1:0] step_error;
   logic        step_up;
   logic [COUNT_BITS-1:0] last_count;
-  logic [TIMER_BITS:0]   last_halves;
+  logic [20:0]           last_length;
   logic        last_up;
   logic [1:0]  doubling;
+  logic        first_capped;
 
   // measured step
   logic        size_busy;
@@ -470,8 +482,11 @@ module hasp_ctrl (
   logic                  size_start;
   logic [9:0]            gain_fine;
   logic [20:0]           step_product;
-  logic [TIMER_BITS:0]   step_halves;
-  logic [TIMER_BITS:0]   step_rounded;
+  logic [TIMER_BITS:0]   step_spanned;
+  logic                  step_cut;
+  logic [TIMER_BITS:0]   step_cycles;
+  logic                  step_trim;
+  logic [20:0]           step_length;
   logic [3:0]            nearest_band;
   logic [3:0]            probe_mask;
   logic                  restart;
@@ -483,22 +498,27 @@ module hasp_ctrl (
   assign error_size     = error_long[COUNT_BITS] ? COUNT_BITS'(-error_long) : error_long[COUNT_BITS-1:0];
   assign distance       = (count >= target_short) ? count - target_short : target_short - count;
   // A gain in cycles per count is also half-cycles per half-count. TUNING_GAIN and STEP_GAIN hold it
-  // in unsigned 4.4, and the step is sized from it in 4.6, in half-cycles of an error in half-counts.
+  // in unsigned 4.4, and the step is sized from it in 4.6, from an error in half-counts, in 1/128 of a
+  // reference cycle.
   assign gain_doubled   = {2'd0, gain} << doubling;
   assign gain_used      = gain_doubled > 10'd255 ? 8'd255 : gain_doubled[7:0];
   assign gain_fine      = measured ? measured_gain : {gain_used, 2'b00};
   assign step_gain      = measured ? measured_gain[9:2] + {7'd0, measured_gain[1] && measured_gain[9:2] != 8'd255}
                                    : gain_used;
-  assign step_product   = step_error * gain_fine + 21'd32;
-  assign step_halves    = step_product[20:6];
-  assign step_rounded   = step_halves + 1'b1;
+  assign step_product   = step_error * gain_fine;
+  assign step_cut       = step_product[6:0] >= 7'(CUT_FROM) && step_product[6:0] < 7'(CUT_TO);
+  assign step_spanned   = {1'b0, step_product[20:7]} + {14'd0, step_product[6:0] >= 7'(CUT_FROM)};
+  assign step_cycles    = (steps == 3'd1 && step_spanned > (TIMER_BITS+1)'(FIRST_MAX))
+                          ? (TIMER_BITS+1)'(FIRST_MAX) : step_spanned;
+  assign step_trim      = step_cut && step_cycles == step_spanned;
+  assign step_length    = step_trim ? {step_cycles[TIMER_BITS-1:0] - 1'b1, 7'd0} + 21'(CUT_LENGTH) : {step_cycles, 7'd0};
 
   // A step's change counts only in its own direction and from 2 counts (4 half-counts) up. A
   // smaller change in that direction that leaves the count on the same side of target doubles
   // the gain.
   assign change         = {1'b0, count} - {1'b0, last_count};
   assign change_size    = change[COUNT_BITS] ? COUNT_BITS'(-change) : change[COUNT_BITS-1:0];
-  assign change_toward  = last_halves != '0 && change_size != '0 && change[COUNT_BITS] != last_up;
+  assign change_toward  = last_length != '0 && change_size != '0 && change[COUNT_BITS] != last_up;
   assign change_used    = change_toward && change_size >= COUNT_BITS'(MEASURE_MIN);
   assign undershoot     = change_toward && !change_used && error_long[COUNT_BITS] == last_up;
   assign nearest_band   = (distance < best_distance) ? band : best_band;
@@ -607,7 +627,8 @@ module hasp_ctrl (
       step_error     <= '0;
       step_up        <= 1'b0;
       last_count     <= '0;
-      last_halves    <= '0;
+      last_length    <= '0;
+      first_capped   <= 1'b0;
       cal_trim       <= 1'b0;
       last_up        <= 1'b0;
       doubling       <= 2'd0;
@@ -711,25 +732,28 @@ module hasp_ctrl (
               last_count <= count;
               phase      <= P_SIZE;
 
-              // double the gain after an unmeasured undershoot, up to 4 times TUNING_GAIN
+              // Double the gain after an unmeasured undershoot, up to 4 times TUNING_GAIN. A first
+              // step held to FIRST_MAX cycles that moved the ring by under 2 counts shows a gain of
+              // over 4 cycles a count, so the gain goes to 4 times TUNING_GAIN at once.
               if (steps != 3'd0 && !measured && undershoot && doubling != 2'd2)
-                doubling <= doubling + 1'b1;
+                doubling <= first_capped ? 2'd2 : doubling + 1'b1;
             end
 
             // size the step once a measurement under way is done
             if (phase == P_SIZE && !size_busy) begin
-              last_halves <= step_halves;
-              last_up     <= step_up;
+              last_length  <= step_length;
+              last_up      <= step_up;
+              first_capped <= step_cycles != step_spanned;
 
-              // A higher vint raises the frequency, so a low count steps up. The pulse runs for the
-              // whole cycles that hold its half-cycles, and an odd last half is cut at the falling edge.
-              if (step_halves == '0) begin
+              // A higher vint raises the frequency, so a low count steps up. The pulse spans
+              // step_cycles from a rising edge, and a cut step ends at the falling edge of its last.
+              if (step_cycles == '0) begin
                 phase <= P_SETTLE;
                 timer <= TIMER_BITS'(SETTLE_STEP - 1);
               end else begin
                 phase       <= P_APPLY;
-                timer       <= step_rounded[TIMER_BITS:1] - 1'b1;
-                cal_trim    <= step_halves[0];
+                timer       <= TIMER_BITS'(step_cycles - 1'b1);
+                cal_trim    <= step_trim;
                 cal_up_hold <= step_up;
                 cal_dn_hold <= !step_up;
               end
@@ -816,7 +840,8 @@ module hasp_ctrl (
         best_band      <= 4'd8;
         best_distance  <= '1;
         steps          <= 3'd0;
-        last_halves    <= '0;
+        last_length    <= '0;
+        first_capped   <= 1'b0;
         doubling       <= 2'd0;
         run            <= 1'b1;
         cal            <= 1'b1;
@@ -922,7 +947,7 @@ module hasp_ctrl (
   // quotient, and a quotient of 1024 or more is found before the first step.
   assign size_start     = state == S_STEP && !mode_change && count_ready && !go_track && !go_fail
                        && steps != 3'd0 && !measured && change_used;
-  assign size_numerator = {last_halves, 6'd0} + {11'd0, change_size[COUNT_BITS-1:1]};
+  assign size_numerator = last_length + {11'd0, change_size[COUNT_BITS-1:1]};
   assign size_take      = size_rest >= {1'b0, size_divisor};
   assign size_next      = {size_quotient[8:0], size_take};
   assign gain_low       = gain < 8'd4 ? 10'd4 : {2'd0, gain};

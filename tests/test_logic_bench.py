@@ -267,8 +267,8 @@ def test_step_cases_span_the_spread():
     assert {"tuning_gain_0.85", "tuning_gain_1.15", "half_counts_k0", "half_counts_k9"} <= set(listed)
 
 
-def test_calibration_pulses_count_a_cut_period_as_half():
-    print("logic bench: pulse lengths in cycles, a period cut on its falling edge counting one half")
+def test_calibration_pulses_count_a_cut_period_as_its_high_time():
+    print("logic bench: pulse lengths in cycles, a period cut on its falling edge counting 0.2")
     import cases
 
     def record(up, down, cut=False):
@@ -276,7 +276,7 @@ def test_calibration_pulses_count_a_cut_period_as_half():
 
     records = ([record(0, 0)] + [record(1, 0)] * 3 + [record(1, 0, True), record(0, 0)]
                + [record(0, 1)] * 2 + [record(0, 0)] + [record(0, 1, True)] + [record(1, 0)] * 2)
-    assert cases.calibration_pulses(records) == [3.5, -2, -0.5, 2]
+    assert cases.calibration_pulses(records) == pytest.approx([3.2, -2, -0.2, 2])
     assert cases.calibration_pulses([record(0, 0)] * 4) == []
 
 
@@ -328,7 +328,7 @@ def test_counts_read_to_half_a_count(tmp_path):
     assert values["odd_readings"] > 0
 
 
-@pytest.mark.parametrize("label", ["bounce_start", "clamp_0.2_from_-20_at_tuning_1_k9"])
+@pytest.mark.parametrize("label", ["bounce_start", "clamp_0.15_from_-20_at_tuning_1_k9"])
 def test_measured_step_cases_run(tmp_path, label):
     print(f"logic bench: {label} on Icarus")
     logic = load_bench()
@@ -337,14 +337,21 @@ def test_measured_step_cases_run(tmp_path, label):
     runner = simulate.build(tmp_path)
     _, verdict, reason, values = simulate.run_case(runner, tmp_path, label, case, params, args)
     assert verdict == "pass", reason
-    assert values["measured"] == 1
-    assert values["measured_step"] == 1
     if label == "bounce_start":
-        # 6.5 cycles at 1.3 counts a cycle leave +1.87 counts, measured as 0.77 cycles a count, which
-        # STEP_GAIN reads to the sixteenth as 0.75
-        assert (values["step_1_cycles"], values["step_gain"], values["clamped"]) == (6.5, 0.75, 0)
+        # -6.58 counts read as -13 half-counts ask for 6.5 cycles, which the pulse cut on the falling edge
+        # gives as 6.2; at 1.3 counts a cycle that leaves +1.4 half-counts, inside the hand-over window
+        assert (values["steps"], values["step_1_cycles"], values["measured"]) == (1, 6.2, 0)
     else:
+        # 8 cycles move the ring by 1.2 counts, too few to measure, so the gain goes to 4 cycles a count;
+        # the second step then measures 6.7, which is clamped to 4
+        assert values["doubled"] == 1 and values["measured"] == 1 and values["measured_step"] == 2
         assert (values["step_gain"], values["clamped"]) == (4.0, 1)
+
+
+def test_listed_misses_name_cases_of_the_bench():
+    logic = load_bench()
+    labels = {name for name, _, _, _ in logic.cases(Params.typical())}
+    assert logic.LISTED_MISSES and set(logic.LISTED_MISSES) <= labels
 
 
 def test_short_steps_double_the_gain(tmp_path):

@@ -351,6 +351,58 @@ def test_force_places_the_phase():
     assert loop.period(controls).error_s == pytest.approx(-120e-12, abs=1e-15)
 
 
+# Measured tuning curve
+
+# band 7 of TYPICAL bent as a V-to-I pair bends it: 150 MHz/V within 0.1 V of vmid, 50 MHz/V beyond
+BENT = dataclasses.replace(TYPICAL, tuning={7: ((-0.3, -0.1, 0.0, 0.1, 0.3),
+                                               tuple(TYPICAL.band_hz[7] + df for df in (-25e6, -15e6, 0.0, 15e6, 25e6)))})
+
+
+def test_tuning_curve_gives_its_points_and_lines_between():
+    f7 = TYPICAL.band_hz[7]
+    vmid = TYPICAL.vmid_v
+    assert BENT.frequency_hz(7, vmid) == f7
+    assert BENT.frequency_hz(7, vmid + 0.05) == pytest.approx(f7 + 7.5e6)
+    assert BENT.frequency_hz(7, vmid - 0.2) == pytest.approx(f7 - 20e6)
+    # beyond the last point the end segment goes on
+    assert BENT.frequency_hz(7, vmid + 0.4) == pytest.approx(f7 + 30e6)
+    assert BENT.vint_for(7, f7 - 20e6) == pytest.approx(vmid - 0.2)
+    assert BENT.vint_for(7, f7 + 7.5e6) == pytest.approx(vmid + 0.05)
+
+
+def test_tuning_curve_holds_other_bands_at_vmid_only():
+    assert BENT.frequency_hz(3, TYPICAL.vmid_v) == TYPICAL.band_hz[3]
+    with pytest.raises(ValueError):
+        BENT.frequency_hz(3, TYPICAL.vmid_v + 0.01)
+
+
+def test_ring_turns_by_the_curve_under_a_calibration_ramp():
+    # 20 uA into 40 pF for one cycle moves vint 20 mV; from vmid + 0.09 V that crosses the bend at 0.1 V
+    start = TYPICAL.vmid_v + 0.09
+    loop = Loop(BENT, vint_v=start)
+    loop.period(Controls(band=7, run=1, cal=1))
+    theta = loop.theta
+    loop.period(Controls(band=7, run=1, cal=1, cal_up=1))
+    assert loop.vint_v - start == pytest.approx(0.02)
+    # half a cycle at 150 MHz/V up to the bend, the other half at 50 MHz/V: 14.25 and 15.25 MHz above band 7
+    f7 = TYPICAL.band_hz[7]
+    expected = (f7 + 13.5e6 + 0.75e6) * 20e-9 + (f7 + 15e6 + 0.5 * 0.5e6) * 20e-9
+    assert loop.theta - theta == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("tuning", [
+    {7: ((-0.1, 0.0, 0.1), (700e6, 750e6, 760e6))},
+    {7: ((-0.1, 0.1, 0.0), (740e6, 760e6, TYPICAL.band_hz[7]))},
+    {7: ((-0.1, 0.0, 0.1), (760e6, TYPICAL.band_hz[7], 700e6))},
+    {7: ((-0.1, 0.0), (740e6, TYPICAL.band_hz[7]))},
+    {16: ((-0.1, 0.0, 0.1), (740e6, TYPICAL.band_hz[7], 760e6))},
+    {7: ((-0.1, 0.0, 0.1), (740e6, float("nan"), 760e6))},
+])
+def test_garbled_tuning_raises(tuning):
+    with pytest.raises(ValueError):
+        dataclasses.replace(TYPICAL, tuning=tuning)
+
+
 # Garbled input
 
 @pytest.mark.parametrize("change", [

@@ -560,3 +560,37 @@ def test_clock_records_each_run():
     assert set(clock.runs) == {"first", "second"}
     assert all(value >= 0 for value in clock.runs.values())
     assert clock.total == pytest.approx(sum(clock.runs.values()))
+
+
+# Tuning curves
+
+def test_bracketing_bands_take_the_bands_either_side_of_each_target():
+    table = [100e6 * (band + 1) for band in range(16)]
+    assert bench.bracketing_bands(table, [575e6, 800e6]) == [4, 5, 7, 8]
+    # a target on a band's frequency is bracketed by that band and the next
+    assert bench.bracketing_bands(table, [600e6]) == [5, 6]
+    with pytest.raises(ValueError):
+        bench.bracketing_bands(table, [50e6])
+    with pytest.raises(ValueError):
+        bench.bracketing_bands(table, [1700e6])
+
+
+def test_curve_offsets_stop_at_the_window_ends():
+    offsets = bench.curve_offsets(0.855, (0.5, 1.2))
+    assert offsets[0] == pytest.approx(-0.355) and offsets[-1] == pytest.approx(0.345)
+    assert 0.36 not in offsets and -0.36 not in offsets
+    assert [round(value, 3) for value in offsets[1:-1]] == [-0.31, -0.26, -0.18, -0.12, -0.05, 0.05, 0.12,
+                                                           0.18, 0.26, 0.31]
+    wide = bench.curve_offsets(0.945, (0.5526, 1.3263))
+    assert -0.36 in wide and 0.36 in wide and len(wide) == 14
+    with pytest.raises(ValueError):
+        bench.curve_offsets(1.3, (0.5, 1.2))
+
+
+def test_tuning_curve_sorts_and_rejects_a_ring_that_slows():
+    offsets, frequencies = bench.tuning_curve([(0.1, 810e6), (-0.1, 790e6), (0.0, 800e6)])
+    assert offsets == (-0.1, 0.0, 0.1) and frequencies == (790e6, 800e6, 810e6)
+    for garbled in ([(0.1, 790e6), (-0.1, 810e6), (0.0, 800e6)], [(0.1, 810e6), (0.0, 800e6), (0.0, 805e6)],
+                    [(0.1, float("nan")), (0.0, 800e6), (-0.1, 790e6)]):
+        with pytest.raises(ValueError):
+            bench.tuning_curve(garbled)

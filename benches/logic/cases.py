@@ -9,7 +9,7 @@ import cocotb
 import numpy as np
 
 from figures import format_result, held_cycles, lock_time, mean_frequency, on_target, settle_time, target_hz
-from harness import PERIOD_PS, CaseFailure, Harness, level
+from harness import HIGH_PS, PERIOD_PS, CaseFailure, Harness, level
 
 COLD_LIMIT_CYCLES = 1250
 HOLD_CYCLES = 64
@@ -159,7 +159,7 @@ def relock_figure(bench, wake_ps):
 
 def calibration_pulses(records):
     """Return the signed lengths in reference cycles of the calibration pulses, up positive; a period
-    whose pulse ended on its falling edge counts one half."""
+    whose pulse ended on its falling edge counts for the time clk_ref is high, 0.2 of a cycle."""
     pulses = []
     previous = 0
     for record in records:
@@ -168,7 +168,7 @@ def calibration_pulses(records):
         if level and level != previous:
             pulses.append(0)
         if level:
-            pulses[-1] += level * (0.5 if record.cal_cut else 1)
+            pulses[-1] += level * (HIGH_PS / PERIOD_PS if record.cal_cut else 1)
         previous = 0 if record.cal_cut else level
     return pulses
 

@@ -13,7 +13,8 @@ from cocotb.triggers import Edge, Event, Lock, Timer
 from model.loop import Controls, Loop
 
 PERIOD_PS = 40_000
-HALF_PS = PERIOD_PS // 2
+# clk_ref from hasp_div5 is high for one fs period, the first 8 ns of its 40
+HIGH_PS = 8_000
 EDGE_PS = 4_000
 BUS_PERIOD_PS = 30_030
 BUS_PHASE_PS = 7_300
@@ -142,13 +143,13 @@ class Harness:
         applied = Controls()
         while True:
             edge_ps = EDGE_PS + self.count * PERIOD_PS
-            fall_ps = edge_ps + HALF_PS
+            fall_ps = edge_ps + HIGH_PS
             await self._run_queue(edge_ps)
             if self.reference_running:
                 dut.clk_ref.value = 1
             await Timer(1, "ps")
 
-            # The enables change on the falling edge, so the first half of the period is run on a
+            # The enables change on the falling edge, so the period up to it is run on a
             # copy of the model with the old enables, which hold until then.
             early = self.read_controls()
             ahead = self._model_controls(early, level(dut.ref_lost) or 0)
@@ -183,8 +184,8 @@ class Harness:
             for name in PULSE_NAMES:
                 setattr(controls, name, getattr(early, name))
             applied = self._model_controls(controls, ref_lost)
-            cycle = self.loop.period(dataclasses.replace(applied), enable_delay_s=HALF_PS * 1e-12,
-                                     cal_end_s=HALF_PS * 1e-12 if cut else None)
+            cycle = self.loop.period(dataclasses.replace(applied), enable_delay_s=HIGH_PS * 1e-12,
+                                     cal_end_s=HIGH_PS * 1e-12 if cut else None)
             if _before(preview.fb_edges, fall_ps) != _before(cycle.fb_edges, fall_ps):
                 self.faults.append(f"model preview differs from its period at {edge_ps / 1e6:.3f} us")
             self._schedule(edge_ps, cycle, first_half=False)
@@ -196,7 +197,7 @@ class Harness:
             tick.set()
 
     def _schedule(self, edge_ps, cycle, first_half):
-        fall_ps = edge_ps + HALF_PS
+        fall_ps = edge_ps + HIGH_PS
         now_ps = self.now_ps()
 
         def wanted(time_ps):
