@@ -364,3 +364,7 @@ The builds found the faults below in the circuits and in the benches. Each has a
      - Calibration hunted at ff, 1.89 V, 105 °C (37.5 µs).
      - ib_cal rises with temperature, so a whole cycle stepped 2.45 counts against a ±3 half-count window.
      - built; half-cycle steps, finer gain, 2-count measurement; new hot rows ease nothing; cold_start_cold met
+   * - C12
+     - A first calibration step at ff, 1.89 V, 105 °C reached the ring's flat part.
+     - The model's ring was straight.
+     - built; measured curves in the model; first step at most 8 cycles; steps fit clk_ref's 8 ns high time

@@ -136,7 +136,7 @@ module hasp_ctrl (
   logic [7:0]  gain_used;
   logic [7:0]  step_gain;
 
-  // calibration pulse: held from a rising edge, cut at a falling edge when its half-cycles are odd
+  // calibration pulse: held from a rising edge, cut at the falling edge of its last cycle when trimmed
   logic        cal_up_hold;
   logic        cal_dn_hold;
   logic        cal_trim;
@@ -943,7 +943,8 @@ module hasp_ctrl (
   logic [9:0]  gain_low;
   logic [11:0] gain_high;
 
-  // The gain is 64 x half-cycles / half-counts in 4.6, rounded. Ten restoring steps give its
+  // The gain is the applied length in 1/128 cycle over the change in half-counts, which is
+  // 64 x half-cycles / half-counts in 4.6, rounded. Ten restoring steps give its
   // quotient, and a quotient of 1024 or more is found before the first step.
   assign size_start     = state == S_STEP && !mode_change && count_ready && !go_track && !go_fail
                        && steps != 3'd0 && !measured && change_used;
@@ -1001,8 +1002,11 @@ module hasp_ctrl (
 
   // Enables on the falling clk_ref edge
 
-  // Detector and pump enables change 20 ns after the reference edge. An enable
-  // within 4 ns of the edge can pair each late feedback edge with the next reference.
+  // Detector and pump enables change 8 ns after the reference edge, because clk_ref is high for
+  // one fs period. An enable within 4 ns of the edge can pair each late feedback edge with the
+  // next reference. After a wake the integral pump is off in each cycle that follows a wide
+  // one until the relock ladder reaches x1, so the wide pulses of a ring restarted far from its
+  // phase do not move vint off the frequency that standby held.
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n) begin
       pd_hold <= 1'b0;
@@ -1011,12 +1015,12 @@ module hasp_ctrl (
     end else begin
       pd_hold <= detector_on;
       pp_hold <= pumps_on;
-      pi_hold <= pumps_on;
+      pi_hold <= pumps_on && !(relock_ladder && gear_index != 3'd5 && wide_sample);
     end
   end
 
-  // The last half of an odd pulse ends here, 20 ns into its last cycle. The cut falls on the
-  // next falling edge, after the rising edge has ended the pulse.
+  // A trimmed pulse ends here, 8 ns into its last cycle. The cut falls on the next falling edge,
+  // after the rising edge has ended the pulse.
   always_ff @(negedge clk_ref or negedge rst_n) begin
     if (!rst_n)
       cal_cut <= 1'b0;

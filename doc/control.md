@@ -30,7 +30,7 @@ hasp_ctrl is the loop's sequencer and register block, written in SystemVerilog i
 | reg_ack | out | 1 | register acknowledge |
 | reg_rdata | out | 8 | read data, valid while reg_ack is high |
 
-Every output is a flop, a flop gated by ref_lost, or, for cal_up and cal_dn, a flop gated by a falling-edge flop. pd_en, pp_en and pi_en change on the falling clk_ref edge, 20 ns after the reference edge. cal_up and cal_dn rise on the rising edge and fall on either edge, because a calibration pulse may end half a cycle in. Every other output changes on the rising edge.
+Every output is a flop, a flop gated by ref_lost, or, for cal_up and cal_dn, a flop gated by a falling-edge flop. pd_en, pp_en and pi_en change on the falling clk_ref edge, 8 ns after the reference edge, because clk_ref is high for one fs period. cal_up and cal_dn rise on the rising edge and fall on either edge, because a calibration pulse may end 8 ns into a cycle. Every other output changes on the rising edge.
 
 ## Registers
 
@@ -81,13 +81,13 @@ Every count is read in half-counts, because the counter takes both edges of clk_
 
 BAND ties vint to vmid (preset = 1), powers the prescaler and starts the ring. A binary search then probes bands 8, 4 or 12, and so on, on 32-cycle counts of clk_pre. One count is 12.5 MHz, and the target is 46 + 2k counts, which is 92 + 4k half-counts. A probe keeps its bit while the count is at or below target. The search remembers the probe whose count was nearest the target, and it ends on that band, not on the last probe. Four probes suffice, because the last band at or below target and the next one above it are both probed. Band 0 is never probed, and the range plan puts it far below 575 MHz.
 
-STEP releases vint and measures on 128-cycle counts. One count is 3.125 MHz, and the target is 184 + 8k counts, which is 368 + 16k half-counts. When the reading is within three half-counts of target, the loop goes to TRACK, and the true error is then under 2 counts (6.25 MHz). Otherwise the calibration current runs for the error in counts times the step gain in cycles a count, rounded to the nearest half reference cycle. The pulse starts on a rising clk_ref edge. An odd number of half-cycles ends on the falling edge of the last cycle, where a falling-edge flop cuts cal_up or cal_dn. A count below target drives cal_up, because a higher vint raises the frequency, and a count above target drives cal_dn. pi_en stays low, because the integral pump closes its hold switch by itself while cal_up or cal_dn is high. A count that is still off after four steps ends in FAIL with cal_fail asserted, so an unreachable target never reports lock.
+STEP releases vint and measures on 128-cycle counts. One count is 3.125 MHz, and the target is 184 + 8k counts, which is 368 + 16k half-counts. When the reading is within three half-counts of target, the loop goes to TRACK, and the true error is then under 2 counts (6.25 MHz). Otherwise the calibration current runs for the error in counts times the step gain in cycles a count, a length the logic forms in 1/128 of a reference cycle. The pulse starts on a rising clk_ref edge and ends on a rising edge after whole cycles, or on the falling edge of its last cycle, 8 ns in, where a falling-edge flop cuts cal_up or cal_dn. A cut cycle gives 0.2 of a cycle, so a length whose fraction of a cycle is under 13/128 ends on the rising edge before it, one from 13/128 to 77/128 is cut, and one from 77/128 up runs to the next rising edge. The pulse is then within 0.4 of a cycle of its size. The first step runs for at most 8 cycles. A count below target drives cal_up, because a higher vint raises the frequency, and a count above target drives cal_dn. pi_en stays low, because the integral pump closes its hold switch by itself while cal_up or cal_dn is high. A count that is still off after four steps ends in FAIL with cal_fail asserted, so an unreachable target never reports lock.
 
-The first step uses TUNING_GAIN. The true step of the calibration leg spreads by more than a factor of three over corners and targets, and its up and down currents differ, so the logic measures the step it got and sizes every later step from that. The measurement is the change from one count to the next, divided by the cycles of the step between them, and is stored as a gain in cycles a count, 64 × half-cycles / change in half-counts in unsigned 4.6, four times finer than TUNING_GAIN. A gain in cycles a count is also half-cycles a half-count, so a step is the error in half-counts times the gain, in half-cycles. It is used only when the change is in the direction of the step and at least 2 counts (4 half-counts). A smaller change is too coarse after the half-count quantisation of two readings, and a change of the wrong sign comes from a railed vint or an unreachable target. The measured gain is clamped to 0.25 to 4 times TUNING_GAIN (never below 1/16 and never above 255/16), so it never gives a zero, negative or runaway step. The logic tries the first two counts, then each later pair in turn, until a measurement is taken, and keeps that measurement for the rest of STEP. A restoring divider forms the gain in 11 reference cycles after the count that completes the measurement, one quotient bit a cycle, and the next step waits for it. Every entry to BAND clears the measurement and starts a fresh one.
+The first step uses TUNING_GAIN. The true step of the calibration leg spreads by more than a factor of three over corners and targets, and its up and down currents differ, so the logic measures the step it got and sizes every later step from that. The measurement is the change from one count to the next, divided by the length of the pulse between them as it was applied, a cut cycle counting 26/128. It is stored as a gain in cycles a count, 64 × half-cycles / change in half-counts in unsigned 4.6, four times finer than TUNING_GAIN. A gain in cycles a count is also half-cycles a half-count, so a step is the error in half-counts times the gain. It is used only when the change is in the direction of the step and at least 2 counts (4 half-counts). A smaller change is too coarse after the half-count quantisation of two readings, and a change of the wrong sign comes from a railed vint or an unreachable target. The measured gain is clamped to 0.25 to 4 times TUNING_GAIN (never below 1/16 and never above 255/16), so it never gives a zero, negative or runaway step. The logic tries the first two counts, then each later pair in turn, until a measurement is taken, and keeps that measurement for the rest of STEP. A restoring divider forms the gain in 11 reference cycles after the count that completes the measurement, one quotient bit a cycle, and the next step waits for it. Every entry to BAND clears the measurement and starts a fresh one.
 
-A step that moves the count less than 2 counts in its own direction and leaves it on the same side of target has fallen short, because the gain in use is too small. The logic then doubles the gain in use for the next step, up to 4 times TUNING_GAIN, which is two doublings. A step that overshoots target, or moves the count the wrong way, never doubles the gain. Without a measurement the later steps use TUNING_GAIN with its doublings. The step limit stays at four, so an unreachable target still ends in FAIL.
+A step that moves the count less than 2 counts in its own direction and leaves it on the same side of target has fallen short, because the gain in use is too small. The logic then doubles the gain in use for the next step, up to 4 times TUNING_GAIN, which is two doublings. A first step held to 8 cycles that falls short in this way shows a gain of over 4 cycles a count, so the gain in use goes to 4 times TUNING_GAIN at once. A step that overshoots target, or moves the count the wrong way, never doubles the gain. Without a measurement the later steps use TUNING_GAIN with its doublings. The step limit stays at four, so an unreachable target still ends in FAIL.
 
-The measurement holds the loop to three counts when the true step is within 0.6 to 2.8 counts a cycle. Half-cycle steps keep the last step's rounding within half the hand-over window: at 2.45 counts a cycle a whole cycle moves the count by 4.9 half-counts, against the window of three, and a half-cycle by 2.45. A step measured in one direction and applied in the other is wrong by the mismatch between the up and down currents, which the circuit keeps within 10 %. Below 0.6 counts a cycle the first step may move less than 2 counts and go unmeasured, and the doubled gain then brings the count in, which can take a fourth count and more than 30 µs. The logic bench runs true steps from 0.2 to 2.8 counts a cycle.
+The ring's frequency is not a straight line in vint: the V-to-I pair's slope falls away from vmid, to about half its value at vmid 0.2 V out and to a fifth 0.33 V out. A gain measured over a step that carried vint far out is then the mean over a flat part, and the step back falls short. The 8-cycle limit keeps the first step within 0.19 V of vmid at the largest leg current, 20.9 µA on 35.5 pF at ff, 105 °C and 1.89 V, where the leg moves the ring by up to 2.45 counts a cycle. At the least, 0.27 counts a cycle at ss, -40 °C and 1.71 V, 8 cycles still move the ring by the 2 counts that a measurement needs, though that measurement is coarse. The pulse's 0.4 cycle of resolution moves the count by up to 2 half-counts at 2.45 counts a cycle, against the window of three. A step measured in one direction and applied in the other is wrong by the mismatch between the up and down currents, which the circuit keeps within 10 %. The logic bench runs true steps from 0.2 to 2.8 counts a cycle on a straight ring, and cold starts on the ring's measured curves at ff, 105 °C and 1.89 V.
 
 Each count waits for settling first. The first count after BAND starts waits 3 cycles for the ring and the prescaler to start, and every later count waits 2 cycles after a band change or a calibration step. The count is then handed back to clk_ref, which takes 4 cycles with clk_pre near 50 MHz and up to 6 cycles with clk_pre near 25 MHz. Each step is sized one cycle after its count, and a step that follows a measurement also waits for the divider.
 
@@ -103,7 +103,7 @@ With 15 cycles of calibration steps and a 50-cycle ladder the cold start takes a
 
 ## Tracking and lock
 
-TRACK turns the detector on first and the pumps one reference cycle later, so the detector's first pulse, which may be truncated, is dropped. The enables change 20 ns after the rising clk_ref edge. An enable within 4 ns of the reference edge, with a late feedback edge, can hold the detector in the wrong edge pairing, which gave 36 ns pulses of the wrong sign in a settle run of the loop bench.
+TRACK turns the detector on first and the pumps one reference cycle later, so the detector's first pulse, which may be truncated, is dropped. The enables change 8 ns after the rising clk_ref edge. An enable within 4 ns of the reference edge, with a late feedback edge, can hold the detector in the wrong edge pairing, which gave 36 ns pulses of the wrong sign in a settle run of the loop bench.
 
 The pumps then descend a gear ladder. After calibration the ladder is (gear_p, gear_i) = (5, 7), (4, 5), (3, 3), (2, 2), (1, 1), (0, 0), which is (×32, ×128) down to (×1, ×1). The integral path pulls in the hand-over error quickly while the damping stays above its ×1 value. The logic leaves a gear when the last W cycles in that gear held no wide flag and their UP and DOWN counts differ by 2 or less. W comes from TUNING_WINDOW (8 for acquisition and 4 for relock after reset, and a W of 0 acts as 1). A rule of fixed cycle counts, or of the first sign reversal, gears down while a frequency error remains.
 
@@ -117,7 +117,7 @@ In LOCKED, 4 wide flags within the last 16 cycles are a loss of lock. locked fal
 
 ## Standby and wake
 
-Set CONTROL.standby to enter standby and clear it to wake. From LOCKED, standby stops the pumps and the detector 20 ns after the reference edge and the ring (run = 0) one cycle later. band, swap, div2 and vint are kept, with preset = 0 and the pumps off, so the integral node sits behind its guarded hold switch. The alias divider keeps its state because the alias is static. The logic counts the standby on clk_ref, which keeps running.
+Set CONTROL.standby to enter standby and clear it to wake. From LOCKED, standby stops the pumps and the detector 8 ns after the reference edge and the ring (run = 0) one cycle later. band, swap, div2 and vint are kept, with preset = 0 and the pumps off, so the integral node sits behind its guarded hold switch. The alias divider keeps its state because the alias is static. The logic counts the standby on clk_ref, which keeps running.
 
 Wake sets run on a rising clk_ref edge. The detector follows one cycle later and the pumps one cycle after that, which gives the ring 60 ns to restart before the detector sees it. The wake depends on where the standby began and on the frequency-held flag. The flag is set by a standby entered from LOCKED and is kept until LOCKED returns, so a standby during the relock that follows such a wake still counts as held.
 

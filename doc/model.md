@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model (model/) runs the alias-locked loop one reference period at a time. Within a period it steps at the fs half-periods: the ring's phase is integrated exactly from its band frequency, Kvco_i times vint - vmid and the proportional excursion of each pump_p pulse, the sampler takes the ring's phase at each rising fs edge, and the alias divider, the tri-state detector with its swap and wide flag, and both pumps with their gears follow. The integral pump takes separate UP and DOWN currents, so pump mismatch is in, and vint holds with the measured leakage while the ring is stopped. model/README.md describes the interface.
+The loop model (model/) runs the alias-locked loop one reference period at a time. Within a period it steps at the fs half-periods: the ring's phase is integrated from its band frequency at vint, on the band's measured tuning curve where the fit has one and as Kvco_i times vint - vmid elsewhere, and the proportional excursion of each pump_p pulse, the sampler takes the ring's phase at each rising fs edge, and the alias divider, the tri-state detector with its swap and wide flag, and both pumps with their gears follow. The integral pump takes separate UP and DOWN currents, so pump mismatch is in, and vint holds with the measured leakage while the ring is stopped. model/README.md describes the interface.
 
 The linear view (model/transfer.py) is the sampled loop L(z) = [Kp + Ki z/(z - 1)]/(z - 1), with the bang-bang detector's gain linearised at the decision jitter as sqrt(2/pi)/sigma_d. Kp is the x1 proportional step over sigma_d, and Ki the phase that one x1 integral pulse adds in a reference period over sigma_d. With the plan's figures (2.0 ps, 1.5 kHz, sigma_d = 4.5 ps) it gives 1.98 MHz and 0.67 dB at 800 MHz. tests/test_model.py checks the transfer against the continuous-time second-order loop at small gains, the detector's 4 ns plus 8 ns quantisation, and the sign of the alias at each target.
 
@@ -16,9 +16,10 @@ The bench `model` (benches/model_bench.py) measures every figure that the model 
 | x1 proportional step | pump_p driven by one x1 pulse, with the ring's Kvco_p |
 | x1 integral currents, hold leakage, integral capacitance | bias feeding pump_i, DC sweeps, and a four-cycle pulse into a held and a floating vint on band 8 |
 | calibration current up and down on each target's band | the same pulse deck with one held pump_i on each band |
+| tuning curve of each band just below and just above a target at vmid, which the band search ends on | bias, ring and buffers with vint at vmid ± 0.05, 0.12, 0.18, 0.26, 0.31 and 0.36 V inside the window and at the window's two ends, with the ± 0.175 V points and the band table at vmid; the model interpolates it and extends its end segments |
 | share of each calibration current that reaches vint while pi_en is low | a deck of bias, div5, detector and both pumps joined as the top level joins them and driven as hasp_ctrl drives STEP, pulsed as the floating vint on band 8 |
 | decision jitter | the ring's ISF from charge kicks and .noise at the cycle's bias points (benches/jitter.py), iterated with the loop's gain |
-| cold start, relock | the RTL in Icarus driving the model through cocotb (benches/logic/starts.py), each target code with its own band's Kvco_i and calibration currents, and the proportional step of the nearer of the 575 and 800 MHz fits |
+| cold start, relock | the RTL in Icarus driving the model through cocotb (benches/logic/starts.py), each target code with its own band's Kvco_i and calibration currents, the tuning curves, and the proportional step of the nearer of the 575 and 800 MHz fits |
 
 The jitter-transfer bandwidth is the one of the two bands that lies farther from 2.0 MHz, and the peaking the larger. Integrated jitter is printed at typical only.
 

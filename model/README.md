@@ -12,7 +12,7 @@ from model.loop import Params, Controls, Loop
 
 | Name | Contents |
 |---|---|
-| `Params` | one corner's block figures; `Params.typical()` gives the plan's design values |
+| `Params` | one corner's block figures; `Params.typical()` gives the plan's design values. `tuning` maps a band to its measured curve, (vint offsets from vmid, frequencies), which must rise and pass through `band_hz` at vmid; the ring follows it on that band, with its end segments extended. Without `tuning` every band is a straight line of slope `kvco_i_hz_per_v`; with it, a band that has no curve may be used only at vmid |
 | `Controls` | the logic's outputs for one period (band, swap, div2, gears, run, enables, cal, preset) |
 | `Loop(params, seed, vint_v, phase_s, noise)` | the loop state; time 0 is a rising fs edge and reference edges are at 4 ns + n 40 ns |
 | `Loop.period(controls)` | applies the controls at the current reference edge and returns the `Cycle` up to the next one |

@@ -4,7 +4,7 @@
 
 A loop model fitted at ff, 1.89 V and 105 °C, with the fast corner's low R and C, took 37.52 µs to cold start at 675 MHz against the 30 µs of the cold-start row. That model's fit, made outside this project's benches, takes the ring's slope near vmid, where the V-to-I pair's gain peaks, and it found two to five of the eight targets over 30 µs with the ring moved by ±0.3 % and the leg by ±10 %. At 675 MHz the five counts read 411, 448, 437, 428 and 433 half-counts against a target of 432, so STEP hunted around target and handed over after its fourth step.
 
-The model bench had never been fitted there. Fitted there now (rows cold_start_hot and cold_start_target_hot, `signoff sim signoff/hasp.toml model --corner fast --at temp=105 --at vdd=1.89` at 124bda7 with the rows added), it gave calibration steps of 1.676 to 2.451 counts a cycle and cold starts of 26.28 to 27.20 µs, every start on its target, on the logic of that commit. The model bench takes Kvco_i as a secant over vmid ± 0.175 V, 349 MHz/V on band 5 there, against the 386 MHz/V near vmid of the outside fit. Rerun from the same fit with Kvco_i 10 % higher, the leg 10 % higher, both, and the leg 10 % lower with Kvco_i 10 % higher (four scratch runs of the starts alone), that logic gave 27.20 to 27.32 µs.
+The model bench had never been fitted there. Fitted there now (rows cold_start_hot and cold_start_target_hot, `signoff sim signoff/hasp.toml model --corner fast --at temp=105 --at vdd=1.89` at 124bda7 with the rows added), it gave calibration steps of 1.676 to 2.451 counts a cycle and cold starts of 26.28 to 27.20 µs, every start on its target, on the logic of that commit. The model bench takes Kvco_i as a secant over vmid ± 0.175 V, 349 MHz/V on band 5 there, against 385 MHz/V over vmid ± 0.05 V on the tuning curve of band 5 that the bench has measured since (note on the first calibration step on the ring's curve). Rerun from the same fit with Kvco_i 10 % higher, the leg 10 % higher, both, and the leg 10 % lower with Kvco_i 10 % higher (four scratch runs of the starts alone), that logic gave 27.20 to 27.32 µs.
 
 The logic bench showed the fault. Its true steps stopped at 1.6 counts a cycle. Forced starts at 2.0, 2.45 and 2.8 counts a cycle, from 12 first errors between -12.5 and +12.5 counts at codes 0 and 9 (scratch runs of the bench's forced-start case), needed a third step in 9 of the 72 starts and locked in 33.0 to 34.7 µs.
 
@@ -46,3 +46,5 @@ The circuit was left as it is. A reference that followed Kvco_i over the integra
 The "before" figures are the bench at 124bda7 (the logic of the release) in the same set of runs. The logic bench ran 61 cases with no failure, and the flow bench ended with no violation and slacks of 4.59 and 0.57 ns at slow and 5.31 and 0.17 ns at fast.
 
 The model at ff, 105 °C was also rerun on the new logic from its fit with the leg and Kvco_i moved by ±10 % (six scratch runs). Five of them locked every start within 27.40 µs. With both 10 % up, the start at 575 MHz handed over 0.33 MHz from target and then locked at 450 MHz, one alias low, in the gear ladder's first gear. The logic of the release, on the same scaled fit, handed over at a different count and locked on target. This was not followed further: the slip happens after the hand-over, in the acquisition ladder, and no row judges a fit scaled off its benches.
+
+On the ring's measured tuning curve, which the model has followed since, the logic of this note took 32.61 µs at ff, 105 °C; the note on the first calibration step on the ring's curve gives the cause and the mend.
