@@ -136,7 +136,7 @@ Three events override the table and send the wake through BAND:
 
 Without the last two, a wake into TRACK would lock at the old frequency (for example 650 MHz held while TARGET reads 775 MHz, which share swap and div2), and nothing counts the frequency there.
 
-A relock ladder with W = 4 reaches (×1, ×1) no sooner than 22 cycles (0.88 µs) after the wake edge, and the lock count follows.
+A relock ladder with W = 4 reaches (×1, ×1) no sooner than 22 cycles (0.88 µs) after the wake edge, and the lock count follows. Until gear_p reaches ×1 in the relock ladder, pi_en is low in each cycle that follows a wide one. A ring that restarts far from its phase gives wide pulses for several cycles, and the ×1 integral pump would otherwise carry them into vint, away from the frequency that standby held.
 
 ## Reference loss
 
