@@ -14,4 +14,4 @@ The relock from that seed lies near a cycle slip. Rerun from the same fit with t
 
 Until gear_p reaches ×1 in the relock ladder, hasp_ctrl holds pi_en low in each cycle that follows a wide one. On the same reruns the relock took 1.022, 1.001 and 1.106 µs at typical, slow and fast, 1.105 µs at ss, -40 °C, 1.71 V and 0.747 µs at ff, 105 °C, 1.89 V, and 0.746 to 1.106 µs at fast with the ring moved by 0.01 % or the leg by 1 %. Holding pi_en low through the whole relock ladder was tried first and gave 1.182 µs at typical and 1.265 µs at ss, -40 °C.
 
-On the straight-line ring of the earlier model the same relocks took 0.685 to 0.727 µs at the three corners. On the measured curves the logic of 0e8f94a takes 0.921 to 1.185 µs there, so most of the rise comes from the ring's slope at the lock point, not from the logic.
+On the straight-line ring of the earlier model the same relocks took 0.685 to 0.727 µs at the three corners. On the measured curves the logic of 0e8f94a takes 0.742 to 1.062 µs there and 1.185 µs at ss, -40 °C, so much of the rise comes from the ring's slope at the lock point, not from the logic.
