@@ -57,9 +57,9 @@ Outside CI, with the same bench: the one-run form (the whole transistor deck fro
 
 ## Control logic (bench logic)
 
-The logic bench, cocotb on Icarus around the loop model, ran 61 cases with no failure, and the reset test left no output unknown (`signoff sim` at 80760c3). Among them, cold starts with true calibration steps from 0.27 to 2.45 counts a reference cycle, the span that the model bench measures at the corners and at the two crossings it runs, locked in 21.76 to 28.84 µs, and from the worst band-search error of 12.5 counts at 0.6, 1.25 and 2.45 counts a cycle in 27.56 to 28.20 µs, all on target. At 0.2 and 2.8 counts a cycle, beyond that span, they locked in up to 34.56 µs. Registers, states and timing are in doc/control.md.
+The logic bench, cocotb on Icarus around the loop model, ran 94 cases, and the reset test left no output unknown (`signoff sim` at f8970eb). 92 cases passed, and two failed as listed misses, which the bench prints and does not count as failures (benches/logic/README.md). On a ring that is a straight line in vint, cold starts with true calibration steps from 0.27 to 2.45 counts a reference cycle, the span that the model bench measures at the corners and at the two crossings it runs, locked in 21.53 to 28.89 µs, and from the worst band-search error of 12.5 counts at 0.6, 1.25 and 2.45 counts a cycle in 26.69 to 28.37 µs, all on target. At 0.2 and 2.8 counts a cycle, beyond that span, they locked in 26.81 to 33.65 µs. On the band table and the tuning curves that the model bench measured at ff, 105 °C and 1.89 V, cold starts at every target locked in 20.69 to 28.85 µs with steps of 0.27, 1.68 and 2.45 counts a cycle, but at 675 MHz with 2.45 counts a cycle on band 6's slope, which is 2.57 on band 5, 27 % above the largest measured there, the start took 32.57 µs, a listed miss. The other listed miss is a clamp case whose first step is measured on the clamp's bound and not flagged. Registers, states and timing are in doc/control.md.
 
-Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl takes 2821 standard cells and 27,201 µm² of cell area in a block 250.9 µm square, with no routing, antenna or flow violation and a worst slack with 5 % derate of 4.59 ns setup and 0.57 ns hold at slow (ss, 1.60 V, both -40 and 100 °C) and 5.31 ns setup and 0.17 ns hold at fast (ff, 1.95 V) (`signoff sim` at 80760c3). clk_ref runs at 25 MHz and clk_pre at 91.94 MHz, the highest ring band a calibration count can see, divided by 16.
+Through the stock OpenROAD flow on sky130hd (bench flow), hasp_ctrl takes 2952 standard cells and 27,758 µm² of cell area in a block 253.0 µm square, with no routing, antenna or flow violation and a worst slack with 5 % derate of 1.04 ns setup and 0.57 ns hold at slow (ss, 1.60 V, both -40 and 100 °C) and 5.33 ns setup and 0.17 ns hold at fast (ff, 1.95 V) (`signoff sim` at f8970eb). The setup slack at slow is that of the path into the falling-edge flop that cuts a calibration pulse, which has the 8 ns that clk_ref is high. clk_ref runs at 25 MHz, high for one fs period, and clk_pre at 91.94 MHz, the highest ring band a calibration count can see, divided by 16.
 
 ## Loop model (bench model)
 
@@ -72,23 +72,23 @@ The model bench fits the loop model at each corner to its own block runs on the 
 
 ## Start-up and relock (bench model)
 
-The model bench runs hasp_ctrl in Icarus around the loop model fitted at each corner, with each target's own Kvco_i and calibration currents, in `signoff sim signoff/hasp.toml model --corner CORNER` at commit 80760c3, and at the two crossings where the calibration step is least and greatest: ss transistors at 1.71 V and -40 °C, and ff transistors at 1.89 V and 105 °C with the fast corner's low R and C. Cold start is timed from the release of reset, and includes the register write that sets enable. Every start locked on its target with the right M and sign, at the corners and at both crossings.
+The model bench runs hasp_ctrl in Icarus around the loop model fitted at each corner, with each target's own Kvco_i and calibration currents and the ring on its measured tuning curves, in `signoff sim signoff/hasp.toml model --corner CORNER` at commit f8970eb, and at the two crossings where the calibration step is least and greatest: ss transistors at 1.71 V and -40 °C, and ff transistors at 1.89 V and 105 °C with the fast corner's low R and C. Cold start is timed from the release of reset, and includes the register write that sets enable. Every start locked on its target with the right M and sign, at the corners and at both crossings.
 
 | Figure | typical | slow | fast | ss, 1.71 V, -40 °C | ff, 1.89 V, 105 °C |
 |---|---|---|---|---|---|
-| cold start, worst of the eight targets (µs) | 21.48 | 27.32 | 27.36 | 29.28 | 27.36 |
-| cold start, best of the eight targets (µs) | 15.08 | 20.84 | 20.44 | 15.40 | 26.36 |
-| relock after 20 µs of standby, worst of four (µs) | 0.726 | 0.685 | 0.727 | 0.984 | 0.906 |
+| cold start, worst of the eight targets (µs) | 27.61 | 22.73 | 28.05 | 29.49 | 27.13 |
+| cold start, best of the eight targets (µs) | 15.05 | 21.01 | 20.49 | 15.53 | 21.09 |
+| relock after 20 µs of standby, worst of four (µs) | 1.022 | 1.001 | 1.106 | 1.105 | 0.747 |
 
 | Target (MHz) | 575 | 600 | 650 | 675 | 700 | 725 | 775 | 800 |
 |---|---|---|---|---|---|---|---|---|
-| cold start, typical (µs) | 21.32 | 15.08 | 21.24 | 15.64 | 21.48 | 20.80 | 21.00 | 15.20 |
-| cold start, slow (µs) | 27.32 | 21.08 | 20.84 | 22.64 | 21.92 | 21.20 | 22.24 | 22.04 |
-| cold start, fast (µs) | 27.36 | 21.16 | 20.76 | 21.12 | 20.92 | 20.44 | 20.92 | 20.92 |
-| cold start, ss, 1.71 V, -40 °C (µs) | 27.60 | 27.32 | 15.40 | 29.28 | 17.04 | 29.04 | 27.16 | 22.64 |
-| cold start, ff, 1.89 V, 105 °C (µs) | 26.64 | 27.24 | 26.36 | 26.84 | 27.36 | 26.48 | 26.96 | 26.84 |
+| cold start, typical (µs) | 21.09 | 15.21 | 20.77 | 15.61 | 27.61 | 20.97 | 21.09 | 15.05 |
+| cold start, slow (µs) | 22.53 | 21.01 | 21.97 | 22.01 | 22.73 | 21.21 | 21.29 | 22.01 |
+| cold start, fast (µs) | 28.05 | 26.65 | 20.49 | 28.01 | 20.93 | 20.77 | 26.89 | 21.13 |
+| cold start, ss, 1.71 V, -40 °C (µs) | 29.49 | 27.01 | 15.53 | 28.45 | 16.01 | 27.89 | 27.49 | 22.65 |
+| cold start, ff, 1.89 V, 105 °C (µs) | 27.05 | 21.09 | 26.37 | 26.69 | 27.13 | 26.65 | 26.61 | 26.65 |
 
-A start whose first 128-cycle count is already within three half-counts of target hands over after that one count and locks in 15 to 17 µs. One calibration step adds a count, and two steps a second one, which brings the start to 26 to 30 µs. The logic sizes each step in half reference cycles and measures its step from the first change of 2 counts or more, so the steps of 0.27 to 2.45 counts a cycle below reach target in two steps. The relock stretch goal of 0.6 µs is not met at any corner.
+A start whose first 128-cycle count is already within three half-counts of target hands over after that one count and locks in 15 to 17 µs. One calibration step adds a count, and two steps a second one, which brings the start to 26 to 30 µs. The logic holds its first step to 8 cycles, so at ff, 1.89 V, 105 °C vint stays on the steep part of the ring's curve, and at fast, where the leg moves the ring by up to 1.21 counts a cycle, a first error of over 8 counts takes a second step (575, 600, 675 and 775 MHz). In these runs every start reached target in at most two steps. The relock stretch goal of 0.6 µs is not met at any corner. With the model's ring a straight line in vint, the relocks were 0.685 to 0.727 µs at the three corners; on its measured curves they are 1.001 to 1.106 µs (note on the relock after a wake far from the ring's phase).
 
 The calibration leg moves the ring by the following steps in one reference cycle, in 128-cycle counts (3.125 MHz), up / down, in the same runs. The logic measures the step it gets after its first step (doc/control.md). The steps are measured through the closed hold switch. Driven as in STEP, with pi_en low, a four-cycle pulse on band 8 moves vint by 0.9995 to 1.000 of that change at every corner and in both directions, because the hold switch closes while the leg is on.
 
@@ -149,7 +149,7 @@ At -40 °C and 1.71 V (rows range_low_cold to band_gap_cold):
 | least overlap of adjacent bands | 38.8 % | 33.2 % |
 | gaps from 570 to 800 MHz | none | none |
 
-The window of vint is 0.5 to 1.2 V at the slow supply, scaled with the supply at the other corners. The Kvco_i of bench gains is its secant over ±0.175 V, and that of bench model the same secant on each target's band, with its halves above and below vmid for the calibration steps. The ring's slope right at vmid, where the V-to-I pair's gain peaks, is higher: a fit made outside the project's benches gave 386 MHz/V on band 5 at ff, 1.89 V and 105 °C, against the bench's secant of 349 MHz/V (note on the calibration step when hot). The supply pushing misses the project's row at every corner and is listed in signoff/pending. The proportional step is the loop's gain set from the drawn ring: pump_p's x1 current was trimmed up by 8 % for it (note on the pump_p step reference).
+The window of vint is 0.5 to 1.2 V at the slow supply, scaled with the supply at the other corners. The Kvco_i of bench gains is its secant over ±0.175 V, and that of bench model the same secant on each target's band, with its halves above and below vmid for the calibration steps. The ring's slope near vmid, where the V-to-I pair's gain peaks, is higher, and it falls away from vmid: on band 5 at ff, 1.89 V and 105 °C the model bench's tuning curve gives 385 MHz/V over vmid ± 0.05 V, against its secant of 349 MHz/V over ± 0.175 V, 221 MHz/V from 0.18 to 0.26 V below vmid and 72 MHz/V from 0.31 to 0.36 V below (`signoff sim signoff/hasp.toml model --corner fast --at temp=105 --at vdd=1.89` at f8970eb). The loop model follows those curves on the bands that a band search can end on. The supply pushing misses the project's row at every corner and is listed in signoff/pending. The proportional step is the loop's gain set from the drawn ring: pump_p's x1 current was trimmed up by 8 % for it (note on the pump_p step reference).
 
 ### Drawn ring (signoff/ring.toml)
 

@@ -27,7 +27,7 @@ The jitter estimate follows the ISF method of Hajimiri and Lee ("A General Theor
 
 ## Results
 
-On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extracted netlist), from `signoff sim signoff/hasp.toml model --corner CORNER` at commit cf7b904, and the cold starts and relocks on the logic of commit 80760c3 from the same bench at that commit. The block figures are the same in both runs.
+On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extracted netlist), from `signoff sim signoff/hasp.toml model --corner CORNER` at commit cf7b904, and the cold starts and relocks, with the ring on its measured tuning curves, on the logic of commit f8970eb from the same bench at that commit. The block figures are the same in both runs.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -43,15 +43,15 @@ On the drawn ring (the model's Kvco_i, Kvco_p and band table come from its extra
 | decision jitter | no operating point | no operating point | no operating point |
 | jitter-transfer bandwidth and peaking | not printed | not printed | not printed |
 | calibration pulse driven as in STEP against the closed hold switch, least and greatest of up and down | 0.9996 / 0.9999 | 0.9996 / 0.9998 | 0.9995 / 1.0000 |
-| cold start, worst of eight targets (µs) | 21.48 (700 MHz) | 27.32 (575 MHz) | 27.36 (575 MHz) |
+| cold start, worst of eight targets (µs) | 27.61 (700 MHz) | 22.73 (700 MHz) | 28.05 (575 MHz) |
 | every cold start on its target | yes | yes | yes |
-| relock after 20 µs of standby, worst of four (µs) | 0.726 | 0.685 | 0.727 |
+| relock after 20 µs of standby, worst of four (µs) | 1.022 | 1.001 | 1.106 |
 
-At ss, 1.71 V and -40 °C (row cold_start_cold) the calibration step is 0.274 to 0.370 counts a cycle, every start locks on its target, and the worst takes 29.28 µs at 675 MHz. At ff, 1.89 V and 105 °C with the fast corner's low R and C (row cold_start_hot) the step is 1.676 to 2.451 counts a cycle, every start locks on its target, and the worst takes 27.36 µs at 700 MHz (note on the calibration step when hot).
+At ss, 1.71 V and -40 °C (row cold_start_cold) the calibration step is 0.274 to 0.370 counts a cycle, every start locks on its target, and the worst takes 29.49 µs at 575 MHz. At ff, 1.89 V and 105 °C with the fast corner's low R and C (row cold_start_hot) the step is 1.676 to 2.451 counts a cycle, every start locks on its target, and the worst takes 27.13 µs at 700 MHz (notes on the calibration step when hot and on the first calibration step on the ring's curve).
 
-The calibration step of a target is the leg's mean current over a four-cycle pulse on that target's band, times 40 ns, over the integral capacitance, times the band's Kvco_i secant above vmid for an up step and below it for a down step, in 3.125 MHz counts. It lies within 0.6 to 1.25 counts a cycle at every corner and target, because the leg is band-weighted and its reference follows the MIM capacitor (note on the calibration step gain). The reference rises with temperature, so at the two crossings the step runs from 0.274 to 2.451. The step is measured through the closed hold switch, and the model passes it to vint whole while pi_en is high and scaled by the measured share while pi_en is low, as in STEP (model/README.md). The logic measures the step it gets and sizes its later steps from that in half reference cycles (doc/control.md), so the step's spread sets only the first step and the start time.
+The calibration step of a target is the leg's mean current over a four-cycle pulse on that target's band, times 40 ns, over the integral capacitance, times the band's Kvco_i secant above vmid for an up step and below it for a down step, in 3.125 MHz counts. It lies within 0.6 to 1.25 counts a cycle at every corner and target, because the leg is band-weighted and its reference follows the MIM capacitor (note on the calibration step gain). The reference rises with temperature, so at the two crossings the step runs from 0.274 to 2.451. The step is measured through the closed hold switch, and the model passes it to vint whole while pi_en is high and scaled by the measured share while pi_en is low, as in STEP (model/README.md). The logic holds its first step to 8 cycles, measures the step it gets and sizes its later steps from that (doc/control.md), so the step's spread sets only the first step and the start time. The ring's slope falls away from vmid, to about half at 0.2 V out on the measured curves, so a gain measured over a step that carried vint far out would be a mean over the flat part; the 8-cycle limit keeps the first step within 0.19 V of vmid at the largest leg current.
 
-The slowest cold start of all, 29.28 µs at ss, 1.71 V and -40 °C, takes two calibration steps, so three 128-cycle counts, then the gear ladder down to (x1, x1) and the 32-cycle lock count, where the low gears wait for the integral path to pull in the hand-over error.
+The slowest cold start of all, 29.49 µs at ss, 1.71 V and -40 °C, takes two calibration steps, so three 128-cycle counts, then the gear ladder down to (x1, x1) and the 32-cycle lock count, where the low gears wait for the integral path to pull in the hand-over error.
 
 The ring's bias path carries so much flicker noise that the decision jitter has no operating point: for 4.5 ps in, the noise estimate gives 56 to 62 ps out, the detector's gain falls, and the iteration passes one alias sample (note on the ring's bias-path noise). The jitter and jitter-transfer rows are therefore not printed.
 

@@ -29,4 +29,4 @@ Attempt 3 is in the release.
 
 ## What stays open
 
-The first-step limit trades the two ends of the leg's spread against each other. On the scratch reruns, the fit at ss, -40 °C with the leg 10 % low took 33.05 µs at 725 MHz, where the first 8 cycles moved the ring by about 2 counts and the coarse measurement that followed needed a third step; without the limit that fit took 30.29 µs at 675 MHz. Two of the logic bench's cases fail and are listed misses: clamp_0.2_from_-20_at_tuning_1_k9, whose 8-cycle first step is measured on the clamp's bound and not flagged clamped, and hot_curve_step_2.45_k4, where a leg 27 % above the one measured on band 5 leaves the second step 3.5 half-counts short.
+The first-step limit trades the two ends of the leg's spread against each other. On the scratch reruns, the fit at ss, -40 °C with the leg 10 % low took 33.05 µs at 725 MHz, where the first 8 cycles moved the ring by about 2 counts and the coarse measurement that followed needed a third step; without the limit that fit took 30.29 µs at 675 MHz. Two of the logic bench's cases fail and are listed misses: clamp_0.2_from_-20_at_tuning_1_k9, whose 8-cycle first step is measured on the clamp's bound and not flagged clamped, and hot_curve_step_2.45_k4, where a leg 27 % above the largest measured on band 5 leaves the second step 3.5 half-counts short.
